@@ -1,0 +1,12 @@
+pub mod check;
+pub mod config;
+pub mod expr;
+pub mod kit;
+pub mod liberty;
+pub mod netlist;
+pub mod reference;
+pub mod solver;
+pub mod spice;
+pub mod states;
+pub mod sweep;
+pub mod table;

@@ -1,0 +1,40 @@
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+
+#[derive(Parser)]
+#[command(name = "otis", version, about = "State-dependent leakage of the ASAP7 sequential cells")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Sweep, solve and write the libraries of a run
+    Run {
+        #[arg(long, default_value = "otis.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "cells.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Compare the written libraries with direct ngspice runs
+    Check {
+        #[arg(long, default_value = "otis.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "cells.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+}
+
+fn main() -> Result<()> {
+    let cli = Cli::parse();
+    match cli.command {
+        Command::Run { config, cells, build } => unimplemented!("{config:?} {cells:?} {build:?}"),
+        Command::Check { config, cells, build } => unimplemented!("{config:?} {cells:?} {build:?}"),
+    }
+}
