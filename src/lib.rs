@@ -1,6 +1,7 @@
 pub mod check;
 pub mod config;
 pub mod expr;
+pub mod flow;
 pub mod kit;
 pub mod liberty;
 pub mod netlist;

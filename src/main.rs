@@ -1,4 +1,6 @@
 use anyhow::Result;
+use otis::config::{Cells, RunConfig};
+use otis::flow;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 
@@ -34,7 +36,12 @@ enum Command {
 fn main() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
-        Command::Run { config, cells, build } => unimplemented!("{config:?} {cells:?} {build:?}"),
+        Command::Run { config, cells, build } => {
+            let config = RunConfig::load(&config)?;
+            let cells = Cells::load(&cells)?;
+            flow::run(&config, &cells, &build)?;
+        }
         Command::Check { config, cells, build } => unimplemented!("{config:?} {cells:?} {build:?}"),
     }
+    Ok(())
 }

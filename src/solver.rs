@@ -1,16 +1,41 @@
 use crate::config::CellSpec;
 use crate::netlist::Subckt;
-use crate::states::State;
+use crate::states::{self, State};
 use crate::table::DeviceTable;
-use anyhow::Result;
+use anyhow::{bail, Context, Result};
+use nalgebra::{DMatrix, DVector};
 use std::collections::BTreeMap;
 
-/// The two device tables of one flavour, corner and temperature, with the model names they serve.
+// LIMITS
+const RESIDUAL_LIMIT: f64 = 1e-16; // A, every node
+const STEP_LIMIT: f64 = 1e-6; // V, every node
+const READBACK_SHARE: f64 = 0.1; // of VDD
+const MAX_NEWTON: usize = 200;
+const MAX_TRANSIENT_STEPS: usize = 400;
+const MAX_STEP_NEWTON: usize = 30;
+const NODE_CAP: f64 = 1e-15; // F, pseudo-transient only
+const FIRST_STEP: f64 = 1e-12; // s
+const LAST_STEP: f64 = 1e-1; // s
+const MAX_DELTA: f64 = 0.1; // V, Newton damping
+const FD_STEP: f64 = 1e-7; // V, Jacobian by finite difference
+
+/// Terminal currents of one device type, into drain, gate, source and bulk.
+pub trait DeviceModel: Sync {
+    fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, vb: f64) -> [f64; 4];
+}
+
+impl DeviceModel for DeviceTable {
+    fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, vb: f64) -> [f64; 4] {
+        DeviceTable::terminal_currents(self, nfin, vd, vg, vs, vb)
+    }
+}
+
+/// The two device models of one flavour, corner and temperature, with the model names they serve.
 pub struct Devices<'a> {
     pub nmos_model: String,
-    pub nmos: &'a DeviceTable,
+    pub nmos: &'a dyn DeviceModel,
     pub pmos_model: String,
-    pub pmos: &'a DeviceTable,
+    pub pmos: &'a dyn DeviceModel,
 }
 
 pub struct SolveCase<'a> {
@@ -38,6 +63,432 @@ pub struct StateResult {
     pub transient_steps: usize,
 }
 
+// CIRCUIT
+#[derive(Clone, Copy)]
+enum Node {
+    Fixed(usize),
+    Free(usize),
+}
+
+struct Device<'a> {
+    model: &'a dyn DeviceModel,
+    nfin: f64,
+    terminals: [Node; 4], // drain, gate, source, bulk
+}
+
+struct Circuit<'a> {
+    names: Vec<String>,      // free nodes
+    fixed_names: Vec<String>,
+    fixed: Vec<f64>,
+    devices: Vec<Device<'a>>,
+}
+
+impl Circuit<'_> {
+    fn voltage(&self, node: Node, free: &DVector<f64>) -> f64 {
+        match node {
+            Node::Fixed(i) => self.fixed[i],
+            Node::Free(i) => free[i],
+        }
+    }
+
+    /// Sum of the currents flowing from each free node into the devices.
+    fn residual(&self, free: &DVector<f64>) -> DVector<f64> {
+        let mut f = DVector::zeros(self.names.len());
+        for device in &self.devices {
+            let v = device.terminals.map(|t| self.voltage(t, free));
+            let currents = device.model.terminal_currents(device.nfin, v[0], v[1], v[2], v[3]);
+            for (terminal, current) in device.terminals.iter().zip(currents) {
+                if let Node::Free(i) = terminal {
+                    f[*i] += current;
+                }
+            }
+        }
+        f
+    }
+
+    fn jacobian(&self, free: &DVector<f64>) -> DMatrix<f64> {
+        let n = self.names.len();
+        let mut j = DMatrix::zeros(n, n);
+        for device in &self.devices {
+            let v = device.terminals.map(|t| self.voltage(t, free));
+            for (column, terminal) in device.terminals.iter().enumerate() {
+                let Node::Free(k) = terminal else { continue };
+                let mut up = v;
+                let mut down = v;
+                up[column] += FD_STEP;
+                down[column] -= FD_STEP;
+                let high = device.model.terminal_currents(device.nfin, up[0], up[1], up[2], up[3]);
+                let low = device.model.terminal_currents(device.nfin, down[0], down[1], down[2], down[3]);
+                for (row, terminal) in device.terminals.iter().enumerate() {
+                    if let Node::Free(i) = terminal {
+                        j[(*i, *k)] += (high[row] - low[row]) / (2.0 * FD_STEP);
+                    }
+                }
+            }
+        }
+        j
+    }
+
+    /// Current that flows from a fixed node into the devices, which its source delivers.
+    fn fixed_current(&self, fixed: usize, free: &DVector<f64>) -> f64 {
+        let mut total = 0.0;
+        for device in &self.devices {
+            let v = device.terminals.map(|t| self.voltage(t, free));
+            let currents = device.model.terminal_currents(device.nfin, v[0], v[1], v[2], v[3]);
+            for (terminal, current) in device.terminals.iter().zip(currents) {
+                if matches!(terminal, Node::Fixed(i) if *i == fixed) {
+                    total += current;
+                }
+            }
+        }
+        total
+    }
+}
+
+/// Builds the circuit with VDD, VSS and the given inputs held; they are fixed nodes 0, 1, 2 and on.
+fn build<'a>(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    inputs: &[(String, f64)],
+    devices: &Devices<'a>,
+    vdd: f64,
+    context: &str,
+) -> Result<(Circuit<'a>, BTreeMap<String, usize>)> {
+    let port = |pin: &str| -> Result<&String> {
+        ports
+            .get(pin)
+            .with_context(|| format!("pin {pin} is not bound to a port of {}", subckt.name))
+    };
+    let mut fixed_names = vec![port("VDD")?.clone(), port("VSS")?.clone()];
+    let mut fixed = vec![vdd, 0.0];
+    for (pin, voltage) in inputs {
+        fixed_names.push(port(pin)?.clone());
+        fixed.push(*voltage);
+    }
+
+    let mut free_index = BTreeMap::new();
+    let mut names = Vec::new();
+    let mut node = |name: &str| -> Node {
+        if let Some(i) = fixed_names.iter().position(|f| f == name) {
+            return Node::Fixed(i);
+        }
+        let next = names.len();
+        let i = *free_index.entry(name.to_string()).or_insert_with(|| {
+            names.push(name.to_string());
+            next
+        });
+        Node::Free(i)
+    };
+
+    let mut placed = Vec::new();
+    for mosfet in subckt.mosfets() {
+        let model: &dyn DeviceModel = if mosfet.model.eq_ignore_ascii_case(&devices.nmos_model) {
+            devices.nmos
+        } else if mosfet.model.eq_ignore_ascii_case(&devices.pmos_model) {
+            devices.pmos
+        } else {
+            bail!(
+                "{context}: device {} uses model {}, and the tables serve {} and {}",
+                mosfet.name,
+                mosfet.model,
+                devices.nmos_model,
+                devices.pmos_model
+            );
+        };
+        if (mosfet.length - 20e-9).abs() > 1e-12 {
+            bail!(
+                "{context}: device {} has l = {} m, and the tables hold l = 20n only",
+                mosfet.name,
+                mosfet.length
+            );
+        }
+        let terminals = [
+            node(&mosfet.drain),
+            node(&mosfet.gate),
+            node(&mosfet.source),
+            node(&mosfet.bulk),
+        ];
+        placed.push(Device {
+            model,
+            nfin: mosfet.nfin as f64,
+            terminals,
+        });
+    }
+    Ok((
+        Circuit {
+            names,
+            fixed_names,
+            fixed,
+            devices: placed,
+        },
+        free_index,
+    ))
+}
+
+// NEWTON
+fn max_abs(v: &DVector<f64>) -> f64 {
+    v.iter().fold(0.0, |m, x| m.max(x.abs()))
+}
+
+/// Newton on F(V) + c (V - previous) / h = 0; with h = None it is the DC problem.
+/// Returns the iterations used, or None when the limit is reached first.
+fn newton(
+    circuit: &Circuit,
+    free: &mut DVector<f64>,
+    step: Option<(f64, &DVector<f64>)>,
+    limit: usize,
+    residual_limit: f64,
+) -> Option<usize> {
+    let n = free.len();
+    for iteration in 1..=limit {
+        let mut f = circuit.residual(free);
+        let mut j = circuit.jacobian(free);
+        if let Some((h, previous)) = step {
+            let g = NODE_CAP / h;
+            f += (&*free - previous) * g;
+            for i in 0..n {
+                j[(i, i)] += g;
+            }
+        }
+        let delta = j.lu().solve(&(-&f))?;
+        let largest = max_abs(&delta);
+        if !largest.is_finite() {
+            return None;
+        }
+        let scale = if largest > MAX_DELTA { MAX_DELTA / largest } else { 1.0 };
+        *free += delta * scale;
+        if max_abs(&f) < residual_limit && largest < STEP_LIMIT {
+            return Some(iteration);
+        }
+    }
+    None
+}
+
+/// Settles the free nodes from a start: pseudo-transient, then Newton at DC.
+/// Returns the Newton iterations and transient steps used.
+fn settle(circuit: &Circuit, free: &mut DVector<f64>, context: &str) -> Result<(usize, usize)> {
+    // PSEUDO-TRANSIENT
+    // Floating stack nodes have time constants of microseconds; a growing implicit Euler step
+    // with a capacitor on every node walks them to their DC value before Newton takes over.
+    let mut h = FIRST_STEP;
+    let mut steps = 0;
+    let mut newton_iterations = 0;
+    while h < LAST_STEP {
+        steps += 1;
+        if steps > MAX_TRANSIENT_STEPS {
+            bail!("{context}: the pseudo-transient took more than {MAX_TRANSIENT_STEPS} steps");
+        }
+        let previous = free.clone();
+        match newton(circuit, free, Some((h, &previous)), MAX_STEP_NEWTON, RESIDUAL_LIMIT * 1e3) {
+            Some(used) => {
+                newton_iterations += used;
+                h *= 2.0;
+            }
+            None => {
+                *free = previous;
+                h /= 4.0;
+                if h < FIRST_STEP * 1e-3 {
+                    bail!("{context}: the pseudo-transient step fell below {:e} s", FIRST_STEP * 1e-3);
+                }
+            }
+        }
+    }
+
+    // DC
+    let used = newton(circuit, free, None, MAX_NEWTON, RESIDUAL_LIMIT).with_context(|| {
+        format!(
+            "{context}: Newton did not reach a residual below {RESIDUAL_LIMIT:e} A and a step below \
+             {STEP_LIMIT:e} V in {MAX_NEWTON} iterations"
+        )
+    })?;
+    Ok((newton_iterations + used, steps))
+}
+
 pub fn solve(case: &SolveCase) -> Result<StateResult> {
-    unimplemented!("{}", case.context)
+    let context = format!("{}, state {}", case.context, case.state.label());
+    let inputs: Vec<(String, f64)> = case
+        .state
+        .inputs
+        .iter()
+        .map(|(pin, value)| (pin.clone(), if *value { case.vdd } else { 0.0 }))
+        .collect();
+    let (circuit, index) = build(case.subckt, case.ports, &inputs, case.devices, case.vdd, &context)?;
+    let guess = states::initial_guess(case.subckt, case.ports, case.spec, case.state, case.vdd)
+        .with_context(|| context.clone())?;
+    let mut free = DVector::from_fn(circuit.names.len(), |i, _| {
+        guess.voltages.get(&circuit.names[i]).copied().unwrap_or(case.vdd / 2.0)
+    });
+    let (newton_iterations, steps) = settle(&circuit, &mut free, &context)?;
+
+    // READ BACK
+    let mut voltages = BTreeMap::new();
+    for (name, i) in &index {
+        voltages.insert(name.clone(), free[*i]);
+    }
+    for (name, value) in circuit.fixed_names.iter().zip(&circuit.fixed) {
+        voltages.insert(name.clone(), *value);
+    }
+    let expected = states::expected_levels(case.spec, case.state).with_context(|| context.clone())?;
+    for (name, level) in &expected {
+        let node = case.ports.get(name).unwrap_or(name);
+        let voltage = *voltages
+            .get(node)
+            .with_context(|| format!("{context}: node {node} is not in the netlist"))?;
+        let target = if *level { case.vdd } else { 0.0 };
+        if (voltage - target).abs() > READBACK_SHARE * case.vdd {
+            bail!(
+                "{context}: node {node} settled at {voltage:.4} V, and the state needs {target} V",
+            );
+        }
+    }
+
+    // CURRENTS AND POWER
+    let supply_current = circuit.fixed_current(0, &free);
+    let mut input_currents = BTreeMap::new();
+    let mut power = case.vdd * supply_current;
+    for (k, (pin, _)) in case.state.inputs.iter().enumerate() {
+        let current = circuit.fixed_current(k + 2, &free);
+        power += circuit.fixed[k + 2] * current;
+        input_currents.insert(pin.clone(), current);
+    }
+
+    Ok(StateResult {
+        state: case.state.clone(),
+        supply_current,
+        input_currents,
+        power,
+        voltages,
+        newton_iterations,
+        transient_steps: steps,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::{Element, Mosfet};
+    use std::path::PathBuf;
+
+    const VT: f64 = 0.025851; // kT/q at 27 degC
+    const SLOPE: f64 = 2.0;
+    const I0: f64 = 1e-11;
+
+    /// Subthreshold n-type with no gate or bulk current, for sums that can be done on paper.
+    struct Exponential;
+
+    impl DeviceModel for Exponential {
+        fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, _vb: f64) -> [f64; 4] {
+            let id = nfin * I0 * ((vg - vs) / (SLOPE * VT)).exp() * (1.0 - (-(vd - vs) / VT).exp());
+            [id, 0.0, -id, 0.0]
+        }
+    }
+
+    fn mosfet(name: &str, d: &str, g: &str, s: &str) -> Element {
+        Element::Mosfet(Mosfet {
+            name: name.into(),
+            drain: d.into(),
+            gate: g.into(),
+            source: s.into(),
+            bulk: "VSS".into(),
+            model: "nmos_rvt".into(),
+            nfin: 1,
+            length: 20e-9,
+            line: 0,
+        })
+    }
+
+    fn circuit_of(elements: Vec<Element>, a: f64, devices: &Devices<'static>) -> (Circuit<'static>, BTreeMap<String, usize>) {
+        let subckt = Subckt {
+            name: "STACK".into(),
+            ports: vec!["A".into(), "VDD".into(), "VSS".into()],
+            elements,
+            file: PathBuf::from("test"),
+            line: 1,
+        };
+        let ports: BTreeMap<String, String> =
+            ["A", "VDD", "VSS"].iter().map(|p| (p.to_string(), p.to_string())).collect();
+        build(&subckt, &ports, &[("A".into(), a)], devices, 0.7, "test").unwrap()
+    }
+
+    static MODEL: Exponential = Exponential;
+
+    fn devices() -> Devices<'static> {
+        Devices {
+            nmos_model: "nmos_rvt".into(),
+            nmos: &MODEL,
+            pmos_model: "pmos_rvt".into(),
+            pmos: &MODEL,
+        }
+    }
+
+    fn bisect(f: impl Fn(f64) -> f64, mut low: f64, mut high: f64) -> f64 {
+        for _ in 0..200 {
+            let middle = 0.5 * (low + high);
+            if (f(low) > 0.0) == (f(middle) > 0.0) {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        0.5 * (low + high)
+    }
+
+    #[test]
+    fn off_stack_against_scalar_root() {
+        let devices = devices();
+        let (circuit, index) = circuit_of(
+            vec![mosfet("M1", "VDD", "A", "x"), mosfet("M2", "x", "A", "VSS")],
+            0.0,
+            &devices,
+        );
+        let mut free = DVector::from_element(1, 0.35);
+        settle(&circuit, &mut free, "stack").unwrap();
+        let top = |x: f64| I0 * (-x / (SLOPE * VT)).exp() * (1.0 - (-(0.7 - x) / VT).exp());
+        let bottom = |x: f64| I0 * (1.0 - (-x / VT).exp());
+        let x = bisect(|x| top(x) - bottom(x), 0.0, 0.7);
+        let solved = free[index["x"]];
+        assert!((solved - x).abs() < 1e-9, "x = {solved}, scalar root {x}");
+        let supply = circuit.fixed_current(0, &free);
+        assert!((supply / bottom(x) - 1.0).abs() < 1e-6, "I(VDD) = {supply}, expected {}", bottom(x));
+        assert!(supply > 0.2 * I0 && supply < I0);
+    }
+
+    #[test]
+    fn rail_node_held_by_on_device() {
+        let devices = devices();
+        let (circuit, index) = circuit_of(
+            vec![mosfet("M1", "VDD", "VSS", "out"), mosfet("M2", "out", "A", "VSS")],
+            0.7,
+            &devices,
+        );
+        let mut free = DVector::from_element(1, 0.0);
+        settle(&circuit, &mut free, "inverter").unwrap();
+        let off = |x: f64| I0 * (-x / (SLOPE * VT)).exp() * (1.0 - (-(0.7 - x) / VT).exp());
+        let on = |x: f64| I0 * (0.7 / (SLOPE * VT)).exp() * (1.0 - (-x / VT).exp());
+        let x = bisect(|x| off(x) - on(x), 0.0, 0.1);
+        let solved = free[index["out"]];
+        assert!(solved > 0.0 && (solved - x).abs() < 1e-12, "out = {solved}, scalar root {x}");
+    }
+
+    #[test]
+    fn unknown_model_fails() {
+        let devices = devices();
+        let mut element = mosfet("M1", "VDD", "A", "VSS");
+        if let Element::Mosfet(m) = &mut element {
+            m.model = "nmos_hvt".into();
+        }
+        let subckt = Subckt {
+            name: "ONE".into(),
+            ports: vec!["A".into(), "VDD".into(), "VSS".into()],
+            elements: vec![element],
+            file: PathBuf::from("test"),
+            line: 1,
+        };
+        let ports: BTreeMap<String, String> =
+            ["A", "VDD", "VSS"].iter().map(|p| (p.to_string(), p.to_string())).collect();
+        let error = build(&subckt, &ports, &[("A".into(), 0.0)], &devices, 0.7, "ONE at TT")
+            .err()
+            .unwrap();
+        assert!(error.to_string().contains("nmos_hvt"));
+    }
 }

@@ -1,0 +1,176 @@
+use crate::config::{CellSpec, Cells, Flavour, Polarity, Process, RunConfig};
+use crate::kit::{self, Kit};
+use crate::liberty::{self, CellModel, LibraryModel};
+use crate::netlist::Library;
+use crate::reference::{self, CapacitanceCase};
+use crate::solver::{self, Devices, SolveCase, StateResult};
+use crate::states;
+use crate::sweep;
+use anyhow::{Context, Result};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+pub const KIT: &str = "asap7";
+
+/// Each pin of cells.toml, and VDD and VSS, bound to the netlist's ports.
+pub fn bind(spec: &CellSpec, subckt: &crate::netlist::Subckt) -> Result<BTreeMap<String, String>> {
+    let mut pins: Vec<&str> = spec.pins.iter().map(|p| p.name.as_str()).collect();
+    pins.push("VDD");
+    pins.push("VSS");
+    subckt.bind_pins(&pins)
+}
+
+pub fn context(cell: &str, flavour: Flavour, process: Process, temperature: f64) -> String {
+    format!("{cell} ({flavour}, {process}, {temperature} degC)")
+}
+
+pub fn library_path(build: &Path, flavour: Flavour, process: Process, vdd: f64, temperature: f64) -> PathBuf {
+    build
+        .join("lib")
+        .join(liberty::corner_name(process, temperature))
+        .join(format!("{}.lib", liberty::library_name(flavour, process, vdd, temperature)))
+}
+
+/// Kit, sweep, solve and liberty for every flavour, corner and temperature of the run.
+pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBuf>> {
+    let mut written = Vec::new();
+    for &flavour in &config.flavours {
+        for corner in &config.corners {
+            let kit = Kit::locate(KIT, flavour, corner.process)?;
+            let vdd = kit.header.nom_voltage;
+            let schematic = Library::parse_file(&kit.cdl)?;
+            let extracted = Library::parse_file(&kit.sp)?;
+            for &temperature in &corner.temperatures {
+                let started = Instant::now();
+                let nmos = sweep::ensure_table(&kit, Polarity::N, temperature, vdd, build)?;
+                let pmos = sweep::ensure_table(&kit, Polarity::P, temperature, vdd, build)?;
+                let devices = Devices {
+                    nmos_model: flavour.model(Polarity::N),
+                    nmos: &nmos,
+                    pmos_model: flavour.model(Polarity::P),
+                    pmos: &pmos,
+                };
+                let mut models = Vec::new();
+                for cell in &config.cells {
+                    let spec = cells.get(cell)?;
+                    models.push(characterise(
+                        &kit, spec, &schematic, &extracted, &devices, temperature, vdd, build,
+                    )?);
+                }
+                let library = LibraryModel {
+                    flavour,
+                    process: corner.process,
+                    temperature,
+                    vdd,
+                    header: &kit.header,
+                    cells: models,
+                };
+                let path = library_path(build, flavour, corner.process, vdd, temperature);
+                std::fs::create_dir_all(path.parent().unwrap())?;
+                std::fs::write(&path, liberty::write(&library)?)
+                    .with_context(|| format!("cannot write {}", path.display()))?;
+                write_results(build, &library)?;
+                eprintln!(
+                    "otis: wrote {} in {:.1} s",
+                    path.display(),
+                    started.elapsed().as_secs_f64()
+                );
+                written.push(path);
+            }
+        }
+    }
+    Ok(written)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn characterise<'a>(
+    kit: &Kit,
+    spec: &'a CellSpec,
+    schematic: &Library,
+    extracted: &Library,
+    devices: &Devices,
+    temperature: f64,
+    vdd: f64,
+    build: &Path,
+) -> Result<CellModel<'a>> {
+    let full_name = spec.full_name(kit.flavour);
+    let context = context(&full_name, kit.flavour, kit.process, temperature);
+    let subckt = schematic.get(&full_name)?;
+    let ports = bind(spec, subckt)?;
+    let state_list = states::enumerate(spec)?;
+
+    // SOLVE
+    let started = Instant::now();
+    let results = state_list
+        .par_iter()
+        .map(|state| {
+            solver::solve(&SolveCase {
+                subckt,
+                ports: &ports,
+                spec,
+                state,
+                devices,
+                vdd,
+                context: context.clone(),
+            })
+        })
+        .collect::<Result<Vec<StateResult>>>()?;
+    eprintln!(
+        "otis: solved {} states of {context} in {:.3} s",
+        results.len(),
+        started.elapsed().as_secs_f64()
+    );
+
+    // PIN CAPACITANCE
+    let inputs: Vec<&str> = spec.inputs().map(|p| p.name.as_str()).collect();
+    let capacitance = inputs
+        .par_iter()
+        .map(|pin| {
+            let case = CapacitanceCase {
+                kit,
+                library: extracted,
+                cell: &full_name,
+                spec,
+                pin,
+                temperature,
+                vdd,
+            };
+            reference::pin_capacitance(&case, build).map(|c| (pin.to_string(), c))
+        })
+        .collect::<Result<BTreeMap<String, f64>>>()?;
+
+    Ok(CellModel {
+        spec,
+        area: kit::lef_area(&kit.lef, &full_name)?,
+        full_name,
+        capacitance,
+        states: results,
+    })
+}
+
+/// Per-state results beside the library, for the check and the report; never committed.
+fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
+    let name = liberty::library_name(library.flavour, library.process, library.vdd, library.temperature);
+    let path = build.join("results").join(format!("{name}.csv"));
+    std::fs::create_dir_all(path.parent().unwrap())?;
+    let mut text = String::from("cell,state,when,supply_current_a,power_w,newton_iterations,transient_steps\n");
+    for cell in &library.cells {
+        for result in &cell.states {
+            writeln!(
+                text,
+                "{},{},{},{:.6e},{:.6e},{},{}",
+                cell.full_name,
+                result.state.label(),
+                result.state.when(),
+                result.supply_current,
+                result.power,
+                result.newton_iterations,
+                result.transient_steps
+            )?;
+        }
+    }
+    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))
+}
