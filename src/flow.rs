@@ -15,11 +15,9 @@ use std::time::Instant;
 
 pub const KIT: &str = "asap7";
 
-/// Each pin of cells.toml, and VDD and VSS, bound to the netlist's ports.
+/// Each pin of cells.toml, and VDD and VSS, bound to the netlist's ports by name.
 pub fn bind(spec: &CellSpec, subckt: &crate::netlist::Subckt) -> Result<BTreeMap<String, String>> {
-    let mut pins: Vec<&str> = spec.pins.iter().map(|p| p.name.as_str()).collect();
-    pins.push("VDD");
-    pins.push("VSS");
+    let pins: Vec<&str> = spec.pins.iter().map(|p| p.name.as_str()).collect();
     subckt.bind_pins(&pins)
 }
 

@@ -168,12 +168,13 @@ fn build<'a>(
 
     let mut free_index = BTreeMap::new();
     let mut names = Vec::new();
+    // Node names are compared ignoring case, as ngspice does
     let mut node = |name: &str| -> Node {
-        if let Some(i) = fixed_names.iter().position(|f| f == name) {
+        if let Some(i) = fixed_names.iter().position(|f| f.eq_ignore_ascii_case(name)) {
             return Node::Fixed(i);
         }
         let next = names.len();
-        let i = *free_index.entry(name.to_string()).or_insert_with(|| {
+        let i = *free_index.entry(name.to_ascii_lowercase()).or_insert_with(|| {
             names.push(name.to_string());
             next
         });
@@ -322,8 +323,8 @@ pub fn solve(case: &SolveCase) -> Result<StateResult> {
 
     // READ BACK
     let mut voltages = BTreeMap::new();
-    for (name, i) in &index {
-        voltages.insert(name.clone(), free[*i]);
+    for i in index.values() {
+        voltages.insert(circuit.names[*i].clone(), free[*i]);
     }
     for (name, value) in circuit.fixed_names.iter().zip(&circuit.fixed) {
         voltages.insert(name.clone(), *value);
@@ -331,8 +332,10 @@ pub fn solve(case: &SolveCase) -> Result<StateResult> {
     let expected = states::expected_levels(case.spec, case.state).with_context(|| context.clone())?;
     for (name, level) in &expected {
         let node = case.ports.get(name).unwrap_or(name);
-        let voltage = *voltages
-            .get(node)
+        let voltage = voltages
+            .iter()
+            .find(|(n, _)| n.eq_ignore_ascii_case(node))
+            .map(|(_, v)| *v)
             .with_context(|| format!("{context}: node {node} is not in the netlist"))?;
         let target = if *level { case.vdd } else { 0.0 };
         if (voltage - target).abs() > READBACK_SHARE * case.vdd {
