@@ -1,6 +1,9 @@
-use crate::config::{Flavour, Process};
-use anyhow::Result;
+use crate::config::{Flavour, Polarity, Process};
+use crate::liberty::{self, Item, UNIT_ATTRIBUTES};
+use anyhow::{anyhow, bail, Context, Result};
+use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
+use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 
 /// Units and nominal conditions of a shipped Liberty header, as written there.
@@ -37,27 +40,392 @@ pub struct Kit {
     pub switches: BTreeMap<String, ModelSwitches>,
 }
 
+/// The only kit the model cards, netlists and platform files are laid out for.
+pub const KIT_NAME: &str = "asap7";
+
 impl Kit {
     /// Finds the kit's files for one flavour and corner from $PDK_ROOT and $FLOW_HOME.
     /// Any missing file or header entry is an error that names it.
     pub fn locate(kit: &str, flavour: Flavour, process: Process) -> Result<Kit> {
-        unimplemented!("{kit} {flavour} {process}")
+        Kit::locate_in(
+            kit,
+            flavour,
+            process,
+            std::env::var_os("PDK_ROOT"),
+            std::env::var_os("FLOW_HOME"),
+        )
+    }
+
+    /// As locate, with the two roots given (None for an unset variable).
+    pub fn locate_in(
+        kit: &str,
+        flavour: Flavour,
+        process: Process,
+        pdk_root: Option<OsString>,
+        flow_home: Option<OsString>,
+    ) -> Result<Kit> {
+        if kit != KIT_NAME {
+            bail!("unknown kit '{kit}': only {KIT_NAME} is supported");
+        }
+        let pdk_root = root(pdk_root, "PDK_ROOT")?;
+        let flow_home = root(flow_home, "FLOW_HOME")?;
+
+        // PDK files
+        let pdk = pdk_root.join(KIT_NAME);
+        let card = existing(pdk.join("models/ngspice").join(format!("7nm_{}.pm", process.name())))?;
+        let osdi = existing(pdk.join("models/osdi/bsimcmg.osdi"))?;
+        let netlist = format!("asap7sc7p5t_28_{}", flavour.name());
+        let cdl = existing(pdk.join("netlist").join(format!("{netlist}.cdl")))?;
+        let sp = existing(pdk.join("netlist").join(format!("{netlist}.sp")))?;
+
+        // Platform files
+        let platform = flow_home.join("platforms").join(KIT_NAME);
+        let liberty_prefix = format!("asap7sc7p5t_SEQ_{}_{}_nldm_", flavour.liberty_tag(), process.name());
+        let shipped = single_match(&platform.join("lib/NLDM"), &liberty_prefix, ".lib")?;
+        let lef = single_match(&platform.join("lef"), &format!("{netlist}_1x_"), ".lef")?;
+
+        let header = read_header(&shipped)?;
+        let switches = read_switches(&card)?;
+        for polarity in [Polarity::N, Polarity::P] {
+            let model = flavour.model(polarity);
+            if !switches.contains_key(&model) {
+                bail!("model card {} has no model {model}", card.display());
+            }
+        }
+        let card_sha256 = sha256_file(&card)?;
+        Ok(Kit {
+            flavour,
+            process,
+            card,
+            card_sha256,
+            osdi,
+            cdl,
+            sp,
+            lef,
+            header,
+            switches,
+        })
     }
 }
 
-pub fn read_header(path: &Path) -> Result<LibertyHeader> {
-    unimplemented!("{}", path.display())
+fn root(value: Option<OsString>, variable: &str) -> Result<PathBuf> {
+    match value {
+        Some(value) if !value.is_empty() => Ok(PathBuf::from(value)),
+        _ => bail!("environment variable {variable} is not set"),
+    }
 }
 
-pub fn read_switches(card: &Path) -> Result<BTreeMap<String, ModelSwitches>> {
-    unimplemented!("{}", card.display())
+fn existing(path: PathBuf) -> Result<PathBuf> {
+    if path.is_file() {
+        Ok(path)
+    } else {
+        bail!("kit file {} is missing", path.display())
+    }
 }
+
+/// The one file of a folder whose name has the given start and end.
+fn single_match(folder: &Path, prefix: &str, suffix: &str) -> Result<PathBuf> {
+    let entries = std::fs::read_dir(folder).with_context(|| format!("cannot read folder {}", folder.display()))?;
+    let mut found = Vec::new();
+    for entry in entries {
+        let entry = entry.with_context(|| format!("cannot read folder {}", folder.display()))?;
+        let name = entry.file_name().to_string_lossy().into_owned();
+        if name.starts_with(prefix) && name.ends_with(suffix) {
+            found.push(entry.path());
+        }
+    }
+    found.sort();
+    match found.len() {
+        1 => Ok(found.remove(0)),
+        0 => bail!("no file {prefix}*{suffix} in {}", folder.display()),
+        _ => bail!(
+            "{} files match {prefix}*{suffix} in {}: {}",
+            found.len(),
+            folder.display(),
+            found.iter().map(|p| p.display().to_string()).collect::<Vec<_>>().join(", ")
+        ),
+    }
+}
+
+// SHIPPED LIBERTY HEADER
+
+pub fn read_header(path: &Path) -> Result<LibertyHeader> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let library = liberty::parse(&text, Some("cell")).with_context(|| format!("in {}", path.display()))?;
+    if library.kind != "library" {
+        bail!("{} does not start with a library group", path.display());
+    }
+
+    let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    for item in &library.items {
+        match item {
+            Item::Attribute { name, value, .. } => {
+                values.insert(name, value.clone());
+            }
+            Item::Complex { name, args, .. } if name == "capacitive_load_unit" => {
+                values.insert(name, args.join(","));
+            }
+            _ => {}
+        }
+    }
+    let mut take = |key: &str| {
+        values
+            .remove(key)
+            .ok_or_else(|| anyhow!("library header of {} has no {key}", path.display()))
+    };
+
+    let mut units = BTreeMap::new();
+    for key in UNIT_ATTRIBUTES {
+        units.insert(key.to_string(), take(key)?);
+    }
+    let number = |key: &str, text: String| -> Result<f64> {
+        text.parse()
+            .map_err(|_| anyhow!("{key} '{text}' in {} is not a number", path.display()))
+    };
+    let nom_voltage = number("nom_voltage", take("nom_voltage")?)?;
+    let nom_process = number("nom_process", take("nom_process")?)?;
+    Ok(LibertyHeader {
+        file: path.to_path_buf(),
+        units,
+        nom_voltage,
+        nom_process,
+    })
+}
+
+// MODEL CARD
+
+pub fn read_switches(card: &Path) -> Result<BTreeMap<String, ModelSwitches>> {
+    let text = std::fs::read_to_string(card).with_context(|| format!("cannot read model card {}", card.display()))?;
+
+    // Each .model with its continuation lines; other statements end a model
+    let mut models: Vec<(String, usize, String)> = Vec::new();
+    let mut open = false;
+    for (index, line) in text.lines().enumerate() {
+        let trimmed = line.trim_start();
+        if trimmed.starts_with('*') || trimmed.is_empty() {
+            continue;
+        }
+        if let Some(rest) = trimmed.strip_prefix('+') {
+            if open {
+                let body = &mut models.last_mut().expect("an open model").2;
+                body.push(' ');
+                body.push_str(rest);
+            }
+            continue;
+        }
+        let mut words = trimmed.split_whitespace();
+        open = words.next().is_some_and(|w| w.eq_ignore_ascii_case(".model"));
+        if open {
+            let name = words
+                .next()
+                .ok_or_else(|| anyhow!("{}:{}: .model without a name", card.display(), index + 1))?;
+            let body: Vec<&str> = words.collect();
+            models.push((name.to_string(), index + 1, body.join(" ")));
+        }
+    }
+
+    let mut switches = BTreeMap::new();
+    for (name, line, body) in &models {
+        let spaced = body.replace('=', " = ");
+        let words: Vec<&str> = spaced.split_whitespace().collect();
+        let mut parameters = BTreeMap::new();
+        for (index, word) in words.iter().enumerate() {
+            if *word == "=" && index > 0 && index + 1 < words.len() {
+                parameters.insert(words[index - 1].to_ascii_lowercase(), words[index + 1]);
+            }
+        }
+        let switch = |key: &str| -> Result<i64> {
+            let text = parameters.get(key).ok_or_else(|| {
+                anyhow!("model {name} at {}:{line} does not set {key}", card.display())
+            })?;
+            let value: f64 = text.parse().map_err(|_| {
+                anyhow!("{key} = {text} of model {name} at {}:{line} is not a number", card.display())
+            })?;
+            if value.fract() != 0.0 {
+                bail!("{key} = {text} of model {name} at {}:{line} is not a whole number", card.display());
+            }
+            Ok(value as i64)
+        };
+        let entry = ModelSwitches {
+            igcmod: switch("igcmod")?,
+            igbmod: switch("igbmod")?,
+            gidlmod: switch("gidlmod")?,
+        };
+        if switches.insert(name.clone(), entry).is_some() {
+            bail!("model {name} is defined twice in {}", card.display());
+        }
+    }
+    if switches.is_empty() {
+        bail!("model card {} has no .model", card.display());
+    }
+    Ok(switches)
+}
+
+// LEF
 
 /// Width times height of a LEF macro, in um2.
 pub fn lef_area(lef: &Path, macro_name: &str) -> Result<f64> {
-    unimplemented!("{} {macro_name}", lef.display())
+    let text = std::fs::read_to_string(lef).with_context(|| format!("cannot read LEF {}", lef.display()))?;
+    let mut inside = false;
+    let mut seen = false;
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name, ..] => {
+                inside = *name == macro_name;
+                seen |= inside;
+            }
+            ["END", name, ..] if inside && *name == macro_name => break,
+            ["SIZE", width, "BY", height, ..] if inside => {
+                let number = |text: &str| -> Result<f64> {
+                    text.parse()
+                        .map_err(|_| anyhow!("{}:{}: SIZE '{text}' is not a number", lef.display(), index + 1))
+                };
+                return Ok(number(width)? * number(height)?);
+            }
+            _ => {}
+        }
+    }
+    if seen {
+        bail!("macro {macro_name} in {} has no SIZE", lef.display());
+    }
+    bail!("LEF {} has no macro {macro_name}", lef.display())
 }
 
 pub fn sha256_file(path: &Path) -> Result<String> {
-    unimplemented!("{}", path.display())
+    let bytes = std::fs::read(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let digest = Sha256::digest(&bytes);
+    Ok(digest.iter().map(|byte| format!("{byte:02x}")).collect())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    }
+
+    fn platform() -> PathBuf {
+        let flow = std::env::var_os("FLOW_HOME").expect("FLOW_HOME must point at the flow for the kit tests");
+        PathBuf::from(flow).join("platforms").join(KIT_NAME)
+    }
+
+    fn message(result: Result<impl std::fmt::Debug>) -> String {
+        format!("{:#}", result.unwrap_err())
+    }
+
+    #[test]
+    fn unknown_kit_fails() {
+        let text = message(Kit::locate("nokit", Flavour::R, Process::TT));
+        assert!(text.contains("nokit"), "{text}");
+    }
+
+    #[test]
+    fn unset_roots_fail() {
+        let text = message(Kit::locate_in("asap7", Flavour::R, Process::TT, None, Some("/".into())));
+        assert!(text.contains("PDK_ROOT"), "{text}");
+        let text = message(Kit::locate_in("asap7", Flavour::R, Process::TT, Some("".into()), Some("/".into())));
+        assert!(text.contains("PDK_ROOT"), "{text}");
+        let text = message(Kit::locate_in("asap7", Flavour::R, Process::TT, Some("/".into()), None));
+        assert!(text.contains("FLOW_HOME"), "{text}");
+    }
+
+    #[test]
+    fn missing_file_is_named() {
+        let roots = case("kit");
+        let text = message(Kit::locate_in(
+            "asap7",
+            Flavour::R,
+            Process::TT,
+            Some(roots.clone().into()),
+            Some(roots.into()),
+        ));
+        assert!(text.contains("asap7/models/ngspice/7nm_TT.pm"), "{text}");
+    }
+
+    #[test]
+    fn locates_every_flavour_and_corner() {
+        for flavour in [Flavour::R, Flavour::L, Flavour::SL] {
+            for process in [Process::TT, Process::FF, Process::SS] {
+                let kit = Kit::locate("asap7", flavour, process).unwrap();
+                assert_eq!(kit.header.units["leakage_power_unit"], "1pW", "{flavour} {process}");
+            }
+        }
+    }
+
+    #[test]
+    fn locates_the_kit() {
+        let kit = Kit::locate("asap7", Flavour::L, Process::TT).unwrap();
+        assert!(kit.card.ends_with("models/ngspice/7nm_TT.pm"));
+        assert!(kit.cdl.ends_with("netlist/asap7sc7p5t_28_L.cdl"));
+        assert!(kit.sp.ends_with("netlist/asap7sc7p5t_28_L.sp"));
+        let shipped = kit.header.file.file_name().unwrap().to_string_lossy().into_owned();
+        assert!(shipped.starts_with("asap7sc7p5t_SEQ_LVT_TT_nldm_"), "{shipped}");
+        let lef = kit.lef.file_name().unwrap().to_string_lossy().into_owned();
+        assert!(lef.starts_with("asap7sc7p5t_28_L_1x_"), "{lef}");
+        assert_eq!(kit.card_sha256, sha256_file(&kit.card).unwrap());
+        assert_eq!(kit.card_sha256.len(), 64);
+        assert!(kit.switches.contains_key("nmos_lvt") && kit.switches.contains_key("pmos_lvt"));
+    }
+
+    #[test]
+    fn shipped_header() {
+        let path = single_match(&platform().join("lib/NLDM"), "asap7sc7p5t_SEQ_RVT_TT_nldm_", ".lib").unwrap();
+        let header = read_header(&path).unwrap();
+        let unit = |key: &str| header.units[key].as_str();
+        assert_eq!(unit("leakage_power_unit"), "1pW");
+        assert_eq!(unit("time_unit"), "1ps");
+        assert_eq!(unit("voltage_unit"), "1V");
+        assert_eq!(unit("current_unit"), "1mA");
+        assert_eq!(unit("pulling_resistance_unit"), "1kohm");
+        assert_eq!(unit("capacitive_load_unit"), "1,ff");
+        assert_eq!(header.units.len(), 6);
+        assert_eq!(header.nom_voltage, 0.7);
+        assert_eq!(header.nom_process, 1.0);
+    }
+
+    #[test]
+    fn header_without_nom_voltage_fails() {
+        let path = case("kit/header_no_nom_voltage.lib");
+        let text = message(read_header(&path));
+        assert!(text.contains("nom_voltage") && text.contains("header_no_nom_voltage.lib"), "{text}");
+    }
+
+    #[test]
+    fn cell_area() {
+        let lef = single_match(&platform().join("lef"), "asap7sc7p5t_28_R_1x_", ".lef").unwrap();
+        assert_eq!(lef_area(&lef, "DFFHQNx2_ASAP7_75t_R").unwrap(), 1.134 * 0.27);
+        let text = message(lef_area(&lef, "DFFHQNx9_ASAP7_75t_R"));
+        assert!(text.contains("DFFHQNx9_ASAP7_75t_R"), "{text}");
+    }
+
+    #[test]
+    fn card_switches() {
+        let pdk = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must point at the kit for the kit tests");
+        let card = PathBuf::from(pdk).join("asap7/models/ngspice/7nm_TT.pm");
+        let switches = read_switches(&card).unwrap();
+        for model in ["nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt"] {
+            assert_eq!(
+                switches[model],
+                ModelSwitches { igcmod: 1, igbmod: 0, gidlmod: 1 },
+                "{model}"
+            );
+        }
+    }
+
+    #[test]
+    fn card_without_switch_fails() {
+        let text = message(read_switches(&case("kit/card_no_gidlmod.pm")));
+        assert!(text.contains("gidlmod") && text.contains("pmos_rvt"), "{text}");
+    }
+
+    #[test]
+    fn checksum() {
+        assert_eq!(
+            sha256_file(&case("kit/abc.txt")).unwrap(),
+            "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
+        );
+        assert!(sha256_file(&case("kit/absent.txt")).is_err());
+    }
 }
