@@ -99,9 +99,13 @@ pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], flavour: Flavo
 
     let mut decoded = Vec::new();
     for cell in &library.cells {
-        let spec = by_name
-            .get(&cell.name)
-            .ok_or_else(|| anyhow!("cell {} of library {} is not one of the checked cells", cell.name, library.name))?;
+        let spec = by_name.get(&cell.name).ok_or_else(|| {
+            anyhow!(
+                "cell {} of library {} is not one of the checked cells",
+                cell.name,
+                library.name
+            )
+        })?;
         let context = || format!("cell {} of library {}", cell.name, library.name);
 
         let all = states::enumerate(spec).with_context(context)?;
@@ -111,7 +115,11 @@ pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], flavour: Flavo
                 .with_context(|| format!("when \"{when}\""))
                 .with_context(context)?;
             if !all.contains(&state) {
-                bail!("{}: \"{when}\" selects {}, which is not a state of the cell", context(), state.label());
+                bail!(
+                    "{}: \"{when}\" selects {}, which is not a state of the cell",
+                    context(),
+                    state.label()
+                );
             }
             if let Some(first) = seen.insert(state.clone(), when) {
                 bail!(
@@ -311,7 +319,11 @@ mod tests {
     }
 
     fn dff() -> CellSpec {
-        Cells::load(&project("cells.toml")).unwrap().get("DFFHQNx2").unwrap().clone()
+        Cells::load(&project("cells.toml"))
+            .unwrap()
+            .get("DFFHQNx2")
+            .unwrap()
+            .clone()
     }
 
     fn limits() -> WrittenLimits {
@@ -325,7 +337,11 @@ mod tests {
     fn library(spec: &CellSpec, written: &[f64]) -> ReadLibrary {
         let order = states::enumerate(spec).unwrap();
         assert_eq!(order.len(), written.len());
-        let attributes = [("leakage_power_unit", "1pW"), ("voltage_unit", "1V"), ("nom_voltage", "0.7")];
+        let attributes = [
+            ("leakage_power_unit", "1pW"),
+            ("voltage_unit", "1V"),
+            ("nom_voltage", "0.7"),
+        ];
         ReadLibrary {
             name: "otis_seq_R_tt_0p70v_25c".into(),
             attributes: attributes.iter().map(|(k, v)| (k.to_string(), v.to_string())).collect(),
@@ -361,9 +377,18 @@ mod tests {
     #[test]
     fn project_limits() {
         let limits = load_written_limits(&project("checks/limits.toml")).unwrap();
-        assert_eq!(limits, WrittenLimits { worst_error_pct: 5.0, floor_pa: 1.0 });
+        assert_eq!(
+            limits,
+            WrittenLimits {
+                worst_error_pct: 5.0,
+                floor_pa: 1.0
+            }
+        );
         assert!(message(parse_written_limits("[written_liberty]\nworst_error_pct = 5.0\n")).contains("floor_pa"));
-        assert!(message(parse_written_limits("[held_out]\nworst_error_pct = 5.0\nfloor_pa = 1.0\n")).contains("written_liberty"));
+        assert!(message(parse_written_limits(
+            "[held_out]\nworst_error_pct = 5.0\nfloor_pa = 1.0\n"
+        ))
+        .contains("written_liberty"));
         assert!(load_written_limits(&project("checks/absent.toml")).is_err());
     }
 
@@ -419,9 +444,19 @@ mod tests {
         let references = references(&spec, &FLAT);
 
         let mut read = library(&spec, &written);
-        let forward = compare_written(&decode_library(&read, &[&spec], Flavour::R).unwrap(), &references, &limits()).unwrap();
+        let forward = compare_written(
+            &decode_library(&read, &[&spec], Flavour::R).unwrap(),
+            &references,
+            &limits(),
+        )
+        .unwrap();
         read.cells[0].leakage.reverse();
-        let backward = compare_written(&decode_library(&read, &[&spec], Flavour::R).unwrap(), &references, &limits()).unwrap();
+        let backward = compare_written(
+            &decode_library(&read, &[&spec], Flavour::R).unwrap(),
+            &references,
+            &limits(),
+        )
+        .unwrap();
         assert_eq!(forward.worst.state, order[1]);
         assert_eq!(backward.worst.state, order[1]);
 
@@ -429,9 +464,19 @@ mod tests {
         written[1] = 1020.0;
         written[6] = 1030.0;
         let mut read = library(&spec, &written);
-        let forward = compare_written(&decode_library(&read, &[&spec], Flavour::R).unwrap(), &references, &limits()).unwrap();
+        let forward = compare_written(
+            &decode_library(&read, &[&spec], Flavour::R).unwrap(),
+            &references,
+            &limits(),
+        )
+        .unwrap();
         read.cells[0].leakage.reverse();
-        let backward = compare_written(&decode_library(&read, &[&spec], Flavour::R).unwrap(), &references, &limits()).unwrap();
+        let backward = compare_written(
+            &decode_library(&read, &[&spec], Flavour::R).unwrap(),
+            &references,
+            &limits(),
+        )
+        .unwrap();
         assert_eq!(forward.worst.state, order[6]);
         assert_eq!(backward.worst.state, order[6]);
     }
@@ -442,7 +487,10 @@ mod tests {
         let mut read = library(&spec, &FLAT);
         read.cells[0].leakage[4].0 = "CLK & & D".into();
         let text = message(decode_library(&read, &[&spec], Flavour::R));
-        assert!(text.contains("CLK & & D") && text.contains("DFFHQNx2_ASAP7_75t_R"), "{text}");
+        assert!(
+            text.contains("CLK & & D") && text.contains("DFFHQNx2_ASAP7_75t_R"),
+            "{text}"
+        );
     }
 
     #[test]
@@ -473,7 +521,10 @@ mod tests {
         let mut read = library(&spec, &FLAT);
         read.cells[0].leakage.remove(3);
         let text = message(decode_library(&read, &[&spec], Flavour::R));
-        assert!(text.contains("no leakage_power group") && text.contains(&order[3].label()), "{text}");
+        assert!(
+            text.contains("no leakage_power group") && text.contains(&order[3].label()),
+            "{text}"
+        );
     }
 
     #[test]
@@ -506,7 +557,9 @@ mod tests {
             "otis:kit_median",
             "Kit-Median",
         ] {
-            let text = message(check_pending_text(&format!("{ordinary}{key}   waiting for the reference runs\n")));
+            let text = message(check_pending_text(&format!(
+                "{ordinary}{key}   waiting for the reference runs\n"
+            )));
             assert!(text.contains("line 5") && text.contains(key), "{text}");
         }
 

@@ -142,7 +142,11 @@ fn single_match(folder: &Path, prefix: &str, suffix: &str) -> Result<PathBuf> {
             "{} files match {prefix}*{suffix} in {}: {}",
             found.len(),
             folder.display(),
-            found.iter().map(|p| p.display().to_string()).collect::<Vec<_>>().join(", ")
+            found
+                .iter()
+                .map(|p| p.display().to_string())
+                .collect::<Vec<_>>()
+                .join(", ")
         ),
     }
 }
@@ -235,14 +239,20 @@ pub fn read_switches(card: &Path) -> Result<BTreeMap<String, ModelSwitches>> {
             }
         }
         let switch = |key: &str| -> Result<i64> {
-            let text = parameters.get(key).ok_or_else(|| {
-                anyhow!("model {name} at {}:{line} does not set {key}", card.display())
-            })?;
+            let text = parameters
+                .get(key)
+                .ok_or_else(|| anyhow!("model {name} at {}:{line} does not set {key}", card.display()))?;
             let value: f64 = text.parse().map_err(|_| {
-                anyhow!("{key} = {text} of model {name} at {}:{line} is not a number", card.display())
+                anyhow!(
+                    "{key} = {text} of model {name} at {}:{line} is not a number",
+                    card.display()
+                )
             })?;
             if value.fract() != 0.0 {
-                bail!("{key} = {text} of model {name} at {}:{line} is not a whole number", card.display());
+                bail!(
+                    "{key} = {text} of model {name} at {}:{line} is not a whole number",
+                    card.display()
+                );
             }
             Ok(value as i64)
         };
@@ -325,7 +335,13 @@ mod tests {
     fn unset_roots_fail() {
         let text = message(Kit::locate_in("asap7", Flavour::R, Process::TT, None, Some("/".into())));
         assert!(text.contains("PDK_ROOT"), "{text}");
-        let text = message(Kit::locate_in("asap7", Flavour::R, Process::TT, Some("".into()), Some("/".into())));
+        let text = message(Kit::locate_in(
+            "asap7",
+            Flavour::R,
+            Process::TT,
+            Some("".into()),
+            Some("/".into()),
+        ));
         assert!(text.contains("PDK_ROOT"), "{text}");
         let text = message(Kit::locate_in("asap7", Flavour::R, Process::TT, Some("/".into()), None));
         assert!(text.contains("FLOW_HOME"), "{text}");
@@ -389,7 +405,10 @@ mod tests {
     fn header_without_nom_voltage_fails() {
         let path = case("kit/header_no_nom_voltage.lib");
         let text = message(read_header(&path));
-        assert!(text.contains("nom_voltage") && text.contains("header_no_nom_voltage.lib"), "{text}");
+        assert!(
+            text.contains("nom_voltage") && text.contains("header_no_nom_voltage.lib"),
+            "{text}"
+        );
     }
 
     #[test]
@@ -408,7 +427,11 @@ mod tests {
         for model in ["nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt"] {
             assert_eq!(
                 switches[model],
-                ModelSwitches { igcmod: 1, igbmod: 0, gidlmod: 1 },
+                ModelSwitches {
+                    igcmod: 1,
+                    igbmod: 0,
+                    gidlmod: 1
+                },
                 "{model}"
             );
         }

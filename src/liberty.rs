@@ -9,7 +9,7 @@ use std::fmt::Write;
 pub struct CellModel<'a> {
     pub spec: &'a CellSpec,
     pub full_name: String,
-    pub area: f64,                         // um2
+    pub area: f64,                          // um2
     pub capacitance: BTreeMap<String, f64>, // F, by input pin
     /// One result per state. Two results of one state are its hidden states, written as their mean.
     pub states: Vec<StateResult>,
@@ -188,8 +188,18 @@ pub fn write(library: &LibraryModel) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "library ({name}) {{")?;
     writeln!(out, "  delay_model : table_lookup;")?;
-    writeln!(out, "  capacitive_load_unit ({});", header_unit(header, "capacitive_load_unit")?)?;
-    for key in ["current_unit", "leakage_power_unit", "pulling_resistance_unit", "time_unit", "voltage_unit"] {
+    writeln!(
+        out,
+        "  capacitive_load_unit ({});",
+        header_unit(header, "capacitive_load_unit")?
+    )?;
+    for key in [
+        "current_unit",
+        "leakage_power_unit",
+        "pulling_resistance_unit",
+        "time_unit",
+        "voltage_unit",
+    ] {
         writeln!(out, "  {key} : \"{}\";", header_unit(header, key)?)?;
     }
     writeln!(out, "  voltage_map (VDD, {voltage});")?;
@@ -288,7 +298,10 @@ fn write_cell(out: &mut String, cell: &CellModel, power_scale: f64, capacitance_
         if let Some(preset) = &ff.preset {
             writeln!(out, "      preset : \"{preset}\";")?;
         }
-        for (key, value) in [("clear_preset_var1", &ff.clear_preset_var1), ("clear_preset_var2", &ff.clear_preset_var2)] {
+        for (key, value) in [
+            ("clear_preset_var1", &ff.clear_preset_var1),
+            ("clear_preset_var2", &ff.clear_preset_var2),
+        ] {
             if let Some(value) = value {
                 if !["L", "H", "N", "T", "X"].contains(&value.as_str()) {
                     bail!("{key} is '{value}'; it must be one of L, H, N, T or X");
@@ -428,7 +441,12 @@ fn read_cell(group: &Group) -> Result<ReadCell> {
                 let mut when = None;
                 let mut value = None;
                 for entry in &inner.items {
-                    if let Item::Attribute { name: key, value: text, line } = entry {
+                    if let Item::Attribute {
+                        name: key,
+                        value: text,
+                        line,
+                    } = entry
+                    {
                         let slot = match key.as_str() {
                             "when" => &mut when,
                             "value" => &mut value,
@@ -440,10 +458,10 @@ fn read_cell(group: &Group) -> Result<ReadCell> {
                         *slot = Some((text.clone(), *line));
                     }
                 }
-                let (when, _) = when
-                    .ok_or_else(|| anyhow!("line {}: leakage_power of cell {name} has no when", inner.line))?;
-                let (value, line) = value
-                    .ok_or_else(|| anyhow!("line {}: leakage_power of cell {name} has no value", inner.line))?;
+                let (when, _) =
+                    when.ok_or_else(|| anyhow!("line {}: leakage_power of cell {name} has no when", inner.line))?;
+                let (value, line) =
+                    value.ok_or_else(|| anyhow!("line {}: leakage_power of cell {name} has no value", inner.line))?;
                 leakage.push((when, parse_number(&value, line)?));
             }
             _ => {}
@@ -479,8 +497,16 @@ pub(crate) struct Group {
 
 #[derive(Clone, Debug, PartialEq)]
 pub(crate) enum Item {
-    Attribute { name: String, value: String, line: usize },
-    Complex { name: String, args: Vec<String>, line: usize },
+    Attribute {
+        name: String,
+        value: String,
+        line: usize,
+    },
+    Complex {
+        name: String,
+        args: Vec<String>,
+        line: usize,
+    },
     Group(Group),
 }
 
@@ -661,7 +687,10 @@ impl Parser<'_> {
                         return Ok(items);
                     }
                 }
-                other => bail!("line {line}: expected an attribute or group name, found {}", describe(&other)),
+                other => bail!(
+                    "line {line}: expected an attribute or group name, found {}",
+                    describe(&other)
+                ),
             }
         }
     }
@@ -694,11 +723,21 @@ impl Parser<'_> {
                 if matches!(self.peek()?, Some((Token::BraceOpen, _))) {
                     if depth == 1 && self.stop_at == Some(name.as_str()) {
                         self.stopped = true;
-                        return Ok(Item::Group(Group { kind: name, args, line, items: Vec::new() }));
+                        return Ok(Item::Group(Group {
+                            kind: name,
+                            args,
+                            line,
+                            items: Vec::new(),
+                        }));
                     }
                     self.next()?;
                     let items = self.items(depth + 1, Some((&name, line)))?;
-                    Ok(Item::Group(Group { kind: name, args, line, items }))
+                    Ok(Item::Group(Group {
+                        kind: name,
+                        args,
+                        line,
+                        items,
+                    }))
                 } else {
                     self.skip_semicolon()?;
                     Ok(Item::Complex { name, args, line })
@@ -778,7 +817,11 @@ mod tests {
     const POWERS: [f64; 8] = [250.0, 261.0, 285.0, 273.0, 230.0, 244.0, 298.0, 219.0];
 
     fn dff() -> CellSpec {
-        Cells::load(&project("cells.toml")).unwrap().get("DFFHQNx2").unwrap().clone()
+        Cells::load(&project("cells.toml"))
+            .unwrap()
+            .get("DFFHQNx2")
+            .unwrap()
+            .clone()
     }
 
     fn dff_model(spec: &CellSpec) -> CellModel<'_> {
@@ -826,9 +869,18 @@ mod tests {
 
     #[test]
     fn names() {
-        assert_eq!(library_name(Flavour::R, Process::TT, 0.7, 25.0), "otis_seq_R_tt_0p70v_25c");
-        assert_eq!(library_name(Flavour::SL, Process::TT, 0.7, -40.0), "otis_seq_SL_tt_0p70v_m40c");
-        assert_eq!(library_name(Flavour::L, Process::FF, 0.77, 0.0), "otis_seq_L_ff_0p77v_0c");
+        assert_eq!(
+            library_name(Flavour::R, Process::TT, 0.7, 25.0),
+            "otis_seq_R_tt_0p70v_25c"
+        );
+        assert_eq!(
+            library_name(Flavour::SL, Process::TT, 0.7, -40.0),
+            "otis_seq_SL_tt_0p70v_m40c"
+        );
+        assert_eq!(
+            library_name(Flavour::L, Process::FF, 0.77, 0.0),
+            "otis_seq_L_ff_0p77v_0c"
+        );
         assert_eq!(corner_name(Process::TT, 25.0), "tt_25");
         assert_eq!(corner_name(Process::TT, 90.0), "tt_90");
         assert_eq!(corner_name(Process::TT, -40.0), "tt_m40");
@@ -979,7 +1031,10 @@ mod tests {
         let header = header();
         let text = write(&library(
             &header,
-            vec![made_up_model(cells.get("DHLx1").unwrap()), made_up_model(cells.get("DFFASRHQNx1").unwrap())],
+            vec![
+                made_up_model(cells.get("DHLx1").unwrap()),
+                made_up_model(cells.get("DFFASRHQNx1").unwrap()),
+            ],
         ))
         .unwrap();
         assert!(text.contains("latch (IQ, IQN) {\n      enable : \"CLK\";\n      data_in : \"D\";\n    }"));
@@ -1010,7 +1065,10 @@ mod tests {
         let mut missing_state = dff_model(&spec);
         let lost = missing_state.states.remove(3).state;
         let text = message(write(&library(&header, vec![missing_state])));
-        assert!(text.contains(&lost.label()) && text.contains("DFFHQNx2_ASAP7_75t_R"), "{text}");
+        assert!(
+            text.contains(&lost.label()) && text.contains("DFFHQNx2_ASAP7_75t_R"),
+            "{text}"
+        );
 
         let mut missing_capacitance = dff_model(&spec);
         missing_capacitance.capacitance.remove("D");
@@ -1033,10 +1091,22 @@ mod tests {
 
     #[test]
     fn garbled_libraries_fail() {
-        garbled("library (a) {\n  cell (X) {\n    area : 1;\n  }\n", &["line 1", "unbalanced"]);
-        garbled("library (a) {\n  cell (X) {\n    area : 1;\n  }\n}\n}\n", &["line 6", "unbalanced"]);
-        garbled("library (a) {\n  cell (X) {\n    area : ;\n  }\n}\n", &["line 3", "area", "no value"]);
-        garbled("library (a) {\n  nom_voltage :\n}\n", &["line 2", "nom_voltage", "no value"]);
+        garbled(
+            "library (a) {\n  cell (X) {\n    area : 1;\n  }\n",
+            &["line 1", "unbalanced"],
+        );
+        garbled(
+            "library (a) {\n  cell (X) {\n    area : 1;\n  }\n}\n}\n",
+            &["line 6", "unbalanced"],
+        );
+        garbled(
+            "library (a) {\n  cell (X) {\n    area : ;\n  }\n}\n",
+            &["line 3", "area", "no value"],
+        );
+        garbled(
+            "library (a) {\n  nom_voltage :\n}\n",
+            &["line 2", "nom_voltage", "no value"],
+        );
         garbled(
             "library (a) {\n  cell (X) {\n    leakage_power () {\n      when : \"CLK\";\n    }\n  }\n}\n",
             &["line 3", "no value"],
@@ -1134,7 +1204,9 @@ mod tests {
     fn yosys_reads_the_library() {
         let path = write_scratch(&tools_library(), "yosys.lib");
         let text = run(
-            Command::new("yosys").args(["-Q", "-p"]).arg(format!("read_liberty -lib {}", path.display())),
+            Command::new("yosys")
+                .args(["-Q", "-p"])
+                .arg(format!("read_liberty -lib {}", path.display())),
             "yosys",
         );
         let lower = text.to_lowercase();
