@@ -2,7 +2,8 @@ use crate::config::{CellSpec, Cells, Flavour, Polarity, Process, RunConfig};
 use crate::kit::{self, Kit};
 use crate::liberty::{self, CellModel, LibraryModel};
 use crate::netlist::Library;
-use crate::reference::{self, CapacitanceCase};
+use crate::check;
+use crate::reference::{self, CapacitanceCase, ReferenceCase};
 use crate::solver::{self, Devices, SolveCase, StateResult};
 use crate::states;
 use crate::sweep;
@@ -171,4 +172,103 @@ fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
         }
     }
     std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+/// The written-Liberty check over every library of the run, and the pending list's rows.
+/// Returns whether everything passed; an error means a check could not run.
+pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pending: &Path) -> Result<bool> {
+    let mut passed = true;
+    let rows = check::check_pending(pending)?;
+    println!("pending list: {rows} rows, none names an accuracy check");
+
+    let limits = check::load_written_limits(limits)?;
+    let specs: Vec<&CellSpec> = config
+        .cells
+        .iter()
+        .map(|c| cells.get(c))
+        .collect::<Result<_>>()?;
+    let mut report = String::new();
+    for &flavour in &config.flavours {
+        for corner in &config.corners {
+            let kit = Kit::locate(KIT, flavour, corner.process)?;
+            let vdd = kit.header.nom_voltage;
+            let schematic = Library::parse_file(&kit.cdl)?;
+            for &temperature in &corner.temperatures {
+                let path = library_path(build, flavour, corner.process, vdd, temperature);
+                let text = std::fs::read_to_string(&path)
+                    .with_context(|| format!("cannot read written library {}", path.display()))?;
+                let library = liberty::read(&text).with_context(|| format!("in {}", path.display()))?;
+                let decoded = check::decode_library(&library, &specs, flavour)
+                    .with_context(|| format!("in {}", path.display()))?;
+
+                // REFERENCE RUNS
+                let started = Instant::now();
+                let done = std::sync::atomic::AtomicUsize::new(0);
+                let total = decoded.states.len();
+                let references = decoded
+                    .states
+                    .par_iter()
+                    .map(|entry| {
+                        let spec = specs
+                            .iter()
+                            .find(|s| s.full_name(flavour) == entry.cell)
+                            .with_context(|| format!("cell {} is not in the run", entry.cell))?;
+                        let subckt = schematic.get(&entry.cell)?;
+                        let ports = bind(spec, subckt)?;
+                        let result = reference::run_reference(
+                            &ReferenceCase {
+                                kit: &kit,
+                                subckt,
+                                ports: &ports,
+                                spec,
+                                state: &entry.state,
+                                temperature,
+                                vdd,
+                            },
+                            build,
+                        )?;
+                        let count = done.fetch_add(1, std::sync::atomic::Ordering::Relaxed) + 1;
+                        eprintln!("otis: reference {count}/{total} {} {}", entry.cell, entry.state.label());
+                        Ok(((entry.cell.clone(), entry.state.clone()), result.power))
+                    })
+                    .collect::<Result<BTreeMap<_, _>>>()?;
+                eprintln!(
+                    "otis: {total} reference states for {} in {:.1} s",
+                    path.display(),
+                    started.elapsed().as_secs_f64()
+                );
+
+                let outcome = check::compare_written(&decoded, &references, &limits)?;
+                println!("{}", outcome.summary());
+                for failure in &outcome.failures {
+                    println!(
+                        "  over the bound: {} {} written {:.4e} W, reference {:.4e} W ({:.2}%)",
+                        failure.cell,
+                        failure.state.label(),
+                        failure.written,
+                        failure.reference,
+                        100.0 * failure.share()
+                    );
+                }
+                writeln!(report, "{}", outcome.summary())?;
+                for entry in &decoded.states {
+                    let reference = references[&(entry.cell.clone(), entry.state.clone())];
+                    writeln!(
+                        report,
+                        "  {} {} written {:.4e} W reference {:.4e} W error {:+.3}%",
+                        entry.cell,
+                        entry.state.label(),
+                        entry.written,
+                        reference,
+                        100.0 * (entry.written - reference) / reference
+                    )?;
+                }
+                passed &= outcome.pass();
+            }
+        }
+    }
+    let path = build.join("check").join("written_liberty.txt");
+    std::fs::create_dir_all(path.parent().unwrap())?;
+    std::fs::write(&path, report)?;
+    Ok(passed)
 }

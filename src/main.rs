@@ -2,7 +2,7 @@ use anyhow::Result;
 use otis::config::{Cells, RunConfig};
 use otis::flow;
 use clap::{Parser, Subcommand};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
 #[command(name = "otis", version, about = "State-dependent leakage of the ASAP7 sequential cells")]
@@ -41,7 +41,22 @@ fn main() -> Result<()> {
             let cells = Cells::load(&cells)?;
             flow::run(&config, &cells, &build)?;
         }
-        Command::Check { config, cells, build } => unimplemented!("{config:?} {cells:?} {build:?}"),
+        Command::Check { config, cells, build } => {
+            let config = RunConfig::load(&config)?;
+            let cells = Cells::load(&cells)?;
+            let passed = flow::check(
+                &config,
+                &cells,
+                &build,
+                Path::new("checks/limits.toml"),
+                Path::new("signoff/pending"),
+            )?;
+            if !passed {
+                eprintln!("otis check: FAIL");
+                std::process::exit(1);
+            }
+            println!("otis check: PASS");
+        }
     }
     Ok(())
 }

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by working concrete cases through it. Each row
+gives the failing case, its severity, the fix taken (or the reason for none) and the test or run
+that now covers it. Rows P1 to P6 came from planning probes on this machine, F1 to F11 from the
+first review, and R1 and R2 from a second review of the plan. A part that is not built yet says
+so and stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - ngspice with the kit's model reads 0.56 to 0.80 of the shipped INVx1 leakage, so the 25%
+       kit median cannot hold for L and SL.
+     - high
+     - A committed INVx1 offset study gives one class bound (at most 50%), with the medians
+       printed beside the 25% goal.
+     - Not built yet (plan:kit-comparison).
+   * - P2
+     - A table in Vgs and Vds alone misses the body bias of a stack's upper device (Id +12%,
+       Ib +35% at Vbs = -0.1 V).
+     - high
+     - Tables in Vgs, Vds and Vbs for Id, Ig and Ib.
+     - decks/sweep.sp; table unit tests off the grid in every axis.
+   * - P3
+     - A DC operating point with .nodeset returns the same state for both stored values.
+     - high
+     - Reference by a Gear transient that writes and holds the state, 0.1 fF on every node,
+       state read back.
+     - decks/reference.sp; read-back in reference.rs.
+   * - P4
+     - OpenSTA takes a positive IQ literal in a `when` as always 1.
+     - medium
+     - The stored state is written last and negated (!IQ, !IQN).
+     - states.rs `when` tests; the written-Liberty check decodes every group.
+   * - P5
+     - Yosys abc with the kit's Liberty stops with "ABC failed with status B".
+     - medium
+     - The STA design maps with dfflibmap and cells instanced by name.
+     - Not built yet (plan:yosys-mapping).
+   * - P6
+     - The sign-off leakage check allows a factor of 1.35; an IQ and IQN exchange moves a state
+       by about 9%.
+     - medium
+     - The written-Liberty check at 5% and a planted IQ/IQN fault.
+     - check.rs tests; the planted fault in signoff/otis.toml.
+   * - F1
+     - The 90 degC library matched nom_temperature to the shipped 25 degC header.
+     - high
+     - Units, nom_voltage and nom_process are matched; temperature and operating conditions are
+       the run's and equal the sign-off corner's.
+     - kit.rs and liberty.rs tests; sign-off corner tt_90.
+   * - F2
+     - States whose IQ differs from next_state cannot be selected by pin activity in OpenSTA.
+     - high
+     - report_power checks the selectable states; the written-Liberty check covers all.
+     - Written-Liberty check; report_power not built yet (plan:report-power).
+   * - F3
+     - Pin capacitance on the .cdl misses about 0.18 fF of wiring on CLK.
+     - high
+     - Capacitance by charge over swing on the kit's .sp.
+     - decks/pincap.sp; sign-off capacitance items.
+   * - F4
+     - RESETn against RESETN, and ICGx1's port orders differ between .cdl and .sp.
+     - medium
+     - Pins bound by name ignoring case; an unknown pin stops the run; decks use each
+       netlist's own port order.
+     - netlist.rs binding tests on both ICGx1 orders and on DFFASRHQNx1.
+   * - F5
+     - A rail node held by an on device sits 1 to 3 mV off its rail with asinh interpolation
+       from Vds = 0.
+     - high
+     - Conductance form below four thermal voltages of Vds.
+     - table.rs conductance-region tests; solver rail-node test.
+   * - F6
+     - Log interpolation against 1/T loses the sign of a negative or zero current.
+     - high
+     - Temperature blend in the compressed form; library temperatures on the grid.
+     - Not built yet (plan:temperature-grid).
+   * - F7
+     - Two samples 1 us apart accept a 2% error on a floating node with a 10 us time constant.
+     - medium
+     - Remainder test on three samples below 0.5%; node capacitors of 0.1 fF.
+     - reference.rs settling tests.
+   * - F8
+     - An interpolation test on data that is not multilinear in the stored quantity either fails
+       or bypasses the production look-up.
+     - medium
+     - Test data multilinear in the stored quantity, through the production look-up.
+     - table.rs interpolation tests.
+   * - F9
+     - CI priced on 8 cores; planted faults re-running every reference.
+     - high
+     - Budget on 2 cores; reference results cached by their inputs.
+     - reference.rs cache; CI time in the closing note of each landing.
+   * - F10
+     - 54 libraries at the next release overrun CI.
+     - high, next release
+     - A per-landing sample of states per library; full sets in make release.
+     - Not built yet (plan:next-release:corners).
+   * - F11
+     - A class bound from the INVx1 offset alone fails a cell that meets each part's bound.
+     - medium
+     - Class bound 50%, from the measured offset plus the 5% to the reference.
+     - Not built yet (plan:kit-comparison).
+   * - R1
+     - DFFASRHQNx1 held in reset with D = 1: the transistors force IQ = 0, OpenSTA takes IQ from
+       next_state and ignores clear, so no `when` is true and report_power cannot return the
+       state's value (six such states with clear or preset asserted).
+     - high
+     - Where clear or preset forces IQ, the same value goes under both !IQ and !IQN, both decode
+       to the forced state, and the six states join the report_power check.
+     - Not built yet (plan:forced-states).
+   * - R2
+     - Two exponentials of opposite sign (I = 100 - 10 exp(-t/10us) + 10 exp(-t/1us) pA) pass
+       the three-sample remainder test at 3 us while 6.9% from DC.
+     - high
+     - The hold doubles until two successive doublings each move the supply current by less
+       than 0.5%, and a ratio r outside 0 to 1 is rejected.
+     - reference.rs settling test on this case.
