@@ -1,10 +1,33 @@
 use crate::config::CellSpec;
-use crate::kit::Kit;
+use crate::kit::{sha256_file, Kit};
 use crate::netlist::{Library, Subckt};
-use crate::states::State;
-use anyhow::Result;
+use crate::spice::{fill_template, measures, ngspice_version, run_deck};
+use crate::states::{enumerate, expected_levels, write_sequence, State};
+use anyhow::{bail, ensure, Context, Result};
+use serde::{Deserialize, Serialize};
+use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
+
+const REFERENCE_DECK: &str = include_str!("../decks/reference.sp");
+const PINCAP_DECK: &str = include_str!("../decks/pincap.sp");
+
+// STIMULUS
+const VECTOR_PERIOD: f64 = 500e-12; // each vector of a write sequence
+const EDGE: f64 = 5e-12;
+const TIME_STEP: f64 = 1e-12;
+const NODE_CAP: f64 = 0.1e-15;
+const OUTPUT_LOAD: f64 = 0.1e-15;
+const WRONG_LEVEL: f64 = 0.1; // of VDD
+
+// PIN CAPACITANCE EDGE
+const PINCAP_PERIOD: f64 = 200e-12; // each vector, and the wait after each edge
+const RAMP: f64 = 20e-12; // 0 to 100 %
+                          // The charge is taken until 100 ps after the ramp ends, because the .sp's input wiring goes on
+                          // charging the gates after the pin has arrived. Over the ramp alone CLK of DFFHQNx2 read 0.38 fF
+                          // where the longer window reads 0.47 fF (a 400 ps window reads the same).
+const CHARGE_WINDOW: f64 = 120e-12; // from the start of the ramp
+const PINCAP_MAX_STEP: f64 = 10e-12;
 
 /// One state of one cell, simulated directly on the kit's .cdl.
 pub struct ReferenceCase<'a> {
@@ -30,10 +53,528 @@ pub struct ReferenceResult {
     pub hold: f64,
 }
 
+// SETTLING
+
+/// Largest relative change of a doubling, and largest relative remainder, that count as settled.
+pub const SETTLED: f64 = 0.005;
+
+/// A change of the supply current of at most this counts as zero, A. It lies above the scatter
+/// between time points of a settled run, which was at most 0.075 pA rms in the DFFHQNx2 probes
+/// at 25 and 90 C.
+pub const RESOLUTION: f64 = 0.2e-12;
+
+/// Hold times t_k = first * 2^k, k = 0 to doublings, counted from the end of the last edge.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Schedule {
+    pub first: f64,
+    pub doublings: u32,
+}
+
+impl Schedule {
+    pub const REFERENCE: Schedule = Schedule {
+        first: 2e-6,
+        doublings: 8,
+    };
+
+    pub fn hold(&self, k: u32) -> f64 {
+        self.first * 2f64.powi(k as i32)
+    }
+
+    /// Sample points in units of first / 3, ascending: every t_k / 3 and t_k, and 2 t_K / 3.
+    /// As integers, each check finds its samples without comparing floating-point times.
+    fn points(&self) -> Vec<u64> {
+        let mut points: Vec<u64> = (0..=self.doublings + 1)
+            .map(|k| 1u64 << k)
+            .chain((0..=self.doublings).map(|k| 3u64 << k))
+            .collect();
+        points.sort_unstable();
+        points
+    }
+
+    /// Sample times after the start of the hold, s, ascending.
+    pub fn times(&self) -> Vec<f64> {
+        self.points()
+            .iter()
+            .map(|&point| point as f64 * self.first / 3.0)
+            .collect()
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Settled {
+    /// k of the accepted hold t_k.
+    pub doubling: u32,
+    pub hold: f64,
+    /// Index of t_k in Schedule::times.
+    pub sample: usize,
+    pub current: f64,
+}
+
+/// The first hold t_k (k >= 2) at which the supply current counts as settled:
+/// - each of the two doublings t_(k-2) to t_(k-1) and t_(k-1) to t_k changed the current by at
+///   most RESOLUTION or by less than SETTLED of the later value, and
+/// - the three samples at t_k / 3, 2 t_k / 3 and t_k leave a remainder (see `remainder`) below
+///   SETTLED of the current at t_k.
+///
+/// `currents` holds the supply current at each of `schedule.times()`.
+pub fn settle(schedule: &Schedule, currents: &[f64]) -> Result<Settled> {
+    let points = schedule.points();
+    ensure!(
+        currents.len() == points.len(),
+        "{} supply current samples for a schedule of {}",
+        currents.len(),
+        points.len()
+    );
+    if let Some(bad) = currents.iter().find(|value| !value.is_finite()) {
+        bail!("a supply current sample is {bad}");
+    }
+    let index = |point: u64| {
+        points
+            .binary_search(&point)
+            .expect("sample point of the schedule")
+    };
+    let at = |point: u64| currents[index(point)];
+
+    let mut reason = String::from("fewer than three holds");
+    for k in 2..=schedule.doublings {
+        let holds = [at(3 << (k - 2)), at(3 << (k - 1)), at(3 << k)];
+        let thirds = [at(1 << k), at(1 << (k + 1)), at(3 << k)];
+        match judge(holds, thirds) {
+            Ok(()) => {
+                return Ok(Settled {
+                    doubling: k,
+                    hold: schedule.hold(k),
+                    sample: index(3 << k),
+                    current: at(3 << k),
+                })
+            }
+            Err(why) => reason = why,
+        }
+    }
+    bail!(
+        "the supply current did not settle within {} doublings of a {:.3} us hold; at {:.3} us {reason}",
+        schedule.doublings,
+        schedule.first * 1e6,
+        schedule.hold(schedule.doublings) * 1e6
+    )
+}
+
+/// Whether the hold ending at holds[2] (which equals thirds[2]) counts as settled, with the reason
+/// when it does not. `holds` are the currents at t_(k-2), t_(k-1) and t_k, `thirds` at t_k / 3,
+/// 2 t_k / 3 and t_k.
+pub fn judge(holds: [f64; 3], thirds: [f64; 3]) -> Result<(), String> {
+    for pair in holds.windows(2) {
+        let change = pair[1] - pair[0];
+        if change.abs() > RESOLUTION && change.abs() >= SETTLED * pair[1].abs() {
+            return Err(format!(
+                "a doubling of the hold changed the supply current by {:.3} %",
+                100.0 * change / pair[1]
+            ));
+        }
+    }
+    let left = remainder(thirds)?;
+    if left < SETTLED * thirds[2].abs() {
+        Ok(())
+    } else {
+        Err(format!(
+            "the three-sample remainder is {:.3} % of the supply current",
+            100.0 * left / thirds[2].abs()
+        ))
+    }
+}
+
+/// Change still to come after the last of three equally spaced samples, |dI2 r / (1 - r)| with
+/// dI1 and dI2 the two steps and r = dI2 / dI1, as for a single exponential. A second step of at
+/// most RESOLUTION counts as zero and leaves nothing to come. Otherwise r must lie strictly between
+/// 0 and 1, because a current that turns or speeds up is not a single decay.
+pub fn remainder(samples: [f64; 3]) -> Result<f64, String> {
+    let first = samples[1] - samples[0];
+    let second = samples[2] - samples[1];
+    if second.abs() <= RESOLUTION {
+        return Ok(0.0);
+    }
+    let ratio = second / first;
+    if !(ratio > 0.0 && ratio < 1.0) {
+        return Err(format!(
+            "the three-sample ratio r = {ratio:.4} lies outside 0 to 1"
+        ));
+    }
+    Ok((second * ratio / (1.0 - ratio)).abs())
+}
+
+// REFERENCE DECK
+
+/// Everything one reference deck needs, already taken from the kit, netlist and cells.toml.
+#[derive(Clone, Debug)]
+pub struct ReferencePlan {
+    pub title: String,
+    pub card: PathBuf,
+    pub osdi: PathBuf,
+    pub temperature: f64,
+    pub vdd: f64,
+    /// The subcircuit as ngspice reads it, with its node capacitors.
+    pub netlist: String,
+    pub cell: String,
+    /// Deck node on each port of the subcircuit, in the netlist's own port order.
+    pub port_nodes: Vec<String>,
+    /// Pins in cells.toml order.
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    /// Input vectors that write the state, the last one held.
+    pub sequence: Vec<BTreeMap<String, bool>>,
+    /// Output pins and storage nodes with the level the state needs (true for VDD).
+    pub expected: BTreeMap<String, bool>,
+    pub schedule: Schedule,
+}
+
+impl ReferencePlan {
+    fn hold_start(&self) -> f64 {
+        (self.sequence.len().max(1) - 1) as f64 * VECTOR_PERIOD + EDGE
+    }
+
+    fn stop(&self) -> f64 {
+        self.hold_start() + self.schedule.hold(self.schedule.doublings)
+    }
+
+    /// Deck node of each expected level, in the order of `expected`.
+    fn probes(&self) -> Vec<String> {
+        self.expected
+            .keys()
+            .map(|name| probe_node(name, &self.inputs, &self.outputs))
+            .collect()
+    }
+}
+
+pub fn reference_deck(plan: &ReferencePlan) -> Result<String> {
+    ensure!(!plan.sequence.is_empty(), "the write sequence is empty");
+    let low = -plan.vdd;
+    let mut sources = Vec::new();
+    for pin in &plan.inputs {
+        let levels = sequence_levels(&plan.sequence, pin)?;
+        sources.push(format!(
+            "V{} {} 0 pwl({})",
+            pin_node(pin),
+            pin_node(pin),
+            pwl(&write_points(&levels, low, 0.0))
+        ));
+    }
+    let loads: Vec<String> = plan
+        .outputs
+        .iter()
+        .map(|pin| format!("cload_{0} {0} vss {1:e}", pin_node(pin), OUTPUT_LOAD))
+        .collect();
+
+    let mut vectors = Vec::new();
+    for (i, pin) in plan.inputs.iter().enumerate() {
+        vectors.push(format!("let input{i} = -i(v{})", pin_node(pin)));
+    }
+    for (n, node) in plan.probes().iter().enumerate() {
+        vectors.push(format!("let probe{n} = v({node}) - v(vss)"));
+    }
+
+    let start = plan.hold_start();
+    let mut lines = Vec::new();
+    for (j, time) in plan.schedule.times().iter().enumerate() {
+        let at = start + time;
+        lines.push(format!(
+            "meas tran supply_{j} find supply at={}",
+            seconds(at)
+        ));
+        for i in 0..plan.inputs.len() {
+            lines.push(format!(
+                "meas tran input{i}_{j} find input{i} at={}",
+                seconds(at)
+            ));
+        }
+    }
+    for n in 0..plan.expected.len() {
+        lines.push(format!(
+            "meas tran level{n} find probe{n} at={}",
+            seconds(plan.stop())
+        ));
+    }
+
+    let values = BTreeMap::from([
+        ("TITLE", plan.title.clone()),
+        ("CARD", plan.card.display().to_string()),
+        ("OSDI", plan.osdi.display().to_string()),
+        ("TEMPERATURE", format!("{}", plan.temperature)),
+        ("NETLIST", plan.netlist.trim_end().to_string()),
+        ("VSS", format!("{low}")),
+        ("SOURCES", sources.join("\n")),
+        ("INSTANCE", instance(&plan.port_nodes, &plan.cell)),
+        ("LOADS", loads.join("\n")),
+        ("STEP", seconds(TIME_STEP)),
+        ("STOP", seconds(plan.stop())),
+        ("MAXSTEP", seconds(plan.schedule.first / 2.0)),
+        ("VECTORS", vectors.join("\n")),
+        ("GUARDS", guards(&lines)),
+        ("MEASURES", lines.join("\n")),
+    ]);
+    fill_template(REFERENCE_DECK, &values)
+}
+
+/// Measured values of one reference run, in the deck's order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Readings {
+    /// Supply current at each sample time.
+    pub supply: Vec<f64>,
+    /// Current of each input at each sample time, by input then sample.
+    pub inputs: Vec<Vec<f64>>,
+    /// Each expected node's level above VSS at the end of the run.
+    pub levels: Vec<f64>,
+}
+
+pub fn read_reference(plan: &ReferencePlan, output: &str) -> Result<Readings> {
+    let values = measures(output);
+    let samples = plan.schedule.times().len();
+    let supply = (0..samples)
+        .map(|j| measure(&values, &format!("supply_{j}")))
+        .collect::<Result<Vec<_>>>()?;
+    let inputs = (0..plan.inputs.len())
+        .map(|i| {
+            (0..samples)
+                .map(|j| measure(&values, &format!("input{i}_{j}")))
+                .collect::<Result<Vec<_>>>()
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let levels = (0..plan.expected.len())
+        .map(|n| measure(&values, &format!("level{n}")))
+        .collect::<Result<Vec<_>>>()?;
+    Ok(Readings {
+        supply,
+        inputs,
+        levels,
+    })
+}
+
+/// Settles the supply current, reads the state back and forms the power.
+pub fn evaluate_reference(plan: &ReferencePlan, readings: &Readings) -> Result<ReferenceResult> {
+    ensure!(
+        readings.inputs.len() == plan.inputs.len() && readings.levels.len() == plan.expected.len(),
+        "the readings do not match the deck's inputs and nodes"
+    );
+    let settled = settle(&plan.schedule, &readings.supply)?;
+
+    for ((name, &high), &level) in plan.expected.iter().zip(&readings.levels) {
+        check_level(name, high, level, plan.vdd)?;
+    }
+
+    let last = plan
+        .sequence
+        .last()
+        .context("the write sequence is empty")?;
+    let mut input_currents = BTreeMap::new();
+    let mut power = plan.vdd * settled.current;
+    for (pin, currents) in plan.inputs.iter().zip(&readings.inputs) {
+        let current = currents[settled.sample];
+        let high = *last
+            .get(pin)
+            .with_context(|| format!("the last vector gives no value for pin {pin}"))?;
+        if high {
+            power += plan.vdd * current;
+        }
+        input_currents.insert(pin.clone(), current);
+    }
+    Ok(ReferenceResult {
+        supply_current: settled.current,
+        input_currents,
+        power,
+        hold: settled.hold,
+    })
+}
+
+/// Writes, runs and judges one reference deck in `folder`.
+pub fn simulate_reference(plan: &ReferencePlan, folder: &Path) -> Result<ReferenceResult> {
+    let deck = reference_deck(plan)?;
+    let run = run_deck(folder, "reference.sp", &deck)?;
+    let readings = read_reference(plan, &run.output)
+        .with_context(|| format!("in the output of {}", folder.display()))?;
+    evaluate_reference(plan, &readings)
+}
+
 /// Runs or reuses from the cache under build/ the direct ngspice run of one state.
 pub fn run_reference(case: &ReferenceCase, build: &Path) -> Result<ReferenceResult> {
-    unimplemented!("{} {}", case.subckt.name, build.display())
+    let label = case.state.label();
+    let context = format!(
+        "reference run of {} ({}, {}, {} C) in state {label}",
+        case.subckt.name, case.kit.flavour, case.kit.process, case.temperature
+    );
+    reference_cached(case, &label, build).context(context)
 }
+
+fn reference_cached(case: &ReferenceCase, label: &str, build: &Path) -> Result<ReferenceResult> {
+    let plan = reference_plan(case, label)?;
+    let deck = reference_deck(&plan)?;
+    let key = CacheKey {
+        cell: case.subckt.name.clone(),
+        flavour: case.kit.flavour.name().to_string(),
+        corner: case.kit.process.name().to_string(),
+        temperature: case.temperature,
+        state: label.to_string(),
+        netlist_sha256: sha256_file(&case.subckt.file)?,
+        card_sha256: case.kit.card_sha256.clone(),
+        osdi_sha256: sha256_file(&case.kit.osdi)?,
+        deck_sha256: sha256_text(&deck),
+        ngspice: ngspice_version()?,
+    };
+    let folder = build.join("reference");
+    let cache = folder.join(format!("{}.toml", key.stem()));
+    if let Some(result) = read_cache(&cache, &key, &plan.inputs) {
+        return Ok(result);
+    }
+
+    let run_folder = folder.join("runs").join(key.stem());
+    if run_folder.exists() {
+        std::fs::remove_dir_all(&run_folder)
+            .with_context(|| format!("cannot clear run folder {}", run_folder.display()))?;
+    }
+    let result = simulate_reference(&plan, &run_folder)?;
+    write_cache(&cache, &key, &result)?;
+    Ok(result)
+}
+
+fn reference_plan(case: &ReferenceCase, label: &str) -> Result<ReferencePlan> {
+    let ground = port(case.ports, "VSS")?;
+    let sequence = write_sequence(case.spec, case.state)?;
+    let last = sequence.last().context("the write sequence is empty")?;
+    for (pin, value) in &case.state.inputs {
+        ensure!(
+            last.get(pin) == Some(value),
+            "the write sequence does not end on the state's value of {pin}"
+        );
+    }
+    Ok(ReferencePlan {
+        title: format!(
+            "{} {} {} C {label}",
+            case.subckt.name, case.kit.process, case.temperature
+        ),
+        card: case.kit.card.clone(),
+        osdi: case.kit.osdi.clone(),
+        temperature: case.temperature,
+        vdd: case.vdd,
+        netlist: case.subckt.to_ngspice(Some((NODE_CAP, ground))),
+        cell: case.subckt.name.clone(),
+        port_nodes: port_nodes(&case.subckt.ports, case.ports)?,
+        inputs: case.spec.inputs().map(|pin| pin.name.clone()).collect(),
+        outputs: case.spec.outputs().map(|pin| pin.name.clone()).collect(),
+        sequence,
+        expected: expected_levels(case.spec, case.state)?,
+        schedule: Schedule::REFERENCE,
+    })
+}
+
+// RESULT CACHE
+
+/// Everything a cached reference result depends on. The deck's checksum covers the converted
+/// netlist, write sequence, schedule, supply and temperature.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CacheKey {
+    pub cell: String,
+    pub flavour: String,
+    pub corner: String,
+    pub temperature: f64,
+    pub state: String,
+    pub netlist_sha256: String,
+    pub card_sha256: String,
+    pub osdi_sha256: String,
+    pub deck_sha256: String,
+    pub ngspice: String,
+}
+
+impl CacheKey {
+    /// File stem of the cache entry and of the run folder.
+    pub fn stem(&self) -> String {
+        format!(
+            "{}_{}_{}_{}C_{}",
+            self.cell,
+            self.flavour,
+            self.corner.to_ascii_lowercase(),
+            self.temperature,
+            self.state
+        )
+    }
+}
+
+#[derive(Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CacheFile {
+    key: CacheKey,
+    result: CachedResult,
+}
+
+#[derive(Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CachedResult {
+    supply_current: f64,
+    power: f64,
+    hold: f64,
+    input_currents: BTreeMap<String, f64>,
+}
+
+/// The cached result when the file parses, records exactly `key` and holds a current for exactly
+/// the cell's `inputs`. Anything else is rerun.
+pub fn read_cache(path: &Path, key: &CacheKey, inputs: &[String]) -> Option<ReferenceResult> {
+    let text = std::fs::read_to_string(path).ok()?;
+    let file: CacheFile = toml::from_str(&text).ok()?;
+    if &file.key != key {
+        return None;
+    }
+    let result = file.result;
+    if !result
+        .input_currents
+        .keys()
+        .eq(inputs.iter().collect::<std::collections::BTreeSet<_>>())
+    {
+        return None;
+    }
+    let values = [result.supply_current, result.power, result.hold];
+    if !values
+        .iter()
+        .chain(result.input_currents.values())
+        .all(|value| value.is_finite())
+    {
+        return None;
+    }
+    Some(ReferenceResult {
+        supply_current: result.supply_current,
+        input_currents: result.input_currents,
+        power: result.power,
+        hold: result.hold,
+    })
+}
+
+pub fn write_cache(path: &Path, key: &CacheKey, result: &ReferenceResult) -> Result<()> {
+    let file = CacheFile {
+        key: key.clone(),
+        result: CachedResult {
+            supply_current: result.supply_current,
+            power: result.power,
+            hold: result.hold,
+            input_currents: result.input_currents.clone(),
+        },
+    };
+    let text = toml::to_string(&file).context("cannot write the reference cache entry")?;
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent)
+            .with_context(|| format!("cannot make {}", parent.display()))?;
+    }
+    // Write beside and rename, so a parallel or broken run never leaves half a file.
+    let partial = path.with_extension("toml.partial");
+    std::fs::write(&partial, text)
+        .with_context(|| format!("cannot write {}", partial.display()))?;
+    std::fs::rename(&partial, path).with_context(|| format!("cannot write {}", path.display()))
+}
+
+fn sha256_text(text: &str) -> String {
+    Sha256::digest(text.as_bytes())
+        .iter()
+        .map(|byte| format!("{byte:02x}"))
+        .collect()
+}
+
+// PIN CAPACITANCE
 
 /// One input pin's capacitance on the kit's extracted .sp, by charge over swing, F.
 pub struct CapacitanceCase<'a> {
@@ -46,6 +587,961 @@ pub struct CapacitanceCase<'a> {
     pub vdd: f64,
 }
 
+/// One state of the other inputs and IQ, written before an edge of the measured pin.
+#[derive(Clone, Debug)]
+pub struct Segment {
+    pub state: String,
+    pub sequence: Vec<BTreeMap<String, bool>>,
+    /// Output pins with the level the state needs (true for VDD).
+    pub outputs: BTreeMap<String, bool>,
+}
+
+#[derive(Clone, Debug)]
+pub struct CapacitancePlan {
+    pub title: String,
+    pub card: PathBuf,
+    pub osdi: PathBuf,
+    pub temperature: f64,
+    pub vdd: f64,
+    /// Every subcircuit of the cell's closure as ngspice reads it.
+    pub netlist: String,
+    pub cell: String,
+    pub port_nodes: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub pin: String,
+    pub segments: Vec<Segment>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct EdgeCapacitance {
+    pub state: String,
+    pub rising: bool,
+    pub farads: f64,
+}
+
+struct SegmentTimes {
+    start: f64,
+    edge: f64,
+}
+
+impl CapacitancePlan {
+    /// Each segment holds its vectors for one period each, then the pin's edge, then one period.
+    fn timeline(&self) -> Vec<SegmentTimes> {
+        let mut start = 0.0;
+        let mut times = Vec::new();
+        for segment in &self.segments {
+            let edge = start + segment.sequence.len() as f64 * PINCAP_PERIOD;
+            times.push(SegmentTimes { start, edge });
+            start = edge + RAMP + PINCAP_PERIOD;
+        }
+        times
+    }
+
+    fn stop(&self) -> f64 {
+        self.timeline()
+            .last()
+            .map_or(0.0, |last| last.edge + RAMP + PINCAP_PERIOD)
+    }
+
+    /// The measured pin's level before its edge in one segment.
+    fn pin_before_edge(&self, segment: &Segment) -> Result<bool> {
+        let last = segment
+            .sequence
+            .last()
+            .with_context(|| format!("the write sequence of state {} is empty", segment.state))?;
+        last.get(&self.pin).copied().with_context(|| {
+            format!(
+                "the write sequence of state {} gives no value for pin {}",
+                segment.state, self.pin
+            )
+        })
+    }
+}
+
+pub fn capacitance_deck(plan: &CapacitancePlan) -> Result<String> {
+    ensure!(
+        !plan.segments.is_empty(),
+        "no state to measure pin {} in",
+        plan.pin
+    );
+    ensure!(
+        plan.inputs.contains(&plan.pin),
+        "pin {} is not an input of {}",
+        plan.pin,
+        plan.cell
+    );
+    let timeline = plan.timeline();
+
+    let mut sources = Vec::new();
+    for pin in &plan.inputs {
+        let mut points: Vec<(f64, f64)> = Vec::new();
+        for (segment, times) in plan.segments.iter().zip(&timeline) {
+            let levels = sequence_levels(&segment.sequence, pin)?;
+            for (i, &high) in levels.iter().enumerate() {
+                let time = times.start + i as f64 * PINCAP_PERIOD;
+                let level = if high { plan.vdd } else { 0.0 };
+                if points.is_empty() {
+                    points.push((time, level));
+                } else {
+                    let before = points.last().expect("a point").1;
+                    points.push((time, before));
+                    points.push((time + EDGE, level));
+                }
+            }
+            if pin == &plan.pin {
+                let high = plan.pin_before_edge(segment)?;
+                let (from, to) = if high {
+                    (plan.vdd, 0.0)
+                } else {
+                    (0.0, plan.vdd)
+                };
+                points.push((times.edge, from));
+                points.push((times.edge + RAMP, to));
+            }
+        }
+        sources.push(format!(
+            "V{} {} 0 pwl({})",
+            pin_node(pin),
+            pin_node(pin),
+            pwl(&points)
+        ));
+    }
+
+    let mut vectors = Vec::new();
+    for (n, pin) in plan.outputs.iter().enumerate() {
+        vectors.push(format!("let probe{n} = v({}) - v(vss)", pin_node(pin)));
+    }
+
+    let mut lines = Vec::new();
+    for (s, (segment, times)) in plan.segments.iter().zip(&timeline).enumerate() {
+        lines.push(format!(
+            "meas tran charge{s} integ pin from={} to={}",
+            seconds(times.edge),
+            seconds(times.edge + CHARGE_WINDOW)
+        ));
+        for (n, pin) in plan.outputs.iter().enumerate() {
+            ensure!(
+                segment.outputs.contains_key(pin),
+                "state {} gives no level for output {pin}",
+                segment.state
+            );
+            lines.push(format!(
+                "meas tran level{s}_{n} find probe{n} at={}",
+                seconds(times.edge)
+            ));
+        }
+    }
+
+    let values = BTreeMap::from([
+        ("TITLE", plan.title.clone()),
+        ("CARD", plan.card.display().to_string()),
+        ("OSDI", plan.osdi.display().to_string()),
+        ("TEMPERATURE", format!("{}", plan.temperature)),
+        ("NETLIST", plan.netlist.trim_end().to_string()),
+        ("VDD", format!("{}", plan.vdd)),
+        ("SOURCES", sources.join("\n")),
+        ("INSTANCE", instance(&plan.port_nodes, &plan.cell)),
+        ("STEP", seconds(TIME_STEP)),
+        ("STOP", seconds(plan.stop())),
+        ("MAXSTEP", seconds(PINCAP_MAX_STEP)),
+        ("PIN_SOURCE", format!("v{}", pin_node(&plan.pin))),
+        ("VECTORS", vectors.join("\n")),
+        ("GUARDS", guards(&lines)),
+        ("MEASURES", lines.join("\n")),
+    ]);
+    fill_template(PINCAP_DECK, &values)
+}
+
+/// Capacitance of every edge, after reading each state's outputs back before its edge.
+pub fn read_capacitance(plan: &CapacitancePlan, output: &str) -> Result<Vec<EdgeCapacitance>> {
+    let values = measures(output);
+    let mut edges = Vec::new();
+    for (s, segment) in plan.segments.iter().enumerate() {
+        for (n, pin) in plan.outputs.iter().enumerate() {
+            let level = measure(&values, &format!("level{s}_{n}"))?;
+            let high = *segment.outputs.get(pin).with_context(|| {
+                format!("state {} gives no level for output {pin}", segment.state)
+            })?;
+            check_level(pin, high, level, plan.vdd)
+                .with_context(|| format!("before the edge in state {}", segment.state))?;
+        }
+        let charge = measure(&values, &format!("charge{s}"))?;
+        let rising = !plan.pin_before_edge(segment)?;
+        let swing = if rising { plan.vdd } else { -plan.vdd };
+        let farads = charge / swing;
+        ensure!(
+            farads > 0.0,
+            "the {} edge in state {} moved a charge of {charge:e} C against its swing",
+            if rising { "rising" } else { "falling" },
+            segment.state
+        );
+        edges.push(EdgeCapacitance {
+            state: segment.state.clone(),
+            rising,
+            farads,
+        });
+    }
+    Ok(edges)
+}
+
+/// The edge with the largest capacitance.
+pub fn largest(edges: &[EdgeCapacitance]) -> Result<&EdgeCapacitance> {
+    let mut best: Option<&EdgeCapacitance> = None;
+    for edge in edges {
+        ensure!(
+            edge.farads.is_finite(),
+            "the capacitance of state {} is {}",
+            edge.state,
+            edge.farads
+        );
+        if best.is_none_or(|best| edge.farads > best.farads) {
+            best = Some(edge);
+        }
+    }
+    best.context("no edge was measured")
+}
+
+pub fn simulate_capacitance(plan: &CapacitancePlan, folder: &Path) -> Result<Vec<EdgeCapacitance>> {
+    let deck = capacitance_deck(plan)?;
+    let run = run_deck(folder, "pincap.sp", &deck)?;
+    read_capacitance(plan, &run.output)
+        .with_context(|| format!("in the output of {}", folder.display()))
+}
+
 pub fn pin_capacitance(case: &CapacitanceCase, build: &Path) -> Result<f64> {
-    unimplemented!("{} {} {}", case.cell, case.pin, build.display())
+    let context = format!(
+        "pin capacitance of {} on {} ({}, {}, {} C)",
+        case.pin, case.cell, case.kit.flavour, case.kit.process, case.temperature
+    );
+    measure_pin(case, build).context(context)
+}
+
+fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
+    let subckt = case.library.get(case.cell)?;
+    let mut pins: Vec<&str> = case.spec.pins.iter().map(|pin| pin.name.as_str()).collect();
+    pins.extend(["VDD", "VSS"]);
+    let ports = subckt.bind_pins(&pins)?;
+    let netlist: Vec<String> = case
+        .library
+        .closure(case.cell)?
+        .iter()
+        .map(|part| part.to_ngspice(None))
+        .collect();
+    let outputs: Vec<String> = case.spec.outputs().map(|pin| pin.name.clone()).collect();
+
+    let mut segments = Vec::new();
+    for state in enumerate(case.spec)? {
+        let levels = expected_levels(case.spec, &state)?;
+        let mut needed = BTreeMap::new();
+        for pin in &outputs {
+            let level = levels
+                .get(pin)
+                .with_context(|| format!("no level for output {pin} in state {}", state.label()))?;
+            needed.insert(pin.clone(), *level);
+        }
+        segments.push(Segment {
+            state: state.label(),
+            sequence: write_sequence(case.spec, &state)?,
+            outputs: needed,
+        });
+    }
+
+    let plan = CapacitancePlan {
+        title: format!(
+            "{} pin {} {} {} C",
+            case.cell, case.pin, case.kit.process, case.temperature
+        ),
+        card: case.kit.card.clone(),
+        osdi: case.kit.osdi.clone(),
+        temperature: case.temperature,
+        vdd: case.vdd,
+        netlist: netlist.join("\n"),
+        cell: subckt.name.clone(),
+        port_nodes: port_nodes(&subckt.ports, &ports)?,
+        inputs: case.spec.inputs().map(|pin| pin.name.clone()).collect(),
+        outputs,
+        pin: case.pin.to_string(),
+        segments,
+    };
+    let folder = build.join("pincap").join("runs").join(format!(
+        "{}_{}_{}C_{}",
+        case.cell,
+        case.kit.process.lower(),
+        case.temperature,
+        case.pin
+    ));
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder)
+            .with_context(|| format!("cannot clear run folder {}", folder.display()))?;
+    }
+    let edges = simulate_capacitance(&plan, &folder)?;
+    Ok(largest(&edges)?.farads)
+}
+
+// DECK HELPERS
+
+fn pin_node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+/// A pin's own node, or a storage node inside the instance.
+fn probe_node(name: &str, inputs: &[String], outputs: &[String]) -> String {
+    if inputs
+        .iter()
+        .chain(outputs)
+        .any(|pin| pin.eq_ignore_ascii_case(name))
+    {
+        pin_node(name)
+    } else {
+        format!("xdut.{}", name.to_ascii_lowercase())
+    }
+}
+
+fn port<'a>(ports: &'a BTreeMap<String, String>, pin: &str) -> Result<&'a str> {
+    ports
+        .get(pin)
+        .map(String::as_str)
+        .with_context(|| format!("pin {pin} is bound to no port"))
+}
+
+/// The deck node on each port of the netlist, in its own order.
+pub fn port_nodes(
+    netlist_ports: &[String],
+    ports: &BTreeMap<String, String>,
+) -> Result<Vec<String>> {
+    netlist_ports
+        .iter()
+        .map(|netlist_port| {
+            ports
+                .iter()
+                .find(|(_, bound)| bound.eq_ignore_ascii_case(netlist_port))
+                .map(|(pin, _)| pin_node(pin))
+                .with_context(|| format!("port {netlist_port} of the netlist is bound to no pin"))
+        })
+        .collect()
+}
+
+fn instance(port_nodes: &[String], cell: &str) -> String {
+    format!("XDUT {} {cell}", port_nodes.join(" "))
+}
+
+fn sequence_levels(sequence: &[BTreeMap<String, bool>], pin: &str) -> Result<Vec<bool>> {
+    sequence
+        .iter()
+        .enumerate()
+        .map(|(i, vector)| {
+            vector.get(pin).copied().with_context(|| {
+                format!("vector {i} of the write sequence gives no value for pin {pin}")
+            })
+        })
+        .collect()
+}
+
+/// PWL points for one pin: each vector for one period, edges of EDGE between them.
+fn write_points(levels: &[bool], low: f64, high: f64) -> Vec<(f64, f64)> {
+    let voltage = |value: bool| if value { high } else { low };
+    let mut points = vec![(0.0, voltage(levels[0]))];
+    for (i, pair) in levels.windows(2).enumerate() {
+        let time = (i + 1) as f64 * VECTOR_PERIOD;
+        points.push((time, voltage(pair[0])));
+        points.push((time + EDGE, voltage(pair[1])));
+    }
+    points
+}
+
+fn pwl(points: &[(f64, f64)]) -> String {
+    points
+        .iter()
+        .map(|(time, voltage)| format!("{} {voltage}", seconds(*time)))
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// A time to twelve significant digits, which drops the rounding left by sums of steps.
+fn seconds(time: f64) -> String {
+    let text = format!("{time:.11e}");
+    let (mantissa, exponent) = text.split_once('e').expect("exponent form");
+    let mantissa = mantissa.trim_end_matches('0').trim_end_matches('.');
+    format!("{mantissa}e{exponent}")
+}
+
+/// `quit 1` for every measure that ngspice left undefined or not a number.
+fn guards(lines: &[String]) -> String {
+    lines
+        .iter()
+        .filter_map(|line| line.split_whitespace().nth(2))
+        .map(|name| format!("if {name} > -1e99\nelse\necho measure {name} failed\nquit 1\nend"))
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+fn measure(values: &BTreeMap<String, f64>, name: &str) -> Result<f64> {
+    let value = *values
+        .get(name)
+        .with_context(|| format!("ngspice printed no value for measure {name}"))?;
+    ensure!(value.is_finite(), "measure {name} is {value}");
+    Ok(value)
+}
+
+fn check_level(name: &str, high: bool, level: f64, vdd: f64) -> Result<()> {
+    let target = if high { vdd } else { 0.0 };
+    ensure!(
+        (level - target).abs() <= WRONG_LEVEL * vdd,
+        "{name} ends at {level:.4} V where the state needs {target} V"
+    );
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const PA: f64 = 1e-12;
+
+    // The second review's case: two stack nodes pulling the supply current in opposite directions.
+    fn two_modes(time: f64) -> f64 {
+        (100.0 - 10.0 * (-time / 10e-6).exp() + 10.0 * (-time / 1e-6).exp()) * PA
+    }
+
+    fn samples(schedule: &Schedule, current: impl Fn(f64) -> f64) -> Vec<f64> {
+        schedule.times().into_iter().map(current).collect()
+    }
+
+    // SETTLING
+
+    #[test]
+    fn schedule_points() {
+        let schedule = Schedule {
+            first: 3e-6,
+            doublings: 2,
+        };
+        let times: Vec<f64> = schedule
+            .times()
+            .iter()
+            .map(|t| (t * 1e7).round() / 10.0)
+            .collect();
+        assert_eq!(times, vec![1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0]);
+        assert_eq!(Schedule::REFERENCE.times().len(), 19);
+        assert!((Schedule::REFERENCE.hold(8) - 512e-6).abs() < 1e-12);
+    }
+
+    #[test]
+    fn two_modes_rejected_at_the_review_samples() {
+        let thirds = [two_modes(1e-6), two_modes(2e-6), two_modes(3e-6)];
+        let read: Vec<f64> = thirds
+            .iter()
+            .map(|value| (value / PA * 100.0).round() / 100.0)
+            .collect();
+        assert_eq!(read, vec![94.63, 93.17, 93.09]);
+        // The three samples alone would pass.
+        assert!(remainder(thirds).unwrap() < SETTLED * thirds[2]);
+        // The doublings 0.75 to 1.5 to 3 us do not.
+        let holds = [two_modes(0.75e-6), two_modes(1.5e-6), two_modes(3e-6)];
+        let why = judge(holds, thirds).unwrap_err();
+        assert!(why.contains("doubling"), "{why}");
+    }
+
+    #[test]
+    fn two_modes_accepted_once_the_doublings_settle() {
+        // With t_k = 0.75 us * 2^k, k = 2 puts the three samples at 1, 2 and 3 us.
+        let schedule = Schedule {
+            first: 0.75e-6,
+            doublings: 8,
+        };
+        let settled = settle(&schedule, &samples(&schedule, two_modes)).unwrap();
+        assert_eq!(settled.doubling, 8);
+        assert!((settled.hold - 192e-6).abs() < 1e-12);
+        assert!((settled.current - 100.0 * PA).abs() < SETTLED * 100.0 * PA);
+
+        let short = Schedule {
+            first: 0.75e-6,
+            doublings: 7,
+        };
+        let error = settle(&short, &samples(&short, two_modes)).unwrap_err();
+        assert!(format!("{error}").contains("did not settle"), "{error}");
+    }
+
+    #[test]
+    fn remainder_limit() {
+        // r = 1/2, so the remainder equals the second step.
+        let steady = [100.0 * PA; 3];
+        let within = [(100.0 - 3.0 * 0.499) * PA, (100.0 - 0.499) * PA, 100.0 * PA];
+        let beyond = [(100.0 - 3.0 * 0.501) * PA, (100.0 - 0.501) * PA, 100.0 * PA];
+        assert!(judge(steady, within).is_ok());
+        assert!(judge(steady, beyond).unwrap_err().contains("remainder"));
+    }
+
+    #[test]
+    fn doubling_limit() {
+        // Each change is taken against the later of its two currents.
+        let later = 100.0 * PA;
+        let steady = [later; 3];
+        let inside = later * (1.0 - 0.00499);
+        let past = later * (1.0 - 0.00501);
+        assert!(judge([inside, later, later], steady).is_ok());
+        assert!(judge([past, later, later], steady)
+            .unwrap_err()
+            .contains("doubling"));
+
+        let end_inside = later / (1.0 - 0.00499);
+        let end_past = later / (1.0 - 0.00501);
+        assert!(judge([later, later, end_inside], [end_inside; 3]).is_ok());
+        assert!(judge([later, later, end_past], [end_past; 3])
+            .unwrap_err()
+            .contains("doubling"));
+    }
+
+    #[test]
+    fn ratio_outside_zero_to_one_fails() {
+        let turning = [100.0 * PA, 101.0 * PA, 100.5 * PA]; // r = -0.5
+        let growing = [100.0 * PA, 100.5 * PA, 101.5 * PA]; // r = 2
+        let starting = [100.0 * PA, 100.0 * PA, 100.5 * PA]; // dI1 = 0
+        for thirds in [turning, growing, starting] {
+            assert!(remainder(thirds).unwrap_err().contains("outside 0 to 1"));
+        }
+    }
+
+    #[test]
+    fn zero_change_is_settled() {
+        assert_eq!(remainder([99.0 * PA, 100.0 * PA, 100.0 * PA]), Ok(0.0));
+        assert_eq!(
+            remainder([99.0 * PA, 100.0 * PA, 100.0 * PA + RESOLUTION]),
+            Ok(0.0)
+        );
+        // Just above the resolution the ratio applies: r = 0.21 / -1 lies outside 0 to 1.
+        assert!(remainder([101.0 * PA, 100.0 * PA, 100.21 * PA]).is_err());
+    }
+
+    #[test]
+    fn garbled_samples_fail() {
+        let schedule = Schedule::REFERENCE;
+        assert!(settle(&schedule, &[100.0 * PA; 18]).is_err());
+        let mut currents = vec![100.0 * PA; 19];
+        assert!(settle(&schedule, &currents).is_ok());
+        currents[4] = f64::NAN;
+        assert!(settle(&schedule, &currents).is_err());
+    }
+
+    // DECK AND OUTPUT
+
+    fn vector(clk: bool, d: bool) -> BTreeMap<String, bool> {
+        BTreeMap::from([("CLK".to_string(), clk), ("D".to_string(), d)])
+    }
+
+    fn plan() -> ReferencePlan {
+        ReferencePlan {
+            title: "DFFHQNx2_ASAP7_75t_R TT 25 C CLK1_D1_IQ1".into(),
+            card: PathBuf::from("/kit/7nm_TT.pm"),
+            osdi: PathBuf::from("/kit/bsimcmg.osdi"),
+            temperature: 25.0,
+            vdd: 0.7,
+            netlist: ".SUBCKT DFF CLK D QN VDD VSS\n.ENDS\n".into(),
+            cell: "DFF".into(),
+            port_nodes: ["clk", "d", "qn", "vdd", "vss"].map(String::from).to_vec(),
+            inputs: vec!["CLK".into(), "D".into()],
+            outputs: vec!["QN".into()],
+            sequence: vec![
+                vector(false, true),
+                vector(true, true),
+                vector(true, true),
+                vector(true, false),
+            ],
+            expected: BTreeMap::from([("QN".into(), false), ("net32".into(), true)]),
+            schedule: Schedule::REFERENCE,
+        }
+    }
+
+    /// ngspice's printout for `plan()` with a flat supply current and both states right.
+    fn printout(plan: &ReferencePlan) -> String {
+        let mut text = String::from("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n");
+        for j in 0..plan.schedule.times().len() {
+            text.push_str(&format!("supply_{j}            =  2.500000e-10\n"));
+            text.push_str(&format!("input0_{j}            =  1.000000e-12\n"));
+            text.push_str(&format!("input1_{j}            =  -2.000000e-12\n"));
+        }
+        text.push_str("level0              =  1.000000e-07\nlevel1              =  6.999000e-01\n");
+        text
+    }
+
+    #[test]
+    fn reference_deck_fills() {
+        let plan = plan();
+        let deck = reference_deck(&plan).unwrap();
+        assert!(deck.starts_with("OTIS reference run DFFHQNx2_ASAP7_75t_R TT 25 C CLK1_D1_IQ1\n"));
+        assert!(deck.contains(".include /kit/7nm_TT.pm\n.temp 25\n"));
+        assert!(deck.contains("pre_osdi /kit/bsimcmg.osdi"));
+        assert!(deck.contains("VVSS vss 0 -0.7"));
+        assert!(deck.contains("XDUT clk d qn vdd vss DFF"));
+        assert!(deck.contains("cload_qn qn vss 1e-16"));
+        // CLK low, then high from 500 ps on; D high until its last edge at 1.5 ns.
+        assert!(deck.contains(
+            "Vclk clk 0 pwl(0e0 -0.7 5e-10 -0.7 5.05e-10 0 1e-9 0 1.005e-9 0 1.5e-9 0 1.505e-9 0)"
+        ));
+        assert!(deck.contains(
+            "Vd d 0 pwl(0e0 0 5e-10 0 5.05e-10 0 1e-9 0 1.005e-9 0 1.5e-9 0 1.505e-9 -0.7)"
+        ));
+        assert!(deck.contains("let probe0 = v(qn) - v(vss)\nlet probe1 = v(xdut.net32) - v(vss)"));
+        // The hold starts at 1.505 ns; the first sample is 2/3 us later.
+        let first = 1.505e-9 + 2e-6 / 3.0;
+        assert!(deck.contains(&format!(
+            "meas tran supply_0 find supply at={}",
+            seconds(first)
+        )));
+        assert!(deck.contains("meas tran level1 find probe1 at=5.12001505e-4"));
+        assert_eq!(deck.matches("meas tran ").count(), 19 * 3 + 2);
+        assert_eq!(deck.matches("quit 1").count(), 19 * 3 + 2);
+        assert!(!deck.contains('@'));
+    }
+
+    #[test]
+    fn reference_deck_needs_every_pin_in_every_vector() {
+        let mut plan = plan();
+        plan.sequence[2].remove("D");
+        let error = reference_deck(&plan).unwrap_err();
+        assert!(format!("{error}").contains("vector 2"), "{error}");
+    }
+
+    #[test]
+    fn output_reads() {
+        let plan = plan();
+        let readings = read_reference(&plan, &printout(&plan)).unwrap();
+        assert_eq!(readings.supply.len(), 19);
+        assert_eq!(readings.inputs[1][18], -2e-12);
+        assert_eq!(readings.levels, vec![1e-7, 0.6999]);
+
+        let result = evaluate_reference(&plan, &readings).unwrap();
+        assert_eq!(result.supply_current, 2.5e-10);
+        assert!((result.hold - 8e-6).abs() < 1e-15);
+        // D ends low, so only VDD and CLK deliver power.
+        assert!((result.power - 0.7 * (2.5e-10 + 1e-12)).abs() < 1e-24);
+        assert_eq!(result.input_currents["D"], -2e-12);
+    }
+
+    #[test]
+    fn missing_or_garbled_measure_fails() {
+        let plan = plan();
+        let good = printout(&plan);
+        let missing = good.replace(
+            "supply_7            =  2.500000e-10\n",
+            " meas tran supply_7 find supply at=1e-5 failed!\n",
+        );
+        let garbled = good.replace(
+            "input1_3            =  -2.000000e-12",
+            "input1_3            =  -2.0000x0e-12",
+        );
+        let not_number = good.replace(
+            "level1              =  6.999000e-01",
+            "level1              =  nan",
+        );
+        for (output, name) in [
+            (missing, "supply_7"),
+            (garbled, "input1_3"),
+            (not_number, "level1"),
+        ] {
+            let error = read_reference(&plan, &output).unwrap_err();
+            assert!(format!("{error}").contains(name), "{error}");
+        }
+    }
+
+    #[test]
+    fn wrong_state_fails() {
+        let plan = plan();
+        let mut readings = read_reference(&plan, &printout(&plan)).unwrap();
+        readings.levels[0] = 0.0699;
+        assert!(evaluate_reference(&plan, &readings).is_ok());
+        readings.levels[0] = 0.0701;
+        let error = evaluate_reference(&plan, &readings).unwrap_err();
+        assert!(format!("{error}").contains("QN"), "{error}");
+        readings.levels[0] = 0.0;
+        readings.levels[1] = 0.7 - 0.0701;
+        assert!(evaluate_reference(&plan, &readings).is_err());
+    }
+
+    #[test]
+    fn ports_bind_by_name() {
+        let ports = BTreeMap::from([
+            ("CLK".to_string(), "CLK".to_string()),
+            ("D".to_string(), "D".to_string()),
+            ("QN".to_string(), "QN".to_string()),
+            ("VDD".to_string(), "VDD".to_string()),
+            ("VSS".to_string(), "VSS".to_string()),
+        ]);
+        let order = ["VSS", "VDD", "CLK", "D", "QN"].map(String::from);
+        assert_eq!(
+            port_nodes(&order, &ports).unwrap(),
+            vec!["vss", "vdd", "clk", "d", "qn"]
+        );
+        let extra = ["VSS", "VDD", "CLK", "D", "QN", "SE"].map(String::from);
+        assert!(format!("{}", port_nodes(&extra, &ports).unwrap_err()).contains("SE"));
+    }
+
+    // CACHE
+
+    fn key() -> CacheKey {
+        CacheKey {
+            cell: "DFFHQNx2_ASAP7_75t_R".into(),
+            flavour: "R".into(),
+            corner: "TT".into(),
+            temperature: 25.0,
+            state: "CLK1_D1_IQ1".into(),
+            netlist_sha256: "a1".into(),
+            card_sha256: "b2".into(),
+            osdi_sha256: "c3".into(),
+            deck_sha256: "d4".into(),
+            ngspice: "ngspice-45".into(),
+        }
+    }
+
+    fn result() -> ReferenceResult {
+        ReferenceResult {
+            supply_current: 2.6145e-10,
+            input_currents: BTreeMap::from([("CLK".into(), 1.124e-12), ("D".into(), 1.658e-12)]),
+            power: 1.84962e-10,
+            hold: 6.4e-5,
+        }
+    }
+
+    fn pins() -> Vec<String> {
+        vec!["CLK".into(), "D".into()]
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder =
+            std::env::temp_dir().join(format!("otis-reference-{}-{name}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    #[test]
+    fn cache_round_trip() {
+        let path = scratch("round").join("entry.toml");
+        assert_eq!(read_cache(&path, &key(), &pins()), None);
+        write_cache(&path, &key(), &result()).unwrap();
+        assert_eq!(read_cache(&path, &key(), &pins()), Some(result()));
+        assert_eq!(read_cache(&path, &key(), &["CLK".to_string()]), None);
+        assert_eq!(key().stem(), "DFFHQNx2_ASAP7_75t_R_R_tt_25C_CLK1_D1_IQ1");
+        std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
+    }
+
+    #[test]
+    fn cache_key_changes_with_every_input() {
+        let path = scratch("key").join("entry.toml");
+        write_cache(&path, &key(), &result()).unwrap();
+        let changes: Vec<fn(&mut CacheKey)> = vec![
+            |key| key.cell = "DFFHQNx2_ASAP7_75t_L".into(),
+            |key| key.flavour = "L".into(),
+            |key| key.corner = "FF".into(),
+            |key| key.temperature = 90.0,
+            |key| key.state = "CLK1_D1_IQ0".into(),
+            |key| key.netlist_sha256 = "a2".into(),
+            |key| key.card_sha256 = "b3".into(),
+            |key| key.osdi_sha256 = "c4".into(),
+            |key| key.deck_sha256 = "d5".into(),
+            |key| key.ngspice = "ngspice-44".into(),
+        ];
+        for change in changes {
+            let mut other = key();
+            change(&mut other);
+            assert_ne!(other, key());
+            assert_eq!(read_cache(&path, &other, &pins()), None, "{other:?}");
+        }
+        std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
+    }
+
+    #[test]
+    fn garbled_cache_is_rerun() {
+        let path = scratch("garbled").join("entry.toml");
+        write_cache(&path, &key(), &result()).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        for broken in [
+            text.replace("supply_current", "supply"),
+            text.replace("power = ", "power = \"x\"\n#"),
+            text[..text.len() / 2].to_string(),
+            format!("{text}\nextra = 1\n"),
+            String::new(),
+        ] {
+            std::fs::write(&path, broken).unwrap();
+            assert_eq!(read_cache(&path, &key(), &pins()), None);
+        }
+        std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
+    }
+
+    // PIN CAPACITANCE
+
+    fn edge(state: &str, farads: f64) -> EdgeCapacitance {
+        EdgeCapacitance {
+            state: state.into(),
+            rising: true,
+            farads,
+        }
+    }
+
+    #[test]
+    fn largest_picks_either_order() {
+        let small = edge("CLK0_D0_IQ0", 0.46e-15);
+        let large = edge("CLK0_D1_IQ1", 0.47e-15);
+        assert_eq!(largest(&[small.clone(), large.clone()]).unwrap(), &large);
+        assert_eq!(largest(&[large.clone(), small.clone()]).unwrap(), &large);
+        assert!(largest(&[]).is_err());
+        assert!(largest(&[small, edge("CLK1_D0_IQ0", f64::NAN)]).is_err());
+    }
+
+    fn capacitance_plan() -> CapacitancePlan {
+        let segment = |state: &str, clk: bool, iq: bool| Segment {
+            state: state.into(),
+            sequence: vec![
+                vector(false, iq),
+                vector(true, iq),
+                vector(clk, iq),
+                vector(clk, true),
+            ],
+            outputs: BTreeMap::from([("QN".to_string(), !iq)]),
+        };
+        CapacitancePlan {
+            title: "DFFHQNx2_ASAP7_75t_R pin CLK TT 25 C".into(),
+            card: PathBuf::from("/kit/7nm_TT.pm"),
+            osdi: PathBuf::from("/kit/bsimcmg.osdi"),
+            temperature: 25.0,
+            vdd: 0.7,
+            netlist: ".subckt DFF VSS VDD CLK D QN\n.ends\n".into(),
+            cell: "DFF".into(),
+            port_nodes: ["vss", "vdd", "clk", "d", "qn"].map(String::from).to_vec(),
+            inputs: vec!["CLK".into(), "D".into()],
+            outputs: vec!["QN".into()],
+            pin: "CLK".into(),
+            segments: vec![
+                segment("CLK0_D1_IQ1", false, true),
+                segment("CLK1_D1_IQ0", true, false),
+            ],
+        }
+    }
+
+    #[test]
+    fn capacitance_deck_fills() {
+        let deck = capacitance_deck(&capacitance_plan()).unwrap();
+        assert!(deck.starts_with("OTIS pin capacitance DFFHQNx2_ASAP7_75t_R pin CLK TT 25 C\n"));
+        assert!(deck.contains("let pin = -i(vclk)"));
+        assert!(deck.contains("XDUT vss vdd clk d qn DFF"));
+        // First state: CLK low at 800 ps, rises over 20 ps; the second state starts at 1.02 ns.
+        assert!(deck.contains("Vclk clk 0 pwl(0e0 0 2e-10 0 2.05e-10 0.7 4e-10 0.7 4.05e-10 0 6e-10 0 6.05e-10 0 8e-10 0 8.2e-10 0.7 1.02e-9 0.7 1.025e-9 0 "));
+        assert!(deck.contains("meas tran charge0 integ pin from=8e-10 to=9.2e-10"));
+        assert!(deck.contains("meas tran level1_0 find probe0 at=1.82e-9"));
+        assert!(!deck.contains('@'));
+    }
+
+    #[test]
+    fn capacitance_reads() {
+        let plan = capacitance_plan();
+        let output = "charge0             =  3.28310e-16 from=  8.00000e-10 to=  9.20000e-10\n\
+                      level0_0            =  1.326508e-07\n\
+                      charge1             =  -3.27769e-16 from=  1.82000e-09 to=  1.94000e-09\n\
+                      level1_0            =  6.999999e-01\n";
+        let edges = read_capacitance(&plan, output).unwrap();
+        assert!(edges[0].rising && !edges[1].rising);
+        assert!((edges[0].farads - 3.2831e-16 / 0.7).abs() < 1e-24);
+        assert!((edges[1].farads - 3.27769e-16 / 0.7).abs() < 1e-24);
+
+        let wrong_state = output.replace("6.999999e-01", "3.5e-01");
+        assert!(read_capacitance(&plan, &wrong_state).is_err());
+        let missing = output.replace("charge1 ", "charge9 ");
+        assert!(format!("{}", read_capacitance(&plan, &missing).unwrap_err()).contains("charge1"));
+        let reversed = output.replace("-3.27769e-16", "3.27769e-16");
+        assert!(read_capacitance(&plan, &reversed).is_err());
+    }
+
+    // NGSPICE
+
+    /// The .cdl block of one cell, converted as ngspice reads it with the OSDI model. The product
+    /// takes this text from Subckt::to_ngspice(Some((NODE_CAP, "VSS"))).
+    fn converted_cdl(cdl: &str, cell: &str) -> (String, Vec<String>) {
+        let header = format!(".SUBCKT {cell} ");
+        let start = cdl.find(&header).expect("cell in the .cdl");
+        let block = &cdl[start..];
+        let block = &block[..block.find(".ENDS").expect(".ENDS")];
+        let mut lines = block.lines();
+        let ports: Vec<String> = lines
+            .next()
+            .unwrap()
+            .split_whitespace()
+            .skip(2)
+            .map(String::from)
+            .collect();
+        let mut text = format!("{header}{}\n", ports.join(" "));
+        let mut internal: Vec<String> = Vec::new();
+        for line in lines.filter(|line| line.starts_with('M')) {
+            let words: Vec<&str> = line
+                .split_whitespace()
+                .filter(|word| !word.starts_with("w="))
+                .collect();
+            for node in &words[1..5] {
+                if !ports.iter().any(|port| port == node)
+                    && !internal.iter().any(|seen| seen == node)
+                {
+                    internal.push(node.to_string());
+                }
+            }
+            text.push_str(&format!("N{}\n", words.join(" ")));
+        }
+        for node in &internal {
+            text.push_str(&format!("C_{node} {node} VSS 1e-16\n"));
+        }
+        text.push_str(".ENDS\n");
+        (text, ports)
+    }
+
+    #[test]
+    fn dffhqnx2_state_on_ngspice() {
+        let pdk = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit"))
+            .join("asap7");
+        let cdl_path = pdk.join("netlist/asap7sc7p5t_28_R.cdl");
+        let cdl = std::fs::read_to_string(&cdl_path)
+            .unwrap_or_else(|e| panic!("{}: {e}", cdl_path.display()));
+        let cell = "DFFHQNx2_ASAP7_75t_R";
+        let (netlist, ports) = converted_cdl(&cdl, cell);
+        let bound: BTreeMap<String, String> = ports
+            .iter()
+            .map(|port| (port.clone(), port.clone()))
+            .collect();
+
+        // CLK = 1, D = 1, IQ = 1, written as D = IQ with CLK low, CLK high, CLK final, D final.
+        let plan = ReferencePlan {
+            title: format!("{cell} TT 25 C CLK1_D1_IQ1"),
+            card: pdk.join("models/ngspice/7nm_TT.pm"),
+            osdi: pdk.join("models/osdi/bsimcmg.osdi"),
+            temperature: 25.0,
+            vdd: 0.7,
+            netlist,
+            cell: cell.into(),
+            port_nodes: port_nodes(&ports, &bound).unwrap(),
+            inputs: vec!["CLK".into(), "D".into()],
+            outputs: vec!["QN".into()],
+            sequence: vec![
+                vector(false, true),
+                vector(true, true),
+                vector(true, true),
+                vector(true, true),
+            ],
+            expected: BTreeMap::from([
+                ("QN".into(), false),
+                ("net15".into(), false),
+                ("net29".into(), true),
+                ("net32".into(), true),
+                ("net37".into(), false),
+            ]),
+            schedule: Schedule::REFERENCE,
+        };
+        let folder = scratch("ngspice").join("run");
+        let result = simulate_reference(&plan, &folder).unwrap();
+        assert!(
+            result.supply_current > 30.0 * PA && result.supply_current < 1000.0 * PA,
+            "{result:?}"
+        );
+        assert!(result.hold <= Schedule::REFERENCE.hold(8));
+        let inputs: f64 = result.input_currents.values().sum();
+        assert!(
+            (result.power - 0.7 * (result.supply_current + inputs)).abs() < 1e-6 * result.power
+        );
+        std::fs::remove_dir_all(folder.parent().unwrap()).unwrap();
+    }
 }

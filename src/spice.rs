@@ -53,6 +53,12 @@ pub fn run_deck(folder: &Path, deck_name: &str, deck: &str) -> Result<SpiceRun> 
     let deck_path = folder.join(deck_name);
     std::fs::write(&deck_path, deck)
         .with_context(|| format!("cannot write {}", deck_path.display()))?;
+    // ngspice sets its OpenMP thread count from its own num_threads variable, which overrides
+    // OMP_NUM_THREADS (ngspice-45 here ran two busy threads without it). The run folder's
+    // .spiceinit holds it to one.
+    let init = folder.join(".spiceinit");
+    std::fs::write(&init, "set num_threads=1\n")
+        .with_context(|| format!("cannot write {}", init.display()))?;
     let output = Command::new("ngspice")
         .arg("-b")
         .arg(deck_name)

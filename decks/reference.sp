@@ -1,0 +1,47 @@
+OTIS reference run @TITLE@
+
+* MODEL
+.include @CARD@
+.temp @TEMPERATURE@
+* The default chgtol of 1e-14 C is far above the charge on 0.1 fF, so without a tighter value
+* the step grows past the edges and the run stops with a timestep too small.
+.option method=gear chgtol=1e-19
+
+* CELL
+@NETLIST@
+
+* SUPPLIES
+* VDD is held at 0 V and VSS at -VDD. The card sets no source or drain sheet resistance, so the
+* model puts its 1 mOhm floor there, and at 0.7 V that conductance adds terms of about 700 A to
+* the nodal equations. The supply branch current then rounds in steps of 2^-40 A (0.9 pA). With
+* the supply rail at 0 V those terms vanish from its equation.
+VVDD vdd 0 0
+VVSS vss 0 @VSS@
+
+* INPUTS (write sequence, then the final vector held)
+@SOURCES@
+
+* DEVICE UNDER TEST
+@INSTANCE@
+
+* OUTPUT LOADS
+@LOADS@
+
+.tran @STEP@ @STOP@ 0 @MAXSTEP@
+
+.control
+pre_osdi @OSDI@
+run
+
+* CURRENTS DELIVERED BY THE SOURCES, LEVELS ABOVE VSS
+let supply = -i(vvdd)
+@VECTORS@
+
+* SAMPLES
+@MEASURES@
+
+* A MISSING OR NON-NUMERIC MEASURE FAILS THE RUN
+@GUARDS@
+quit 0
+.endc
+.end
