@@ -53,6 +53,12 @@ pub fn run_deck(folder: &Path, deck_name: &str, deck: &str) -> Result<SpiceRun> 
     let deck_path = folder.join(deck_name);
     std::fs::write(&deck_path, deck)
         .with_context(|| format!("cannot write {}", deck_path.display()))?;
+
+    // ngspice sets its own OpenMP thread count (two unless told) and ignores OMP_NUM_THREADS.
+    // It reads .spiceinit from its working folder before the deck.
+    let init = folder.join(".spiceinit");
+    std::fs::write(&init, "set num_threads=1\n")
+        .with_context(|| format!("cannot write {}", init.display()))?;
     let output = Command::new("ngspice")
         .arg("-b")
         .arg(deck_name)

@@ -1,19 +1,734 @@
 use crate::config::Polarity;
 use crate::kit::Kit;
-use crate::table::{DeviceTable, Grid};
-use anyhow::Result;
+use crate::spice;
+use crate::table::{Currents, DeviceTable, Grid, HeaderMismatch, TableHeader, TableRequest};
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+const TEMPLATE: &str = include_str!("../decks/sweep.sp");
+const OUTPUT: &str = "currents.txt";
+
+/// Reach of the grid beyond the supply on every side, V.
+const MARGIN: f64 = 0.1;
+
+/// Table temperatures of this release and the next, degC. The vds axis holds a point at or just
+/// below four thermal voltages of each, where the conductance region of that table ends.
+const TABLE_TEMPERATURES: [f64; 6] = [-40.0, -10.0, 25.0, 55.0, 90.0, 125.0];
 
 /// The bias grid for a supply, in the device's own sense.
 pub fn grid(vdd: f64) -> Grid {
-    unimplemented!("{vdd}")
+    let edge = vdd + MARGIN;
+
+    // VGS: 10 mV up to where the device is well on, 20 mV above
+    let fine_high = 0.5f64.min(edge);
+    let vgs = segments(&[(-edge, fine_high, 0.01), (fine_high, edge, 0.02)]);
+
+    // VDS: fine near 0 where stack nodes sit, then the conductance limits, then 25 mV
+    let mut vds = vec![
+        0.0, 0.001, 0.002, 0.003, 0.004, 0.005, 0.0075, 0.01, 0.0125, 0.015, 0.02, 0.025, 0.03,
+    ];
+    vds.extend([0.04, 0.05, 0.06, 0.07]);
+    for temperature in TABLE_TEMPERATURES {
+        let limit = (4.0 * crate::table::thermal_voltage(temperature) * 1000.0).floor() / 1000.0;
+        vds.push(limit);
+    }
+    vds.extend(segments(&[(0.15, edge, 0.025)]));
+    vds.retain(|&v| v <= edge + 1e-12);
+    vds.sort_by(f64::total_cmp);
+    vds.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+
+    // VBS: to the supply below the source, and the margin above it
+    let vbs = segments(&[(-edge, MARGIN, 0.05)]);
+
+    Grid { vgs, vds, vbs }
+}
+
+/// Points from each (start, end, largest step) segment, split into equal steps, rounded to 1 uV.
+fn segments(parts: &[(f64, f64, f64)]) -> Vec<f64> {
+    let mut points: Vec<f64> = Vec::new();
+    for &(start, end, step) in parts {
+        if end <= start {
+            continue;
+        }
+        let count = ((end - start) / step - 1e-9).ceil().max(1.0) as usize;
+        for i in 0..=count {
+            let value = ((start + (end - start) * i as f64 / count as f64) * 1e6).round() / 1e6;
+            if points.last().is_none_or(|&last| value > last + 1e-9) {
+                points.push(value);
+            }
+        }
+    }
+    points
+}
+
+/// Temperature as it appears in file names: 25 as 25c, -40 as m40c, 27.5 as 27p5c.
+fn temperature_tag(temperature: f64) -> String {
+    format!("{temperature}c")
+        .replace('-', "m")
+        .replace('.', "p")
+}
+
+fn table_name(kit: &Kit, polarity: Polarity, temperature: f64) -> String {
+    format!(
+        "{}_{}_{}",
+        kit.flavour.model(polarity),
+        kit.process.lower(),
+        temperature_tag(temperature)
+    )
 }
 
 pub fn table_path(build: &Path, kit: &Kit, polarity: Polarity, temperature: f64) -> PathBuf {
-    unimplemented!("{} {:?} {:?} {temperature}", build.display(), kit.flavour, polarity)
+    build
+        .join("tables")
+        .join(format!("{}.table", table_name(kit, polarity, temperature)))
 }
 
 /// Loads the table if one with a matching header is under build/, else runs the sweep and writes it.
-pub fn ensure_table(kit: &Kit, polarity: Polarity, temperature: f64, vdd: f64, build: &Path) -> Result<DeviceTable> {
-    unimplemented!("{} {:?} {temperature} {vdd}", build.display(), polarity)
+pub fn ensure_table(
+    kit: &Kit,
+    polarity: Polarity,
+    temperature: f64,
+    vdd: f64,
+    build: &Path,
+) -> Result<DeviceTable> {
+    let request = TableRequest {
+        polarity,
+        flavour: kit.flavour,
+        process: kit.process,
+        temperature,
+        card: kit.card.clone(),
+        card_sha256: kit.card_sha256.clone(),
+    };
+    let path = table_path(build, kit, polarity, temperature);
+    let grid = grid(vdd);
+    let version = spice::ngspice_version()?;
+
+    let reason = match stored(&path, &request, &grid, &version)? {
+        Stored::Usable(table) => return Ok(*table),
+        Stored::Stale(reason) => reason,
+    };
+
+    let name = table_name(kit, polarity, temperature);
+    let folder = build.join("sweep").join(&name);
+    let start = Instant::now();
+    let swept = run_sweep(kit, polarity, temperature, &grid, &folder)?;
+    let header = TableHeader {
+        model: kit.flavour.model(polarity),
+        request,
+        ngspice: version,
+    };
+    let table = DeviceTable::from_currents(header, grid, swept)
+        .with_context(|| format!("sweep in {}", folder.display()))?;
+    table.save(&path)?;
+    eprintln!(
+        "sweep {name}: {} points in {:.1} s ({reason})",
+        table.grid.points(),
+        start.elapsed().as_secs_f64()
+    );
+    Ok(table)
+}
+
+enum Stored {
+    Usable(Box<DeviceTable>),
+    Stale(String),
+}
+
+/// Whether the table file can serve the request on this grid and ngspice. A stale table is
+/// swept again, and a garbled one stops the run.
+fn stored(path: &Path, request: &TableRequest, grid: &Grid, version: &str) -> Result<Stored> {
+    if !path.exists() {
+        return Ok(Stored::Stale("no table yet".into()));
+    }
+    match DeviceTable::load(path, request) {
+        Ok(table) if table.grid != *grid => Ok(Stored::Stale("the table's grid differs".into())),
+        Ok(table) if table.header.ngspice != version => Ok(Stored::Stale(format!(
+            "the table was made by {}",
+            table.header.ngspice
+        ))),
+        Ok(table) => Ok(Stored::Usable(Box::new(table))),
+        Err(error) => match error.downcast_ref::<HeaderMismatch>() {
+            Some(mismatch) => Ok(Stored::Stale(mismatch.to_string())),
+            None => Err(error),
+        },
+    }
+}
+
+/// Runs the sweep deck over a grid in its own folder and returns the currents, indexed by
+/// Grid::index.
+pub fn run_sweep(
+    kit: &Kit,
+    polarity: Polarity,
+    temperature: f64,
+    grid: &Grid,
+    folder: &Path,
+) -> Result<Vec<Currents>> {
+    let deck = sweep_deck(kit, polarity, temperature, grid)?;
+    let output = folder.join(OUTPUT);
+    if output.exists() {
+        std::fs::remove_file(&output)
+            .with_context(|| format!("cannot remove {}", output.display()))?;
+    }
+    spice::run_deck(folder, "sweep.sp", &deck)?;
+    read_sweep(&output, grid)
+}
+
+fn sweep_deck(kit: &Kit, polarity: Polarity, temperature: f64, grid: &Grid) -> Result<String> {
+    let values = BTreeMap::from([
+        ("CARD", kit.card.display().to_string()),
+        ("OSDI", kit.osdi.display().to_string()),
+        ("MODEL", kit.flavour.model(polarity)),
+        ("TEMP", temperature.to_string()),
+        ("SIGN", format!("{}", polarity.sign())),
+        ("VGS_PWL", pwl(&grid.vgs)),
+        ("VDS_PWL", pwl(&grid.vds)),
+        ("VGS_LAST", (grid.vgs.len() - 1).to_string()),
+        ("VDS_LAST", (grid.vds.len() - 1).to_string()),
+        (
+            "VBS_LIST",
+            grid.vbs
+                .iter()
+                .map(f64::to_string)
+                .collect::<Vec<_>>()
+                .join(" "),
+        ),
+        ("POINTS", (grid.vgs.len() * grid.vds.len()).to_string()),
+        ("OUTPUT", OUTPUT.to_string()),
+    ]);
+    spice::fill_template(TEMPLATE, &values)
+}
+
+/// Index and value pairs of a pwl(), eight to a continuation line.
+fn pwl(axis: &[f64]) -> String {
+    axis.iter()
+        .enumerate()
+        .map(|(index, value)| format!("{index},{value}"))
+        .collect::<Vec<_>>()
+        .chunks(8)
+        .map(|chunk| chunk.join(", "))
+        .collect::<Vec<_>>()
+        .join(",\n+ ")
+}
+
+/// Reads the sweep's wrdata file: one block per vbs, each with a name line and one row per
+/// (vds, vgs) point, vgs fastest. Every row's bias must be the grid point it stands for.
+pub fn read_sweep(path: &Path, grid: &Grid) -> Result<Vec<Currents>> {
+    const NAMES: [&str; 7] = ["v-sweep", "vgs", "vds", "vbs", "id", "ig", "ib"];
+    const SLACK: f64 = 1e-9; // V
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("cannot read sweep output {}", path.display()))?;
+    let mut lines = text.lines().enumerate();
+    let mut swept = vec![
+        Currents {
+            drain: 0.0,
+            gate: 0.0,
+            bulk: 0.0
+        };
+        grid.points()
+    ];
+    let mut line_number = 0;
+
+    for b in 0..grid.vbs.len() {
+        let Some((index, line)) = lines.next() else {
+            bail!(
+                "{}: the file ends after line {line_number}, before the block of vbs = {} V",
+                path.display(),
+                grid.vbs[b]
+            );
+        };
+        line_number = index + 1;
+        if line.split_whitespace().ne(NAMES) {
+            bail!(
+                "{} line {line_number}: expected the names '{}', found '{line}'",
+                path.display(),
+                NAMES.join(" ")
+            );
+        }
+        for d in 0..grid.vds.len() {
+            for g in 0..grid.vgs.len() {
+                let Some((index, line)) = lines.next() else {
+                    bail!(
+                        "{}: the file ends after line {line_number} inside the block of vbs = {} V",
+                        path.display(),
+                        grid.vbs[b]
+                    );
+                };
+                line_number = index + 1;
+                let values = line
+                    .split_whitespace()
+                    .map(|word| word.parse::<f64>().ok().filter(|v| v.is_finite()))
+                    .collect::<Option<Vec<f64>>>()
+                    .filter(|values| values.len() == NAMES.len())
+                    .with_context(|| {
+                        format!(
+                            "{} line {line_number}: expected {} numbers, found '{line}'",
+                            path.display(),
+                            NAMES.len()
+                        )
+                    })?;
+                let expected = [g as f64, grid.vgs[g], grid.vds[d], grid.vbs[b]];
+                if values[..4]
+                    .iter()
+                    .zip(expected)
+                    .any(|(found, want)| (found - want).abs() > SLACK)
+                {
+                    bail!(
+                        "{} line {line_number}: the point is at index {} vgs {} vds {} vbs {}, the grid expects {:?}",
+                        path.display(),
+                        values[0],
+                        values[1],
+                        values[2],
+                        values[3],
+                        expected
+                    );
+                }
+                swept[grid.index(g, d, b)] = Currents {
+                    drain: values[4],
+                    gate: values[5],
+                    bulk: values[6],
+                };
+            }
+        }
+    }
+    if let Some((index, line)) = lines.find(|(_, line)| !line.trim().is_empty()) {
+        bail!(
+            "{} line {}: text after the last block: '{line}'",
+            path.display(),
+            index + 1
+        );
+    }
+    Ok(swept)
+}
+
+// INTERPOLATION ERROR
+/// The largest relative error of one current over a set of biases, with where it was found.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Worst {
+    pub relative: f64,
+    pub bias: [f64; 3], // vgs, vds, vbs
+    pub ngspice: f64,
+    pub table: f64,
+}
+
+/// The midpoints of every grid interval on every axis, the biases farthest from any grid point,
+/// and the plane vds = 0, from which the conductance form takes its Id(0).
+pub fn midpoint_grid(grid: &Grid) -> Grid {
+    let middle = |axis: &[f64]| {
+        axis.windows(2)
+            .map(|pair| (0.5 * (pair[0] + pair[1]) * 1e7).round() / 1e7)
+            .collect::<Vec<_>>()
+    };
+    let mut vds = vec![0.0];
+    vds.extend(middle(&grid.vds));
+    Grid {
+        vgs: middle(&grid.vgs),
+        vds,
+        vbs: middle(&grid.vbs),
+    }
+}
+
+/// What a current's error is divided by.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Scale {
+    /// The current itself.
+    Own,
+    /// The largest of the drain, gate and bulk currents at the same bias, which sets how much
+    /// the error moves the currents of the nodes around the device.
+    Largest,
+}
+
+/// Worst relative error of the table's drain, gate and bulk currents against currents swept on
+/// another grid, over the points where the ngspice current (or the largest current, by scale)
+/// exceeds the floor in magnitude. None for a current that never exceeds the floor.
+pub fn worst_errors(
+    table: &DeviceTable,
+    grid: &Grid,
+    swept: &[Currents],
+    floor: f64,
+    scale: Scale,
+) -> [Option<Worst>; 3] {
+    let mut worst: [Option<Worst>; 3] = [None; 3];
+    for (b, &vbs) in grid.vbs.iter().enumerate() {
+        for (d, &vds) in grid.vds.iter().enumerate() {
+            for (g, &vgs) in grid.vgs.iter().enumerate() {
+                let reference = swept[grid.index(g, d, b)];
+                let found = table.lookup(vgs, vds, vbs);
+                let largest = reference
+                    .drain
+                    .abs()
+                    .max(reference.gate.abs())
+                    .max(reference.bulk.abs());
+                let pairs = [
+                    (reference.drain, found.drain),
+                    (reference.gate, found.gate),
+                    (reference.bulk, found.bulk),
+                ];
+                for (slot, (ngspice, value)) in worst.iter_mut().zip(pairs) {
+                    let denominator = match scale {
+                        Scale::Own => ngspice.abs(),
+                        Scale::Largest => largest,
+                    };
+                    if denominator <= floor {
+                        continue;
+                    }
+                    let relative = (value - ngspice).abs() / denominator;
+                    if slot.is_none_or(|w| relative > w.relative) {
+                        *slot = Some(Worst {
+                            relative,
+                            bias: [vgs, vds, vbs],
+                            ngspice,
+                            table: value,
+                        });
+                    }
+                }
+            }
+        }
+    }
+    worst
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::config::{Flavour, Process};
+    use crate::table::thermal_voltage;
+
+    fn strictly_increasing(axis: &[f64]) -> bool {
+        axis.windows(2).all(|pair| pair[1] > pair[0])
+    }
+
+    #[test]
+    fn grid_spans_the_supply_with_margin() {
+        let grid = grid(0.7);
+        assert!(
+            strictly_increasing(&grid.vgs)
+                && strictly_increasing(&grid.vds)
+                && strictly_increasing(&grid.vbs)
+        );
+        assert_eq!((grid.vgs[0], *grid.vgs.last().unwrap()), (-0.8, 0.8));
+        assert_eq!((grid.vds[0], *grid.vds.last().unwrap()), (0.0, 0.8));
+        assert_eq!((grid.vbs[0], *grid.vbs.last().unwrap()), (-0.8, 0.1));
+        assert_eq!(
+            (grid.vgs.len(), grid.vds.len(), grid.vbs.len()),
+            (146, 50, 19)
+        );
+        assert!(grid
+            .vgs
+            .windows(2)
+            .all(|pair| pair[1] - pair[0] <= 0.02 + 1e-9));
+        assert!(grid
+            .vbs
+            .windows(2)
+            .all(|pair| pair[1] - pair[0] <= 0.05 + 1e-9));
+        assert!(grid
+            .vds
+            .windows(2)
+            .all(|pair| pair[1] - pair[0] <= 0.025 + 1e-9));
+        assert!(grid.vds[1..6]
+            .iter()
+            .zip([0.001, 0.002, 0.003, 0.004, 0.005])
+            .all(|(a, b)| *a == b));
+    }
+
+    #[test]
+    fn grid_of_other_supplies_ends_on_the_margin() {
+        for vdd in [0.63, 0.77] {
+            let grid = grid(vdd);
+            let edge = vdd + MARGIN;
+            assert!(
+                (grid.vgs[0] + edge).abs() < 1e-9 && (grid.vgs.last().unwrap() - edge).abs() < 1e-9
+            );
+            assert!((grid.vds.last().unwrap() - edge).abs() < 1e-9);
+            assert!(
+                (grid.vbs[0] + edge).abs() < 1e-9
+                    && (grid.vbs.last().unwrap() - MARGIN).abs() < 1e-9
+            );
+            assert!(
+                strictly_increasing(&grid.vgs)
+                    && strictly_increasing(&grid.vds)
+                    && strictly_increasing(&grid.vbs)
+            );
+        }
+    }
+
+    #[test]
+    fn grid_has_a_point_just_below_four_thermal_voltages() {
+        let grid = grid(0.7);
+        for temperature in TABLE_TEMPERATURES {
+            let limit = 4.0 * thermal_voltage(temperature);
+            let below = grid.vds.iter().rev().find(|&&v| v <= limit).unwrap();
+            assert!(
+                limit - below < 0.001,
+                "{temperature} C: {below} V against 4kT/q {limit} V"
+            );
+        }
+    }
+
+    #[test]
+    fn names_and_tags() {
+        assert_eq!(temperature_tag(25.0), "25c");
+        assert_eq!(temperature_tag(-40.0), "m40c");
+        assert_eq!(temperature_tag(27.5), "27p5c");
+        assert_eq!(pwl(&[0.0, 0.5]), "0,0, 1,0.5");
+        let long = pwl(&[0.0; 9]);
+        assert_eq!(long.lines().count(), 2);
+        assert!(long.lines().nth(1).unwrap().starts_with("+ 8,0"));
+    }
+
+    fn small_grid() -> Grid {
+        Grid {
+            vgs: vec![0.0, 0.1],
+            vds: vec![0.0, 0.05, 0.1],
+            vbs: vec![-0.1, 0.0],
+        }
+    }
+
+    fn wrdata(grid: &Grid) -> String {
+        let mut text = String::new();
+        for &vbs in &grid.vbs {
+            text.push_str(" v-sweep  vgs  vds  vbs  id  ig  ib \n");
+            for &vds in &grid.vds {
+                for (g, &vgs) in grid.vgs.iter().enumerate() {
+                    text.push_str(&format!(
+                        " {g}.0 {vgs:e} {vds:e} {vbs:e} {:e} -1e-13 2e-14\n",
+                        1e-12 * (1.0 + vgs + vds + vbs)
+                    ));
+                }
+            }
+        }
+        text
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("otis-sweep-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        folder.join(name)
+    }
+
+    #[test]
+    fn sweep_output_reads() {
+        let grid = small_grid();
+        let path = scratch("good.txt");
+        std::fs::write(&path, wrdata(&grid)).unwrap();
+        let swept = read_sweep(&path, &grid).unwrap();
+        let point = swept[grid.index(1, 2, 0)];
+        assert!((point.drain - 1e-12 * (1.0 + 0.1 + 0.1 - 0.1)).abs() < 1e-24);
+        assert_eq!((point.gate, point.bulk), (-1e-13, 2e-14));
+    }
+
+    #[test]
+    fn truncated_sweep_output_fails_with_line() {
+        let grid = small_grid();
+        let text = wrdata(&grid);
+        let cut: String = text
+            .lines()
+            .take(9)
+            .map(|line| format!("{line}\n"))
+            .collect();
+        let path = scratch("truncated.txt");
+        std::fs::write(&path, cut).unwrap();
+        let message = format!("{:#}", read_sweep(&path, &grid).unwrap_err());
+        assert!(
+            message.contains("truncated.txt") && message.contains("after line 9"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn garbled_sweep_output_fails_with_line() {
+        let grid = small_grid();
+        let text = wrdata(&grid).replacen("-1e-13", "-1e-1x", 1);
+        let path = scratch("garbled.txt");
+        std::fs::write(&path, text).unwrap();
+        let message = format!("{:#}", read_sweep(&path, &grid).unwrap_err());
+        assert!(message.contains("garbled.txt line 2"), "{message}");
+    }
+
+    #[test]
+    fn sweep_point_off_its_grid_point_fails() {
+        let grid = small_grid();
+        let text = wrdata(&grid).replacen(" 5e-2 ", " 5.1e-2 ", 1);
+        let path = scratch("shifted.txt");
+        std::fs::write(&path, text).unwrap();
+        let message = format!("{:#}", read_sweep(&path, &grid).unwrap_err());
+        assert!(message.contains("shifted.txt line 4"), "{message}");
+    }
+
+    #[test]
+    fn midpoints_lie_between_grid_points() {
+        let middle = midpoint_grid(&small_grid());
+        assert_eq!(middle.vgs, vec![0.05]);
+        assert_eq!(middle.vds, vec![0.0, 0.025, 0.075]);
+        assert_eq!(middle.vbs, vec![-0.05]);
+    }
+
+    fn flat_table(grid: Grid, drain: f64) -> DeviceTable {
+        let header = TableHeader {
+            request: TableRequest {
+                polarity: Polarity::N,
+                flavour: Flavour::R,
+                process: Process::TT,
+                temperature: 25.0,
+                card: PathBuf::from("card.pm"),
+                card_sha256: "0".repeat(64),
+            },
+            model: "nmos_rvt".into(),
+            ngspice: "ngspice-45".into(),
+        };
+        let swept = vec![
+            Currents {
+                drain,
+                gate: -drain,
+                bulk: 0.0
+            };
+            grid.points()
+        ];
+        DeviceTable::from_currents(header, grid, swept).unwrap()
+    }
+
+    #[test]
+    fn stored_table_is_used_only_when_everything_matches() {
+        let grid = Grid {
+            vgs: vec![0.0, 0.1],
+            vds: vec![0.0, 0.05, 0.08, 0.1, 0.2],
+            vbs: vec![-0.1, 0.0],
+        };
+        let table = flat_table(grid.clone(), 1e-11);
+        let request = table.header.request.clone();
+        let path = scratch("stored.table");
+        let _ = std::fs::remove_file(&path);
+        let reason = |found: Stored| match found {
+            Stored::Usable(_) => panic!("a stale table was used"),
+            Stored::Stale(reason) => reason,
+        };
+
+        assert_eq!(
+            reason(stored(&path, &request, &grid, "ngspice-45").unwrap()),
+            "no table yet"
+        );
+        table.save(&path).unwrap();
+        assert!(matches!(
+            stored(&path, &request, &grid, "ngspice-45").unwrap(),
+            Stored::Usable(_)
+        ));
+
+        let hot = TableRequest {
+            temperature: 90.0,
+            ..request.clone()
+        };
+        assert!(
+            reason(stored(&path, &hot, &grid, "ngspice-45").unwrap()).starts_with("temperature")
+        );
+        let other_grid = Grid {
+            vbs: vec![-0.2, 0.0],
+            ..grid.clone()
+        };
+        assert!(
+            reason(stored(&path, &request, &other_grid, "ngspice-45").unwrap()).contains("grid")
+        );
+        assert!(
+            reason(stored(&path, &request, &grid, "ngspice-44").unwrap()).contains("ngspice-45")
+        );
+
+        std::fs::write(&path, "otis device table 1\npolarity nmos\nflavour Q\n").unwrap();
+        let message = format!(
+            "{:#}",
+            stored(&path, &request, &grid, "ngspice-45").err().unwrap()
+        );
+        assert!(
+            message.contains("stored.table") && message.contains("line 3"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn worst_error_picks_the_largest_in_either_order() {
+        let grid = Grid {
+            vgs: vec![0.0, 0.1],
+            vds: vec![0.0, 0.05, 0.08, 0.1, 0.2],
+            vbs: vec![-0.1, 0.0],
+        };
+        let table = flat_table(grid, 1e-11);
+        let probe = Grid {
+            vgs: vec![0.05],
+            vds: vec![0.15],
+            vbs: vec![-0.05, -0.02],
+        };
+        let drains = [[1.1e-11, 1.3e-11], [1.3e-11, 1.1e-11]];
+        for (order, pair) in drains.iter().enumerate() {
+            let swept: Vec<Currents> = pair
+                .iter()
+                .map(|&drain| Currents {
+                    drain,
+                    gate: -1e-11,
+                    bulk: 0.0,
+                })
+                .collect();
+            let [drain, gate, bulk] = worst_errors(&table, &probe, &swept, 1e-14, Scale::Own);
+            let drain = drain.unwrap();
+            assert!(
+                (drain.relative - (1.3e-11 - 1e-11) / 1.3e-11).abs() < 1e-12,
+                "order {order}"
+            );
+            assert_eq!(drain.bias[2], if order == 0 { -0.02 } else { -0.05 });
+            assert!(gate.unwrap().relative < 1e-12);
+            assert!(bulk.is_none());
+        }
+    }
+
+    #[test]
+    fn worst_error_skips_currents_at_the_floor() {
+        let grid = Grid {
+            vgs: vec![0.0, 0.1],
+            vds: vec![0.0, 0.05, 0.08, 0.1, 0.2],
+            vbs: vec![-0.1, 0.0],
+        };
+        let table = flat_table(grid, 1e-11);
+        let probe = Grid {
+            vgs: vec![0.05],
+            vds: vec![0.15],
+            vbs: vec![-0.05],
+        };
+        let at_floor = [Currents {
+            drain: 1e-14,
+            gate: -1.0001e-14,
+            bulk: 0.0,
+        }];
+        let [drain, gate, _] = worst_errors(&table, &probe, &at_floor, 1e-14, Scale::Own);
+        assert!(drain.is_none());
+        assert!(gate.is_some());
+    }
+
+    #[test]
+    fn worst_error_against_the_largest_current() {
+        let grid = Grid {
+            vgs: vec![0.0, 0.1],
+            vds: vec![0.0, 0.05, 0.08, 0.1, 0.2],
+            vbs: vec![-0.1, 0.0],
+        };
+        let table = flat_table(grid, 1e-11);
+        let probe = Grid {
+            vgs: vec![0.05],
+            vds: vec![0.15],
+            vbs: vec![-0.05],
+        };
+        let swept = [Currents {
+            drain: 1e-11,
+            gate: -2e-11,
+            bulk: 0.0,
+        }];
+        let [drain, gate, bulk] = worst_errors(&table, &probe, &swept, 1e-14, Scale::Largest);
+        assert!(drain.unwrap().relative < 1e-12);
+        assert!((gate.unwrap().relative - 0.5).abs() < 1e-12);
+        assert_eq!(bulk.unwrap().relative, 0.0);
+        let quiet = [Currents {
+            drain: 1e-14,
+            gate: -1e-14,
+            bulk: 0.0,
+        }];
+        assert!(worst_errors(&table, &probe, &quiet, 1e-14, Scale::Largest)
+            .iter()
+            .all(Option::is_none));
+    }
 }
