@@ -22,11 +22,19 @@ const FD_STEP: f64 = 1e-7; // V, Jacobian by finite difference
 /// Terminal currents of one device type, into drain, gate, source and bulk.
 pub trait DeviceModel: Sync {
     fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, vb: f64) -> [f64; 4];
+
+    /// Why a bias lies beyond what the model holds, or None when it is inside.
+    fn outside(&self, vd: f64, vg: f64, vs: f64, vb: f64) -> Option<String>;
 }
 
 impl DeviceModel for DeviceTable {
     fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, vb: f64) -> [f64; 4] {
         DeviceTable::terminal_currents(self, nfin, vd, vg, vs, vb)
+    }
+
+    fn outside(&self, vd: f64, vg: f64, vs: f64, vb: f64) -> Option<String> {
+        let sign = self.header.request.polarity.sign();
+        self.outside_grid(sign * (vg - vs), sign * (vd - vs), sign * (vb - vs))
     }
 }
 
@@ -71,6 +79,7 @@ enum Node {
 }
 
 struct Device<'a> {
+    name: String,
     model: &'a dyn DeviceModel,
     nfin: f64,
     terminals: [Node; 4], // drain, gate, source, bulk
@@ -210,6 +219,7 @@ fn build<'a>(
             node(&mosfet.bulk),
         ];
         placed.push(Device {
+            name: mosfet.name.clone(),
             model,
             nfin: mosfet.nfin as f64,
             terminals,
@@ -305,6 +315,69 @@ fn settle(circuit: &Circuit, free: &mut DVector<f64>, context: &str) -> Result<(
     Ok((newton_iterations + used, steps))
 }
 
+/// A settled DC operating point.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DcPoint {
+    /// Every node of the netlist, held ones too.
+    pub voltages: BTreeMap<String, f64>,
+    /// Current delivered by the VDD source, A.
+    pub supply_current: f64,
+    /// Current delivered into each held input by its source, A, in the order given.
+    pub input_currents: Vec<(String, f64)>,
+    pub newton_iterations: usize,
+    pub transient_steps: usize,
+}
+
+/// Settles a netlist at DC with VDD, VSS and the given inputs held, from start voltages
+/// (a node without one starts at vdd/2). Any bias beyond the device tables fails.
+pub fn solve_dc(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    inputs: &[(String, f64)],
+    devices: &Devices,
+    vdd: f64,
+    start: &BTreeMap<String, f64>,
+    context: &str,
+) -> Result<DcPoint> {
+    let (circuit, index) = build(subckt, ports, inputs, devices, vdd, context)?;
+    let mut free = DVector::from_fn(circuit.names.len(), |i, _| {
+        start
+            .iter()
+            .find(|(name, _)| name.eq_ignore_ascii_case(&circuit.names[i]))
+            .map(|(_, v)| *v)
+            .unwrap_or(vdd / 2.0)
+    });
+    let (newton_iterations, transient_steps) = settle(&circuit, &mut free, context)?;
+
+    // Tables clamp at their edges, so a settled bias beyond them would be a silent extrapolation
+    for device in &circuit.devices {
+        let v = device.terminals.map(|t| circuit.voltage(t, &free));
+        if let Some(reason) = device.model.outside(v[0], v[1], v[2], v[3]) {
+            bail!("{context}: device {} settled beyond its table: {reason}", device.name);
+        }
+    }
+
+    let mut voltages = BTreeMap::new();
+    for i in index.values() {
+        voltages.insert(circuit.names[*i].clone(), free[*i]);
+    }
+    for (name, value) in circuit.fixed_names.iter().zip(&circuit.fixed) {
+        voltages.insert(name.clone(), *value);
+    }
+    let input_currents = inputs
+        .iter()
+        .enumerate()
+        .map(|(k, (pin, _))| (pin.clone(), circuit.fixed_current(k + 2, &free)))
+        .collect();
+    Ok(DcPoint {
+        voltages,
+        supply_current: circuit.fixed_current(0, &free),
+        input_currents,
+        newton_iterations,
+        transient_steps,
+    })
+}
+
 pub fn solve(case: &SolveCase) -> Result<StateResult> {
     let context = format!("{}, state {}", case.context, case.state.label());
     let inputs: Vec<(String, f64)> = case
@@ -313,26 +386,24 @@ pub fn solve(case: &SolveCase) -> Result<StateResult> {
         .iter()
         .map(|(pin, value)| (pin.clone(), if *value { case.vdd } else { 0.0 }))
         .collect();
-    let (circuit, index) = build(case.subckt, case.ports, &inputs, case.devices, case.vdd, &context)?;
     let guess = states::initial_guess(case.subckt, case.ports, case.spec, case.state, case.vdd)
         .with_context(|| context.clone())?;
-    let mut free = DVector::from_fn(circuit.names.len(), |i, _| {
-        guess.voltages.get(&circuit.names[i]).copied().unwrap_or(case.vdd / 2.0)
-    });
-    let (newton_iterations, steps) = settle(&circuit, &mut free, &context)?;
+    let point = solve_dc(
+        case.subckt,
+        case.ports,
+        &inputs,
+        case.devices,
+        case.vdd,
+        &guess.voltages,
+        &context,
+    )?;
 
     // READ BACK
-    let mut voltages = BTreeMap::new();
-    for i in index.values() {
-        voltages.insert(circuit.names[*i].clone(), free[*i]);
-    }
-    for (name, value) in circuit.fixed_names.iter().zip(&circuit.fixed) {
-        voltages.insert(name.clone(), *value);
-    }
     let expected = states::expected_levels(case.spec, case.state).with_context(|| context.clone())?;
     for (name, level) in &expected {
         let node = case.ports.get(name).unwrap_or(name);
-        let voltage = voltages
+        let voltage = point
+            .voltages
             .iter()
             .find(|(n, _)| n.eq_ignore_ascii_case(node))
             .map(|(_, v)| *v)
@@ -345,24 +416,20 @@ pub fn solve(case: &SolveCase) -> Result<StateResult> {
         }
     }
 
-    // CURRENTS AND POWER
-    let supply_current = circuit.fixed_current(0, &free);
-    let mut input_currents = BTreeMap::new();
-    let mut power = case.vdd * supply_current;
-    for (k, (pin, _)) in case.state.inputs.iter().enumerate() {
-        let current = circuit.fixed_current(k + 2, &free);
-        power += circuit.fixed[k + 2] * current;
-        input_currents.insert(pin.clone(), current);
+    // POWER FROM ALL SOURCES
+    let mut power = case.vdd * point.supply_current;
+    for ((_, voltage), (_, current)) in inputs.iter().zip(&point.input_currents) {
+        power += voltage * current;
     }
 
     Ok(StateResult {
         state: case.state.clone(),
-        supply_current,
-        input_currents,
+        supply_current: point.supply_current,
+        input_currents: point.input_currents.into_iter().collect(),
         power,
-        voltages,
-        newton_iterations,
-        transient_steps: steps,
+        voltages: point.voltages,
+        newton_iterations: point.newton_iterations,
+        transient_steps: point.transient_steps,
     })
 }
 
@@ -383,6 +450,10 @@ mod tests {
         fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, _vb: f64) -> [f64; 4] {
             let id = nfin * I0 * ((vg - vs) / (SLOPE * VT)).exp() * (1.0 - (-(vd - vs) / VT).exp());
             [id, 0.0, -id, 0.0]
+        }
+
+        fn outside(&self, _vd: f64, _vg: f64, _vs: f64, _vb: f64) -> Option<String> {
+            None
         }
     }
 

@@ -1,0 +1,63 @@
+use otis::config::{Flavour, Polarity, Process};
+use otis::kit::Kit;
+use otis::netlist::Library;
+use otis::solver::{self, Devices};
+use otis::spice;
+use otis::sweep;
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+
+// A rail node held by an on device sits a fraction of a microvolt off its rail. Interpolating the
+// drain current between Vds = 0 and the first grid step in the compressed form would put it
+// millivolts off, which moves the off current of every gate it drives by several percent.
+#[test]
+fn inverter_output_offset_matches_ngspice() {
+    let kit = Kit::locate("asap7", Flavour::R, Process::TT).unwrap();
+    let vdd = kit.header.nom_voltage;
+    let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("solver-ngspice");
+    let nmos = sweep::ensure_table(&kit, Polarity::N, 25.0, vdd, &build).unwrap();
+    let pmos = sweep::ensure_table(&kit, Polarity::P, 25.0, vdd, &build).unwrap();
+    let devices = Devices {
+        nmos_model: Flavour::R.model(Polarity::N),
+        nmos: &nmos,
+        pmos_model: Flavour::R.model(Polarity::P),
+        pmos: &pmos,
+    };
+
+    let library = Library::parse_file(&kit.cdl).unwrap();
+    let inverter = library.get("INVx1_ASAP7_75t_R").unwrap();
+    let ports = inverter.bind_pins(&["A", "Y"]).unwrap();
+    let start = BTreeMap::from([("Y".to_string(), vdd)]);
+    let point = solver::solve_dc(inverter, &ports, &[("A".into(), 0.0)], &devices, vdd, &start, "INVx1").unwrap();
+    let solved = point.voltages[&ports["Y"]] - vdd;
+
+    // DIRECT OPERATING POINT
+    let nodes: BTreeMap<&str, &str> = [("A", "a"), ("VDD", "vdd"), ("VSS", "vss"), ("Y", "y")].into();
+    let instance = format!(
+        "x1 {} {}",
+        inverter.ports.iter().map(|p| nodes[p.as_str()]).collect::<Vec<_>>().join(" "),
+        inverter.name
+    );
+    let template = std::fs::read_to_string("tests/cases/inverter_rail.sp").unwrap();
+    let values = BTreeMap::from([
+        ("CARD", kit.card.display().to_string()),
+        ("OSDI", kit.osdi.display().to_string()),
+        ("TEMPERATURE", "25".to_string()),
+        ("NETLIST", inverter.to_ngspice(None)),
+        ("VSS", format!("{}", -vdd)),
+        ("INSTANCE", instance),
+    ]);
+    let deck = spice::fill_template(&template, &values).unwrap();
+    let run = spice::run_deck(&build.join("inverter_rail"), "inverter_rail.sp", &deck).unwrap();
+    let direct = *spice::measures(&run.output)
+        .get("v(y)")
+        .unwrap_or_else(|| panic!("ngspice printed no v(y):\n{}", run.output));
+
+    // The offset is about -0.13 uV; an asinh line from Vds = 0 would give millivolts
+    assert!(direct < 0.0 && direct > -1e-6, "ngspice offset {direct} V");
+    println!("output offset from VDD: solver {solved:.4e} V, ngspice {direct:.4e} V");
+    assert!(
+        (solved / direct - 1.0).abs() < 0.1,
+        "solver offset {solved} V against ngspice {direct} V"
+    );
+}
