@@ -1,7 +1,7 @@
 CARGO ?= cargo
 OTIS = target/release/otis
 
-.PHONY: all build run test flow own signoff check clean
+.PHONY: all build run test flow repeat own signoff check clean
 
 all: run
 
@@ -18,13 +18,19 @@ test:
 flow: build
 	$(OTIS) run
 
+# The written libraries must not depend on the thread count
+repeat: flow
+	rm -rf build/repeat && mkdir -p build/repeat && cp -r build/lib build/repeat/first
+	RAYON_NUM_THREADS=1 $(OTIS) run
+	diff -r build/repeat/first build/lib
+
 own: flow
 	$(OTIS) check
 
 signoff: flow
 	signoff run signoff/otis.toml
 
-check: test flow own signoff
+check: test flow repeat own signoff
 
 clean:
 	rm -rf build

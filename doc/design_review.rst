@@ -34,7 +34,7 @@ so and stands on signoff/pending.
      - high
      - Reference by a Gear transient that writes and holds the state, 0.1 fF on every node,
        state read back.
-     - decks/reference.sp; read-back in reference.rs.
+     - decks/reference.sp; read-back in reference.rs; tests/reference_ngspice.rs.
    * - P4
      - OpenSTA takes a positive IQ literal in a `when` as always 1.
      - medium
@@ -78,7 +78,8 @@ so and stands on signoff/pending.
        from Vds = 0.
      - high
      - Conductance form below four thermal voltages of Vds.
-     - table.rs conductance-region tests; solver rail-node test.
+     - table.rs conductance-region tests; the INVx1 output offset against an ngspice operating
+       point in tests/solver_ngspice.rs.
    * - F6
      - Log interpolation against 1/T loses the sign of a negative or zero current.
      - high
@@ -99,7 +100,7 @@ so and stands on signoff/pending.
      - CI priced on 8 cores; planted faults re-running every reference.
      - high
      - Budget on 2 cores; reference results cached by their inputs.
-     - reference.rs cache; CI time in the closing note of each landing.
+     - reference.rs cache tests; the planted faults reuse the cached runs.
    * - F10
      - 54 libraries at the next release overrun CI.
      - high, next release
@@ -124,4 +125,5 @@ so and stands on signoff/pending.
      - high
      - The hold doubles until two successive doublings each move the supply current by less
        than 0.5%, and a ratio r outside 0 to 1 is rejected.
-     - reference.rs settling test on this case.
+     - reference.rs tests two_modes_rejected_at_the_review_samples and
+       two_modes_accepted_once_the_doublings_settle.

@@ -237,8 +237,9 @@ fn build<'a>(
 }
 
 // NEWTON
+/// Largest magnitude, or NaN when any entry is NaN (f64::max would drop it).
 fn max_abs(v: &DVector<f64>) -> f64 {
-    v.iter().fold(0.0, |m, x| m.max(x.abs()))
+    v.iter().fold(0.0, |m: f64, x| if x.is_nan() || m.is_nan() { f64::NAN } else { m.max(x.abs()) })
 }
 
 /// Newton on F(V) + c (V - previous) / h = 0; with h = None it is the DC problem.
@@ -261,14 +262,15 @@ fn newton(
                 j[(i, i)] += g;
             }
         }
+        let residual = max_abs(&f);
         let delta = j.lu().solve(&(-&f))?;
         let largest = max_abs(&delta);
-        if !largest.is_finite() {
+        if !(largest.is_finite() && residual.is_finite()) {
             return None;
         }
         let scale = if largest > MAX_DELTA { MAX_DELTA / largest } else { 1.0 };
         *free += delta * scale;
-        if max_abs(&f) < residual_limit && largest < STEP_LIMIT {
+        if residual < residual_limit && largest < STEP_LIMIT {
             return Some(iteration);
         }
     }
@@ -378,6 +380,29 @@ pub fn solve_dc(
     })
 }
 
+/// Every output pin and storage node must lie within 10% of VDD of the rail its level needs.
+fn read_back(
+    voltages: &BTreeMap<String, f64>,
+    expected: &BTreeMap<String, bool>,
+    ports: &BTreeMap<String, String>,
+    vdd: f64,
+    context: &str,
+) -> Result<()> {
+    for (name, level) in expected {
+        let node = ports.get(name).unwrap_or(name);
+        let voltage = voltages
+            .iter()
+            .find(|(n, _)| n.eq_ignore_ascii_case(node))
+            .map(|(_, v)| *v)
+            .with_context(|| format!("{context}: node {node} is not in the netlist"))?;
+        let target = if *level { vdd } else { 0.0 };
+        if !((voltage - target).abs() <= READBACK_SHARE * vdd) {
+            bail!("{context}: node {node} settled at {voltage:.4} V, and the state needs {target} V");
+        }
+    }
+    Ok(())
+}
+
 pub fn solve(case: &SolveCase) -> Result<StateResult> {
     let context = format!("{}, state {}", case.context, case.state.label());
     let inputs: Vec<(String, f64)> = case
@@ -400,21 +425,7 @@ pub fn solve(case: &SolveCase) -> Result<StateResult> {
 
     // READ BACK
     let expected = states::expected_levels(case.spec, case.state).with_context(|| context.clone())?;
-    for (name, level) in &expected {
-        let node = case.ports.get(name).unwrap_or(name);
-        let voltage = point
-            .voltages
-            .iter()
-            .find(|(n, _)| n.eq_ignore_ascii_case(node))
-            .map(|(_, v)| *v)
-            .with_context(|| format!("{context}: node {node} is not in the netlist"))?;
-        let target = if *level { case.vdd } else { 0.0 };
-        if (voltage - target).abs() > READBACK_SHARE * case.vdd {
-            bail!(
-                "{context}: node {node} settled at {voltage:.4} V, and the state needs {target} V",
-            );
-        }
-    }
+    read_back(&point.voltages, &expected, case.ports, case.vdd, &context)?;
 
     // POWER FROM ALL SOURCES
     let mut power = case.vdd * point.supply_current;
@@ -542,6 +553,53 @@ mod tests {
         let x = bisect(|x| off(x) - on(x), 0.0, 0.1);
         let solved = free[index["out"]];
         assert!(solved > 0.0 && (solved - x).abs() < 1e-12, "out = {solved}, scalar root {x}");
+    }
+
+    /// A model whose currents are not numbers, so no Newton step can be taken.
+    struct Broken;
+
+    impl DeviceModel for Broken {
+        fn terminal_currents(&self, _nfin: f64, _vd: f64, _vg: f64, _vs: f64, _vb: f64) -> [f64; 4] {
+            [f64::NAN; 4]
+        }
+
+        fn outside(&self, _vd: f64, _vg: f64, _vs: f64, _vb: f64) -> Option<String> {
+            None
+        }
+    }
+
+    static BROKEN: Broken = Broken;
+
+    #[test]
+    fn no_convergence_names_the_case() {
+        let devices = Devices {
+            nmos_model: "nmos_rvt".into(),
+            nmos: &BROKEN,
+            pmos_model: "pmos_rvt".into(),
+            pmos: &BROKEN,
+        };
+        let (circuit, _) = circuit_of(vec![mosfet("M1", "VDD", "A", "x"), mosfet("M2", "x", "A", "VSS")], 0.0, &devices);
+        let mut free = DVector::from_element(1, 0.35);
+        let error = settle(&circuit, &mut free, "STACK (R, TT, 25 degC), state A0").unwrap_err();
+        assert!(error.to_string().contains("STACK (R, TT, 25 degC), state A0"), "{error}");
+    }
+
+    #[test]
+    fn read_back_limit() {
+        let ports: BTreeMap<String, String> = [("QN".to_string(), "QN".to_string())].into();
+        let expected: BTreeMap<String, bool> = [("QN".to_string(), true), ("net32".to_string(), false)].into();
+        let voltages = |qn: f64, net32: f64| -> BTreeMap<String, f64> {
+            [("QN".to_string(), qn), ("net32".to_string(), net32)].into()
+        };
+        let check = |qn, net32| read_back(&voltages(qn, net32), &expected, &ports, 0.7, "DFF state 1");
+        assert!(check(0.6301, 0.0699).is_ok());
+        let error = check(0.6299, 0.0).unwrap_err().to_string();
+        assert!(error.contains("DFF state 1") && error.contains("QN"), "{error}");
+        let error = check(0.7, 0.0701).unwrap_err().to_string();
+        assert!(error.contains("net32"), "{error}");
+        assert!(check(0.7, f64::NAN).is_err());
+        let missing: BTreeMap<String, f64> = [("QN".to_string(), 0.7)].into();
+        assert!(read_back(&missing, &expected, &ports, 0.7, "DFF").is_err());
     }
 
     #[test]

@@ -61,3 +61,52 @@ fn inverter_output_offset_matches_ngspice() {
         "solver offset {solved} V against ngspice {direct} V"
     );
 }
+
+// A cell description that disagrees with the netlist's settled state is an error naming the
+// cell, flavour, corner, temperature, state and node, and no value comes back.
+#[test]
+fn wrong_storage_level_names_the_state() {
+    use otis::config::Cells;
+    use otis::solver::SolveCase;
+    use otis::states;
+
+    let kit = Kit::locate("asap7", Flavour::R, Process::TT).unwrap();
+    let vdd = kit.header.nom_voltage;
+    let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("solver-ngspice");
+    let nmos = sweep::ensure_table(&kit, Polarity::N, 25.0, vdd, &build).unwrap();
+    let pmos = sweep::ensure_table(&kit, Polarity::P, 25.0, vdd, &build).unwrap();
+    let devices = Devices {
+        nmos_model: Flavour::R.model(Polarity::N),
+        nmos: &nmos,
+        pmos_model: Flavour::R.model(Polarity::P),
+        pmos: &pmos,
+    };
+
+    let text = std::fs::read_to_string("cells.toml").unwrap();
+    let cells = Cells::parse(&text).unwrap();
+    let library = Library::parse_file(&kit.cdl).unwrap();
+    let subckt = library.get("DFFHQNx2_ASAP7_75t_R").unwrap();
+    let spec = cells.get("DFFHQNx2").unwrap();
+    let ports = subckt.bind_pins(&["CLK", "D", "QN"]).unwrap();
+    let state = states::enumerate(spec).unwrap()[0].clone();
+    let solve = |spec: &otis::config::CellSpec| {
+        solver::solve(&SolveCase {
+            subckt,
+            ports: &ports,
+            spec,
+            state: &state,
+            devices: &devices,
+            vdd,
+            context: "DFFHQNx2_ASAP7_75t_R (R, TT, 25 degC)".into(),
+        })
+    };
+    assert!(solve(spec).is_ok());
+
+    // The slave's feedback node is claimed to hold IQ instead of !IQ
+    let mut wrong = spec.clone();
+    wrong.storage.insert("net37".into(), "IQ".into());
+    let error = format!("{:#}", solve(&wrong).unwrap_err());
+    for part in ["DFFHQNx2_ASAP7_75t_R", "(R, TT, 25 degC)", "CLK0_D0_IQ0", "net37"] {
+        assert!(error.contains(part), "'{part}' missing from: {error}");
+    }
+}

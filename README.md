@@ -7,7 +7,7 @@ OTIS (Off-state Transistor-level Inference of Standby leakage) predicts the stat
     cargo run --release -- run
     make check
 
-The first command sweeps the devices, solves the cells of otis.toml and writes one library per flavour, corner and temperature under build/lib/ (for example build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib). The second runs the unit tests, that flow, the project's own checks (`otis check`) and the sign-off, `signoff run signoff/otis.toml`.
+The first command sweeps the devices, solves the cells of otis.toml and writes one library per flavour, corner and temperature under build/lib/ (for example build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib). The second runs the unit and ngspice tests, that flow, the flow again on one thread (the libraries must come out byte-identical), the project's own checks (`otis check`) and the sign-off, `signoff run signoff/otis.toml`.
 
 ## Tools
 
