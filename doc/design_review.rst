@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by working concrete cases through it. Each row
+The plan's design review worked concrete cases through it before design work began. Each row
 gives the failing case, its severity, the fix taken (or the reason for none) and the test or run
 that now covers it. Rows P1 to P6 came from planning probes on this machine, F1 to F11 from the
 first review, and R1 and R2 from a second review of the plan. A part that is not built yet says

@@ -40,6 +40,20 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBu
         for corner in &config.corners {
             let kit = Kit::locate(KIT, flavour, corner.process)?;
             let vdd = kit.header.nom_voltage;
+            for polarity in [Polarity::N, Polarity::P] {
+                let model = flavour.model(polarity);
+                let switches = kit
+                    .switches
+                    .get(&model)
+                    .with_context(|| format!("{} has no model {model}", kit.card.display()))?;
+                eprintln!(
+                    "otis: {model} in {}: igcmod = {}, igbmod = {}, gidlmod = {}",
+                    kit.card.display(),
+                    switches.igcmod,
+                    switches.igbmod,
+                    switches.gidlmod
+                );
+            }
             let schematic = Library::parse_file(&kit.cdl)?;
             let extracted = Library::parse_file(&kit.sp)?;
             for &temperature in &corner.temperatures {
@@ -124,6 +138,7 @@ fn characterise<'a>(
     );
 
     // PIN CAPACITANCE
+    let started = Instant::now();
     let inputs: Vec<&str> = spec.inputs().map(|p| p.name.as_str()).collect();
     let capacitance = inputs
         .par_iter()
@@ -140,6 +155,11 @@ fn characterise<'a>(
             reference::pin_capacitance(&case, build).map(|c| (pin.to_string(), c))
         })
         .collect::<Result<BTreeMap<String, f64>>>()?;
+    eprintln!(
+        "otis: capacitance of {} inputs of {context} in {:.1} s",
+        capacitance.len(),
+        started.elapsed().as_secs_f64()
+    );
 
     Ok(CellModel {
         spec,

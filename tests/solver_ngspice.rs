@@ -5,23 +5,39 @@ use otis::solver::{self, Devices};
 use otis::spice;
 use otis::sweep;
 use std::collections::BTreeMap;
+use otis::table::DeviceTable;
 use std::path::PathBuf;
+use std::sync::{Mutex, OnceLock};
+
+/// The R tables at TT and 25 degC, swept once for all tests of this file.
+fn tables() -> (Kit, &'static DeviceTable, &'static DeviceTable) {
+    static TABLES: OnceLock<(DeviceTable, DeviceTable)> = OnceLock::new();
+    static SWEEP: Mutex<()> = Mutex::new(());
+    let kit = Kit::locate("asap7", Flavour::R, Process::TT).unwrap();
+    let _one_at_a_time = SWEEP.lock().unwrap();
+    let (nmos, pmos) = TABLES.get_or_init(|| {
+        let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("solver-ngspice");
+        let vdd = kit.header.nom_voltage;
+        (
+            sweep::ensure_table(&kit, Polarity::N, 25.0, vdd, &build).unwrap(),
+            sweep::ensure_table(&kit, Polarity::P, 25.0, vdd, &build).unwrap(),
+        )
+    });
+    (kit, nmos, pmos)
+}
 
 // A rail node held by an on device sits a fraction of a microvolt off its rail. Interpolating the
 // drain current between Vds = 0 and the first grid step in the compressed form would put it
 // millivolts off, which moves the off current of every gate it drives by several percent.
 #[test]
 fn inverter_output_offset_matches_ngspice() {
-    let kit = Kit::locate("asap7", Flavour::R, Process::TT).unwrap();
+    let (kit, nmos, pmos) = tables();
     let vdd = kit.header.nom_voltage;
-    let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("solver-ngspice");
-    let nmos = sweep::ensure_table(&kit, Polarity::N, 25.0, vdd, &build).unwrap();
-    let pmos = sweep::ensure_table(&kit, Polarity::P, 25.0, vdd, &build).unwrap();
     let devices = Devices {
         nmos_model: Flavour::R.model(Polarity::N),
-        nmos: &nmos,
+        nmos,
         pmos_model: Flavour::R.model(Polarity::P),
-        pmos: &pmos,
+        pmos,
     };
 
     let library = Library::parse_file(&kit.cdl).unwrap();
@@ -48,7 +64,8 @@ fn inverter_output_offset_matches_ngspice() {
         ("INSTANCE", instance),
     ]);
     let deck = spice::fill_template(&template, &values).unwrap();
-    let run = spice::run_deck(&build.join("inverter_rail"), "inverter_rail.sp", &deck).unwrap();
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("solver-ngspice/inverter_rail");
+    let run = spice::run_deck(&folder, "inverter_rail.sp", &deck).unwrap();
     let direct = *spice::measures(&run.output)
         .get("v(y)")
         .unwrap_or_else(|| panic!("ngspice printed no v(y):\n{}", run.output));
@@ -70,16 +87,13 @@ fn wrong_storage_level_names_the_state() {
     use otis::solver::SolveCase;
     use otis::states;
 
-    let kit = Kit::locate("asap7", Flavour::R, Process::TT).unwrap();
+    let (kit, nmos, pmos) = tables();
     let vdd = kit.header.nom_voltage;
-    let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("solver-ngspice");
-    let nmos = sweep::ensure_table(&kit, Polarity::N, 25.0, vdd, &build).unwrap();
-    let pmos = sweep::ensure_table(&kit, Polarity::P, 25.0, vdd, &build).unwrap();
     let devices = Devices {
         nmos_model: Flavour::R.model(Polarity::N),
-        nmos: &nmos,
+        nmos,
         pmos_model: Flavour::R.model(Polarity::P),
-        pmos: &pmos,
+        pmos,
     };
 
     let text = std::fs::read_to_string("cells.toml").unwrap();
