@@ -570,27 +570,13 @@ mod tests {
 
     #[test]
     fn written_library_end_to_end() {
-        use crate::kit::LibertyHeader;
         use crate::liberty::{CellModel, LibraryModel};
         use crate::solver::StateResult;
 
         let spec = dff();
         let order = states::enumerate(&spec).unwrap();
         let powers = [250.0, 261.0, 285.0, 273.0, 230.0, 244.0, 298.0, 219.0];
-        let units = [
-            ("leakage_power_unit", "1pW"),
-            ("time_unit", "1ps"),
-            ("voltage_unit", "1V"),
-            ("current_unit", "1mA"),
-            ("pulling_resistance_unit", "1kohm"),
-            ("capacitive_load_unit", "1,ff"),
-        ];
-        let header = LibertyHeader {
-            file: "made_up_header.lib".into(),
-            units: units.iter().map(|(k, v)| (k.to_string(), v.to_string())).collect(),
-            nom_voltage: 0.7,
-            nom_process: 1.0,
-        };
+        let header = crate::liberty::tests::header();
         let results = order
             .iter()
             .zip(powers)

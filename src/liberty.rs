@@ -61,8 +61,9 @@ pub fn operating_conditions_name(vdd: f64, temperature: f64) -> String {
     )
 }
 
-// A minus sign cannot stand in a file or library name, so -40 is written m40
-fn temperature_tag(temperature: f64) -> String {
+/// Temperature as it stands in file, folder and library names: a minus sign cannot, so -40 is
+/// written m40 (and 27.5 as 27p5).
+pub fn temperature_tag(temperature: f64) -> String {
     let magnitude = format_number(temperature.abs()).replace('.', "p");
     if temperature < 0.0 {
         format!("m{magnitude}")
@@ -774,7 +775,7 @@ pub(crate) fn parse(text: &str, stop_at: Option<&str>) -> Result<Group> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::config::Cells;
     use std::path::{Path, PathBuf};
@@ -784,7 +785,8 @@ mod tests {
         Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
     }
 
-    fn header() -> LibertyHeader {
+    /// A header with the kit's units, for libraries written in tests.
+    pub(crate) fn header() -> LibertyHeader {
         let units = [
             ("leakage_power_unit", "1pW"),
             ("time_unit", "1ps"),
@@ -884,6 +886,7 @@ mod tests {
         assert_eq!(corner_name(Process::TT, 25.0), "tt_25");
         assert_eq!(corner_name(Process::TT, 90.0), "tt_90");
         assert_eq!(corner_name(Process::TT, -40.0), "tt_m40");
+        assert_eq!(temperature_tag(27.5), "27p5");
         assert_eq!(operating_conditions_name(0.7, 25.0), "PVT_0P7V_25C");
         assert_eq!(operating_conditions_name(0.7, -40.0), "PVT_0P7V_M40C");
     }

@@ -487,11 +487,11 @@ impl CacheKey {
     /// File stem of the cache entry and of the run folder.
     pub fn stem(&self) -> String {
         format!(
-            "{}_{}_{}_{}C_{}",
+            "{}_{}_{}_{}c_{}",
             self.cell,
             self.flavour,
             self.corner.to_ascii_lowercase(),
-            self.temperature,
+            crate::liberty::temperature_tag(self.temperature),
             self.state
         )
     }
@@ -865,10 +865,10 @@ fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
         segments,
     };
     let folder = build.join("pincap").join("runs").join(format!(
-        "{}_{}_{}C_{}",
+        "{}_{}_{}c_{}",
         case.cell,
         case.kit.process.lower(),
-        case.temperature,
+        crate::liberty::temperature_tag(case.temperature),
         case.pin
     ));
     if folder.exists() {
@@ -1320,7 +1320,7 @@ mod tests {
         write_cache(&path, &key(), &result()).unwrap();
         assert_eq!(read_cache(&path, &key(), &pins()), Some(result()));
         assert_eq!(read_cache(&path, &key(), &["CLK".to_string()]), None);
-        assert_eq!(key().stem(), "DFFHQNx2_ASAP7_75t_R_R_tt_25C_CLK1_D1_IQ1");
+        assert_eq!(key().stem(), "DFFHQNx2_ASAP7_75t_R_R_tt_25c_CLK1_D1_IQ1");
         std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
     }
 

@@ -4,7 +4,7 @@ use crate::states::{self, State};
 use crate::table::DeviceTable;
 use anyhow::{bail, Context, Result};
 use nalgebra::{DMatrix, DVector};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 // LIMITS
 const RESIDUAL_LIMIT: f64 = 1e-16; // A, every node
@@ -13,7 +13,7 @@ const READBACK_SHARE: f64 = 0.1; // of VDD
 const MAX_NEWTON: usize = 200;
 const MAX_TRANSIENT_STEPS: usize = 400;
 const MAX_STEP_NEWTON: usize = 30;
-const NODE_CAP: f64 = 1e-15; // F, pseudo-transient only
+const NODE_CAP: f64 = 1e-15; // F, on floating nodes in the pseudo-transient only
 const FIRST_STEP: f64 = 1e-12; // s
 const LAST_STEP: f64 = 1e-1; // s
 const MAX_DELTA: f64 = 0.1; // V, Newton damping
@@ -242,12 +242,19 @@ fn max_abs(v: &DVector<f64>) -> f64 {
     v.iter().fold(0.0, |m: f64, x| if x.is_nan() || m.is_nan() { f64::NAN } else { m.max(x.abs()) })
 }
 
-/// Newton on F(V) + c (V - previous) / h = 0; with h = None it is the DC problem.
+/// An implicit Euler step: node capacitors (F, zero on driven nodes), step (s), previous voltages.
+struct Step<'a> {
+    capacitors: &'a DVector<f64>,
+    h: f64,
+    previous: &'a DVector<f64>,
+}
+
+/// Newton on F(V) + C (V - previous) / h = 0; with no step it is the DC problem.
 /// Returns the iterations used, or None when the limit is reached first.
 fn newton(
     circuit: &Circuit,
     free: &mut DVector<f64>,
-    step: Option<(f64, &DVector<f64>)>,
+    step: Option<Step>,
     limit: usize,
     residual_limit: f64,
 ) -> Option<usize> {
@@ -255,10 +262,10 @@ fn newton(
     for iteration in 1..=limit {
         let mut f = circuit.residual(free);
         let mut j = circuit.jacobian(free);
-        if let Some((h, previous)) = step {
-            let g = NODE_CAP / h;
-            f += (&*free - previous) * g;
+        if let Some(step) = &step {
             for i in 0..n {
+                let g = step.capacitors[i] / step.h;
+                f[i] += g * (free[i] - step.previous[i]);
                 j[(i, i)] += g;
             }
         }
@@ -277,13 +284,19 @@ fn newton(
     None
 }
 
-/// Settles the free nodes from a start: pseudo-transient, then Newton at DC.
+/// Settles the free nodes from a start: a pseudo-transient when any node floats, then Newton at DC.
 /// Returns the Newton iterations and transient steps used.
-fn settle(circuit: &Circuit, free: &mut DVector<f64>, context: &str) -> Result<(usize, usize)> {
+fn settle(
+    circuit: &Circuit,
+    free: &mut DVector<f64>,
+    floating: &[bool],
+    context: &str,
+) -> Result<(usize, usize)> {
     // PSEUDO-TRANSIENT
     // Floating stack nodes have time constants of microseconds; a growing implicit Euler step
-    // with a capacitor on every node walks them to their DC value before Newton takes over.
-    let mut h = FIRST_STEP;
+    // with a capacitor on each of them walks them to their DC value before Newton takes over.
+    let capacitors = DVector::from_fn(free.len(), |i, _| if floating[i] { NODE_CAP } else { 0.0 });
+    let mut h = if floating.contains(&true) { FIRST_STEP } else { LAST_STEP };
     let mut steps = 0;
     let mut newton_iterations = 0;
     while h < LAST_STEP {
@@ -292,7 +305,12 @@ fn settle(circuit: &Circuit, free: &mut DVector<f64>, context: &str) -> Result<(
             bail!("{context}: the pseudo-transient took more than {MAX_TRANSIENT_STEPS} steps");
         }
         let previous = free.clone();
-        match newton(circuit, free, Some((h, &previous)), MAX_STEP_NEWTON, RESIDUAL_LIMIT * 1e3) {
+        let step = Step {
+            capacitors: &capacitors,
+            h,
+            previous: &previous,
+        };
+        match newton(circuit, free, Some(step), MAX_STEP_NEWTON, RESIDUAL_LIMIT * 1e3) {
             Some(used) => {
                 newton_iterations += used;
                 h *= 2.0;
@@ -331,7 +349,9 @@ pub struct DcPoint {
 }
 
 /// Settles a netlist at DC with VDD, VSS and the given inputs held, from start voltages
-/// (a node without one starts at vdd/2). Any bias beyond the device tables fails.
+/// (a node without one starts at vdd/2); the floating nodes get the pseudo-transient.
+/// Any bias beyond the device tables fails.
+#[allow(clippy::too_many_arguments)]
 pub fn solve_dc(
     subckt: &Subckt,
     ports: &BTreeMap<String, String>,
@@ -339,6 +359,7 @@ pub fn solve_dc(
     devices: &Devices,
     vdd: f64,
     start: &BTreeMap<String, f64>,
+    floating: &BTreeSet<String>,
     context: &str,
 ) -> Result<DcPoint> {
     let (circuit, index) = build(subckt, ports, inputs, devices, vdd, context)?;
@@ -349,7 +370,12 @@ pub fn solve_dc(
             .map(|(_, v)| *v)
             .unwrap_or(vdd / 2.0)
     });
-    let (newton_iterations, transient_steps) = settle(&circuit, &mut free, context)?;
+    let floats: Vec<bool> = circuit
+        .names
+        .iter()
+        .map(|name| floating.iter().any(|f| f.eq_ignore_ascii_case(name)))
+        .collect();
+    let (newton_iterations, transient_steps) = settle(&circuit, &mut free, &floats, context)?;
 
     // Tables clamp at their edges, so a settled bias beyond them would be a silent extrapolation
     for device in &circuit.devices {
@@ -420,6 +446,7 @@ pub fn solve(case: &SolveCase) -> Result<StateResult> {
         case.devices,
         case.vdd,
         &guess.voltages,
+        &guess.floating,
         &context,
     )?;
 
@@ -527,7 +554,7 @@ mod tests {
             &devices,
         );
         let mut free = DVector::from_element(1, 0.35);
-        settle(&circuit, &mut free, "stack").unwrap();
+        settle(&circuit, &mut free, &[true], "stack").unwrap();
         let top = |x: f64| I0 * (-x / (SLOPE * VT)).exp() * (1.0 - (-(0.7 - x) / VT).exp());
         let bottom = |x: f64| I0 * (1.0 - (-x / VT).exp());
         let x = bisect(|x| top(x) - bottom(x), 0.0, 0.7);
@@ -547,7 +574,7 @@ mod tests {
             &devices,
         );
         let mut free = DVector::from_element(1, 0.0);
-        settle(&circuit, &mut free, "inverter").unwrap();
+        settle(&circuit, &mut free, &[false], "inverter").unwrap();
         let off = |x: f64| I0 * (-x / (SLOPE * VT)).exp() * (1.0 - (-(0.7 - x) / VT).exp());
         let on = |x: f64| I0 * (0.7 / (SLOPE * VT)).exp() * (1.0 - (-x / VT).exp());
         let x = bisect(|x| off(x) - on(x), 0.0, 0.1);
@@ -580,7 +607,7 @@ mod tests {
         };
         let (circuit, _) = circuit_of(vec![mosfet("M1", "VDD", "A", "x"), mosfet("M2", "x", "A", "VSS")], 0.0, &devices);
         let mut free = DVector::from_element(1, 0.35);
-        let error = settle(&circuit, &mut free, "STACK (R, TT, 25 degC), state A0").unwrap_err();
+        let error = settle(&circuit, &mut free, &[true], "STACK (R, TT, 25 degC), state A0").unwrap_err();
         assert!(error.to_string().contains("STACK (R, TT, 25 degC), state A0"), "{error}");
     }
 

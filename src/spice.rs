@@ -1,7 +1,8 @@
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
 pub struct SpiceRun {
     pub folder: PathBuf,
@@ -30,7 +31,16 @@ pub fn fill_template(template: &str, values: &BTreeMap<&str, String>) -> Result<
     Ok(text)
 }
 
+/// The ngspice version, asked once per process; every table and cached reference records it.
 pub fn ngspice_version() -> Result<String> {
+    static VERSION: OnceLock<Result<String, String>> = OnceLock::new();
+    VERSION
+        .get_or_init(|| ask_version().map_err(|error| format!("{error:#}")))
+        .clone()
+        .map_err(|error| anyhow!(error))
+}
+
+fn ask_version() -> Result<String> {
     let output = Command::new("ngspice")
         .arg("-v")
         .output()

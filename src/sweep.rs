@@ -1,5 +1,6 @@
 use crate::config::Polarity;
 use crate::kit::Kit;
+use crate::liberty;
 use crate::spice;
 use crate::table::{Currents, DeviceTable, Grid, HeaderMismatch, TableHeader, TableRequest};
 use anyhow::{bail, Context, Result};
@@ -63,19 +64,12 @@ fn segments(parts: &[(f64, f64, f64)]) -> Vec<f64> {
     points
 }
 
-/// Temperature as it appears in file names: 25 as 25c, -40 as m40c, 27.5 as 27p5c.
-fn temperature_tag(temperature: f64) -> String {
-    format!("{temperature}c")
-        .replace('-', "m")
-        .replace('.', "p")
-}
-
 fn table_name(kit: &Kit, polarity: Polarity, temperature: f64) -> String {
     format!(
-        "{}_{}_{}",
+        "{}_{}_{}c",
         kit.flavour.model(polarity),
         kit.process.lower(),
-        temperature_tag(temperature)
+        liberty::temperature_tag(temperature)
     )
 }
 
@@ -467,9 +461,6 @@ mod tests {
 
     #[test]
     fn names_and_tags() {
-        assert_eq!(temperature_tag(25.0), "25c");
-        assert_eq!(temperature_tag(-40.0), "m40c");
-        assert_eq!(temperature_tag(27.5), "27p5c");
         assert_eq!(pwl(&[0.0, 0.5]), "0,0, 1,0.5");
         let long = pwl(&[0.0; 9]);
         assert_eq!(long.lines().count(), 2);

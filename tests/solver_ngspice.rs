@@ -10,7 +10,7 @@ use std::path::PathBuf;
 use std::sync::{Mutex, OnceLock};
 
 /// The R tables at TT and 25 degC, swept once for all tests of this file.
-fn tables() -> (Kit, &'static DeviceTable, &'static DeviceTable) {
+fn tables() -> (Kit, Devices<'static>) {
     static TABLES: OnceLock<(DeviceTable, DeviceTable)> = OnceLock::new();
     static SWEEP: Mutex<()> = Mutex::new(());
     let kit = Kit::locate("asap7", Flavour::R, Process::TT).unwrap();
@@ -23,7 +23,13 @@ fn tables() -> (Kit, &'static DeviceTable, &'static DeviceTable) {
             sweep::ensure_table(&kit, Polarity::P, 25.0, vdd, &build).unwrap(),
         )
     });
-    (kit, nmos, pmos)
+    let devices = Devices {
+        nmos_model: Flavour::R.model(Polarity::N),
+        nmos,
+        pmos_model: Flavour::R.model(Polarity::P),
+        pmos,
+    };
+    (kit, devices)
 }
 
 // A rail node held by an on device sits a fraction of a microvolt off its rail. Interpolating the
@@ -31,20 +37,24 @@ fn tables() -> (Kit, &'static DeviceTable, &'static DeviceTable) {
 // millivolts off, which moves the off current of every gate it drives by several percent.
 #[test]
 fn inverter_output_offset_matches_ngspice() {
-    let (kit, nmos, pmos) = tables();
+    let (kit, devices) = tables();
     let vdd = kit.header.nom_voltage;
-    let devices = Devices {
-        nmos_model: Flavour::R.model(Polarity::N),
-        nmos,
-        pmos_model: Flavour::R.model(Polarity::P),
-        pmos,
-    };
 
     let library = Library::parse_file(&kit.cdl).unwrap();
     let inverter = library.get("INVx1_ASAP7_75t_R").unwrap();
     let ports = inverter.bind_pins(&["A", "Y"]).unwrap();
     let start = BTreeMap::from([("Y".to_string(), vdd)]);
-    let point = solver::solve_dc(inverter, &ports, &[("A".into(), 0.0)], &devices, vdd, &start, "INVx1").unwrap();
+    let point = solver::solve_dc(
+        inverter,
+        &ports,
+        &[("A".into(), 0.0)],
+        &devices,
+        vdd,
+        &start,
+        &Default::default(),
+        "INVx1",
+    )
+    .unwrap();
     let solved = point.voltages[&ports["Y"]] - vdd;
 
     // DIRECT OPERATING POINT
@@ -87,14 +97,8 @@ fn wrong_storage_level_names_the_state() {
     use otis::solver::SolveCase;
     use otis::states;
 
-    let (kit, nmos, pmos) = tables();
+    let (kit, devices) = tables();
     let vdd = kit.header.nom_voltage;
-    let devices = Devices {
-        nmos_model: Flavour::R.model(Polarity::N),
-        nmos,
-        pmos_model: Flavour::R.model(Polarity::P),
-        pmos,
-    };
 
     let text = std::fs::read_to_string("cells.toml").unwrap();
     let cells = Cells::parse(&text).unwrap();

@@ -1,42 +1,15 @@
 use otis::config::{Flavour, Polarity, Process};
-use otis::kit::{Kit, LibertyHeader};
+use otis::kit::Kit;
 use otis::spice;
 use otis::sweep::{self, Scale};
 use otis::table::DeviceTable;
-use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::sync::{Mutex, OnceLock};
 
-/// The TT card and model library of the kit under $PDK_ROOT. The sweep reads nothing else of the
-/// kit, so the netlist, LEF and Liberty fields stay empty.
+/// The R flavour of the kit at TT, from $PDK_ROOT and $FLOW_HOME.
 fn kit() -> Kit {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds asap7");
-    let asap7 = PathBuf::from(root).join("asap7");
-    let card = asap7.join("models/ngspice/7nm_TT.pm");
-    let bytes = std::fs::read(&card)
-        .unwrap_or_else(|error| panic!("cannot read {}: {error}", card.display()));
-    let card_sha256 = Sha256::digest(&bytes)
-        .iter()
-        .map(|byte| format!("{byte:02x}"))
-        .collect();
-    Kit {
-        flavour: Flavour::R,
-        process: Process::TT,
-        card,
-        card_sha256,
-        osdi: asap7.join("models/osdi/bsimcmg.osdi"),
-        cdl: PathBuf::new(),
-        sp: PathBuf::new(),
-        lef: PathBuf::new(),
-        header: LibertyHeader {
-            file: PathBuf::new(),
-            units: BTreeMap::new(),
-            nom_voltage: 0.7,
-            nom_process: 1.0,
-        },
-        switches: BTreeMap::new(),
-    }
+    Kit::locate("asap7", Flavour::R, Process::TT).unwrap()
 }
 
 fn build() -> PathBuf {
