@@ -46,8 +46,9 @@ so and stands on signoff/pending.
      - The STA design maps with dfflibmap and cells instanced by name.
      - Not built yet (plan:yosys-mapping).
    * - P6
-     - The sign-off leakage check allows a factor of 1.35; an IQ and IQN exchange moves a state
-       by about 9%.
+     - The sign-off leakage check allows a factor of 1.35; an IQ and IQN exchange moves a
+       DFFHQNx2 R state by 4.2 to 15.3% at 25 degC and by 17.7 to 78.4% at 90 degC (the planted
+       fault's pair CLK = 1, D = 0: 15.2% and 78.4%, from `otis run` on otis.toml at c7738cc).
      - medium
      - The written-Liberty check at 5% and a planted IQ/IQN fault.
      - check.rs tests; the planted fault in signoff/otis.toml.
