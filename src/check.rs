@@ -576,7 +576,7 @@ mod tests {
         let spec = dff();
         let order = states::enumerate(&spec).unwrap();
         let powers = [250.0, 261.0, 285.0, 273.0, 230.0, 244.0, 298.0, 219.0];
-        let header = crate::liberty::tests::header();
+        let header = crate::liberty::header::tests::header();
         let results = order
             .iter()
             .zip(powers)

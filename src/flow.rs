@@ -1,3 +1,4 @@
+use crate::conditions::{corner_name, library_name, KIT_NAME};
 use crate::config::{CellSpec, Cells, Flavour, Polarity, Process, RunConfig};
 use crate::kit::{self, Kit};
 use crate::liberty::{self, CellModel, LibraryModel};
@@ -14,9 +15,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-pub const KIT: &str = "asap7";
-
-/// Each pin of cells.toml, and VDD and VSS, bound to the netlist's ports by name.
+// pins and rails to netlist ports, by name
 pub fn bind(spec: &CellSpec, subckt: &crate::netlist::Subckt) -> Result<BTreeMap<String, String>> {
     let pins: Vec<&str> = spec.pins.iter().map(|p| p.name.as_str()).collect();
     subckt.bind_pins(&pins)
@@ -29,16 +28,15 @@ pub fn context(cell: &str, flavour: Flavour, process: Process, temperature: f64)
 pub fn library_path(build: &Path, flavour: Flavour, process: Process, vdd: f64, temperature: f64) -> PathBuf {
     build
         .join("lib")
-        .join(liberty::corner_name(process, temperature))
-        .join(format!("{}.lib", liberty::library_name(flavour, process, vdd, temperature)))
+        .join(corner_name(process, temperature))
+        .join(format!("{}.lib", library_name(flavour, process, vdd, temperature)))
 }
 
-/// Kit, sweep, solve and liberty for every flavour, corner and temperature of the run.
 pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
     for &flavour in &config.flavours {
         for corner in &config.corners {
-            let kit = Kit::locate(KIT, flavour, corner.process)?;
+            let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
             let vdd = kit.header.nom_voltage;
             for polarity in [Polarity::N, Polarity::P] {
                 let model = flavour.model(polarity);
@@ -170,9 +168,9 @@ fn characterise<'a>(
     })
 }
 
-/// Per-state results beside the library, for the check and the report; never committed.
+// per-state results beside the library
 fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
-    let name = liberty::library_name(library.flavour, library.process, library.vdd, library.temperature);
+    let name = library_name(library.flavour, library.process, library.vdd, library.temperature);
     let path = build.join("results").join(format!("{name}.csv"));
     std::fs::create_dir_all(path.parent().unwrap())?;
     let mut text = String::from("cell,state,when,supply_current_a,power_w,newton_iterations,transient_steps\n");
@@ -194,8 +192,7 @@ fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
     std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))
 }
 
-/// The written-Liberty check over every library of the run, and the pending list's rows.
-/// Returns whether everything passed; an error means a check could not run.
+/// False when a library misses a bound, and an error when a check could not run.
 pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pending: &Path) -> Result<bool> {
     let mut passed = true;
     let rows = check::check_pending(pending)?;
@@ -210,7 +207,7 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
     let mut report = String::new();
     for &flavour in &config.flavours {
         for corner in &config.corners {
-            let kit = Kit::locate(KIT, flavour, corner.process)?;
+            let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
             let vdd = kit.header.nom_voltage;
             let schematic = Library::parse_file(&kit.cdl)?;
             for &temperature in &corner.temperatures {

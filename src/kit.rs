@@ -1,23 +1,14 @@
+use crate::checksum::sha256_file;
+use crate::conditions::KIT_NAME;
 use crate::config::{Flavour, Polarity, Process};
-use crate::liberty::{self, Item, UNIT_ATTRIBUTES};
+use crate::liberty::parse::{parse, Item};
+use crate::liberty::{LibertyHeader, UNIT_ATTRIBUTES};
 use anyhow::{anyhow, bail, Context, Result};
-use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 
-/// Units and nominal conditions of a shipped Liberty header, as written there.
-#[derive(Clone, Debug, PartialEq)]
-pub struct LibertyHeader {
-    pub file: PathBuf,
-    /// leakage_power_unit, time_unit, voltage_unit, current_unit, pulling_resistance_unit and
-    /// capacitive_load_unit, each as its text in the file (capacitive_load_unit as "1,ff").
-    pub units: BTreeMap<String, String>,
-    pub nom_voltage: f64,
-    pub nom_process: f64,
-}
-
-/// Switches of one model of the card that decide which leakage paths it carries.
+// leakage switches of one card model
 #[derive(Clone, Debug, PartialEq)]
 pub struct ModelSwitches {
     pub igcmod: i64,
@@ -36,16 +27,11 @@ pub struct Kit {
     pub sp: PathBuf,
     pub lef: PathBuf,
     pub header: LibertyHeader,
-    /// By model name, as nmos_rvt.
-    pub switches: BTreeMap<String, ModelSwitches>,
+    pub switches: BTreeMap<String, ModelSwitches>, // by model name, as nmos_rvt
 }
 
-/// The only kit the model cards, netlists and platform files are laid out for.
-pub const KIT_NAME: &str = "asap7";
-
 impl Kit {
-    /// Finds the kit's files for one flavour and corner from $PDK_ROOT and $FLOW_HOME.
-    /// Any missing file or header entry is an error that names it.
+    /// Files of one flavour and corner under $PDK_ROOT and $FLOW_HOME.
     pub fn locate(kit: &str, flavour: Flavour, process: Process) -> Result<Kit> {
         Kit::locate_in(
             kit,
@@ -56,7 +42,7 @@ impl Kit {
         )
     }
 
-    /// As locate, with the two roots given (None for an unset variable).
+    /// None stands for an unset variable.
     pub fn locate_in(
         kit: &str,
         flavour: Flavour,
@@ -70,7 +56,7 @@ impl Kit {
         let pdk_root = root(pdk_root, "PDK_ROOT")?;
         let flow_home = root(flow_home, "FLOW_HOME")?;
 
-        // PDK files
+        // PDK
         let pdk = pdk_root.join(KIT_NAME);
         let card = existing(pdk.join("models/ngspice").join(format!("7nm_{}.pm", process.name())))?;
         let osdi = existing(pdk.join("models/osdi/bsimcmg.osdi"))?;
@@ -78,7 +64,7 @@ impl Kit {
         let cdl = existing(pdk.join("netlist").join(format!("{netlist}.cdl")))?;
         let sp = existing(pdk.join("netlist").join(format!("{netlist}.sp")))?;
 
-        // Platform files
+        // platform
         let platform = flow_home.join("platforms").join(KIT_NAME);
         let liberty_prefix = format!("asap7sc7p5t_SEQ_{}_{}_nldm_", flavour.liberty_tag(), process.name());
         let shipped = single_match(&platform.join("lib/NLDM"), &liberty_prefix, ".lib")?;
@@ -123,7 +109,7 @@ fn existing(path: PathBuf) -> Result<PathBuf> {
     }
 }
 
-/// The one file of a folder whose name has the given start and end.
+// the one file named prefix*suffix
 fn single_match(folder: &Path, prefix: &str, suffix: &str) -> Result<PathBuf> {
     let entries = std::fs::read_dir(folder).with_context(|| format!("cannot read folder {}", folder.display()))?;
     let mut found = Vec::new();
@@ -155,7 +141,7 @@ fn single_match(folder: &Path, prefix: &str, suffix: &str) -> Result<PathBuf> {
 
 pub fn read_header(path: &Path) -> Result<LibertyHeader> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    let library = liberty::parse(&text, Some("cell")).with_context(|| format!("in {}", path.display()))?;
+    let library = parse(&text, Some("cell")).with_context(|| format!("in {}", path.display()))?;
     if library.kind != "library" {
         bail!("{} does not start with a library group", path.display());
     }
@@ -201,7 +187,7 @@ pub fn read_header(path: &Path) -> Result<LibertyHeader> {
 pub fn read_switches(card: &Path) -> Result<BTreeMap<String, ModelSwitches>> {
     let text = std::fs::read_to_string(card).with_context(|| format!("cannot read model card {}", card.display()))?;
 
-    // Each .model with its continuation lines; other statements end a model
+    // .model lines with their continuations, which any other statement ends
     let mut models: Vec<(String, usize, String)> = Vec::new();
     let mut open = false;
     for (index, line) in text.lines().enumerate() {
@@ -273,7 +259,7 @@ pub fn read_switches(card: &Path) -> Result<BTreeMap<String, ModelSwitches>> {
 
 // LEF
 
-/// Width times height of a LEF macro, in um2.
+// um2
 pub fn lef_area(lef: &Path, macro_name: &str) -> Result<f64> {
     let text = std::fs::read_to_string(lef).with_context(|| format!("cannot read LEF {}", lef.display()))?;
     let mut inside = false;
@@ -300,12 +286,6 @@ pub fn lef_area(lef: &Path, macro_name: &str) -> Result<f64> {
         bail!("macro {macro_name} in {} has no SIZE", lef.display());
     }
     bail!("LEF {} has no macro {macro_name}", lef.display())
-}
-
-pub fn sha256_file(path: &Path) -> Result<String> {
-    let bytes = std::fs::read(path).with_context(|| format!("cannot read {}", path.display()))?;
-    let digest = Sha256::digest(&bytes);
-    Ok(digest.iter().map(|byte| format!("{byte:02x}")).collect())
 }
 
 #[cfg(test)]
@@ -441,14 +421,5 @@ mod tests {
     fn card_without_switch_fails() {
         let text = message(read_switches(&case("kit/card_no_gidlmod.pm")));
         assert!(text.contains("gidlmod") && text.contains("pmos_rvt"), "{text}");
-    }
-
-    #[test]
-    fn checksum() {
-        assert_eq!(
-            sha256_file(&case("kit/abc.txt")).unwrap(),
-            "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
-        );
-        assert!(sha256_file(&case("kit/absent.txt")).is_err());
     }
 }

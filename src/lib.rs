@@ -1,4 +1,6 @@
 pub mod check;
+pub mod checksum;
+pub mod conditions;
 pub mod config;
 pub mod expr;
 pub mod flow;

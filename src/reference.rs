@@ -1,11 +1,12 @@
 use crate::config::CellSpec;
-use crate::kit::{sha256_file, Kit};
+use crate::checksum::{sha256, sha256_file};
+use crate::conditions::temperature_tag;
+use crate::kit::Kit;
 use crate::netlist::{Library, Subckt};
 use crate::spice::{fill_template, measures, ngspice_version, run_deck};
 use crate::states::{enumerate, expected_levels, write_sequence, State};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
-use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -415,7 +416,7 @@ fn reference_cached(case: &ReferenceCase, label: &str, build: &Path) -> Result<R
         netlist_sha256: sha256_file(&case.subckt.file)?,
         card_sha256: case.kit.card_sha256.clone(),
         osdi_sha256: sha256_file(&case.kit.osdi)?,
-        deck_sha256: sha256_text(&deck),
+        deck_sha256: sha256(deck.as_bytes()),
         ngspice: ngspice_version()?,
     };
     let folder = build.join("reference");
@@ -491,7 +492,7 @@ impl CacheKey {
             self.cell,
             self.flavour,
             self.corner.to_ascii_lowercase(),
-            crate::liberty::temperature_tag(self.temperature),
+            temperature_tag(self.temperature),
             self.state
         )
     }
@@ -565,13 +566,6 @@ pub fn write_cache(path: &Path, key: &CacheKey, result: &ReferenceResult) -> Res
     std::fs::write(&partial, text)
         .with_context(|| format!("cannot write {}", partial.display()))?;
     std::fs::rename(&partial, path).with_context(|| format!("cannot write {}", path.display()))
-}
-
-fn sha256_text(text: &str) -> String {
-    Sha256::digest(text.as_bytes())
-        .iter()
-        .map(|byte| format!("{byte:02x}"))
-        .collect()
 }
 
 // PIN CAPACITANCE
@@ -868,7 +862,7 @@ fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
         "{}_{}_{}c_{}",
         case.cell,
         case.kit.process.lower(),
-        crate::liberty::temperature_tag(case.temperature),
+        temperature_tag(case.temperature),
         case.pin
     ));
     if folder.exists() {

@@ -1,6 +1,6 @@
 use crate::config::Polarity;
 use crate::kit::Kit;
-use crate::liberty;
+use crate::conditions;
 use crate::spice;
 use crate::table::{Currents, DeviceTable, Grid, HeaderMismatch, TableHeader, TableRequest};
 use anyhow::{bail, Context, Result};
@@ -69,7 +69,7 @@ fn table_name(kit: &Kit, polarity: Polarity, temperature: f64) -> String {
         "{}_{}_{}c",
         kit.flavour.model(polarity),
         kit.process.lower(),
-        liberty::temperature_tag(temperature)
+        conditions::temperature_tag(temperature)
     )
 }
 

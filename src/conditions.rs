@@ -1,0 +1,107 @@
+use crate::config::{Flavour, Process};
+
+/// The only kit whose model cards, netlists and platform files are laid out here.
+pub const KIT_NAME: &str = "asap7";
+
+// NAMES
+
+/// As otis_seq_R_tt_0p70v_25c.
+pub fn library_name(flavour: Flavour, process: Process, vdd: f64, temperature: f64) -> String {
+    format!(
+        "otis_seq_{}_{}_{}v_{}c",
+        flavour.name(),
+        process.lower(),
+        format!("{vdd:.2}").replace('.', "p"),
+        temperature_tag(temperature)
+    )
+}
+
+/// As tt_25. The folder under build/lib carries it, and sign-off names its corners by it.
+pub fn corner_name(process: Process, temperature: f64) -> String {
+    format!("{}_{}", process.lower(), temperature_tag(temperature))
+}
+
+/// As PVT_0P7V_25C.
+pub fn operating_conditions_name(vdd: f64, temperature: f64) -> String {
+    format!(
+        "PVT_{}V_{}C",
+        format_number(vdd).replace('.', "P"),
+        temperature_tag(temperature).to_uppercase()
+    )
+}
+
+/// A minus sign cannot stand in file, folder or library names, so -40 is written m40 (and 27.5
+/// as 27p5).
+pub fn temperature_tag(temperature: f64) -> String {
+    let magnitude = format_number(temperature.abs()).replace('.', "p");
+    if temperature < 0.0 {
+        format!("m{magnitude}")
+    } else {
+        magnitude
+    }
+}
+
+// NUMBERS
+
+/// Six significant digits, trailing zeros dropped, exponent form outside 1e-4 to 1e6.
+pub fn format_number(value: f64) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+    let scientific = format!("{value:.5e}");
+    let (mantissa, exponent) = scientific.split_once('e').expect("exponent form");
+    let exponent: i32 = exponent.parse().expect("integer exponent");
+    if (-4..6).contains(&exponent) {
+        let decimals = (5 - exponent).max(0) as usize;
+        trim_zeros(&format!("{value:.decimals$}"))
+    } else {
+        format!("{}e{exponent}", trim_zeros(mantissa))
+    }
+}
+
+fn trim_zeros(text: &str) -> String {
+    if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.').to_string()
+    } else {
+        text.to_string()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn names() {
+        assert_eq!(
+            library_name(Flavour::R, Process::TT, 0.7, 25.0),
+            "otis_seq_R_tt_0p70v_25c"
+        );
+        assert_eq!(
+            library_name(Flavour::SL, Process::TT, 0.7, -40.0),
+            "otis_seq_SL_tt_0p70v_m40c"
+        );
+        assert_eq!(
+            library_name(Flavour::L, Process::FF, 0.77, 0.0),
+            "otis_seq_L_ff_0p77v_0c"
+        );
+        assert_eq!(corner_name(Process::TT, 25.0), "tt_25");
+        assert_eq!(corner_name(Process::TT, 90.0), "tt_90");
+        assert_eq!(corner_name(Process::TT, -40.0), "tt_m40");
+        assert_eq!(temperature_tag(27.5), "27p5");
+        assert_eq!(operating_conditions_name(0.7, 25.0), "PVT_0P7V_25C");
+        assert_eq!(operating_conditions_name(0.7, -40.0), "PVT_0P7V_M40C");
+    }
+
+    #[test]
+    fn numbers() {
+        assert_eq!(format_number(1.134 * 0.27), "0.30618");
+        assert_eq!(format_number(250e-12 / 1e-12), "250");
+        assert_eq!(format_number(257.5), "257.5");
+        assert_eq!(format_number(2.5e-10), "2.5e-10");
+        assert_eq!(format_number(1234567.0), "1.23457e6");
+        assert_eq!(format_number(0.000123456789), "0.000123457");
+        assert_eq!(format_number(-40.0), "-40");
+        assert_eq!(format_number(0.0), "0");
+    }
+}

@@ -1,0 +1,8 @@
+pub mod header;
+pub mod parse;
+pub mod read;
+pub mod write;
+
+pub use header::{capacitance_scale, unit_scale, LibertyHeader, UNIT_ATTRIBUTES};
+pub use read::{read, ReadCell, ReadLibrary};
+pub use write::{write, CellModel, LibraryModel};
