@@ -57,7 +57,7 @@ so and stands on signoff/pending.
      - high
      - Units, nom_voltage and nom_process are matched; temperature and operating conditions are
        the run's and equal the sign-off corner's.
-     - kit.rs and liberty.rs tests; sign-off corner tt_90.
+     - kit and Liberty writer tests; sign-off corner tt_90.
    * - F2
      - States whose IQ differs from next_state cannot be selected by pin activity in OpenSTA.
      - high
@@ -67,7 +67,7 @@ so and stands on signoff/pending.
      - Pin capacitance on the .cdl misses about 0.18 fF of wiring on CLK.
      - high
      - Capacitance by charge over swing on the kit's .sp.
-     - decks/pincap.sp; sign-off capacitance items.
+     - decks/capacitance.sp; sign-off capacitance items.
    * - F4
      - RESETn against RESETN, and ICGx1's port orders differ between .cdl and .sp.
      - medium

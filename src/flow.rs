@@ -4,7 +4,8 @@ use crate::kit::{self, Kit};
 use crate::liberty::{self, CellModel, LibraryModel};
 use crate::netlist::Library;
 use crate::check;
-use crate::reference::{self, CapacitanceCase, ReferenceCase};
+use crate::capacitance::{self, CapacitanceCase};
+use crate::reference::{self, ReferenceCase};
 use crate::solver::{self, Devices, SolveCase, StateResult};
 use crate::states;
 use crate::sweep;
@@ -150,7 +151,7 @@ fn characterise<'a>(
                 temperature,
                 vdd,
             };
-            reference::pin_capacitance(&case, build).map(|c| (pin.to_string(), c))
+            capacitance::pin_capacitance(&case, build).map(|c| (pin.to_string(), c))
         })
         .collect::<Result<BTreeMap<String, f64>>>()?;
     eprintln!(

@@ -1,7 +1,9 @@
+pub mod capacitance;
 pub mod check;
 pub mod checksum;
 pub mod conditions;
 pub mod config;
+pub mod deck;
 pub mod expr;
 pub mod flow;
 pub mod kit;
@@ -12,4 +14,5 @@ pub mod solver;
 pub mod spice;
 pub mod states;
 pub mod sweep;
+pub mod switch_level;
 pub mod table;

@@ -613,6 +613,17 @@ impl Subckt {
         self.ports.iter().find(|p| p.eq_ignore_ascii_case(name))
     }
 
+    /// The port that `ports` binds to `pin`, which must be one of this subcircuit's ports.
+    pub fn bound_port<'a>(&self, ports: &'a BTreeMap<String, String>, pin: &str) -> Result<&'a String> {
+        let name = ports
+            .get(pin)
+            .ok_or_else(|| anyhow!("pin {pin} is not bound to a port of {}", self.name))?;
+        if !self.ports.contains(name) {
+            bail!("pin {pin} is bound to {name}, which is not a port of {}", self.name);
+        }
+        Ok(name)
+    }
+
     /// Binds each pin name, and VDD and VSS, to the port of this netlist with the same name
     /// ignoring case, never by position. The map runs from pin name to port name. A pin that is
     /// not a port, a pin listed twice, or a port left without a pin fails.
@@ -1050,6 +1061,21 @@ mod tests {
         assert_eq!(binding["VDD"], "VDD");
         assert_eq!(binding["VSS"], "VSS");
         assert_eq!(binding.len(), 7);
+    }
+
+    #[test]
+    fn bound_port_must_be_a_port() {
+        let library = parse(RESET_CELL).unwrap();
+        let cell = library.get("DFFASRHQNx1_ASAP7_75t_R").unwrap();
+        let mut binding = cell
+            .bind_pins(&["CLK", "D", "RESETN", "SETN", "QN"])
+            .unwrap();
+        assert_eq!(cell.bound_port(&binding, "RESETN").unwrap(), "RESETn");
+        let text = format!("{:#}", cell.bound_port(&binding, "SE").unwrap_err());
+        assert!(text.contains("pin SE is not bound"), "{text}");
+        binding.insert("RESETN".into(), "RESETN".into());
+        let text = format!("{:#}", cell.bound_port(&binding, "RESETN").unwrap_err());
+        assert!(text.contains("pin RESETN is bound to RESETN, which is not a port"), "{text}");
     }
 
     #[test]

@@ -1,6 +1,7 @@
 use crate::config::CellSpec;
 use crate::netlist::Subckt;
 use crate::states::{self, State};
+use crate::switch_level;
 use crate::table::DeviceTable;
 use anyhow::{bail, Context, Result};
 use nalgebra::{DMatrix, DVector};
@@ -163,11 +164,7 @@ fn build<'a>(
     vdd: f64,
     context: &str,
 ) -> Result<(Circuit<'a>, BTreeMap<String, usize>)> {
-    let port = |pin: &str| -> Result<&String> {
-        ports
-            .get(pin)
-            .with_context(|| format!("pin {pin} is not bound to a port of {}", subckt.name))
-    };
+    let port = |pin: &str| subckt.bound_port(ports, pin);
     let mut fixed_names = vec![port("VDD")?.clone(), port("VSS")?.clone()];
     let mut fixed = vec![vdd, 0.0];
     for (pin, voltage) in inputs {
@@ -437,7 +434,7 @@ pub fn solve(case: &SolveCase) -> Result<StateResult> {
         .iter()
         .map(|(pin, value)| (pin.clone(), if *value { case.vdd } else { 0.0 }))
         .collect();
-    let guess = states::initial_guess(case.subckt, case.ports, case.spec, case.state, case.vdd)
+    let guess = switch_level::initial_guess(case.subckt, case.ports, case.spec, case.state, case.vdd)
         .with_context(|| context.clone())?;
     let point = solve_dc(
         case.subckt,

@@ -1,0 +1,414 @@
+use crate::conditions::temperature_tag;
+use crate::config::CellSpec;
+use crate::deck::{
+    check_level, guards, instance, measure, pin_node, port_nodes, pwl, seconds, sequence_levels, EDGE, TIME_STEP,
+};
+use crate::kit::Kit;
+use crate::netlist::Library;
+use crate::spice::{fill_template, measures, run_deck};
+use crate::states::{enumerate, expected_levels, write_sequence};
+use anyhow::{ensure, Context, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+const CAPACITANCE_DECK: &str = include_str!("../decks/capacitance.sp");
+
+// MEASURED EDGE
+const VECTOR_PERIOD: f64 = 200e-12; // each vector, and the wait after each edge
+const RAMP: f64 = 20e-12; // 0 to 100 %
+const MAX_STEP: f64 = 10e-12;
+
+// The charge is taken until 100 ps after the ramp ends, because the .sp's input wiring goes on
+// charging the gates after the pin has arrived. Over the ramp alone CLK of DFFHQNx2 read 0.38 fF
+// where the longer window reads 0.47 fF (a 400 ps window reads the same).
+const CHARGE_WINDOW: f64 = 120e-12; // from the start of the ramp
+
+/// One input on the kit's extracted .sp, measured as charge over swing.
+pub struct CapacitanceCase<'a> {
+    pub kit: &'a Kit,
+    pub library: &'a Library,
+    pub cell: &'a str,
+    pub spec: &'a CellSpec,
+    pub pin: &'a str,
+    pub temperature: f64,
+    pub vdd: f64,
+}
+
+// a state written before one edge of the measured pin
+#[derive(Clone, Debug)]
+pub struct Segment {
+    pub state: String,
+    pub sequence: Vec<BTreeMap<String, bool>>,
+    pub outputs: BTreeMap<String, bool>, // level each output needs, true for VDD
+}
+
+#[derive(Clone, Debug)]
+pub struct CapacitancePlan {
+    pub title: String,
+    pub card: PathBuf,
+    pub osdi: PathBuf,
+    pub temperature: f64,
+    pub vdd: f64,
+    pub netlist: String, // the cell's closure as ngspice reads it
+    pub cell: String,
+    pub port_nodes: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub pin: String,
+    pub segments: Vec<Segment>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct EdgeCapacitance {
+    pub state: String,
+    pub rising: bool,
+    pub farads: f64,
+}
+
+struct SegmentTimes {
+    start: f64,
+    edge: f64,
+}
+
+impl CapacitancePlan {
+    // vectors one period each, the pin's edge, then one period
+    fn timeline(&self) -> Vec<SegmentTimes> {
+        let mut start = 0.0;
+        let mut times = Vec::new();
+        for segment in &self.segments {
+            let edge = start + segment.sequence.len() as f64 * VECTOR_PERIOD;
+            times.push(SegmentTimes { start, edge });
+            start = edge + RAMP + VECTOR_PERIOD;
+        }
+        times
+    }
+
+    fn stop(&self) -> f64 {
+        self.timeline()
+            .last()
+            .map_or(0.0, |last| last.edge + RAMP + VECTOR_PERIOD)
+    }
+
+    fn pin_before_edge(&self, segment: &Segment) -> Result<bool> {
+        let last = segment
+            .sequence
+            .last()
+            .with_context(|| format!("the write sequence of state {} is empty", segment.state))?;
+        last.get(&self.pin).copied().with_context(|| {
+            format!(
+                "the write sequence of state {} gives no value for pin {}",
+                segment.state, self.pin
+            )
+        })
+    }
+}
+
+pub fn capacitance_deck(plan: &CapacitancePlan) -> Result<String> {
+    ensure!(
+        !plan.segments.is_empty(),
+        "no state to measure pin {} in",
+        plan.pin
+    );
+    ensure!(
+        plan.inputs.contains(&plan.pin),
+        "pin {} is not an input of {}",
+        plan.pin,
+        plan.cell
+    );
+    let timeline = plan.timeline();
+
+    let mut sources = Vec::new();
+    for pin in &plan.inputs {
+        let mut points: Vec<(f64, f64)> = Vec::new();
+        for (segment, times) in plan.segments.iter().zip(&timeline) {
+            let levels = sequence_levels(&segment.sequence, pin)?;
+            for (i, &high) in levels.iter().enumerate() {
+                let time = times.start + i as f64 * VECTOR_PERIOD;
+                let level = if high { plan.vdd } else { 0.0 };
+                if points.is_empty() {
+                    points.push((time, level));
+                } else {
+                    let before = points.last().expect("a point").1;
+                    points.push((time, before));
+                    points.push((time + EDGE, level));
+                }
+            }
+            if pin == &plan.pin {
+                let high = plan.pin_before_edge(segment)?;
+                let (from, to) = if high {
+                    (plan.vdd, 0.0)
+                } else {
+                    (0.0, plan.vdd)
+                };
+                points.push((times.edge, from));
+                points.push((times.edge + RAMP, to));
+            }
+        }
+        sources.push(format!(
+            "V{} {} 0 pwl({})",
+            pin_node(pin),
+            pin_node(pin),
+            pwl(&points)
+        ));
+    }
+
+    let mut vectors = Vec::new();
+    for (n, pin) in plan.outputs.iter().enumerate() {
+        vectors.push(format!("let probe{n} = v({}) - v(vss)", pin_node(pin)));
+    }
+
+    let mut lines = Vec::new();
+    for (s, (segment, times)) in plan.segments.iter().zip(&timeline).enumerate() {
+        lines.push(format!(
+            "meas tran charge{s} integ pin from={} to={}",
+            seconds(times.edge),
+            seconds(times.edge + CHARGE_WINDOW)
+        ));
+        for (n, pin) in plan.outputs.iter().enumerate() {
+            ensure!(
+                segment.outputs.contains_key(pin),
+                "state {} gives no level for output {pin}",
+                segment.state
+            );
+            lines.push(format!(
+                "meas tran level{s}_{n} find probe{n} at={}",
+                seconds(times.edge)
+            ));
+        }
+    }
+
+    let values = BTreeMap::from([
+        ("TITLE", plan.title.clone()),
+        ("CARD", plan.card.display().to_string()),
+        ("OSDI", plan.osdi.display().to_string()),
+        ("TEMPERATURE", format!("{}", plan.temperature)),
+        ("NETLIST", plan.netlist.trim_end().to_string()),
+        ("VDD", format!("{}", plan.vdd)),
+        ("SOURCES", sources.join("\n")),
+        ("INSTANCE", instance(&plan.port_nodes, &plan.cell)),
+        ("STEP", seconds(TIME_STEP)),
+        ("STOP", seconds(plan.stop())),
+        ("MAXSTEP", seconds(MAX_STEP)),
+        ("PIN_SOURCE", format!("v{}", pin_node(&plan.pin))),
+        ("VECTORS", vectors.join("\n")),
+        ("GUARDS", guards(&lines)),
+        ("MEASURES", lines.join("\n")),
+    ]);
+    fill_template(CAPACITANCE_DECK, &values)
+}
+
+// outputs read back before each edge
+pub fn read_capacitance(plan: &CapacitancePlan, output: &str) -> Result<Vec<EdgeCapacitance>> {
+    let values = measures(output);
+    let mut edges = Vec::new();
+    for (s, segment) in plan.segments.iter().enumerate() {
+        for (n, pin) in plan.outputs.iter().enumerate() {
+            let level = measure(&values, &format!("level{s}_{n}"))?;
+            let high = *segment.outputs.get(pin).with_context(|| {
+                format!("state {} gives no level for output {pin}", segment.state)
+            })?;
+            check_level(pin, high, level, plan.vdd)
+                .with_context(|| format!("before the edge in state {}", segment.state))?;
+        }
+        let charge = measure(&values, &format!("charge{s}"))?;
+        let rising = !plan.pin_before_edge(segment)?;
+        let swing = if rising { plan.vdd } else { -plan.vdd };
+        let farads = charge / swing;
+        ensure!(
+            farads > 0.0,
+            "the {} edge in state {} moved a charge of {charge:e} C against its swing",
+            if rising { "rising" } else { "falling" },
+            segment.state
+        );
+        edges.push(EdgeCapacitance {
+            state: segment.state.clone(),
+            rising,
+            farads,
+        });
+    }
+    Ok(edges)
+}
+
+pub fn largest(edges: &[EdgeCapacitance]) -> Result<&EdgeCapacitance> {
+    let mut best: Option<&EdgeCapacitance> = None;
+    for edge in edges {
+        ensure!(
+            edge.farads.is_finite(),
+            "the capacitance of state {} is {}",
+            edge.state,
+            edge.farads
+        );
+        if best.is_none_or(|best| edge.farads > best.farads) {
+            best = Some(edge);
+        }
+    }
+    best.context("no edge was measured")
+}
+
+pub fn simulate_capacitance(plan: &CapacitancePlan, folder: &Path) -> Result<Vec<EdgeCapacitance>> {
+    let deck = capacitance_deck(plan)?;
+    let run = run_deck(folder, "capacitance.sp", &deck)?;
+    read_capacitance(plan, &run.output)
+        .with_context(|| format!("in the output of {}", folder.display()))
+}
+
+pub fn pin_capacitance(case: &CapacitanceCase, build: &Path) -> Result<f64> {
+    let context = format!(
+        "pin capacitance of {} on {} ({}, {}, {} C)",
+        case.pin, case.cell, case.kit.flavour, case.kit.process, case.temperature
+    );
+    measure_pin(case, build).context(context)
+}
+
+fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
+    let subckt = case.library.get(case.cell)?;
+    let mut pins: Vec<&str> = case.spec.pins.iter().map(|pin| pin.name.as_str()).collect();
+    pins.extend(["VDD", "VSS"]);
+    let ports = subckt.bind_pins(&pins)?;
+    let netlist: Vec<String> = case
+        .library
+        .closure(case.cell)?
+        .iter()
+        .map(|part| part.to_ngspice(None))
+        .collect();
+    let outputs: Vec<String> = case.spec.outputs().map(|pin| pin.name.clone()).collect();
+
+    let mut segments = Vec::new();
+    for state in enumerate(case.spec)? {
+        let levels = expected_levels(case.spec, &state)?;
+        let mut needed = BTreeMap::new();
+        for pin in &outputs {
+            let level = levels
+                .get(pin)
+                .with_context(|| format!("no level for output {pin} in state {}", state.label()))?;
+            needed.insert(pin.clone(), *level);
+        }
+        segments.push(Segment {
+            state: state.label(),
+            sequence: write_sequence(case.spec, &state)?,
+            outputs: needed,
+        });
+    }
+
+    let plan = CapacitancePlan {
+        title: format!(
+            "{} pin {} {} {} C",
+            case.cell, case.pin, case.kit.process, case.temperature
+        ),
+        card: case.kit.card.clone(),
+        osdi: case.kit.osdi.clone(),
+        temperature: case.temperature,
+        vdd: case.vdd,
+        netlist: netlist.join("\n"),
+        cell: subckt.name.clone(),
+        port_nodes: port_nodes(&subckt.ports, &ports)?,
+        inputs: case.spec.inputs().map(|pin| pin.name.clone()).collect(),
+        outputs,
+        pin: case.pin.to_string(),
+        segments,
+    };
+    let folder = build.join("capacitance").join("runs").join(format!(
+        "{}_{}_{}c_{}",
+        case.cell,
+        case.kit.process.lower(),
+        temperature_tag(case.temperature),
+        case.pin
+    ));
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder)
+            .with_context(|| format!("cannot clear run folder {}", folder.display()))?;
+    }
+    let edges = simulate_capacitance(&plan, &folder)?;
+    Ok(largest(&edges)?.farads)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn vector(clk: bool, d: bool) -> BTreeMap<String, bool> {
+        BTreeMap::from([("CLK".to_string(), clk), ("D".to_string(), d)])
+    }
+
+    fn edge(state: &str, farads: f64) -> EdgeCapacitance {
+        EdgeCapacitance {
+            state: state.into(),
+            rising: true,
+            farads,
+        }
+    }
+
+    #[test]
+    fn largest_picks_either_order() {
+        let small = edge("CLK0_D0_IQ0", 0.46e-15);
+        let large = edge("CLK0_D1_IQ1", 0.47e-15);
+        assert_eq!(largest(&[small.clone(), large.clone()]).unwrap(), &large);
+        assert_eq!(largest(&[large.clone(), small.clone()]).unwrap(), &large);
+        assert!(largest(&[]).is_err());
+        assert!(largest(&[small, edge("CLK1_D0_IQ0", f64::NAN)]).is_err());
+    }
+
+    fn capacitance_plan() -> CapacitancePlan {
+        let segment = |state: &str, clk: bool, iq: bool| Segment {
+            state: state.into(),
+            sequence: vec![
+                vector(false, iq),
+                vector(true, iq),
+                vector(clk, iq),
+                vector(clk, true),
+            ],
+            outputs: BTreeMap::from([("QN".to_string(), !iq)]),
+        };
+        CapacitancePlan {
+            title: "DFFHQNx2_ASAP7_75t_R pin CLK TT 25 C".into(),
+            card: PathBuf::from("/kit/7nm_TT.pm"),
+            osdi: PathBuf::from("/kit/bsimcmg.osdi"),
+            temperature: 25.0,
+            vdd: 0.7,
+            netlist: ".subckt DFF VSS VDD CLK D QN\n.ends\n".into(),
+            cell: "DFF".into(),
+            port_nodes: ["vss", "vdd", "clk", "d", "qn"].map(String::from).to_vec(),
+            inputs: vec!["CLK".into(), "D".into()],
+            outputs: vec!["QN".into()],
+            pin: "CLK".into(),
+            segments: vec![
+                segment("CLK0_D1_IQ1", false, true),
+                segment("CLK1_D1_IQ0", true, false),
+            ],
+        }
+    }
+
+    #[test]
+    fn capacitance_deck_fills() {
+        let deck = capacitance_deck(&capacitance_plan()).unwrap();
+        assert!(deck.starts_with("OTIS pin capacitance DFFHQNx2_ASAP7_75t_R pin CLK TT 25 C\n"));
+        assert!(deck.contains("let pin = -i(vclk)"));
+        assert!(deck.contains("XDUT vss vdd clk d qn DFF"));
+        // First state: CLK low at 800 ps, rises over 20 ps; the second state starts at 1.02 ns.
+        assert!(deck.contains("Vclk clk 0 pwl(0e0 0 2e-10 0 2.05e-10 0.7 4e-10 0.7 4.05e-10 0 6e-10 0 6.05e-10 0 8e-10 0 8.2e-10 0.7 1.02e-9 0.7 1.025e-9 0 "));
+        assert!(deck.contains("meas tran charge0 integ pin from=8e-10 to=9.2e-10"));
+        assert!(deck.contains("meas tran level1_0 find probe0 at=1.82e-9"));
+        assert!(!deck.contains('@'));
+    }
+
+    #[test]
+    fn capacitance_reads() {
+        let plan = capacitance_plan();
+        let output = "charge0             =  3.28310e-16 from=  8.00000e-10 to=  9.20000e-10\n\
+                      level0_0            =  1.326508e-07\n\
+                      charge1             =  -3.27769e-16 from=  1.82000e-09 to=  1.94000e-09\n\
+                      level1_0            =  6.999999e-01\n";
+        let edges = read_capacitance(&plan, output).unwrap();
+        assert!(edges[0].rising && !edges[1].rising);
+        assert!((edges[0].farads - 3.2831e-16 / 0.7).abs() < 1e-24);
+        assert!((edges[1].farads - 3.27769e-16 / 0.7).abs() < 1e-24);
+
+        let wrong_state = output.replace("6.999999e-01", "3.5e-01");
+        assert!(read_capacitance(&plan, &wrong_state).is_err());
+        let missing = output.replace("charge1 ", "charge9 ");
+        assert!(format!("{}", read_capacitance(&plan, &missing).unwrap_err()).contains("charge1"));
+        let reversed = output.replace("-3.27769e-16", "3.27769e-16");
+        assert!(read_capacitance(&plan, &reversed).is_err());
+    }
+}
+

@@ -1,0 +1,584 @@
+use crate::config::CellSpec;
+use crate::netlist::{Element, Subckt};
+use crate::states::{describe, enumerate, expected_levels, write_sequence, State};
+use anyhow::{bail, Context, Result};
+use std::collections::{BTreeMap, BTreeSet};
+
+/// Switch-level start for the DC solver.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Guess {
+    pub voltages: BTreeMap<String, f64>,
+    /// Nodes that no conducting path drives at the final vector.
+    pub floating: BTreeSet<String>,
+}
+
+// SWITCH-LEVEL NETWORK
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Level {
+    Low,
+    High,
+    Unknown,
+}
+
+impl Level {
+    fn of(value: bool) -> Level {
+        if value {
+            Level::High
+        } else {
+            Level::Low
+        }
+    }
+
+    fn join(self, other: Level) -> Level {
+        if self == other {
+            self
+        } else {
+            Level::Unknown
+        }
+    }
+}
+
+#[derive(Clone, Copy, PartialEq, Eq)]
+enum Conduction {
+    On,
+    Off,
+    Maybe,
+}
+
+struct Switch {
+    n_type: bool,
+    gate: usize,
+    drain: usize,
+    source: usize,
+}
+
+struct Network {
+    names: Vec<String>,
+    index: BTreeMap<String, usize>,
+    driven: Vec<bool>, // rails and input pins
+    switches: Vec<Switch>,
+    neighbours: Vec<Vec<(usize, usize)>>, // (switch, node at its other end)
+    groups: Vec<Vec<usize>>,              // channel-connected nodes, sources excluded
+}
+
+impl Network {
+    fn build(subckt: &Subckt, sources: &BTreeSet<String>) -> Result<Network> {
+        let mut names: Vec<String> = Vec::new();
+        let mut index: BTreeMap<String, usize> = BTreeMap::new();
+        let mut node = |name: &str| -> usize {
+            if let Some(&position) = index.get(name) {
+                return position;
+            }
+            names.push(name.to_string());
+            index.insert(name.to_string(), names.len() - 1);
+            names.len() - 1
+        };
+        for port in &subckt.ports {
+            node(port);
+        }
+
+        let mut switches = Vec::new();
+        for element in &subckt.elements {
+            let mosfet = match element {
+                Element::Mosfet(mosfet) => mosfet,
+                Element::Resistor { name, line, .. }
+                | Element::Capacitor { name, line, .. }
+                | Element::Instance { name, line, .. } => bail!(
+                    "{}:{line}: {name} in {} is not a transistor, and the switch-level evaluation takes transistors only",
+                    subckt.file.display(),
+                    subckt.name
+                ),
+            };
+            let n_type = if mosfet.model.starts_with("nmos_") {
+                true
+            } else if mosfet.model.starts_with("pmos_") {
+                false
+            } else {
+                bail!(
+                    "{}:{}: model {} of {} in {} is neither nmos_ nor pmos_",
+                    subckt.file.display(),
+                    mosfet.line,
+                    mosfet.model,
+                    mosfet.name,
+                    subckt.name
+                );
+            };
+            let drain = node(&mosfet.drain);
+            let gate = node(&mosfet.gate);
+            let source = node(&mosfet.source);
+            node(&mosfet.bulk);
+            switches.push(Switch {
+                n_type,
+                gate,
+                drain,
+                source,
+            });
+        }
+
+        let driven: Vec<bool> = names.iter().map(|name| sources.contains(name)).collect();
+        let mut neighbours = vec![Vec::new(); names.len()];
+        for (position, switch) in switches.iter().enumerate() {
+            if switch.drain != switch.source {
+                neighbours[switch.drain].push((position, switch.source));
+                neighbours[switch.source].push((position, switch.drain));
+            }
+        }
+
+        let mut groups: Vec<Vec<usize>> = Vec::new();
+        let mut grouped = vec![false; names.len()];
+        for start in 0..names.len() {
+            if driven[start] || grouped[start] {
+                continue;
+            }
+            grouped[start] = true;
+            let mut group = vec![start];
+            let mut next = 0;
+            while next < group.len() {
+                for &(_, other) in &neighbours[group[next]] {
+                    if !driven[other] && !grouped[other] {
+                        grouped[other] = true;
+                        group.push(other);
+                    }
+                }
+                next += 1;
+            }
+            group.sort_unstable();
+            groups.push(group);
+        }
+
+        Ok(Network {
+            names,
+            index,
+            driven,
+            switches,
+            neighbours,
+            groups,
+        })
+    }
+
+    fn conduction(&self, switch: &Switch, levels: &[Level]) -> Conduction {
+        match (levels[switch.gate], switch.n_type) {
+            (Level::Unknown, _) => Conduction::Maybe,
+            (Level::High, true) | (Level::Low, false) => Conduction::On,
+            _ => Conduction::Off,
+        }
+    }
+
+    /// Levels of the sources met from start through conducting switches, without passing a source.
+    fn reach(&self, start: usize, levels: &[Level], maybe: bool) -> Vec<Level> {
+        let mut region = vec![start];
+        let mut seen = BTreeSet::from([start]);
+        let mut sources = Vec::new();
+        let mut next = 0;
+        while next < region.len() {
+            for &(switch, other) in &self.neighbours[region[next]] {
+                let conduction = self.conduction(&self.switches[switch], levels);
+                if conduction == Conduction::Off || (conduction == Conduction::Maybe && !maybe) {
+                    continue;
+                }
+                if self.driven[other] {
+                    sources.push(levels[other]);
+                } else if seen.insert(other) {
+                    region.push(other);
+                }
+            }
+            next += 1;
+        }
+        sources
+    }
+
+    /// A node tied to sources takes their level, or X when they disagree or a gate at X may add
+    /// another. A node tied to none keeps its own level.
+    fn resolve(&self, node: usize, levels: &[Level]) -> Level {
+        let definite = self.reach(node, levels, false);
+        let possible = self.reach(node, levels, true);
+        // Charge is not shared between floating nodes. A stack node still at X from the start
+        // would otherwise turn the latch node it touches during a clock overlap into X, and the
+        // latch loop would hold that X.
+        let retained = definite.is_empty().then_some(levels[node]);
+        possible
+            .into_iter()
+            .chain(retained)
+            .reduce(Level::join)
+            .unwrap_or(Level::Unknown)
+    }
+
+    /// Evaluates the groups in order, sweep after sweep, until a sweep changes no node.
+    fn settle(&self, levels: &mut [Level]) -> Result<(), usize> {
+        // An acyclic network settles within one sweep per group, and latch loops need a few
+        // more, so the limit scales with the group count.
+        let limit = 4 * self.groups.len() + 8;
+        for _ in 0..limit {
+            let mut changed = false;
+            for group in &self.groups {
+                let updated: Vec<Level> = group
+                    .iter()
+                    .map(|&node| self.resolve(node, levels))
+                    .collect();
+                for (&node, level) in group.iter().zip(updated) {
+                    changed |= levels[node] != level;
+                    levels[node] = level;
+                }
+            }
+            if !changed {
+                return Ok(());
+            }
+        }
+        Err(limit)
+    }
+
+    fn floating(&self, levels: &[Level]) -> BTreeSet<String> {
+        (0..self.names.len())
+            .filter(|&node| !self.driven[node] && self.reach(node, levels, false).is_empty())
+            .map(|node| self.names[node].clone())
+            .collect()
+    }
+}
+
+/// Runs the write sequence at switch level over the transistor network and gives every node a voltage.
+/// `ports` maps each pin of cells.toml (and VDD, VSS) to the netlist's port name.
+pub fn initial_guess(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+    state: &State,
+    vdd: f64,
+) -> Result<Guess> {
+    let expected = expected_levels(spec, state)?;
+    let (network, mut levels) = prepare(subckt, ports, spec)?;
+
+    // Every state is written in enumeration order before the state itself. A stack node that
+    // the final phase cuts off is set only in a phase that the state's own sequence may lack
+    // (pd5 of DFFHQNx2 after the clock edge, pd3 of DHLx1 held transparent), and it keeps the
+    // level of the last phase that drove it.
+    for written in enumerate(spec)?.iter().chain([state]) {
+        write(&network, &mut levels, ports, spec, written).with_context(|| {
+            format!(
+                "switch-level evaluation of {} for state {}",
+                subckt.name,
+                state.label()
+            )
+        })?;
+    }
+
+    // Read-back
+    let unknown: Vec<&str> = (0..network.names.len())
+        .filter(|&node| levels[node] == Level::Unknown)
+        .map(|node| network.names[node].as_str())
+        .collect();
+    if !unknown.is_empty() {
+        bail!(
+            "switch-level evaluation of {} in state {} leaves {} at X",
+            subckt.name,
+            state.label(),
+            unknown.join(", ")
+        );
+    }
+    for (name, level) in &expected {
+        let node = if spec.outputs().any(|pin| &pin.name == name) {
+            &ports[name]
+        } else {
+            name
+        };
+        let position = network.index[node.as_str()];
+        if levels[position] != Level::of(*level) {
+            bail!(
+                "switch-level evaluation of {} in state {} leaves {node} at {}, but the cell description gives {}",
+                subckt.name,
+                state.label(),
+                u8::from(levels[position] == Level::High),
+                u8::from(*level)
+            );
+        }
+    }
+
+    let voltages = network
+        .names
+        .iter()
+        .zip(&levels)
+        .map(|(name, level)| (name.clone(), if *level == Level::High { vdd } else { 0.0 }))
+        .collect();
+    Ok(Guess {
+        voltages,
+        floating: network.floating(&levels),
+    })
+}
+
+/// The network with its rails driven and every other node at X, after checking the bindings
+/// and the storage nodes.
+fn prepare(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+) -> Result<(Network, Vec<Level>)> {
+    let mut sources: BTreeMap<String, String> = BTreeMap::new();
+    let driven_pins = ["VDD", "VSS"]
+        .into_iter()
+        .chain(spec.inputs().map(|pin| pin.name.as_str()));
+    for pin in driven_pins {
+        let name = subckt.bound_port(ports, pin)?;
+        if let Some(other) = sources.insert(name.clone(), pin.to_string()) {
+            bail!(
+                "port {name} of {} is bound to both {other} and {pin}",
+                subckt.name
+            );
+        }
+    }
+    for pin in spec.outputs() {
+        subckt.bound_port(ports, &pin.name)?;
+    }
+
+    let network = Network::build(subckt, &sources.keys().cloned().collect())?;
+    for node in spec.storage.keys() {
+        if !network.index.contains_key(node) {
+            bail!(
+                "storage node {node} of cell {} is not a node of {} ({}:{})",
+                spec.name,
+                subckt.name,
+                subckt.file.display(),
+                subckt.line
+            );
+        }
+    }
+
+    let mut levels = vec![Level::Unknown; network.names.len()];
+    levels[network.index[&ports["VDD"]]] = Level::High;
+    levels[network.index[&ports["VSS"]]] = Level::Low;
+    Ok((network, levels))
+}
+
+fn write(
+    network: &Network,
+    levels: &mut [Level],
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+    written: &State,
+) -> Result<()> {
+    for (step, vector) in write_sequence(spec, written)?.iter().enumerate() {
+        for (pin, value) in vector {
+            levels[network.index[&ports[pin]]] = Level::of(*value);
+        }
+        if let Err(limit) = network.settle(levels) {
+            bail!(
+                "vector {} ({}) of the write sequence of {} does not settle within {limit} sweeps",
+                step + 1,
+                describe(vector),
+                written.label()
+            );
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::Mosfet;
+    use crate::states::tests::{dff, dff_netlist, dff_ports, dhl, error, identity, set, state, subckt, KIT_BLOCKS};
+
+    // SWITCH-LEVEL GUESS
+    fn dff_floating(s: &State) -> BTreeSet<String> {
+        let (clock, data, iq) = (s.inputs[0].1, s.inputs[1].1, s.iq);
+        match (clock, data, iq) {
+            (false, false, _) => set(&["pd3"]),
+            (false, true, _) => set(&["pd2"]),
+            (true, false, false) => set(&["pd1", "pd4"]),
+            (true, false, true) => set(&["pd1", "pd5"]),
+            (true, true, false) => set(&["pd4", "pu1"]),
+            (true, true, true) => set(&["pd5", "pu1"]),
+        }
+    }
+
+    #[test]
+    fn dff_guess_every_state() {
+        let (spec, netlist, ports) = (dff(), dff_netlist(), dff_ports());
+        for s in enumerate(&spec).unwrap() {
+            let guess = initial_guess(&netlist, &ports, &spec, &s, 0.7).unwrap();
+            let v = |node: &str| guess.voltages[node];
+            let (clock, data, iq) = (s.inputs[0].1, s.inputs[1].1, s.iq);
+            let level = |value: bool| if value { 0.7 } else { 0.0 };
+            let master = if clock { iq } else { data };
+            assert_eq!(v("net32"), level(iq), "{}", s.label());
+            assert_eq!(v("net37"), level(!iq), "{}", s.label());
+            assert_eq!(v("QN"), level(!iq), "{}", s.label());
+            assert_eq!(v("net29"), level(master), "{}", s.label());
+            assert_eq!(v("net15"), level(!master), "{}", s.label());
+            assert_eq!(v("clkn"), level(!clock), "{}", s.label());
+            assert_eq!(v("clkb"), level(clock), "{}", s.label());
+            assert_eq!(v("CLK"), level(clock));
+            assert_eq!(v("D"), level(data));
+            assert_eq!(v("VDD"), 0.7);
+            assert_eq!(v("VSS"), 0.0);
+            assert_eq!(guess.voltages.len(), 17, "{}", s.label());
+            assert_eq!(guess.floating, dff_floating(&s), "{}", s.label());
+        }
+    }
+
+    #[test]
+    fn own_sequence_leaves_stack_at_x() {
+        let (spec, netlist, ports) = (dff(), dff_netlist(), dff_ports());
+        let s = state(&[("CLK", true), ("D", true)], true);
+        let (network, mut levels) = prepare(&netlist, &ports, &spec).unwrap();
+        write(&network, &mut levels, &ports, &spec, &s).unwrap();
+        let unknown: Vec<&str> = (0..levels.len())
+            .filter(|&n| levels[n] == Level::Unknown)
+            .map(|n| network.names[n].as_str())
+            .collect();
+        assert_eq!(unknown, ["pd5"]);
+    }
+
+    #[test]
+    fn latch_guess_every_state() {
+        let spec = dhl();
+        let netlist = subckt(KIT_BLOCKS, "DHLx1_ASAP7_75t_R");
+        let ports = identity(&["CLK", "D", "Q", "VDD", "VSS"]);
+        for s in enumerate(&spec).unwrap() {
+            let guess = initial_guess(&netlist, &ports, &spec, &s, 0.7).unwrap();
+            let (clock, data) = (s.inputs[0].1, s.inputs[1].1);
+            let level = |value: bool| if value { 0.7 } else { 0.0 };
+            assert_eq!(guess.voltages["Q"], level(s.iq), "{}", s.label());
+            assert_eq!(guess.voltages["MH"], level(!s.iq), "{}", s.label());
+            assert_eq!(guess.voltages["net088"], level(s.iq), "{}", s.label());
+            let floating = match (clock, data) {
+                (true, false) => set(&["pd3"]),
+                (true, true) => set(&["pd2"]),
+                (false, false) => set(&["pd1"]),
+                (false, true) => set(&["pu1"]),
+            };
+            assert_eq!(guess.floating, floating, "{}", s.label());
+        }
+    }
+
+    #[test]
+    fn storage_node_missing_from_netlist_fails() {
+        let mut spec = dff();
+        spec.storage.insert("net99".to_string(), "IQ".to_string());
+        let s = enumerate(&spec).unwrap()[0].clone();
+        let message = error(initial_guess(&dff_netlist(), &dff_ports(), &spec, &s, 0.7));
+        assert!(
+            message.contains("net99") && message.contains("DFFHQNx2_ASAP7_75t_R"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn wrong_storage_level_fails() {
+        let mut spec = dff();
+        spec.storage.insert("net37".to_string(), "IQ".to_string());
+        let s = state(&[("CLK", true), ("D", false)], true);
+        let message = error(initial_guess(&dff_netlist(), &dff_ports(), &spec, &s, 0.7));
+        assert!(
+            message.contains("net37")
+                && message.contains("CLK1_D0_IQ1")
+                && message.contains("leaves net37 at 0"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn unknown_model_fails() {
+        let mut netlist = dff_netlist();
+        if let Element::Mosfet(m) = &mut netlist.elements[3] {
+            m.model = "nfet_rvt".to_string();
+        }
+        let s = enumerate(&dff()).unwrap()[0].clone();
+        let message = error(initial_guess(&netlist, &dff_ports(), &dff(), &s, 0.7));
+        assert!(
+            message.contains("nfet_rvt") && message.contains("MM14") && message.contains(":36:"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn other_element_fails() {
+        let mut netlist = dff_netlist();
+        netlist.elements.push(Element::Capacitor {
+            name: "C1".to_string(),
+            a: "net32".to_string(),
+            b: "VSS".to_string(),
+            farads: 1e-16,
+            line: 99,
+        });
+        let s = enumerate(&dff()).unwrap()[0].clone();
+        let message = error(initial_guess(&netlist, &dff_ports(), &dff(), &s, 0.7));
+        assert!(
+            message.contains("C1") && message.contains(":99:"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn undriven_node_fails() {
+        let mut netlist = dff_netlist();
+        netlist.elements.push(Element::Mosfet(Mosfet {
+            name: "MX".to_string(),
+            drain: "dangle".to_string(),
+            gate: "dangle".to_string(),
+            source: "VSS".to_string(),
+            bulk: "VSS".to_string(),
+            model: "nmos_rvt".to_string(),
+            nfin: 1,
+            length: 20e-9,
+            line: 99,
+        }));
+        let s = state(&[("CLK", false), ("D", true)], false);
+        let message = error(initial_guess(&netlist, &dff_ports(), &dff(), &s, 0.7));
+        assert!(
+            message.contains("DFFHQNx2_ASAP7_75t_R")
+                && message.contains("CLK0_D1_IQ0")
+                && message.contains("dangle at X"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn port_binding_errors() {
+        let s = enumerate(&dff()).unwrap()[0].clone();
+        let mut ports = dff_ports();
+        ports.remove("QN");
+        assert!(
+            error(initial_guess(&dff_netlist(), &ports, &dff(), &s, 0.7))
+                .contains("pin QN is not bound")
+        );
+        let mut ports = dff_ports();
+        ports.insert("D".to_string(), "DATA".to_string());
+        assert!(
+            error(initial_guess(&dff_netlist(), &ports, &dff(), &s, 0.7))
+                .contains("DATA, which is not a port")
+        );
+        let mut ports = dff_ports();
+        ports.insert("D".to_string(), "VSS".to_string());
+        assert!(
+            error(initial_guess(&dff_netlist(), &ports, &dff(), &s, 0.7))
+                .contains("bound to both VSS and D")
+        );
+    }
+
+    #[test]
+    fn ring_oscillator_does_not_settle() {
+        // NAND of EN and n3 into two inverters, fed back to the NAND
+        let text = "\
+.SUBCKT RING EN VDD VSS
+MN1 n1 EN x VSS nmos_rvt l=20n nfin=1
+MN2 x n3 VSS VSS nmos_rvt l=20n nfin=1
+MP1 n1 EN VDD VDD pmos_rvt l=20n nfin=1
+MP2 n1 n3 VDD VDD pmos_rvt l=20n nfin=1
+MN3 n2 n1 VSS VSS nmos_rvt l=20n nfin=1
+MP3 n2 n1 VDD VDD pmos_rvt l=20n nfin=1
+MN4 n3 n2 VSS VSS nmos_rvt l=20n nfin=1
+MP4 n3 n2 VDD VDD pmos_rvt l=20n nfin=1
+.ENDS
+";
+        let netlist = subckt(text, "RING");
+        let network = Network::build(&netlist, &set(&["EN", "VDD", "VSS"])).unwrap();
+        let mut levels = vec![Level::Unknown; network.names.len()];
+        levels[network.index["VDD"]] = Level::High;
+        levels[network.index["VSS"]] = Level::Low;
+        levels[network.index["EN"]] = Level::Low;
+        assert_eq!(network.settle(&mut levels), Ok(()));
+        assert_eq!(levels[network.index["n3"]], Level::High);
+        levels[network.index["EN"]] = Level::High;
+        let groups = network.groups.len();
+        assert_eq!(network.settle(&mut levels), Err(4 * groups + 8));
+    }
+}

@@ -26,7 +26,7 @@ The sign-off command `signoff` is a tool this project needs, installed on the ma
 
 | Path | Contents |
 | --- | --- |
-| src/ | the crate: kit, sweep, table, netlist, states, solver, liberty, reference, check, flow |
+| src/ | the crate: conditions, kit, sweep, table, netlist, states, switch-level evaluation, solver, Liberty (parser, reader, writer), reference, capacitance, check, flow |
 | decks/ | SPICE deck templates for the sweeps, the reference runs and pin capacitance |
 | cells.toml | cell descriptions in Liberty terms, with the storage nodes of each netlist |
 | otis.toml | the run: flavours, corners, temperatures, cells |
