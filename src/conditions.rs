@@ -1,11 +1,11 @@
 use crate::config::{Flavour, Process};
 
-/// The only kit whose model cards, netlists and platform files are laid out here.
+// the only kit whose files are laid out here
 pub const KIT_NAME: &str = "asap7";
 
 // NAMES
 
-/// As otis_seq_R_tt_0p70v_25c.
+// as otis_seq_R_tt_0p70v_25c
 pub fn library_name(flavour: Flavour, process: Process, vdd: f64, temperature: f64) -> String {
     format!(
         "otis_seq_{}_{}_{}v_{}c",
@@ -16,12 +16,12 @@ pub fn library_name(flavour: Flavour, process: Process, vdd: f64, temperature: f
     )
 }
 
-/// As tt_25. The folder under build/lib carries it, and sign-off names its corners by it.
+/// As tt_25. Sign-off names its corners by it, so it must not change.
 pub fn corner_name(process: Process, temperature: f64) -> String {
     format!("{}_{}", process.lower(), temperature_tag(temperature))
 }
 
-/// As PVT_0P7V_25C.
+// as PVT_0P7V_25C
 pub fn operating_conditions_name(vdd: f64, temperature: f64) -> String {
     format!(
         "PVT_{}V_{}C",

@@ -9,7 +9,7 @@ pub fn pin_node(pin: &str) -> String {
     pin.to_ascii_lowercase()
 }
 
-/// In the netlist's own port order.
+// in the netlist's own port order
 pub fn port_nodes(
     netlist_ports: &[String],
     ports: &BTreeMap<String, String>,

@@ -11,7 +11,7 @@ use std::collections::{BTreeMap, HashMap};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-/// Device models of the kit's cards that a netlist may name.
+// models a netlist may name
 pub const KNOWN_MODELS: [&str; 8] = [
     "nmos_rvt",
     "nmos_lvt",
@@ -124,7 +124,7 @@ fn parameter(input: &str) -> Parsed<'_, (&str, &str)> {
     .parse(input)
 }
 
-/// Decimal exponent of a SPICE scale suffix.
+// decimal exponent of a SPICE scale suffix
 fn suffix(input: &str) -> Parsed<'_, i32> {
     let (input, text) = alt((
         tag_no_case("meg"),
@@ -148,7 +148,7 @@ fn suffix(input: &str) -> Parsed<'_, i32> {
     Ok((input, exponent))
 }
 
-/// A number with an optional scale suffix, as 81.0n, 2e-08 or 0.0052662f.
+// as 81.0n, 2e-08 or 0.0052662f
 pub fn parse_value(text: &str) -> Option<f64> {
     let parsed: Parsed<'_, (&str, Option<i32>)> =
         all_consuming((recognize_float, opt(suffix))).parse(text);
@@ -405,7 +405,7 @@ fn parse_header(tokens: &[&str], file: &Path, line: usize) -> Result<Subckt> {
     })
 }
 
-/// A subcircuit being read, with the first line of each element name.
+// being read, with the first line of each element name
 struct OpenSubckt {
     subckt: Subckt,
     names: HashMap<String, usize>,
@@ -564,7 +564,7 @@ impl Library {
             .with_context(|| format!("cell {name} is not in netlist {}", self.file.display()))
     }
 
-    /// The named subcircuit and every subcircuit it instantiates, deepest first.
+    // with every subcircuit it instantiates, deepest first
     pub fn closure(&self, name: &str) -> Result<Vec<&Subckt>> {
         let mut order = Vec::new();
         let mut path = Vec::new();
@@ -613,7 +613,7 @@ impl Subckt {
         self.ports.iter().find(|p| p.eq_ignore_ascii_case(name))
     }
 
-    /// The port that `ports` binds to `pin`, which must be one of this subcircuit's ports.
+    // must be a port of this subcircuit, spelled as here
     pub fn bound_port<'a>(&self, ports: &'a BTreeMap<String, String>, pin: &str) -> Result<&'a String> {
         let name = ports
             .get(pin)

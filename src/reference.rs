@@ -20,12 +20,11 @@ const VECTOR_PERIOD: f64 = 500e-12; // each vector of a write sequence
 const NODE_CAP: f64 = 0.1e-15;
 const OUTPUT_LOAD: f64 = 0.1e-15;
 
-/// One state of one cell, simulated directly on the kit's .cdl.
+// one state of one cell, run directly on the kit's .cdl
 pub struct ReferenceCase<'a> {
     pub kit: &'a Kit,
     pub subckt: &'a Subckt,
-    /// Each pin of cells.toml, and VDD and VSS, to the netlist's port.
-    pub ports: &'a BTreeMap<String, String>,
+    pub ports: &'a BTreeMap<String, String>, // pins and rails to netlist ports
     pub spec: &'a CellSpec,
     pub state: &'a State,
     pub temperature: f64,
@@ -34,19 +33,15 @@ pub struct ReferenceCase<'a> {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct ReferenceResult {
-    /// Current delivered by the VDD source, A.
-    pub supply_current: f64,
-    /// Current delivered into each input pin by its source, A.
-    pub input_currents: BTreeMap<String, f64>,
-    /// Leakage power from all sources, W.
-    pub power: f64,
-    /// Hold time at which the run was accepted, s.
-    pub hold: f64,
+    pub supply_current: f64,                   // A, from the VDD source
+    pub input_currents: BTreeMap<String, f64>, // A, into each input from its source
+    pub power: f64,                            // W, from all sources
+    pub hold: f64,                             // s, at which the run was accepted
 }
 
 // SETTLING
 
-/// Largest relative change of a doubling, and largest relative remainder, that count as settled.
+// largest relative change of a doubling, and largest relative remainder
 pub const SETTLED: f64 = 0.005;
 
 /// A change of the supply current of at most this counts as zero, A. It lies above the scatter
@@ -82,7 +77,7 @@ impl Schedule {
         points
     }
 
-    /// Sample times after the start of the hold, s, ascending.
+    // s after the start of the hold, ascending
     pub fn times(&self) -> Vec<f64> {
         self.points()
             .iter()
@@ -93,11 +88,9 @@ impl Schedule {
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Settled {
-    /// k of the accepted hold t_k.
-    pub doubling: u32,
+    pub doubling: u32, // k of the accepted hold t_k
     pub hold: f64,
-    /// Index of t_k in Schedule::times.
-    pub sample: usize,
+    pub sample: usize, // index of t_k in Schedule::times
     pub current: f64,
 }
 
@@ -195,7 +188,7 @@ pub fn remainder(samples: [f64; 3]) -> Result<f64, String> {
 
 // REFERENCE DECK
 
-/// Everything one reference deck needs, already taken from the kit, netlist and cells.toml.
+// taken from the kit, the netlist and cells.toml
 #[derive(Clone, Debug)]
 pub struct ReferencePlan {
     pub title: String,
@@ -203,18 +196,13 @@ pub struct ReferencePlan {
     pub osdi: PathBuf,
     pub temperature: f64,
     pub vdd: f64,
-    /// The subcircuit as ngspice reads it, with its node capacitors.
-    pub netlist: String,
+    pub netlist: String, // with its node capacitors
     pub cell: String,
-    /// Deck node on each port of the subcircuit, in the netlist's own port order.
-    pub port_nodes: Vec<String>,
-    /// Pins in cells.toml order.
-    pub inputs: Vec<String>,
+    pub port_nodes: Vec<String>, // in the netlist's own port order
+    pub inputs: Vec<String>,     // cells.toml order
     pub outputs: Vec<String>,
-    /// Input vectors that write the state, the last one held.
-    pub sequence: Vec<BTreeMap<String, bool>>,
-    /// Output pins and storage nodes with the level the state needs (true for VDD).
-    pub expected: BTreeMap<String, bool>,
+    pub sequence: Vec<BTreeMap<String, bool>>, // the last vector is held
+    pub expected: BTreeMap<String, bool>,      // outputs and storage nodes, true for VDD
     pub schedule: Schedule,
 }
 
@@ -227,7 +215,7 @@ impl ReferencePlan {
         self.hold_start() + self.schedule.hold(self.schedule.doublings)
     }
 
-    /// Deck node of each expected level, in the order of `expected`.
+    // in the order of `expected`
     fn probes(&self) -> Vec<String> {
         self.expected
             .keys()
@@ -305,15 +293,12 @@ pub fn reference_deck(plan: &ReferencePlan) -> Result<String> {
     fill_template(REFERENCE_DECK, &values)
 }
 
-/// Measured values of one reference run, in the deck's order.
+// in the deck's order
 #[derive(Clone, Debug, PartialEq)]
 pub struct Readings {
-    /// Supply current at each sample time.
-    pub supply: Vec<f64>,
-    /// Current of each input at each sample time, by input then sample.
-    pub inputs: Vec<Vec<f64>>,
-    /// Each expected node's level above VSS at the end of the run.
-    pub levels: Vec<f64>,
+    pub supply: Vec<f64>,      // by sample
+    pub inputs: Vec<Vec<f64>>, // by input, then sample
+    pub levels: Vec<f64>,      // each expected node above VSS at the end
 }
 
 pub fn read_reference(plan: &ReferencePlan, output: &str) -> Result<Readings> {
@@ -339,7 +324,6 @@ pub fn read_reference(plan: &ReferencePlan, output: &str) -> Result<Readings> {
     })
 }
 
-/// Settles the supply current, reads the state back and forms the power.
 pub fn evaluate_reference(plan: &ReferencePlan, readings: &Readings) -> Result<ReferenceResult> {
     ensure!(
         readings.inputs.len() == plan.inputs.len() && readings.levels.len() == plan.expected.len(),
@@ -375,7 +359,6 @@ pub fn evaluate_reference(plan: &ReferencePlan, readings: &Readings) -> Result<R
     })
 }
 
-/// Writes, runs and judges one reference deck in `folder`.
 pub fn simulate_reference(plan: &ReferencePlan, folder: &Path) -> Result<ReferenceResult> {
     let deck = reference_deck(plan)?;
     let run = run_deck(folder, "reference.sp", &deck)?;
@@ -384,7 +367,7 @@ pub fn simulate_reference(plan: &ReferencePlan, folder: &Path) -> Result<Referen
     evaluate_reference(plan, &readings)
 }
 
-/// Runs or reuses from the cache under build/ the direct ngspice run of one state.
+// cached under build/reference
 pub fn run_reference(case: &ReferenceCase, build: &Path) -> Result<ReferenceResult> {
     let label = case.state.label();
     let context = format!(
@@ -475,7 +458,7 @@ pub struct CacheKey {
 }
 
 impl CacheKey {
-    /// File stem of the cache entry and of the run folder.
+    // cache entry and run folder
     pub fn stem(&self) -> String {
         format!(
             "{}_{}_{}_{}c_{}",
@@ -560,7 +543,7 @@ pub fn write_cache(path: &Path, key: &CacheKey, result: &ReferenceResult) -> Res
 
 // DECK NODES AND SOURCES
 
-/// A pin's own node, or a storage node inside the instance.
+// a pin's own node, or a storage node inside the instance
 fn probe_node(name: &str, inputs: &[String], outputs: &[String]) -> String {
     if inputs
         .iter()
@@ -573,7 +556,7 @@ fn probe_node(name: &str, inputs: &[String], outputs: &[String]) -> String {
     }
 }
 
-/// PWL points for one pin: each vector for one period, edges of EDGE between them.
+// each vector for one period, edges of EDGE between them
 fn write_points(levels: &[bool], low: f64, high: f64) -> Vec<(f64, f64)> {
     let voltage = |value: bool| if value { high } else { low };
     let mut points = vec![(0.0, voltage(levels[0]))];
@@ -744,7 +727,7 @@ mod tests {
         }
     }
 
-    /// ngspice's printout for `plan()` with a flat supply current and both states right.
+    // flat supply current, both states right
     fn printout(plan: &ReferencePlan) -> String {
         let mut text = String::from("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n");
         for j in 0..plan.schedule.times().len() {

@@ -3,10 +3,10 @@ use crate::expr::Expr;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
-/// Most input pins a cell may have; the states grow as two to this power.
+/// The states grow as two to this power.
 pub const MAX_INPUTS: usize = 12;
 
-/// A static state: a value on every input pin, in cells.toml order, and the stored value IQ.
+// inputs in cells.toml order and the stored value IQ
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct State {
     pub inputs: Vec<(String, bool)>,
@@ -14,7 +14,7 @@ pub struct State {
 }
 
 impl State {
-    /// Short label for messages and file names, as CLK1_D0_IQ1.
+    // as CLK1_D0_IQ1, for messages and file names
     pub fn label(&self) -> String {
         let mut parts: Vec<String> = self
             .inputs
@@ -25,7 +25,7 @@ impl State {
         parts.join("_")
     }
 
-    /// Liberty when: inputs in cells.toml order, then the stored state negated (!IQ for 0, !IQN for 1).
+    /// Inputs in cells.toml order, then the stored state negated (!IQ for 0, !IQN for 1).
     pub fn when(&self) -> String {
         let mut terms: Vec<String> = self
             .inputs
@@ -42,7 +42,7 @@ impl State {
         terms.join(" & ")
     }
 
-    /// Pin values with IQ and IQN, for evaluating expressions.
+    // pins, IQ and IQN
     pub fn values(&self) -> BTreeMap<String, bool> {
         let mut values: BTreeMap<String, bool> = self.inputs.iter().cloned().collect();
         values.insert("IQ".to_string(), self.iq);
@@ -111,7 +111,7 @@ fn input_names(spec: &CellSpec) -> Result<Vec<String>> {
     Ok(names)
 }
 
-/// Every combination of the input pins, the first pin most significant and 0 before 1.
+// first pin most significant, 0 before 1
 fn input_vectors(names: &[String]) -> Vec<BTreeMap<String, bool>> {
     let count = names.len();
     (0..1usize << count)
@@ -143,7 +143,6 @@ pub(crate) fn describe(vector: &BTreeMap<String, bool>) -> String {
         .join(" ")
 }
 
-/// Every state of a cell, in a fixed order.
 pub fn enumerate(spec: &CellSpec) -> Result<Vec<State>> {
     let storage = Storage::of(spec)?;
     let names = input_names(spec)?;
@@ -202,7 +201,7 @@ fn search(
     )
 }
 
-/// The input vectors that write a state into the cell, ending on the state's own inputs.
+// ends on the state's own inputs
 pub fn write_sequence(spec: &CellSpec, state: &State) -> Result<Vec<BTreeMap<String, bool>>> {
     check_state(spec, state)?;
     let storage = Storage::of(spec)?;
@@ -274,7 +273,7 @@ pub fn write_sequence(spec: &CellSpec, state: &State) -> Result<Vec<BTreeMap<Str
     }
 }
 
-/// Level each output pin and storage node must hold in a state (true for VDD).
+// outputs and storage nodes, true for VDD
 pub fn expected_levels(spec: &CellSpec, state: &State) -> Result<BTreeMap<String, bool>> {
     check_state(spec, state)?;
     let values = state.values();
@@ -301,7 +300,7 @@ pub fn expected_levels(spec: &CellSpec, state: &State) -> Result<BTreeMap<String
     Ok(levels)
 }
 
-/// The state that a when string selects; it must select exactly one.
+// exactly one state, or an error
 pub fn decode_when(spec: &CellSpec, when: &str) -> Result<State> {
     let expr = Expr::parse(when).with_context(|| format!("when '{when}' of cell {}", spec.name))?;
     let outputs: Vec<(String, Expr)> = spec
@@ -398,7 +397,7 @@ net088 = "IQ"
         number.parse::<f64>().unwrap() * factor
     }
 
-    /// The named block of a .cdl text, read only as far as these kit blocks need.
+    // read only as far as these kit blocks need
     pub(crate) fn subckt(text: &str, name: &str) -> Subckt {
         let lines: Vec<(usize, &str)> = text.lines().enumerate().map(|(i, l)| (i + 1, l)).collect();
         let start = lines

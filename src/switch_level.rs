@@ -4,12 +4,11 @@ use crate::states::{describe, enumerate, expected_levels, write_sequence, State}
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
-/// Switch-level start for the DC solver.
+// start of the DC solver
 #[derive(Clone, Debug, PartialEq)]
 pub struct Guess {
     pub voltages: BTreeMap<String, f64>,
-    /// Nodes that no conducting path drives at the final vector.
-    pub floating: BTreeSet<String>,
+    pub floating: BTreeSet<String>, // driven by no conducting path at the final vector
 }
 
 // SWITCH-LEVEL NETWORK
@@ -164,7 +163,7 @@ impl Network {
         }
     }
 
-    /// Levels of the sources met from start through conducting switches, without passing a source.
+    // sources met through conducting switches, none passed through
     fn reach(&self, start: usize, levels: &[Level], maybe: bool) -> Vec<Level> {
         let mut region = vec![start];
         let mut seen = BTreeSet::from([start]);
@@ -203,7 +202,7 @@ impl Network {
             .unwrap_or(Level::Unknown)
     }
 
-    /// Evaluates the groups in order, sweep after sweep, until a sweep changes no node.
+    // sweeps over the groups until one changes no node
     fn settle(&self, levels: &mut [Level]) -> Result<(), usize> {
         // An acyclic network settles within one sweep per group, and latch loops need a few
         // more, so the limit scales with the group count.
@@ -235,8 +234,7 @@ impl Network {
     }
 }
 
-/// Runs the write sequence at switch level over the transistor network and gives every node a voltage.
-/// `ports` maps each pin of cells.toml (and VDD, VSS) to the netlist's port name.
+// every node's voltage after the write sequence, at switch level
 pub fn initial_guess(
     subckt: &Subckt,
     ports: &BTreeMap<String, String>,
@@ -261,7 +259,7 @@ pub fn initial_guess(
         })?;
     }
 
-    // Read-back
+    // read-back
     let unknown: Vec<&str> = (0..network.names.len())
         .filter(|&node| levels[node] == Level::Unknown)
         .map(|node| network.names[node].as_str())
@@ -304,8 +302,7 @@ pub fn initial_guess(
     })
 }
 
-/// The network with its rails driven and every other node at X, after checking the bindings
-/// and the storage nodes.
+// rails driven, every other node at X
 fn prepare(
     subckt: &Subckt,
     ports: &BTreeMap<String, String>,
@@ -376,7 +373,6 @@ mod tests {
     use crate::netlist::Mosfet;
     use crate::states::tests::{dff, dff_netlist, dff_ports, dhl, error, identity, set, state, subckt, KIT_BLOCKS};
 
-    // SWITCH-LEVEL GUESS
     fn dff_floating(s: &State) -> BTreeSet<String> {
         let (clock, data, iq) = (s.inputs[0].1, s.inputs[1].1, s.iq);
         match (clock, data, iq) {

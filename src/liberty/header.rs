@@ -2,7 +2,7 @@ use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-/// Units and nominal conditions as the shipped library writes them.
+// units and nominal conditions as the shipped library writes them
 #[derive(Clone, Debug, PartialEq)]
 pub struct LibertyHeader {
     pub file: PathBuf,
@@ -45,7 +45,7 @@ fn prefix_scale(prefix: &str) -> Option<f64> {
     })
 }
 
-/// SI size of a unit such as "1pW" with symbol "W".
+// SI size of a unit such as 1pW with symbol W
 pub fn unit_scale(text: &str, symbol: &str) -> Result<f64> {
     let digits = text
         .find(|c: char| !(c.is_ascii_digit() || c == '.'))
@@ -61,7 +61,7 @@ pub fn unit_scale(text: &str, symbol: &str) -> Result<f64> {
     Ok(multiplier * scale)
 }
 
-/// F per capacitive_load_unit, given as "1,ff".
+// F per capacitive_load_unit, given as 1,ff
 pub fn capacitance_scale(text: &str) -> Result<f64> {
     let (number, unit) = text
         .split_once(',')
@@ -82,7 +82,7 @@ pub fn capacitance_scale(text: &str) -> Result<f64> {
 pub(crate) mod tests {
     use super::*;
 
-    /// The kit's units, for libraries written in tests.
+    // the kit's units
     pub(crate) fn header() -> LibertyHeader {
         let units = [
             ("leakage_power_unit", "1pW"),

@@ -295,7 +295,6 @@ pub fn parse(text: &str, stop_at: Option<&str>) -> Result<Group> {
     }
 }
 
-
 #[cfg(test)]
 mod tests {
     use super::*;

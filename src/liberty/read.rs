@@ -2,7 +2,7 @@ use super::parse::{parse, Group, Item};
 use anyhow::{anyhow, bail, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
-/// What the check needs of a written library.
+// what the check needs of a written library
 #[derive(Clone, Debug, PartialEq)]
 pub struct ReadLibrary {
     pub name: String,

@@ -106,7 +106,7 @@ fn write_cell(out: &mut String, cell: &CellModel, power_scale: f64, capacitance_
         bail!("area {} is not a positive number", cell.area);
     }
 
-    // States in enumeration order, hidden states averaged
+    // states in enumeration order, hidden states averaged
     let order = states::enumerate(spec)?;
     if order.is_empty() {
         bail!("the cell has no states");
@@ -132,7 +132,7 @@ fn write_cell(out: &mut String, cell: &CellModel, power_scale: f64, capacitance_
     }
     let mean = values.iter().map(|(_, v)| v).sum::<f64>() / values.len() as f64;
 
-    // Capacitance on every input and nowhere else
+    // capacitance on every input and nowhere else
     let inputs: Vec<&str> = spec.inputs().map(|p| p.name.as_str()).collect();
     for pin in cell.capacitance.keys() {
         if !inputs.contains(&pin.as_str()) {
