@@ -11,7 +11,7 @@ use std::collections::{BTreeMap, HashMap};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-/// Device models of the kit's cards that a netlist may name.
+// models a netlist may name
 pub const KNOWN_MODELS: [&str; 8] = [
     "nmos_rvt",
     "nmos_lvt",
@@ -124,7 +124,7 @@ fn parameter(input: &str) -> Parsed<'_, (&str, &str)> {
     .parse(input)
 }
 
-/// Decimal exponent of a SPICE scale suffix.
+// decimal exponent of a SPICE scale suffix
 fn suffix(input: &str) -> Parsed<'_, i32> {
     let (input, text) = alt((
         tag_no_case("meg"),
@@ -148,7 +148,7 @@ fn suffix(input: &str) -> Parsed<'_, i32> {
     Ok((input, exponent))
 }
 
-/// A number with an optional scale suffix, as 81.0n, 2e-08 or 0.0052662f.
+// as 81.0n, 2e-08 or 0.0052662f
 pub fn parse_value(text: &str) -> Option<f64> {
     let parsed: Parsed<'_, (&str, Option<i32>)> =
         all_consuming((recognize_float, opt(suffix))).parse(text);
@@ -405,7 +405,7 @@ fn parse_header(tokens: &[&str], file: &Path, line: usize) -> Result<Subckt> {
     })
 }
 
-/// A subcircuit being read, with the first line of each element name.
+// being read, with the first line of each element name
 struct OpenSubckt {
     subckt: Subckt,
     names: HashMap<String, usize>,
@@ -564,7 +564,7 @@ impl Library {
             .with_context(|| format!("cell {name} is not in netlist {}", self.file.display()))
     }
 
-    /// The named subcircuit and every subcircuit it instantiates, deepest first.
+    // with every subcircuit it instantiates, deepest first
     pub fn closure(&self, name: &str) -> Result<Vec<&Subckt>> {
         let mut order = Vec::new();
         let mut path = Vec::new();
@@ -611,6 +611,17 @@ impl Subckt {
 
     fn port(&self, name: &str) -> Option<&String> {
         self.ports.iter().find(|p| p.eq_ignore_ascii_case(name))
+    }
+
+    // must be a port of this subcircuit, spelled as here
+    pub fn bound_port<'a>(&self, ports: &'a BTreeMap<String, String>, pin: &str) -> Result<&'a String> {
+        let name = ports
+            .get(pin)
+            .ok_or_else(|| anyhow!("pin {pin} is not bound to a port of {}", self.name))?;
+        if !self.ports.contains(name) {
+            bail!("pin {pin} is bound to {name}, which is not a port of {}", self.name);
+        }
+        Ok(name)
     }
 
     /// Binds each pin name, and VDD and VSS, to the port of this netlist with the same name
@@ -1050,6 +1061,21 @@ mod tests {
         assert_eq!(binding["VDD"], "VDD");
         assert_eq!(binding["VSS"], "VSS");
         assert_eq!(binding.len(), 7);
+    }
+
+    #[test]
+    fn bound_port_must_be_a_port() {
+        let library = parse(RESET_CELL).unwrap();
+        let cell = library.get("DFFASRHQNx1_ASAP7_75t_R").unwrap();
+        let mut binding = cell
+            .bind_pins(&["CLK", "D", "RESETN", "SETN", "QN"])
+            .unwrap();
+        assert_eq!(cell.bound_port(&binding, "RESETN").unwrap(), "RESETn");
+        let text = format!("{:#}", cell.bound_port(&binding, "SE").unwrap_err());
+        assert!(text.contains("pin SE is not bound"), "{text}");
+        binding.insert("RESETN".into(), "RESETN".into());
+        let text = format!("{:#}", cell.bound_port(&binding, "RESETN").unwrap_err());
+        assert!(text.contains("pin RESETN is bound to RESETN, which is not a port"), "{text}");
     }
 
     #[test]
