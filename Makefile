@@ -21,7 +21,7 @@ flow: build
 # The written libraries must not depend on the thread count
 repeat: flow
 	rm -rf build/repeat && mkdir -p build/repeat && cp -r build/lib build/repeat/first
-	RAYON_NUM_THREADS=1 $(OTIS) run
+	$(OTIS) run --jobs 1
 	diff -r build/repeat/first build/lib
 
 own: flow

@@ -3,6 +3,8 @@ use crate::kit::{self, Kit};
 use crate::liberty::{self, CellModel, LibraryModel};
 use crate::netlist::Library;
 use crate::check;
+use crate::files::write_atomically;
+use crate::progress::{self, Bar};
 use crate::reference::{self, CapacitanceCase, ReferenceCase};
 use crate::solver::{self, Devices, SolveCase, StateResult};
 use crate::states;
@@ -36,6 +38,8 @@ pub fn library_path(build: &Path, flavour: Flavour, process: Process, vdd: f64, 
 /// Kit, sweep, solve and liberty for every flavour, corner and temperature of the run.
 pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
+    let temperatures: usize = config.corners.iter().map(|c| c.temperatures.len()).sum();
+    let sweeps = Bar::new("sweep", 2 * temperatures * config.flavours.len());
     for &flavour in &config.flavours {
         for corner in &config.corners {
             let kit = Kit::locate(KIT, flavour, corner.process)?;
@@ -46,20 +50,28 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBu
                     .switches
                     .get(&model)
                     .with_context(|| format!("{} has no model {model}", kit.card.display()))?;
-                eprintln!(
-                    "otis: {model} in {}: igcmod = {}, igbmod = {}, gidlmod = {}",
+                progress::line(format!(
+                    "kit {model} in {}: igcmod = {}, igbmod = {}, gidlmod = {}",
                     kit.card.display(),
                     switches.igcmod,
                     switches.igbmod,
                     switches.gidlmod
-                );
+                ));
             }
             let schematic = Library::parse_file(&kit.cdl)?;
             let extracted = Library::parse_file(&kit.sp)?;
             for &temperature in &corner.temperatures {
                 let started = Instant::now();
-                let nmos = sweep::ensure_table(&kit, Polarity::N, temperature, vdd, build)?;
-                let pmos = sweep::ensure_table(&kit, Polarity::P, temperature, vdd, build)?;
+                let table = |polarity| -> Result<_> {
+                    let name = sweep::table_path(build, &kit, polarity, temperature);
+                    let name = name.file_stem().unwrap_or_default().to_string_lossy();
+                    sweeps.start(&name);
+                    let table = sweep::ensure_table(&kit, polarity, temperature, vdd, build)?;
+                    sweeps.finish(format_args!("{name} ready"));
+                    Ok(table)
+                };
+                let nmos = table(Polarity::N)?;
+                let pmos = table(Polarity::P)?;
                 let devices = Devices {
                     nmos_model: flavour.model(Polarity::N),
                     nmos: &nmos,
@@ -82,15 +94,13 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBu
                     cells: models,
                 };
                 let path = library_path(build, flavour, corner.process, vdd, temperature);
-                std::fs::create_dir_all(path.parent().unwrap())?;
-                std::fs::write(&path, liberty::write(&library)?)
-                    .with_context(|| format!("cannot write {}", path.display()))?;
+                write_atomically(&path, liberty::write(&library)?)?;
                 write_results(build, &library)?;
-                eprintln!(
-                    "otis: wrote {} in {:.1} s",
+                progress::line(format!(
+                    "liberty {} written in {:.1} s",
                     path.display(),
                     started.elapsed().as_secs_f64()
-                );
+                ));
                 written.push(path);
             }
         }
@@ -131,15 +141,16 @@ fn characterise<'a>(
             })
         })
         .collect::<Result<Vec<StateResult>>>()?;
-    eprintln!(
-        "otis: solved {} states of {context} in {:.3} s",
+    progress::line(format!(
+        "solve {} states of {context} in {:.3} s",
         results.len(),
         started.elapsed().as_secs_f64()
-    );
+    ));
 
     // PIN CAPACITANCE
     let started = Instant::now();
     let inputs: Vec<&str> = spec.inputs().map(|p| p.name.as_str()).collect();
+    let bar = Bar::new("capacitance", inputs.len());
     let capacitance = inputs
         .par_iter()
         .map(|pin| {
@@ -152,14 +163,17 @@ fn characterise<'a>(
                 temperature,
                 vdd,
             };
-            reference::pin_capacitance(&case, build).map(|c| (pin.to_string(), c))
+            let farads = reference::pin_capacitance(&case, build)?;
+            bar.finish(format_args!("{pin} of {full_name}"));
+            Ok((pin.to_string(), farads))
         })
         .collect::<Result<BTreeMap<String, f64>>>()?;
-    eprintln!(
-        "otis: capacitance of {} inputs of {context} in {:.1} s",
+    drop(bar);
+    progress::line(format!(
+        "capacitance of {} inputs of {context} in {:.1} s",
         capacitance.len(),
         started.elapsed().as_secs_f64()
-    );
+    ));
 
     Ok(CellModel {
         spec,
@@ -174,7 +188,6 @@ fn characterise<'a>(
 fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
     let name = liberty::library_name(library.flavour, library.process, library.vdd, library.temperature);
     let path = build.join("results").join(format!("{name}.csv"));
-    std::fs::create_dir_all(path.parent().unwrap())?;
     let mut text = String::from("cell,state,when,supply_current_a,power_w,newton_iterations,transient_steps\n");
     for cell in &library.cells {
         for result in &cell.states {
@@ -191,7 +204,7 @@ fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
             )?;
         }
     }
-    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))
+    write_atomically(&path, text)
 }
 
 /// The written-Liberty check over every library of the run, and the pending list's rows.
@@ -223,8 +236,8 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
 
                 // REFERENCE RUNS
                 let started = Instant::now();
-                let done = std::sync::atomic::AtomicUsize::new(0);
                 let total = decoded.states.len();
+                let bar = Bar::new("reference", total);
                 let references = decoded
                     .states
                     .par_iter()
@@ -247,16 +260,16 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
                             },
                             build,
                         )?;
-                        let count = done.fetch_add(1, std::sync::atomic::Ordering::Relaxed) + 1;
-                        eprintln!("otis: reference {count}/{total} {} {}", entry.cell, entry.state.label());
+                        bar.finish(format_args!("{} {}", entry.cell, entry.state.label()));
                         Ok(((entry.cell.clone(), entry.state.clone()), result.power))
                     })
                     .collect::<Result<BTreeMap<_, _>>>()?;
-                eprintln!(
-                    "otis: {total} reference states for {} in {:.1} s",
+                drop(bar);
+                progress::line(format!(
+                    "reference {total} states for {} in {:.1} s",
                     path.display(),
                     started.elapsed().as_secs_f64()
-                );
+                ));
 
                 let outcome = check::compare_written(&decoded, &references, &limits)?;
                 println!("{}", outcome.summary());
@@ -287,8 +300,6 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
             }
         }
     }
-    let path = build.join("check").join("written_liberty.txt");
-    std::fs::create_dir_all(path.parent().unwrap())?;
-    std::fs::write(&path, report)?;
+    write_atomically(&build.join("check").join("written_liberty.txt"), report)?;
     Ok(passed)
 }

@@ -1,10 +1,12 @@
 pub mod check;
 pub mod config;
 pub mod expr;
+pub mod files;
 pub mod flow;
 pub mod kit;
 pub mod liberty;
 pub mod netlist;
+pub mod progress;
 pub mod reference;
 pub mod solver;
 pub mod spice;

@@ -1,11 +1,16 @@
-use anyhow::Result;
+use anyhow::{Context, Result};
+use clap::{Args, Parser, Subcommand};
 use otis::config::{Cells, RunConfig};
+use otis::files::{beside, project_root, RunLock};
 use otis::flow;
-use clap::{Parser, Subcommand};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 #[derive(Parser)]
-#[command(name = "otis", version, about = "State-dependent leakage of the ASAP7 sequential cells")]
+#[command(
+    name = "otis",
+    version,
+    about = "State-dependent leakage of the ASAP7 sequential cells"
+)]
 struct Cli {
     #[command(subcommand)]
     command: Command,
@@ -15,42 +20,83 @@ struct Cli {
 enum Command {
     /// Sweep, solve and write the libraries of a run
     Run {
-        #[arg(long, default_value = "otis.toml")]
-        config: PathBuf,
-        #[arg(long, default_value = "cells.toml")]
-        cells: PathBuf,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
+        #[command(flatten)]
+        common: Common,
     },
     /// Compare the written libraries with direct ngspice runs
     Check {
-        #[arg(long, default_value = "otis.toml")]
-        config: PathBuf,
-        #[arg(long, default_value = "cells.toml")]
-        cells: PathBuf,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
+        #[command(flatten)]
+        common: Common,
+        /// Bounds of the project's checks [default: checks/limits.toml beside the run configuration]
+        #[arg(long, value_name = "FILE")]
+        limits: Option<PathBuf>,
+        /// Pending list, which must not name an accuracy check [default: signoff/pending beside the
+        /// run configuration]
+        #[arg(long, value_name = "FILE")]
+        pending: Option<PathBuf>,
     },
+}
+
+#[derive(Args)]
+struct Common {
+    /// Run configuration (flavours, corners, temperatures, cells); its folder is the project root
+    #[arg(long, value_name = "FILE", default_value = "otis.toml")]
+    config: PathBuf,
+    /// Cell descriptions [default: cells.toml beside the run configuration]
+    #[arg(long, value_name = "FILE")]
+    cells: Option<PathBuf>,
+    /// Folder of tables, libraries, caches and run folders, locked while a run uses it [default:
+    /// build/ beside the run configuration]
+    #[arg(long, value_name = "FOLDER")]
+    build: Option<PathBuf>,
+    /// Worker threads, each running at most one ngspice at a time [default: RAYON_NUM_THREADS if
+    /// set, else every core]
+    #[arg(long, value_name = "N", value_parser = clap::value_parser!(u16).range(1..))]
+    jobs: Option<u16>,
+}
+
+struct Project {
+    config: RunConfig,
+    cells: Cells,
+    build: PathBuf,
+}
+
+impl Common {
+    /// Loads the run and its cells, sizes the worker pool and locks build/.
+    fn open(self) -> Result<(Project, RunLock)> {
+        if let Some(jobs) = self.jobs {
+            rayon::ThreadPoolBuilder::new()
+                .num_threads(jobs.into())
+                .build_global()
+                .context("cannot start the worker pool")?;
+        }
+        let root = project_root(&self.config);
+        let config = RunConfig::load(&self.config)?;
+        let cells = Cells::load(&beside(root, self.cells, "cells.toml"))?;
+        let build = beside(root, self.build, "build");
+        let lock = RunLock::take(&build)?;
+        Ok((Project { config, cells, build }, lock))
+    }
 }
 
 fn main() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
-        Command::Run { config, cells, build } => {
-            let config = RunConfig::load(&config)?;
-            let cells = Cells::load(&cells)?;
-            flow::run(&config, &cells, &build)?;
+        Command::Run { common } => {
+            let (project, _lock) = common.open()?;
+            flow::run(&project.config, &project.cells, &project.build)?;
         }
-        Command::Check { config, cells, build } => {
-            let config = RunConfig::load(&config)?;
-            let cells = Cells::load(&cells)?;
-            let passed = flow::check(
-                &config,
-                &cells,
-                &build,
-                Path::new("checks/limits.toml"),
-                Path::new("signoff/pending"),
-            )?;
+        Command::Check {
+            common,
+            limits,
+            pending,
+        } => {
+            let root = project_root(&common.config).to_path_buf();
+            let limits = beside(&root, limits, "checks/limits.toml");
+            let pending = beside(&root, pending, "signoff/pending");
+            let (project, lock) = common.open()?;
+            let passed = flow::check(&project.config, &project.cells, &project.build, &limits, &pending)?;
+            drop(lock);
             if !passed {
                 eprintln!("otis check: FAIL");
                 std::process::exit(1);

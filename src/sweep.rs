@@ -116,11 +116,11 @@ pub fn ensure_table(
     let table = DeviceTable::from_currents(header, grid, swept)
         .with_context(|| format!("sweep in {}", folder.display()))?;
     table.save(&path)?;
-    eprintln!(
+    crate::progress::line(format!(
         "sweep {name}: {} points in {:.1} s ({reason})",
         table.grid.points(),
         start.elapsed().as_secs_f64()
-    );
+    ));
     Ok(table)
 }
 
