@@ -4,29 +4,63 @@ OTIS (Off-state Transistor-level Inference of Standby leakage) predicts the stat
 
 ## Set-up
 
+A fresh machine needs the tools below on PATH and two variables exported before the first build. .ci/run checks the same list and installs make, patch and diff where they are missing.
+
+| Tool or variable | Used for |
+| --- | --- |
+| Rust (cargo) | building OTIS |
+| ngspice with OSDI support (ngspice-45 here) | device sweeps, reference runs, pin capacitance |
+| PDK_ROOT, the folder that holds asap7/ | model cards, the BSIM-CMG model $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi, .cdl and .sp netlists |
+| FLOW_HOME, the flow folder that holds platforms/asap7/ | shipped SEQ Liberty headers (units, nominal conditions), LEF sizes |
+| OpenSTA (sta) and Yosys | reading the written libraries |
+| signoff | the project's sign-off |
+| make, patch, diff | the Makefile, the planted faults of the sign-off, the repeat run |
+
+On this machine the variables are set as follows.
+
+    export PDK_ROOT=/opt/pdk
+    export FLOW_HOME=/opt/orfs/flow
+
+With these in place, two commands build and check the libraries.
+
     cargo run --release -- run
     make check
 
-The first command sweeps the devices, solves the cells of otis.toml and writes one library per flavour, corner and temperature under build/lib/ (for example build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib). The second runs the unit and ngspice tests, that flow, the flow again on one thread (the libraries must come out byte-identical), the project's own checks (`otis check`) and the sign-off, `signoff run signoff/otis.toml`.
-
-## Tools
-
-| Tool | Used for |
-| --- | --- |
-| Rust (cargo) | building OTIS |
-| ngspice-45 with the kit's bsimcmg.osdi | device sweeps, reference runs, pin capacitance |
-| ASAP7 in $PDK_ROOT | model cards, OSDI model, .cdl and .sp netlists |
-| ASAP7 platform in $FLOW_HOME | shipped SEQ Liberty headers (units, nominal conditions), LEF sizes |
-| OpenSTA (sta) and Yosys | reading the written libraries |
-| signoff | the project's sign-off |
+The first command sweeps the devices, solves the cells of otis.toml and writes one library per flavour, corner and temperature under build/lib/ (for example build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib). The first run on an empty build/ spends most of its time in the device sweeps, whose tables are kept for later runs. The second command runs the unit and ngspice tests, that flow, the flow again on one thread (the libraries must come out byte-identical), the project's own checks (`otis check`) and the sign-off, `signoff run signoff/otis.toml`.
 
 The sign-off command `signoff` is a tool this project needs, installed on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, part and figure that is not met yet.
+
+## Running OTIS
+
+The binary is target/release/otis. Both subcommands read a run configuration, otis.toml in the working folder unless `--config` names another. The folder of that file is the project root, and the other inputs and build/ are found beside it, so OTIS can be started from any folder.
+
+    otis run   [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
+    otis check [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N] [--limits FILE] [--pending FILE]
+
+| Option | Default | Contents |
+| --- | --- | --- |
+| --config | otis.toml | flavours, corners, temperatures and cells of the run |
+| --cells | cells.toml beside the configuration | cell descriptions |
+| --build | build/ beside the configuration | tables, libraries, caches and run folders |
+| --jobs | RAYON_NUM_THREADS, else every core | worker threads |
+| --limits (check only) | checks/limits.toml beside the configuration | bounds of the project's checks |
+| --pending (check only) | signoff/pending beside the configuration | open items of the sign-off |
+
+A path given on the command line is taken relative to the working folder.
+
+`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` prints one written-liberty line per library on standard output, with a line for every state over the bound, and ends with `otis check: PASS`, or `otis check: FAIL` and exit status 1. Its per-state table is written to build/check/written_liberty.txt.
+
+The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. The device sweeps run one at a time. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
+
+A run holds an advisory lock on build/.lock for its whole length. A second `otis run` or `otis check` on the same build folder prints `otis: build/ is in use by another run; waiting` and starts when the first has finished. Libraries, result files, the check report, device tables and reference results are written beside their final name and renamed into place, so a reader never sees half a file.
+
+Progress goes to standard error, and every progress line begins with `otis: ` and the step (kit, sweep, solve, capacitance, liberty, reference). On a terminal the sweeps, the pin capacitance and the reference runs draw a progress bar. When standard error is not a terminal, as in CI logs, each finished item is a line of its own instead, for example `otis: reference 3/8 DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0`. Results go to standard output.
 
 ## Layout
 
 | Path | Contents |
 | --- | --- |
-| src/ | the crate: kit, sweep, table, netlist, states, solver, liberty, reference, check, flow |
+| src/ | the crate: kit, sweep, table, netlist, states, solver, liberty, reference, check, flow, and files (run lock, atomic writes) and progress |
 | decks/ | SPICE deck templates for the sweeps, the reference runs and pin capacitance |
 | cells.toml | cell descriptions in Liberty terms, with the storage nodes of each netlist |
 | otis.toml | the run: flavours, corners, temperatures, cells |
