@@ -1,4 +1,5 @@
-use anyhow::{bail, Context, Result};
+use crate::expr::Expr;
+use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::fmt;
@@ -149,6 +150,10 @@ pub struct RunConfig {
     pub corners: Vec<Corner>,
 }
 
+// Temperature limits of a run, degC
+pub const LOWEST_TEMPERATURE: f64 = -55.0;
+pub const HIGHEST_TEMPERATURE: f64 = 150.0;
+
 impl RunConfig {
     pub fn load(path: &Path) -> Result<Self> {
         let text = std::fs::read_to_string(path)
@@ -161,27 +166,75 @@ impl RunConfig {
         let flavours = file
             .flavours
             .iter()
-            .map(|f| Flavour::parse(f))
+            .map(|f| Flavour::parse(f).map_err(|error| anyhow!("flavours: {error}")))
             .collect::<Result<Vec<_>>>()?;
         let mut corners = Vec::new();
         for corner in &file.corner {
-            if corner.temperatures.is_empty() {
-                bail!("corner {} lists no temperature", corner.process);
-            }
             corners.push(Corner {
-                process: Process::parse(&corner.process)?,
+                process: Process::parse(&corner.process)
+                    .map_err(|error| anyhow!("[[corner]] process: {error}"))?,
                 temperatures: corner.temperatures.clone(),
             });
         }
-        if flavours.is_empty() || file.cells.is_empty() || corners.is_empty() {
-            bail!("a run needs at least one flavour, one cell and one corner");
-        }
-        Ok(RunConfig {
+        let config = RunConfig {
             flavours,
             cells: file.cells,
             corners,
-        })
+        };
+        config.validate()?;
+        Ok(config)
     }
+
+    /// Every list filled and free of repeats, and every temperature within the run's limits.
+    pub fn validate(&self) -> Result<()> {
+        if self.flavours.is_empty() {
+            bail!("flavours = [] names no flavour; a run needs at least one of R, L and SL");
+        }
+        if let Some(flavour) = repeated(&self.flavours) {
+            bail!("flavours lists {flavour} twice; each flavour must appear once");
+        }
+        if self.cells.is_empty() {
+            bail!("cells = [] names no cell; a run needs at least one cell of cells.toml");
+        }
+        if let Some(cell) = repeated(&self.cells) {
+            bail!("cells lists {cell} twice; each cell must appear once");
+        }
+        if self.corners.is_empty() {
+            bail!("no [[corner]] given; a run needs at least one, with a process of TT, FF or SS");
+        }
+        let processes: Vec<Process> = self.corners.iter().map(|c| c.process).collect();
+        if let Some(process) = repeated(&processes) {
+            bail!(
+                "[[corner]] process = \"{process}\" is given twice; each process must have one corner, which lists all its temperatures"
+            );
+        }
+        for corner in &self.corners {
+            let key = format!("[[corner]] process = \"{}\": temperatures", corner.process);
+            if corner.temperatures.is_empty() {
+                bail!("{key} = [] lists no temperature; a corner needs at least one");
+            }
+            for &temperature in &corner.temperatures {
+                if !(LOWEST_TEMPERATURE..=HIGHEST_TEMPERATURE).contains(&temperature) {
+                    bail!(
+                        "{key} holds {temperature} degC; each temperature must be a finite number from {LOWEST_TEMPERATURE} to {HIGHEST_TEMPERATURE} degC"
+                    );
+                }
+            }
+            if let Some(temperature) = repeated(&corner.temperatures) {
+                bail!("{key} holds {temperature} degC twice; each temperature must appear once");
+            }
+        }
+        Ok(())
+    }
+}
+
+/// The first item that appears more than once.
+fn repeated<T: PartialEq>(items: &[T]) -> Option<&T> {
+    items
+        .iter()
+        .enumerate()
+        .find(|(position, item)| items[..*position].contains(item))
+        .map(|(_, item)| item)
 }
 
 // CELL DESCRIPTIONS (cells.toml)
@@ -252,6 +305,57 @@ impl CellSpec {
     pub fn outputs(&self) -> impl Iterator<Item = &PinSpec> {
         self.pins.iter().filter(|p| p.direction == Direction::Output)
     }
+
+    /// Each expression of the cell, keyed as in cells.toml.
+    fn expressions(&self) -> Vec<(String, &str)> {
+        let name = &self.name;
+        let mut found = Vec::new();
+        for pin in &self.pins {
+            if let Some(function) = &pin.function {
+                found.push((format!("cell.{name} pin {} function", pin.name), function.as_str()));
+            }
+        }
+        if let Some(ff) = &self.ff {
+            found.push((format!("cell.{name}.ff.clocked_on"), ff.clocked_on.as_str()));
+            found.push((format!("cell.{name}.ff.next_state"), ff.next_state.as_str()));
+            for (key, value) in [("clear", &ff.clear), ("preset", &ff.preset)] {
+                if let Some(value) = value {
+                    found.push((format!("cell.{name}.ff.{key}"), value.as_str()));
+                }
+            }
+        }
+        if let Some(latch) = &self.latch {
+            found.push((format!("cell.{name}.latch.enable"), latch.enable.as_str()));
+            found.push((format!("cell.{name}.latch.data_in"), latch.data_in.as_str()));
+        }
+        for (node, value) in &self.storage {
+            found.push((format!("cell.{name}.storage.{node}"), value.as_str()));
+        }
+        found
+    }
+
+    /// Every expression parses and reads only the input pins, IQ and IQN, the values a state gives.
+    fn check_expressions(&self) -> Result<()> {
+        let mut known: Vec<&str> = self.inputs().map(|pin| pin.name.as_str()).collect();
+        known.extend(["IQ", "IQN"]);
+        let allowed = format!("an expression over {}", known.join(", "));
+        for (key, text) in self.expressions() {
+            let expr = Expr::parse(text)
+                .map_err(|error| anyhow!("{key} = \"{text}\" does not parse ({error}); it must be {allowed}"))?;
+            if let Some(unknown) = expr.variables().into_iter().find(|v| !known.contains(&v.as_str())) {
+                bail!("{key} = \"{text}\" reads {unknown}, which is no input pin; it must be {allowed}");
+            }
+        }
+        for node in self.storage.keys() {
+            if self.pins.iter().any(|pin| pin.name.eq_ignore_ascii_case(node)) {
+                bail!(
+                    "cell.{}.storage.{node} names a pin; a storage key must be an internal node of the netlist",
+                    self.name
+                );
+            }
+        }
+        Ok(())
+    }
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -286,6 +390,7 @@ impl Cells {
                     bail!("output {} of cell {name} has no function", pin.name);
                 }
             }
+            spec.check_expressions()?;
         }
         Ok(Cells { cells })
     }
@@ -326,6 +431,116 @@ mod tests {
             "flavours = [\"R\"]\ncells = [\"DFFHQNx2\"]\nvdd = 0.7\n[[corner]]\nprocess = \"TT\"\ntemperatures = [25.0]\n"
         )
         .is_err());
+    }
+
+    const TT_25: &str = "[[corner]]\nprocess = \"TT\"\ntemperatures = [25.0]\n";
+
+    fn run_with(flavours: &str, cells: &str, corners: &str) -> Result<RunConfig> {
+        RunConfig::parse(&format!("flavours = {flavours}\ncells = {cells}\n{corners}"))
+    }
+
+    fn temperatures(list: &str) -> Result<RunConfig> {
+        let corner = format!("[[corner]]\nprocess = \"TT\"\ntemperatures = {list}\n");
+        run_with(r#"["R"]"#, r#"["DFFHQNx2"]"#, &corner)
+    }
+
+    fn message(result: Result<RunConfig>) -> String {
+        format!("{:#}", result.unwrap_err())
+    }
+
+    #[test]
+    fn temperature_limits() {
+        assert!(temperatures("[-55.0, 150.0]").is_ok());
+        for (list, shown) in [
+            ("[150.001]", "150.001"),
+            ("[-55.001]", "-55.001"),
+            ("[25.0, nan]", "NaN"),
+            ("[inf]", "inf"),
+            ("[-inf]", "-inf"),
+            ("[400.0]", "400"),
+            ("[-300.0]", "-300"),
+        ] {
+            let text = message(temperatures(list));
+            for part in ["process = \"TT\"", "temperatures", shown, "from -55 to 150 degC"] {
+                assert!(text.contains(part), "'{part}' missing from: {text}");
+            }
+        }
+    }
+
+    #[test]
+    fn repeated_entries_fail() {
+        let text = message(temperatures("[25.0, 90.0, 25.0]"));
+        assert!(text.contains("25 degC twice"), "{text}");
+        let text = message(run_with(r#"["R", "L", "R"]"#, r#"["DFFHQNx2"]"#, TT_25));
+        assert!(text.contains("flavours lists R twice"), "{text}");
+        let text = message(run_with(r#"["R"]"#, r#"["DFFHQNx2", "DHLx1", "DFFHQNx2"]"#, TT_25));
+        assert!(text.contains("cells lists DFFHQNx2 twice"), "{text}");
+        let text = message(run_with(r#"["R"]"#, r#"["DFFHQNx2"]"#, &format!("{TT_25}{TT_25}")));
+        assert!(text.contains("process = \"TT\" is given twice"), "{text}");
+    }
+
+    #[test]
+    fn empty_lists_fail() {
+        assert!(message(run_with("[]", r#"["DFFHQNx2"]"#, TT_25)).contains("flavours = []"));
+        assert!(message(run_with(r#"["R"]"#, "[]", TT_25)).contains("cells = []"));
+        assert!(message(run_with(r#"["R"]"#, r#"["DFFHQNx2"]"#, "corner = []\n")).contains("no [[corner]]"));
+        assert!(message(temperatures("[]")).contains("temperatures = []"));
+    }
+
+    #[test]
+    fn unknown_process_fails() {
+        let text = message(run_with(r#"["R"]"#, r#"["DFFHQNx2"]"#, &TT_25.replace("TT", "XX")));
+        for part in ["[[corner]] process", "'XX'", "TT, FF or SS"] {
+            assert!(text.contains(part), "'{part}' missing from: {text}");
+        }
+    }
+
+    const DFF: &str = r#"
+[cell.DFFHQNx2]
+pins = [
+  { name = "CLK", direction = "input", clock = true },
+  { name = "D", direction = "input" },
+  { name = "QN", direction = "output", function = "IQN" },
+]
+[cell.DFFHQNx2.ff]
+clocked_on = "CLK"
+next_state = "D"
+[cell.DFFHQNx2.storage]
+net32 = "IQ"
+"#;
+
+    fn cells_message(text: &str) -> String {
+        format!("{:#}", Cells::parse(text).unwrap_err())
+    }
+
+    #[test]
+    fn cell_expressions_read() {
+        assert!(Cells::parse(DFF).is_ok());
+        assert!(Cells::parse(&DFF.replace("\"IQ\"\n", "\"(CLK & IQ) | (!CLK & D)\"\n")).is_ok());
+    }
+
+    #[test]
+    fn garbled_storage_fails() {
+        let text = cells_message(&DFF.replace("net32 = \"IQ\"", "net32 = \"!((CLK & IQ)\""));
+        for part in ["cell.DFFHQNx2.storage.net32", "!((CLK & IQ)", "does not parse", "CLK, D, IQ, IQN"] {
+            assert!(text.contains(part), "'{part}' missing from: {text}");
+        }
+    }
+
+    #[test]
+    fn expression_over_unknown_name_fails() {
+        let text = cells_message(&DFF.replace("net32 = \"IQ\"", "net32 = \"CLKB & IQ\""));
+        assert!(text.contains("cell.DFFHQNx2.storage.net32") && text.contains("reads CLKB"), "{text}");
+        let text = cells_message(&DFF.replace("function = \"IQN\"", "function = \"QN\""));
+        assert!(text.contains("pin QN function") && text.contains("reads QN"), "{text}");
+        let text = cells_message(&DFF.replace("next_state = \"D\"", "next_state = \"D &\""));
+        assert!(text.contains("cell.DFFHQNx2.ff.next_state"), "{text}");
+    }
+
+    #[test]
+    fn storage_key_naming_a_pin_fails() {
+        let text = cells_message(&DFF.replace("net32 = ", "QN = "));
+        assert!(text.contains("cell.DFFHQNx2.storage.QN names a pin"), "{text}");
     }
 
     #[test]

@@ -11,3 +11,4 @@ pub mod spice;
 pub mod states;
 pub mod sweep;
 pub mod table;
+pub mod validate;

@@ -1,6 +1,7 @@
 use anyhow::Result;
 use otis::config::{Cells, RunConfig};
 use otis::flow;
+use otis::validate;
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 
@@ -33,17 +34,23 @@ enum Command {
     },
 }
 
+/// Both files read and checked against each other and the kit, before any sweep.
+fn load(config_file: &Path, cells_file: &Path) -> Result<(RunConfig, Cells)> {
+    let config = RunConfig::load(config_file)?;
+    let cells = Cells::load(cells_file)?;
+    validate::check_run(&config, config_file, &cells, cells_file)?;
+    Ok((config, cells))
+}
+
 fn main() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
         Command::Run { config, cells, build } => {
-            let config = RunConfig::load(&config)?;
-            let cells = Cells::load(&cells)?;
+            let (config, cells) = load(&config, &cells)?;
             flow::run(&config, &cells, &build)?;
         }
         Command::Check { config, cells, build } => {
-            let config = RunConfig::load(&config)?;
-            let cells = Cells::load(&cells)?;
+            let (config, cells) = load(&config, &cells)?;
             let passed = flow::check(
                 &config,
                 &cells,

@@ -1,0 +1,6 @@
+flavours = ["R"]
+cells = ["NOCELLx1"]
+
+[[corner]]
+process = "TT"
+temperatures = [25.0]

@@ -9,6 +9,8 @@ OTIS (Off-state Transistor-level Inference of Standby leakage) predicts the stat
 
 The first command sweeps the devices, solves the cells of otis.toml and writes one library per flavour, corner and temperature under build/lib/ (for example build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib). The second runs the unit and ngspice tests, that flow, the flow again on one thread (the libraries must come out byte-identical), the project's own checks (`otis check`) and the sign-off, `signoff run signoff/otis.toml`.
 
+Both `otis run` and `otis check` first check otis.toml and cells.toml against each other and against the kit's netlists, and stop on the first fault with the file, key and value it concerns. Temperatures must lie from -55 to 150 degC, and every cell of the run must be described in cells.toml and be a subcircuit of every flavour's .cdl and .sp whose ports bind to its pins.
+
 ## Tools
 
 | Tool | Used for |
@@ -26,7 +28,7 @@ The sign-off command `signoff` is a tool this project needs, installed on the ma
 
 | Path | Contents |
 | --- | --- |
-| src/ | the crate: kit, sweep, table, netlist, states, solver, liberty, reference, check, flow |
+| src/ | the crate: config, validate, kit, sweep, table, netlist, states, solver, liberty, reference, check, flow |
 | decks/ | SPICE deck templates for the sweeps, the reference runs and pin capacitance |
 | cells.toml | cell descriptions in Liberty terms, with the storage nodes of each netlist |
 | otis.toml | the run: flavours, corners, temperatures, cells |
