@@ -1,5 +1,5 @@
 use anyhow::{anyhow, bail, Context, Result};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
@@ -10,25 +10,40 @@ pub struct SpiceRun {
 }
 
 /// Fills the @NAME@ fields of a deck template. A field left unfilled or a value never used is an error.
+/// Fields are found in the template alone, so a filled value that holds @ is copied as it stands.
 pub fn fill_template(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
-    let mut text = template.to_string();
-    for (name, value) in values {
-        let field = format!("@{name}@");
-        if !text.contains(&field) {
-            bail!("the deck template has no field {field}");
-        }
-        text = text.replace(&field, value);
-    }
-    if let Some(start) = text.find('@') {
-        let rest = &text[start + 1..];
-        if let Some(end) = rest.find('@') {
-            let name = &rest[..end];
-            if !name.is_empty() && name.chars().all(|c| c.is_ascii_uppercase() || c == '_') {
-                bail!("the deck template field @{name}@ was not filled");
+    let mut text = String::with_capacity(template.len());
+    let mut used = BTreeSet::new();
+    let mut rest = template;
+    while let Some(start) = rest.find('@') {
+        text.push_str(&rest[..start]);
+        let after = &rest[start + 1..];
+        match field_name(after) {
+            Some(name) => {
+                let value = values
+                    .get(name)
+                    .with_context(|| format!("the deck template field @{name}@ was not filled"))?;
+                text.push_str(value);
+                used.insert(name);
+                rest = &after[name.len() + 1..];
+            }
+            None => {
+                text.push('@');
+                rest = after;
             }
         }
     }
+    text.push_str(rest);
+    if let Some(name) = values.keys().find(|name| !used.contains(*name)) {
+        bail!("the deck template has no field @{name}@");
+    }
     Ok(text)
+}
+
+/// The name of a field that starts the text and ends at its closing @, as VDS_PWL.
+fn field_name(text: &str) -> Option<&str> {
+    let end = text.find(|c: char| !(c.is_ascii_uppercase() || c.is_ascii_digit() || c == '_'))?;
+    (end > 0 && text[end..].starts_with('@')).then(|| &text[..end])
 }
 
 /// The ngspice version, asked once per process; every table and cached reference records it.
@@ -79,27 +94,39 @@ pub fn run_deck(folder: &Path, deck_name: &str, deck: &str) -> Result<SpiceRun> 
     let mut text = String::from_utf8_lossy(&output.stdout).into_owned();
     text.push_str(&String::from_utf8_lossy(&output.stderr));
     std::fs::write(folder.join("ngspice.log"), &text).ok();
-    if !output.status.success() {
-        bail!(
-            "ngspice failed on {} ({}): {}",
-            deck_path.display(),
-            output.status,
-            first_error(&text).unwrap_or("no error line")
-        );
-    }
-    if let Some(line) = first_error(&text) {
-        bail!("ngspice reported an error on {}: {line}", deck_path.display());
-    }
+    judge_output(&text, &output.status.to_string(), output.status.success(), &deck_path)?;
     Ok(SpiceRun {
         folder: folder.to_path_buf(),
         output: text,
     })
 }
 
+/// A run fails on a non-zero exit, an error line, or no output at all.
+fn judge_output(text: &str, status: &str, success: bool, deck_path: &Path) -> Result<()> {
+    if !success {
+        bail!(
+            "ngspice failed on {} ({status}): {}",
+            deck_path.display(),
+            first_error(text).unwrap_or("no error line")
+        );
+    }
+    if let Some(line) = first_error(text) {
+        bail!("ngspice reported an error on {}: {line}", deck_path.display());
+    }
+    if text.trim().is_empty() {
+        bail!("ngspice printed nothing on {}", deck_path.display());
+    }
+    Ok(())
+}
+
+/// The first line of an ngspice log that reports an error. A printed vector whose name begins
+/// with "error" (error_pct = 1.5) is not one.
 fn first_error(text: &str) -> Option<&str> {
     text.lines().map(str::trim).find(|line| {
         let lower = line.to_ascii_lowercase();
-        lower.starts_with("error") || lower.contains("fatal") || lower.contains("timestep too small")
+        let word_error = lower.starts_with("error")
+            && !lower[5..].starts_with(|c: char| c.is_ascii_alphanumeric() || c == '_');
+        word_error || lower.contains("fatal") || lower.contains("timestep too small")
     })
 }
 
@@ -137,6 +164,69 @@ mod tests {
         let values = BTreeMap::from([("VDD", "0.7".to_string())]);
         assert!(fill_template("v1 vdd 0 @VDD@ @TEMP@", &values).is_err());
         assert!(fill_template("v1 vdd 0 0.7", &values).is_err());
+    }
+
+    #[test]
+    fn value_holding_at_hides_no_field() {
+        let values = BTreeMap::from([("NETLIST", "* from a@b\n".to_string())]);
+        let error = fill_template("@NETLIST@.temp @TEMP@\n", &values).unwrap_err();
+        assert!(error.to_string().contains("@TEMP@"), "{error}");
+    }
+
+    #[test]
+    fn filled_value_is_not_filled_again() {
+        let values = BTreeMap::from([("A", "@B@".to_string()), ("B", "1".to_string())]);
+        assert_eq!(fill_template("@A@ @B@", &values).unwrap(), "@B@ 1");
+    }
+
+    #[test]
+    fn other_at_signs_stay() {
+        let values = BTreeMap::from([("VDS_PWL", "0,0".to_string())]);
+        assert_eq!(
+            fill_template("let id = @n1[id] @VDS_PWL@ @@ a@", &values).unwrap(),
+            "let id = @n1[id] 0,0 @@ a@"
+        );
+        let error = fill_template("@VDS_PWL@ @TEMP2@", &values).unwrap_err();
+        assert!(error.to_string().contains("@TEMP2@"), "{error}");
+    }
+
+    // ngspice-45 logs
+    const UNKNOWN_MODEL: &str = "warning, can't find model 'nosuchmodel' from line\n    q1 a b c nosuchmodel\n\n\
+        Circuit: bad\n\nError on line 4 or its substitute:\n  q1 a b c nosuchmodel\n\
+        could not find a valid modelname\n    Simulation interrupted due to error!\n";
+    const MEASURE_OUT: &str = "Initial Transient Solution\n\nNode   Voltage\na   0\n\n\
+        Error: measure  x  find(AT) : out of interval\n .meas tran x find v(a) at=20n failed!\n";
+    const CLEAN: &str = "Circuit: cell\nWarning: Model issue on line 99 :\n\
+        vqn                 =  7.000000e-01\nerror_pct = 1.5\nerrors              =  0\n";
+
+    #[test]
+    fn error_line_found() {
+        assert_eq!(first_error(UNKNOWN_MODEL), Some("Error on line 4 or its substitute:"));
+        assert_eq!(
+            first_error(MEASURE_OUT),
+            Some("Error: measure  x  find(AT) : out of interval")
+        );
+        let step = "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-25\n";
+        assert_eq!(first_error(step), Some(step.trim()));
+        assert_eq!(first_error("ERROR: no such vector vqn\n"), Some("ERROR: no such vector vqn"));
+    }
+
+    #[test]
+    fn no_error_line() {
+        assert_eq!(first_error(CLEAN), None);
+        assert!(judge_output(CLEAN, "exit status: 0", true, Path::new("cell.sp")).is_ok());
+    }
+
+    #[test]
+    fn garbled_or_empty_log_fails() {
+        let garbled = String::from_utf8_lossy(&[0xff, 0xfe, b'\n', 0x00, 0x9c, b'e', b'r']).into_owned();
+        assert_eq!(first_error(&garbled), None);
+        assert_eq!(first_error(""), None);
+        let error = judge_output(&garbled, "exit status: 1", false, Path::new("cell.sp")).unwrap_err();
+        assert!(error.to_string().contains("no error line"), "{error}");
+        assert!(judge_output("", "exit status: 0", true, Path::new("cell.sp")).is_err());
+        assert!(judge_output(" \n\n", "exit status: 0", true, Path::new("cell.sp")).is_err());
+        assert!(judge_output(MEASURE_OUT, "exit status: 0", true, Path::new("cell.sp")).is_err());
     }
 
     #[test]
