@@ -3,6 +3,7 @@ use otis::spice::{measures, run_deck};
 use std::path::{Path, PathBuf};
 
 const CELL: &str = "DFFHQNx2_ASAP7_75t_R";
+const VDD: f64 = 0.7;
 
 fn pdk_root() -> PathBuf {
     let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set to run the ngspice tests");
@@ -15,9 +16,9 @@ fn fixture(name: &str) -> PathBuf {
         .join(name)
 }
 
-/// A short transient of DFFHQNx2 held at VDD = 0.7, CLK = 0 and D = 0, with the cell's
-/// subcircuits as written by to_ngspice.
-fn deck(library: &Library, node_cap: Option<(f64, &str)>) -> String {
+/// A short transient of DFFHQNx2 at VDD = 0.7 that writes D into the cell with one clock pulse
+/// and ends in state CLK0 with that D, with the cell's subcircuits as written by to_ngspice.
+fn deck(library: &Library, node_cap: Option<(f64, &str)>, d: bool) -> String {
     let root = pdk_root();
     let card = root.join("asap7/models/ngspice/7nm_TT.pm");
     let osdi = root.join("asap7/models/osdi/bsimcmg.osdi");
@@ -52,42 +53,52 @@ fn deck(library: &Library, node_cap: Option<(f64, &str)>) -> String {
 
     // Batch mode runs the .tran after the control block, so the block holds no run command,
     // which would simulate it a second time.
+    // Without gear and a tight chgtol the extracted block with D = 0 crawled at steps of
+    // femtoseconds for over 15 minutes (ngspice-45), as in the reference deck.
     text.push_str(&format!(
-        "vvdd vdd 0 0.7\nvclk clk 0 0\nvd d 0 0\n.tran 1p 20p\n\
-         .meas tran vqn find v(qn) at=20p\n.meas tran idd find i(vvdd) at=20p\n\
+        "vvdd vdd 0 {VDD}\nvclk clk 0 pulse(0 {VDD} 20p 5p 5p 100p 1n)\nvd d 0 {}\n\
+         .option method=gear chgtol=1e-19\n.tran 1p 300p 0 1p\n\
+         .meas tran vqn find v(qn) at=300p\n.meas tran idd find i(vvdd) at=300p\n\
          .control\npre_osdi {}\n.endc\n.end\n",
+        if d { VDD } else { 0.0 },
         osdi.display()
     ));
     text
 }
 
-fn run(name: &str, deck: &str) {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR"))
-        .join("netlist_ngspice")
-        .join(name);
-    let run = run_deck(&folder, "cell.sp", deck).unwrap();
-    let values = measures(&run.output);
-    for key in ["vqn", "idd"] {
-        let value = values
-            .get(key)
-            .unwrap_or_else(|| panic!("no {key} in the output of {name}"));
-        assert!(value.is_finite(), "{key} = {value} in {name}");
+/// Runs the deck and reads QN, which must lie within a tenth of VDD of the rail that the
+/// written state gives it (QN = !D), as the solver's read-back asks.
+fn run(name: &str, library: &Library, node_cap: Option<(f64, &str)>) {
+    for d in [false, true] {
+        let label = format!("{name}, D = {}", u8::from(d));
+        let folder = Path::new(env!("CARGO_TARGET_TMPDIR"))
+            .join("netlist_ngspice")
+            .join(format!("{name}_d{}", u8::from(d)));
+        let run = run_deck(&folder, "cell.sp", &deck(library, node_cap, d)).unwrap();
+        let values = measures(&run.output);
+        for key in ["vqn", "idd"] {
+            let value = values
+                .get(key)
+                .unwrap_or_else(|| panic!("no {key} in the output of {label}"));
+            assert!(value.is_finite(), "{key} = {value} in {label}");
+        }
+        let vqn = values["vqn"];
+        let rail = if d { 0.0 } else { VDD };
+        assert!(
+            (vqn - rail).abs() <= 0.1 * VDD,
+            "QN at {vqn} V in {label}, the written state needs {rail} V"
+        );
     }
-    let vqn = values["vqn"];
-    assert!(
-        (-0.05..=0.75).contains(&vqn),
-        "QN at {vqn} V lies outside the rails in {name}"
-    );
 }
 
 #[test]
 fn cdl_block_runs_in_ngspice() {
     let library = Library::parse_file(&fixture("DFFHQNx2_ASAP7_75t_R.cdl")).unwrap();
-    run("cdl", &deck(&library, Some((1e-16, "VSS"))));
+    run("cdl", &library, Some((1e-16, "VSS")));
 }
 
 #[test]
 fn sp_block_runs_in_ngspice() {
     let library = Library::parse_file(&fixture("DFFHQNx2_ASAP7_75t_R.sp")).unwrap();
-    run("sp", &deck(&library, None));
+    run("sp", &library, None);
 }

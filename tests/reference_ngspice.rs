@@ -1,17 +1,23 @@
-use otis::config::{Cells, Flavour, Process};
+use otis::check;
+use otis::config::{Cells, Flavour, Polarity, Process};
 use otis::flow;
 use otis::kit::Kit;
 use otis::netlist::Library;
 use otis::reference::{self, ReferenceCase};
+use otis::solver::{self, Devices, SolveCase};
 use otis::states;
-use std::path::PathBuf;
+use otis::sweep;
+use std::path::{Path, PathBuf};
 
-// One DFFHQNx2 state through the product's own path: kit, .cdl, write sequence, deck and cache.
+const TEMPERATURE: f64 = 25.0;
+
+// One DFFHQNx2 state through the product's own paths, the direct ngspice reference and the solver
+// on swept tables, held to the specification's bound on supply current.
 #[test]
-fn dffhqnx2_state_on_ngspice() {
+fn dffhqnx2_state_agrees_with_the_solver() {
     let kit = Kit::locate("asap7", Flavour::R, Process::TT).unwrap();
     let vdd = kit.header.nom_voltage;
-    let cells = Cells::load(std::path::Path::new("cells.toml")).unwrap();
+    let cells = Cells::load(Path::new("cells.toml")).unwrap();
     let spec = cells.get("DFFHQNx2").unwrap();
     let library = Library::parse_file(&kit.cdl).unwrap();
     let subckt = library.get("DFFHQNx2_ASAP7_75t_R").unwrap();
@@ -21,6 +27,9 @@ fn dffhqnx2_state_on_ngspice() {
         .into_iter()
         .find(|s| s.label() == "CLK1_D1_IQ1")
         .unwrap();
+    let limits = check::load_written_limits(Path::new("checks/limits.toml")).unwrap();
+
+    // REFERENCE
     let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("reference-ngspice");
     let _ = std::fs::remove_dir_all(&build);
     let case = ReferenceCase {
@@ -29,20 +38,48 @@ fn dffhqnx2_state_on_ngspice() {
         ports: &ports,
         spec,
         state: &state,
-        temperature: 25.0,
+        temperature: TEMPERATURE,
         vdd,
     };
+    let reference = reference::run_reference(&case, &build).unwrap();
 
-    let result = reference::run_reference(&case, &build).unwrap();
+    // SOLVER
+    // The tables are those of solver_ngspice, so a test run sweeps them once.
+    let tables = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("solver-ngspice");
+    let nmos = sweep::ensure_table(&kit, Polarity::N, TEMPERATURE, vdd, &tables).unwrap();
+    let pmos = sweep::ensure_table(&kit, Polarity::P, TEMPERATURE, vdd, &tables).unwrap();
+    let devices = Devices {
+        nmos_model: Flavour::R.model(Polarity::N),
+        nmos: &nmos,
+        pmos_model: Flavour::R.model(Polarity::P),
+        pmos: &pmos,
+    };
+    let solved = solver::solve(&SolveCase {
+        subckt,
+        ports: &ports,
+        spec,
+        state: &state,
+        devices: &devices,
+        vdd,
+        context: "DFFHQNx2_ASAP7_75t_R (R, TT, 25 degC)".into(),
+    })
+    .unwrap();
+
+    // COMPARISON
     let pa = 1e-12;
-    assert!(
-        result.supply_current > 30.0 * pa && result.supply_current < 1000.0 * pa,
-        "{result:?}"
+    let allowed = (limits.worst_error_pct / 100.0 * reference.supply_current.abs()).max(limits.floor_pa * pa);
+    let error = (solved.supply_current - reference.supply_current).abs();
+    println!(
+        "CLK1_D1_IQ1 supply current: reference {:.2} pA, solver {:.2} pA, error {:.3} pA of {:.3} pA allowed",
+        reference.supply_current / pa,
+        solved.supply_current / pa,
+        error / pa,
+        allowed / pa
     );
-    let inputs: f64 = result.input_currents.values().sum();
-    assert!((result.power - vdd * (result.supply_current + inputs)).abs() < 1e-6 * result.power);
+    assert!(reference.supply_current > 0.0, "{reference:?}");
+    assert!(error <= allowed, "solver {solved:?} against reference {reference:?}");
 
     // A second call reads the cache and gives the same result
     let again = reference::run_reference(&case, &build).unwrap();
-    assert_eq!(again, result);
+    assert_eq!(again, reference);
 }
