@@ -18,3 +18,4 @@ pub mod states;
 pub mod sweep;
 pub mod switch_level;
 pub mod table;
+pub mod validate;

@@ -3,6 +3,7 @@ use clap::{Args, Parser, Subcommand};
 use otis::config::{Cells, RunConfig};
 use otis::files::{beside, project_root, RunLock};
 use otis::flow;
+use otis::validate;
 use std::path::PathBuf;
 
 #[derive(Parser)]
@@ -71,8 +72,10 @@ impl Common {
                 .context("cannot start the worker pool")?;
         }
         let root = project_root(&self.config);
+        let cells_file = beside(root, self.cells, "cells.toml");
         let config = RunConfig::load(&self.config)?;
-        let cells = Cells::load(&beside(root, self.cells, "cells.toml"))?;
+        let cells = Cells::load(&cells_file)?;
+        validate::check_run(&config, &self.config, &cells, &cells_file)?;
         let build = beside(root, self.build, "build");
         let lock = RunLock::take(&build)?;
         Ok((Project { config, cells, build }, lock))

@@ -28,6 +28,8 @@ With these in place, two commands build and check the libraries.
 
 The first command sweeps the devices, solves the cells of otis.toml and writes one library per flavour, corner and temperature under build/lib/ (for example build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib). The first run on an empty build/ spends most of its time in the device sweeps, whose tables are kept for later runs. The second command runs the unit and ngspice tests, that flow, the flow again on one thread (the libraries must come out byte-identical), the project's own checks (`otis check`) and the sign-off, `signoff run signoff/otis.toml`.
 
+Both `otis run` and `otis check` first check otis.toml and cells.toml against each other and against the kit's netlists, and stop on the first fault with the file, key and value it concerns. Temperatures must lie from -55 to 150 degC, and every cell of the run must be described in cells.toml and be a subcircuit of every flavour's .cdl and .sp whose ports bind to its pins.
+
 The sign-off command `signoff` is a tool this project needs, installed on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, part and figure that is not met yet.
 
 ## Running OTIS
@@ -60,7 +62,7 @@ Progress goes to standard error, and every progress line begins with `otis: ` an
 
 | Path | Contents |
 | --- | --- |
-| src/ | the crate: conditions, kit, sweep, table, netlist, states, switch-level evaluation, solver, Liberty (parser, reader, writer), reference, capacitance, check, flow, files (run lock, atomic writes) and progress |
+| src/ | the crate: config, validate, conditions, kit, sweep, table, netlist, states, switch-level evaluation, solver, Liberty (parser, reader, writer), reference, capacitance, check, flow, files (run lock, atomic writes) and progress |
 | decks/ | SPICE deck templates for the sweeps, the reference runs and pin capacitance |
 | cells.toml | cell descriptions in Liberty terms, with the storage nodes of each netlist |
 | otis.toml | the run: flavours, corners, temperatures, cells |
