@@ -1,6 +1,6 @@
 use anyhow::{Context, Result};
 use sha2::{Digest, Sha256};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 // lower-case hex
 pub fn sha256(bytes: &[u8]) -> String {
@@ -15,12 +15,126 @@ pub fn sha256_file(path: &Path) -> Result<String> {
     Ok(sha256(&bytes))
 }
 
+// SEALED CACHE FILES
+
+const SEAL_START: &str = "sha256 = \"";
+const SEAL_END: &str = "\"\n";
+
+/// What a cache file holds for the entry asked for.
+#[derive(Debug, PartialEq)]
+pub enum Cached<T> {
+    Hit(T),
+    Miss,             // no file, or one made from other inputs
+    Rejected(String), // why the file cannot be used
+}
+
+/// The body behind a first line `sha256 = "HEX"` that covers every byte after that line.
+/// The line is valid TOML, so a sealed TOML file still reads as TOML.
+pub fn seal(body: &str) -> String {
+    format!("{SEAL_START}{}{SEAL_END}{body}", sha256(body.as_bytes()))
+}
+
+/// The body of a sealed text, or the reason it cannot be trusted.
+pub fn unseal(text: &str) -> Result<&str, String> {
+    let recorded = text
+        .strip_prefix(SEAL_START)
+        .and_then(|rest| rest.get(..64).zip(rest.get(64..)))
+        .filter(|(hex, rest)| {
+            hex.bytes().all(|b| b.is_ascii_digit() || (b'a'..=b'f').contains(&b)) && rest.starts_with(SEAL_END)
+        });
+    let Some((hex, rest)) = recorded else {
+        return Err("has no checksum line".to_string());
+    };
+    let body = &rest[SEAL_END.len()..];
+    if sha256(body.as_bytes()) != hex {
+        return Err("checksum does not match".to_string());
+    }
+    Ok(body)
+}
+
+/// Reads a sealed cache file and hands its body to `parse`, which returns the entry, None when
+/// the entry was made from other inputs, or the reason the entry is unusable.
+pub fn read_sealed<T>(
+    path: &Path,
+    parse: impl FnOnce(&str) -> Result<Option<T>, String>,
+) -> Result<Cached<T>> {
+    let bytes = match std::fs::read(path) {
+        Ok(bytes) => bytes,
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Ok(Cached::Miss),
+        Err(error) => return Err(error).with_context(|| format!("cannot read {}", path.display())),
+    };
+    let Ok(text) = String::from_utf8(bytes) else {
+        return Ok(Cached::Rejected("is not UTF-8 text".to_string()));
+    };
+    let body = match unseal(&text) {
+        Ok(body) => body,
+        Err(reason) => return Ok(Cached::Rejected(reason)),
+    };
+    Ok(match parse(body) {
+        Ok(Some(entry)) => Cached::Hit(entry),
+        Ok(None) => Cached::Miss,
+        Err(reason) => Cached::Rejected(reason),
+    })
+}
+
+/// Renames a cache file that cannot be used to NAME.rejected, where it stays for a look and is
+/// never read again, and says so in one line.
+pub fn set_aside(path: &Path, reason: &str) -> Result<PathBuf> {
+    let mut name = path
+        .file_name()
+        .with_context(|| format!("{} names no file", path.display()))?
+        .to_os_string();
+    name.push(".rejected");
+    let rejected = path.with_file_name(name);
+    std::fs::rename(path, &rejected)
+        .with_context(|| format!("cannot set {} aside as {}", path.display(), rejected.display()))?;
+    crate::progress::line(format!(
+        "{} set aside as {}: {reason}",
+        path.display(),
+        Path::new(rejected.file_name().expect("a file name")).display()
+    ));
+    Ok(rejected)
+}
+
+/// The entry `read` finds at `path`, else a new one from `make`, stored by `write`.
+/// A rejected file is set aside before the entry is made again.
+pub fn through_cache<T>(
+    path: &Path,
+    read: impl FnOnce(&Path) -> Result<Cached<T>>,
+    make: impl FnOnce() -> Result<T>,
+    write: impl FnOnce(&Path, &T) -> Result<()>,
+) -> Result<T> {
+    match read(path)? {
+        Cached::Hit(entry) => return Ok(entry),
+        Cached::Miss => {}
+        Cached::Rejected(reason) => {
+            set_aside(path, &reason)?;
+        }
+    }
+    let entry = make()?;
+    write(path, &entry)?;
+    Ok(entry)
+}
+
+/// First line of a parser's message, so a rejection stays one line.
+pub fn first_line(error: impl std::fmt::Display) -> String {
+    error.to_string().lines().next().unwrap_or("").trim().to_string()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::cell::Cell;
 
-    fn case(name: &str) -> std::path::PathBuf {
+    fn case(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("otis-checksum-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
     }
 
     #[test]
@@ -29,5 +143,146 @@ mod tests {
         assert_eq!(sha256_file(&case("kit/abc.txt")).unwrap(), abc);
         assert_eq!(sha256(b"abc"), abc);
         assert!(sha256_file(&case("kit/absent.txt")).is_err());
+    }
+
+    // SEAL
+
+    #[test]
+    fn seal_round_trip() {
+        let sealed = seal("abc");
+        assert_eq!(
+            sealed,
+            "sha256 = \"ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad\"\nabc"
+        );
+        assert_eq!(unseal(&sealed), Ok("abc"));
+        assert_eq!(unseal(&seal("")), Ok(""));
+        let table: toml::Table = toml::from_str(&seal("[key]\ncell = \"A\"\n")).unwrap();
+        assert_eq!(table["key"]["cell"].as_str(), Some("A"));
+    }
+
+    #[test]
+    fn broken_seal_fails() {
+        let body = "power = 1.0e-10\n";
+        let sealed = seal(body);
+        let edited = sealed.replace("1.0e-10", "1.035e-10");
+        let upper = format!("sha256 = \"{}\"\n{body}", sha256(body.as_bytes()).to_uppercase());
+        let cases = [
+            (edited, "checksum does not match"),
+            (format!("{sealed}\n"), "checksum does not match"),
+            (sealed[..sealed.len() - 3].to_string(), "checksum does not match"),
+            (sealed[..40].to_string(), "has no checksum line"),
+            (sealed.replacen('\n', " ", 1), "has no checksum line"),
+            (upper, "has no checksum line"),
+            (body.to_string(), "has no checksum line"),
+            (String::new(), "has no checksum line"),
+        ];
+        for (text, reason) in cases {
+            assert_eq!(unseal(&text), Err(reason.to_string()), "{text:?}");
+        }
+    }
+
+    // READ AND SET ASIDE
+
+    fn parse_number(body: &str) -> Result<Option<f64>, String> {
+        match body.trim().parse::<f64>() {
+            Ok(value) if value < 0.0 => Ok(None),
+            Ok(value) => Ok(Some(value)),
+            Err(error) => Err(format!("does not parse: {error}")),
+        }
+    }
+
+    #[test]
+    fn sealed_file_reads() {
+        let folder = scratch("read");
+        let path = folder.join("entry");
+        assert_eq!(read_sealed(&path, parse_number).unwrap(), Cached::Miss);
+        std::fs::write(&path, seal("2.5")).unwrap();
+        assert_eq!(read_sealed(&path, parse_number).unwrap(), Cached::Hit(2.5));
+        std::fs::write(&path, seal("-1")).unwrap();
+        assert_eq!(read_sealed(&path, parse_number).unwrap(), Cached::Miss);
+        std::fs::write(&path, seal("x")).unwrap();
+        assert!(matches!(read_sealed(&path, parse_number).unwrap(), Cached::Rejected(r) if r.starts_with("does not parse")));
+        std::fs::write(&path, seal("2.5").replace("2.5", "2.6")).unwrap();
+        assert_eq!(
+            read_sealed(&path, parse_number).unwrap(),
+            Cached::Rejected("checksum does not match".into())
+        );
+        std::fs::write(&path, [0xff, 0xfe]).unwrap();
+        assert_eq!(
+            read_sealed(&path, parse_number).unwrap(),
+            Cached::Rejected("is not UTF-8 text".into())
+        );
+        // A folder in the file's place cannot be read, which is an error and no miss
+        assert!(read_sealed(&folder, parse_number).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn set_aside_renames() {
+        let folder = scratch("aside");
+        let path = folder.join("entry.toml");
+        std::fs::write(&path, "old").unwrap();
+        let rejected = set_aside(&path, "checksum does not match").unwrap();
+        assert_eq!(rejected, folder.join("entry.toml.rejected"));
+        assert!(!path.exists());
+        assert_eq!(std::fs::read_to_string(&rejected).unwrap(), "old");
+        // No file to set aside
+        assert!(set_aside(&path, "checksum does not match").is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    /// Runs `through_cache` on the file, counting how often the entry is made.
+    fn look_up(path: &Path, made: &Cell<u32>) -> f64 {
+        through_cache(
+            path,
+            |path| read_sealed(path, parse_number),
+            || {
+                made.set(made.get() + 1);
+                Ok(7.25)
+            },
+            |path, value| crate::files::write_atomically(path, seal(&value.to_string())),
+        )
+        .unwrap()
+    }
+
+    #[test]
+    fn through_cache_makes_once() {
+        let folder = scratch("through");
+        let path = folder.join("entry");
+        let made = Cell::new(0);
+        assert_eq!(look_up(&path, &made), 7.25);
+        assert_eq!(look_up(&path, &made), 7.25);
+        assert_eq!(made.get(), 1);
+
+        // Made from other inputs: made again, nothing set aside
+        std::fs::write(&path, seal("-1")).unwrap();
+        assert_eq!(look_up(&path, &made), 7.25);
+        assert_eq!(made.get(), 2);
+        assert!(!folder.join("entry.rejected").exists());
+
+        // Edited: set aside and made again
+        std::fs::write(&path, seal("7.25").replace("7.25", "7.5")).unwrap();
+        assert_eq!(look_up(&path, &made), 7.25);
+        assert_eq!(made.get(), 3);
+        assert!(folder.join("entry.rejected").exists());
+        assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 2);
+
+        // A failed make leaves no entry
+        std::fs::write(&path, "garbled").unwrap();
+        let failed = through_cache(
+            &path,
+            |path| read_sealed(path, parse_number),
+            || anyhow::bail!("ngspice failed"),
+            |_, _: &f64| panic!("a failed entry was written"),
+        );
+        assert!(failed.is_err());
+        assert!(!path.exists());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn first_line_only() {
+        assert_eq!(first_line("TOML parse error at line 3\n  |\n3 | x\n"), "TOML parse error at line 3");
+        assert_eq!(first_line(""), "");
     }
 }

@@ -1,16 +1,17 @@
-use crate::checksum::{sha256, sha256_file};
+use crate::checksum::{first_line, read_sealed, seal, sha256, sha256_file, through_cache, Cached};
 use crate::conditions::temperature_tag;
 use crate::config::CellSpec;
 use crate::deck::{
     check_level, guards, instance, measure, pin_node, port_nodes, pwl, seconds, sequence_levels, EDGE, TIME_STEP,
 };
+use crate::files::write_atomically;
 use crate::kit::Kit;
 use crate::netlist::Subckt;
 use crate::spice::{fill_template, measures, ngspice_version, run_deck};
 use crate::states::{expected_levels, write_sequence, State};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 const REFERENCE_DECK: &str = include_str!("../decks/reference.sp");
@@ -394,18 +395,19 @@ fn reference_cached(case: &ReferenceCase, label: &str, build: &Path) -> Result<R
     };
     let folder = build.join("reference");
     let cache = folder.join(format!("{}.toml", key.stem()));
-    if let Some(result) = read_cache(&cache, &key, &plan.inputs) {
-        return Ok(result);
-    }
-
     let run_folder = folder.join("runs").join(key.stem());
-    if run_folder.exists() {
-        std::fs::remove_dir_all(&run_folder)
-            .with_context(|| format!("cannot clear run folder {}", run_folder.display()))?;
-    }
-    let result = simulate_reference(&plan, &run_folder)?;
-    write_cache(&cache, &key, &result)?;
-    Ok(result)
+    through_cache(
+        &cache,
+        |path| read_cache(path, &key, &plan.inputs),
+        || {
+            if run_folder.exists() {
+                std::fs::remove_dir_all(&run_folder)
+                    .with_context(|| format!("cannot clear run folder {}", run_folder.display()))?;
+            }
+            simulate_reference(&plan, &run_folder)
+        },
+        |path, result| write_cache(path, &key, result),
+    )
 }
 
 fn reference_plan(case: &ReferenceCase, label: &str) -> Result<ReferencePlan> {
@@ -487,35 +489,33 @@ struct CachedResult {
     input_currents: BTreeMap<String, f64>,
 }
 
-/// The cached result when the file parses, records exactly `key` and holds a current for exactly
-/// the cell's `inputs`. Anything else is rerun.
-pub fn read_cache(path: &Path, key: &CacheKey, inputs: &[String]) -> Option<ReferenceResult> {
-    let text = std::fs::read_to_string(path).ok()?;
-    let file: CacheFile = toml::from_str(&text).ok()?;
-    if &file.key != key {
-        return None;
-    }
-    let result = file.result;
-    if !result
-        .input_currents
-        .keys()
-        .eq(inputs.iter().collect::<std::collections::BTreeSet<_>>())
-    {
-        return None;
-    }
-    let values = [result.supply_current, result.power, result.hold];
-    if !values
-        .iter()
-        .chain(result.input_currents.values())
-        .all(|value| value.is_finite())
-    {
-        return None;
-    }
-    Some(ReferenceResult {
-        supply_current: result.supply_current,
-        input_currents: result.input_currents,
-        power: result.power,
-        hold: result.hold,
+/// The cached result when the file is sealed, parses and records exactly `key`. A file made from
+/// other inputs is a miss, and one whose content fails its checksum or its checks is rejected.
+pub fn read_cache(path: &Path, key: &CacheKey, inputs: &[String]) -> Result<Cached<ReferenceResult>> {
+    read_sealed(path, |body| {
+        let file: CacheFile =
+            toml::from_str(body).map_err(|error| format!("does not parse: {}", first_line(error)))?;
+        if &file.key != key {
+            return Ok(None);
+        }
+        let result = file.result;
+        if !result.input_currents.keys().eq(inputs.iter().collect::<BTreeSet<_>>()) {
+            return Err("holds currents for other inputs than the cell's".to_string());
+        }
+        let values = [result.supply_current, result.power, result.hold];
+        if !values
+            .iter()
+            .chain(result.input_currents.values())
+            .all(|value| value.is_finite())
+        {
+            return Err("holds a value that is not a finite number".to_string());
+        }
+        Ok(Some(ReferenceResult {
+            supply_current: result.supply_current,
+            input_currents: result.input_currents,
+            power: result.power,
+            hold: result.hold,
+        }))
     })
 }
 
@@ -530,15 +530,7 @@ pub fn write_cache(path: &Path, key: &CacheKey, result: &ReferenceResult) -> Res
         },
     };
     let text = toml::to_string(&file).context("cannot write the reference cache entry")?;
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent)
-            .with_context(|| format!("cannot make {}", parent.display()))?;
-    }
-    // Write beside and rename, so a parallel or broken run never leaves half a file.
-    let partial = path.with_extension("toml.partial");
-    std::fs::write(&partial, text)
-        .with_context(|| format!("cannot write {}", partial.display()))?;
-    std::fs::rename(&partial, path).with_context(|| format!("cannot write {}", path.display()))
+    write_atomically(path, seal(&text))
 }
 
 // DECK NODES AND SOURCES
@@ -870,14 +862,40 @@ mod tests {
         folder
     }
 
+    fn hit(path: &Path, key: &CacheKey) -> Option<ReferenceResult> {
+        match read_cache(path, key, &pins()).unwrap() {
+            Cached::Hit(result) => Some(result),
+            _ => None,
+        }
+    }
+
+    fn rejection(path: &Path) -> String {
+        match read_cache(path, &key(), &pins()).unwrap() {
+            Cached::Rejected(reason) => reason,
+            other => panic!("{} was not rejected: {other:?}", path.display()),
+        }
+    }
+
     #[test]
     fn cache_round_trip() {
         let path = scratch("round").join("entry.toml");
-        assert_eq!(read_cache(&path, &key(), &pins()), None);
+        assert_eq!(read_cache(&path, &key(), &pins()).unwrap(), Cached::Miss);
         write_cache(&path, &key(), &result()).unwrap();
-        assert_eq!(read_cache(&path, &key(), &pins()), Some(result()));
-        assert_eq!(read_cache(&path, &key(), &["CLK".to_string()]), None);
+        let read = hit(&path, &key()).unwrap();
+        assert_eq!(read, result());
+        let stored = result();
+        for (read, stored) in [
+            (read.supply_current, stored.supply_current),
+            (read.power, stored.power),
+            (read.hold, stored.hold),
+            (read.input_currents["CLK"], stored.input_currents["CLK"]),
+            (read.input_currents["D"], stored.input_currents["D"]),
+        ] {
+            assert_eq!(read.to_bits(), stored.to_bits());
+        }
         assert_eq!(key().stem(), "DFFHQNx2_ASAP7_75t_R_R_tt_25c_CLK1_D1_IQ1");
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.starts_with("sha256 = \""), "{text}");
         std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
     }
 
@@ -901,26 +919,107 @@ mod tests {
             let mut other = key();
             change(&mut other);
             assert_ne!(other, key());
-            assert_eq!(read_cache(&path, &other, &pins()), None, "{other:?}");
+            assert_eq!(read_cache(&path, &other, &pins()).unwrap(), Cached::Miss, "{other:?}");
         }
         std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
     }
 
     #[test]
-    fn garbled_cache_is_rerun() {
-        let path = scratch("garbled").join("entry.toml");
+    fn edited_cache_is_rejected() {
+        let path = scratch("edited").join("entry.toml");
         write_cache(&path, &key(), &result()).unwrap();
         let text = std::fs::read_to_string(&path).unwrap();
-        for broken in [
-            text.replace("supply_current", "supply"),
-            text.replace("power = ", "power = \"x\"\n#"),
-            text[..text.len() / 2].to_string(),
-            format!("{text}\nextra = 1\n"),
-            String::new(),
+        let power = format!("power = {}", result().power);
+        let raised = format!("power = {}", result().power * 1.035);
+        assert!(text.contains(&power), "{text}");
+        std::fs::write(&path, text.replace(&power, &raised)).unwrap();
+        assert_eq!(rejection(&path), "checksum does not match");
+
+        let cut = &text[..text.len() * 2 / 3];
+        std::fs::write(&path, cut).unwrap();
+        assert_eq!(rejection(&path), "checksum does not match");
+        std::fs::write(&path, &text[..20]).unwrap();
+        assert_eq!(rejection(&path), "has no checksum line");
+        std::fs::write(&path, "").unwrap();
+        assert_eq!(rejection(&path), "has no checksum line");
+
+        // The file before seals, which the lookup cannot trust
+        std::fs::write(&path, text.split_once('\n').unwrap().1).unwrap();
+        assert_eq!(rejection(&path), "has no checksum line");
+        std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
+    }
+
+    #[test]
+    fn sealed_but_wrong_content_is_rejected() {
+        let path = scratch("content").join("entry.toml");
+        write_cache(&path, &key(), &result()).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        let body = text.split_once('\n').unwrap().1;
+        for (broken, reason) in [
+            (body.replace("supply_current", "supply"), "does not parse"),
+            (body.replace("power = ", "power = \"x\"\n#"), "does not parse"),
+            (format!("extra = 1\n{body}"), "does not parse"),
+            (body.replace("\nD = ", "\nSE = "), "holds currents for other inputs"),
+            (body.replace(&format!("hold = {}", result().hold), "hold = nan"), "holds a value that is not"),
         ] {
-            std::fs::write(&path, broken).unwrap();
-            assert_eq!(read_cache(&path, &key(), &pins()), None);
+            std::fs::write(&path, seal(&broken)).unwrap();
+            let why = rejection(&path);
+            assert!(why.starts_with(reason), "{why}");
+            assert!(!why.contains('\n'), "{why}");
         }
         std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
+    }
+
+    /// The lookup of `run_reference`, with a stand-in for ngspice that counts its runs.
+    fn look_up(path: &Path, key: &CacheKey, runs: &std::cell::Cell<u32>) -> ReferenceResult {
+        through_cache(
+            path,
+            |path| read_cache(path, key, &pins()),
+            || {
+                runs.set(runs.get() + 1);
+                Ok(result())
+            },
+            |path, result| write_cache(path, key, result),
+        )
+        .unwrap()
+    }
+
+    #[test]
+    fn rejected_cache_is_set_aside_and_rerun() {
+        let folder = scratch("aside");
+        let path = folder.join("entry.toml");
+        let rejected = folder.join("entry.toml.rejected");
+        let runs = std::cell::Cell::new(0);
+        assert_eq!(look_up(&path, &key(), &runs), result());
+        assert_eq!(look_up(&path, &key(), &runs), result());
+        assert_eq!(runs.get(), 1);
+        let good = std::fs::read_to_string(&path).unwrap();
+
+        // A supply current raised by 3.5 % under the old checksum
+        let current = format!("supply_current = {}", result().supply_current);
+        let raised = format!("supply_current = {}", result().supply_current * 1.035);
+        std::fs::write(&path, good.replace(&current, &raised)).unwrap();
+        assert_eq!(look_up(&path, &key(), &runs), result());
+        assert_eq!(runs.get(), 2);
+        assert!(std::fs::read_to_string(&rejected).unwrap().contains(&raised));
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), good);
+        std::fs::remove_file(&rejected).unwrap();
+
+        // Truncated
+        std::fs::write(&path, &good[..good.len() / 2]).unwrap();
+        assert_eq!(look_up(&path, &key(), &runs), result());
+        assert_eq!(runs.get(), 3);
+        assert!(rejected.exists());
+        std::fs::remove_file(&rejected).unwrap();
+
+        // An input changed: rerun, nothing set aside
+        let mut other = key();
+        other.card_sha256 = "b3".into();
+        assert_eq!(look_up(&path, &other, &runs), result());
+        assert_eq!(runs.get(), 4);
+        assert!(!rejected.exists());
+        assert_eq!(look_up(&path, &other, &runs), result());
+        assert_eq!(runs.get(), 4);
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }
