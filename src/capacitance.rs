@@ -1,13 +1,16 @@
+use crate::checksum::{first_line, read_sealed, seal, sha256, sha256_file, through_cache, Cached};
 use crate::conditions::temperature_tag;
 use crate::config::CellSpec;
 use crate::deck::{
     check_level, guards, instance, measure, pin_node, port_nodes, pwl, seconds, sequence_levels, EDGE, TIME_STEP,
 };
+use crate::files::write_atomically;
 use crate::kit::Kit;
 use crate::netlist::Library;
-use crate::spice::{fill_template, measures, run_deck};
+use crate::spice::{fill_template, measures, ngspice_version, run_deck};
 use crate::states::{enumerate, expected_levels, write_sequence};
 use anyhow::{ensure, Context, Result};
+use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -58,7 +61,8 @@ pub struct CapacitancePlan {
     pub segments: Vec<Segment>,
 }
 
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct EdgeCapacitance {
     pub state: String,
     pub rising: bool,
@@ -307,19 +311,109 @@ fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
         pin: case.pin.to_string(),
         segments,
     };
-    let folder = build.join("capacitance").join("runs").join(format!(
-        "{}_{}_{}c_{}",
-        case.cell,
-        case.kit.process.lower(),
-        temperature_tag(case.temperature),
-        case.pin
-    ));
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder)
-            .with_context(|| format!("cannot clear run folder {}", folder.display()))?;
-    }
-    let edges = simulate_capacitance(&plan, &folder)?;
+    let deck = capacitance_deck(&plan)?;
+    let key = CacheKey {
+        cell: subckt.name.clone(),
+        pin: case.pin.to_string(),
+        flavour: case.kit.flavour.name().to_string(),
+        corner: case.kit.process.name().to_string(),
+        temperature: case.temperature,
+        vdd: case.vdd,
+        netlist_sha256: sha256_file(&case.library.file)?,
+        card_sha256: case.kit.card_sha256.clone(),
+        osdi_sha256: sha256_file(&case.kit.osdi)?,
+        deck_sha256: sha256(deck.as_bytes()),
+        ngspice: ngspice_version()?,
+    };
+    let states: Vec<String> = plan.segments.iter().map(|segment| segment.state.clone()).collect();
+    let folder = build.join("capacitance");
+    let cache = folder.join(format!("{}.toml", key.stem()));
+    let run_folder = folder.join("runs").join(key.stem());
+    let edges = through_cache(
+        &cache,
+        |path| read_cache(path, &key, &states),
+        || {
+            if run_folder.exists() {
+                std::fs::remove_dir_all(&run_folder)
+                    .with_context(|| format!("cannot clear run folder {}", run_folder.display()))?;
+            }
+            simulate_capacitance(&plan, &run_folder)
+        },
+        |path, edges| write_cache(path, &key, edges),
+    )?;
     Ok(largest(&edges)?.farads)
+}
+
+// RESULT CACHE
+
+/// Everything a cached pin capacitance depends on. The deck's checksum covers the converted
+/// netlist, write sequences, edges and measure windows.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CacheKey {
+    pub cell: String,
+    pub pin: String,
+    pub flavour: String,
+    pub corner: String,
+    pub temperature: f64,
+    pub vdd: f64,
+    pub netlist_sha256: String,
+    pub card_sha256: String,
+    pub osdi_sha256: String,
+    pub deck_sha256: String,
+    pub ngspice: String,
+}
+
+impl CacheKey {
+    // cache entry and run folder
+    pub fn stem(&self) -> String {
+        format!(
+            "{}_{}_{}c_{}",
+            self.cell,
+            self.corner.to_ascii_lowercase(),
+            temperature_tag(self.temperature),
+            self.pin
+        )
+    }
+}
+
+#[derive(Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CacheFile {
+    key: CacheKey,
+    edge: Vec<EdgeCapacitance>,
+}
+
+/// The cached edges when the file is sealed, parses and records exactly `key`. A file made from
+/// other inputs is a miss, and one whose content fails its checksum or its checks is rejected.
+pub fn read_cache(path: &Path, key: &CacheKey, states: &[String]) -> Result<Cached<Vec<EdgeCapacitance>>> {
+    read_sealed(path, |body| {
+        let file: CacheFile =
+            toml::from_str(body).map_err(|error| format!("does not parse: {}", first_line(error)))?;
+        if &file.key != key {
+            return Ok(None);
+        }
+        if !file.edge.iter().map(|edge| &edge.state).eq(states) {
+            return Err("holds edges of other states than the deck's".to_string());
+        }
+        if !file
+            .edge
+            .iter()
+            .all(|edge| edge.farads.is_finite() && edge.farads > 0.0)
+        {
+            return Err("holds a capacitance that is not a positive number".to_string());
+        }
+        Ok(Some(file.edge))
+    })
+}
+
+pub fn write_cache(path: &Path, key: &CacheKey, edges: &[EdgeCapacitance]) -> Result<()> {
+    let file = CacheFile {
+        key: key.clone(),
+        edge: edges.to_vec(),
+    };
+    let text = toml::to_string(&file).context("cannot write the capacitance cache entry")?;
+    write_atomically(path, seal(&text))
 }
 
 #[cfg(test)]
@@ -409,6 +503,183 @@ mod tests {
         assert!(format!("{}", read_capacitance(&plan, &missing).unwrap_err()).contains("charge1"));
         let reversed = output.replace("-3.27769e-16", "3.27769e-16");
         assert!(read_capacitance(&plan, &reversed).is_err());
+    }
+
+    // CACHE
+
+    fn key() -> CacheKey {
+        CacheKey {
+            cell: "DFFHQNx2_ASAP7_75t_R".into(),
+            pin: "CLK".into(),
+            flavour: "R".into(),
+            corner: "TT".into(),
+            temperature: 25.0,
+            vdd: 0.7,
+            netlist_sha256: "a1".into(),
+            card_sha256: "b2".into(),
+            osdi_sha256: "c3".into(),
+            deck_sha256: "d4".into(),
+            ngspice: "ngspice-45".into(),
+        }
+    }
+
+    fn edges() -> Vec<EdgeCapacitance> {
+        vec![
+            EdgeCapacitance {
+                state: "CLK0_D1_IQ1".into(),
+                rising: true,
+                farads: 3.2831e-16 / 0.7,
+            },
+            EdgeCapacitance {
+                state: "CLK1_D1_IQ0".into(),
+                rising: false,
+                farads: 3.27769e-16 / 0.7,
+            },
+        ]
+    }
+
+    fn states() -> Vec<String> {
+        vec!["CLK0_D1_IQ1".into(), "CLK1_D1_IQ0".into()]
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("otis-capacitance-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    fn rejection(path: &Path) -> String {
+        match read_cache(path, &key(), &states()).unwrap() {
+            Cached::Rejected(reason) => reason,
+            other => panic!("{} was not rejected: {other:?}", path.display()),
+        }
+    }
+
+    #[test]
+    fn cache_round_trip() {
+        let path = scratch("round").join("entry.toml");
+        assert_eq!(read_cache(&path, &key(), &states()).unwrap(), Cached::Miss);
+        write_cache(&path, &key(), &edges()).unwrap();
+        let Cached::Hit(read) = read_cache(&path, &key(), &states()).unwrap() else {
+            panic!("no hit");
+        };
+        assert_eq!(read, edges());
+        for (read, stored) in read.iter().zip(edges()) {
+            assert_eq!(read.farads.to_bits(), stored.farads.to_bits());
+        }
+        assert_eq!(key().stem(), "DFFHQNx2_ASAP7_75t_R_tt_25c_CLK");
+        std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
+    }
+
+    #[test]
+    fn cache_key_changes_with_every_input() {
+        let path = scratch("key").join("entry.toml");
+        write_cache(&path, &key(), &edges()).unwrap();
+        let changes: Vec<fn(&mut CacheKey)> = vec![
+            |key| key.cell = "DFFHQNx2_ASAP7_75t_L".into(),
+            |key| key.pin = "D".into(),
+            |key| key.flavour = "L".into(),
+            |key| key.corner = "FF".into(),
+            |key| key.temperature = 90.0,
+            |key| key.vdd = 0.77,
+            |key| key.netlist_sha256 = "a2".into(),
+            |key| key.card_sha256 = "b3".into(),
+            |key| key.osdi_sha256 = "c4".into(),
+            |key| key.deck_sha256 = "d5".into(),
+            |key| key.ngspice = "ngspice-44".into(),
+        ];
+        for change in changes {
+            let mut other = key();
+            change(&mut other);
+            assert_ne!(other, key());
+            assert_eq!(read_cache(&path, &other, &states()).unwrap(), Cached::Miss, "{other:?}");
+        }
+        std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
+    }
+
+    #[test]
+    fn broken_cache_is_rejected() {
+        let path = scratch("broken").join("entry.toml");
+        write_cache(&path, &key(), &edges()).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        let farads = format!("farads = {}", edges()[0].farads);
+        let raised = format!("farads = {}", edges()[0].farads * 1.035);
+        assert!(text.contains(&farads), "{text}");
+        std::fs::write(&path, text.replace(&farads, &raised)).unwrap();
+        assert_eq!(rejection(&path), "checksum does not match");
+        std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+        assert_eq!(rejection(&path), "checksum does not match");
+        std::fs::write(&path, &text[..30]).unwrap();
+        assert_eq!(rejection(&path), "has no checksum line");
+
+        let body = text.split_once('\n').unwrap().1;
+        for (broken, reason) in [
+            (body.replace("rising", "rise"), "does not parse"),
+            (body.replace("CLK1_D1_IQ0", "CLK1_D0_IQ0"), "holds edges of other states"),
+            (body.replace(&farads, "farads = -1e-16"), "holds a capacitance"),
+            (body.replace(&farads, "farads = inf"), "holds a capacitance"),
+        ] {
+            std::fs::write(&path, seal(&broken)).unwrap();
+            let why = rejection(&path);
+            assert!(why.starts_with(reason), "{why}");
+        }
+        std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
+    }
+
+    /// The lookup of `pin_capacitance`, with a stand-in for ngspice that counts its runs.
+    fn look_up(path: &Path, key: &CacheKey, runs: &std::cell::Cell<u32>) -> f64 {
+        let edges = through_cache(
+            path,
+            |path| read_cache(path, key, &states()),
+            || {
+                runs.set(runs.get() + 1);
+                Ok(edges())
+            },
+            |path, edges| write_cache(path, key, edges),
+        )
+        .unwrap();
+        largest(&edges).unwrap().farads
+    }
+
+    #[test]
+    fn rejected_cache_is_set_aside_and_rerun() {
+        let folder = scratch("aside");
+        let path = folder.join("entry.toml");
+        let rejected = folder.join("entry.toml.rejected");
+        let runs = std::cell::Cell::new(0);
+        let farads = edges()[0].farads;
+        assert_eq!(look_up(&path, &key(), &runs), farads);
+        assert_eq!(look_up(&path, &key(), &runs), farads);
+        assert_eq!(runs.get(), 1);
+        let good = std::fs::read_to_string(&path).unwrap();
+
+        // The largest edge raised by 3.5 % under the old checksum
+        let stored = format!("farads = {farads}");
+        let raised = format!("farads = {}", farads * 1.035);
+        std::fs::write(&path, good.replace(&stored, &raised)).unwrap();
+        assert_eq!(look_up(&path, &key(), &runs), farads);
+        assert_eq!(runs.get(), 2);
+        assert!(std::fs::read_to_string(&rejected).unwrap().contains(&raised));
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), good);
+        std::fs::remove_file(&rejected).unwrap();
+
+        // Truncated
+        std::fs::write(&path, &good[..good.len() - 10]).unwrap();
+        assert_eq!(look_up(&path, &key(), &runs), farads);
+        assert_eq!(runs.get(), 3);
+        assert!(rejected.exists());
+        std::fs::remove_file(&rejected).unwrap();
+
+        // An input changed: rerun, nothing set aside
+        let mut other = key();
+        other.deck_sha256 = "d5".into();
+        assert_eq!(look_up(&path, &other, &runs), farads);
+        assert_eq!(runs.get(), 4);
+        assert!(!rejected.exists());
+        assert_eq!(look_up(&path, &other, &runs), farads);
+        assert_eq!(runs.get(), 4);
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }
 

@@ -52,7 +52,9 @@ A path given on the command line is taken relative to the working folder.
 
 The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. The device sweeps run one at a time. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
 
-A run holds an advisory lock on build/.lock for its whole length. A second `otis run` or `otis check` on the same build folder prints `otis: build/ is in use by another run; waiting` and starts when the first has finished. Libraries, result files, the check report, device tables and reference results are written beside their final name and renamed into place, so a reader never sees half a file.
+A run holds an advisory lock on build/.lock for its whole length. A second `otis run` or `otis check` on the same build folder prints `otis: build/ is in use by another run; waiting` and starts when the first has finished. Libraries, result files, the check report, device tables, reference results and pin capacitances are written beside their final name and renamed into place, so a reader never sees half a file.
+
+Reference results and pin capacitances are kept as one TOML file each under build/reference/ and build/capacitance/. Each file records what its result depends on: the cell, state or pin, flavour, corner, temperature and supply, the checksums of the netlist, model card, OSDI model and filled deck, and the ngspice version. When any of these changes, the run is simply made again. The first line of each file is a checksum of the rest, and a file that fails it or does not parse is renamed to NAME.rejected, where it is kept for a look but never read, and made again. One line names it and the reason, for example `otis: build/reference/X.toml set aside as X.toml.rejected: checksum does not match`.
 
 Progress goes to standard error, and every progress line begins with `otis: ` and the step (kit, sweep, solve, capacitance, liberty, reference). On a terminal the sweeps, the pin capacitance and the reference runs draw a progress bar. When standard error is not a terminal, as in CI logs, each finished item is a line of its own instead, for example `otis: reference 3/8 DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0`. Results go to standard output.
 
