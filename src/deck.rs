@@ -106,4 +106,22 @@ mod tests {
         let extra = ["VSS", "VDD", "CLK", "D", "QN", "SE"].map(String::from);
         assert!(format!("{}", port_nodes(&extra, &ports).unwrap_err()).contains("SE"));
     }
+
+    #[test]
+    fn level_bounds_on_both_sides() {
+        // 10 % of a 0.7 V supply either side of each rail
+        let vdd = 0.7;
+        for (high, inside, past) in [
+            (false, 0.0699, 0.0701),
+            (false, -0.0699, -0.0701),
+            (true, 0.6301, 0.6299),
+            (true, 0.7699, 0.7701),
+        ] {
+            assert!(check_level("QN", high, inside, vdd).is_ok(), "{high} {inside}");
+            let error = check_level("QN", high, past, vdd).unwrap_err();
+            assert!(format!("{error}").contains("QN ends at"), "{error}");
+        }
+        assert!(check_level("QN", false, f64::NAN, vdd).is_err());
+        assert!(check_level("QN", true, f64::NAN, vdd).is_err());
+    }
 }

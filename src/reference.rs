@@ -821,8 +821,11 @@ mod tests {
         let error = evaluate_reference(&plan, &readings).unwrap_err();
         assert!(format!("{error}").contains("QN"), "{error}");
         readings.levels[0] = 0.0;
+        readings.levels[1] = 0.7 - 0.0699;
+        assert!(evaluate_reference(&plan, &readings).is_ok());
         readings.levels[1] = 0.7 - 0.0701;
-        assert!(evaluate_reference(&plan, &readings).is_err());
+        let error = evaluate_reference(&plan, &readings).unwrap_err();
+        assert!(format!("{error}").contains("net32"), "{error}");
     }
 
     // CACHE
