@@ -117,9 +117,10 @@ fn characterise<'a>(
 
     // SOLVE
     let started = Instant::now();
-    let results = state_list
+    let timed = state_list
         .par_iter()
         .map(|state| {
+            let begun = Instant::now();
             solver::solve(&SolveCase {
                 subckt,
                 ports: &ports,
@@ -129,12 +130,19 @@ fn characterise<'a>(
                 vdd,
                 context: context.clone(),
             })
+            .map(|result| (result, begun.elapsed().as_secs_f64()))
         })
-        .collect::<Result<Vec<StateResult>>>()?;
+        .collect::<Result<Vec<(StateResult, f64)>>>()?;
+    let count = timed.len().max(1) as f64;
+    let iterations = timed.iter().map(|(result, _)| result.newton_iterations).sum::<usize>() as f64;
+    let seconds = timed.iter().map(|(_, seconds)| seconds).sum::<f64>();
+    let results: Vec<StateResult> = timed.into_iter().map(|(result, _)| result).collect();
     eprintln!(
-        "otis: solved {} states of {context} in {:.3} s",
+        "otis: solved {} states of {context} in {:.3} s, {:.1} Newton iterations and {:.3} ms a state",
         results.len(),
-        started.elapsed().as_secs_f64()
+        started.elapsed().as_secs_f64(),
+        iterations / count,
+        1e3 * seconds / count
     );
 
     // PIN CAPACITANCE

@@ -1,7 +1,7 @@
 use crate::config::CellSpec;
 use crate::netlist::Subckt;
 use crate::states::{self, State};
-use crate::table::DeviceTable;
+use crate::table::{DeviceTable, TerminalCurrents};
 use anyhow::{bail, Context, Result};
 use nalgebra::{DMatrix, DVector};
 use std::collections::{BTreeMap, BTreeSet};
@@ -10,25 +10,40 @@ use std::collections::{BTreeMap, BTreeSet};
 const RESIDUAL_LIMIT: f64 = 1e-16; // A, every node
 const STEP_LIMIT: f64 = 1e-6; // V, every node
 const READBACK_SHARE: f64 = 0.1; // of VDD
-const MAX_NEWTON: usize = 200;
-const MAX_TRANSIENT_STEPS: usize = 400;
-const MAX_STEP_NEWTON: usize = 30;
-const NODE_CAP: f64 = 1e-15; // F, on floating nodes in the pseudo-transient only
-const FIRST_STEP: f64 = 1e-12; // s
-const LAST_STEP: f64 = 1e-1; // s
-const MAX_DELTA: f64 = 0.1; // V, Newton damping
-const FD_STEP: f64 = 1e-7; // V, Jacobian by finite difference
+const NODE_CAPACITANCE: f64 = 1e-15; // F, on floating nodes in the pseudo-transient only
+const MAX_DELTA: f64 = 0.1; // V, largest move of a node in one Newton iteration
+const STEP_GROWTH: f64 = 100.0; // after a transient step that needed no damping
+const STEP_CUT: f64 = 4.0; // after a transient step that gave no finite move
 
-/// Terminal currents of one device type, into drain, gate, source and bulk.
+/// Iteration and step limits of the settling.
+#[derive(Clone, Copy, Debug)]
+struct Limits {
+    newton_iterations: usize, // at DC
+    transient_steps: usize,
+    first_step: f64,    // s
+    last_step: f64,     // s, the transient ends on reaching it
+    smallest_step: f64, // s
+}
+
+const LIMITS: Limits = Limits {
+    newton_iterations: 200,
+    transient_steps: 400,
+    first_step: 1e-12,
+    last_step: 1e-1,
+    smallest_step: 1e-15,
+};
+
+/// Terminal currents of one device type, into drain, gate, source and bulk, with their
+/// derivatives with respect to the drain, gate, source and bulk voltages.
 pub trait DeviceModel: Sync {
-    fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, vb: f64) -> [f64; 4];
+    fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, vb: f64) -> TerminalCurrents;
 
     /// Why a bias lies beyond what the model holds, or None when it is inside.
     fn outside(&self, vd: f64, vg: f64, vs: f64, vb: f64) -> Option<String>;
 }
 
 impl DeviceModel for DeviceTable {
-    fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, vb: f64) -> [f64; 4] {
+    fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, vb: f64) -> TerminalCurrents {
         DeviceTable::terminal_currents(self, nfin, vd, vg, vs, vb)
     }
 
@@ -100,42 +115,25 @@ impl Circuit<'_> {
         }
     }
 
-    /// Sum of the currents flowing from each free node into the devices.
-    fn residual(&self, free: &DVector<f64>) -> DVector<f64> {
-        let mut f = DVector::zeros(self.names.len());
-        for device in &self.devices {
-            let v = device.terminals.map(|t| self.voltage(t, free));
-            let currents = device.model.terminal_currents(device.nfin, v[0], v[1], v[2], v[3]);
-            for (terminal, current) in device.terminals.iter().zip(currents) {
-                if let Node::Free(i) = terminal {
-                    f[*i] += current;
-                }
-            }
-        }
-        f
-    }
-
-    fn jacobian(&self, free: &DVector<f64>) -> DMatrix<f64> {
+    /// Sum of the currents flowing from each free node into the devices, and its Jacobian.
+    fn evaluate(&self, free: &DVector<f64>) -> (DVector<f64>, DMatrix<f64>) {
         let n = self.names.len();
-        let mut j = DMatrix::zeros(n, n);
+        let mut residual = DVector::zeros(n);
+        let mut jacobian = DMatrix::zeros(n, n);
         for device in &self.devices {
             let v = device.terminals.map(|t| self.voltage(t, free));
-            for (column, terminal) in device.terminals.iter().enumerate() {
-                let Node::Free(k) = terminal else { continue };
-                let mut up = v;
-                let mut down = v;
-                up[column] += FD_STEP;
-                down[column] -= FD_STEP;
-                let high = device.model.terminal_currents(device.nfin, up[0], up[1], up[2], up[3]);
-                let low = device.model.terminal_currents(device.nfin, down[0], down[1], down[2], down[3]);
-                for (row, terminal) in device.terminals.iter().enumerate() {
-                    if let Node::Free(i) = terminal {
-                        j[(*i, *k)] += (high[row] - low[row]) / (2.0 * FD_STEP);
+            let terminal = device.model.terminal_currents(device.nfin, v[0], v[1], v[2], v[3]);
+            for (row, node) in device.terminals.iter().enumerate() {
+                let Node::Free(i) = node else { continue };
+                residual[*i] += terminal.currents[row];
+                for (column, other) in device.terminals.iter().enumerate() {
+                    if let Node::Free(k) = other {
+                        jacobian[(*i, *k)] += terminal.conductances[row][column];
                     }
                 }
             }
         }
-        j
+        (residual, jacobian)
     }
 
     /// Current that flows from a fixed node into the devices, which its source delivers.
@@ -143,7 +141,7 @@ impl Circuit<'_> {
         let mut total = 0.0;
         for device in &self.devices {
             let v = device.terminals.map(|t| self.voltage(t, free));
-            let currents = device.model.terminal_currents(device.nfin, v[0], v[1], v[2], v[3]);
+            let currents = device.model.terminal_currents(device.nfin, v[0], v[1], v[2], v[3]).currents;
             for (terminal, current) in device.terminals.iter().zip(currents) {
                 if matches!(terminal, Node::Fixed(i) if *i == fixed) {
                     total += current;
@@ -242,97 +240,112 @@ fn max_abs(v: &DVector<f64>) -> f64 {
     v.iter().fold(0.0, |m: f64, x| if x.is_nan() || m.is_nan() { f64::NAN } else { m.max(x.abs()) })
 }
 
-/// An implicit Euler step: node capacitors (F, zero on driven nodes), step (s), previous voltages.
-struct Step<'a> {
-    capacitors: &'a DVector<f64>,
-    h: f64,
-    previous: &'a DVector<f64>,
-}
-
-/// Newton on F(V) + C (V - previous) / h = 0; with no step it is the DC problem.
-/// Returns the iterations used, or None when the limit is reached first.
-fn newton(
-    circuit: &Circuit,
-    free: &mut DVector<f64>,
-    step: Option<Step>,
-    limit: usize,
-    residual_limit: f64,
-) -> Option<usize> {
-    let n = free.len();
+/// Damped Newton at DC. Returns the iterations used, or None when the limit is reached first
+/// or a step is not a number.
+fn newton(circuit: &Circuit, free: &mut DVector<f64>, limit: usize) -> Option<usize> {
     for iteration in 1..=limit {
-        let mut f = circuit.residual(free);
-        let mut j = circuit.jacobian(free);
-        if let Some(step) = &step {
-            for i in 0..n {
-                let g = step.capacitors[i] / step.h;
-                f[i] += g * (free[i] - step.previous[i]);
-                j[(i, i)] += g;
-            }
-        }
-        let residual = max_abs(&f);
-        let delta = j.lu().solve(&(-&f))?;
+        let (residual, jacobian) = circuit.evaluate(free);
+        let delta = jacobian.lu().solve(&(-&residual))?;
         let largest = max_abs(&delta);
-        if !(largest.is_finite() && residual.is_finite()) {
+        let worst = max_abs(&residual);
+        if !(largest.is_finite() && worst.is_finite()) {
             return None;
         }
-        let scale = if largest > MAX_DELTA { MAX_DELTA / largest } else { 1.0 };
-        *free += delta * scale;
-        if residual < residual_limit && largest < STEP_LIMIT {
+        *free += delta * damping(largest);
+        if worst < RESIDUAL_LIMIT && largest < STEP_LIMIT {
             return Some(iteration);
         }
     }
     None
 }
 
+/// Share of a Newton step that is taken, so that no node moves more than MAX_DELTA.
+fn damping(largest: f64) -> f64 {
+    if largest > MAX_DELTA {
+        MAX_DELTA / largest
+    } else {
+        1.0
+    }
+}
+
+/// Newton iterations and transient steps used to settle.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+struct Settled {
+    newton_iterations: usize, // transient and DC together
+    transient_steps: usize,
+}
+
 /// Settles the free nodes from a start: a pseudo-transient when any node floats, then Newton at DC.
-/// Returns the Newton iterations and transient steps used.
 fn settle(
     circuit: &Circuit,
     free: &mut DVector<f64>,
     floating: &[bool],
+    limits: &Limits,
     context: &str,
-) -> Result<(usize, usize)> {
+) -> Result<Settled> {
     // PSEUDO-TRANSIENT
-    // Floating stack nodes have time constants of microseconds; a growing implicit Euler step
-    // with a capacitor on each of them walks them to their DC value before Newton takes over.
-    let capacitors = DVector::from_fn(free.len(), |i, _| if floating[i] { NODE_CAP } else { 0.0 });
-    let mut h = if floating.contains(&true) { FIRST_STEP } else { LAST_STEP };
-    let mut steps = 0;
-    let mut newton_iterations = 0;
-    while h < LAST_STEP {
-        steps += 1;
-        if steps > MAX_TRANSIENT_STEPS {
-            bail!("{context}: the pseudo-transient took more than {MAX_TRANSIENT_STEPS} steps");
+    // Floating stack nodes have time constants of microseconds. Each step is a single Newton
+    // iteration of implicit Euler with a capacitor on each of them. The step grows a
+    // hundredfold when no node had to be damped and keeps its length otherwise, because a
+    // damped move means that the nodes are still far from their DC values.
+    let capacitors = DVector::from_fn(free.len(), |i, _| {
+        if floating[i] {
+            NODE_CAPACITANCE
+        } else {
+            0.0
         }
-        let previous = free.clone();
-        let step = Step {
-            capacitors: &capacitors,
-            h,
-            previous: &previous,
-        };
-        match newton(circuit, free, Some(step), MAX_STEP_NEWTON, RESIDUAL_LIMIT * 1e3) {
-            Some(used) => {
-                newton_iterations += used;
-                h *= 2.0;
+    });
+    let mut step = if floating.contains(&true) {
+        limits.first_step
+    } else {
+        limits.last_step
+    };
+    let mut steps = 0;
+    while step < limits.last_step {
+        steps += 1;
+        if steps > limits.transient_steps {
+            bail!(
+                "{context}: the pseudo-transient took more than {} steps",
+                limits.transient_steps
+            );
+        }
+        let (residual, mut jacobian) = circuit.evaluate(free);
+        for i in 0..free.len() {
+            jacobian[(i, i)] += capacitors[i] / step;
+        }
+        let delta = jacobian.lu().solve(&(-&residual));
+        let largest = delta.as_ref().map_or(f64::NAN, max_abs);
+        match delta {
+            Some(delta) if largest.is_finite() && max_abs(&residual).is_finite() => {
+                *free += delta * damping(largest);
+                if largest <= MAX_DELTA {
+                    step *= STEP_GROWTH;
+                }
             }
-            None => {
-                *free = previous;
-                h /= 4.0;
-                if h < FIRST_STEP * 1e-3 {
-                    bail!("{context}: the pseudo-transient step fell below {:e} s", FIRST_STEP * 1e-3);
+            _ => {
+                step /= STEP_CUT;
+                if step < limits.smallest_step {
+                    bail!(
+                        "{context}: the pseudo-transient step fell below {:e} s",
+                        limits.smallest_step
+                    );
                 }
             }
         }
     }
 
     // DC
-    let used = newton(circuit, free, None, MAX_NEWTON, RESIDUAL_LIMIT).with_context(|| {
+    let used = newton(circuit, free, limits.newton_iterations).with_context(|| {
         format!(
             "{context}: Newton did not reach a residual below {RESIDUAL_LIMIT:e} A and a step below \
-             {STEP_LIMIT:e} V in {MAX_NEWTON} iterations"
+             {STEP_LIMIT:e} V in {} iterations",
+            limits.newton_iterations
         )
     })?;
-    Ok((newton_iterations + used, steps))
+    Ok(Settled {
+        newton_iterations: steps + used,
+        transient_steps: steps,
+    })
 }
 
 /// A settled DC operating point.
@@ -375,7 +388,7 @@ pub fn solve_dc(
         .iter()
         .map(|name| floating.iter().any(|f| f.eq_ignore_ascii_case(name)))
         .collect();
-    let (newton_iterations, transient_steps) = settle(&circuit, &mut free, &floats, context)?;
+    let settled = settle(&circuit, &mut free, &floats, &LIMITS, context)?;
 
     // Tables clamp at their edges, so a settled bias beyond them would be a silent extrapolation
     for device in &circuit.devices {
@@ -401,8 +414,8 @@ pub fn solve_dc(
         voltages,
         supply_current: circuit.fixed_current(0, &free),
         input_currents,
-        newton_iterations,
-        transient_steps,
+        newton_iterations: settled.newton_iterations,
+        transient_steps: settled.transient_steps,
     })
 }
 
@@ -422,7 +435,8 @@ fn read_back(
             .map(|(_, v)| *v)
             .with_context(|| format!("{context}: node {node} is not in the netlist"))?;
         let target = if *level { vdd } else { 0.0 };
-        if !((voltage - target).abs() <= READBACK_SHARE * vdd) {
+        let near = (voltage - target).abs() <= READBACK_SHARE * vdd;
+        if !near {
             bail!("{context}: node {node} settled at {voltage:.4} V, and the state needs {target} V");
         }
     }
@@ -485,9 +499,16 @@ mod tests {
     struct Exponential;
 
     impl DeviceModel for Exponential {
-        fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, _vb: f64) -> [f64; 4] {
-            let id = nfin * I0 * ((vg - vs) / (SLOPE * VT)).exp() * (1.0 - (-(vd - vs) / VT).exp());
-            [id, 0.0, -id, 0.0]
+        fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, _vb: f64) -> TerminalCurrents {
+            let channel = nfin * I0 * ((vg - vs) / (SLOPE * VT)).exp();
+            let id = channel * (1.0 - (-(vd - vs) / VT).exp());
+            let by_drain = channel * (-(vd - vs) / VT).exp() / VT;
+            let by_gate = id / (SLOPE * VT);
+            let drain_row = [by_drain, by_gate, -(by_drain + by_gate), 0.0];
+            TerminalCurrents {
+                currents: [id, 0.0, -id, 0.0],
+                conductances: [drain_row, [0.0; 4], drain_row.map(|g| -g), [0.0; 4]],
+            }
         }
 
         fn outside(&self, _vd: f64, _vg: f64, _vs: f64, _vb: f64) -> Option<String> {
@@ -509,7 +530,7 @@ mod tests {
         })
     }
 
-    fn circuit_of(elements: Vec<Element>, a: f64, devices: &Devices<'static>) -> (Circuit<'static>, BTreeMap<String, usize>) {
+    fn subckt_of(elements: Vec<Element>) -> (Subckt, BTreeMap<String, String>) {
         let subckt = Subckt {
             name: "STACK".into(),
             ports: vec!["A".into(), "VDD".into(), "VSS".into()],
@@ -519,7 +540,16 @@ mod tests {
         };
         let ports: BTreeMap<String, String> =
             ["A", "VDD", "VSS"].iter().map(|p| (p.to_string(), p.to_string())).collect();
+        (subckt, ports)
+    }
+
+    fn circuit_of<'a>(elements: Vec<Element>, a: f64, devices: &Devices<'a>) -> (Circuit<'a>, BTreeMap<String, usize>) {
+        let (subckt, ports) = subckt_of(elements);
         build(&subckt, &ports, &[("A".into(), a)], devices, 0.7, "test").unwrap()
+    }
+
+    fn stack() -> Vec<Element> {
+        vec![mosfet("M1", "VDD", "A", "x"), mosfet("M2", "x", "A", "VSS")]
     }
 
     static MODEL: Exponential = Exponential;
@@ -554,7 +584,7 @@ mod tests {
             &devices,
         );
         let mut free = DVector::from_element(1, 0.35);
-        settle(&circuit, &mut free, &[true], "stack").unwrap();
+        settle(&circuit, &mut free, &[true], &LIMITS, "stack").unwrap();
         let top = |x: f64| I0 * (-x / (SLOPE * VT)).exp() * (1.0 - (-(0.7 - x) / VT).exp());
         let bottom = |x: f64| I0 * (1.0 - (-x / VT).exp());
         let x = bisect(|x| top(x) - bottom(x), 0.0, 0.7);
@@ -574,7 +604,7 @@ mod tests {
             &devices,
         );
         let mut free = DVector::from_element(1, 0.0);
-        settle(&circuit, &mut free, &[false], "inverter").unwrap();
+        settle(&circuit, &mut free, &[false], &LIMITS, "inverter").unwrap();
         let off = |x: f64| I0 * (-x / (SLOPE * VT)).exp() * (1.0 - (-(0.7 - x) / VT).exp());
         let on = |x: f64| I0 * (0.7 / (SLOPE * VT)).exp() * (1.0 - (-x / VT).exp());
         let x = bisect(|x| off(x) - on(x), 0.0, 0.1);
@@ -586,8 +616,11 @@ mod tests {
     struct Broken;
 
     impl DeviceModel for Broken {
-        fn terminal_currents(&self, _nfin: f64, _vd: f64, _vg: f64, _vs: f64, _vb: f64) -> [f64; 4] {
-            [f64::NAN; 4]
+        fn terminal_currents(&self, _nfin: f64, _vd: f64, _vg: f64, _vs: f64, _vb: f64) -> TerminalCurrents {
+            TerminalCurrents {
+                currents: [f64::NAN; 4],
+                conductances: [[f64::NAN; 4]; 4],
+            }
         }
 
         fn outside(&self, _vd: f64, _vg: f64, _vs: f64, _vb: f64) -> Option<String> {
@@ -607,8 +640,9 @@ mod tests {
         };
         let (circuit, _) = circuit_of(vec![mosfet("M1", "VDD", "A", "x"), mosfet("M2", "x", "A", "VSS")], 0.0, &devices);
         let mut free = DVector::from_element(1, 0.35);
-        let error = settle(&circuit, &mut free, &[true], "STACK (R, TT, 25 degC), state A0").unwrap_err();
+        let error = settle(&circuit, &mut free, &[true], &LIMITS, "STACK (R, TT, 25 degC), state A0").unwrap_err();
         assert!(error.to_string().contains("STACK (R, TT, 25 degC), state A0"), "{error}");
+        assert!(error.to_string().contains("step fell below 1e-15 s"), "{error}");
     }
 
     #[test]
@@ -649,5 +683,148 @@ mod tests {
             .err()
             .unwrap();
         assert!(error.to_string().contains("nmos_hvt"));
+    }
+
+    // LIMITS
+    /// Settles the off stack from the middle with the given limits.
+    fn settle_stack(limits: &Limits, model: &dyn DeviceModel, floating: bool) -> Result<Settled> {
+        let devices = Devices {
+            nmos_model: "nmos_rvt".into(),
+            nmos: model,
+            pmos_model: "pmos_rvt".into(),
+            pmos: model,
+        };
+        let (circuit, _) = circuit_of(stack(), 0.0, &devices);
+        let mut free = DVector::from_element(1, 0.35);
+        settle(&circuit, &mut free, &[floating], limits, "STACK")
+    }
+
+    #[test]
+    fn transient_step_limit() {
+        let used = settle_stack(&LIMITS, &MODEL, true).unwrap().transient_steps;
+        assert!(used > 1);
+        let exact = Limits {
+            transient_steps: used,
+            ..LIMITS
+        };
+        assert_eq!(settle_stack(&exact, &MODEL, true).unwrap().transient_steps, used);
+        let short = Limits {
+            transient_steps: used - 1,
+            ..LIMITS
+        };
+        let error = settle_stack(&short, &MODEL, true).unwrap_err().to_string();
+        assert!(error.contains(&format!("more than {} steps", used - 1)), "{error}");
+    }
+
+    #[test]
+    fn dc_newton_iteration_limit() {
+        let used = settle_stack(&LIMITS, &MODEL, false).unwrap();
+        assert_eq!(used.transient_steps, 0);
+        assert!(used.newton_iterations > 1);
+        let exact = Limits {
+            newton_iterations: used.newton_iterations,
+            ..LIMITS
+        };
+        assert_eq!(settle_stack(&exact, &MODEL, false).unwrap(), used);
+        let short = Limits {
+            newton_iterations: used.newton_iterations - 1,
+            ..LIMITS
+        };
+        let error = format!("{:#}", settle_stack(&short, &MODEL, false).unwrap_err());
+        assert!(error.contains(&format!("in {} iterations", used.newton_iterations - 1)), "{error}");
+    }
+
+    /// The exponential device, with currents that are not numbers for its first calls.
+    struct Faltering {
+        failures: std::sync::atomic::AtomicUsize,
+    }
+
+    impl DeviceModel for Faltering {
+        fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, vb: f64) -> TerminalCurrents {
+            use std::sync::atomic::Ordering;
+            let failing = self
+                .failures
+                .fetch_update(Ordering::Relaxed, Ordering::Relaxed, |left| left.checked_sub(1))
+                .is_ok();
+            if failing {
+                BROKEN.terminal_currents(nfin, vd, vg, vs, vb)
+            } else {
+                MODEL.terminal_currents(nfin, vd, vg, vs, vb)
+            }
+        }
+
+        fn outside(&self, _vd: f64, _vg: f64, _vs: f64, _vb: f64) -> Option<String> {
+            None
+        }
+    }
+
+    #[test]
+    fn smallest_transient_step_limit() {
+        // Two devices, so each failed step takes two calls; three failed steps cut the first
+        // step by 4^3.
+        let reached = LIMITS.first_step / STEP_CUT.powi(3);
+        let faltering = || Faltering {
+            failures: 6.into(),
+        };
+        let exact = Limits {
+            smallest_step: reached,
+            ..LIMITS
+        };
+        let settled = settle_stack(&exact, &faltering(), true).unwrap();
+        let clean = settle_stack(&LIMITS, &MODEL, true).unwrap();
+        assert!(settled.transient_steps > clean.transient_steps + 3);
+        let short = Limits {
+            smallest_step: reached * 1.000001,
+            ..LIMITS
+        };
+        let error = settle_stack(&short, &faltering(), true).unwrap_err().to_string();
+        assert!(error.contains("step fell below"), "{error}");
+    }
+
+    /// The exponential device, holding gate-source voltages up to a bound only.
+    struct Bounded {
+        vgs_high: f64,
+    }
+
+    impl DeviceModel for Bounded {
+        fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, vb: f64) -> TerminalCurrents {
+            MODEL.terminal_currents(nfin, vd, vg, vs, vb)
+        }
+
+        fn outside(&self, _vd: f64, vg: f64, vs: f64, _vb: f64) -> Option<String> {
+            let vgs = vg - vs;
+            (vgs > self.vgs_high).then(|| format!("vgs = {vgs} V is above {} V", self.vgs_high))
+        }
+    }
+
+    #[test]
+    fn settled_beyond_the_model_fails() {
+        // A high: vgs of M2 is 0.7 V, that of M1 is lower by the voltage of x
+        let (subckt, ports) = subckt_of(stack());
+        let solve = |vgs_high: f64| {
+            let model = Bounded { vgs_high };
+            let devices = Devices {
+                nmos_model: "nmos_rvt".into(),
+                nmos: &model,
+                pmos_model: "pmos_rvt".into(),
+                pmos: &model,
+            };
+            solve_dc(
+                &subckt,
+                &ports,
+                &[("A".into(), 0.7)],
+                &devices,
+                0.7,
+                &BTreeMap::new(),
+                &BTreeSet::new(),
+                "STACK at A1",
+            )
+        };
+        assert!(solve(0.7).is_ok());
+        let error = solve(0.7 - 1e-9).unwrap_err().to_string();
+        assert!(
+            error.contains("STACK at A1") && error.contains("device M2 settled beyond its table: vgs = 0.7 V"),
+            "{error}"
+        );
     }
 }

@@ -1,8 +1,10 @@
 use crate::config::Polarity;
-use crate::kit::Kit;
+use crate::kit::{self, Kit};
 use crate::liberty;
 use crate::spice;
-use crate::table::{Currents, DeviceTable, Grid, HeaderMismatch, TableHeader, TableRequest};
+use crate::table::{
+    sha256_text, Currents, DeviceTable, Grid, HeaderMismatch, Rejected, TableHeader, TableRequest,
+};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -87,6 +89,20 @@ pub fn ensure_table(
     vdd: f64,
     build: &Path,
 ) -> Result<DeviceTable> {
+    ensure_table_from(TEMPLATE, kit, polarity, temperature, vdd, build)
+}
+
+/// As `ensure_table`, with the sweep deck filled from the given template.
+pub fn ensure_table_from(
+    template: &str,
+    kit: &Kit,
+    polarity: Polarity,
+    temperature: f64,
+    vdd: f64,
+    build: &Path,
+) -> Result<DeviceTable> {
+    let grid = grid(vdd);
+    let deck = sweep_deck(template, kit, polarity, temperature, &grid)?;
     let request = TableRequest {
         polarity,
         flavour: kit.flavour,
@@ -94,9 +110,10 @@ pub fn ensure_table(
         temperature,
         card: kit.card.clone(),
         card_sha256: kit.card_sha256.clone(),
+        osdi_sha256: kit::sha256_file(&kit.osdi)?,
+        deck_sha256: sha256_text(&deck),
     };
     let path = table_path(build, kit, polarity, temperature);
-    let grid = grid(vdd);
     let version = spice::ngspice_version()?;
 
     let reason = match stored(&path, &request, &grid, &version)? {
@@ -107,7 +124,7 @@ pub fn ensure_table(
     let name = table_name(kit, polarity, temperature);
     let folder = build.join("sweep").join(&name);
     let start = Instant::now();
-    let swept = run_sweep(kit, polarity, temperature, &grid, &folder)?;
+    let swept = run_deck(&deck, &grid, &folder)?;
     let header = TableHeader {
         model: kit.flavour.model(polarity),
         request,
@@ -116,6 +133,10 @@ pub fn ensure_table(
     let table = DeviceTable::from_currents(header, grid, swept)
         .with_context(|| format!("sweep in {}", folder.display()))?;
     table.save(&path)?;
+
+    // The raw output is three times the size of the table, and nothing reads it again
+    let output = folder.join(OUTPUT);
+    std::fs::remove_file(&output).with_context(|| format!("cannot remove {}", output.display()))?;
     eprintln!(
         "sweep {name}: {} points in {:.1} s ({reason})",
         table.grid.points(),
@@ -130,7 +151,8 @@ enum Stored {
 }
 
 /// Whether the table file can serve the request on this grid and ngspice. A stale table is
-/// swept again, and a garbled one stops the run.
+/// swept again. A rejected one (failed checksum, no parse) is renamed aside with a line that
+/// says why, and swept again.
 fn stored(path: &Path, request: &TableRequest, grid: &Grid, version: &str) -> Result<Stored> {
     if !path.exists() {
         return Ok(Stored::Stale("no table yet".into()));
@@ -142,11 +164,33 @@ fn stored(path: &Path, request: &TableRequest, grid: &Grid, version: &str) -> Re
             table.header.ngspice
         ))),
         Ok(table) => Ok(Stored::Usable(Box::new(table))),
-        Err(error) => match error.downcast_ref::<HeaderMismatch>() {
-            Some(mismatch) => Ok(Stored::Stale(mismatch.to_string())),
-            None => Err(error),
-        },
+        Err(error) => {
+            if let Some(mismatch) = error.downcast_ref::<HeaderMismatch>() {
+                return Ok(Stored::Stale(mismatch.to_string()));
+            }
+            let Some(rejected) = error.downcast_ref::<Rejected>() else {
+                return Err(error);
+            };
+            let aside = rejected_path(path);
+            std::fs::rename(path, &aside).with_context(|| {
+                format!("cannot set {} aside as {}", path.display(), aside.display())
+            })?;
+            eprintln!(
+                "otis: set aside {} as {}: {}",
+                path.display(),
+                aside.display(),
+                rejected.reason
+            );
+            Ok(Stored::Stale("the stored table was rejected".into()))
+        }
     }
+}
+
+/// Where a rejected table file is kept: its own name with .rejected added.
+pub fn rejected_path(path: &Path) -> PathBuf {
+    let mut name = path.as_os_str().to_owned();
+    name.push(".rejected");
+    PathBuf::from(name)
 }
 
 /// Runs the sweep deck over a grid in its own folder and returns the currents, indexed by
@@ -158,17 +202,27 @@ pub fn run_sweep(
     grid: &Grid,
     folder: &Path,
 ) -> Result<Vec<Currents>> {
-    let deck = sweep_deck(kit, polarity, temperature, grid)?;
+    let deck = sweep_deck(TEMPLATE, kit, polarity, temperature, grid)?;
+    run_deck(&deck, grid, folder)
+}
+
+fn run_deck(deck: &str, grid: &Grid, folder: &Path) -> Result<Vec<Currents>> {
     let output = folder.join(OUTPUT);
     if output.exists() {
         std::fs::remove_file(&output)
             .with_context(|| format!("cannot remove {}", output.display()))?;
     }
-    spice::run_deck(folder, "sweep.sp", &deck)?;
+    spice::run_deck(folder, "sweep.sp", deck)?;
     read_sweep(&output, grid)
 }
 
-fn sweep_deck(kit: &Kit, polarity: Polarity, temperature: f64, grid: &Grid) -> Result<String> {
+fn sweep_deck(
+    template: &str,
+    kit: &Kit,
+    polarity: Polarity,
+    temperature: f64,
+    grid: &Grid,
+) -> Result<String> {
     let values = BTreeMap::from([
         ("CARD", kit.card.display().to_string()),
         ("OSDI", kit.osdi.display().to_string()),
@@ -190,7 +244,7 @@ fn sweep_deck(kit: &Kit, polarity: Polarity, temperature: f64, grid: &Grid) -> R
         ("POINTS", (grid.vgs.len() * grid.vds.len()).to_string()),
         ("OUTPUT", OUTPUT.to_string()),
     ]);
-    spice::fill_template(TEMPLATE, &values)
+    spice::fill_template(template, &values)
 }
 
 /// Index and value pairs of a pwl(), eight to a continuation line.
@@ -341,7 +395,14 @@ pub fn worst_errors(
     swept: &[Currents],
     floor: f64,
     scale: Scale,
-) -> [Option<Worst>; 3] {
+) -> Result<[Option<Worst>; 3]> {
+    if swept.len() != grid.points() {
+        bail!(
+            "{} swept currents for a grid of {} points",
+            swept.len(),
+            grid.points()
+        );
+    }
     let mut worst: [Option<Worst>; 3] = [None; 3];
     for (b, &vbs) in grid.vbs.iter().enumerate() {
         for (d, &vds) in grid.vds.iter().enumerate() {
@@ -379,7 +440,7 @@ pub fn worst_errors(
             }
         }
     }
-    worst
+    Ok(worst)
 }
 
 #[cfg(test)]
@@ -554,6 +615,7 @@ mod tests {
         assert_eq!(middle.vbs, vec![-0.05]);
     }
 
+    /// A table whose currents are the same at every bias, symmetric at vds = 0.
     fn flat_table(grid: Grid, drain: f64) -> DeviceTable {
         let header = TableHeader {
             request: TableRequest {
@@ -563,6 +625,8 @@ mod tests {
                 temperature: 25.0,
                 card: PathBuf::from("card.pm"),
                 card_sha256: "0".repeat(64),
+                osdi_sha256: "1".repeat(64),
+                deck_sha256: "2".repeat(64),
             },
             model: "nmos_rvt".into(),
             ngspice: "ngspice-45".into(),
@@ -570,7 +634,7 @@ mod tests {
         let swept = vec![
             Currents {
                 drain,
-                gate: -drain,
+                gate: -2.0 * drain,
                 bulk: 0.0
             };
             grid.points()
@@ -578,24 +642,31 @@ mod tests {
         DeviceTable::from_currents(header, grid, swept).unwrap()
     }
 
-    #[test]
-    fn stored_table_is_used_only_when_everything_matches() {
-        let grid = Grid {
+    fn flat_grid() -> Grid {
+        Grid {
             vgs: vec![0.0, 0.1],
             vds: vec![0.0, 0.05, 0.08, 0.1, 0.2],
             vbs: vec![-0.1, 0.0],
-        };
+        }
+    }
+
+    fn stale_reason(found: Stored) -> String {
+        match found {
+            Stored::Usable(_) => panic!("a stale table was used"),
+            Stored::Stale(reason) => reason,
+        }
+    }
+
+    #[test]
+    fn stored_table_is_used_only_when_everything_matches() {
+        let grid = flat_grid();
         let table = flat_table(grid.clone(), 1e-11);
         let request = table.header.request.clone();
         let path = scratch("stored.table");
         let _ = std::fs::remove_file(&path);
-        let reason = |found: Stored| match found {
-            Stored::Usable(_) => panic!("a stale table was used"),
-            Stored::Stale(reason) => reason,
-        };
 
         assert_eq!(
-            reason(stored(&path, &request, &grid, "ngspice-45").unwrap()),
+            stale_reason(stored(&path, &request, &grid, "ngspice-45").unwrap()),
             "no table yet"
         );
         table.save(&path).unwrap();
@@ -609,38 +680,87 @@ mod tests {
             ..request.clone()
         };
         assert!(
-            reason(stored(&path, &hot, &grid, "ngspice-45").unwrap()).starts_with("temperature")
+            stale_reason(stored(&path, &hot, &grid, "ngspice-45").unwrap())
+                .starts_with("temperature")
+        );
+        let other_osdi = TableRequest {
+            osdi_sha256: "3".repeat(64),
+            ..request.clone()
+        };
+        assert!(
+            stale_reason(stored(&path, &other_osdi, &grid, "ngspice-45").unwrap())
+                .starts_with("osdi_sha256")
+        );
+        let other_deck = TableRequest {
+            deck_sha256: "3".repeat(64),
+            ..request.clone()
+        };
+        assert!(
+            stale_reason(stored(&path, &other_deck, &grid, "ngspice-45").unwrap())
+                .starts_with("deck_sha256")
         );
         let other_grid = Grid {
             vbs: vec![-0.2, 0.0],
             ..grid.clone()
         };
         assert!(
-            reason(stored(&path, &request, &other_grid, "ngspice-45").unwrap()).contains("grid")
+            stale_reason(stored(&path, &request, &other_grid, "ngspice-45").unwrap())
+                .contains("grid")
         );
         assert!(
-            reason(stored(&path, &request, &grid, "ngspice-44").unwrap()).contains("ngspice-45")
+            stale_reason(stored(&path, &request, &grid, "ngspice-44").unwrap())
+                .contains("ngspice-45")
         );
+        assert!(path.exists(), "a stale table is overwritten, not set aside");
+    }
 
-        std::fs::write(&path, "otis device table 1\npolarity nmos\nflavour Q\n").unwrap();
-        let message = format!(
-            "{:#}",
-            stored(&path, &request, &grid, "ngspice-45").err().unwrap()
-        );
-        assert!(
-            message.contains("stored.table") && message.contains("line 3"),
-            "{message}"
-        );
+    /// Saves the flat table, spoils its text and asks for it: the file must be renamed aside
+    /// with its spoiled text, and the request answered with a sweep.
+    fn assert_set_aside(name: &str, spoil: impl Fn(&str) -> String) {
+        let grid = flat_grid();
+        let table = flat_table(grid.clone(), 1e-11);
+        let path = scratch(name);
+        let aside = rejected_path(&path);
+        let _ = std::fs::remove_file(&aside);
+        table.save(&path).unwrap();
+        let spoiled = spoil(&std::fs::read_to_string(&path).unwrap());
+        std::fs::write(&path, &spoiled).unwrap();
+
+        let reason =
+            stale_reason(stored(&path, &table.header.request, &grid, "ngspice-45").unwrap());
+        assert!(reason.contains("rejected"), "{name}: {reason}");
+        assert!(!path.exists(), "{name}: still in place");
+        assert_eq!(std::fs::read_to_string(&aside).unwrap(), spoiled);
+        assert!(aside
+            .to_string_lossy()
+            .ends_with(&format!("{name}.rejected")));
+    }
+
+    #[test]
+    fn table_with_changed_digits_is_set_aside() {
+        // the last point, away from vds = 0 where the symmetry check would catch it too
+        assert_set_aside("digits.table", |text| {
+            let at = text.rfind("1e-11 -2e-11").unwrap();
+            format!("{}1.0001{}", &text[..at], &text[at..])
+        });
+    }
+
+    #[test]
+    fn table_with_scaled_gate_column_is_set_aside() {
+        assert_set_aside("scaled.table", |text| text.replace(" -2e-11 ", " -6e-11 "));
+    }
+
+    #[test]
+    fn truncated_table_is_set_aside() {
+        assert_set_aside("truncated.table", |text| text[..text.len() / 2].to_string());
+        assert_set_aside("garbled.table", |_| {
+            "otis device table 2\npolarity nmos\nflavour Q\n".to_string()
+        });
     }
 
     #[test]
     fn worst_error_picks_the_largest_in_either_order() {
-        let grid = Grid {
-            vgs: vec![0.0, 0.1],
-            vds: vec![0.0, 0.05, 0.08, 0.1, 0.2],
-            vbs: vec![-0.1, 0.0],
-        };
-        let table = flat_table(grid, 1e-11);
+        let table = flat_table(flat_grid(), 1e-11);
         let probe = Grid {
             vgs: vec![0.05],
             vds: vec![0.15],
@@ -652,11 +772,12 @@ mod tests {
                 .iter()
                 .map(|&drain| Currents {
                     drain,
-                    gate: -1e-11,
+                    gate: -2e-11,
                     bulk: 0.0,
                 })
                 .collect();
-            let [drain, gate, bulk] = worst_errors(&table, &probe, &swept, 1e-14, Scale::Own);
+            let [drain, gate, bulk] =
+                worst_errors(&table, &probe, &swept, 1e-14, Scale::Own).unwrap();
             let drain = drain.unwrap();
             assert!(
                 (drain.relative - (1.3e-11 - 1e-11) / 1.3e-11).abs() < 1e-12,
@@ -670,12 +791,7 @@ mod tests {
 
     #[test]
     fn worst_error_skips_currents_at_the_floor() {
-        let grid = Grid {
-            vgs: vec![0.0, 0.1],
-            vds: vec![0.0, 0.05, 0.08, 0.1, 0.2],
-            vbs: vec![-0.1, 0.0],
-        };
-        let table = flat_table(grid, 1e-11);
+        let table = flat_table(flat_grid(), 1e-11);
         let probe = Grid {
             vgs: vec![0.05],
             vds: vec![0.15],
@@ -686,19 +802,14 @@ mod tests {
             gate: -1.0001e-14,
             bulk: 0.0,
         }];
-        let [drain, gate, _] = worst_errors(&table, &probe, &at_floor, 1e-14, Scale::Own);
+        let [drain, gate, _] = worst_errors(&table, &probe, &at_floor, 1e-14, Scale::Own).unwrap();
         assert!(drain.is_none());
         assert!(gate.is_some());
     }
 
     #[test]
     fn worst_error_against_the_largest_current() {
-        let grid = Grid {
-            vgs: vec![0.0, 0.1],
-            vds: vec![0.0, 0.05, 0.08, 0.1, 0.2],
-            vbs: vec![-0.1, 0.0],
-        };
-        let table = flat_table(grid, 1e-11);
+        let table = flat_table(flat_grid(), 1e-11);
         let probe = Grid {
             vgs: vec![0.05],
             vds: vec![0.15],
@@ -706,10 +817,11 @@ mod tests {
         };
         let swept = [Currents {
             drain: 1e-11,
-            gate: -2e-11,
+            gate: -4e-11,
             bulk: 0.0,
         }];
-        let [drain, gate, bulk] = worst_errors(&table, &probe, &swept, 1e-14, Scale::Largest);
+        let [drain, gate, bulk] =
+            worst_errors(&table, &probe, &swept, 1e-14, Scale::Largest).unwrap();
         assert!(drain.unwrap().relative < 1e-12);
         assert!((gate.unwrap().relative - 0.5).abs() < 1e-12);
         assert_eq!(bulk.unwrap().relative, 0.0);
@@ -719,7 +831,33 @@ mod tests {
             bulk: 0.0,
         }];
         assert!(worst_errors(&table, &probe, &quiet, 1e-14, Scale::Largest)
+            .unwrap()
             .iter()
             .all(Option::is_none));
+    }
+
+    #[test]
+    fn worst_error_of_a_short_sweep_fails() {
+        let table = flat_table(flat_grid(), 1e-11);
+        let probe = Grid {
+            vgs: vec![0.05],
+            vds: vec![0.15],
+            vbs: vec![-0.05, -0.02],
+        };
+        let one = [Currents {
+            drain: 1e-11,
+            gate: -2e-11,
+            bulk: 0.0,
+        }];
+        let message = worst_errors(&table, &probe, &one, 1e-14, Scale::Own)
+            .unwrap_err()
+            .to_string();
+        assert!(
+            message.contains("1 swept currents for a grid of 2"),
+            "{message}"
+        );
+        assert!(worst_errors(&table, &probe, &[], 1e-14, Scale::Own).is_err());
+        let three = [one[0]; 3];
+        assert!(worst_errors(&table, &probe, &three, 1e-14, Scale::Own).is_err());
     }
 }

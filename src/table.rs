@@ -1,6 +1,8 @@
 use crate::config::{Flavour, Polarity, Process};
 use anyhow::{bail, Context, Result};
+use sha2::{Digest, Sha256};
 use std::fmt;
+use std::ops::{Add, Mul};
 use std::path::{Path, PathBuf};
 
 /// What a table must have been made from. A table whose header differs is refused.
@@ -12,6 +14,8 @@ pub struct TableRequest {
     pub temperature: f64, // degC
     pub card: PathBuf,
     pub card_sha256: String,
+    pub osdi_sha256: String,
+    pub deck_sha256: String, // the filled sweep deck
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -77,6 +81,22 @@ pub struct Currents {
     pub bulk: f64,
 }
 
+/// Derivatives of the drain, gate and bulk currents with respect to (vgs, vds, vbs), A/V.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Gradients {
+    pub drain: [f64; 3],
+    pub gate: [f64; 3],
+    pub bulk: [f64; 3],
+}
+
+/// Currents into drain, gate, source and bulk of a placed device, and their derivatives with
+/// respect to the drain, gate, source and bulk voltages, one row per current.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct TerminalCurrents {
+    pub currents: [f64; 4],          // A
+    pub conductances: [[f64; 4]; 4], // A/V
+}
+
 /// Reference current of the compressed form asinh(I / I0), A. It lies below the smallest current
 /// of interest (10 fA), so the form is logarithmic over every current that matters and linear
 /// only through zero.
@@ -93,6 +113,14 @@ const BOLTZMANN_OVER_CHARGE: f64 = 8.617_333_262e-5; // V/K
 /// Thermal voltage kT/q at a temperature in degC.
 pub fn thermal_voltage(temperature: f64) -> f64 {
     BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+}
+
+/// SHA-256 of a text in lower-case hex.
+pub fn sha256_text(text: &str) -> String {
+    Sha256::digest(text.as_bytes())
+        .iter()
+        .map(|byte| format!("{byte:02x}"))
+        .collect()
 }
 
 /// A table header field that differs from the request.
@@ -115,6 +143,20 @@ impl fmt::Display for HeaderMismatch {
 
 impl std::error::Error for HeaderMismatch {}
 
+/// A table file that fails its content checksum or does not parse.
+#[derive(Debug)]
+pub struct Rejected {
+    pub reason: String,
+}
+
+impl fmt::Display for Rejected {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.reason)
+    }
+}
+
+impl std::error::Error for Rejected {}
+
 #[derive(Clone, Debug)]
 pub struct DeviceTable {
     pub header: TableHeader,
@@ -123,11 +165,26 @@ pub struct DeviceTable {
     drain: Vec<f64>,        // asinh(Id / I0)
     gate: Vec<f64>,         // asinh(Ig / I0)
     bulk: Vec<f64>,         // asinh(Ib / I0)
-    conductance: Vec<f64>,  // asinh(G / G0) on vds points 0..=conductance_top
+    conductance: Vec<f64>,  // asinh(G / G0) on vds points 0..=conductance_top + 1
     conductance_top: usize, // vds index of the last grid point at or below 4 kT/q
 }
 
-const FORMAT_LINE: &str = "otis device table 1";
+const FORMAT_LINE: &str = "otis device table 2";
+const FORMAT_START: &str = "otis device table ";
+const CHECKSUM_KEY: &str = "sha256";
+
+/// Drain current at Vds = 0 of a symmetric device, where drain and source carry equal shares of
+/// the gate and bulk currents. The swept drain current there equals it to 1e-12 of the largest
+/// current, and taking it from the gate and bulk currents makes the look-up with source and drain
+/// exchanged meet the forward one at Vds = 0 off the grid as well.
+fn symmetric_drain(gate: f64, bulk: f64) -> f64 {
+    -0.5 * (gate + bulk)
+}
+
+// Largest departure of the swept drain current at Vds = 0 from the symmetric value, as a share
+// of the largest current there plus a floor. The kit's TT tables hold 3e-24 A at most.
+const SYMMETRY_SHARE: f64 = 1e-6;
+const SYMMETRY_FLOOR: f64 = 1e-21; // A
 
 impl DeviceTable {
     /// Builds a table from the swept currents, indexed by Grid::index.
@@ -150,19 +207,38 @@ impl DeviceTable {
         {
             bail!("a swept current is not a number: {point:?}");
         }
+        for b in 0..grid.vbs.len() {
+            for g in 0..grid.vgs.len() {
+                let zero = swept[grid.index(g, 0, b)];
+                let largest = zero.drain.abs().max(zero.gate.abs()).max(zero.bulk.abs());
+                let symmetric = symmetric_drain(zero.gate, zero.bulk);
+                if (zero.drain - symmetric).abs() > SYMMETRY_SHARE * largest + SYMMETRY_FLOOR {
+                    bail!(
+                        "at vgs = {} V, vds = 0 V, vbs = {} V the drain current {:e} A is not \
+                         -(Ig + Ib) / 2 = {symmetric:e} A, so the device is not symmetric",
+                        grid.vgs[g],
+                        grid.vbs[b],
+                        zero.drain
+                    );
+                }
+            }
+        }
+
         let top = conductance_top(&grid, header.request.temperature)?;
         let compress = |value: f64| (value / CURRENT_SCALE).asinh();
         let drain: Vec<f64> = swept.iter().map(|c| compress(c.drain)).collect();
         let gate = swept.iter().map(|c| compress(c.gate)).collect();
         let bulk = swept.iter().map(|c| compress(c.bulk)).collect();
 
-        // Conductance (Id - Id(0)) / Vds on the grid points up to the limit. At Vds = 0 it is
-        // extrapolated in the compressed form from the first two points, because 0/0 has no value.
-        let (gates, drains, bulks) = (grid.vgs.len(), top + 1, grid.vbs.len());
+        // Conductance (Id - Id(0)) / Vds up to the first grid point above the region, where the
+        // look-up blends into the compressed current. At Vds = 0 it is extrapolated in the
+        // compressed form from the first two points, because 0/0 has no value.
+        let (gates, drains, bulks) = (grid.vgs.len(), top + 2, grid.vbs.len());
         let mut conductance = vec![0.0; gates * drains * bulks];
         for b in 0..bulks {
             for g in 0..gates {
-                let at_zero = swept[grid.index(g, 0, b)].drain;
+                let zero = swept[grid.index(g, 0, b)];
+                let at_zero = symmetric_drain(zero.gate, zero.bulk);
                 for d in 1..drains {
                     let slope = (swept[grid.index(g, d, b)].drain - at_zero) / grid.vds[d];
                     conductance[(b * drains + d) * gates + g] = (slope / CONDUCTANCE_SCALE).asinh();
@@ -196,18 +272,26 @@ impl DeviceTable {
         self.grid.vds[self.conductance_top]
     }
 
-    /// Reads a table file, refusing one whose header does not match the request.
+    /// Upper end of the interval above the conductance region, where the drain current is a
+    /// blend of the conductance form and the compressed form, V.
+    pub fn blend_limit(&self) -> f64 {
+        self.grid.vds[self.conductance_top + 1]
+    }
+
+    /// Reads a table file, refusing one whose header does not match the request. A file that
+    /// fails its content checksum or does not parse gives a `Rejected` error, an older format
+    /// or another request a `HeaderMismatch`.
     pub fn load(path: &Path, request: &TableRequest) -> Result<DeviceTable> {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("cannot read device table {}", path.display()))?;
-        let table = parse(&text).with_context(|| format!("in device table {}", path.display()))?;
+        let table = read(&text).with_context(|| format!("in device table {}", path.display()))?;
         compare(&table.header, request)
             .with_context(|| format!("device table {} does not match", path.display()))?;
         Ok(table)
     }
 
-    /// Writes the header, the three axes and then one line of drain, gate and bulk current per
-    /// grid point in Grid::index order, closed by an end line.
+    /// Writes the header, the three axes, one line of drain, gate and bulk current per grid
+    /// point in Grid::index order and an end line, closed by the SHA-256 of all that.
     pub fn save(&self, path: &Path) -> Result<()> {
         let request = &self.header.request;
         let axis = |values: &[f64]| {
@@ -227,6 +311,8 @@ impl DeviceTable {
         text.push_str(&format!("temperature {}\n", request.temperature));
         text.push_str(&format!("card {}\n", request.card.display()));
         text.push_str(&format!("card_sha256 {}\n", request.card_sha256));
+        text.push_str(&format!("osdi_sha256 {}\n", request.osdi_sha256));
+        text.push_str(&format!("deck_sha256 {}\n", request.deck_sha256));
         text.push_str(&format!("model {}\n", self.header.model));
         text.push_str(&format!("ngspice {}\n", self.header.ngspice));
         text.push_str(&format!("vgs {}\n", axis(&self.grid.vgs)));
@@ -240,6 +326,8 @@ impl DeviceTable {
             text.push_str(&format!("{:e} {:e} {:e}\n", c.drain, c.gate, c.bulk));
         }
         text.push_str("end\n");
+        let checksum = sha256_text(&text);
+        text.push_str(&format!("{CHECKSUM_KEY} {checksum}\n"));
 
         // Write beside the target and rename, so that an interrupted run leaves no partial table.
         let partial = path.with_extension("partial");
@@ -260,15 +348,44 @@ impl DeviceTable {
     /// overshoots still gets finite currents. The clamp hides the overshoot, so a settled
     /// solution must pass `outside_grid`, which names the axis that left the grid.
     pub fn lookup(&self, vgs: f64, vds: f64, vbs: f64) -> Currents {
+        self.lookup_with_gradients(vgs, vds, vbs).0
+    }
+
+    /// As `lookup`, with the exact derivatives of the interpolation. Along a clamped axis they
+    /// are zero, and on a grid line they are those of the interval above it.
+    pub fn lookup_with_gradients(&self, vgs: f64, vds: f64, vbs: f64) -> (Currents, Gradients) {
         if vds < 0.0 {
-            let exchanged = self.lookup_forward(vgs - vds, -vds, vbs - vds);
-            return Currents {
-                drain: -(exchanged.drain + exchanged.gate + exchanged.bulk),
-                gate: exchanged.gate,
-                bulk: exchanged.bulk,
-            };
+            let (drain, gate, bulk) = self.lookup_forward(vgs - vds, -vds, vbs - vds);
+            let source = (drain + gate + bulk) * -1.0;
+            // d/dvds = -(d/dvgs + d/dvds + d/dvbs) at the exchanged bias
+            let exchange =
+                |slope: [f64; 3]| [slope[0], -(slope[0] + slope[1] + slope[2]), slope[2]];
+            return (
+                Currents {
+                    drain: source.value,
+                    gate: gate.value,
+                    bulk: bulk.value,
+                },
+                Gradients {
+                    drain: exchange(source.slope),
+                    gate: exchange(gate.slope),
+                    bulk: exchange(bulk.slope),
+                },
+            );
         }
-        self.lookup_forward(vgs, vds, vbs)
+        let (drain, gate, bulk) = self.lookup_forward(vgs, vds, vbs);
+        (
+            Currents {
+                drain: drain.value,
+                gate: gate.value,
+                bulk: bulk.value,
+            },
+            Gradients {
+                drain: drain.slope,
+                gate: gate.slope,
+                bulk: bulk.slope,
+            },
+        )
     }
 
     /// The axis, value and range of a bias that lies beyond the grid after any exchange of
@@ -296,43 +413,104 @@ impl DeviceTable {
         None
     }
 
-    /// Currents flowing into drain, gate, source and bulk of a device of nfin fins at node voltages.
-    pub fn terminal_currents(&self, nfin: f64, vd: f64, vg: f64, vs: f64, vb: f64) -> [f64; 4] {
+    /// Currents flowing into drain, gate, source and bulk of a device of nfin fins at node
+    /// voltages, with their derivatives.
+    pub fn terminal_currents(
+        &self,
+        nfin: f64,
+        vd: f64,
+        vg: f64,
+        vs: f64,
+        vb: f64,
+    ) -> TerminalCurrents {
         let sign = self.header.request.polarity.sign();
-        let own = self.lookup(sign * (vg - vs), sign * (vd - vs), sign * (vb - vs));
+        let (own, gradients) =
+            self.lookup_with_gradients(sign * (vg - vs), sign * (vd - vs), sign * (vb - vs));
         let scale = sign * nfin;
         let drain = scale * own.drain;
         let gate = scale * own.gate;
         let bulk = scale * own.bulk;
-        [drain, gate, -(drain + gate + bulk), bulk]
+
+        // The sign enters the current and the bias, so it cancels in the derivatives
+        let row = |slope: [f64; 3]| {
+            let [by_gate, by_drain, by_bulk] = slope.map(|s| nfin * s);
+            [by_drain, by_gate, -(by_drain + by_gate + by_bulk), by_bulk]
+        };
+        let drain_row = row(gradients.drain);
+        let gate_row = row(gradients.gate);
+        let bulk_row = row(gradients.bulk);
+        let source_row: [f64; 4] =
+            std::array::from_fn(|k| -(drain_row[k] + gate_row[k] + bulk_row[k]));
+        TerminalCurrents {
+            currents: [drain, gate, -(drain + gate + bulk), bulk],
+            conductances: [drain_row, gate_row, source_row, bulk_row],
+        }
     }
 
-    fn lookup_forward(&self, vgs: f64, vds: f64, vbs: f64) -> Currents {
+    /// Drain, gate and bulk currents at a bias with vds >= 0.
+    fn lookup_forward(&self, vgs: f64, vds: f64, vbs: f64) -> (Graded, Graded, Graded) {
         let grid = &self.grid;
         let shape = (grid.vgs.len(), grid.vds.len());
         let g = locate(&grid.vgs, vgs);
         let d = locate(&grid.vds, vds);
         let b = locate(&grid.vbs, vbs);
-        let expand = |value: f64| CURRENT_SCALE * value.sinh();
 
-        let gate = expand(trilinear(&self.gate, shape, g, d, b));
-        let bulk = expand(trilinear(&self.bulk, shape, g, d, b));
-        let drain = if vds < self.conductance_limit() {
-            let at_zero = expand(trilinear(&self.drain, shape, g, (0, 0.0), b));
-            let near_zero = &grid.vds[..=self.conductance_top];
-            let near_shape = (grid.vgs.len(), near_zero.len());
-            let compressed = trilinear(&self.conductance, near_shape, g, locate(near_zero, vds), b);
-            at_zero + vds * CONDUCTANCE_SCALE * compressed.sinh()
+        let gate = trilinear(&self.gate, shape, g, d, b).expand(CURRENT_SCALE);
+        let bulk = trilinear(&self.bulk, shape, g, d, b).expand(CURRENT_SCALE);
+        let limit = self.conductance_limit();
+        let blend_end = self.blend_limit();
+        let drain = if vds >= blend_end {
+            trilinear(&self.drain, shape, g, d, b).expand(CURRENT_SCALE)
+        } else if vds <= limit {
+            self.linear_drain(g, vds, b)
         } else {
-            expand(trilinear(&self.drain, shape, g, d, b))
+            // BLEND
+            // Off the grid in vgs and vbs the two forms differ at the region's edge (up to 0.8%
+            // of Id on nmos_rvt), so the weight moves from one to the other across the next
+            // interval.
+            let width = blend_end - limit;
+            let weight = (vds - limit) / width;
+            let linear = self.linear_drain(g, vds, b);
+            let compressed = trilinear(&self.drain, shape, g, d, b).expand(CURRENT_SCALE);
+            let mut blend = linear * (1.0 - weight) + compressed * weight;
+            blend.slope[1] += (compressed.value - linear.value) / width;
+            blend
         };
+        (drain, gate, bulk)
+    }
 
-        Currents { drain, gate, bulk }
+    /// Drain current in the conductance form Id(0) + vds G, with Id(0) the symmetric value of
+    /// the interpolated gate and bulk currents at vds = 0.
+    fn linear_drain(&self, g: Position, vds: f64, b: Position) -> Graded {
+        let grid = &self.grid;
+        let shape = (grid.vgs.len(), grid.vds.len());
+        let zero = Position {
+            lower: 0,
+            fraction: 0.0,
+            per_volt: 0.0,
+        };
+        let gate = trilinear(&self.gate, shape, g, zero, b).expand(CURRENT_SCALE);
+        let bulk = trilinear(&self.bulk, shape, g, zero, b).expand(CURRENT_SCALE);
+        let at_zero = (gate + bulk) * -0.5;
+
+        let near_zero = &grid.vds[..=self.conductance_top + 1];
+        let near_shape = (grid.vgs.len(), near_zero.len());
+        let conductance = trilinear(&self.conductance, near_shape, g, locate(near_zero, vds), b)
+            .expand(CONDUCTANCE_SCALE);
+        Graded {
+            value: at_zero.value + vds * conductance.value,
+            slope: [
+                at_zero.slope[0] + vds * conductance.slope[0],
+                conductance.value + vds * conductance.slope[1],
+                at_zero.slope[2] + vds * conductance.slope[2],
+            ],
+        }
     }
 }
 
 /// Index of the last vds grid point at or below four thermal voltages. The conductance form
-/// needs two points above zero to extrapolate G to Vds = 0.
+/// needs two points above zero to extrapolate G to Vds = 0, and one point above the region for
+/// the blend.
 fn conductance_top(grid: &Grid, temperature: f64) -> Result<usize> {
     let limit = 4.0 * thermal_voltage(temperature);
     let top = grid
@@ -345,54 +523,138 @@ fn conductance_top(grid: &Grid, temperature: f64) -> Result<usize> {
             "the vds axis has fewer than two points above 0 V and below 4 kT/q = {limit:.4} V at {temperature} C"
         );
     }
+    if top + 1 == grid.vds.len() {
+        bail!("the vds axis has no point above 4 kT/q = {limit:.4} V at {temperature} C");
+    }
     Ok(top)
 }
 
-/// Interval of an increasing axis holding a value, and the fraction into it, clamped to the ends.
-fn locate(axis: &[f64], value: f64) -> (usize, f64) {
+// INTERPOLATION
+/// A value with its derivatives with respect to (vgs, vds, vbs).
+#[derive(Clone, Copy, Debug)]
+struct Graded {
+    value: f64,
+    slope: [f64; 3],
+}
+
+impl Graded {
+    /// From the compressed form asinh(x / scale) back to x.
+    fn expand(self, scale: f64) -> Graded {
+        let factor = scale * self.value.cosh();
+        Graded {
+            value: scale * self.value.sinh(),
+            slope: self.slope.map(|s| factor * s),
+        }
+    }
+}
+
+impl Add for Graded {
+    type Output = Graded;
+
+    fn add(self, other: Graded) -> Graded {
+        Graded {
+            value: self.value + other.value,
+            slope: std::array::from_fn(|k| self.slope[k] + other.slope[k]),
+        }
+    }
+}
+
+impl Mul<f64> for Graded {
+    type Output = Graded;
+
+    fn mul(self, factor: f64) -> Graded {
+        Graded {
+            value: self.value * factor,
+            slope: self.slope.map(|s| s * factor),
+        }
+    }
+}
+
+/// Where a value lies on an axis: the interval, the fraction into it and the fraction's
+/// derivative, which is zero where the value is clamped to an end.
+#[derive(Clone, Copy, Debug)]
+struct Position {
+    lower: usize,
+    fraction: f64,
+    per_volt: f64, // 1/V
+}
+
+/// Position of a value on an increasing axis, clamped to the ends. A value that is not a number
+/// stays one, so that it reaches the currents.
+fn locate(axis: &[f64], value: f64) -> Position {
     let last = axis.len() - 1;
-    if value.is_nan() || value <= axis[0] {
-        return (0, 0.0);
+    if value.is_nan() {
+        return Position {
+            lower: 0,
+            fraction: f64::NAN,
+            per_volt: f64::NAN,
+        };
+    }
+    if value < axis[0] {
+        return Position {
+            lower: 0,
+            fraction: 0.0,
+            per_volt: 0.0,
+        };
     }
     if value >= axis[last] {
-        return (last - 1, 1.0);
+        let width = axis[last] - axis[last - 1];
+        return Position {
+            lower: last - 1,
+            fraction: 1.0,
+            per_volt: if value == axis[last] {
+                1.0 / width
+            } else {
+                0.0
+            },
+        };
     }
-    let upper = axis.partition_point(|&point| point <= value);
-    let lower = upper - 1;
-    (lower, (value - axis[lower]) / (axis[upper] - axis[lower]))
+    let lower = axis.partition_point(|&point| point <= value) - 1;
+    let width = axis[lower + 1] - axis[lower];
+    Position {
+        lower,
+        fraction: (value - axis[lower]) / width,
+        per_volt: 1.0 / width,
+    }
 }
 
 /// Multilinear interpolation in an array laid out as Grid::index, of (vgs, vds) axis lengths
-/// `shape`, at (interval, fraction) positions on the three axes.
+/// `shape`, with its derivatives.
 fn trilinear(
     values: &[f64],
-    (gate_count, vds_count): (usize, usize),
-    (g, tg): (usize, f64),
-    (d, td): (usize, f64),
-    (b, tb): (usize, f64),
-) -> f64 {
-    let at = |gi: usize, di: usize, bi: usize| values[(bi * vds_count + di) * gate_count + gi];
-    let along_gate = |di: usize, bi: usize| {
-        let low = at(g, di, bi);
-        if tg == 0.0 {
-            low
-        } else {
-            low + tg * (at(g + 1, di, bi) - low)
-        }
+    (gate_count, drain_count): (usize, usize),
+    gate: Position,
+    drain: Position,
+    bulk: Position,
+) -> Graded {
+    // weight and its derivative by the fraction, for the lower and upper point of an interval
+    let ends = |position: Position| {
+        [
+            (position.lower, 1.0 - position.fraction, -1.0),
+            (position.lower + 1, position.fraction, 1.0),
+        ]
     };
-    let along_drain = |bi: usize| {
-        let low = along_gate(d, bi);
-        if td == 0.0 {
-            low
-        } else {
-            low + td * (along_gate(d + 1, bi) - low)
+    let mut value = 0.0;
+    let mut slope = [0.0; 3];
+    for (bulk_index, bulk_weight, bulk_sign) in ends(bulk) {
+        for (drain_index, drain_weight, drain_sign) in ends(drain) {
+            let row = (bulk_index * drain_count + drain_index) * gate_count;
+            for (gate_index, gate_weight, gate_sign) in ends(gate) {
+                let corner = values[row + gate_index];
+                value += gate_weight * drain_weight * bulk_weight * corner;
+                slope[0] += gate_sign * drain_weight * bulk_weight * corner;
+                slope[1] += gate_weight * drain_sign * bulk_weight * corner;
+                slope[2] += gate_weight * drain_weight * bulk_sign * corner;
+            }
         }
-    };
-    let low = along_drain(b);
-    if tb == 0.0 {
-        low
-    } else {
-        low + tb * (along_drain(b + 1) - low)
+    }
+    Graded {
+        value,
+        slope: [
+            slope[0] * gate.per_volt,
+            slope[1] * drain.per_volt,
+            slope[2] * bulk.per_volt,
+        ],
     }
 }
 
@@ -445,11 +707,67 @@ fn compare(header: &TableHeader, request: &TableRequest) -> Result<()> {
         request.card_sha256.clone(),
     )?;
     differs(
+        "osdi_sha256",
+        table.osdi_sha256.clone(),
+        request.osdi_sha256.clone(),
+    )?;
+    differs(
+        "deck_sha256",
+        table.deck_sha256.clone(),
+        request.deck_sha256.clone(),
+    )?;
+    differs(
         "model",
         header.model.clone(),
         request.flavour.model(request.polarity),
     )?;
     Ok(())
+}
+
+/// A table file's text: an older format is a header mismatch, a failed checksum or parse is
+/// a rejection.
+fn read(text: &str) -> Result<DeviceTable> {
+    let first = text.lines().next().unwrap_or_default();
+    if first != FORMAT_LINE && first.starts_with(FORMAT_START) {
+        return Err(HeaderMismatch {
+            field: "format",
+            table: first.to_string(),
+            request: FORMAT_LINE.to_string(),
+        }
+        .into());
+    }
+    let body = unseal(text).map_err(|reason| Rejected { reason })?;
+    parse(body).map_err(|error| {
+        Rejected {
+            reason: format!("{error:#}"),
+        }
+        .into()
+    })
+}
+
+/// The text before the closing checksum line, when that line holds the SHA-256 of it.
+fn unseal(text: &str) -> std::result::Result<&str, String> {
+    let Some(closed) = text.strip_suffix('\n') else {
+        return Err("the last line has no line break, so the file is cut short".into());
+    };
+    let start = closed.rfind('\n').map_or(0, |index| index + 1);
+    let (body, last) = (&text[..start], &closed[start..]);
+    let Some(stored) = last
+        .strip_prefix(CHECKSUM_KEY)
+        .and_then(|rest| rest.strip_prefix(' '))
+    else {
+        let shown: String = last.chars().take(60).collect();
+        return Err(format!(
+            "line {} is '{shown}' and not the checksum line, so the file is cut short",
+            body.lines().count() + 1
+        ));
+    };
+    if stored != sha256_text(body) {
+        return Err(
+            "the content checksum does not match, so the file changed after it was written".into(),
+        );
+    }
+    Ok(body)
 }
 
 struct Lines<'a> {
@@ -511,6 +829,7 @@ impl<'a> Lines<'a> {
     }
 }
 
+/// The table from a file's text without its checksum line.
 fn parse(text: &str) -> Result<DeviceTable> {
     let mut lines = Lines {
         lines: text.lines().enumerate(),
@@ -536,6 +855,8 @@ fn parse(text: &str) -> Result<DeviceTable> {
     let temperature = lines.number(temperature_text, "temperature")?;
     let card = PathBuf::from(lines.field("card")?);
     let card_sha256 = lines.field("card_sha256")?.to_string();
+    let osdi_sha256 = lines.field("osdi_sha256")?.to_string();
+    let deck_sha256 = lines.field("deck_sha256")?.to_string();
     let model = lines.field("model")?.to_string();
     let ngspice = lines.field("ngspice")?.to_string();
     let grid = Grid {
@@ -594,11 +915,14 @@ fn parse(text: &str) -> Result<DeviceTable> {
             temperature,
             card,
             card_sha256,
+            osdi_sha256,
+            deck_sha256,
         },
         model,
         ngspice,
     };
     DeviceTable::from_currents(header, grid, swept)
+        .with_context(|| format!("the table after line {}", lines.number))
 }
 
 #[cfg(test)]
@@ -614,13 +938,16 @@ mod tests {
                 temperature: 25.0,
                 card: PathBuf::from("/kit/models/7nm_TT.pm"),
                 card_sha256: "ab".repeat(32),
+                osdi_sha256: "cd".repeat(32),
+                deck_sha256: "ef".repeat(32),
             },
             model: Flavour::R.model(polarity),
             ngspice: "ngspice-45".into(),
         }
     }
 
-    /// Uneven steps; 4 kT/q at 25 C is 0.1028 V, so the conductance region ends at 0.1 V.
+    /// Uneven steps; 4 kT/q at 25 C is 0.1028 V, so the conductance region ends at 0.1 V and
+    /// the blend at 0.2 V.
     fn test_grid() -> Grid {
         Grid {
             vgs: vec![-0.2, -0.05, 0.1, 0.3],
@@ -659,7 +986,7 @@ mod tests {
         let mut drain = vec![0.0; grid.points()];
         let mut gate = drain.clone();
         let mut bulk = drain.clone();
-        let mut conductance = vec![0.0; grid.vgs.len() * (top + 1) * grid.vbs.len()];
+        let mut conductance = vec![0.0; grid.vgs.len() * (top + 2) * grid.vbs.len()];
         for (b, &vbs) in grid.vbs.iter().enumerate() {
             for (d, &vds) in grid.vds.iter().enumerate() {
                 for (g, &vgs) in grid.vgs.iter().enumerate() {
@@ -667,8 +994,8 @@ mod tests {
                     drain[i] = stored_drain(vgs, vds, vbs);
                     gate[i] = stored_gate(vgs, vds, vbs);
                     bulk[i] = stored_bulk(vgs, vds, vbs);
-                    if d <= top {
-                        conductance[(b * (top + 1) + d) * grid.vgs.len() + g] =
+                    if d <= top + 1 {
+                        conductance[(b * (top + 2) + d) * grid.vgs.len() + g] =
                             stored_conductance(vgs, vds, vbs);
                     }
                 }
@@ -697,11 +1024,17 @@ mod tests {
     /// What the look-up must return for the multilinear table at a bias with vds >= 0.
     fn expected_forward(vgs: f64, vds: f64, vbs: f64) -> Currents {
         let expand = |c: f64| CURRENT_SCALE * c.sinh();
-        let drain = if vds < 0.1 {
-            expand(stored_drain(vgs, 0.0, vbs))
-                + vds * CONDUCTANCE_SCALE * stored_conductance(vgs, vds, vbs).sinh()
+        let linear = -0.5
+            * (expand(stored_gate(vgs, 0.0, vbs)) + expand(stored_bulk(vgs, 0.0, vbs)))
+            + vds * CONDUCTANCE_SCALE * stored_conductance(vgs, vds, vbs).sinh();
+        let compressed = expand(stored_drain(vgs, vds, vbs));
+        let drain = if vds <= 0.1 {
+            linear
+        } else if vds < 0.2 {
+            let weight = (vds - 0.1) / 0.1;
+            (1.0 - weight) * linear + weight * compressed
         } else {
-            expand(stored_drain(vgs, vds, vbs))
+            compressed
         };
         Currents {
             drain,
@@ -730,6 +1063,7 @@ mod tests {
             (0.0123, 0.1567, -0.2345),
             (-0.137, 0.35, 0.011),
             (0.2, 0.12, -0.15),
+            (-0.1, 0.27, -0.05),
         ] {
             assert_close(
                 table.lookup(vgs, vds, vbs),
@@ -774,9 +1108,30 @@ mod tests {
     }
 
     #[test]
+    fn multilinear_data_in_the_blend() {
+        let table = multilinear_table();
+        assert_eq!((table.conductance_limit(), table.blend_limit()), (0.1, 0.2));
+        for (vgs, vds, vbs) in [
+            (0.05, 0.1001, -0.15),
+            (-0.11, 0.15, 0.02),
+            (0.21, 0.1999, -0.29),
+        ] {
+            assert_close(
+                table.lookup(vgs, vds, vbs),
+                expected_forward(vgs, vds, vbs),
+                "blend",
+            );
+        }
+    }
+
+    #[test]
     fn negative_vds_exchanges_source_and_drain() {
         let table = multilinear_table();
-        for (vgs, vds, vbs) in [(-0.1, -0.25, -0.28), (0.02, -0.045, -0.2)] {
+        for (vgs, vds, vbs) in [
+            (-0.1, -0.25, -0.28),
+            (0.02, -0.045, -0.2),
+            (0.05, -0.15, -0.2),
+        ] {
             let exchanged = expected_forward(vgs - vds, -vds, vbs - vds);
             let expected = Currents {
                 drain: -(exchanged.drain + exchanged.gate + exchanged.bulk),
@@ -800,8 +1155,8 @@ mod tests {
                     let drain = at_zero(vgs) + vds * CONDUCTANCE_SCALE * stored(vgs, vds).sinh();
                     swept.push(Currents {
                         drain,
-                        gate: -1e-13,
-                        bulk: -1e-13,
+                        gate: -1.5 * at_zero(vgs),
+                        bulk: -0.5 * at_zero(vgs),
                     });
                 }
             }
@@ -831,6 +1186,44 @@ mod tests {
             vbs: vec![-0.1, 0.0],
         };
         assert!(conductance_top(&short, 25.0).is_err());
+        // no point above the region for the blend
+        let ends_in_region = Grid {
+            vgs: vec![0.0, 0.1],
+            vds: vec![0.0, 0.05, 0.1],
+            vbs: vec![-0.1, 0.0],
+        };
+        let message = conductance_top(&ends_in_region, 25.0)
+            .unwrap_err()
+            .to_string();
+        assert!(message.contains("no point above"), "{message}");
+    }
+
+    #[test]
+    fn asymmetric_drain_current_at_zero_vds_is_refused() {
+        // the largest current at vds = 0 is the gate's 1e-12 A, so the bound is 1e-18 + 1e-21 A
+        let grid = test_grid();
+        let table_with = |offset: f64| {
+            let mut swept = Vec::new();
+            for _ in &grid.vbs {
+                for &vds in &grid.vds {
+                    for _ in &grid.vgs {
+                        swept.push(Currents {
+                            drain: 0.6e-12 + 1e-12 * vds + if vds == 0.0 { offset } else { 0.0 },
+                            gate: -1e-12,
+                            bulk: -0.2e-12,
+                        });
+                    }
+                }
+            }
+            DeviceTable::from_currents(header(Polarity::N), grid.clone(), swept)
+        };
+        assert!(table_with(0.0).is_ok());
+        assert!(table_with(0.99e-18).is_ok());
+        assert!(table_with(-0.99e-18).is_ok());
+        for offset in [1.02e-18, -1.02e-18] {
+            let message = table_with(offset).unwrap_err().to_string();
+            assert!(message.contains("not symmetric"), "{message}");
+        }
     }
 
     #[test]
@@ -858,22 +1251,214 @@ mod tests {
             .unwrap()
             .contains("vbs = 0.1"));
         assert!(table.outside_grid(f64::NAN, 0.1, 0.0).is_some());
+        assert!(table.lookup(f64::NAN, 0.1, 0.0).drain.is_nan());
     }
 
-    /// A smooth table of the shape of a real device, for file and polarity tests.
+    // DERIVATIVES
+    /// Central difference of the look-up along one axis.
+    fn central_difference(table: &DeviceTable, bias: [f64; 3], axis: usize) -> Currents {
+        const STEP: f64 = 1e-6; // V
+        let mut up = bias;
+        let mut down = bias;
+        up[axis] += STEP;
+        down[axis] -= STEP;
+        let high = table.lookup(up[0], up[1], up[2]);
+        let low = table.lookup(down[0], down[1], down[2]);
+        Currents {
+            drain: (high.drain - low.drain) / (2.0 * STEP),
+            gate: (high.gate - low.gate) / (2.0 * STEP),
+            bulk: (high.bulk - low.bulk) / (2.0 * STEP),
+        }
+    }
+
+    /// Every exact derivative against a central difference, within 1e-7 of the largest
+    /// derivative of the same current.
+    fn assert_gradients(table: &DeviceTable, bias: [f64; 3], what: &str) {
+        let (_, exact) = table.lookup_with_gradients(bias[0], bias[1], bias[2]);
+        let differences: Vec<Currents> = (0..3)
+            .map(|axis| central_difference(table, bias, axis))
+            .collect();
+        for (name, exact, numeric) in [
+            (
+                "drain",
+                exact.drain,
+                differences.iter().map(|c| c.drain).collect::<Vec<_>>(),
+            ),
+            (
+                "gate",
+                exact.gate,
+                differences.iter().map(|c| c.gate).collect(),
+            ),
+            (
+                "bulk",
+                exact.bulk,
+                differences.iter().map(|c| c.bulk).collect(),
+            ),
+        ] {
+            let largest = exact.iter().fold(0.0f64, |m, v| m.max(v.abs()));
+            assert!(largest > 0.0, "{what}: {name} has no slope");
+            for axis in 0..3 {
+                assert!(
+                    (exact[axis] - numeric[axis]).abs() <= 1e-7 * largest,
+                    "{what} at {bias:?}: d{name}/d{} exact {:e} against {:e}",
+                    ["vgs", "vds", "vbs"][axis],
+                    exact[axis],
+                    numeric[axis]
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn derivatives_match_central_differences_off_the_grid() {
+        let table = multilinear_table();
+        for (bias, what) in [
+            ([0.0123, 0.1567, -0.2345], "blend"),
+            ([-0.137, 0.35, 0.011], "last vds and vbs interval"),
+            ([0.2, 0.25, 0.02], "last vgs interval"),
+            ([0.05, 0.02, -0.15], "conductance region"),
+            ([-0.11, 0.004, 0.02], "first vds interval"),
+            ([-0.1, -0.25, -0.28], "exchanged"),
+            ([0.02, -0.045, -0.2], "exchanged, conductance region"),
+            ([0.05, -0.15, -0.2], "exchanged, blend"),
+        ] {
+            assert_gradients(&table, bias, what);
+        }
+    }
+
+    #[test]
+    fn derivatives_of_a_device_like_table_match_central_differences() {
+        for polarity in [Polarity::N, Polarity::P] {
+            let table = device_like(polarity);
+            for bias in [
+                [0.0123, 0.1567, -0.2345],
+                [0.23, 0.0031, -0.17],
+                [-0.137, 0.35, 0.011],
+                [0.13, -0.052, -0.21],
+            ] {
+                assert_gradients(&table, bias, polarity.name());
+            }
+        }
+    }
+
+    #[test]
+    fn derivatives_are_zero_along_a_clamped_axis() {
+        let table = multilinear_table();
+        let (_, inside) = table.lookup_with_gradients(0.3, 0.25, 0.0);
+        assert!(inside.drain[0] != 0.0);
+        let (_, beyond) = table.lookup_with_gradients(0.35, 0.25, 0.0);
+        assert_eq!(
+            (beyond.drain[0], beyond.gate[0], beyond.bulk[0]),
+            (0.0, 0.0, 0.0)
+        );
+        assert!(beyond.drain[1] != 0.0 && beyond.drain[2] != 0.0);
+    }
+
+    #[test]
+    fn terminal_conductances_match_central_differences() {
+        const STEP: f64 = 1e-6;
+        for polarity in [Polarity::N, Polarity::P] {
+            let table = device_like(polarity);
+            let sign = polarity.sign();
+            // drain, gate, source, bulk in the device's own sense, then in node voltages
+            for own in [
+                [0.1567, 0.0123, 0.0, -0.2345],
+                [0.0031, 0.23, 0.0, -0.17],
+                [0.0, 0.13, 0.052, -0.16],
+            ] {
+                let nodes = own.map(|v| 0.35 + sign * v);
+                let exact = table.terminal_currents(2.0, nodes[0], nodes[1], nodes[2], nodes[3]);
+                for column in 0..4 {
+                    let mut up = nodes;
+                    let mut down = nodes;
+                    up[column] += STEP;
+                    down[column] -= STEP;
+                    let high = table
+                        .terminal_currents(2.0, up[0], up[1], up[2], up[3])
+                        .currents;
+                    let low = table
+                        .terminal_currents(2.0, down[0], down[1], down[2], down[3])
+                        .currents;
+                    for row in 0..4 {
+                        let largest = exact.conductances[row]
+                            .iter()
+                            .fold(0.0f64, |m, v| m.max(v.abs()));
+                        let numeric = (high[row] - low[row]) / (2.0 * STEP);
+                        assert!(
+                            (exact.conductances[row][column] - numeric).abs() <= 1e-7 * largest,
+                            "{} {own:?}: row {row} column {column}: {:e} against {numeric:e}",
+                            polarity.name(),
+                            exact.conductances[row][column]
+                        );
+                    }
+                }
+            }
+        }
+    }
+
+    // CONTINUITY
+    /// Largest difference of the three currents across a vds edge, from just below to just
+    /// above it, over the largest current there.
+    fn jump(table: &DeviceTable, vgs: f64, edge: f64, vbs: f64) -> f64 {
+        const REACH: f64 = 1e-15; // V
+        let below = table.lookup(vgs, edge - REACH, vbs);
+        let above = table.lookup(vgs, edge + REACH, vbs);
+        let largest = [below.drain, below.gate, below.bulk]
+            .iter()
+            .fold(0.0f64, |m, v| m.max(v.abs()));
+        [
+            below.drain - above.drain,
+            below.gate - above.gate,
+            below.bulk - above.bulk,
+        ]
+        .iter()
+        .fold(0.0f64, |m, v| m.max(v.abs()))
+            / largest
+    }
+
+    #[test]
+    fn continuous_across_the_edges_of_the_conductance_region() {
+        for table in [multilinear_table(), device_like(Polarity::N)] {
+            for (vgs, vbs) in [(0.0123, -0.2345), (0.23, -0.17), (-0.137, 0.011)] {
+                for edge in [table.conductance_limit(), table.blend_limit()] {
+                    let jump = jump(&table, vgs, edge, vbs);
+                    assert!(
+                        jump < 1e-9,
+                        "vgs {vgs} vbs {vbs}: {jump:e} at vds = {edge} V"
+                    );
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn continuous_across_zero_vds() {
+        for table in [multilinear_table(), device_like(Polarity::N)] {
+            for (vgs, vbs) in [(0.0123, -0.2345), (0.23, -0.17), (-0.137, 0.011)] {
+                let jump = jump(&table, vgs, 0.0, vbs);
+                assert!(jump < 1e-9, "vgs {vgs} vbs {vbs}: {jump:e} at vds = 0");
+            }
+        }
+    }
+
+    // TABLE FILE
+    /// A smooth table of the shape of a real device, for file and polarity tests. At vds = 0
+    /// the drain carries half of the gate current, as a symmetric device does.
     fn device_like(polarity: Polarity) -> DeviceTable {
         let grid = test_grid();
         let mut swept = Vec::new();
         for &vbs in &grid.vbs {
             for &vds in &grid.vds {
                 for &vgs in &grid.vgs {
+                    let gate = -1e-13 * (1.0 + vgs) * (1.0 - 0.4 * vds);
                     swept.push(Currents {
                         drain: 1e-11
                             * (vgs / 0.1).exp()
                             * (1.0 - (-vds / 0.0257).exp())
                             * (1.0 - 0.1 * vbs)
-                            + 3e-13 * vds,
-                        gate: -1e-13 * (1.0 + vgs),
+                            + 3e-13 * vds
+                            - 0.5 * gate,
+                        gate,
                         bulk: -2e-12 * vds * (1.0 - vbs),
                     });
                 }
@@ -886,6 +1471,22 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("otis-table-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         folder.join(name)
+    }
+
+    /// A table text with its checksum line made again, so that a change reaches the parser.
+    fn reseal(text: &str) -> String {
+        let body = &text[..text.rfind(CHECKSUM_KEY).unwrap()];
+        format!("{body}{CHECKSUM_KEY} {}\n", sha256_text(body))
+    }
+
+    fn rejection(path: &Path, request: &TableRequest) -> String {
+        let error = DeviceTable::load(path, request).unwrap_err();
+        let rejected = error
+            .downcast_ref::<Rejected>()
+            .unwrap_or_else(|| panic!("not a rejection: {error:#}"));
+        let message = format!("{error:#}");
+        assert!(message.contains(&path.display().to_string()), "{message}");
+        rejected.reason.clone()
     }
 
     #[test]
@@ -901,6 +1502,15 @@ mod tests {
         assert_eq!(
             loaded.lookup(0.05, 0.02, -0.15),
             table.lookup(0.05, 0.02, -0.15)
+        );
+        let text = std::fs::read_to_string(&path).unwrap();
+        let last = text.lines().last().unwrap();
+        assert_eq!(
+            last,
+            format!(
+                "sha256 {}",
+                sha256_text(&text[..text.len() - last.len() - 1])
+            )
         );
     }
 
@@ -953,6 +1563,20 @@ mod tests {
                     ..base.clone()
                 },
             ),
+            (
+                "osdi_sha256",
+                TableRequest {
+                    osdi_sha256: "ab".repeat(32),
+                    ..base.clone()
+                },
+            ),
+            (
+                "deck_sha256",
+                TableRequest {
+                    deck_sha256: "ab".repeat(32),
+                    ..base.clone()
+                },
+            ),
         ];
         for (field, request) in cases {
             let error = DeviceTable::load(&path, &request).unwrap_err();
@@ -966,12 +1590,100 @@ mod tests {
         let text = std::fs::read_to_string(&path)
             .unwrap()
             .replace("model nmos_rvt", "model nmos_lvt");
-        std::fs::write(&path, text).unwrap();
+        std::fs::write(&path, reseal(&text)).unwrap();
         let error = DeviceTable::load(&path, &base).unwrap_err();
         assert_eq!(
             error.downcast_ref::<HeaderMismatch>().unwrap().field,
             "model"
         );
+    }
+
+    #[test]
+    fn older_format_is_a_mismatch() {
+        let table = device_like(Polarity::N);
+        let path = scratch("older.table");
+        table.save(&path).unwrap();
+        let text = std::fs::read_to_string(&path)
+            .unwrap()
+            .replace("otis device table 2", "otis device table 1");
+        std::fs::write(&path, text).unwrap();
+        let error = DeviceTable::load(&path, &table.header.request).unwrap_err();
+        assert_eq!(
+            error.downcast_ref::<HeaderMismatch>().unwrap().field,
+            "format"
+        );
+    }
+
+    #[test]
+    fn changed_digits_fail_the_checksum() {
+        let table = device_like(Polarity::N);
+        let path = scratch("digits.table");
+        table.save(&path).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        let mut lines: Vec<String> = text.lines().map(String::from).collect();
+        // one digit of one current
+        let digit = lines[30]
+            .find(|c: char| c.is_ascii_digit() && c != '0')
+            .unwrap();
+        let changed = if &lines[30][digit..=digit] == "9" {
+            "8"
+        } else {
+            "9"
+        };
+        lines[30].replace_range(digit..=digit, changed);
+        std::fs::write(&path, lines.join("\n") + "\n").unwrap();
+        let reason = rejection(&path, &table.header.request);
+        assert!(reason.contains("checksum does not match"), "{reason}");
+    }
+
+    #[test]
+    fn scaled_gate_column_fails_the_checksum() {
+        let table = device_like(Polarity::N);
+        let path = scratch("scaled.table");
+        table.save(&path).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        let mut scaled = String::new();
+        let mut in_points = false;
+        for line in text.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if in_points && words.len() == 3 {
+                let gate: f64 = words[1].parse().unwrap();
+                scaled.push_str(&format!("{} {:e} {}\n", words[0], 3.0 * gate, words[2]));
+            } else {
+                scaled.push_str(line);
+                scaled.push('\n');
+            }
+            in_points |= line.starts_with("points");
+        }
+        assert_ne!(scaled, text);
+        std::fs::write(&path, &scaled).unwrap();
+        let reason = rejection(&path, &table.header.request);
+        assert!(reason.contains("checksum does not match"), "{reason}");
+    }
+
+    #[test]
+    fn truncated_file_is_rejected() {
+        let table = device_like(Polarity::N);
+        let path = scratch("truncated.table");
+        table.save(&path).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+
+        let kept: Vec<&str> = text.lines().take(40).collect();
+        std::fs::write(&path, kept.join("\n") + "\n").unwrap();
+        let reason = rejection(&path, &table.header.request);
+        assert!(
+            reason.contains("line 40") && reason.contains("cut short"),
+            "{reason}"
+        );
+
+        // cut inside the checksum line
+        std::fs::write(&path, &text[..text.len() - 10]).unwrap();
+        let reason = rejection(&path, &table.header.request);
+        assert!(reason.contains("cut short"), "{reason}");
+
+        std::fs::write(&path, "").unwrap();
+        let reason = rejection(&path, &table.header.request);
+        assert!(reason.contains("cut short"), "{reason}");
     }
 
     #[test]
@@ -982,63 +1694,37 @@ mod tests {
         let text = std::fs::read_to_string(&path).unwrap();
         let mut lines: Vec<String> = text.lines().map(String::from).collect();
         lines[20] = lines[20].replacen('e', "x", 1);
-        std::fs::write(&path, lines.join("\n") + "\n").unwrap();
-        let message = format!(
-            "{:#}",
-            DeviceTable::load(&path, &table.header.request).unwrap_err()
-        );
-        assert!(
-            message.contains("garbled.table") && message.contains("line 21:"),
-            "{message}"
-        );
+        std::fs::write(&path, reseal(&(lines.join("\n") + "\n"))).unwrap();
+        let reason = rejection(&path, &table.header.request);
+        assert!(reason.contains("line 21:"), "{reason}");
 
         lines[20] = "1e-12 2e-12".into();
-        std::fs::write(&path, lines.join("\n") + "\n").unwrap();
-        let message = format!(
-            "{:#}",
-            DeviceTable::load(&path, &table.header.request).unwrap_err()
-        );
+        std::fs::write(&path, reseal(&(lines.join("\n") + "\n"))).unwrap();
+        let reason = rejection(&path, &table.header.request);
         assert!(
-            message.contains("line 21: expected three currents"),
-            "{message}"
+            reason.contains("line 21: expected three currents"),
+            "{reason}"
         );
 
         let header_garbled = text.replace("vds 7 0 0.01", "vds 7 0 0.0l");
-        std::fs::write(&path, header_garbled).unwrap();
-        let message = format!(
-            "{:#}",
-            DeviceTable::load(&path, &table.header.request).unwrap_err()
-        );
-        assert!(
-            message.contains("garbled.table") && message.contains("line 11:"),
-            "{message}"
-        );
+        std::fs::write(&path, reseal(&header_garbled)).unwrap();
+        let reason = rejection(&path, &table.header.request);
+        assert!(reason.contains("line 13:"), "{reason}");
+
+        let without_end: Vec<&str> = text.lines().filter(|line| *line != "end").collect();
+        std::fs::write(&path, reseal(&(without_end.join("\n") + "\n"))).unwrap();
+        let reason = rejection(&path, &table.header.request);
+        assert!(reason.contains("the end line"), "{reason}");
     }
 
     #[test]
-    fn truncated_file_fails_with_file_and_line() {
+    fn unreadable_file_is_an_error_not_a_rejection() {
         let table = device_like(Polarity::N);
-        let path = scratch("truncated.table");
-        table.save(&path).unwrap();
-        let text = std::fs::read_to_string(&path).unwrap();
-        let kept: Vec<&str> = text.lines().take(40).collect();
-        std::fs::write(&path, kept.join("\n") + "\n").unwrap();
-        let message = format!(
-            "{:#}",
-            DeviceTable::load(&path, &table.header.request).unwrap_err()
-        );
-        assert!(
-            message.contains("truncated.table") && message.contains("after line 40"),
-            "{message}"
-        );
-
-        let without_end: Vec<&str> = text.lines().filter(|line| *line != "end").collect();
-        std::fs::write(&path, without_end.join("\n") + "\n").unwrap();
-        let message = format!(
-            "{:#}",
-            DeviceTable::load(&path, &table.header.request).unwrap_err()
-        );
-        assert!(message.contains("the end line"), "{message}");
+        let path = scratch("missing.table");
+        let _ = std::fs::remove_file(&path);
+        let error = DeviceTable::load(&path, &table.header.request).unwrap_err();
+        assert!(error.downcast_ref::<Rejected>().is_none());
+        assert!(format!("{error:#}").contains("cannot read device table"));
     }
 
     #[test]
@@ -1046,7 +1732,7 @@ mod tests {
         let table = device_like(Polarity::P);
         let vdd = 0.35;
         // off pmos pulling on an output at 0 V: leakage flows from the source at VDD into the drain
-        let [drain, gate, source, bulk] = table.terminal_currents(2.0, 0.0, vdd, vdd, vdd);
+        let [drain, gate, source, bulk] = table.terminal_currents(2.0, 0.0, vdd, vdd, vdd).currents;
         let own = table.lookup(0.0, vdd, 0.0);
         assert!(own.drain > 0.0 && own.gate < 0.0 && own.bulk < 0.0);
         assert!(
@@ -1061,8 +1747,8 @@ mod tests {
     #[test]
     fn nmos_terminal_currents_follow_nfin_and_kirchhoff() {
         let table = device_like(Polarity::N);
-        let one = table.terminal_currents(1.0, 0.3, 0.05, 0.02, 0.0);
-        let three = table.terminal_currents(3.0, 0.3, 0.05, 0.02, 0.0);
+        let one = table.terminal_currents(1.0, 0.3, 0.05, 0.02, 0.0).currents;
+        let three = table.terminal_currents(3.0, 0.3, 0.05, 0.02, 0.0).currents;
         for (a, b) in one.iter().zip(three) {
             assert!((3.0 * a - b).abs() <= 1e-15 * b.abs());
         }
@@ -1070,8 +1756,8 @@ mod tests {
         assert!(one.iter().sum::<f64>().abs() <= 1e-15 * one[0].abs());
 
         // source and drain exchanged: the currents of the two terminals exchange
-        let forward = table.terminal_currents(1.0, 0.3, 0.05, 0.02, 0.0);
-        let reverse = table.terminal_currents(1.0, 0.02, 0.05, 0.3, 0.0);
+        let forward = table.terminal_currents(1.0, 0.3, 0.05, 0.02, 0.0).currents;
+        let reverse = table.terminal_currents(1.0, 0.02, 0.05, 0.3, 0.0).currents;
         assert!(((forward[0] - reverse[2]) / forward[0]).abs() < 1e-12);
         assert!(((forward[2] - reverse[0]) / forward[2]).abs() < 1e-12);
     }
