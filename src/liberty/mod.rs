@@ -4,5 +4,5 @@ pub mod read;
 pub mod write;
 
 pub use header::{capacitance_scale, unit_scale, LibertyHeader, UNIT_ATTRIBUTES};
-pub use read::{read, ReadCell, ReadLibrary};
+pub use read::{read, ReadCell, ReadGroup, ReadLeakage, ReadLibrary};
 pub use write::{write, CellModel, LibraryModel};

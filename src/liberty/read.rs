@@ -10,14 +10,32 @@ pub struct ReadLibrary {
     /// with their values joined by commas (capacitive_load_unit as "1,ff").
     pub attributes: BTreeMap<String, String>,
     pub voltage_map: BTreeMap<String, String>, // by supply name
+    pub operating_conditions: Vec<ReadGroup>,
     pub cells: Vec<ReadCell>,
+}
+
+// a named group of simple attributes, as operating_conditions or pg_pin
+#[derive(Clone, Debug, PartialEq)]
+pub struct ReadGroup {
+    pub name: String,
+    pub attributes: BTreeMap<String, String>,
+    pub line: usize,
 }
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct ReadCell {
     pub name: String,
     pub cell_leakage_power: Option<f64>,
-    pub leakage: Vec<(String, f64)>, // when, value in leakage_power_unit
+    pub pg_pins: Vec<ReadGroup>,
+    pub leakage: Vec<ReadLeakage>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ReadLeakage {
+    pub when: String,
+    pub value: f64, // in leakage_power_unit
+    pub related_pg_pin: Option<String>,
+    pub line: usize,
 }
 
 pub fn read(text: &str) -> Result<ReadLibrary> {
@@ -28,6 +46,7 @@ pub fn read(text: &str) -> Result<ReadLibrary> {
 
     let mut attributes = BTreeMap::new();
     let mut voltage_map = BTreeMap::new();
+    let mut operating_conditions = Vec::new();
     let mut cells = Vec::new();
     let mut names = BTreeSet::new();
     for item in &library.items {
@@ -57,6 +76,9 @@ pub fn read(text: &str) -> Result<ReadLibrary> {
                 }
                 cells.push(cell);
             }
+            Item::Group(group) if group.kind == "operating_conditions" => {
+                operating_conditions.push(read_group(group)?);
+            }
             Item::Group(_) => {}
         }
     }
@@ -64,7 +86,29 @@ pub fn read(text: &str) -> Result<ReadLibrary> {
         name: library.args[0].clone(),
         attributes,
         voltage_map,
+        operating_conditions,
         cells,
+    })
+}
+
+// simple attributes only, each once
+fn read_group(group: &Group) -> Result<ReadGroup> {
+    if group.args.len() != 1 {
+        bail!("line {}: {} group needs exactly one name", group.line, group.kind);
+    }
+    let name = group.args[0].clone();
+    let mut attributes = BTreeMap::new();
+    for item in &group.items {
+        if let Item::Attribute { name: key, value, line } = item {
+            if attributes.insert(key.clone(), value.clone()).is_some() {
+                bail!("line {line}: {} ({name}) gives {key} twice", group.kind);
+            }
+        }
+    }
+    Ok(ReadGroup {
+        name,
+        attributes,
+        line: group.line,
     })
 }
 
@@ -74,6 +118,7 @@ fn read_cell(group: &Group) -> Result<ReadCell> {
     }
     let name = group.args[0].clone();
     let mut cell_leakage_power = None;
+    let mut pg_pins: Vec<ReadGroup> = Vec::new();
     let mut leakage = Vec::new();
     for item in &group.items {
         match item {
@@ -83,9 +128,17 @@ fn read_cell(group: &Group) -> Result<ReadCell> {
                 }
                 cell_leakage_power = Some(parse_number(value, *line)?);
             }
+            Item::Group(inner) if inner.kind == "pg_pin" => {
+                let pin = read_group(inner)?;
+                if pg_pins.iter().any(|p| p.name == pin.name) {
+                    bail!("line {}: pg_pin {} of cell {name} is given twice", inner.line, pin.name);
+                }
+                pg_pins.push(pin);
+            }
             Item::Group(inner) if inner.kind == "leakage_power" => {
                 let mut when = None;
                 let mut value = None;
+                let mut related_pg_pin = None;
                 for entry in &inner.items {
                     if let Item::Attribute {
                         name: key,
@@ -96,6 +149,7 @@ fn read_cell(group: &Group) -> Result<ReadCell> {
                         let slot = match key.as_str() {
                             "when" => &mut when,
                             "value" => &mut value,
+                            "related_pg_pin" => &mut related_pg_pin,
                             _ => continue,
                         };
                         if slot.is_some() {
@@ -108,7 +162,12 @@ fn read_cell(group: &Group) -> Result<ReadCell> {
                     when.ok_or_else(|| anyhow!("line {}: leakage_power of cell {name} has no when", inner.line))?;
                 let (value, line) =
                     value.ok_or_else(|| anyhow!("line {}: leakage_power of cell {name} has no value", inner.line))?;
-                leakage.push((when, parse_number(&value, line)?));
+                leakage.push(ReadLeakage {
+                    when,
+                    value: parse_number(&value, line)?,
+                    related_pg_pin: related_pg_pin.map(|(pin, _)| pin),
+                    line: inner.line,
+                });
             }
             _ => {}
         }
@@ -116,6 +175,7 @@ fn read_cell(group: &Group) -> Result<ReadCell> {
     Ok(ReadCell {
         name,
         cell_leakage_power,
+        pg_pins,
         leakage,
     })
 }
@@ -185,7 +245,34 @@ mod tests {
         let text = "/* header */\nlibrary (a) {\n  values ( \\\n    \"1, 2\", \\\n    \"3, 4\");\n  cell (X) { /* inline */\n    cell_leakage_power : 2;\n    leakage_power () { when : \"A\"; value : 2; }\n  }\n}\n";
         let read = read(text).unwrap();
         assert_eq!(read.attributes["values"], "1, 2,3, 4");
-        assert_eq!(read.cells[0].leakage, vec![("A".to_string(), 2.0)]);
+        let group = &read.cells[0].leakage[0];
+        assert_eq!((group.when.as_str(), group.value, group.line), ("A", 2.0, 8));
+        assert_eq!(group.related_pg_pin, None);
+    }
+
+    #[test]
+    fn keeps_conditions_and_supplies() {
+        let text = "library (a) {\n  operating_conditions (PVT_0P7V_25C) {\n    process : 1;\n    temperature : 25;\n    voltage : 0.7;\n  }\n  default_operating_conditions : PVT_0P7V_25C;\n  cell (X) {\n    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n    leakage_power () {\n      when : \"A\";\n      value : 2;\n      related_pg_pin : VDD;\n    }\n  }\n}\n";
+        let read = read(text).unwrap();
+        let conditions = &read.operating_conditions[0];
+        assert_eq!((conditions.name.as_str(), conditions.line), ("PVT_0P7V_25C", 2));
+        assert_eq!(conditions.attributes["temperature"], "25");
+        assert_eq!(read.attributes["default_operating_conditions"], "PVT_0P7V_25C");
+        let cell = &read.cells[0];
+        assert_eq!(cell.pg_pins[0].name, "VDD");
+        assert_eq!(cell.pg_pins[0].attributes["pg_type"], "primary_power");
+        assert_eq!(cell.leakage[0].related_pg_pin.as_deref(), Some("VDD"));
+
+        garbled(
+            &text.replace("related_pg_pin : VDD;", "related_pg_pin : VDD;\n      related_pg_pin : VSS;"),
+            &["line 17", "related_pg_pin twice"],
+        );
+        garbled(
+            &text.replace("voltage : 0.7;", "voltage : 0.7;\n    voltage : 0.8;"),
+            &["line 6", "voltage twice"],
+        );
+        let twice = text.replace("    leakage_power", "    pg_pin (VDD) {\n    }\n    leakage_power");
+        garbled(&twice, &["line 13", "pg_pin VDD", "twice"]);
     }
 
 }

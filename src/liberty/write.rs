@@ -356,7 +356,7 @@ mod tests {
         let group = format!("when : \"{first}\";\n      value : 250;\n");
         assert!(text.contains(&group), "{text}");
         let read = read(&text).unwrap();
-        assert_eq!(read.cells[0].leakage[0], (first, 250.0));
+        assert_eq!((&read.cells[0].leakage[0].when, read.cells[0].leakage[0].value), (&first, 250.0));
     }
 
     #[test]
@@ -383,7 +383,7 @@ mod tests {
         let first = model.states[0].state.clone();
         model.states.push(result(&first, 270e-12));
         let read = read(&write(&library(&header, vec![model])).unwrap()).unwrap();
-        assert_eq!(read.cells[0].leakage[0], (first.when(), 260.0));
+        assert_eq!((&read.cells[0].leakage[0].when, read.cells[0].leakage[0].value), (&first.when(), 260.0));
         // (260 + 261 + 285 + 273 + 230 + 244 + 298 + 219) / 8 = 258.75
         assert_eq!(read.cells[0].cell_leakage_power, Some(258.75));
     }
@@ -412,7 +412,8 @@ mod tests {
             .zip(POWERS)
             .map(|(s, p)| (s.when(), p))
             .collect();
-        assert_eq!(cell.leakage, expected);
+        let leakage: Vec<(String, f64)> = cell.leakage.iter().map(|g| (g.when.clone(), g.value)).collect();
+        assert_eq!(leakage, expected);
     }
 
     #[test]
