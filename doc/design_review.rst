@@ -39,7 +39,8 @@ so and stands on signoff/pending.
      - OpenSTA takes a positive IQ literal in a `when` as always 1.
      - medium
      - The stored state is written last and negated (!IQ, !IQN).
-     - states.rs `when` tests; the written-Liberty check decodes every group.
+     - states.rs `when` tests; the written-Liberty check decodes every group and fails any
+       `when` other than the writer's form (check.rs only_the_writers_form_is_read).
    * - P5
      - Yosys abc with the kit's Liberty stops with "ABC failed with status B".
      - medium
@@ -50,8 +51,10 @@ so and stands on signoff/pending.
        DFFHQNx2 R state by 4.2 to 15.3% at 25 degC and by 17.7 to 78.4% at 90 degC (the planted
        fault's pair CLK = 1, D = 0: 15.2% and 78.4%, from `otis run` on otis.toml at c7738cc).
      - medium
-     - The written-Liberty check at 5% and a planted IQ/IQN fault.
-     - check.rs tests; the planted fault in signoff/otis.toml.
+     - The written-Liberty check at 5%, its identity test against the IQ partner's reference,
+       and a planted IQ/IQN fault.
+     - check.rs tests, among them exchanged_partners_fail_within_the_bound; the planted fault in
+       signoff/otis.toml.
    * - F1
      - The 90 degC library matched nom_temperature to the shipped 25 degC header.
      - high

@@ -1,47 +1,340 @@
-use crate::config::{CellSpec, Flavour};
-use crate::liberty::{self, ReadLibrary};
+use crate::conditions::{format_number, library_name, operating_conditions_name};
+use crate::config::{CellSpec, Flavour, Process};
+use crate::liberty::{self, LibertyHeader, ReadGroup, ReadLibrary};
+use crate::reference::{RESOLUTION, SETTLED};
 use crate::states::{self, State};
 use anyhow::{anyhow, bail, Context, Result};
+use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::Path;
 
 // LIMITS
 
-/// Bounds of the written-Liberty check, from [written_liberty] of checks/limits.toml.
+/// Sections of checks/limits.toml, in file order.
+pub const SECTIONS: [&str; 4] = ["held_out", "written_liberty", "kit_median", "report_power"];
+
+/// Checks whose part is not built yet, with the pending row that lists the part.
+pub const NOT_BUILT: [(&str, &str); 3] = [
+    ("held_out", "plan:temperature-grid"),
+    ("kit_median", "plan:kit-comparison"),
+    ("report_power", "plan:report-power"),
+];
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Limits {
+    pub held_out: HeldOutLimits,
+    pub written_liberty: WrittenLimits,
+    pub kit_median: KitMedianLimits,
+    pub report_power: ReportPowerLimits,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct HeldOutLimits {
+    pub worst_error_pct: f64,
+    pub floor_pa: f64,
+    pub temperatures_c: Vec<f64>, // at TT
+    pub points: Vec<HeldOutPoint>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct HeldOutPoint {
+    pub process: Process,
+    pub vdd: f64,
+    pub temperature_c: f64,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct WrittenLimits {
     pub worst_error_pct: f64,
     pub floor_pa: f64,
 }
 
-pub fn load_written_limits(path: &Path) -> Result<WrittenLimits> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read limits {}", path.display()))?;
-    parse_written_limits(&text).with_context(|| format!("in {}", path.display()))
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitMedianLimits {
+    pub specification_pct: f64,
+    pub class_bound_cap_pct: f64,
+    pub offset_study_cells: Vec<String>,
 }
 
-pub fn parse_written_limits(text: &str) -> Result<WrittenLimits> {
-    let table: toml::Table = toml::from_str(text)?;
-    let section = table
-        .get("written_liberty")
-        .and_then(|v| v.as_table())
-        .ok_or_else(|| anyhow!("no [written_liberty] section"))?;
-    let number = |key: &str| -> Result<f64> {
-        let value = section
-            .get(key)
-            .ok_or_else(|| anyhow!("[written_liberty] has no {key}"))?;
-        let number = value
-            .as_float()
-            .or_else(|| value.as_integer().map(|i| i as f64))
-            .ok_or_else(|| anyhow!("[written_liberty] {key} is not a number"))?;
-        if !(number.is_finite() && number > 0.0) {
-            bail!("[written_liberty] {key} must be a positive number");
-        }
-        Ok(number)
+#[derive(Clone, Debug, PartialEq)]
+pub struct ReportPowerLimits {
+    pub relative_error: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct LimitsFile {
+    held_out: HeldOutFile,
+    written_liberty: WrittenFile,
+    kit_median: KitMedianFile,
+    report_power: ReportPowerFile,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct HeldOutFile {
+    worst_error_pct: f64,
+    floor_pa: f64,
+    temperatures_c: Vec<f64>,
+    point: Vec<PointFile>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PointFile {
+    process: String,
+    vdd: f64,
+    temperature_c: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct WrittenFile {
+    worst_error_pct: f64,
+    floor_pa: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct KitMedianFile {
+    specification_pct: f64,
+    class_bound_cap_pct: f64,
+    offset_study_cells: Vec<String>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ReportPowerFile {
+    relative_error: f64,
+}
+
+fn positive(section: &str, key: &str, value: f64) -> Result<f64> {
+    if !(value.is_finite() && value > 0.0) {
+        bail!("[{section}] {key} is {value}; it must be a positive number");
+    }
+    Ok(value)
+}
+
+fn finite(section: &str, key: &str, value: f64) -> Result<f64> {
+    if !value.is_finite() {
+        bail!("[{section}] {key} is {value}; it must be a finite number");
+    }
+    Ok(value)
+}
+
+pub fn load_limits(path: &Path) -> Result<Limits> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read limits {}", path.display()))?;
+    parse_limits(&text).with_context(|| format!("in {}", path.display()))
+}
+
+pub fn parse_limits(text: &str) -> Result<Limits> {
+    let file: LimitsFile = toml::from_str(text)?;
+
+    // HELD OUT
+    let section = "held_out";
+    let held = file.held_out;
+    if held.temperatures_c.is_empty() {
+        bail!("[held_out] temperatures_c lists no temperature");
+    }
+    if held.point.is_empty() {
+        bail!("[held_out] has no [[held_out.point]]");
+    }
+    let mut points = Vec::new();
+    for point in &held.point {
+        points.push(HeldOutPoint {
+            process: Process::parse(&point.process.to_ascii_uppercase())
+                .with_context(|| format!("[[held_out.point]] process '{}'", point.process))?,
+            vdd: positive("held_out.point", "vdd", point.vdd)?,
+            temperature_c: finite("held_out.point", "temperature_c", point.temperature_c)?,
+        });
+    }
+    let held_out = HeldOutLimits {
+        worst_error_pct: positive(section, "worst_error_pct", held.worst_error_pct)?,
+        floor_pa: positive(section, "floor_pa", held.floor_pa)?,
+        temperatures_c: held
+            .temperatures_c
+            .iter()
+            .map(|t| finite(section, "temperatures_c", *t))
+            .collect::<Result<_>>()?,
+        points,
     };
-    Ok(WrittenLimits {
-        worst_error_pct: number("worst_error_pct")?,
-        floor_pa: number("floor_pa")?,
+
+    // WRITTEN LIBERTY
+    let section = "written_liberty";
+    let written_liberty = WrittenLimits {
+        worst_error_pct: positive(section, "worst_error_pct", file.written_liberty.worst_error_pct)?,
+        floor_pa: positive(section, "floor_pa", file.written_liberty.floor_pa)?,
+    };
+
+    // KIT MEDIAN
+    let section = "kit_median";
+    let median = file.kit_median;
+    let specification_pct = positive(section, "specification_pct", median.specification_pct)?;
+    let class_bound_cap_pct = positive(section, "class_bound_cap_pct", median.class_bound_cap_pct)?;
+    if class_bound_cap_pct > 2.0 * specification_pct {
+        bail!(
+            "[kit_median] class_bound_cap_pct {class_bound_cap_pct} is more than twice specification_pct {specification_pct}"
+        );
+    }
+    if median.offset_study_cells.is_empty() || median.offset_study_cells.iter().any(|c| c.trim().is_empty()) {
+        bail!("[kit_median] offset_study_cells must name at least one cell, and no empty name");
+    }
+    let kit_median = KitMedianLimits {
+        specification_pct,
+        class_bound_cap_pct,
+        offset_study_cells: median.offset_study_cells,
+    };
+
+    let report_power = ReportPowerLimits {
+        relative_error: positive("report_power", "relative_error", file.report_power.relative_error)?,
+    };
+    Ok(Limits {
+        held_out,
+        written_liberty,
+        kit_median,
+        report_power,
     })
+}
+
+// CONDITIONS OF THE RUN
+
+/// What a library of the run must carry: units and supply of the kit's shipped header, temperature
+/// of the corner in otis.toml. Nothing here is taken from the library under test.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RunConditions {
+    pub flavour: Flavour,
+    pub library: String,
+    pub operating_conditions: String,
+    pub units: BTreeMap<String, String>,
+    pub nom_voltage: f64, // voltage_unit
+    pub nom_process: f64,
+    pub temperature: f64, // degC
+    pub vdd: f64,         // V
+    pub power_scale: f64, // W per leakage_power_unit
+}
+
+impl RunConditions {
+    pub fn new(header: &LibertyHeader, flavour: Flavour, process: Process, temperature: f64) -> Result<Self> {
+        for key in liberty::UNIT_ATTRIBUTES {
+            header.unit(key)?;
+        }
+        let voltage_scale = liberty::unit_scale(header.unit("voltage_unit")?, "V")?;
+        let power_scale = liberty::unit_scale(header.unit("leakage_power_unit")?, "W")?;
+        let vdd = header.nom_voltage * voltage_scale;
+        if !(vdd.is_finite() && vdd > 0.0) {
+            bail!("nom_voltage {} of {} is not a positive voltage", header.nom_voltage, header.file.display());
+        }
+        if !temperature.is_finite() {
+            bail!("temperature {temperature} of the run is not a number");
+        }
+        Ok(RunConditions {
+            flavour,
+            library: library_name(flavour, process, vdd, temperature),
+            operating_conditions: operating_conditions_name(vdd, temperature),
+            units: header.units.clone(),
+            nom_voltage: header.nom_voltage,
+            nom_process: header.nom_process,
+            temperature,
+            vdd,
+            power_scale,
+        })
+    }
+}
+
+/// Half a unit in the sixth significant digit of the value, the most that the writer's printing
+/// can move it.
+pub fn print_precision(value: f64) -> f64 {
+    let magnitude = value.abs();
+    if magnitude == 0.0 || !magnitude.is_finite() {
+        return 0.0;
+    }
+    let mut exponent = magnitude.log10().floor() as i32;
+    if 10f64.powi(exponent + 1) <= magnitude {
+        exponent += 1;
+    }
+    0.5 * 10f64.powi(exponent - 5)
+}
+
+fn same_number(text: &str, expected: f64) -> bool {
+    match text.trim().parse::<f64>() {
+        Ok(value) => (value - expected).abs() <= print_precision(expected),
+        Err(_) => false,
+    }
+}
+
+fn differs(problems: &mut Vec<String>, what: &str, library: Option<&String>, run: &str) {
+    match library {
+        Some(value) => problems.push(format!("{what} is {value} in the library and {run} in the run")),
+        None => problems.push(format!("{what} is missing from the library; the run's is {run}")),
+    }
+}
+
+fn number_attribute(problems: &mut Vec<String>, what: &str, value: Option<&String>, expected: f64) {
+    if !value.is_some_and(|v| same_number(v, expected)) {
+        differs(problems, what, value, &format_number(expected));
+    }
+}
+
+/// Every way the header of the library departs from the run.
+pub fn header_problems(library: &ReadLibrary, run: &RunConditions) -> Vec<String> {
+    let mut problems = Vec::new();
+    if library.name != run.library {
+        problems.push(format!("library name is {} and the run's is {}", library.name, run.library));
+    }
+
+    // UNITS
+    for (key, expected) in &run.units {
+        let value = library.attributes.get(key);
+        if value.map(|v| v.trim()) != Some(expected.trim()) {
+            differs(&mut problems, key, value, expected);
+        }
+    }
+    for (key, value) in &library.attributes {
+        if key.ends_with("_unit") && !run.units.contains_key(key) {
+            problems.push(format!("{key} is {value} in the library and the run sets no such unit"));
+        }
+    }
+
+    // NOMINAL CONDITIONS
+    let attributes = &library.attributes;
+    number_attribute(&mut problems, "nom_voltage", attributes.get("nom_voltage"), run.nom_voltage);
+    number_attribute(&mut problems, "nom_temperature", attributes.get("nom_temperature"), run.temperature);
+    if let Some(process) = attributes.get("nom_process") {
+        number_attribute(&mut problems, "nom_process", Some(process), run.nom_process);
+    }
+    number_attribute(&mut problems, "voltage_map of VDD", library.voltage_map.get("VDD"), run.nom_voltage);
+    number_attribute(&mut problems, "voltage_map of VSS", library.voltage_map.get("VSS"), 0.0);
+
+    // OPERATING CONDITIONS
+    match library.operating_conditions.as_slice() {
+        [group] => {
+            if group.name != run.operating_conditions {
+                problems.push(format!(
+                    "operating_conditions is named {} in the library and {} in the run",
+                    group.name, run.operating_conditions
+                ));
+            }
+            for (key, expected) in [
+                ("process", run.nom_process),
+                ("temperature", run.temperature),
+                ("voltage", run.nom_voltage),
+            ] {
+                let what = format!("{key} of operating_conditions ({})", group.name);
+                number_attribute(&mut problems, &what, group.attributes.get(key), expected);
+            }
+        }
+        groups => problems.push(format!(
+            "the library has {} operating_conditions groups; the run's is one, {}",
+            groups.len(),
+            run.operating_conditions
+        )),
+    }
+    if let Some(name) = attributes.get("default_operating_conditions") {
+        if name != &run.operating_conditions {
+            differs(&mut problems, "default_operating_conditions", Some(name), &run.operating_conditions);
+        }
+    }
+    problems
 }
 
 // DECODING
@@ -52,45 +345,44 @@ pub struct WrittenState {
     pub cell: String,
     pub state: State,
     pub when: String,
-    /// W
-    pub written: f64,
+    pub written: f64, // W
 }
 
-/// Every leakage_power group of one library, each state of each cell exactly once.
+/// Every leakage_power group of one library, each state of each cell exactly once, and every way
+/// the library departs from the run or from the writer's form.
 #[derive(Clone, Debug, PartialEq)]
 pub struct DecodedLibrary {
     pub library: String,
-    /// nom_voltage in V, for the floor of the bound
-    pub vdd: f64,
+    pub vdd: f64, // V, the run's
     pub states: Vec<WrittenState>,
+    pub problems: Vec<String>,
 }
 
-fn scaled_attribute(library: &ReadLibrary, key: &str, symbol: &str) -> Result<f64> {
-    let text = library
-        .attributes
-        .get(key)
-        .ok_or_else(|| anyhow!("library {} has no {key}", library.name))?;
-    liberty::unit_scale(text, symbol).with_context(|| format!("{key} of library {}", library.name))
-}
-
-/// Decodes every `when` of the library. Each given cell must be in the library and no other, and
-/// each must carry every one of its states exactly once.
-pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], flavour: Flavour) -> Result<DecodedLibrary> {
-    let power_scale = scaled_attribute(library, "leakage_power_unit", "W")?;
-    let voltage_scale = scaled_attribute(library, "voltage_unit", "V")?;
-    let nominal = library
-        .attributes
-        .get("nom_voltage")
-        .ok_or_else(|| anyhow!("library {} has no nom_voltage", library.name))?;
-    let vdd = nominal
-        .parse::<f64>()
-        .map_err(|_| anyhow!("nom_voltage '{nominal}' of library {} is not a number", library.name))?
-        * voltage_scale;
-    if !(vdd.is_finite() && vdd > 0.0) {
-        bail!("nom_voltage of library {} is not a positive voltage", library.name);
+fn pg_pin_problems(cell: &liberty::ReadCell) -> Vec<String> {
+    let mut problems = Vec::new();
+    for (name, kind) in [("VDD", "primary_power"), ("VSS", "primary_ground")] {
+        let pin: Option<&ReadGroup> = cell.pg_pins.iter().find(|p| p.name == name);
+        let Some(pin) = pin else {
+            problems.push(format!("cell {} has no pg_pin ({name})", cell.name));
+            continue;
+        };
+        for (key, expected) in [("pg_type", kind), ("voltage_name", name)] {
+            let value = pin.attributes.get(key);
+            if value.map(String::as_str) != Some(expected) {
+                differs(&mut problems, &format!("{key} of pg_pin ({name}) of cell {}", cell.name), value, expected);
+            }
+        }
     }
+    problems
+}
 
-    let by_name: BTreeMap<String, &CellSpec> = specs.iter().map(|s| (s.full_name(flavour), *s)).collect();
+/// Decodes every `when` of the library with the run's units. Each given cell must be in the
+/// library and no other, and each must carry every one of its states exactly once; otherwise the
+/// library cannot be compared and an error is returned.
+pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], run: &RunConditions) -> Result<DecodedLibrary> {
+    let mut problems = header_problems(library, run);
+
+    let by_name: BTreeMap<String, &CellSpec> = specs.iter().map(|s| (s.full_name(run.flavour), *s)).collect();
     for name in by_name.keys() {
         if !library.cells.iter().any(|c| &c.name == name) {
             bail!("library {} has no cell {name}", library.name);
@@ -107,12 +399,14 @@ pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], flavour: Flavo
             )
         })?;
         let context = || format!("cell {} of library {}", cell.name, library.name);
+        problems.extend(pg_pin_problems(cell));
 
         let all = states::enumerate(spec).with_context(context)?;
         let mut seen: BTreeMap<State, &str> = BTreeMap::new();
-        for (when, value) in &cell.leakage {
+        for group in &cell.leakage {
+            let when = &group.when;
             let state = states::decode_when(spec, when)
-                .with_context(|| format!("when \"{when}\""))
+                .with_context(|| format!("when \"{when}\" on line {}", group.line))
                 .with_context(context)?;
             if !all.contains(&state) {
                 bail!(
@@ -128,11 +422,30 @@ pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], flavour: Flavo
                     state.label()
                 );
             }
+
+            // OpenSTA 3.1.0 takes a positive IQ as 1 and IQN as 0 (design review P4)
+            let form = state.when();
+            if *when != form {
+                problems.push(format!(
+                    "cell {} line {}: when \"{when}\" selects {} but is not the writer's form \"{form}\"; only that form, pins in cells.toml order and the stored state last as !IQ or !IQN, is read right by OpenSTA 3.1.0",
+                    cell.name,
+                    group.line,
+                    state.label()
+                ));
+            }
+            if group.related_pg_pin.as_deref() != Some("VDD") {
+                differs(
+                    &mut problems,
+                    &format!("related_pg_pin of \"{when}\" in cell {} (line {})", cell.name, group.line),
+                    group.related_pg_pin.as_ref(),
+                    "VDD",
+                );
+            }
             decoded.push(WrittenState {
                 cell: cell.name.clone(),
                 state,
                 when: when.clone(),
-                written: value * power_scale,
+                written: group.value * run.power_scale,
             });
         }
         for state in &all {
@@ -140,11 +453,40 @@ pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], flavour: Flavo
                 bail!("{}: no leakage_power group for state {}", context(), state.label());
             }
         }
+
+        // MEAN OF THE GROUPS
+        let values: Vec<f64> = cell.leakage.iter().map(|g| g.value).collect();
+        let mean = values.iter().sum::<f64>() / values.len() as f64;
+        match cell.cell_leakage_power {
+            None => problems.push(format!(
+                "cell {} has no cell_leakage_power; the mean of its groups is {}",
+                cell.name,
+                format_number(mean)
+            )),
+            Some(total) => {
+                // The printed groups move the mean by at most their mean print precision, and the
+                // writer rounded its own mean at that mean's sixth digit
+                let groups = values.iter().map(|v| print_precision(*v)).sum::<f64>() / values.len() as f64;
+                let allowed = groups + print_precision(mean.abs() + groups);
+                if (total - mean).abs() > allowed {
+                    problems.push(format!(
+                        "cell_leakage_power of cell {} is {} and the mean of its {} groups is {}, {:.3e} apart where printing allows {:.3e}",
+                        cell.name,
+                        format_number(total),
+                        values.len(),
+                        format_number(mean),
+                        (total - mean).abs(),
+                        allowed
+                    ));
+                }
+            }
+        }
     }
     Ok(DecodedLibrary {
         library: library.name.clone(),
-        vdd,
+        vdd: run.vdd,
         states: decoded,
+        problems,
     })
 }
 
@@ -155,14 +497,10 @@ pub struct StateError {
     pub cell: String,
     pub state: State,
     pub when: String,
-    /// W
-    pub written: f64,
-    /// W
-    pub reference: f64,
-    /// |written - reference|, W
-    pub error: f64,
-    /// max(worst_error_pct of the reference, floor_pa at vdd), W
-    pub allowed: f64,
+    pub written: f64,   // W
+    pub reference: f64, // W
+    pub error: f64,     // |written - reference|, W
+    pub allowed: f64,   // max(worst_error_pct of the reference, floor_pa at vdd), W
 }
 
 impl StateError {
@@ -174,6 +512,28 @@ impl StateError {
     pub fn passes(&self) -> bool {
         self.error <= self.allowed
     }
+
+    fn load(&self) -> f64 {
+        self.error / self.allowed
+    }
+}
+
+/// A written value that lies at least as near its IQ partner's reference as its own.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Mistaken {
+    pub cell: String,
+    pub state: State,
+    pub partner: State,
+    pub written: f64,   // W
+    pub reference: f64, // W, own
+    pub partner_reference: f64,
+}
+
+/// A reference can be off by the settling share of its value (SETTLED) and by the supply-current
+/// resolution at the supply (RESOLUTION times vdd), so two partners whose references lie closer
+/// than the sum of both cannot be told apart and are not judged.
+pub fn pair_resolution(first: f64, second: f64, vdd: f64) -> f64 {
+    2.0 * RESOLUTION * vdd + SETTLED * (first.abs() + second.abs())
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -184,17 +544,47 @@ pub struct WrittenReport {
     pub worst: StateError,
     /// Every state over its allowance, in library order.
     pub failures: Vec<StateError>,
+    pub judged: usize,     // partner pairs
+    pub not_judged: usize, // partner pairs within the resolution
+    /// The judged value nearest its partner's reference, as its distance to its own reference
+    /// over that to its partner's (1 or more fails).
+    pub closest: Option<Closest>,
+    pub mistaken: Vec<Mistaken>,
+    pub problems: Vec<String>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Closest {
+    pub cell: String,
+    pub state: State,
+    pub ratio: f64,
+}
+
+impl Closest {
+    fn describe(&self) -> String {
+        format!("{:.2}% at {} {}", 100.0 * self.ratio, self.cell, self.state.label())
+    }
+
+    fn nearer(&self, other: &Option<Closest>) -> bool {
+        match other {
+            Some(other) => {
+                self.ratio > other.ratio
+                    || (self.ratio == other.ratio && (&self.cell, &self.state) < (&other.cell, &other.state))
+            }
+            None => true,
+        }
+    }
 }
 
 impl WrittenReport {
     pub fn pass(&self) -> bool {
-        self.failures.is_empty()
+        self.failures.is_empty() && self.mistaken.is_empty() && self.problems.is_empty()
     }
 
     pub fn summary(&self) -> String {
         let worst = &self.worst;
         format!(
-            "written-liberty {} {}: {} states, worst {} {} ({}) written {:.4e} W against {:.4e} W, error {:.3}% of the reference, {:.3e} W of {:.3e} W allowed; {} over the bound",
+            "written-liberty {} {}: {} states, worst {} {} ({}) written {:.4e} W against {:.4e} W, error {:.3}% of the reference, {:.3e} W of {:.3e} W allowed; {} over the bound; identity {} partner pairs judged, {} not judged, {} nearer the partner{}; {} library faults",
             self.library,
             if self.pass() { "PASS" } else { "FAIL" },
             self.compared,
@@ -206,13 +596,56 @@ impl WrittenReport {
             100.0 * worst.share(),
             worst.error,
             worst.allowed,
-            self.failures.len()
+            self.failures.len(),
+            self.judged,
+            self.not_judged,
+            self.mistaken.len(),
+            closest_text(&self.closest),
+            self.problems.len()
         )
+    }
+
+    /// The summary, then a line for each failure.
+    pub fn lines(&self) -> Vec<String> {
+        let mut lines = vec![self.summary()];
+        for failure in &self.failures {
+            lines.push(format!(
+                "  over the bound: {} {} written {:.4e} W, reference {:.4e} W ({:.2}%)",
+                failure.cell,
+                failure.state.label(),
+                failure.written,
+                failure.reference,
+                100.0 * failure.share()
+            ));
+        }
+        for entry in &self.mistaken {
+            lines.push(format!(
+                "  nearer the partner: {} {} written {:.4e} W, own reference {:.4e} W, {} reference {:.4e} W",
+                entry.cell,
+                entry.state.label(),
+                entry.written,
+                entry.reference,
+                entry.partner.label(),
+                entry.partner_reference
+            ));
+        }
+        for problem in &self.problems {
+            lines.push(format!("  library fault: {problem}"));
+        }
+        lines
     }
 }
 
-/// Compares every decoded state with its reference power (W), keyed by cell and state.
-/// A state without a usable reference is an error, never a pass.
+fn closest_text(closest: &Option<Closest>) -> String {
+    match closest {
+        Some(closest) => format!(" (own over partner distance at most {})", closest.describe()),
+        None => String::new(),
+    }
+}
+
+/// Compares every decoded state with its reference power (W), keyed by cell and state, and each
+/// value with its IQ partner's reference. A state without a usable reference is an error, never a
+/// pass.
 pub fn compare_written(
     decoded: &DecodedLibrary,
     reference: &BTreeMap<(String, State), f64>,
@@ -252,11 +685,50 @@ pub fn compare_written(
         });
     }
 
+    // IDENTITY
+    let mut judged = 0;
+    let mut not_judged = 0;
+    let mut closest: Option<Closest> = None;
+    let mut mistaken = Vec::new();
+    for low in errors.iter().filter(|e| !e.state.iq) {
+        let Some(high) = errors
+            .iter()
+            .find(|e| e.cell == low.cell && e.state.iq && e.state.inputs == low.state.inputs)
+        else {
+            continue;
+        };
+        if (low.reference - high.reference).abs() <= pair_resolution(low.reference, high.reference, decoded.vdd) {
+            not_judged += 1;
+            continue;
+        }
+        judged += 1;
+        for (own, partner) in [(low, high), (high, low)] {
+            let candidate = Closest {
+                cell: own.cell.clone(),
+                state: own.state.clone(),
+                ratio: (own.written - own.reference).abs() / (own.written - partner.reference).abs(),
+            };
+            if candidate.nearer(&closest) {
+                closest = Some(candidate);
+            }
+            if (own.written - own.reference).abs() >= (own.written - partner.reference).abs() {
+                mistaken.push(Mistaken {
+                    cell: own.cell.clone(),
+                    state: own.state.clone(),
+                    partner: partner.state.clone(),
+                    written: own.written,
+                    reference: own.reference,
+                    partner_reference: partner.reference,
+                });
+            }
+        }
+    }
+
     let worst = errors
         .iter()
         .max_by(|a, b| {
-            (a.error / a.allowed)
-                .total_cmp(&(b.error / b.allowed))
+            a.load()
+                .total_cmp(&b.load())
                 .then_with(|| (&b.cell, &b.state).cmp(&(&a.cell, &a.state)))
         })
         .cloned()
@@ -267,23 +739,82 @@ pub fn compare_written(
         compared: decoded.states.len(),
         worst,
         failures,
+        judged,
+        not_judged,
+        closest,
+        mistaken,
+        problems: decoded.problems.clone(),
     })
+}
+
+/// The written-Liberty check over every library of the run.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct WrittenTotals {
+    pub libraries: usize,
+    pub failed: Vec<String>, // library names
+    pub states: usize,
+    pub worst: Option<(String, StateError)>,
+    pub judged: usize,
+    pub not_judged: usize,
+    pub closest: Option<Closest>,
+}
+
+impl WrittenTotals {
+    pub fn add(&mut self, report: &WrittenReport) {
+        self.libraries += 1;
+        if !report.pass() {
+            self.failed.push(report.library.clone());
+        }
+        self.states += report.compared;
+        self.judged += report.judged;
+        self.not_judged += report.not_judged;
+        if let Some(closest) = &report.closest {
+            if closest.nearer(&self.closest) {
+                self.closest = Some(closest.clone());
+            }
+        }
+        let larger = match &self.worst {
+            Some((_, worst)) => report.worst.load() > worst.load(),
+            None => true,
+        };
+        if larger {
+            self.worst = Some((report.library.clone(), report.worst.clone()));
+        }
+    }
+
+    /// A library that could not be read or decoded.
+    pub fn add_unread(&mut self, library: &str) {
+        self.libraries += 1;
+        self.failed.push(library.to_string());
+    }
+
+    pub fn pass(&self) -> bool {
+        self.libraries > 0 && self.failed.is_empty() && self.worst.is_some()
+    }
 }
 
 // PENDING LIST
 
-const ACCURACY_CHECKS: [&str; 3] = ["held_out", "written_liberty", "kit_median"];
-
-/// Reads signoff/pending and fails when a row names one of the accuracy checks, which may never
-/// stand open, or has no reason.
-pub fn check_pending(path: &Path) -> Result<usize> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read pending list {}", path.display()))?;
-    check_pending_text(&text).with_context(|| format!("in {}", path.display()))
+#[derive(Clone, Debug, PartialEq)]
+pub struct PendingRow {
+    pub line: usize,
+    pub key: String,
+    pub reason: String,
 }
 
-/// As check_pending, on the text; gives the number of rows.
-pub fn check_pending_text(text: &str) -> Result<usize> {
-    let mut rows = 0;
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pending {
+    pub rows: Vec<PendingRow>,
+}
+
+pub fn read_pending(path: &Path) -> Result<Pending> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read pending list {}", path.display()))?;
+    parse_pending(&text).with_context(|| format!("in {}", path.display()))
+}
+
+/// A row is a key and its reason; a row without a reason is an error.
+pub fn parse_pending(text: &str) -> Result<Pending> {
+    let mut rows = Vec::new();
     for (index, line) in text.lines().enumerate() {
         let trimmed = line.trim();
         if trimmed.is_empty() || trimmed.starts_with('#') {
@@ -296,23 +827,138 @@ pub fn check_pending_text(text: &str) -> Result<usize> {
         if reason.is_empty() {
             bail!("line {}: row {key} gives no reason", index + 1);
         }
-        let normal = key.to_ascii_lowercase().replace('-', "_");
-        if let Some(check) = ACCURACY_CHECKS.iter().find(|c| normal.contains(*c)) {
-            bail!(
-                "line {}: row {key} puts the accuracy check {check} on the pending list",
-                index + 1
-            );
-        }
-        rows += 1;
+        rows.push(PendingRow {
+            line: index + 1,
+            key: key.to_string(),
+            reason: reason.to_string(),
+        });
     }
-    Ok(rows)
+    Ok(Pending { rows })
+}
+
+impl Pending {
+    /// One message for each row that names an accuracy check, which may never stand open.
+    pub fn accuracy_rows(&self) -> Vec<String> {
+        self.rows
+            .iter()
+            .filter_map(|row| {
+                accuracy_id(&row.key).map(|id| format!("line {}: row {} names {id}", row.line, row.key))
+            })
+            .collect()
+    }
+
+    pub fn find(&self, key: &str) -> Option<&PendingRow> {
+        self.rows.iter().find(|row| row.key == key)
+    }
+}
+
+/// The accuracy check that a pending key (NAME:CHECK or NAME:CHECK:ITEM) names, if any: one of
+/// the project's own, the sign-off's `reference`, or the delay and slew items of its `arcs`.
+pub fn accuracy_id(key: &str) -> Option<String> {
+    for part in key.split(':') {
+        let normal: String = part
+            .to_ascii_lowercase()
+            .chars()
+            .filter(|c| *c != '-' && *c != '_')
+            .collect();
+        let own = match normal.as_str() {
+            "heldout" => "held_out",
+            "writtenliberty" => "written_liberty",
+            "kitmedian" => "kit_median",
+            _ => continue,
+        };
+        return Some(format!("the project's accuracy check {own}"));
+    }
+
+    let mut parts = key.splitn(3, ':');
+    let _name = parts.next();
+    let check = parts.next()?.to_ascii_lowercase();
+    let item = parts.next().map(str::to_ascii_lowercase);
+    if check.contains('*') {
+        return Some(format!("every sign-off check ({check}), reference and arcs among them"));
+    }
+    if check == "reference" {
+        return Some("the sign-off accuracy check reference".to_string());
+    }
+    if check == "arcs" {
+        match item {
+            None => return Some("the sign-off check arcs with its delay and slew items".to_string()),
+            Some(item) if item.contains('*') || item.contains("/delay") || item.contains("/slew") => {
+                return Some(format!("sign-off arcs item {item}, which can be a delay or slew item"))
+            }
+            Some(_) => {}
+        }
+    }
+    None
+}
+
+// STATUS OF EACH SECTION
+
+/// One line for each section of checks/limits.toml, and whether it passes.
+pub fn section_status(pending: &Pending, pending_name: &str, written: &WrittenTotals, limits: &Limits) -> Vec<(String, bool)> {
+    let mut lines = Vec::new();
+    for section in SECTIONS {
+        if let Some((_, row)) = NOT_BUILT.iter().find(|(name, _)| *name == section) {
+            match pending.find(row) {
+                Some(found) => lines.push((
+                    format!(
+                        "limits [{section}] not built yet: open as {row} (line {} of {pending_name})",
+                        found.line
+                    ),
+                    true,
+                )),
+                None => lines.push((
+                    format!("limits [{section}] FAIL: not built yet, and {pending_name} has no row {row}"),
+                    false,
+                )),
+            }
+            continue;
+        }
+        let bound = &limits.written_liberty;
+        let line = match &written.worst {
+            Some((library, worst)) if written.pass() => format!(
+                "limits [{section}] PASS: worst error {:.3}% of the reference ({library} {} {}), bound {}% or {} pA; {} states in {} libraries; {} partner pairs judged, {} not judged{}",
+                100.0 * worst.share(),
+                worst.cell,
+                worst.state.label(),
+                bound.worst_error_pct,
+                bound.floor_pa,
+                written.states,
+                written.libraries,
+                written.judged,
+                written.not_judged,
+                closest_text(&written.closest)
+            ),
+            Some((library, worst)) => format!(
+                "limits [{section}] FAIL: {} of {} libraries failed ({}); worst error {:.3}% of the reference ({library} {} {}), bound {}% or {} pA",
+                written.failed.len(),
+                written.libraries,
+                written.failed.join(", "),
+                100.0 * worst.share(),
+                worst.cell,
+                worst.state.label(),
+                bound.worst_error_pct,
+                bound.floor_pa
+            ),
+            None if written.libraries > 0 => format!(
+                "limits [{section}] FAIL: no library of {} could be compared ({})",
+                written.libraries,
+                written.failed.join(", ")
+            ),
+            None => format!("limits [{section}] FAIL: no library was checked"),
+        };
+        lines.push((line, written.pass()));
+    }
+    lines
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::config::Cells;
-    use crate::liberty::ReadCell;
+    use crate::liberty::header::tests::header;
+    use crate::liberty::{CellModel, LibraryModel};
+    use crate::solver::StateResult;
 
     fn project(path: &str) -> std::path::PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
@@ -333,25 +979,60 @@ mod tests {
         }
     }
 
-    /// A read library of DFFHQNx2 (R) with the given values in pW, in enumeration order.
-    fn library(spec: &CellSpec, written: &[f64]) -> ReadLibrary {
+    fn run() -> RunConditions {
+        RunConditions::new(&header(), Flavour::R, Process::TT, 25.0).unwrap()
+    }
+
+    fn message(result: Result<impl std::fmt::Debug>) -> String {
+        format!("{:#}", result.unwrap_err())
+    }
+
+    /// The writer's text for DFFHQNx2 (R, TT, 0.7 V, 25 degC) with the given values in pW, in
+    /// enumeration order.
+    fn written_text(spec: &CellSpec, powers: &[f64]) -> String {
         let order = states::enumerate(spec).unwrap();
-        assert_eq!(order.len(), written.len());
-        let attributes = [
-            ("leakage_power_unit", "1pW"),
-            ("voltage_unit", "1V"),
-            ("nom_voltage", "0.7"),
-        ];
-        ReadLibrary {
-            name: "otis_seq_R_tt_0p70v_25c".into(),
-            attributes: attributes.iter().map(|(k, v)| (k.to_string(), v.to_string())).collect(),
-            voltage_map: BTreeMap::new(),
-            cells: vec![ReadCell {
-                name: spec.full_name(Flavour::R),
-                cell_leakage_power: None,
-                leakage: order.iter().zip(written).map(|(s, v)| (s.when(), *v)).collect(),
+        assert_eq!(order.len(), powers.len());
+        let header = header();
+        let results = order
+            .iter()
+            .zip(powers)
+            .map(|(state, power)| StateResult {
+                state: state.clone(),
+                supply_current: 0.0,
+                input_currents: BTreeMap::new(),
+                power: power * 1e-12,
+                voltages: BTreeMap::new(),
+                newton_iterations: 0,
+                transient_steps: 0,
+            })
+            .collect();
+        let model = LibraryModel {
+            flavour: Flavour::R,
+            process: Process::TT,
+            temperature: 25.0,
+            vdd: 0.7,
+            header: &header,
+            cells: vec![CellModel {
+                spec,
+                full_name: spec.full_name(Flavour::R),
+                area: 0.30618,
+                capacitance: [("CLK".to_string(), 0.5e-15), ("D".to_string(), 0.6e-15)].into(),
+                states: results,
             }],
+        };
+        liberty::write(&model).unwrap()
+    }
+
+    /// A read library of DFFHQNx2 (R) with exactly the given values in pW, in enumeration order,
+    /// and cell_leakage_power their mean.
+    fn library(spec: &CellSpec, written: &[f64]) -> ReadLibrary {
+        let mut read = liberty::read(&written_text(spec, &FLAT)).unwrap();
+        let cell = &mut read.cells[0];
+        for (group, value) in cell.leakage.iter_mut().zip(written) {
+            group.value = *value;
         }
+        cell.cell_leakage_power = Some(written.iter().sum::<f64>() / written.len() as f64);
+        read
     }
 
     fn references(spec: &CellSpec, picowatts: &[f64]) -> BTreeMap<(String, State), f64> {
@@ -363,34 +1044,287 @@ mod tests {
             .collect()
     }
 
-    fn compare(spec: &CellSpec, written: &[f64], reference: &[f64]) -> WrittenReport {
-        let decoded = decode_library(&library(spec, written), &[spec], Flavour::R).unwrap();
-        compare_written(&decoded, &references(spec, reference), &limits()).unwrap()
+    fn decode(read: &ReadLibrary, spec: &CellSpec) -> DecodedLibrary {
+        decode_library(read, &[spec], &run()).unwrap()
     }
 
-    fn message(result: Result<impl std::fmt::Debug>) -> String {
-        format!("{:#}", result.unwrap_err())
+    fn compare_read(spec: &CellSpec, read: &ReadLibrary, reference: &[f64]) -> WrittenReport {
+        compare_written(&decode(read, spec), &references(spec, reference), &limits()).unwrap()
+    }
+
+    fn compare(spec: &CellSpec, written: &[f64], reference: &[f64]) -> WrittenReport {
+        compare_read(spec, &library(spec, written), reference)
+    }
+
+    /// Problems of the writer's text after one edit.
+    fn edited(spec: &CellSpec, from: &str, to: &str) -> Vec<String> {
+        let text = written_text(spec, &TT_25);
+        assert!(text.contains(from), "{from}");
+        let read = liberty::read(&text.replacen(from, to, 1)).unwrap();
+        decode(&read, spec).problems
     }
 
     const FLAT: [f64; 8] = [1000.0; 8];
 
+    // DFFHQNx2 R as written at TT 25 degC, pW
+    const TT_25: [f64; 8] = [198.555, 228.922, 223.879, 214.814, 182.488, 210.15, 187.0, 190.0];
+
+    // LIMITS
+
+    const LIMITS: &str = include_str!("../checks/limits.toml");
+
     #[test]
     fn project_limits() {
-        let limits = load_written_limits(&project("checks/limits.toml")).unwrap();
+        let limits = load_limits(&project("checks/limits.toml")).unwrap();
         assert_eq!(
-            limits,
+            limits.written_liberty,
             WrittenLimits {
                 worst_error_pct: 5.0,
                 floor_pa: 1.0
             }
         );
-        assert!(message(parse_written_limits("[written_liberty]\nworst_error_pct = 5.0\n")).contains("floor_pa"));
-        assert!(message(parse_written_limits(
-            "[held_out]\nworst_error_pct = 5.0\nfloor_pa = 1.0\n"
-        ))
-        .contains("written_liberty"));
-        assert!(load_written_limits(&project("checks/absent.toml")).is_err());
+        assert_eq!(limits.held_out.temperatures_c, vec![40.0, 70.0]);
+        assert_eq!(
+            limits.held_out.points,
+            vec![
+                HeldOutPoint {
+                    process: Process::FF,
+                    vdd: 0.77,
+                    temperature_c: 0.0
+                },
+                HeldOutPoint {
+                    process: Process::SS,
+                    vdd: 0.63,
+                    temperature_c: 100.0
+                },
+            ]
+        );
+        assert_eq!(limits.kit_median.class_bound_cap_pct, 50.0);
+        assert_eq!(limits.kit_median.offset_study_cells, vec!["INVx1".to_string()]);
+        assert_eq!(limits.report_power.relative_error, 1e-3);
+        assert!(load_limits(&project("checks/absent.toml")).is_err());
     }
+
+    fn limits_fail(from: &str, to: &str, expected: &[&str]) {
+        assert!(LIMITS.contains(from), "{from}");
+        let text = message(parse_limits(&LIMITS.replacen(from, to, 1)));
+        for part in expected {
+            assert!(text.contains(part), "'{text}' lacks '{part}'");
+        }
+    }
+
+    #[test]
+    fn missing_section_fails() {
+        limits_fail("[kit_median]", "[kit_medians]", &["kit_median"]);
+        limits_fail("[report_power]\nrelative_error = 1.0e-3\n", "", &["report_power"]);
+        limits_fail("[[held_out.point]]\nprocess = \"ff\"", "[[held_out.points]]\nprocess = \"ff\"", &["points"]);
+    }
+
+    #[test]
+    fn unknown_or_missing_key_fails() {
+        limits_fail("floor_pa = 1.0\n\n[kit_median]", "floor_pa = 1.0\nfloor_fa = 1.0\n\n[kit_median]", &["floor_fa"]);
+        limits_fail("worst_error_pct = 5.0\nfloor_pa = 1.0\ntemperatures", "worst_error_pct = 5.0\ntemperatures", &["floor_pa"]);
+        limits_fail("vdd = 0.63\n", "", &["vdd"]);
+        limits_fail("process = \"ss\"", "process = \"nokit\"", &["nokit"]);
+    }
+
+    #[test]
+    fn garbled_number_fails() {
+        limits_fail("relative_error = 1.0e-3", "relative_error = \"1.0e-3\"", &["relative_error"]);
+        limits_fail("relative_error = 1.0e-3", "relative_error = 0.0", &["relative_error", "positive"]);
+        limits_fail("floor_pa = 1.0\n\n[kit_median]", "floor_pa = -1.0\n\n[kit_median]", &["[written_liberty] floor_pa", "positive"]);
+        limits_fail("vdd = 0.77", "vdd = nan", &["vdd"]);
+        limits_fail("temperature_c = 100.0", "temperature_c = inf", &["temperature_c", "finite"]);
+        limits_fail("temperatures_c = [40.0, 70.0]", "temperatures_c = []", &["temperatures_c"]);
+        limits_fail("class_bound_cap_pct = 50.0", "class_bound_cap_pct = 50.1", &["twice"]);
+        limits_fail("offset_study_cells = [\"INVx1\"]", "offset_study_cells = []", &["offset_study_cells"]);
+        // 0 degC is a held-out temperature of its own
+        assert!(parse_limits(LIMITS).unwrap().held_out.points[0].temperature_c == 0.0);
+        assert!(parse_limits(&LIMITS.replacen("class_bound_cap_pct = 50.0", "class_bound_cap_pct = 50", 1)).is_ok());
+    }
+
+    // CONDITIONS OF THE RUN
+
+    #[test]
+    fn written_library_matches_the_run() {
+        let spec = dff();
+        let read = liberty::read(&written_text(&spec, &TT_25)).unwrap();
+        let decoded = decode(&read, &spec);
+        assert_eq!(decoded.problems, Vec::<String>::new());
+        assert_eq!(decoded.vdd, 0.7);
+        assert_eq!(decoded.states[0].written, 198.555e-12);
+    }
+
+    fn one_problem(problems: Vec<String>, expected: &[&str]) {
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        for part in expected {
+            assert!(problems[0].contains(part), "'{}' lacks '{part}'", problems[0]);
+        }
+    }
+
+    #[test]
+    fn supply_of_the_library_is_not_taken() {
+        // A raised state with nom_voltage 70 once passed against a floor of 1 pA at 70 V
+        let spec = dff();
+        let text = written_text(&spec, &TT_25)
+            .replace("nom_voltage : 0.7;", "nom_voltage : 70;")
+            .replace("value : 198.555;", "value : 250;");
+        let read = liberty::read(&text).unwrap();
+        let decoded = decode(&read, &spec);
+        assert_eq!(decoded.problems.len(), 2, "{:?}", decoded.problems);
+        assert_eq!(decoded.problems[0], "nom_voltage is 70 in the library and 0.7 in the run");
+        assert!(decoded.problems[1].starts_with("cell_leakage_power of cell DFFHQNx2_ASAP7_75t_R is 204.476"));
+        let report = compare_written(&decoded, &references(&spec, &TT_25), &limits()).unwrap();
+        assert!(!report.pass());
+        assert_eq!(report.failures.len(), 1);
+        assert!((report.worst.allowed - 0.05 * 198.555e-12).abs() < 1e-24);
+        assert!(report.lines().iter().any(|l| l.contains("library fault: nom_voltage")));
+    }
+
+    #[test]
+    fn header_departures_fail() {
+        let spec = dff();
+        one_problem(
+            edited(&spec, "nom_temperature : 25;", "nom_temperature : 90;"),
+            &["nom_temperature is 90 in the library and 25 in the run"],
+        );
+        one_problem(edited(&spec, "  nom_temperature : 25;\n", ""), &["nom_temperature is missing"]);
+        one_problem(
+            edited(&spec, "leakage_power_unit : \"1pW\";", "leakage_power_unit : \"1nW\";"),
+            &["leakage_power_unit is 1nW in the library and 1pW in the run"],
+        );
+        one_problem(
+            edited(&spec, "capacitive_load_unit (1,ff);", "capacitive_load_unit (1,pf);"),
+            &["capacitive_load_unit is 1,pf", "1,ff in the run"],
+        );
+        one_problem(edited(&spec, "  time_unit : \"1ps\";\n", ""), &["time_unit is missing"]);
+        one_problem(
+            edited(&spec, "  time_unit", "  energy_unit : \"1fJ\";\n  time_unit"),
+            &["energy_unit", "sets no such unit"],
+        );
+        one_problem(
+            edited(&spec, "    temperature : 25;", "    temperature : 90;"),
+            &["temperature of operating_conditions (PVT_0P7V_25C) is 90 in the library and 25 in the run"],
+        );
+        one_problem(
+            edited(&spec, "    voltage : 0.7;", "    voltage : 0.77;"),
+            &["voltage of operating_conditions", "0.77"],
+        );
+        one_problem(
+            edited(&spec, "    process : 1;", "    process : 2;"),
+            &["process of operating_conditions"],
+        );
+        one_problem(edited(&spec, "nom_process : 1;", "nom_process : 3;"), &["nom_process is 3"]);
+        assert!(edited(&spec, "  nom_process : 1;\n", "").is_empty());
+        one_problem(
+            edited(&spec, "default_operating_conditions : PVT_0P7V_25C;", "default_operating_conditions : PVT_0P7V_90C;"),
+            &["default_operating_conditions is PVT_0P7V_90C"],
+        );
+        assert!(edited(&spec, "  default_operating_conditions : PVT_0P7V_25C;\n", "").is_empty());
+        one_problem(edited(&spec, "voltage_map (VDD, 0.7);", "voltage_map (VDD, 0.8);"), &["voltage_map of VDD is 0.8"]);
+
+        // Renamed, the group no longer matches the run and neither does the default
+        one_problem(
+            edited(&spec, "operating_conditions (PVT_0P7V_25C)", "operating_conditions (PVT_0P7V_90C)"),
+            &["named PVT_0P7V_90C in the library and PVT_0P7V_25C in the run"],
+        );
+        let problems = edited(&spec, "  operating_conditions (PVT_0P7V_25C) {\n    process : 1;\n    temperature : 25;\n    voltage : 0.7;\n  }\n", "");
+        assert!(problems.iter().any(|p| p.contains("0 operating_conditions groups")), "{problems:?}");
+        let problems = edited(&spec, "library (otis_seq_R_tt_0p70v_25c)", "library (otis_seq_R_tt_0p70v_90c)");
+        one_problem(problems, &["library name is otis_seq_R_tt_0p70v_90c"]);
+    }
+
+    #[test]
+    fn values_are_decoded_in_the_run_units() {
+        // A library in nW is read in the kit's pW and fails on its unit and on every value
+        let spec = dff();
+        let text = written_text(&spec, &TT_25).replace("leakage_power_unit : \"1pW\";", "leakage_power_unit : \"1nW\";");
+        let report = compare_read(&spec, &liberty::read(&text).unwrap(), &TT_25.map(|p| p * 1000.0));
+        assert_eq!(report.failures.len(), 8);
+        assert_eq!(report.problems.len(), 1);
+    }
+
+    #[test]
+    fn print_precision_of_six_digits() {
+        for (value, precision) in [(198.555, 5e-4), (1000.0, 5e-3), (999.999, 5e-4), (0.7, 5e-7), (-40.0, 5e-5), (1e6, 5.0)] {
+            assert!((print_precision(value) / precision - 1.0).abs() < 1e-12, "{value}");
+        }
+        assert_eq!(print_precision(0.0), 0.0);
+        assert!(same_number("0.7", 0.7) && !same_number("0.7000006", 0.7) && same_number("0.7000004", 0.7));
+        assert!(!same_number("seven", 0.7));
+    }
+
+    // CELL AND GROUPS
+
+    #[test]
+    fn cell_leakage_power_is_the_mean() {
+        let spec = dff();
+        one_problem(
+            edited(&spec, "cell_leakage_power : 204.476;", "cell_leakage_power : 1000000;"),
+            &["cell_leakage_power of cell DFFHQNx2_ASAP7_75t_R is 1e6", "mean of its 8 groups is 204.476"],
+        );
+        one_problem(edited(&spec, "    cell_leakage_power : 204.476;\n", ""), &["no cell_leakage_power"]);
+
+        // Eight groups of 1000 pW allow 0.005 for the mean and 0.005 for the groups
+        let mut read = library(&spec, &FLAT);
+        read.cells[0].cell_leakage_power = Some(1000.0099);
+        assert!(decode(&read, &spec).problems.is_empty());
+        read.cells[0].cell_leakage_power = Some(1000.0101);
+        one_problem(decode(&read, &spec).problems, &["cell_leakage_power"]);
+        read.cells[0].cell_leakage_power = Some(999.9901);
+        assert!(decode(&read, &spec).problems.is_empty());
+        read.cells[0].cell_leakage_power = Some(999.9899);
+        one_problem(decode(&read, &spec).problems, &["cell_leakage_power"]);
+    }
+
+    #[test]
+    fn printed_mean_of_the_writer_passes() {
+        // Means that round across a power of ten, and values over nine decades
+        let spec = dff();
+        let mut cases = vec![[99.99996; 8], [99.99994, 99.99994, 99.99994, 99.99994, 99.99996, 99.99996, 99.99996, 99.99996]];
+        for exponent in -4..6 {
+            let scale = 10f64.powi(exponent);
+            cases.push(TT_25.map(|v| v * scale * 1.000_003_7));
+            cases.push([9.999_996, 9.999_994, 1.0, 3.333_333_3, 7.777_777, 9.999_999, 5.0, 2.5].map(|v| v * scale));
+        }
+        for powers in cases {
+            let read = liberty::read(&written_text(&spec, &powers)).unwrap();
+            let problems = decode(&read, &spec).problems;
+            assert!(problems.is_empty(), "{powers:?}: {problems:?}");
+        }
+    }
+
+    #[test]
+    fn related_pg_pin_is_vdd() {
+        let spec = dff();
+        let problems = edited(&spec, "related_pg_pin : VDD;", "related_pg_pin : VSS;");
+        one_problem(problems, &["related_pg_pin of \"!CLK & !D & !IQ\"", "is VSS in the library and VDD in the run"]);
+        let problems = edited(&spec, "      related_pg_pin : VDD;\n", "");
+        one_problem(problems, &["related_pg_pin", "missing"]);
+        let problems = edited(&spec, "pg_type : primary_power;", "pg_type : primary_ground;");
+        one_problem(problems, &["pg_type of pg_pin (VDD)", "primary_ground"]);
+        let problems = edited(&spec, "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n", "");
+        one_problem(problems, &["no pg_pin (VSS)"]);
+    }
+
+    #[test]
+    fn only_the_writers_form_is_read() {
+        let spec = dff();
+        // The positive literal that OpenSTA 3.1.0 reads as always 1
+        let problems = edited(&spec, "when : \"CLK & !D & !IQN\";", "when : \"CLK & !D & IQ\";");
+        one_problem(
+            problems,
+            &["\"CLK & !D & IQ\" selects CLK1_D0_IQ1", "writer's form \"CLK & !D & !IQN\"", "OpenSTA 3.1.0"],
+        );
+        for other in ["CLK & !D & !IQN & CLK", "!D & CLK & !IQN", "CLK & !D & !QN", "CLK&!D&!IQN", "CLK & !D & !(IQN)"] {
+            let problems = edited(&spec, "when : \"CLK & !D & !IQN\";", &format!("when : \"{other}\";"));
+            one_problem(problems, &["writer's form"]);
+        }
+        let problems = edited(&spec, "when : \"CLK & !D & !IQ\";", "when : \"CLK & !D & IQN\";");
+        one_problem(problems, &["selects CLK1_D0_IQ0", "\"CLK & !D & !IQ\""]);
+    }
+
+    // VALUES
 
     #[test]
     fn percentage_bound() {
@@ -420,7 +1354,7 @@ mod tests {
 
     #[test]
     fn floor_bound() {
-        // 5% of 10 pW is 0.5 pW; the floor of 1 pA at 0.7 V is 0.7 pW
+        // 5% of 10 pW is 0.5 pW; the floor of 1 pA at the run's 0.7 V is 0.7 pW
         let spec = dff();
         let mut reference = FLAT;
         reference[5] = 10.0;
@@ -438,55 +1372,23 @@ mod tests {
     fn worst_in_either_order() {
         let spec = dff();
         let order = states::enumerate(&spec).unwrap();
-        let mut written = FLAT;
-        written[1] = 1030.0;
-        written[6] = 1020.0;
-        let references = references(&spec, &FLAT);
-
-        let mut read = library(&spec, &written);
-        let forward = compare_written(
-            &decode_library(&read, &[&spec], Flavour::R).unwrap(),
-            &references,
-            &limits(),
-        )
-        .unwrap();
-        read.cells[0].leakage.reverse();
-        let backward = compare_written(
-            &decode_library(&read, &[&spec], Flavour::R).unwrap(),
-            &references,
-            &limits(),
-        )
-        .unwrap();
-        assert_eq!(forward.worst.state, order[1]);
-        assert_eq!(backward.worst.state, order[1]);
-
-        // The same two errors on the other states
-        written[1] = 1020.0;
-        written[6] = 1030.0;
-        let mut read = library(&spec, &written);
-        let forward = compare_written(
-            &decode_library(&read, &[&spec], Flavour::R).unwrap(),
-            &references,
-            &limits(),
-        )
-        .unwrap();
-        read.cells[0].leakage.reverse();
-        let backward = compare_written(
-            &decode_library(&read, &[&spec], Flavour::R).unwrap(),
-            &references,
-            &limits(),
-        )
-        .unwrap();
-        assert_eq!(forward.worst.state, order[6]);
-        assert_eq!(backward.worst.state, order[6]);
+        for (first, second, worst) in [(1, 6, 1), (6, 1, 6)] {
+            let mut written = FLAT;
+            written[first] = 1030.0;
+            written[second] = 1020.0;
+            let mut read = library(&spec, &written);
+            assert_eq!(compare_read(&spec, &read, &FLAT).worst.state, order[worst]);
+            read.cells[0].leakage.reverse();
+            assert_eq!(compare_read(&spec, &read, &FLAT).worst.state, order[worst]);
+        }
     }
 
     #[test]
     fn garbled_when_fails() {
         let spec = dff();
         let mut read = library(&spec, &FLAT);
-        read.cells[0].leakage[4].0 = "CLK & & D".into();
-        let text = message(decode_library(&read, &[&spec], Flavour::R));
+        read.cells[0].leakage[4].when = "CLK & & D".into();
+        let text = message(decode_library(&read, &[&spec], &run()));
         assert!(
             text.contains("CLK & & D") && text.contains("DFFHQNx2_ASAP7_75t_R"),
             "{text}"
@@ -496,7 +1398,7 @@ mod tests {
     #[test]
     fn missing_reference_fails() {
         let spec = dff();
-        let decoded = decode_library(&library(&spec, &FLAT), &[&spec], Flavour::R).unwrap();
+        let decoded = decode(&library(&spec, &FLAT), &spec);
         let mut references = references(&spec, &FLAT);
         let lost = states::enumerate(&spec).unwrap()[3].clone();
         references.remove(&(spec.full_name(Flavour::R), lost.clone()));
@@ -514,13 +1416,13 @@ mod tests {
         let order = states::enumerate(&spec).unwrap();
 
         let mut read = library(&spec, &FLAT);
-        read.cells[0].leakage[1].0 = read.cells[0].leakage[0].0.clone();
-        let text = message(decode_library(&read, &[&spec], Flavour::R));
+        read.cells[0].leakage[1].when = read.cells[0].leakage[0].when.clone();
+        let text = message(decode_library(&read, &[&spec], &run()));
         assert!(text.contains("both select"), "{text}");
 
         let mut read = library(&spec, &FLAT);
         read.cells[0].leakage.remove(3);
-        let text = message(decode_library(&read, &[&spec], Flavour::R));
+        let text = message(decode_library(&read, &[&spec], &run()));
         assert!(
             text.contains("no leakage_power group") && text.contains(&order[3].label()),
             "{text}"
@@ -530,99 +1432,334 @@ mod tests {
     #[test]
     fn library_mismatch_fails() {
         let spec = dff();
-        let mut read = library(&spec, &FLAT);
-        read.attributes.remove("leakage_power_unit");
-        assert!(message(decode_library(&read, &[&spec], Flavour::R)).contains("leakage_power_unit"));
-
         let read = library(&spec, &FLAT);
-        assert!(message(decode_library(&read, &[&spec], Flavour::L)).contains("DFFHQNx2_ASAP7_75t_L"));
-        assert!(message(decode_library(&read, &[], Flavour::R)).contains("not one of the checked cells"));
+        let other = RunConditions::new(&header(), Flavour::L, Process::TT, 25.0).unwrap();
+        assert!(message(decode_library(&read, &[&spec], &other)).contains("DFFHQNx2_ASAP7_75t_L"));
+        assert!(message(decode_library(&read, &[], &run())).contains("not one of the checked cells"));
 
         let mut empty = library(&spec, &FLAT);
         empty.cells.clear();
-        let decoded = decode_library(&empty, &[], Flavour::R).unwrap();
+        let decoded = decode_library(&empty, &[], &run()).unwrap();
         assert!(compare_written(&decoded, &BTreeMap::new(), &limits()).is_err());
+
+        let mut kit = header();
+        kit.units.remove("voltage_unit");
+        assert!(message(RunConditions::new(&kit, Flavour::R, Process::TT, 25.0)).contains("voltage_unit"));
+        assert!(RunConditions::new(&header(), Flavour::R, Process::TT, f64::NAN).is_err());
+    }
+
+    // IDENTITY
+
+    /// TT_25 with the groups of two states exchanged.
+    fn exchanged(first: usize, second: usize) -> [f64; 8] {
+        let mut values = TT_25;
+        values.swap(first, second);
+        values
     }
 
     #[test]
-    fn pending_rows() {
-        let ordinary = "# open items\n\notis:DFFLQNx1_ASAP7_75t_R/tt_25/present  not built yet\notis:kit:offset    tool: the class bound is the project's own\n";
-        assert_eq!(check_pending_text(ordinary).unwrap(), 2);
+    fn exchanged_partners_fail_within_the_bound() {
+        // !CLK & D & !IQ (223.879 pW) and !CLK & D & !IQN (214.814 pW) lie 4.2% apart
+        let spec = dff();
+        let order = states::enumerate(&spec).unwrap();
+        let report = compare(&spec, &exchanged(2, 3), &TT_25);
+        assert!(report.failures.is_empty(), "{}", report.summary());
+        assert!((report.worst.share() - 0.0422).abs() < 1e-3);
+        assert!(!report.pass());
+        assert_eq!((report.judged, report.not_judged), (4, 0));
+        assert_eq!(report.mistaken.len(), 2);
+        assert_eq!(report.mistaken[0].state, order[2]);
+        assert_eq!(report.mistaken[0].partner, order[3]);
+        assert_eq!(report.mistaken[1].state, order[3]);
+        assert!(report.lines()[1].contains("nearer the partner: DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0"));
 
-        for key in [
-            "otis:held_out",
-            "otis:Held-Out:DFFHQNx2",
-            "written_liberty",
-            "otis:WRITTEN-LIBERTY:tt_90",
-            "otis:kit_median",
-            "Kit-Median",
-        ] {
-            let text = message(check_pending_text(&format!(
-                "{ordinary}{key}   waiting for the reference runs\n"
-            )));
-            assert!(text.contains("line 5") && text.contains(key), "{text}");
+        // The other way round: the IQ = 1 state holds the larger reference
+        let mut reference = TT_25;
+        reference.swap(2, 3);
+        let report = compare(&spec, &TT_25, &reference);
+        assert!(report.failures.is_empty() && report.mistaken.len() == 2);
+        assert_eq!(report.mistaken[0].state, order[2]);
+
+        // The exchange written back in its own order passes
+        let report = compare(&spec, &TT_25, &TT_25);
+        assert!(report.pass(), "{}", report.summary());
+        assert_eq!((report.judged, report.not_judged), (4, 0));
+    }
+
+    #[test]
+    fn exchange_by_when_in_both_orders() {
+        // The planted fault's form: IQ and IQN exchanged in the when strings
+        let spec = dff();
+        let text = written_text(&spec, &TT_25);
+        for (first, second) in [("!CLK & D & !IQ", "!CLK & D & !IQN"), ("!CLK & D & !IQN", "!CLK & D & !IQ")] {
+            let mut read = liberty::read(&text).unwrap();
+            for group in &mut read.cells[0].leakage {
+                if group.when == first {
+                    group.when = second.to_string();
+                } else if group.when == second {
+                    group.when = first.to_string();
+                }
+            }
+            let report = compare_read(&spec, &read, &TT_25);
+            assert!(report.failures.is_empty());
+            assert_eq!(report.mistaken.len(), 2, "{}", report.summary());
+        }
+    }
+
+    #[test]
+    fn identity_limit() {
+        // Half way between the two references counts as nearer the partner
+        let spec = dff();
+        let mut reference = FLAT;
+        reference[3] = 1040.0;
+        let mut written = reference;
+        written[2] = 1019.999;
+        let report = compare(&spec, &written, &reference);
+        assert!(report.pass(), "{}", report.summary());
+        written[2] = 1020.0;
+        let report = compare(&spec, &written, &reference);
+        assert_eq!(report.mistaken.len(), 1);
+        assert!(report.failures.is_empty());
+    }
+
+    #[test]
+    fn closest_in_either_order() {
+        // Own reference 1000 pW, partner 1100 pW: 1020 gives 20 / 80, 1030 gives 30 / 70
+        let spec = dff();
+        let order = states::enumerate(&spec).unwrap();
+        let mut reference = FLAT;
+        for index in [1, 3, 5, 7] {
+            reference[index] = 1100.0;
+        }
+        let mut reports = Vec::new();
+        for (lower, higher, closest) in [(1020.0, 1070.0, 5), (1030.0, 1080.0, 2)] {
+            let mut written = reference;
+            written[2] = lower;
+            written[5] = higher;
+            let mut read = library(&spec, &written);
+            let forward = compare_read(&spec, &read, &reference);
+            read.cells[0].leakage.reverse();
+            let backward = compare_read(&spec, &read, &reference);
+            for report in [&forward, &backward] {
+                assert!(report.pass(), "{}", report.summary());
+                let found = report.closest.as_ref().unwrap();
+                assert_eq!(found.state, order[closest]);
+                assert!((found.ratio - 30.0 / 70.0).abs() < 1e-9);
+            }
+            assert!(forward.summary().contains("(own over partner distance at most 42.86% at DFFHQNx2_ASAP7_75t_R"));
+            reports.push(forward);
         }
 
-        let text = message(check_pending_text("otis:DFFHQNx2_ASAP7_75t_R/tt_25/present\n"));
-        assert!(text.contains("line 1") && text.contains("no reason"), "{text}");
-        assert!(check_pending(&project("signoff/absent_pending")).is_err());
+        // Over libraries the nearer of two equal ratios is the first state
+        for pair in [[&reports[0], &reports[1]], [&reports[1], &reports[0]]] {
+            let mut totals = WrittenTotals::default();
+            for report in pair {
+                totals.add(report);
+            }
+            assert_eq!(totals.closest.as_ref().unwrap().state, order[2]);
+        }
+        let mut nearer = reports[0].clone();
+        nearer.closest.as_mut().unwrap().ratio = 0.5;
+        for pair in [[&nearer, &reports[1]], [&reports[1], &nearer]] {
+            let mut totals = WrittenTotals::default();
+            for report in pair {
+                totals.add(report);
+            }
+            assert_eq!(totals.closest.as_ref().unwrap().ratio, 0.5);
+        }
+    }
+
+    #[test]
+    fn pairs_within_the_resolution_are_not_judged() {
+        // 1000 and 1010 pW at 0.7 V: 2 x 0.14 + 0.005 x 2010 = 10.33 pW
+        let spec = dff();
+        assert!((pair_resolution(1000e-12, 1010e-12, 0.7) - 10.33e-12).abs() < 1e-20);
+        let mut reference = FLAT;
+        reference[1] = 1010.0;
+        let mut written = reference;
+        written.swap(0, 1);
+        let report = compare(&spec, &written, &reference);
+        assert!(report.pass(), "{}", report.summary());
+        assert_eq!((report.judged, report.not_judged), (0, 4));
+        assert!(report.summary().contains("identity 0 partner pairs judged, 4 not judged"));
+
+        // Just past the resolution the pair is judged
+        reference[1] = 1010.4;
+        let mut written = reference;
+        written.swap(0, 1);
+        let report = compare(&spec, &written, &reference);
+        assert_eq!((report.judged, report.not_judged), (1, 3));
+        assert_eq!(report.mistaken.len(), 2);
+    }
+
+    #[test]
+    fn latch_states_without_partner() {
+        let cells = Cells::load(&project("tests/cases/liberty/cells.toml")).unwrap();
+        let spec = cells.get("DHLx1").unwrap();
+        let order = states::enumerate(spec).unwrap();
+        let written: Vec<WrittenState> = order
+            .iter()
+            .enumerate()
+            .map(|(i, state)| WrittenState {
+                cell: spec.full_name(Flavour::R),
+                state: state.clone(),
+                when: state.when(),
+                written: (200.0 + 20.0 * i as f64) * 1e-12,
+            })
+            .collect();
+        let references = written
+            .iter()
+            .map(|w| ((w.cell.clone(), w.state.clone()), w.written))
+            .collect();
+        let decoded = DecodedLibrary {
+            library: "otis_seq_R_tt_0p70v_25c".into(),
+            vdd: 0.7,
+            states: written,
+            problems: Vec::new(),
+        };
+        let report = compare_written(&decoded, &references, &limits()).unwrap();
+        assert_eq!((report.compared, report.judged, report.not_judged), (6, 2, 0));
     }
 
     #[test]
     fn written_library_end_to_end() {
-        use crate::liberty::{CellModel, LibraryModel};
-        use crate::solver::StateResult;
-
         let spec = dff();
-        let order = states::enumerate(&spec).unwrap();
-        let powers = [250.0, 261.0, 285.0, 273.0, 230.0, 244.0, 298.0, 219.0];
-        let header = crate::liberty::header::tests::header();
-        let results = order
-            .iter()
-            .zip(powers)
-            .map(|(state, power)| StateResult {
-                state: state.clone(),
-                supply_current: 0.0,
-                input_currents: BTreeMap::new(),
-                power: power * 1e-12,
-                voltages: BTreeMap::new(),
-                newton_iterations: 0,
-                transient_steps: 0,
-            })
-            .collect();
-        let model = LibraryModel {
-            flavour: Flavour::R,
-            process: crate::config::Process::TT,
-            temperature: 25.0,
-            vdd: 0.7,
-            header: &header,
-            cells: vec![CellModel {
-                spec: &spec,
-                full_name: spec.full_name(Flavour::R),
-                area: 0.30618,
-                capacitance: [("CLK".to_string(), 0.5e-15), ("D".to_string(), 0.6e-15)].into(),
-                states: results,
-            }],
-        };
-        let text = liberty::write(&model).unwrap();
-        let references = references(&spec, &powers);
-
-        let decoded = decode_library(&liberty::read(&text).unwrap(), &[&spec], Flavour::R).unwrap();
-        assert_eq!(decoded.vdd, 0.7);
-        let report = compare_written(&decoded, &references, &limits()).unwrap();
+        let text = written_text(&spec, &TT_25);
+        let report = compare_read(&spec, &liberty::read(&text).unwrap(), &TT_25);
         assert!(report.pass(), "{}", report.summary());
         assert!(report.worst.share() < 1e-9);
 
         // IQ written as IQN in one when leaves two groups on one state
-        let when = order[0].when();
-        let swapped_when = if when.contains("!IQN") {
-            when.replace("!IQN", "!IQ")
-        } else {
-            when.replace("!IQ", "!IQN")
-        };
-        let swapped = text.replace(&format!("\"{when}\""), &format!("\"{swapped_when}\""));
-        assert_ne!(swapped, text);
-        let text = message(decode_library(&liberty::read(&swapped).unwrap(), &[&spec], Flavour::R));
+        let swapped = text.replacen("\"!CLK & !D & !IQ\"", "\"!CLK & !D & !IQN\"", 1);
+        let text = message(decode_library(&liberty::read(&swapped).unwrap(), &[&spec], &run()));
         assert!(text.contains("both select"), "{text}");
+    }
+
+    // TOTALS
+
+    fn report_with(spec: &CellSpec, library: &str, raised: f64) -> WrittenReport {
+        let mut written = FLAT;
+        written[0] = raised;
+        let mut report = compare(spec, &written, &FLAT);
+        report.library = library.into();
+        report
+    }
+
+    #[test]
+    fn worst_over_libraries_in_either_order() {
+        let spec = dff();
+        let first = report_with(&spec, "first", 1030.0);
+        let second = report_with(&spec, "second", 1020.0);
+        for order in [[&first, &second], [&second, &first]] {
+            let mut totals = WrittenTotals::default();
+            for report in order {
+                totals.add(report);
+            }
+            assert!(totals.pass());
+            assert_eq!(totals.worst.as_ref().unwrap().0, "first");
+            assert_eq!((totals.libraries, totals.states, totals.judged, totals.not_judged), (2, 16, 0, 8));
+        }
+        let mut totals = WrittenTotals::default();
+        assert!(!totals.pass());
+        totals.add(&first);
+        totals.add_unread("third");
+        assert!(!totals.pass());
+        assert_eq!(totals.failed, vec!["third".to_string()]);
+    }
+
+    // PENDING LIST
+
+    const ORDINARY: &str = "# open items\n\notis:liberty:DFFLQNx1_ASAP7_75t_R/*/present  not built yet\notis:kit:offset    tool: the class bound is the project's own\n";
+
+    #[test]
+    fn pending_rows() {
+        let pending = parse_pending(ORDINARY).unwrap();
+        assert_eq!(pending.rows.len(), 2);
+        assert_eq!(pending.rows[1].line, 4);
+        assert!(pending.accuracy_rows().is_empty());
+
+        for key in [
+            "otis:heldout:tt_40",
+            "otis:arcs:*",
+            "otis:arcs",
+            "otis:reference",
+            "otis:arcs:DFFHQNx2_ASAP7_75t_R/tt_25/delay/*",
+            "otis:arcs:DFFHQNx2_ASAP7_75t_R/tt_25/slew/rise",
+            "otis:arcs:*/tt_90/*",
+            "otis:*:DFFHQNx2_ASAP7_75t_R/tt_25/present",
+            "plan:Held-Out",
+            "x:kit_median",
+            "otis:held_out",
+            "written_liberty",
+            "otis:WRITTEN-LIBERTY:tt_90",
+            "Kit-Median",
+        ] {
+            let pending = parse_pending(&format!("{ORDINARY}{key}   waiting for the reference runs\n")).unwrap();
+            let rows = pending.accuracy_rows();
+            assert_eq!(rows.len(), 1, "{key}");
+            assert!(rows[0].contains("line 5") && rows[0].contains(key), "{}", rows[0]);
+        }
+        assert!(accuracy_id("otis:heldout:tt_40").unwrap().contains("held_out"));
+        assert!(accuracy_id("otis:reference").unwrap().contains("reference"));
+
+        for key in [
+            "otis:arcs:DFFHQNx2_ASAP7_75t_R/tt_25/leakage/mean",
+            "otis:arcs:DFFHQNx2_ASAP7_75t_R/tt_25/capacitance/CLK",
+            "plan:temperature-grid",
+            "plan:kit-comparison",
+            "otis:held_out_extra",
+            "otis:references",
+        ] {
+            assert_eq!(accuracy_id(key), None, "{key}");
+        }
+
+        let text = message(parse_pending("otis:liberty:DFFHQNx2_ASAP7_75t_R/tt_25/present\n"));
+        assert!(text.contains("line 1") && text.contains("no reason"), "{text}");
+        assert!(read_pending(&project("signoff/absent_pending")).is_err());
+    }
+
+    #[test]
+    fn project_pending_list() {
+        let pending = read_pending(&project("signoff/pending")).unwrap();
+        assert_eq!(pending.accuracy_rows(), Vec::<String>::new());
+        for (_, row) in NOT_BUILT {
+            assert!(pending.find(row).is_some(), "{row}");
+        }
+    }
+
+    // SECTIONS
+
+    #[test]
+    fn section_lines() {
+        let spec = dff();
+        let limits = parse_limits(LIMITS).unwrap();
+        let mut totals = WrittenTotals::default();
+        totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_25c", 1030.0));
+        let pending = parse_pending(
+            "plan:temperature-grid   tables\nplan:kit-comparison   shipped values\nplan:report-power   OpenSTA\n",
+        )
+        .unwrap();
+        let lines = section_status(&pending, "signoff/pending", &totals, &limits);
+        assert_eq!(lines.len(), 4);
+        assert!(lines.iter().all(|(_, pass)| *pass), "{lines:?}");
+        assert_eq!(lines[0].0, "limits [held_out] not built yet: open as plan:temperature-grid (line 1 of signoff/pending)");
+        assert!(lines[1].0.starts_with("limits [written_liberty] PASS: worst error 3.000% of the reference (otis_seq_R_tt_0p70v_25c DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0)"), "{}", lines[1].0);
+        assert!(lines[2].0.contains("[kit_median] not built yet: open as plan:kit-comparison (line 2"));
+        assert!(lines[3].0.contains("[report_power] not built yet: open as plan:report-power (line 3"));
+
+        // A part not built that no row lists
+        let pending = parse_pending("plan:temperature-grid   tables\nplan:report-power   OpenSTA\n").unwrap();
+        let lines = section_status(&pending, "signoff/pending", &totals, &limits);
+        assert!(!lines[2].1);
+        assert_eq!(lines[2].0, "limits [kit_median] FAIL: not built yet, and signoff/pending has no row plan:kit-comparison");
+        assert!(lines[0].1 && lines[3].1);
+
+        // A failed library, and no library at all
+        totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_90c", 1060.0));
+        let lines = section_status(&pending, "signoff/pending", &totals, &limits);
+        assert!(!lines[1].1);
+        assert!(lines[1].0.starts_with("limits [written_liberty] FAIL: 1 of 2 libraries failed (otis_seq_R_tt_0p70v_90c); worst error 6.000%"), "{}", lines[1].0);
+        let lines = section_status(&pending, "signoff/pending", &WrittenTotals::default(), &limits);
+        assert_eq!(lines[1], ("limits [written_liberty] FAIL: no library was checked".to_string(), false));
     }
 }

@@ -206,31 +206,56 @@ fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
     write_atomically(&path, text)
 }
 
-/// False when a library misses a bound, and an error when a check could not run.
+/// False when a check fails, and an error when a check could not run.
 pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pending: &Path) -> Result<bool> {
     let mut passed = true;
-    let rows = check::check_pending(pending)?;
-    println!("pending list: {rows} rows, none names an accuracy check");
+    let limits = check::load_limits(limits)?;
 
-    let limits = check::load_written_limits(limits)?;
+    // PENDING LIST
+    let pending_name = pending.display().to_string();
+    let pending = check::read_pending(pending)?;
+    let named = pending.accuracy_rows();
+    if named.is_empty() {
+        println!("pending list: {} rows, none names an accuracy check", pending.rows.len());
+    } else {
+        for row in &named {
+            println!("pending list FAIL: {row}");
+        }
+        passed = false;
+    }
+
+    // WRITTEN LIBERTY
     let specs: Vec<&CellSpec> = config
         .cells
         .iter()
         .map(|c| cells.get(c))
         .collect::<Result<_>>()?;
+    let mut totals = check::WrittenTotals::default();
     let mut report = String::new();
     for &flavour in &config.flavours {
         for corner in &config.corners {
             let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
-            let vdd = kit.header.nom_voltage;
             let schematic = Library::parse_file(&kit.cdl)?;
             for &temperature in &corner.temperatures {
+                let run = check::RunConditions::new(&kit.header, flavour, corner.process, temperature)?;
+                let vdd = run.vdd;
                 let path = library_path(build, flavour, corner.process, vdd, temperature);
-                let text = std::fs::read_to_string(&path)
-                    .with_context(|| format!("cannot read written library {}", path.display()))?;
-                let library = liberty::read(&text).with_context(|| format!("in {}", path.display()))?;
-                let decoded = check::decode_library(&library, &specs, flavour)
-                    .with_context(|| format!("in {}", path.display()))?;
+                let decoded = std::fs::read_to_string(&path)
+                    .with_context(|| format!("cannot read written library {}", path.display()))
+                    .and_then(|text| liberty::read(&text).with_context(|| format!("in {}", path.display())))
+                    .and_then(|library| {
+                        check::decode_library(&library, &specs, &run).with_context(|| format!("in {}", path.display()))
+                    });
+                let decoded = match decoded {
+                    Ok(decoded) => decoded,
+                    Err(error) => {
+                        let line = format!("written-liberty {} FAIL: {error:#}", run.library);
+                        println!("{line}");
+                        writeln!(report, "{line}")?;
+                        totals.add_unread(&run.library);
+                        continue;
+                    }
+                };
 
                 // REFERENCE RUNS
                 let started = Instant::now();
@@ -269,19 +294,11 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
                     started.elapsed().as_secs_f64()
                 ));
 
-                let outcome = check::compare_written(&decoded, &references, &limits)?;
-                println!("{}", outcome.summary());
-                for failure in &outcome.failures {
-                    println!(
-                        "  over the bound: {} {} written {:.4e} W, reference {:.4e} W ({:.2}%)",
-                        failure.cell,
-                        failure.state.label(),
-                        failure.written,
-                        failure.reference,
-                        100.0 * failure.share()
-                    );
+                let outcome = check::compare_written(&decoded, &references, &limits.written_liberty)?;
+                for line in outcome.lines() {
+                    println!("{line}");
+                    writeln!(report, "{line}")?;
                 }
-                writeln!(report, "{}", outcome.summary())?;
                 for entry in &decoded.states {
                     let reference = references[&(entry.cell.clone(), entry.state.clone())];
                     writeln!(
@@ -294,10 +311,16 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
                         100.0 * (entry.written - reference) / reference
                     )?;
                 }
-                passed &= outcome.pass();
+                totals.add(&outcome);
             }
         }
     }
     write_atomically(&build.join("check").join("written_liberty.txt"), report)?;
+
+    // SECTIONS OF THE LIMITS
+    for (line, pass) in check::section_status(&pending, &pending_name, &totals, &limits) {
+        println!("{line}");
+        passed &= pass;
+    }
     Ok(passed)
 }

@@ -162,5 +162,9 @@ fn run_and_check_from_another_folder() {
         .output()
         .unwrap();
     assert!(!output.status.success());
-    assert!(String::from_utf8_lossy(&output.stderr).contains("held_out"));
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(
+        stdout.contains("pending list FAIL: line 1: row otis:held_out names the project's accuracy check held_out"),
+        "{stdout}"
+    );
 }

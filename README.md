@@ -48,7 +48,7 @@ The binary is target/release/otis. Both subcommands read a run configuration, ot
 
 A path given on the command line is taken relative to the working folder.
 
-`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` prints one written-liberty line per library on standard output, with a line for every state over the bound, and ends with `otis check: PASS`, or `otis check: FAIL` and exit status 1. Its per-state table is written to build/check/written_liberty.txt.
+`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` prints on standard output one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, then one line per section of checks/limits.toml. It ends with `otis check: PASS`, or `otis check: FAIL` and exit status 1. Its per-state table is written to build/check/written_liberty.txt.
 
 The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. The device sweeps run one at a time. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
 
@@ -71,4 +71,10 @@ Progress goes to standard error, and every progress line begins with `otis: ` an
 
 ## Checks
 
-`otis check` reads each written library back, decodes every `when` to a state and compares its value with a direct ngspice run of that state on the same .cdl. The bound is in checks/limits.toml (worst error at most 5% or 1 pA of supply current, whichever is larger), and a miss fails. It also fails if a row of signoff/pending names one of the accuracy checks, which may never be deferred.
+`otis check` reads each written library back, decodes every `when` to a state and compares its value with a direct ngspice run of that state on the same .cdl. The bound is in checks/limits.toml (worst error at most 5% or 1 pA of supply current, whichever is larger), and a miss fails.
+
+The supply, temperature and units are the run's: the temperature of the corner in otis.toml, and the units and nom_voltage of the kit's shipped SEQ header, which the writer uses too. Values are decoded in those units. The library's units, nom_voltage, nom_temperature, nom_process, voltage_map, operating_conditions group and default_operating_conditions must equal the run's, every leakage_power group must have related_pg_pin VDD, and cell_leakage_power must equal the mean of the groups within the print precision of six significant digits. A `when` must be exactly the writer's form for its state, the input pins in cells.toml order and the stored state last as !IQ or !IQN, because OpenSTA 3.1.0 reads a positive IQ or IQN literal wrongly.
+
+An IQ and IQN exchange can move a value by less than the 5% bound, so each value must also lie nearer its own state's reference than its IQ partner's (the state with the same pins and the other IQ). A pair is not judged, and is counted as such, when its two references differ by no more than the sum of their settling resolutions, each 0.5% of the reference plus 0.2 pA of supply current at the supply. Other states are not compared, because unrelated states of DFFHQNx2 R lie as close as 0.80% at TT and 25 °C.
+
+Every section of checks/limits.toml is read and validated, and `otis check` prints one status line for each. A section whose check is not built yet passes only while its part stands on signoff/pending (plan:temperature-grid for held_out, plan:kit-comparison for kit_median, plan:report-power for report_power). The check fails if a pending row names an accuracy check: one of the project's held_out, written_liberty and kit_median, the sign-off's reference check, or the delay and slew items of its arcs check. Any part of a key that reads heldout, writtenliberty or kitmedian with case, '-' and '_' ignored names one, as does an arcs row with no item or with an item that holds a wildcard, /delay or /slew.
