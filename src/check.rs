@@ -10,7 +10,7 @@ use std::path::Path;
 
 // LIMITS
 
-/// Sections of checks/limits.toml, in file order.
+// in file order
 pub const SECTIONS: [&str; 4] = ["held_out", "written_liberty", "kit_median", "report_power"];
 
 /// Checks whose part is not built yet, with the pending row that lists the part.
@@ -275,7 +275,6 @@ fn number_attribute(problems: &mut Vec<String>, what: &str, value: Option<&Strin
     }
 }
 
-/// Every way the header of the library departs from the run.
 pub fn header_problems(library: &ReadLibrary, run: &RunConditions) -> Vec<String> {
     let mut problems = Vec::new();
     if library.name != run.library {
@@ -339,7 +338,6 @@ pub fn header_problems(library: &ReadLibrary, run: &RunConditions) -> Vec<String
 
 // DECODING
 
-/// One leakage_power group of a written library, decoded to its state.
 #[derive(Clone, Debug, PartialEq)]
 pub struct WrittenState {
     pub cell: String,
@@ -348,8 +346,7 @@ pub struct WrittenState {
     pub written: f64, // W
 }
 
-/// Every leakage_power group of one library, each state of each cell exactly once, and every way
-/// the library departs from the run or from the writer's form.
+// each state of each cell once, and every departure from the run or the writer's form
 #[derive(Clone, Debug, PartialEq)]
 pub struct DecodedLibrary {
     pub library: String,
@@ -376,9 +373,8 @@ fn pg_pin_problems(cell: &liberty::ReadCell) -> Vec<String> {
     problems
 }
 
-/// Decodes every `when` of the library with the run's units. Each given cell must be in the
-/// library and no other, and each must carry every one of its states exactly once; otherwise the
-/// library cannot be compared and an error is returned.
+/// Values are decoded in the run's units. A library that lacks a cell or a state, or selects one
+/// state twice, cannot be compared and is an error.
 pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], run: &RunConditions) -> Result<DecodedLibrary> {
     let mut problems = header_problems(library, run);
 
@@ -518,7 +514,7 @@ impl StateError {
     }
 }
 
-/// A written value that lies at least as near its IQ partner's reference as its own.
+// at least as near the IQ partner's reference as its own
 #[derive(Clone, Debug, PartialEq)]
 pub struct Mistaken {
     pub cell: String,
@@ -605,7 +601,6 @@ impl WrittenReport {
         )
     }
 
-    /// The summary, then a line for each failure.
     pub fn lines(&self) -> Vec<String> {
         let mut lines = vec![self.summary()];
         for failure in &self.failures {
@@ -643,8 +638,7 @@ fn closest_text(closest: &Option<Closest>) -> String {
     }
 }
 
-/// Compares every decoded state with its reference power (W), keyed by cell and state, and each
-/// value with its IQ partner's reference. A state without a usable reference is an error, never a
+/// References in W by cell and state. A state without a usable reference is an error, never a
 /// pass.
 pub fn compare_written(
     decoded: &DecodedLibrary,
@@ -747,7 +741,7 @@ pub fn compare_written(
     })
 }
 
-/// The written-Liberty check over every library of the run.
+// over every library of the run
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct WrittenTotals {
     pub libraries: usize,
@@ -782,7 +776,7 @@ impl WrittenTotals {
         }
     }
 
-    /// A library that could not be read or decoded.
+    // a library that could not be read or decoded
     pub fn add_unread(&mut self, library: &str) {
         self.libraries += 1;
         self.failed.push(library.to_string());
@@ -812,7 +806,6 @@ pub fn read_pending(path: &Path) -> Result<Pending> {
     parse_pending(&text).with_context(|| format!("in {}", path.display()))
 }
 
-/// A row is a key and its reason; a row without a reason is an error.
 pub fn parse_pending(text: &str) -> Result<Pending> {
     let mut rows = Vec::new();
     for (index, line) in text.lines().enumerate() {
@@ -837,7 +830,7 @@ pub fn parse_pending(text: &str) -> Result<Pending> {
 }
 
 impl Pending {
-    /// One message for each row that names an accuracy check, which may never stand open.
+    // rows that name an accuracy check, which may never stand open
     pub fn accuracy_rows(&self) -> Vec<String> {
         self.rows
             .iter()
@@ -894,7 +887,6 @@ pub fn accuracy_id(key: &str) -> Option<String> {
 
 // STATUS OF EACH SECTION
 
-/// One line for each section of checks/limits.toml, and whether it passes.
 pub fn section_status(pending: &Pending, pending_name: &str, written: &WrittenTotals, limits: &Limits) -> Vec<(String, bool)> {
     let mut lines = Vec::new();
     for section in SECTIONS {
