@@ -44,9 +44,14 @@ pub fn temperature_tag(temperature: f64) -> String {
 // NUMBERS
 
 /// Six significant digits, trailing zeros dropped, exponent form outside 1e-4 to 1e6.
+/// A value that is not finite comes back as Rust prints it, so callers that write files must
+/// refuse it first.
 pub fn format_number(value: f64) -> String {
     if value == 0.0 {
         return "0".to_string();
+    }
+    if !value.is_finite() {
+        return value.to_string();
     }
     let scientific = format!("{value:.5e}");
     let (mantissa, exponent) = scientific.split_once('e').expect("exponent form");
@@ -103,5 +108,7 @@ mod tests {
         assert_eq!(format_number(0.000123456789), "0.000123457");
         assert_eq!(format_number(-40.0), "-40");
         assert_eq!(format_number(0.0), "0");
+        assert_eq!(format_number(f64::NAN), "NaN");
+        assert_eq!(temperature_tag(f64::NEG_INFINITY), "minf");
     }
 }

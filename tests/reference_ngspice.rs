@@ -27,7 +27,7 @@ fn dffhqnx2_state_agrees_with_the_solver() {
         .into_iter()
         .find(|s| s.label() == "CLK1_D1_IQ1")
         .unwrap();
-    let limits = check::load_written_limits(Path::new("checks/limits.toml")).unwrap();
+    let limits = check::load_limits(Path::new("checks/limits.toml")).unwrap().written_liberty;
 
     // REFERENCE
     let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("reference-ngspice");

@@ -1,5 +1,5 @@
 use otis::config::{Flavour, Polarity, Process};
-use otis::kit::{self, Kit};
+use otis::kit::Kit;
 use otis::spice;
 use otis::sweep::{self, Scale, Worst};
 use otis::table::DeviceTable;
@@ -336,14 +336,14 @@ fn changed_osdi_file_sweeps_again() {
     let first = sweep(&copy).unwrap();
     assert_eq!(
         first.header.request.osdi_sha256,
-        kit::sha256_file(&kit().osdi).unwrap()
+        otis::checksum::sha256_file(&kit().osdi).unwrap()
     );
 
     // four bytes more: the same model to ngspice, another file to the table
     let mut bytes = std::fs::read(&copy.osdi).unwrap();
     bytes.extend_from_slice(b"OTIS");
     std::fs::write(&copy.osdi, bytes).unwrap();
-    let changed = kit::sha256_file(&copy.osdi).unwrap();
+    let changed = otis::checksum::sha256_file(&copy.osdi).unwrap();
     let second = sweep(&copy).unwrap();
     assert_eq!(second.header.request.osdi_sha256, changed);
     assert_ne!(changed, first.header.request.osdi_sha256);

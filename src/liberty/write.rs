@@ -140,6 +140,10 @@ fn write_cell(out: &mut String, cell: &CellModel, power_scale: f64, capacitance_
         }
     }
 
+    if !(cell.area.is_finite() && cell.area > 0.0) {
+        bail!("area of cell {} is {} um2", cell.full_name, cell.area);
+    }
+
     writeln!(out, "  cell ({}) {{", cell.full_name)?;
     writeln!(out, "    area : {};", format_number(cell.area))?;
     writeln!(out, "    cell_leakage_power : {};", format_number(mean))?;
@@ -477,6 +481,14 @@ mod tests {
         let mut not_a_number = dff_model(&spec);
         not_a_number.states[0].power = f64::NAN;
         assert!(write(&library(&header, vec![not_a_number])).is_err());
+
+        let mut no_area = dff_model(&spec);
+        no_area.area = f64::NAN;
+        assert!(message(write(&library(&header, vec![no_area]))).contains("area"));
+
+        let mut cold = library(&header, vec![dff_model(&spec)]);
+        cold.temperature = f64::NEG_INFINITY;
+        assert!(message(write(&cold)).contains("temperature"));
 
         let text = message(write(&library(&header, vec![dff_model(&spec), dff_model(&spec)])));
         assert!(text.contains("twice"), "{text}");
