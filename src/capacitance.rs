@@ -611,7 +611,7 @@ mod tests {
         std::fs::write(&path, &text[..text.len() / 2]).unwrap();
         assert_eq!(rejection(&path), "checksum does not match");
         std::fs::write(&path, &text[..30]).unwrap();
-        assert_eq!(rejection(&path), "has no checksum line");
+        assert_eq!(rejection(&path), format!("has no checksum line, line 1 is '{}'", &text[..30]));
 
         let body = text.split_once('\n').unwrap().1;
         for (broken, reason) in [

@@ -43,7 +43,13 @@ pub fn unseal(text: &str) -> Result<&str, String> {
             hex.bytes().all(|b| b.is_ascii_digit() || (b'a'..=b'f').contains(&b)) && rest.starts_with(SEAL_END)
         });
     let Some((hex, rest)) = recorded else {
-        return Err("has no checksum line".to_string());
+        return Err(match text.lines().next() {
+            None => "is empty".to_string(),
+            Some(first) => format!(
+                "has no checksum line, line 1 is '{}'",
+                first.chars().take(60).collect::<String>()
+            ),
+        });
     };
     let body = &rest[SEAL_END.len()..];
     if sha256(body.as_bytes()) != hex {
@@ -88,12 +94,16 @@ pub fn set_aside(path: &Path, reason: &str) -> Result<PathBuf> {
     let rejected = path.with_file_name(name);
     std::fs::rename(path, &rejected)
         .with_context(|| format!("cannot set {} aside as {}", path.display(), rejected.display()))?;
-    crate::progress::line(format!(
+    crate::progress::line(set_aside_line(path, &rejected, reason));
+    Ok(rejected)
+}
+
+fn set_aside_line(path: &Path, rejected: &Path, reason: &str) -> String {
+    format!(
         "{} set aside as {}: {reason}",
         path.display(),
         Path::new(rejected.file_name().expect("a file name")).display()
-    ));
-    Ok(rejected)
+    )
 }
 
 /// The entry `read` finds at `path`, else a new one from `make`, stored by `write`.
@@ -166,18 +176,20 @@ mod tests {
         let sealed = seal(body);
         let edited = sealed.replace("1.0e-10", "1.035e-10");
         let upper = format!("sha256 = \"{}\"\n{body}", sha256(body.as_bytes()).to_uppercase());
+        let no_seal = |first: &str| format!("has no checksum line, line 1 is '{first}'");
         let cases = [
-            (edited, "checksum does not match"),
-            (format!("{sealed}\n"), "checksum does not match"),
-            (sealed[..sealed.len() - 3].to_string(), "checksum does not match"),
-            (sealed[..40].to_string(), "has no checksum line"),
-            (sealed.replacen('\n', " ", 1), "has no checksum line"),
-            (upper, "has no checksum line"),
-            (body.to_string(), "has no checksum line"),
-            (String::new(), "has no checksum line"),
+            (edited, "checksum does not match".to_string()),
+            (format!("{sealed}\n"), "checksum does not match".to_string()),
+            (sealed[..sealed.len() - 3].to_string(), "checksum does not match".to_string()),
+            (sealed[..40].to_string(), no_seal(&sealed[..40])),
+            (sealed.replacen('\n', " ", 1), no_seal(&sealed[..60])),
+            (upper.clone(), no_seal(&upper[..60])),
+            (body.to_string(), no_seal("power = 1.0e-10")),
+            ("\n".to_string(), no_seal("")),
+            (String::new(), "is empty".to_string()),
         ];
         for (text, reason) in cases {
-            assert_eq!(unseal(&text), Err(reason.to_string()), "{text:?}");
+            assert_eq!(unseal(&text), Err(reason), "{text:?}");
         }
     }
 
@@ -224,6 +236,10 @@ mod tests {
         std::fs::write(&path, "old").unwrap();
         let rejected = set_aside(&path, "checksum does not match").unwrap();
         assert_eq!(rejected, folder.join("entry.toml.rejected"));
+        assert_eq!(
+            set_aside_line(&path, &rejected, "line 21: expected three currents"),
+            format!("{} set aside as entry.toml.rejected: line 21: expected three currents", path.display())
+        );
         assert!(!path.exists());
         assert_eq!(std::fs::read_to_string(&rejected).unwrap(), "old");
         // No file to set aside

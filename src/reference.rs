@@ -942,13 +942,13 @@ mod tests {
         std::fs::write(&path, cut).unwrap();
         assert_eq!(rejection(&path), "checksum does not match");
         std::fs::write(&path, &text[..20]).unwrap();
-        assert_eq!(rejection(&path), "has no checksum line");
+        assert_eq!(rejection(&path), format!("has no checksum line, line 1 is '{}'", &text[..20]));
         std::fs::write(&path, "").unwrap();
-        assert_eq!(rejection(&path), "has no checksum line");
+        assert_eq!(rejection(&path), "is empty");
 
         // The file before seals, which the lookup cannot trust
         std::fs::write(&path, text.split_once('\n').unwrap().1).unwrap();
-        assert_eq!(rejection(&path), "has no checksum line");
+        assert_eq!(rejection(&path), "has no checksum line, line 1 is '[key]'");
         std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
     }
 

@@ -1,11 +1,9 @@
 use crate::config::Polarity;
 use crate::kit::Kit;
-use crate::checksum;
+use crate::checksum::{self, Cached};
 use crate::conditions;
 use crate::spice;
-use crate::table::{
-    sha256_text, Currents, DeviceTable, Grid, HeaderMismatch, Rejected, TableHeader, TableRequest,
-};
+use crate::table::{Currents, DeviceTable, Grid, TableHeader, TableRequest};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -112,7 +110,7 @@ pub fn ensure_table_from(
         card: kit.card.clone(),
         card_sha256: kit.card_sha256.clone(),
         osdi_sha256: checksum::sha256_file(&kit.osdi)?,
-        deck_sha256: sha256_text(&deck),
+        deck_sha256: checksum::sha256(deck.as_bytes()),
     };
     let path = table_path(build, kit, polarity, temperature);
     let version = spice::ngspice_version()?;
@@ -152,46 +150,33 @@ enum Stored {
 }
 
 /// Whether the table file can serve the request on this grid and ngspice. A stale table is
-/// swept again. A rejected one (failed checksum, no parse) is renamed aside with a line that
-/// says why, and swept again.
+/// swept again. A rejected one (failed checksum, no parse) is set aside with a line that says
+/// why, and swept again.
 fn stored(path: &Path, request: &TableRequest, grid: &Grid, version: &str) -> Result<Stored> {
     if !path.exists() {
         return Ok(Stored::Stale("no table yet".into()));
     }
-    match DeviceTable::load(path, request) {
-        Ok(table) if table.grid != *grid => Ok(Stored::Stale("the table's grid differs".into())),
-        Ok(table) if table.header.ngspice != version => Ok(Stored::Stale(format!(
+    let table = match DeviceTable::read(path)? {
+        Cached::Hit(table) => table,
+        Cached::Miss => return Ok(Stored::Stale("the table is of another format".into())),
+        Cached::Rejected(reason) => {
+            checksum::set_aside(path, &reason)?;
+            return Ok(Stored::Stale("the stored table was rejected".into()));
+        }
+    };
+    if let Err(mismatch) = table.header.compare(request) {
+        return Ok(Stored::Stale(mismatch.to_string()));
+    }
+    if table.grid != *grid {
+        return Ok(Stored::Stale("the table's grid differs".into()));
+    }
+    if table.header.ngspice != version {
+        return Ok(Stored::Stale(format!(
             "the table was made by {}",
             table.header.ngspice
-        ))),
-        Ok(table) => Ok(Stored::Usable(Box::new(table))),
-        Err(error) => {
-            if let Some(mismatch) = error.downcast_ref::<HeaderMismatch>() {
-                return Ok(Stored::Stale(mismatch.to_string()));
-            }
-            let Some(rejected) = error.downcast_ref::<Rejected>() else {
-                return Err(error);
-            };
-            let aside = rejected_path(path);
-            std::fs::rename(path, &aside).with_context(|| {
-                format!("cannot set {} aside as {}", path.display(), aside.display())
-            })?;
-            eprintln!(
-                "otis: set aside {} as {}: {}",
-                path.display(),
-                aside.display(),
-                rejected.reason
-            );
-            Ok(Stored::Stale("the stored table was rejected".into()))
-        }
+        )));
     }
-}
-
-/// Where a rejected table file is kept: its own name with .rejected added.
-pub fn rejected_path(path: &Path) -> PathBuf {
-    let mut name = path.as_os_str().to_owned();
-    name.push(".rejected");
-    PathBuf::from(name)
+    Ok(Stored::Usable(Box::new(table)))
 }
 
 /// Runs the sweep deck over a grid in its own folder and returns the currents, indexed by
@@ -676,43 +661,56 @@ mod tests {
             Stored::Usable(_)
         ));
 
-        let hot = TableRequest {
-            temperature: 90.0,
-            ..request.clone()
-        };
-        assert!(
-            stale_reason(stored(&path, &hot, &grid, "ngspice-45").unwrap())
-                .starts_with("temperature")
-        );
-        let other_osdi = TableRequest {
-            osdi_sha256: "3".repeat(64),
-            ..request.clone()
-        };
-        assert!(
-            stale_reason(stored(&path, &other_osdi, &grid, "ngspice-45").unwrap())
-                .starts_with("osdi_sha256")
-        );
-        let other_deck = TableRequest {
-            deck_sha256: "3".repeat(64),
-            ..request.clone()
-        };
-        assert!(
-            stale_reason(stored(&path, &other_deck, &grid, "ngspice-45").unwrap())
-                .starts_with("deck_sha256")
-        );
         let other_grid = Grid {
             vbs: vec![-0.2, 0.0],
             ..grid.clone()
         };
-        assert!(
-            stale_reason(stored(&path, &request, &other_grid, "ngspice-45").unwrap())
-                .contains("grid")
-        );
-        assert!(
-            stale_reason(stored(&path, &request, &grid, "ngspice-44").unwrap())
-                .contains("ngspice-45")
-        );
+        let cases = [
+            (
+                TableRequest {
+                    temperature: 90.0,
+                    ..request.clone()
+                },
+                &grid,
+                "ngspice-45",
+                "temperature is 25 C in the table",
+            ),
+            (
+                TableRequest {
+                    osdi_sha256: "3".repeat(64),
+                    ..request.clone()
+                },
+                &grid,
+                "ngspice-45",
+                "osdi_sha256 is",
+            ),
+            (
+                TableRequest {
+                    deck_sha256: "3".repeat(64),
+                    ..request.clone()
+                },
+                &grid,
+                "ngspice-45",
+                "deck_sha256 is",
+            ),
+            (request.clone(), &other_grid, "ngspice-45", "the table's grid differs"),
+            (request.clone(), &grid, "ngspice-44", "the table was made by ngspice-45"),
+        ];
+        for (request, grid, version, expected) in cases {
+            let reason = stale_reason(stored(&path, &request, grid, version).unwrap());
+            assert!(reason.starts_with(expected), "{reason}");
+        }
         assert!(path.exists(), "a stale table is overwritten, not set aside");
+
+        let text = std::fs::read_to_string(&path).unwrap();
+        let body = text.split_once('\n').unwrap().1;
+        let older = body.replace("otis device table 3", "otis device table 2");
+        std::fs::write(&path, checksum::seal(&older)).unwrap();
+        assert_eq!(
+            stale_reason(stored(&path, &request, &grid, "ngspice-45").unwrap()),
+            "the table is of another format"
+        );
+        assert!(path.exists(), "a table of another format is overwritten, not set aside");
     }
 
     /// Saves the flat table, spoils its text and asks for it: the file must be renamed aside
@@ -721,7 +719,7 @@ mod tests {
         let grid = flat_grid();
         let table = flat_table(grid.clone(), 1e-11);
         let path = scratch(name);
-        let aside = rejected_path(&path);
+        let aside = path.with_file_name(format!("{name}.rejected"));
         let _ = std::fs::remove_file(&aside);
         table.save(&path).unwrap();
         let spoiled = spoil(&std::fs::read_to_string(&path).unwrap());
@@ -732,9 +730,6 @@ mod tests {
         assert!(reason.contains("rejected"), "{name}: {reason}");
         assert!(!path.exists(), "{name}: still in place");
         assert_eq!(std::fs::read_to_string(&aside).unwrap(), spoiled);
-        assert!(aside
-            .to_string_lossy()
-            .ends_with(&format!("{name}.rejected")));
     }
 
     #[test]
@@ -755,28 +750,37 @@ mod tests {
     fn truncated_table_is_set_aside() {
         assert_set_aside("truncated.table", |text| text[..text.len() / 2].to_string());
         assert_set_aside("garbled.table", |_| {
-            "otis device table 2\npolarity nmos\nflavour Q\n".to_string()
+            checksum::seal("otis device table 3\npolarity nmos\nflavour Q\n")
         });
+        assert_set_aside("unsealed.table", |text| {
+            text.split_once('\n').unwrap().1.to_string()
+        });
+    }
+
+    /// The flat table and a probe at vgs 0.05 V, vds 0.15 V on the given vbs points.
+    fn flat_probe(vbs: &[f64]) -> (DeviceTable, Grid) {
+        let probe = Grid {
+            vgs: vec![0.05],
+            vds: vec![0.15],
+            vbs: vbs.to_vec(),
+        };
+        (flat_table(flat_grid(), 1e-11), probe)
+    }
+
+    fn currents(drain: f64, gate: f64) -> Currents {
+        Currents {
+            drain,
+            gate,
+            bulk: 0.0,
+        }
     }
 
     #[test]
     fn worst_error_picks_the_largest_in_either_order() {
-        let table = flat_table(flat_grid(), 1e-11);
-        let probe = Grid {
-            vgs: vec![0.05],
-            vds: vec![0.15],
-            vbs: vec![-0.05, -0.02],
-        };
+        let (table, probe) = flat_probe(&[-0.05, -0.02]);
         let drains = [[1.1e-11, 1.3e-11], [1.3e-11, 1.1e-11]];
         for (order, pair) in drains.iter().enumerate() {
-            let swept: Vec<Currents> = pair
-                .iter()
-                .map(|&drain| Currents {
-                    drain,
-                    gate: -2e-11,
-                    bulk: 0.0,
-                })
-                .collect();
+            let swept: Vec<Currents> = pair.iter().map(|&drain| currents(drain, -2e-11)).collect();
             let [drain, gate, bulk] =
                 worst_errors(&table, &probe, &swept, 1e-14, Scale::Own).unwrap();
             let drain = drain.unwrap();
@@ -792,17 +796,8 @@ mod tests {
 
     #[test]
     fn worst_error_skips_currents_at_the_floor() {
-        let table = flat_table(flat_grid(), 1e-11);
-        let probe = Grid {
-            vgs: vec![0.05],
-            vds: vec![0.15],
-            vbs: vec![-0.05],
-        };
-        let at_floor = [Currents {
-            drain: 1e-14,
-            gate: -1.0001e-14,
-            bulk: 0.0,
-        }];
+        let (table, probe) = flat_probe(&[-0.05]);
+        let at_floor = [currents(1e-14, -1.0001e-14)];
         let [drain, gate, _] = worst_errors(&table, &probe, &at_floor, 1e-14, Scale::Own).unwrap();
         assert!(drain.is_none());
         assert!(gate.is_some());
@@ -810,27 +805,14 @@ mod tests {
 
     #[test]
     fn worst_error_against_the_largest_current() {
-        let table = flat_table(flat_grid(), 1e-11);
-        let probe = Grid {
-            vgs: vec![0.05],
-            vds: vec![0.15],
-            vbs: vec![-0.05],
-        };
-        let swept = [Currents {
-            drain: 1e-11,
-            gate: -4e-11,
-            bulk: 0.0,
-        }];
+        let (table, probe) = flat_probe(&[-0.05]);
+        let swept = [currents(1e-11, -4e-11)];
         let [drain, gate, bulk] =
             worst_errors(&table, &probe, &swept, 1e-14, Scale::Largest).unwrap();
         assert!(drain.unwrap().relative < 1e-12);
         assert!((gate.unwrap().relative - 0.5).abs() < 1e-12);
         assert_eq!(bulk.unwrap().relative, 0.0);
-        let quiet = [Currents {
-            drain: 1e-14,
-            gate: -1e-14,
-            bulk: 0.0,
-        }];
+        let quiet = [currents(1e-14, -1e-14)];
         assert!(worst_errors(&table, &probe, &quiet, 1e-14, Scale::Largest)
             .unwrap()
             .iter()
@@ -839,17 +821,8 @@ mod tests {
 
     #[test]
     fn worst_error_of_a_short_sweep_fails() {
-        let table = flat_table(flat_grid(), 1e-11);
-        let probe = Grid {
-            vgs: vec![0.05],
-            vds: vec![0.15],
-            vbs: vec![-0.05, -0.02],
-        };
-        let one = [Currents {
-            drain: 1e-11,
-            gate: -2e-11,
-            bulk: 0.0,
-        }];
+        let (table, probe) = flat_probe(&[-0.05, -0.02]);
+        let one = [currents(1e-11, -2e-11)];
         let message = worst_errors(&table, &probe, &one, 1e-14, Scale::Own)
             .unwrap_err()
             .to_string();

@@ -1,6 +1,7 @@
+use crate::checksum::{read_sealed, seal, Cached};
 use crate::config::{Flavour, Polarity, Process};
+use crate::files::write_atomically;
 use anyhow::{bail, Context, Result};
-use sha2::{Digest, Sha256};
 use std::fmt;
 use std::ops::{Add, Mul};
 use std::path::{Path, PathBuf};
@@ -115,14 +116,6 @@ pub fn thermal_voltage(temperature: f64) -> f64 {
     BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
 }
 
-/// SHA-256 of a text in lower-case hex.
-pub fn sha256_text(text: &str) -> String {
-    Sha256::digest(text.as_bytes())
-        .iter()
-        .map(|byte| format!("{byte:02x}"))
-        .collect()
-}
-
 /// A table header field that differs from the request.
 #[derive(Debug)]
 pub struct HeaderMismatch {
@@ -141,22 +134,6 @@ impl fmt::Display for HeaderMismatch {
     }
 }
 
-impl std::error::Error for HeaderMismatch {}
-
-/// A table file that fails its content checksum or does not parse.
-#[derive(Debug)]
-pub struct Rejected {
-    pub reason: String,
-}
-
-impl fmt::Display for Rejected {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str(&self.reason)
-    }
-}
-
-impl std::error::Error for Rejected {}
-
 #[derive(Clone, Debug)]
 pub struct DeviceTable {
     pub header: TableHeader,
@@ -169,9 +146,8 @@ pub struct DeviceTable {
     conductance_top: usize, // vds index of the last grid point at or below 4 kT/q
 }
 
-const FORMAT_LINE: &str = "otis device table 2";
+const FORMAT_LINE: &str = "otis device table 3";
 const FORMAT_START: &str = "otis device table ";
-const CHECKSUM_KEY: &str = "sha256";
 
 /// Drain current at Vds = 0 of a symmetric device, where drain and source carry equal shares of
 /// the gate and bulk currents. The swept drain current there equals it to 1e-12 of the largest
@@ -278,20 +254,20 @@ impl DeviceTable {
         self.grid.vds[self.conductance_top + 1]
     }
 
-    /// Reads a table file, refusing one whose header does not match the request. A file that
-    /// fails its content checksum or does not parse gives a `Rejected` error, an older format
-    /// or another request a `HeaderMismatch`.
-    pub fn load(path: &Path, request: &TableRequest) -> Result<DeviceTable> {
-        let text = std::fs::read_to_string(path)
-            .with_context(|| format!("cannot read device table {}", path.display()))?;
-        let table = read(&text).with_context(|| format!("in device table {}", path.display()))?;
-        compare(&table.header, request)
-            .with_context(|| format!("device table {} does not match", path.display()))?;
-        Ok(table)
+    /// Reads a sealed table file. A table in another format is a miss, and one that fails its
+    /// checksum or does not parse is rejected with the line at fault.
+    pub fn read(path: &Path) -> Result<Cached<DeviceTable>> {
+        read_sealed(path, |body| {
+            let first = body.lines().next().unwrap_or_default();
+            if first != FORMAT_LINE && first.starts_with(FORMAT_START) {
+                return Ok(None);
+            }
+            parse(body).map(Some).map_err(|error| format!("{error:#}"))
+        })
     }
 
-    /// Writes the header, the three axes, one line of drain, gate and bulk current per grid
-    /// point in Grid::index order and an end line, closed by the SHA-256 of all that.
+    /// Writes the format line, the header, the three axes, one line of drain, gate and bulk
+    /// current per grid point in Grid::index order and an end line, behind a checksum line.
     pub fn save(&self, path: &Path) -> Result<()> {
         let request = &self.header.request;
         let axis = |values: &[f64]| {
@@ -326,20 +302,7 @@ impl DeviceTable {
             text.push_str(&format!("{:e} {:e} {:e}\n", c.drain, c.gate, c.bulk));
         }
         text.push_str("end\n");
-        let checksum = sha256_text(&text);
-        text.push_str(&format!("{CHECKSUM_KEY} {checksum}\n"));
-
-        // Write beside the target and rename, so that an interrupted run leaves no partial table.
-        let partial = path.with_extension("partial");
-        if let Some(folder) = path.parent() {
-            std::fs::create_dir_all(folder)
-                .with_context(|| format!("cannot make folder {}", folder.display()))?;
-        }
-        std::fs::write(&partial, text)
-            .with_context(|| format!("cannot write {}", partial.display()))?;
-        std::fs::rename(&partial, path)
-            .with_context(|| format!("cannot write {}", path.display()))?;
-        Ok(())
+        write_atomically(path, seal(&text))
     }
 
     /// One fin at a bias in the device's own sense; a negative vds exchanges source and drain.
@@ -659,127 +622,55 @@ fn trilinear(
 }
 
 // TABLE FILE
-fn compare(header: &TableHeader, request: &TableRequest) -> Result<()> {
-    let table = &header.request;
-    let differs = |field: &'static str, table: String, request: String| -> Result<()> {
-        if table == request {
-            Ok(())
-        } else {
-            Err(HeaderMismatch {
+impl TableHeader {
+    /// The first field of the header that differs from the request.
+    pub fn compare(&self, request: &TableRequest) -> std::result::Result<(), HeaderMismatch> {
+        type Text = fn(&TableRequest) -> String;
+        let fields: [(&str, Text); 8] = [
+            ("polarity", |request| request.polarity.name().to_string()),
+            ("flavour", |request| request.flavour.name().to_string()),
+            ("process", |request| request.process.name().to_string()),
+            // finite, and printed exactly, so the text compares as the value
+            ("temperature", |request| {
+                format!("{} C", request.temperature)
+            }),
+            ("card", |request| request.card.display().to_string()),
+            ("card_sha256", |request| request.card_sha256.clone()),
+            ("osdi_sha256", |request| request.osdi_sha256.clone()),
+            ("deck_sha256", |request| request.deck_sha256.clone()),
+        ];
+        let model = (
+            "model",
+            self.model.clone(),
+            request.flavour.model(request.polarity),
+        );
+        let texts = fields
+            .into_iter()
+            .map(|(field, text)| (field, text(&self.request), text(request)));
+        match texts
+            .chain([model])
+            .find(|(_, table, request)| table != request)
+        {
+            Some((field, table, request)) => Err(HeaderMismatch {
                 field,
                 table,
                 request,
-            }
-            .into())
+            }),
+            None => Ok(()),
         }
-    };
-    differs(
-        "polarity",
-        table.polarity.name().into(),
-        request.polarity.name().into(),
-    )?;
-    differs(
-        "flavour",
-        table.flavour.name().into(),
-        request.flavour.name().into(),
-    )?;
-    differs(
-        "process",
-        table.process.name().into(),
-        request.process.name().into(),
-    )?;
-    if table.temperature != request.temperature {
-        return Err(HeaderMismatch {
-            field: "temperature",
-            table: format!("{} C", table.temperature),
-            request: format!("{} C", request.temperature),
-        }
-        .into());
     }
-    differs(
-        "card",
-        table.card.display().to_string(),
-        request.card.display().to_string(),
-    )?;
-    differs(
-        "card_sha256",
-        table.card_sha256.clone(),
-        request.card_sha256.clone(),
-    )?;
-    differs(
-        "osdi_sha256",
-        table.osdi_sha256.clone(),
-        request.osdi_sha256.clone(),
-    )?;
-    differs(
-        "deck_sha256",
-        table.deck_sha256.clone(),
-        request.deck_sha256.clone(),
-    )?;
-    differs(
-        "model",
-        header.model.clone(),
-        request.flavour.model(request.polarity),
-    )?;
-    Ok(())
-}
-
-/// A table file's text: an older format is a header mismatch, a failed checksum or parse is
-/// a rejection.
-fn read(text: &str) -> Result<DeviceTable> {
-    let first = text.lines().next().unwrap_or_default();
-    if first != FORMAT_LINE && first.starts_with(FORMAT_START) {
-        return Err(HeaderMismatch {
-            field: "format",
-            table: first.to_string(),
-            request: FORMAT_LINE.to_string(),
-        }
-        .into());
-    }
-    let body = unseal(text).map_err(|reason| Rejected { reason })?;
-    parse(body).map_err(|error| {
-        Rejected {
-            reason: format!("{error:#}"),
-        }
-        .into()
-    })
-}
-
-/// The text before the closing checksum line, when that line holds the SHA-256 of it.
-fn unseal(text: &str) -> std::result::Result<&str, String> {
-    let Some(closed) = text.strip_suffix('\n') else {
-        return Err("the last line has no line break, so the file is cut short".into());
-    };
-    let start = closed.rfind('\n').map_or(0, |index| index + 1);
-    let (body, last) = (&text[..start], &closed[start..]);
-    let Some(stored) = last
-        .strip_prefix(CHECKSUM_KEY)
-        .and_then(|rest| rest.strip_prefix(' '))
-    else {
-        let shown: String = last.chars().take(60).collect();
-        return Err(format!(
-            "line {} is '{shown}' and not the checksum line, so the file is cut short",
-            body.lines().count() + 1
-        ));
-    };
-    if stored != sha256_text(body) {
-        return Err(
-            "the content checksum does not match, so the file changed after it was written".into(),
-        );
-    }
-    Ok(body)
 }
 
 struct Lines<'a> {
-    lines: std::iter::Enumerate<std::str::Lines<'a>>,
+    lines: std::str::Lines<'a>,
     number: usize,
 }
 
 impl<'a> Lines<'a> {
     fn next(&mut self, expected: &str) -> Result<&'a str> {
         match self.lines.next() {
-            Some((index, line)) => {
-                self.number = index + 1;
+            Some(line) => {
+                self.number += 1;
                 Ok(line)
             }
             None => bail!(
@@ -829,15 +720,19 @@ impl<'a> Lines<'a> {
     }
 }
 
-/// The table from a file's text without its checksum line.
-fn parse(text: &str) -> Result<DeviceTable> {
+/// The table from the body behind the checksum line.
+fn parse(body: &str) -> Result<DeviceTable> {
+    // Counted from the checksum line, so that a message names the line of the file
     let mut lines = Lines {
-        lines: text.lines().enumerate(),
-        number: 0,
+        lines: body.lines(),
+        number: 1,
     };
     let first = lines.next("the format line")?;
     if first != FORMAT_LINE {
-        bail!("line 1: expected '{FORMAT_LINE}', found '{first}'");
+        bail!(
+            "line {}: expected '{FORMAT_LINE}', found '{first}'",
+            lines.number
+        );
     }
     let polarity = match lines.field("polarity")? {
         "nmos" => Polarity::N,
@@ -903,8 +798,11 @@ fn parse(text: &str) -> Result<DeviceTable> {
             lines.number
         );
     }
-    if let Some((index, line)) = lines.lines.next() {
-        bail!("line {}: text after the end line: '{line}'", index + 1);
+    if let Some(line) = lines.lines.next() {
+        bail!(
+            "line {}: text after the end line: '{line}'",
+            lines.number + 1
+        );
     }
 
     let header = TableHeader {
@@ -928,6 +826,7 @@ fn parse(text: &str) -> Result<DeviceTable> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::checksum::sha256;
 
     fn header(polarity: Polarity) -> TableHeader {
         TableHeader {
@@ -1473,28 +1372,40 @@ mod tests {
         folder.join(name)
     }
 
-    /// A table text with its checksum line made again, so that a change reaches the parser.
-    fn reseal(text: &str) -> String {
-        let body = &text[..text.rfind(CHECKSUM_KEY).unwrap()];
-        format!("{body}{CHECKSUM_KEY} {}\n", sha256_text(body))
+    /// The nmos table of `device_like` saved under the name, and the text of its file.
+    fn saved(name: &str) -> (DeviceTable, PathBuf, String) {
+        let table = device_like(Polarity::N);
+        let path = scratch(name);
+        table.save(&path).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        (table, path, text)
     }
 
-    fn rejection(path: &Path, request: &TableRequest) -> String {
-        let error = DeviceTable::load(path, request).unwrap_err();
-        let rejected = error
-            .downcast_ref::<Rejected>()
-            .unwrap_or_else(|| panic!("not a rejection: {error:#}"));
-        let message = format!("{error:#}");
-        assert!(message.contains(&path.display().to_string()), "{message}");
-        rejected.reason.clone()
+    /// A table text behind a new checksum line, so that an edit reaches the parser.
+    fn reseal(text: &str) -> String {
+        seal(text.split_once('\n').unwrap().1)
+    }
+
+    fn loaded(path: &Path) -> DeviceTable {
+        match DeviceTable::read(path).unwrap() {
+            Cached::Hit(table) => table,
+            Cached::Miss => panic!("{} was a miss", path.display()),
+            Cached::Rejected(reason) => panic!("{} was rejected: {reason}", path.display()),
+        }
+    }
+
+    fn rejection(path: &Path) -> String {
+        match DeviceTable::read(path).unwrap() {
+            Cached::Rejected(reason) => reason,
+            Cached::Hit(_) => panic!("{} was read", path.display()),
+            Cached::Miss => panic!("{} was a miss", path.display()),
+        }
     }
 
     #[test]
     fn save_and_load_round_trip() {
-        let table = device_like(Polarity::N);
-        let path = scratch("round.table");
-        table.save(&path).unwrap();
-        let loaded = DeviceTable::load(&path, &table.header.request).unwrap();
+        let (table, path, text) = saved("round.table");
+        let loaded = loaded(&path);
         assert_eq!(loaded.header, table.header);
         assert_eq!(loaded.grid, table.grid);
         assert_eq!(loaded.swept, table.swept);
@@ -1503,22 +1414,15 @@ mod tests {
             loaded.lookup(0.05, 0.02, -0.15),
             table.lookup(0.05, 0.02, -0.15)
         );
-        let text = std::fs::read_to_string(&path).unwrap();
-        let last = text.lines().last().unwrap();
-        assert_eq!(
-            last,
-            format!(
-                "sha256 {}",
-                sha256_text(&text[..text.len() - last.len() - 1])
-            )
-        );
+        assert!(loaded.header.compare(&table.header.request).is_ok());
+        let (first, body) = text.split_once('\n').unwrap();
+        assert_eq!(first, format!("sha256 = \"{}\"", sha256(body.as_bytes())));
+        assert!(body.starts_with("otis device table 3\n"));
     }
 
     #[test]
     fn header_mismatch_in_each_field_is_refused() {
-        let table = device_like(Polarity::N);
-        let path = scratch("mismatch.table");
-        table.save(&path).unwrap();
+        let (table, path, text) = saved("mismatch.table");
         let base = table.header.request.clone();
         let cases: Vec<(&str, TableRequest)> = vec![
             (
@@ -1578,48 +1482,39 @@ mod tests {
                 },
             ),
         ];
+        let header = loaded(&path).header;
         for (field, request) in cases {
-            let error = DeviceTable::load(&path, &request).unwrap_err();
-            let mismatch = error
-                .downcast_ref::<HeaderMismatch>()
-                .unwrap_or_else(|| panic!("{field}: {error:#}"));
+            let mismatch = header.compare(&request).unwrap_err();
             assert_eq!(mismatch.field, field);
-            assert!(format!("{error:#}").contains("mismatch.table"));
         }
 
-        let text = std::fs::read_to_string(&path)
-            .unwrap()
-            .replace("model nmos_rvt", "model nmos_lvt");
-        std::fs::write(&path, reseal(&text)).unwrap();
-        let error = DeviceTable::load(&path, &base).unwrap_err();
-        assert_eq!(
-            error.downcast_ref::<HeaderMismatch>().unwrap().field,
-            "model"
-        );
+        let other_model = text.replace("model nmos_rvt", "model nmos_lvt");
+        std::fs::write(&path, reseal(&other_model)).unwrap();
+        let mismatch = loaded(&path).header.compare(&base).unwrap_err();
+        assert_eq!(mismatch.field, "model");
     }
 
     #[test]
-    fn older_format_is_a_mismatch() {
-        let table = device_like(Polarity::N);
-        let path = scratch("older.table");
-        table.save(&path).unwrap();
-        let text = std::fs::read_to_string(&path)
-            .unwrap()
-            .replace("otis device table 2", "otis device table 1");
-        std::fs::write(&path, text).unwrap();
-        let error = DeviceTable::load(&path, &table.header.request).unwrap_err();
-        assert_eq!(
-            error.downcast_ref::<HeaderMismatch>().unwrap().field,
-            "format"
+    fn other_format_is_a_miss() {
+        let (_, path, text) = saved("older.table");
+        let older = text.replace("otis device table 3", "otis device table 2");
+        std::fs::write(&path, reseal(&older)).unwrap();
+        assert!(matches!(DeviceTable::read(&path).unwrap(), Cached::Miss));
+
+        // The layout before the shared seal: format line first, checksum line last
+        let body = text.split_once('\n').unwrap().1;
+        let unsealed = format!("otis device table 2\n{body}sha256 {}\n", "0".repeat(64));
+        std::fs::write(&path, unsealed).unwrap();
+        let reason = rejection(&path);
+        assert!(
+            reason.contains("no checksum line") && reason.contains("'otis device table 2'"),
+            "{reason}"
         );
     }
 
     #[test]
     fn changed_digits_fail_the_checksum() {
-        let table = device_like(Polarity::N);
-        let path = scratch("digits.table");
-        table.save(&path).unwrap();
-        let text = std::fs::read_to_string(&path).unwrap();
+        let (_, path, text) = saved("digits.table");
         let mut lines: Vec<String> = text.lines().map(String::from).collect();
         // one digit of one current
         let digit = lines[30]
@@ -1632,16 +1527,12 @@ mod tests {
         };
         lines[30].replace_range(digit..=digit, changed);
         std::fs::write(&path, lines.join("\n") + "\n").unwrap();
-        let reason = rejection(&path, &table.header.request);
-        assert!(reason.contains("checksum does not match"), "{reason}");
+        assert_eq!(rejection(&path), "checksum does not match");
     }
 
     #[test]
     fn scaled_gate_column_fails_the_checksum() {
-        let table = device_like(Polarity::N);
-        let path = scratch("scaled.table");
-        table.save(&path).unwrap();
-        let text = std::fs::read_to_string(&path).unwrap();
+        let (_, path, text) = saved("scaled.table");
         let mut scaled = String::new();
         let mut in_points = false;
         for line in text.lines() {
@@ -1657,50 +1548,45 @@ mod tests {
         }
         assert_ne!(scaled, text);
         std::fs::write(&path, &scaled).unwrap();
-        let reason = rejection(&path, &table.header.request);
-        assert!(reason.contains("checksum does not match"), "{reason}");
+        assert_eq!(rejection(&path), "checksum does not match");
     }
 
     #[test]
     fn truncated_file_is_rejected() {
-        let table = device_like(Polarity::N);
-        let path = scratch("truncated.table");
-        table.save(&path).unwrap();
-        let text = std::fs::read_to_string(&path).unwrap();
-
+        let (_, path, text) = saved("truncated.table");
         let kept: Vec<&str> = text.lines().take(40).collect();
-        std::fs::write(&path, kept.join("\n") + "\n").unwrap();
-        let reason = rejection(&path, &table.header.request);
+        let cut = kept.join("\n") + "\n";
+        std::fs::write(&path, &cut).unwrap();
+        assert_eq!(rejection(&path), "checksum does not match");
+
+        // sealed after the cut, so the parser finds where the file ends
+        std::fs::write(&path, reseal(&cut)).unwrap();
+        let reason = rejection(&path);
         assert!(
-            reason.contains("line 40") && reason.contains("cut short"),
+            reason.contains("ends after line 40 where a line of currents was expected"),
             "{reason}"
         );
 
         // cut inside the checksum line
-        std::fs::write(&path, &text[..text.len() - 10]).unwrap();
-        let reason = rejection(&path, &table.header.request);
-        assert!(reason.contains("cut short"), "{reason}");
+        std::fs::write(&path, &text[..40]).unwrap();
+        assert!(rejection(&path).starts_with("has no checksum line"));
 
         std::fs::write(&path, "").unwrap();
-        let reason = rejection(&path, &table.header.request);
-        assert!(reason.contains("cut short"), "{reason}");
+        assert_eq!(rejection(&path), "is empty");
     }
 
     #[test]
-    fn garbled_file_fails_with_file_and_line() {
-        let table = device_like(Polarity::N);
-        let path = scratch("garbled.table");
-        table.save(&path).unwrap();
-        let text = std::fs::read_to_string(&path).unwrap();
+    fn garbled_file_fails_with_line() {
+        let (_, path, text) = saved("garbled.table");
         let mut lines: Vec<String> = text.lines().map(String::from).collect();
         lines[20] = lines[20].replacen('e', "x", 1);
         std::fs::write(&path, reseal(&(lines.join("\n") + "\n"))).unwrap();
-        let reason = rejection(&path, &table.header.request);
+        let reason = rejection(&path);
         assert!(reason.contains("line 21:"), "{reason}");
 
         lines[20] = "1e-12 2e-12".into();
         std::fs::write(&path, reseal(&(lines.join("\n") + "\n"))).unwrap();
-        let reason = rejection(&path, &table.header.request);
+        let reason = rejection(&path);
         assert!(
             reason.contains("line 21: expected three currents"),
             "{reason}"
@@ -1708,23 +1594,34 @@ mod tests {
 
         let header_garbled = text.replace("vds 7 0 0.01", "vds 7 0 0.0l");
         std::fs::write(&path, reseal(&header_garbled)).unwrap();
-        let reason = rejection(&path, &table.header.request);
-        assert!(reason.contains("line 13:"), "{reason}");
+        let reason = rejection(&path);
+        assert!(reason.contains("line 14:"), "{reason}");
 
         let without_end: Vec<&str> = text.lines().filter(|line| *line != "end").collect();
         std::fs::write(&path, reseal(&(without_end.join("\n") + "\n"))).unwrap();
-        let reason = rejection(&path, &table.header.request);
+        let reason = rejection(&path);
         assert!(reason.contains("the end line"), "{reason}");
+
+        let after_end = format!("{text}1e-12 2e-12 3e-12\n");
+        std::fs::write(&path, reseal(&after_end)).unwrap();
+        let reason = rejection(&path);
+        let last = after_end.lines().count();
+        assert!(
+            reason.contains(&format!("line {last}: text after the end line")),
+            "{reason}"
+        );
     }
 
     #[test]
-    fn unreadable_file_is_an_error_not_a_rejection() {
-        let table = device_like(Polarity::N);
+    fn missing_file_is_a_miss_and_unreadable_one_an_error() {
         let path = scratch("missing.table");
         let _ = std::fs::remove_file(&path);
-        let error = DeviceTable::load(&path, &table.header.request).unwrap_err();
-        assert!(error.downcast_ref::<Rejected>().is_none());
-        assert!(format!("{error:#}").contains("cannot read device table"));
+        assert!(matches!(DeviceTable::read(&path).unwrap(), Cached::Miss));
+
+        let folder = scratch("folder.table");
+        std::fs::create_dir_all(&folder).unwrap();
+        let message = format!("{:#}", DeviceTable::read(&folder).unwrap_err());
+        assert!(message.contains("folder.table"), "{message}");
     }
 
     #[test]

@@ -1,5 +1,6 @@
+use otis::checksum::{self, Cached};
 use otis::config::{Flavour, Polarity, Process};
-use otis::kit::{self, Kit};
+use otis::kit::Kit;
 use otis::spice;
 use otis::sweep::{self, Scale, Worst};
 use otis::table::DeviceTable;
@@ -277,6 +278,14 @@ fn stored_table_is_loaded_not_swept_again() {
     assert!(folder.join("sweep.sp").exists() && folder.join("ngspice.log").exists());
 }
 
+fn stored(path: &Path) -> DeviceTable {
+    match DeviceTable::read(path).unwrap() {
+        Cached::Hit(table) => table,
+        Cached::Miss => panic!("{} was a miss", path.display()),
+        Cached::Rejected(reason) => panic!("{} was rejected: {reason}", path.display()),
+    }
+}
+
 /// A copy of the shared nmos_rvt table in a build folder of its own.
 fn copied_table(name: &str) -> (PathBuf, PathBuf) {
     let kit = kit();
@@ -303,14 +312,13 @@ fn changed_sweep_deck_sweeps_again() {
     assert!(deck.contains("l=40n"));
     assert_eq!(
         table.header.request.deck_sha256,
-        otis::table::sha256_text(&deck)
+        checksum::sha256(deck.as_bytes())
     );
     assert_ne!(
         table.header.request.deck_sha256,
         nmos_rvt().header.request.deck_sha256
     );
-    let stored = DeviceTable::load(&path, &table.header.request).unwrap();
-    assert_eq!(stored.header, table.header);
+    assert_eq!(stored(&path).header, table.header);
 
     // a longer channel carries less current when on
     let short = nmos_rvt().lookup(0.7, 0.7, 0.0).drain;
@@ -336,20 +344,19 @@ fn changed_osdi_file_sweeps_again() {
     let first = sweep(&copy).unwrap();
     assert_eq!(
         first.header.request.osdi_sha256,
-        kit::sha256_file(&kit().osdi).unwrap()
+        checksum::sha256_file(&kit().osdi).unwrap()
     );
 
     // four bytes more: the same model to ngspice, another file to the table
     let mut bytes = std::fs::read(&copy.osdi).unwrap();
     bytes.extend_from_slice(b"OTIS");
     std::fs::write(&copy.osdi, bytes).unwrap();
-    let changed = kit::sha256_file(&copy.osdi).unwrap();
+    let changed = checksum::sha256_file(&copy.osdi).unwrap();
     let second = sweep(&copy).unwrap();
     assert_eq!(second.header.request.osdi_sha256, changed);
     assert_ne!(changed, first.header.request.osdi_sha256);
     let path = sweep::table_path(&folder, &copy, Polarity::N, 25.0);
-    let stored = DeviceTable::load(&path, &second.header.request).unwrap();
-    assert_eq!(stored.header.request.osdi_sha256, changed);
+    assert_eq!(stored(&path).header, second.header);
 }
 
 fn set_aside_and_swept_again(name: &str, spoil: impl Fn(&str) -> String) {
@@ -365,10 +372,7 @@ fn set_aside_and_swept_again(name: &str, spoil: impl Fn(&str) -> String) {
             .unwrap_or_else(|poisoned| poisoned.into_inner());
         sweep::ensure_table(&kit(), Polarity::N, 25.0, 0.7, &folder).unwrap()
     };
-    let aside = sweep::rejected_path(&path);
-    assert!(aside
-        .to_string_lossy()
-        .ends_with("nmos_rvt_tt_25c.table.rejected"));
+    let aside = path.with_file_name("nmos_rvt_tt_25c.table.rejected");
     assert_eq!(std::fs::read_to_string(&aside).unwrap(), spoiled);
     // ngspice repeats itself, so the new table is the old one
     assert_eq!(std::fs::read_to_string(&path).unwrap(), original);
