@@ -1,10 +1,9 @@
-use crate::checksum::{first_line, read_sealed, seal, sha256, sha256_file, through_cache, Cached};
+use crate::checksum::{read_sealed_toml, sha256, sha256_file, through_run_cache, write_sealed_toml, Cached};
 use crate::conditions::temperature_tag;
 use crate::config::CellSpec;
 use crate::deck::{
     check_level, guards, instance, measure, pin_node, port_nodes, pwl, seconds, sequence_levels, EDGE, TIME_STEP,
 };
-use crate::files::write_atomically;
 use crate::kit::Kit;
 use crate::netlist::Library;
 use crate::spice::{fill_template, measures, ngspice_version, run_deck};
@@ -326,19 +325,11 @@ fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
         ngspice: ngspice_version()?,
     };
     let states: Vec<String> = plan.segments.iter().map(|segment| segment.state.clone()).collect();
-    let folder = build.join("capacitance");
-    let cache = folder.join(format!("{}.toml", key.stem()));
-    let run_folder = folder.join("runs").join(key.stem());
-    let edges = through_cache(
-        &cache,
+    let edges = through_run_cache(
+        &build.join("capacitance"),
+        &key.stem(),
         |path| read_cache(path, &key, &states),
-        || {
-            if run_folder.exists() {
-                std::fs::remove_dir_all(&run_folder)
-                    .with_context(|| format!("cannot clear run folder {}", run_folder.display()))?;
-            }
-            simulate_capacitance(&plan, &run_folder)
-        },
+        |run_folder| simulate_capacitance(&plan, run_folder),
         |path, edges| write_cache(path, &key, edges),
     )?;
     Ok(largest(&edges)?.farads)
@@ -387,9 +378,7 @@ struct CacheFile {
 /// The cached edges when the file is sealed, parses and records exactly `key`. A file made from
 /// other inputs is a miss, and one whose content fails its checksum or its checks is rejected.
 pub fn read_cache(path: &Path, key: &CacheKey, states: &[String]) -> Result<Cached<Vec<EdgeCapacitance>>> {
-    read_sealed(path, |body| {
-        let file: CacheFile =
-            toml::from_str(body).map_err(|error| format!("does not parse: {}", first_line(error)))?;
+    read_sealed_toml(path, |file: CacheFile| {
         if &file.key != key {
             return Ok(None);
         }
@@ -412,13 +401,14 @@ pub fn write_cache(path: &Path, key: &CacheKey, edges: &[EdgeCapacitance]) -> Re
         key: key.clone(),
         edge: edges.to_vec(),
     };
-    let text = toml::to_string(&file).context("cannot write the capacitance cache entry")?;
-    write_atomically(path, seal(&text))
+    write_sealed_toml(path, &file)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::checksum::seal;
+    use crate::checksum::testing::{assert_every_change_misses, assert_set_aside_and_rerun, scratch};
 
     fn vector(clk: bool, d: bool) -> BTreeMap<String, bool> {
         BTreeMap::from([("CLK".to_string(), clk), ("D".to_string(), d)])
@@ -542,13 +532,6 @@ mod tests {
         vec!["CLK0_D1_IQ1".into(), "CLK1_D1_IQ0".into()]
     }
 
-    fn scratch(name: &str) -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("otis-capacitance-{}-{name}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&folder);
-        std::fs::create_dir_all(&folder).unwrap();
-        folder
-    }
-
     fn rejection(path: &Path) -> String {
         match read_cache(path, &key(), &states()).unwrap() {
             Cached::Rejected(reason) => reason,
@@ -558,7 +541,7 @@ mod tests {
 
     #[test]
     fn cache_round_trip() {
-        let path = scratch("round").join("entry.toml");
+        let path = scratch("capacitance", "round").join("entry.toml");
         assert_eq!(read_cache(&path, &key(), &states()).unwrap(), Cached::Miss);
         write_cache(&path, &key(), &edges()).unwrap();
         let Cached::Hit(read) = read_cache(&path, &key(), &states()).unwrap() else {
@@ -574,9 +557,9 @@ mod tests {
 
     #[test]
     fn cache_key_changes_with_every_input() {
-        let path = scratch("key").join("entry.toml");
+        let path = scratch("capacitance", "key").join("entry.toml");
         write_cache(&path, &key(), &edges()).unwrap();
-        let changes: Vec<fn(&mut CacheKey)> = vec![
+        let changes: [fn(&mut CacheKey); 11] = [
             |key| key.cell = "DFFHQNx2_ASAP7_75t_L".into(),
             |key| key.pin = "D".into(),
             |key| key.flavour = "L".into(),
@@ -589,18 +572,13 @@ mod tests {
             |key| key.deck_sha256 = "d5".into(),
             |key| key.ngspice = "ngspice-44".into(),
         ];
-        for change in changes {
-            let mut other = key();
-            change(&mut other);
-            assert_ne!(other, key());
-            assert_eq!(read_cache(&path, &other, &states()).unwrap(), Cached::Miss, "{other:?}");
-        }
+        assert_every_change_misses(&key(), &changes, |other| read_cache(&path, other, &states()));
         std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
     }
 
     #[test]
     fn broken_cache_is_rejected() {
-        let path = scratch("broken").join("entry.toml");
+        let path = scratch("capacitance", "broken").join("entry.toml");
         write_cache(&path, &key(), &edges()).unwrap();
         let text = std::fs::read_to_string(&path).unwrap();
         let farads = format!("farads = {}", edges()[0].farads);
@@ -627,58 +605,24 @@ mod tests {
         std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
     }
 
-    /// The lookup of `pin_capacitance`, with a stand-in for ngspice that counts its runs.
-    fn look_up(path: &Path, key: &CacheKey, runs: &std::cell::Cell<u32>) -> f64 {
-        let edges = through_cache(
-            path,
-            |path| read_cache(path, key, &states()),
-            || {
-                runs.set(runs.get() + 1);
-                Ok(edges())
-            },
-            |path, edges| write_cache(path, key, edges),
-        )
-        .unwrap();
-        largest(&edges).unwrap().farads
-    }
-
     #[test]
     fn rejected_cache_is_set_aside_and_rerun() {
-        let folder = scratch("aside");
-        let path = folder.join("entry.toml");
-        let rejected = folder.join("entry.toml.rejected");
-        let runs = std::cell::Cell::new(0);
-        let farads = edges()[0].farads;
-        assert_eq!(look_up(&path, &key(), &runs), farads);
-        assert_eq!(look_up(&path, &key(), &runs), farads);
-        assert_eq!(runs.get(), 1);
-        let good = std::fs::read_to_string(&path).unwrap();
-
-        // The largest edge raised by 3.5 % under the old checksum
-        let stored = format!("farads = {farads}");
-        let raised = format!("farads = {}", farads * 1.035);
-        std::fs::write(&path, good.replace(&stored, &raised)).unwrap();
-        assert_eq!(look_up(&path, &key(), &runs), farads);
-        assert_eq!(runs.get(), 2);
-        assert!(std::fs::read_to_string(&rejected).unwrap().contains(&raised));
-        assert_eq!(std::fs::read_to_string(&path).unwrap(), good);
-        std::fs::remove_file(&rejected).unwrap();
-
-        // Truncated
-        std::fs::write(&path, &good[..good.len() - 10]).unwrap();
-        assert_eq!(look_up(&path, &key(), &runs), farads);
-        assert_eq!(runs.get(), 3);
-        assert!(rejected.exists());
-        std::fs::remove_file(&rejected).unwrap();
-
-        // An input changed: rerun, nothing set aside
+        let folder = scratch("capacitance", "aside");
         let mut other = key();
         other.deck_sha256 = "d5".into();
-        assert_eq!(look_up(&path, &other, &runs), farads);
-        assert_eq!(runs.get(), 4);
-        assert!(!rejected.exists());
-        assert_eq!(look_up(&path, &other, &runs), farads);
-        assert_eq!(runs.get(), 4);
+
+        // The largest edge raised by 3.5 % under the old checksum
+        let farads = largest(&edges()).unwrap().farads;
+        let stored = format!("farads = {farads}");
+        let raised = format!("farads = {}", farads * 1.035);
+        assert_set_aside_and_rerun(
+            &folder,
+            [&key(), &other],
+            &edges(),
+            (&stored, &raised),
+            |path, key| read_cache(path, key, &states()),
+            |path, key, edges| write_cache(path, key, edges),
+        );
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -1,4 +1,6 @@
+use crate::files::write_atomically;
 use anyhow::{Context, Result};
+use serde::{de::DeserializeOwned, Serialize};
 use sha2::{Digest, Sha256};
 use std::path::{Path, PathBuf};
 
@@ -83,6 +85,23 @@ pub fn read_sealed<T>(
     })
 }
 
+/// As `read_sealed` for a TOML body, which `check` takes once parsed.
+pub fn read_sealed_toml<F: DeserializeOwned, T>(
+    path: &Path,
+    check: impl FnOnce(F) -> Result<Option<T>, String>,
+) -> Result<Cached<T>> {
+    read_sealed(path, |body| {
+        let file = toml::from_str(body).map_err(|error| format!("does not parse: {}", first_line(error)))?;
+        check(file)
+    })
+}
+
+/// Writes the value as TOML behind a checksum line.
+pub fn write_sealed_toml(path: &Path, value: &impl Serialize) -> Result<()> {
+    let text = toml::to_string(value).with_context(|| format!("cannot write {}", path.display()))?;
+    write_atomically(path, seal(&text))
+}
+
 /// Renames a cache file that cannot be used to NAME.rejected, where it stays for a look and is
 /// never read again, and says so in one line.
 pub fn set_aside(path: &Path, reason: &str) -> Result<PathBuf> {
@@ -126,25 +145,122 @@ pub fn through_cache<T>(
     Ok(entry)
 }
 
+/// The entry in STEM.toml of the cache folder, else one that `run` makes in the folder
+/// runs/STEM below it, which is emptied first.
+pub fn through_run_cache<T>(
+    folder: &Path,
+    stem: &str,
+    read: impl FnOnce(&Path) -> Result<Cached<T>>,
+    run: impl FnOnce(&Path) -> Result<T>,
+    write: impl FnOnce(&Path, &T) -> Result<()>,
+) -> Result<T> {
+    let run_folder = folder.join("runs").join(stem);
+    let make = || {
+        if run_folder.exists() {
+            std::fs::remove_dir_all(&run_folder)
+                .with_context(|| format!("cannot clear run folder {}", run_folder.display()))?;
+        }
+        run(&run_folder)
+    };
+    through_cache(&folder.join(format!("{stem}.toml")), read, make, write)
+}
+
 /// First line of a parser's message, so a rejection stays one line.
-pub fn first_line(error: impl std::fmt::Display) -> String {
+fn first_line(error: impl std::fmt::Display) -> String {
     error.to_string().lines().next().unwrap_or("").trim().to_string()
+}
+
+// TEST SUPPORT FOR CACHES
+
+#[cfg(test)]
+pub mod testing {
+    use super::*;
+    use std::cell::Cell;
+    use std::fmt::Debug;
+
+    /// An empty folder of its own under the temporary folder.
+    pub fn scratch(module: &str, name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("otis-{module}-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    /// Each change of the key must make the stored entry a miss.
+    pub fn assert_every_change_misses<K: Clone + PartialEq + Debug, T: PartialEq + Debug>(
+        key: &K,
+        changes: &[fn(&mut K)],
+        read: impl Fn(&K) -> Result<Cached<T>>,
+    ) {
+        for change in changes {
+            let mut other = key.clone();
+            change(&mut other);
+            assert_ne!(&other, key);
+            assert_eq!(read(&other).unwrap(), Cached::Miss, "{other:?}");
+        }
+    }
+
+    /// Looks the entry up through entry.toml in the folder, counting the runs. An edit of the
+    /// file (`from` replaced by `to`) and two cuts must be set aside and run again, and another
+    /// key must run again with nothing set aside.
+    pub fn assert_set_aside_and_rerun<K, T: Clone + PartialEq + Debug>(
+        folder: &Path,
+        [key, other]: [&K; 2],
+        entry: &T,
+        (from, to): (&str, &str),
+        read: impl Fn(&Path, &K) -> Result<Cached<T>>,
+        write: impl Fn(&Path, &K, &T) -> Result<()>,
+    ) {
+        let path = folder.join("entry.toml");
+        let rejected = folder.join("entry.toml.rejected");
+        let runs = Cell::new(0);
+        let look_up = |key: &K| {
+            let run = || {
+                runs.set(runs.get() + 1);
+                Ok(entry.clone())
+            };
+            through_cache(&path, |path| read(path, key), run, |path, entry| write(path, key, entry)).unwrap()
+        };
+        assert_eq!(&look_up(key), entry);
+        assert_eq!(&look_up(key), entry);
+        assert_eq!(runs.get(), 1);
+        let good = std::fs::read_to_string(&path).unwrap();
+
+        assert!(good.contains(from), "{good}");
+        std::fs::write(&path, good.replace(from, to)).unwrap();
+        assert_eq!(&look_up(key), entry);
+        assert_eq!(runs.get(), 2);
+        assert!(std::fs::read_to_string(&rejected).unwrap().contains(to));
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), good);
+        std::fs::remove_file(&rejected).unwrap();
+
+        // Cut in half, and inside the last line
+        for cut in [good.len() / 2, good.len() - 10] {
+            let before = runs.get();
+            std::fs::write(&path, &good[..cut]).unwrap();
+            assert_eq!(&look_up(key), entry);
+            assert_eq!(runs.get(), before + 1);
+            assert!(rejected.exists());
+            std::fs::remove_file(&rejected).unwrap();
+        }
+
+        // An input changed: run again, nothing set aside
+        assert_eq!(&look_up(other), entry);
+        assert_eq!(runs.get(), 5);
+        assert!(!rejected.exists());
+        assert_eq!(&look_up(other), entry);
+        assert_eq!(runs.get(), 5);
+    }
 }
 
 #[cfg(test)]
 mod tests {
+    use super::testing::scratch;
     use super::*;
     use std::cell::Cell;
 
     fn case(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
-    }
-
-    fn scratch(name: &str) -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("otis-checksum-{}-{name}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&folder);
-        std::fs::create_dir_all(&folder).unwrap();
-        folder
     }
 
     #[test]
@@ -205,7 +321,7 @@ mod tests {
 
     #[test]
     fn sealed_file_reads() {
-        let folder = scratch("read");
+        let folder = scratch("checksum", "read");
         let path = folder.join("entry");
         assert_eq!(read_sealed(&path, parse_number).unwrap(), Cached::Miss);
         std::fs::write(&path, seal("2.5")).unwrap();
@@ -231,7 +347,7 @@ mod tests {
 
     #[test]
     fn set_aside_renames() {
-        let folder = scratch("aside");
+        let folder = scratch("checksum", "aside");
         let path = folder.join("entry.toml");
         std::fs::write(&path, "old").unwrap();
         let rejected = set_aside(&path, "checksum does not match").unwrap();
@@ -263,7 +379,7 @@ mod tests {
 
     #[test]
     fn through_cache_makes_once() {
-        let folder = scratch("through");
+        let folder = scratch("checksum", "through");
         let path = folder.join("entry");
         let made = Cell::new(0);
         assert_eq!(look_up(&path, &made), 7.25);
@@ -293,6 +409,52 @@ mod tests {
         );
         assert!(failed.is_err());
         assert!(!path.exists());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn sealed_toml_round_trip() {
+        let folder = scratch("checksum", "toml");
+        let path = folder.join("entry.toml");
+        let read = |path: &Path| read_sealed_toml(path, |table: toml::Table| Ok(table["power"].as_float()));
+        let value = toml::Table::from_iter([("power".to_string(), toml::Value::Float(2.5))]);
+        write_sealed_toml(&path, &value).unwrap();
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), seal("power = 2.5\n"));
+        assert_eq!(read(&path).unwrap(), Cached::Hit(2.5));
+
+        std::fs::write(&path, seal("power = \n[x\n")).unwrap();
+        let Cached::Rejected(reason) = read(&path).unwrap() else {
+            panic!("a garbled body was read");
+        };
+        assert!(reason.starts_with("does not parse: ") && !reason.contains('\n'), "{reason}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn run_folder_is_emptied_before_a_run() {
+        let folder = scratch("checksum", "runs");
+        let left = folder.join("runs/entry/ngspice.log");
+        std::fs::create_dir_all(left.parent().unwrap()).unwrap();
+        std::fs::write(&left, "old").unwrap();
+        let write = |path: &Path, value: &f64| write_atomically(path, seal(&value.to_string()));
+        let run = |run_folder: &Path| {
+            assert_eq!(run_folder, folder.join("runs/entry"));
+            assert!(!run_folder.exists());
+            Ok(7.25)
+        };
+        let value = through_run_cache(&folder, "entry", |path| read_sealed(path, parse_number), run, write);
+        assert_eq!(value.unwrap(), 7.25);
+        assert_eq!(std::fs::read_to_string(folder.join("entry.toml")).unwrap(), seal("7.25"));
+
+        // A hit runs nothing
+        let hit = through_run_cache(
+            &folder,
+            "entry",
+            |path| read_sealed(path, parse_number),
+            |_| panic!("a hit was run again"),
+            |_, _| panic!("a hit was written again"),
+        );
+        assert_eq!(hit.unwrap(), 7.25);
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

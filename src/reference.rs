@@ -1,10 +1,9 @@
-use crate::checksum::{first_line, read_sealed, seal, sha256, sha256_file, through_cache, Cached};
+use crate::checksum::{read_sealed_toml, sha256, sha256_file, through_run_cache, write_sealed_toml, Cached};
 use crate::conditions::temperature_tag;
 use crate::config::CellSpec;
 use crate::deck::{
     check_level, guards, instance, measure, pin_node, port_nodes, pwl, seconds, sequence_levels, EDGE, TIME_STEP,
 };
-use crate::files::write_atomically;
 use crate::kit::Kit;
 use crate::netlist::Subckt;
 use crate::spice::{fill_template, measures, ngspice_version, run_deck};
@@ -393,19 +392,11 @@ fn reference_cached(case: &ReferenceCase, label: &str, build: &Path) -> Result<R
         deck_sha256: sha256(deck.as_bytes()),
         ngspice: ngspice_version()?,
     };
-    let folder = build.join("reference");
-    let cache = folder.join(format!("{}.toml", key.stem()));
-    let run_folder = folder.join("runs").join(key.stem());
-    through_cache(
-        &cache,
+    through_run_cache(
+        &build.join("reference"),
+        &key.stem(),
         |path| read_cache(path, &key, &plan.inputs),
-        || {
-            if run_folder.exists() {
-                std::fs::remove_dir_all(&run_folder)
-                    .with_context(|| format!("cannot clear run folder {}", run_folder.display()))?;
-            }
-            simulate_reference(&plan, &run_folder)
-        },
+        |run_folder| simulate_reference(&plan, run_folder),
         |path, result| write_cache(path, &key, result),
     )
 }
@@ -492,9 +483,7 @@ struct CachedResult {
 /// The cached result when the file is sealed, parses and records exactly `key`. A file made from
 /// other inputs is a miss, and one whose content fails its checksum or its checks is rejected.
 pub fn read_cache(path: &Path, key: &CacheKey, inputs: &[String]) -> Result<Cached<ReferenceResult>> {
-    read_sealed(path, |body| {
-        let file: CacheFile =
-            toml::from_str(body).map_err(|error| format!("does not parse: {}", first_line(error)))?;
+    read_sealed_toml(path, |file: CacheFile| {
         if &file.key != key {
             return Ok(None);
         }
@@ -529,8 +518,7 @@ pub fn write_cache(path: &Path, key: &CacheKey, result: &ReferenceResult) -> Res
             input_currents: result.input_currents.clone(),
         },
     };
-    let text = toml::to_string(&file).context("cannot write the reference cache entry")?;
-    write_atomically(path, seal(&text))
+    write_sealed_toml(path, &file)
 }
 
 // DECK NODES AND SOURCES
@@ -563,6 +551,8 @@ fn write_points(levels: &[bool], low: f64, high: f64) -> Vec<(f64, f64)> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::checksum::seal;
+    use crate::checksum::testing::{assert_every_change_misses, assert_set_aside_and_rerun, scratch};
 
     const PA: f64 = 1e-12;
 
@@ -858,13 +848,6 @@ mod tests {
         vec!["CLK".into(), "D".into()]
     }
 
-    fn scratch(name: &str) -> PathBuf {
-        let folder =
-            std::env::temp_dir().join(format!("otis-reference-{}-{name}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        folder
-    }
-
     fn hit(path: &Path, key: &CacheKey) -> Option<ReferenceResult> {
         match read_cache(path, key, &pins()).unwrap() {
             Cached::Hit(result) => Some(result),
@@ -881,7 +864,7 @@ mod tests {
 
     #[test]
     fn cache_round_trip() {
-        let path = scratch("round").join("entry.toml");
+        let path = scratch("reference", "round").join("entry.toml");
         assert_eq!(read_cache(&path, &key(), &pins()).unwrap(), Cached::Miss);
         write_cache(&path, &key(), &result()).unwrap();
         let read = hit(&path, &key()).unwrap();
@@ -904,9 +887,9 @@ mod tests {
 
     #[test]
     fn cache_key_changes_with_every_input() {
-        let path = scratch("key").join("entry.toml");
+        let path = scratch("reference", "key").join("entry.toml");
         write_cache(&path, &key(), &result()).unwrap();
-        let changes: Vec<fn(&mut CacheKey)> = vec![
+        let changes: [fn(&mut CacheKey); 10] = [
             |key| key.cell = "DFFHQNx2_ASAP7_75t_L".into(),
             |key| key.flavour = "L".into(),
             |key| key.corner = "FF".into(),
@@ -918,18 +901,13 @@ mod tests {
             |key| key.deck_sha256 = "d5".into(),
             |key| key.ngspice = "ngspice-44".into(),
         ];
-        for change in changes {
-            let mut other = key();
-            change(&mut other);
-            assert_ne!(other, key());
-            assert_eq!(read_cache(&path, &other, &pins()).unwrap(), Cached::Miss, "{other:?}");
-        }
+        assert_every_change_misses(&key(), &changes, |other| read_cache(&path, other, &pins()));
         std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
     }
 
     #[test]
     fn edited_cache_is_rejected() {
-        let path = scratch("edited").join("entry.toml");
+        let path = scratch("reference", "edited").join("entry.toml");
         write_cache(&path, &key(), &result()).unwrap();
         let text = std::fs::read_to_string(&path).unwrap();
         let power = format!("power = {}", result().power);
@@ -954,7 +932,7 @@ mod tests {
 
     #[test]
     fn sealed_but_wrong_content_is_rejected() {
-        let path = scratch("content").join("entry.toml");
+        let path = scratch("reference", "content").join("entry.toml");
         write_cache(&path, &key(), &result()).unwrap();
         let text = std::fs::read_to_string(&path).unwrap();
         let body = text.split_once('\n').unwrap().1;
@@ -973,56 +951,23 @@ mod tests {
         std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
     }
 
-    /// The lookup of `run_reference`, with a stand-in for ngspice that counts its runs.
-    fn look_up(path: &Path, key: &CacheKey, runs: &std::cell::Cell<u32>) -> ReferenceResult {
-        through_cache(
-            path,
-            |path| read_cache(path, key, &pins()),
-            || {
-                runs.set(runs.get() + 1);
-                Ok(result())
-            },
-            |path, result| write_cache(path, key, result),
-        )
-        .unwrap()
-    }
-
     #[test]
     fn rejected_cache_is_set_aside_and_rerun() {
-        let folder = scratch("aside");
-        let path = folder.join("entry.toml");
-        let rejected = folder.join("entry.toml.rejected");
-        let runs = std::cell::Cell::new(0);
-        assert_eq!(look_up(&path, &key(), &runs), result());
-        assert_eq!(look_up(&path, &key(), &runs), result());
-        assert_eq!(runs.get(), 1);
-        let good = std::fs::read_to_string(&path).unwrap();
+        let folder = scratch("reference", "aside");
+        let mut other = key();
+        other.card_sha256 = "b3".into();
 
         // A supply current raised by 3.5 % under the old checksum
         let current = format!("supply_current = {}", result().supply_current);
         let raised = format!("supply_current = {}", result().supply_current * 1.035);
-        std::fs::write(&path, good.replace(&current, &raised)).unwrap();
-        assert_eq!(look_up(&path, &key(), &runs), result());
-        assert_eq!(runs.get(), 2);
-        assert!(std::fs::read_to_string(&rejected).unwrap().contains(&raised));
-        assert_eq!(std::fs::read_to_string(&path).unwrap(), good);
-        std::fs::remove_file(&rejected).unwrap();
-
-        // Truncated
-        std::fs::write(&path, &good[..good.len() / 2]).unwrap();
-        assert_eq!(look_up(&path, &key(), &runs), result());
-        assert_eq!(runs.get(), 3);
-        assert!(rejected.exists());
-        std::fs::remove_file(&rejected).unwrap();
-
-        // An input changed: rerun, nothing set aside
-        let mut other = key();
-        other.card_sha256 = "b3".into();
-        assert_eq!(look_up(&path, &other, &runs), result());
-        assert_eq!(runs.get(), 4);
-        assert!(!rejected.exists());
-        assert_eq!(look_up(&path, &other, &runs), result());
-        assert_eq!(runs.get(), 4);
+        assert_set_aside_and_rerun(
+            &folder,
+            [&key(), &other],
+            &result(),
+            (&current, &raised),
+            |path, key| read_cache(path, key, &pins()),
+            write_cache,
+        );
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }
