@@ -58,6 +58,8 @@ A run holds an advisory lock on build/.lock for its whole length. A second `otis
 
 Reference results and pin capacitances are kept as one TOML file each under build/reference/ and build/capacitance/. Each file records what its result depends on: the cell, state or pin, flavour, corner, temperature and supply, the checksums of the netlist, model card, OSDI model and filled deck, and the ngspice version. When any of these changes, the run is simply made again. The first line of each file is a checksum of the rest, and a file that fails it or does not parse is renamed to NAME.rejected, where it is kept for a look but never read, and made again. One line names it and the reason, for example `otis: build/reference/X.toml set aside as X.toml.rejected: checksum does not match`.
 
+Device tables under build/tables/ are sealed and set aside in the same way. A table made for another kit file, sweep deck, temperature, grid, table format or ngspice version is swept again in place.
+
 Progress goes to standard error, and every progress line begins with `otis: ` and the step (kit, sweep, solve, capacitance, liberty, reference). On a terminal the sweeps, the pin capacitance and the reference runs draw a progress bar. When standard error is not a terminal, as in CI logs, each finished item is a line of its own instead, for example `otis: reference 3/8 DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0`. Results go to standard output.
 
 ## Layout
