@@ -28,11 +28,20 @@ impl Level {
         }
     }
 
-    fn join(self, other: Level) -> Level {
-        if self == other {
-            self
-        } else {
-            Level::Unknown
+    fn bit(self) -> u8 {
+        match self {
+            Level::Low => 1,
+            Level::High => 2,
+            Level::Unknown => 4,
+        }
+    }
+
+    /// The one level of a set, or X when the set is empty or holds more than one.
+    fn of_bits(bits: u8) -> Level {
+        match bits {
+            1 => Level::Low,
+            2 => Level::High,
+            _ => Level::Unknown,
         }
     }
 }
@@ -49,6 +58,26 @@ struct Switch {
     gate: usize,
     drain: usize,
     source: usize,
+}
+
+// channel-connected regions of one group, reused so that a settle allocates nothing
+struct Regions {
+    region: Vec<usize>, // by node
+    sources: Vec<u8>,   // level bits of the sources each region meets
+    queue: Vec<usize>,
+    possible: Vec<u8>, // by node, through switches that are on or may be
+}
+
+impl Regions {
+    fn new(network: &Network) -> Regions {
+        let count = network.names.len();
+        Regions {
+            region: vec![0; count],
+            sources: Vec::new(),
+            queue: Vec::with_capacity(count),
+            possible: vec![0; count],
+        }
+    }
 }
 
 struct Network {
@@ -163,43 +192,79 @@ impl Network {
         }
     }
 
-    // sources met through conducting switches, none passed through
-    fn reach(&self, start: usize, levels: &[Level], maybe: bool) -> Vec<Level> {
-        let mut region = vec![start];
-        let mut seen = BTreeSet::from([start]);
-        let mut sources = Vec::new();
-        let mut next = 0;
-        while next < region.len() {
-            for &(switch, other) in &self.neighbours[region[next]] {
-                let conduction = self.conduction(&self.switches[switch], levels);
-                if conduction == Conduction::Off || (conduction == Conduction::Maybe && !maybe) {
-                    continue;
-                }
-                if self.driven[other] {
-                    sources.push(levels[other]);
-                } else if seen.insert(other) {
-                    region.push(other);
-                }
-            }
-            next += 1;
+    /// Splits a group into regions joined by conducting switches, and gathers the level bits of
+    /// the sources that each region meets, none passed through. Returns whether a switch with
+    /// its gate at X was met, without which the regions are the same whether or not such
+    /// switches count.
+    fn label(&self, group: &[usize], levels: &[Level], maybe: bool, regions: &mut Regions) -> bool {
+        let Regions {
+            region,
+            sources,
+            queue,
+            ..
+        } = regions;
+        const NONE: usize = usize::MAX;
+        for &node in group {
+            region[node] = NONE;
         }
-        sources
+        sources.clear();
+        let mut met_maybe = false;
+        for &start in group {
+            if region[start] != NONE {
+                continue;
+            }
+            let id = sources.len();
+            sources.push(0);
+            region[start] = id;
+            queue.clear();
+            queue.push(start);
+            let mut next = 0;
+            while next < queue.len() {
+                for &(switch, other) in &self.neighbours[queue[next]] {
+                    match self.conduction(&self.switches[switch], levels) {
+                        Conduction::Off => continue,
+                        Conduction::Maybe => {
+                            met_maybe = true;
+                            if !maybe {
+                                continue;
+                            }
+                        }
+                        Conduction::On => {}
+                    }
+                    if self.driven[other] {
+                        sources[id] |= levels[other].bit();
+                    } else if region[other] == NONE {
+                        region[other] = id;
+                        queue.push(other);
+                    }
+                }
+                next += 1;
+            }
+        }
+        met_maybe
     }
 
     /// A node tied to sources takes their level, or X when they disagree or a gate at X may add
     /// another. A node tied to none keeps its own level.
-    fn resolve(&self, node: usize, levels: &[Level]) -> Level {
-        let definite = self.reach(node, levels, false);
-        let possible = self.reach(node, levels, true);
-        // Charge is not shared between floating nodes. A stack node still at X from the start
-        // would otherwise turn the latch node it touches during a clock overlap into X, and the
-        // latch loop would hold that X.
-        let retained = definite.is_empty().then_some(levels[node]);
-        possible
-            .into_iter()
-            .chain(retained)
-            .reduce(Level::join)
-            .unwrap_or(Level::Unknown)
+    fn resolve(&self, group: &[usize], levels: &[Level], regions: &mut Regions, updated: &mut Vec<Level>) {
+        let met_maybe = self.label(group, levels, true, regions);
+        for &node in group {
+            regions.possible[node] = regions.sources[regions.region[node]];
+        }
+        if met_maybe {
+            self.label(group, levels, false, regions);
+        }
+        updated.clear();
+        for &node in group {
+            let mut bits = regions.possible[node];
+            // Charge is not shared between floating nodes. A stack node still at X from the
+            // start would otherwise turn the latch node it touches during a clock overlap into
+            // X, and the latch loop would hold that X.
+            if regions.sources[regions.region[node]] == 0 {
+                bits |= levels[node].bit();
+            }
+            updated.push(Level::of_bits(bits));
+        }
     }
 
     // sweeps over the groups until one changes no node
@@ -207,14 +272,13 @@ impl Network {
         // An acyclic network settles within one sweep per group, and latch loops need a few
         // more, so the limit scales with the group count.
         let limit = 4 * self.groups.len() + 8;
+        let mut regions = Regions::new(self);
+        let mut updated = Vec::new();
         for _ in 0..limit {
             let mut changed = false;
             for group in &self.groups {
-                let updated: Vec<Level> = group
-                    .iter()
-                    .map(|&node| self.resolve(node, levels))
-                    .collect();
-                for (&node, level) in group.iter().zip(updated) {
+                self.resolve(group, levels, &mut regions, &mut updated);
+                for (&node, &level) in group.iter().zip(&updated) {
                     changed |= levels[node] != level;
                     levels[node] = level;
                 }
@@ -227,10 +291,17 @@ impl Network {
     }
 
     fn floating(&self, levels: &[Level]) -> BTreeSet<String> {
-        (0..self.names.len())
-            .filter(|&node| !self.driven[node] && self.reach(node, levels, false).is_empty())
-            .map(|node| self.names[node].clone())
-            .collect()
+        let mut regions = Regions::new(self);
+        let mut floating = BTreeSet::new();
+        for group in &self.groups {
+            self.label(group, levels, false, &mut regions);
+            for &node in group {
+                if regions.sources[regions.region[node]] == 0 {
+                    floating.insert(self.names[node].clone());
+                }
+            }
+        }
+        floating
     }
 }
 
