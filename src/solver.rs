@@ -97,6 +97,7 @@ enum Node {
 struct Device<'a> {
     name: String,
     model: &'a dyn DeviceModel,
+    n_type: bool,
     nfin: f64,
     terminals: [Node; 4], // drain, gate, source, bulk
 }
@@ -187,10 +188,10 @@ fn build<'a>(
 
     let mut placed = Vec::new();
     for mosfet in subckt.mosfets() {
-        let model: &dyn DeviceModel = if mosfet.model.eq_ignore_ascii_case(&devices.nmos_model) {
-            devices.nmos
+        let (model, n_type): (&dyn DeviceModel, bool) = if mosfet.model.eq_ignore_ascii_case(&devices.nmos_model) {
+            (devices.nmos, true)
         } else if mosfet.model.eq_ignore_ascii_case(&devices.pmos_model) {
-            devices.pmos
+            (devices.pmos, false)
         } else {
             bail!(
                 "{context}: device {} uses model {}, and the tables serve {} and {}",
@@ -216,6 +217,7 @@ fn build<'a>(
         placed.push(Device {
             name: mosfet.name.clone(),
             model,
+            n_type,
             nfin: mosfet.nfin as f64,
             terminals,
         });
@@ -235,6 +237,71 @@ fn build<'a>(
 /// Largest magnitude, or NaN when any entry is NaN (f64::max would drop it).
 fn max_abs(v: &DVector<f64>) -> f64 {
     v.iter().fold(0.0, |m: f64, x| if x.is_nan() || m.is_nan() { f64::NAN } else { m.max(x.abs()) })
+}
+
+/// Moves the floating nodes to the levels they leak to. Floating nodes joined by a channel
+/// form a cluster. When every device with a channel terminal in a cluster has n-type, the
+/// cluster starts at the lowest voltage beyond its channels, and when every one has p-type,
+/// at the highest. A cluster with both types keeps its start.
+///
+/// An off n-type device whose source rises is cut off harder, so such a node settles within a
+/// few thermal voltages of its lowest neighbour. The level last written can be the other rail,
+/// and the pseudo-transient would then cross it in damped steps of MAX_DELTA.
+fn leak_start(circuit: &Circuit, free: &mut DVector<f64>, floating: &[bool]) {
+    let count = free.len();
+    let floating_node = |node: Node| match node {
+        Node::Free(i) if floating[i] => Some(i),
+        _ => None,
+    };
+
+    // CLUSTERS
+    let mut parent: Vec<usize> = (0..count).collect();
+    fn root(parent: &mut [usize], mut node: usize) -> usize {
+        while parent[node] != node {
+            parent[node] = parent[parent[node]];
+            node = parent[node];
+        }
+        node
+    }
+    for device in &circuit.devices {
+        let [drain, _, source, _] = device.terminals;
+        if let (Some(d), Some(s)) = (floating_node(drain), floating_node(source)) {
+            let (d, s) = (root(&mut parent, d), root(&mut parent, s));
+            parent[d] = s;
+        }
+    }
+
+    // LEVELS BEYOND THE CHANNELS
+    let mut n_type = vec![false; count];
+    let mut p_type = vec![false; count];
+    let mut lowest = vec![f64::INFINITY; count];
+    let mut highest = vec![f64::NEG_INFINITY; count];
+    for device in &circuit.devices {
+        let [drain, _, source, _] = device.terminals;
+        for (inside, beyond) in [(drain, source), (source, drain)] {
+            let Some(node) = floating_node(inside) else { continue };
+            let cluster = root(&mut parent, node);
+            if device.n_type {
+                n_type[cluster] = true;
+            } else {
+                p_type[cluster] = true;
+            }
+            if floating_node(beyond).is_none() {
+                let voltage = circuit.voltage(beyond, free);
+                lowest[cluster] = lowest[cluster].min(voltage);
+                highest[cluster] = highest[cluster].max(voltage);
+            }
+        }
+    }
+
+    for node in (0..count).filter(|&i| floating[i]) {
+        let cluster = root(&mut parent, node);
+        match (n_type[cluster], p_type[cluster]) {
+            (true, false) if lowest[cluster].is_finite() => free[node] = lowest[cluster],
+            (false, true) if highest[cluster].is_finite() => free[node] = highest[cluster],
+            _ => {}
+        }
+    }
 }
 
 /// Damped Newton at DC. Returns the iterations used, or None when the limit is reached first
@@ -385,6 +452,7 @@ pub fn solve_dc(
         .iter()
         .map(|name| floating.iter().any(|f| f.eq_ignore_ascii_case(name)))
         .collect();
+    leak_start(&circuit, &mut free, &floats);
     let settled = settle(&circuit, &mut free, &floats, &LIMITS, context)?;
 
     // Tables clamp at their edges, so a settled bias beyond them would be a silent extrapolation
@@ -680,6 +748,91 @@ mod tests {
             .err()
             .unwrap();
         assert!(error.to_string().contains("nmos_hvt"));
+    }
+
+    // FLOATING START
+    fn of_model(mut element: Element, model: &str) -> Element {
+        if let Element::Mosfet(m) = &mut element {
+            m.model = model.into();
+        }
+        element
+    }
+
+    /// Start voltages of the free nodes after leak_start, by name.
+    fn leak_started(elements: Vec<Element>, a: f64, start: &[(&str, f64, bool)]) -> BTreeMap<String, f64> {
+        let devices = devices();
+        let (circuit, index) = circuit_of(elements, a, &devices);
+        let mut free = DVector::zeros(circuit.names.len());
+        let mut floating = vec![false; circuit.names.len()];
+        for (name, voltage, floats) in start {
+            free[index[*name]] = *voltage;
+            floating[index[*name]] = *floats;
+        }
+        leak_start(&circuit, &mut free, &floating);
+        index.iter().map(|(name, i)| (name.clone(), free[*i])).collect()
+    }
+
+    #[test]
+    fn floating_n_stack_starts_at_lowest_neighbour() {
+        // x between VDD and A = 0.2 V, in both device orders and both channel orientations
+        let orders = [
+            vec![mosfet("M1", "VDD", "VSS", "x"), mosfet("M2", "x", "VSS", "A")],
+            vec![mosfet("M2", "A", "VSS", "x"), mosfet("M1", "x", "VSS", "VDD")],
+        ];
+        for elements in orders {
+            let started = leak_started(elements, 0.2, &[("x", 0.7, true)]);
+            assert_eq!(started["x"], 0.2);
+        }
+    }
+
+    #[test]
+    fn floating_p_stack_starts_at_highest_neighbour() {
+        let pmos = |name, d, s| of_model(mosfet(name, d, "VDD", s), "pmos_rvt");
+        let orders = [
+            vec![pmos("M1", "VSS", "x"), pmos("M2", "x", "A")],
+            vec![pmos("M2", "A", "x"), pmos("M1", "x", "VSS")],
+        ];
+        for elements in orders {
+            let started = leak_started(elements, 0.5, &[("x", 0.0, true)]);
+            assert_eq!(started["x"], 0.5);
+        }
+    }
+
+    #[test]
+    fn mixed_or_driven_node_keeps_its_start() {
+        let mixed = vec![
+            mosfet("M1", "VDD", "VSS", "x"),
+            of_model(mosfet("M2", "x", "VDD", "VSS"), "pmos_rvt"),
+        ];
+        assert_eq!(leak_started(mixed, 0.0, &[("x", 0.35, true)])["x"], 0.35);
+        let driven = leak_started(stack(), 0.0, &[("x", 0.7, false)]);
+        assert_eq!(driven["x"], 0.7);
+    }
+
+    #[test]
+    fn floating_cluster_starts_together() {
+        // x and y joined by an on device, cut off from VDD and VSS
+        let elements = vec![
+            mosfet("M1", "VDD", "VSS", "x"),
+            mosfet("M2", "x", "VDD", "y"),
+            mosfet("M3", "y", "VSS", "VSS"),
+        ];
+        let started = leak_started(elements, 0.0, &[("x", 0.7, true), ("y", 0.0, true)]);
+        assert_eq!((started["x"], started["y"]), (0.0, 0.0));
+    }
+
+    #[test]
+    fn floating_node_written_high_settles_without_damping() {
+        // The stack node was last written high, and its DC level is near VSS. From there the
+        // pseudo-transient needs damped steps; from the leak level it needs none.
+        let (subckt, ports) = subckt_of(stack());
+        let devices = devices();
+        let start: BTreeMap<String, f64> = [("x".to_string(), 0.7)].into();
+        let floating: BTreeSet<String> = ["x".to_string()].into();
+        let point = solve_dc(&subckt, &ports, &[("A".into(), 0.0)], &devices, 0.7, &start, &floating, "STACK")
+            .unwrap();
+        let undamped = (LIMITS.last_step / LIMITS.first_step).log(STEP_GROWTH).ceil() as usize;
+        assert_eq!(point.transient_steps, undamped);
     }
 
     // LIMITS
