@@ -203,9 +203,59 @@ fn search(
 
 // ends on the state's own inputs
 pub fn write_sequence(spec: &CellSpec, state: &State) -> Result<Vec<BTreeMap<String, bool>>> {
-    check_state(spec, state)?;
-    let storage = Storage::of(spec)?;
-    let names = input_names(spec)?;
+    Writer::new(spec)?.sequence(state)
+}
+
+/// Write sequences of the states of one cell, with the states enumerated and the sequential
+/// group parsed once.
+pub struct Writer<'a> {
+    spec: &'a CellSpec,
+    states: Vec<State>,
+    storage: Storage,
+    names: Vec<String>,
+}
+
+impl<'a> Writer<'a> {
+    pub fn new(spec: &'a CellSpec) -> Result<Writer<'a>> {
+        Ok(Writer {
+            spec,
+            states: enumerate(spec)?,
+            storage: Storage::of(spec)?,
+            names: input_names(spec)?,
+        })
+    }
+
+    /// Every state in enumeration order.
+    pub fn states(&self) -> &[State] {
+        &self.states
+    }
+
+    // ends on the state's own inputs
+    pub fn sequence(&self, state: &State) -> Result<Vec<BTreeMap<String, bool>>> {
+        let Writer {
+            spec,
+            states,
+            storage,
+            names,
+        } = self;
+        let spec = *spec;
+        if !states.contains(state) {
+            bail!(
+                "{} is not a static state of cell {}",
+                state.label(),
+                spec.name
+            );
+        }
+        sequence_of(spec, storage, names, state)
+    }
+}
+
+fn sequence_of(
+    spec: &CellSpec,
+    storage: &Storage,
+    names: &[String],
+    state: &State,
+) -> Result<Vec<BTreeMap<String, bool>>> {
     let target: BTreeMap<String, bool> = state.inputs.iter().cloned().collect();
     let distance = |vector: &BTreeMap<String, bool>| {
         vector
@@ -213,7 +263,7 @@ pub fn write_sequence(spec: &CellSpec, state: &State) -> Result<Vec<BTreeMap<Str
             .filter(|(name, value)| target[*name] != **value)
             .count()
     };
-    let mut candidates = input_vectors(&names);
+    let mut candidates = input_vectors(names);
     candidates.sort_by_key(|vector| distance(vector));
     let iq = state.iq;
 

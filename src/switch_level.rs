@@ -1,6 +1,8 @@
 use crate::config::CellSpec;
 use crate::netlist::{Element, Subckt};
-use crate::states::{describe, enumerate, expected_levels, write_sequence, State};
+use crate::states::{describe, expected_levels, State, Writer};
+#[cfg(test)]
+use crate::states::{enumerate, write_sequence};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
@@ -320,14 +322,18 @@ pub fn initial_guess(
     // the final phase cuts off is set only in a phase that the state's own sequence may lack
     // (pd5 of DFFHQNx2 after the clock edge, pd3 of DHLx1 held transparent), and it keeps the
     // level of the last phase that drove it.
-    for written in enumerate(spec)?.iter().chain([state]) {
-        write(&network, &mut levels, ports, spec, written).with_context(|| {
-            format!(
-                "switch-level evaluation of {} for state {}",
-                subckt.name,
-                state.label()
-            )
-        })?;
+    let writer = Writer::new(spec)?;
+    for written in writer.states().iter().chain([state]) {
+        writer
+            .sequence(written)
+            .and_then(|sequence| apply(&network, &mut levels, ports, &sequence, written))
+            .with_context(|| {
+                format!(
+                    "switch-level evaluation of {} for state {}",
+                    subckt.name,
+                    state.label()
+                )
+            })?;
     }
 
     // read-back
@@ -415,6 +421,7 @@ fn prepare(
     Ok((network, levels))
 }
 
+#[cfg(test)]
 fn write(
     network: &Network,
     levels: &mut [Level],
@@ -422,7 +429,17 @@ fn write(
     spec: &CellSpec,
     written: &State,
 ) -> Result<()> {
-    for (step, vector) in write_sequence(spec, written)?.iter().enumerate() {
+    apply(network, levels, ports, &write_sequence(spec, written)?, written)
+}
+
+fn apply(
+    network: &Network,
+    levels: &mut [Level],
+    ports: &BTreeMap<String, String>,
+    sequence: &[BTreeMap<String, bool>],
+    written: &State,
+) -> Result<()> {
+    for (step, vector) in sequence.iter().enumerate() {
         for (pin, value) in vector {
             levels[network.index[&ports[pin]]] = Level::of(*value);
         }
