@@ -89,6 +89,7 @@ struct Network {
     switches: Vec<Switch>,
     neighbours: Vec<Vec<(usize, usize)>>, // (switch, node at its other end)
     groups: Vec<Vec<usize>>,              // channel-connected nodes, sources excluded
+    readers: Vec<Vec<usize>>,             // by node, the groups whose levels depend on it
 }
 
 impl Network {
@@ -176,6 +177,22 @@ impl Network {
             groups.push(group);
         }
 
+        // a group reads its own nodes, the sources beside them and the gates of their switches
+        let mut readers: Vec<Vec<usize>> = vec![Vec::new(); names.len()];
+        for (position, group) in groups.iter().enumerate() {
+            for &node in group {
+                readers[node].push(position);
+                for &(switch, other) in &neighbours[node] {
+                    readers[switches[switch].gate].push(position);
+                    readers[other].push(position);
+                }
+            }
+        }
+        for list in &mut readers {
+            list.sort_unstable();
+            list.dedup();
+        }
+
         Ok(Network {
             names,
             index,
@@ -183,6 +200,7 @@ impl Network {
             switches,
             neighbours,
             groups,
+            readers,
         })
     }
 
@@ -276,13 +294,26 @@ impl Network {
         let limit = 4 * self.groups.len() + 8;
         let mut regions = Regions::new(self);
         let mut updated = Vec::new();
+        // A group whose last evaluation changed nothing, and none of whose inputs has changed
+        // since, would change nothing again, so it is skipped. The sweeps are those of
+        // evaluating every group.
+        let mut stale = vec![true; self.groups.len()];
         for _ in 0..limit {
             let mut changed = false;
-            for group in &self.groups {
+            for (position, group) in self.groups.iter().enumerate() {
+                if !stale[position] {
+                    continue;
+                }
+                stale[position] = false;
                 self.resolve(group, levels, &mut regions, &mut updated);
                 for (&node, &level) in group.iter().zip(&updated) {
-                    changed |= levels[node] != level;
-                    levels[node] = level;
+                    if levels[node] != level {
+                        changed = true;
+                        levels[node] = level;
+                        for &reader in &self.readers[node] {
+                            stale[reader] = true;
+                        }
+                    }
                 }
             }
             if !changed {
