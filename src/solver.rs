@@ -1,6 +1,6 @@
 use crate::config::CellSpec;
 use crate::netlist::Subckt;
-use crate::states::{self, State};
+use crate::states::State;
 use crate::switch_level;
 use crate::table::{DeviceTable, TerminalCurrents};
 use anyhow::{bail, Context, Result};
@@ -138,19 +138,24 @@ impl Circuit<'_> {
         (residual, jacobian)
     }
 
-    /// Current that flows from a fixed node into the devices, which its source delivers.
-    fn fixed_current(&self, fixed: usize, free: &DVector<f64>) -> f64 {
-        let mut total = 0.0;
+    /// Current that flows from each fixed node into the devices, which its source delivers.
+    fn fixed_currents(&self, free: &DVector<f64>) -> Vec<f64> {
+        let mut totals = vec![0.0; self.fixed.len()];
         for device in &self.devices {
             let v = device.terminals.map(|t| self.voltage(t, free));
             let currents = device.model.terminal_currents(device.nfin, v[0], v[1], v[2], v[3]).currents;
             for (terminal, current) in device.terminals.iter().zip(currents) {
-                if matches!(terminal, Node::Fixed(i) if *i == fixed) {
-                    total += current;
+                if let Node::Fixed(i) = terminal {
+                    totals[*i] += current;
                 }
             }
         }
-        total
+        totals
+    }
+
+    #[cfg(test)]
+    fn fixed_current(&self, fixed: usize, free: &DVector<f64>) -> f64 {
+        self.fixed_currents(free)[fixed]
     }
 }
 
@@ -440,17 +445,22 @@ pub fn solve_dc(
     context: &str,
 ) -> Result<DcPoint> {
     let (circuit, index) = build(subckt, ports, inputs, devices, vdd, context)?;
+    // by lower-case name, the first in order where names differ in case only
+    let mut starts: BTreeMap<String, f64> = BTreeMap::new();
+    for (name, voltage) in start {
+        starts.entry(name.to_ascii_lowercase()).or_insert(*voltage);
+    }
+    let floating: BTreeSet<String> = floating.iter().map(|name| name.to_ascii_lowercase()).collect();
     let mut free = DVector::from_fn(circuit.names.len(), |i, _| {
-        start
-            .iter()
-            .find(|(name, _)| name.eq_ignore_ascii_case(&circuit.names[i]))
-            .map(|(_, v)| *v)
+        starts
+            .get(&circuit.names[i].to_ascii_lowercase())
+            .copied()
             .unwrap_or(vdd / 2.0)
     });
     let floats: Vec<bool> = circuit
         .names
         .iter()
-        .map(|name| floating.iter().any(|f| f.eq_ignore_ascii_case(name)))
+        .map(|name| floating.contains(&name.to_ascii_lowercase()))
         .collect();
     leak_start(&circuit, &mut free, &floats);
     let settled = settle(&circuit, &mut free, &floats, &LIMITS, context)?;
@@ -470,14 +480,15 @@ pub fn solve_dc(
     for (name, value) in circuit.fixed_names.iter().zip(&circuit.fixed) {
         voltages.insert(name.clone(), *value);
     }
+    let currents = circuit.fixed_currents(&free);
     let input_currents = inputs
         .iter()
         .enumerate()
-        .map(|(k, (pin, _))| (pin.clone(), circuit.fixed_current(k + 2, &free)))
+        .map(|(k, (pin, _))| (pin.clone(), currents[k + 2]))
         .collect();
     Ok(DcPoint {
         voltages,
-        supply_current: circuit.fixed_current(0, &free),
+        supply_current: currents[0],
         input_currents,
         newton_iterations: settled.newton_iterations,
         transient_steps: settled.transient_steps,
@@ -530,8 +541,7 @@ pub fn solve(case: &SolveCase) -> Result<StateResult> {
     )?;
 
     // READ BACK
-    let expected = states::expected_levels(case.spec, case.state).with_context(|| context.clone())?;
-    read_back(&point.voltages, &expected, case.ports, case.vdd, &context)?;
+    read_back(&point.voltages, &guess.expected, case.ports, case.vdd, &context)?;
 
     // POWER FROM ALL SOURCES
     let mut power = case.vdd * point.supply_current;

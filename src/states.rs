@@ -185,11 +185,11 @@ fn check_state(spec: &CellSpec, state: &State) -> Result<()> {
 fn search(
     spec: &CellSpec,
     state: &State,
-    candidates: &[BTreeMap<String, bool>],
+    candidates: &[&BTreeMap<String, bool>],
     what: &str,
     accept: impl Fn(&BTreeMap<String, bool>) -> Result<bool>,
 ) -> Result<BTreeMap<String, bool>> {
-    for vector in candidates {
+    for &vector in candidates {
         if accept(vector)? {
             return Ok(vector.clone());
         }
@@ -212,7 +212,7 @@ pub struct Writer<'a> {
     spec: &'a CellSpec,
     states: Vec<State>,
     storage: Storage,
-    names: Vec<String>,
+    vectors: Vec<BTreeMap<String, bool>>,
 }
 
 impl<'a> Writer<'a> {
@@ -221,7 +221,7 @@ impl<'a> Writer<'a> {
             spec,
             states: enumerate(spec)?,
             storage: Storage::of(spec)?,
-            names: input_names(spec)?,
+            vectors: input_vectors(&input_names(spec)?),
         })
     }
 
@@ -232,28 +232,32 @@ impl<'a> Writer<'a> {
 
     // ends on the state's own inputs
     pub fn sequence(&self, state: &State) -> Result<Vec<BTreeMap<String, bool>>> {
-        let Writer {
-            spec,
-            states,
-            storage,
-            names,
-        } = self;
-        let spec = *spec;
-        if !states.contains(state) {
+        self.check(state)?;
+        sequence_of(self.spec, &self.storage, &self.vectors, state)
+    }
+
+    // outputs and storage nodes, true for VDD
+    pub fn expected_levels(&self, state: &State) -> Result<BTreeMap<String, bool>> {
+        self.check(state)?;
+        levels_of(self.spec, state)
+    }
+
+    fn check(&self, state: &State) -> Result<()> {
+        if !self.states.contains(state) {
             bail!(
                 "{} is not a static state of cell {}",
                 state.label(),
-                spec.name
+                self.spec.name
             );
         }
-        sequence_of(spec, storage, names, state)
+        Ok(())
     }
 }
 
 fn sequence_of(
     spec: &CellSpec,
     storage: &Storage,
-    names: &[String],
+    vectors: &[BTreeMap<String, bool>],
     state: &State,
 ) -> Result<Vec<BTreeMap<String, bool>>> {
     let target: BTreeMap<String, bool> = state.inputs.iter().cloned().collect();
@@ -263,8 +267,10 @@ fn sequence_of(
             .filter(|(name, value)| target[*name] != **value)
             .count()
     };
-    let mut candidates = input_vectors(names);
-    candidates.sort_by_key(|vector| distance(vector));
+    let mut candidates: Vec<(usize, &BTreeMap<String, bool>)> =
+        vectors.iter().map(|vector| (distance(vector), vector)).collect();
+    candidates.sort_by_key(|(distance, _)| *distance);
+    let candidates: Vec<&BTreeMap<String, bool>> = candidates.into_iter().map(|(_, vector)| vector).collect();
     let iq = state.iq;
 
     match storage {
@@ -326,6 +332,10 @@ fn sequence_of(
 // outputs and storage nodes, true for VDD
 pub fn expected_levels(spec: &CellSpec, state: &State) -> Result<BTreeMap<String, bool>> {
     check_state(spec, state)?;
+    levels_of(spec, state)
+}
+
+fn levels_of(spec: &CellSpec, state: &State) -> Result<BTreeMap<String, bool>> {
     let values = state.values();
     let mut levels = BTreeMap::new();
     for pin in spec.outputs() {

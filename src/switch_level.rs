@@ -1,6 +1,6 @@
 use crate::config::CellSpec;
 use crate::netlist::{Element, Subckt};
-use crate::states::{describe, expected_levels, State, Writer};
+use crate::states::{describe, State, Writer};
 #[cfg(test)]
 use crate::states::{enumerate, write_sequence};
 use anyhow::{bail, Context, Result};
@@ -11,6 +11,7 @@ use std::collections::{BTreeMap, BTreeSet};
 pub struct Guess {
     pub voltages: BTreeMap<String, f64>,
     pub floating: BTreeSet<String>, // driven by no conducting path at the final vector
+    pub expected: BTreeMap<String, bool>, // outputs and storage nodes, true for VDD
 }
 
 // SWITCH-LEVEL NETWORK
@@ -346,14 +347,14 @@ pub fn initial_guess(
     state: &State,
     vdd: f64,
 ) -> Result<Guess> {
-    let expected = expected_levels(spec, state)?;
+    let writer = Writer::new(spec)?;
+    let expected = writer.expected_levels(state)?;
     let (network, mut levels) = prepare(subckt, ports, spec)?;
 
     // Every state is written in enumeration order before the state itself. A stack node that
     // the final phase cuts off is set only in a phase that the state's own sequence may lack
     // (pd5 of DFFHQNx2 after the clock edge, pd3 of DHLx1 held transparent), and it keeps the
     // level of the last phase that drove it.
-    let writer = Writer::new(spec)?;
     for written in writer.states().iter().chain([state]) {
         writer
             .sequence(written)
@@ -407,6 +408,7 @@ pub fn initial_guess(
     Ok(Guess {
         voltages,
         floating: network.floating(&levels),
+        expected,
     })
 }
 
