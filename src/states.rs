@@ -285,8 +285,8 @@ fn sequence_of(
                 &candidates,
                 "clocked_on false and next_state = IQ",
                 |v| {
-                    Ok(!eval(spec, "clocked_on", &clocked_on, v)?
-                        && eval(spec, "next_state", &next_state, v)? == iq)
+                    Ok(!eval(spec, "clocked_on", clocked_on, v)?
+                        && eval(spec, "next_state", next_state, v)? == iq)
                 },
             )?;
             let edge = search(
@@ -299,8 +299,8 @@ fn sequence_of(
                         .iter()
                         .all(|(name, value)| clock_pins.contains(name) || load[name] == *value);
                     Ok(same_data
-                        && eval(spec, "clocked_on", &clocked_on, v)?
-                        && eval(spec, "next_state", &next_state, v)? == iq)
+                        && eval(spec, "clocked_on", clocked_on, v)?
+                        && eval(spec, "next_state", next_state, v)? == iq)
                 },
             )?;
             let mut release = edge.clone();
@@ -316,8 +316,8 @@ fn sequence_of(
                 &candidates,
                 "enable true and data_in = IQ",
                 |v| {
-                    Ok(eval(spec, "enable", &enable, v)?
-                        && eval(spec, "data_in", &data_in, v)? == iq)
+                    Ok(eval(spec, "enable", enable, v)?
+                        && eval(spec, "data_in", data_in, v)? == iq)
                 },
             )?;
             let mut close = open.clone();
@@ -855,5 +855,31 @@ data_in = "A | B"
         let mut spec = dff();
         spec.pins[2].function = Some("IQN &".to_string());
         assert!(error(expected_levels(&spec, &enumerate(&spec).unwrap()[0])).contains("QN"));
+    }
+
+    // WRITER
+    #[test]
+    fn writer_matches_single_state_calls() {
+        for spec in [dff(), dhl()] {
+            let writer = Writer::new(&spec).unwrap();
+            assert_eq!(writer.states(), enumerate(&spec).unwrap());
+            for s in writer.states() {
+                assert_eq!(writer.sequence(s).unwrap(), write_sequence(&spec, s).unwrap());
+                assert_eq!(writer.expected_levels(s).unwrap(), expected_levels(&spec, s).unwrap());
+            }
+        }
+    }
+
+    #[test]
+    fn writer_rejects_state_that_is_not_static() {
+        let spec = dhl();
+        let writer = Writer::new(&spec).unwrap();
+        let s = state(&[("CLK", true), ("D", true)], false);
+        for message in [error(writer.sequence(&s)), error(writer.expected_levels(&s))] {
+            assert!(
+                message.contains("CLK1_D1_IQ0 is not a static state of cell DHLx1"),
+                "{message}"
+            );
+        }
     }
 }

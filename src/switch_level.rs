@@ -531,6 +531,59 @@ mod tests {
         }
     }
 
+    /// Settles as the sweeps did before stale groups were skipped, evaluating every group.
+    fn settle_every_group(network: &Network, levels: &mut [Level]) -> Result<(), usize> {
+        let limit = 4 * network.groups.len() + 8;
+        let mut regions = Regions::new(network);
+        let mut updated = Vec::new();
+        for _ in 0..limit {
+            let mut changed = false;
+            for group in &network.groups {
+                network.resolve(group, levels, &mut regions, &mut updated);
+                for (&node, &level) in group.iter().zip(&updated) {
+                    changed |= levels[node] != level;
+                    levels[node] = level;
+                }
+            }
+            if !changed {
+                return Ok(());
+            }
+        }
+        Err(limit)
+    }
+
+    #[test]
+    fn skipping_stale_groups_changes_no_level() {
+        let cells = [
+            (dff(), dff_netlist(), dff_ports()),
+            (dhl(), subckt(KIT_BLOCKS, "DHLx1_ASAP7_75t_R"), identity(&["CLK", "D", "Q", "VDD", "VSS"])),
+        ];
+        for (spec, netlist, ports) in cells {
+            let (network, mut skipped) = prepare(&netlist, &ports, &spec).unwrap();
+            let mut every = skipped.clone();
+            for s in enumerate(&spec).unwrap() {
+                for vector in write_sequence(&spec, &s).unwrap() {
+                    for (pin, value) in &vector {
+                        let node = network.index[&ports[pin]];
+                        skipped[node] = Level::of(*value);
+                        every[node] = Level::of(*value);
+                    }
+                    assert_eq!(network.settle(&mut skipped), settle_every_group(&network, &mut every));
+                    assert_eq!(skipped, every, "{} {}", spec.name, s.label());
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn guess_carries_expected_levels() {
+        let (spec, netlist, ports) = (dff(), dff_netlist(), dff_ports());
+        for s in enumerate(&spec).unwrap() {
+            let guess = initial_guess(&netlist, &ports, &spec, &s, 0.7).unwrap();
+            assert_eq!(guess.expected, crate::states::expected_levels(&spec, &s).unwrap());
+        }
+    }
+
     #[test]
     fn own_sequence_leaves_stack_at_x() {
         let (spec, netlist, ports) = (dff(), dff_netlist(), dff_ports());
