@@ -83,6 +83,23 @@ impl Regions {
     }
 }
 
+// buffers of a network settled vector after vector, and the groups that may change
+struct Settling {
+    regions: Regions,
+    updated: Vec<Level>,
+    stale: Vec<bool>, // by group
+}
+
+impl Settling {
+    fn new(network: &Network) -> Settling {
+        Settling {
+            regions: Regions::new(network),
+            updated: Vec::new(),
+            stale: vec![true; network.groups.len()],
+        }
+    }
+}
+
 struct Network {
     names: Vec<String>,
     index: BTreeMap<String, usize>,
@@ -289,16 +306,24 @@ impl Network {
     }
 
     // sweeps over the groups until one changes no node
+    #[cfg(test)]
     fn settle(&self, levels: &mut [Level]) -> Result<(), usize> {
+        self.settle_stale(levels, &mut Settling::new(self))
+    }
+
+    /// Settles as `settle` does, evaluating the stale groups only. A group whose last
+    /// evaluation changed nothing, and none of whose inputs has changed since, would change
+    /// nothing again. The sweeps are those of evaluating every group, and every group is left
+    /// fresh when the levels settle.
+    fn settle_stale(&self, levels: &mut [Level], settling: &mut Settling) -> Result<(), usize> {
         // An acyclic network settles within one sweep per group, and latch loops need a few
         // more, so the limit scales with the group count.
         let limit = 4 * self.groups.len() + 8;
-        let mut regions = Regions::new(self);
-        let mut updated = Vec::new();
-        // A group whose last evaluation changed nothing, and none of whose inputs has changed
-        // since, would change nothing again, so it is skipped. The sweeps are those of
-        // evaluating every group.
-        let mut stale = vec![true; self.groups.len()];
+        let Settling {
+            regions,
+            updated,
+            stale,
+        } = settling;
         for _ in 0..limit {
             let mut changed = false;
             for (position, group) in self.groups.iter().enumerate() {
@@ -306,8 +331,8 @@ impl Network {
                     continue;
                 }
                 stale[position] = false;
-                self.resolve(group, levels, &mut regions, &mut updated);
-                for (&node, &level) in group.iter().zip(&updated) {
+                self.resolve(group, levels, regions, updated);
+                for (&node, &level) in group.iter().zip(updated.iter()) {
                     if levels[node] != level {
                         changed = true;
                         levels[node] = level;
@@ -322,6 +347,16 @@ impl Network {
             }
         }
         Err(limit)
+    }
+
+    // a source's level, and the groups that read it marked stale
+    fn drive(&self, levels: &mut [Level], node: usize, level: Level, settling: &mut Settling) {
+        if levels[node] != level {
+            levels[node] = level;
+            for &reader in &self.readers[node] {
+                settling.stale[reader] = true;
+            }
+        }
     }
 
     fn floating(&self, levels: &[Level]) -> BTreeSet<String> {
@@ -350,6 +385,7 @@ pub fn initial_guess(
     let writer = Writer::new(spec)?;
     let expected = writer.expected_levels(state)?;
     let (network, mut levels) = prepare(subckt, ports, spec)?;
+    let mut settling = Settling::new(&network);
 
     // Every state is written in enumeration order before the state itself. A stack node that
     // the final phase cuts off is set only in a phase that the state's own sequence may lack
@@ -358,7 +394,7 @@ pub fn initial_guess(
     for written in writer.states().iter().chain([state]) {
         writer
             .sequence(written)
-            .and_then(|sequence| apply(&network, &mut levels, ports, &sequence, written))
+            .and_then(|sequence| apply(&network, &mut levels, &mut settling, ports, &sequence, written))
             .with_context(|| {
                 format!(
                     "switch-level evaluation of {} for state {}",
@@ -462,21 +498,23 @@ fn write(
     spec: &CellSpec,
     written: &State,
 ) -> Result<()> {
-    apply(network, levels, ports, &write_sequence(spec, written)?, written)
+    let sequence = write_sequence(spec, written)?;
+    apply(network, levels, &mut Settling::new(network), ports, &sequence, written)
 }
 
 fn apply(
     network: &Network,
     levels: &mut [Level],
+    settling: &mut Settling,
     ports: &BTreeMap<String, String>,
     sequence: &[BTreeMap<String, bool>],
     written: &State,
 ) -> Result<()> {
     for (step, vector) in sequence.iter().enumerate() {
         for (pin, value) in vector {
-            levels[network.index[&ports[pin]]] = Level::of(*value);
+            network.drive(levels, network.index[&ports[pin]], Level::of(*value), settling);
         }
-        if let Err(limit) = network.settle(levels) {
+        if let Err(limit) = network.settle_stale(levels, settling) {
             bail!(
                 "vector {} ({}) of the write sequence of {} does not settle within {limit} sweeps",
                 step + 1,
@@ -561,14 +599,18 @@ mod tests {
         for (spec, netlist, ports) in cells {
             let (network, mut skipped) = prepare(&netlist, &ports, &spec).unwrap();
             let mut every = skipped.clone();
+            let mut settling = Settling::new(&network);
             for s in enumerate(&spec).unwrap() {
                 for vector in write_sequence(&spec, &s).unwrap() {
                     for (pin, value) in &vector {
                         let node = network.index[&ports[pin]];
-                        skipped[node] = Level::of(*value);
+                        network.drive(&mut skipped, node, Level::of(*value), &mut settling);
                         every[node] = Level::of(*value);
                     }
-                    assert_eq!(network.settle(&mut skipped), settle_every_group(&network, &mut every));
+                    assert_eq!(
+                        network.settle_stale(&mut skipped, &mut settling),
+                        settle_every_group(&network, &mut every)
+                    );
                     assert_eq!(skipped, every, "{} {}", spec.name, s.label());
                 }
             }
