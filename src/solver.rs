@@ -431,8 +431,8 @@ pub struct DcPoint {
 }
 
 /// Settles a netlist at DC with VDD, VSS and the given inputs held, from start voltages
-/// (a node without one starts at vdd/2); the floating nodes get the pseudo-transient.
-/// Any bias beyond the device tables fails.
+/// (a node without one starts at vdd/2). The floating nodes start at the level they leak to
+/// and get the pseudo-transient. Any bias beyond the device tables fails.
 #[allow(clippy::too_many_arguments)]
 pub fn solve_dc(
     subckt: &Subckt,

@@ -63,7 +63,7 @@ struct Switch {
     source: usize,
 }
 
-// channel-connected regions of one group, reused so that a settle allocates nothing
+// channel-connected regions of one group, reused so that settling allocates nothing
 struct Regions {
     region: Vec<usize>, // by node
     sources: Vec<u8>,   // level bits of the sources each region meets
