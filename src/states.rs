@@ -185,11 +185,11 @@ fn check_state(spec: &CellSpec, state: &State) -> Result<()> {
 fn search(
     spec: &CellSpec,
     state: &State,
-    candidates: &[BTreeMap<String, bool>],
+    candidates: &[&BTreeMap<String, bool>],
     what: &str,
     accept: impl Fn(&BTreeMap<String, bool>) -> Result<bool>,
 ) -> Result<BTreeMap<String, bool>> {
-    for vector in candidates {
+    for &vector in candidates {
         if accept(vector)? {
             return Ok(vector.clone());
         }
@@ -203,9 +203,63 @@ fn search(
 
 // ends on the state's own inputs
 pub fn write_sequence(spec: &CellSpec, state: &State) -> Result<Vec<BTreeMap<String, bool>>> {
-    check_state(spec, state)?;
-    let storage = Storage::of(spec)?;
-    let names = input_names(spec)?;
+    Writer::new(spec)?.sequence(state)
+}
+
+/// Write sequences of the states of one cell, with the states enumerated and the sequential
+/// group parsed once.
+pub struct Writer<'a> {
+    spec: &'a CellSpec,
+    states: Vec<State>,
+    storage: Storage,
+    vectors: Vec<BTreeMap<String, bool>>,
+}
+
+impl<'a> Writer<'a> {
+    pub fn new(spec: &'a CellSpec) -> Result<Writer<'a>> {
+        Ok(Writer {
+            spec,
+            states: enumerate(spec)?,
+            storage: Storage::of(spec)?,
+            vectors: input_vectors(&input_names(spec)?),
+        })
+    }
+
+    /// Every state in enumeration order.
+    pub fn states(&self) -> &[State] {
+        &self.states
+    }
+
+    // ends on the state's own inputs
+    pub fn sequence(&self, state: &State) -> Result<Vec<BTreeMap<String, bool>>> {
+        self.check(state)?;
+        sequence_of(self.spec, &self.storage, &self.vectors, state)
+    }
+
+    // outputs and storage nodes, true for VDD
+    pub fn expected_levels(&self, state: &State) -> Result<BTreeMap<String, bool>> {
+        self.check(state)?;
+        levels_of(self.spec, state)
+    }
+
+    fn check(&self, state: &State) -> Result<()> {
+        if !self.states.contains(state) {
+            bail!(
+                "{} is not a static state of cell {}",
+                state.label(),
+                self.spec.name
+            );
+        }
+        Ok(())
+    }
+}
+
+fn sequence_of(
+    spec: &CellSpec,
+    storage: &Storage,
+    vectors: &[BTreeMap<String, bool>],
+    state: &State,
+) -> Result<Vec<BTreeMap<String, bool>>> {
     let target: BTreeMap<String, bool> = state.inputs.iter().cloned().collect();
     let distance = |vector: &BTreeMap<String, bool>| {
         vector
@@ -213,8 +267,10 @@ pub fn write_sequence(spec: &CellSpec, state: &State) -> Result<Vec<BTreeMap<Str
             .filter(|(name, value)| target[*name] != **value)
             .count()
     };
-    let mut candidates = input_vectors(&names);
-    candidates.sort_by_key(|vector| distance(vector));
+    let mut candidates: Vec<(usize, &BTreeMap<String, bool>)> =
+        vectors.iter().map(|vector| (distance(vector), vector)).collect();
+    candidates.sort_by_key(|(distance, _)| *distance);
+    let candidates: Vec<&BTreeMap<String, bool>> = candidates.into_iter().map(|(_, vector)| vector).collect();
     let iq = state.iq;
 
     match storage {
@@ -229,8 +285,8 @@ pub fn write_sequence(spec: &CellSpec, state: &State) -> Result<Vec<BTreeMap<Str
                 &candidates,
                 "clocked_on false and next_state = IQ",
                 |v| {
-                    Ok(!eval(spec, "clocked_on", &clocked_on, v)?
-                        && eval(spec, "next_state", &next_state, v)? == iq)
+                    Ok(!eval(spec, "clocked_on", clocked_on, v)?
+                        && eval(spec, "next_state", next_state, v)? == iq)
                 },
             )?;
             let edge = search(
@@ -243,8 +299,8 @@ pub fn write_sequence(spec: &CellSpec, state: &State) -> Result<Vec<BTreeMap<Str
                         .iter()
                         .all(|(name, value)| clock_pins.contains(name) || load[name] == *value);
                     Ok(same_data
-                        && eval(spec, "clocked_on", &clocked_on, v)?
-                        && eval(spec, "next_state", &next_state, v)? == iq)
+                        && eval(spec, "clocked_on", clocked_on, v)?
+                        && eval(spec, "next_state", next_state, v)? == iq)
                 },
             )?;
             let mut release = edge.clone();
@@ -260,8 +316,8 @@ pub fn write_sequence(spec: &CellSpec, state: &State) -> Result<Vec<BTreeMap<Str
                 &candidates,
                 "enable true and data_in = IQ",
                 |v| {
-                    Ok(eval(spec, "enable", &enable, v)?
-                        && eval(spec, "data_in", &data_in, v)? == iq)
+                    Ok(eval(spec, "enable", enable, v)?
+                        && eval(spec, "data_in", data_in, v)? == iq)
                 },
             )?;
             let mut close = open.clone();
@@ -276,6 +332,10 @@ pub fn write_sequence(spec: &CellSpec, state: &State) -> Result<Vec<BTreeMap<Str
 // outputs and storage nodes, true for VDD
 pub fn expected_levels(spec: &CellSpec, state: &State) -> Result<BTreeMap<String, bool>> {
     check_state(spec, state)?;
+    levels_of(spec, state)
+}
+
+fn levels_of(spec: &CellSpec, state: &State) -> Result<BTreeMap<String, bool>> {
     let values = state.values();
     let mut levels = BTreeMap::new();
     for pin in spec.outputs() {
@@ -795,5 +855,31 @@ data_in = "A | B"
         let mut spec = dff();
         spec.pins[2].function = Some("IQN &".to_string());
         assert!(error(expected_levels(&spec, &enumerate(&spec).unwrap()[0])).contains("QN"));
+    }
+
+    // WRITER
+    #[test]
+    fn writer_matches_single_state_calls() {
+        for spec in [dff(), dhl()] {
+            let writer = Writer::new(&spec).unwrap();
+            assert_eq!(writer.states(), enumerate(&spec).unwrap());
+            for s in writer.states() {
+                assert_eq!(writer.sequence(s).unwrap(), write_sequence(&spec, s).unwrap());
+                assert_eq!(writer.expected_levels(s).unwrap(), expected_levels(&spec, s).unwrap());
+            }
+        }
+    }
+
+    #[test]
+    fn writer_rejects_state_that_is_not_static() {
+        let spec = dhl();
+        let writer = Writer::new(&spec).unwrap();
+        let s = state(&[("CLK", true), ("D", true)], false);
+        for message in [error(writer.sequence(&s)), error(writer.expected_levels(&s))] {
+            assert!(
+                message.contains("CLK1_D1_IQ0 is not a static state of cell DHLx1"),
+                "{message}"
+            );
+        }
     }
 }

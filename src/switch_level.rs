@@ -1,6 +1,8 @@
 use crate::config::CellSpec;
 use crate::netlist::{Element, Subckt};
-use crate::states::{describe, enumerate, expected_levels, write_sequence, State};
+use crate::states::{describe, State, Writer};
+#[cfg(test)]
+use crate::states::{enumerate, write_sequence};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
@@ -9,6 +11,7 @@ use std::collections::{BTreeMap, BTreeSet};
 pub struct Guess {
     pub voltages: BTreeMap<String, f64>,
     pub floating: BTreeSet<String>, // driven by no conducting path at the final vector
+    pub expected: BTreeMap<String, bool>, // outputs and storage nodes, true for VDD
 }
 
 // SWITCH-LEVEL NETWORK
@@ -28,11 +31,20 @@ impl Level {
         }
     }
 
-    fn join(self, other: Level) -> Level {
-        if self == other {
-            self
-        } else {
-            Level::Unknown
+    fn bit(self) -> u8 {
+        match self {
+            Level::Low => 1,
+            Level::High => 2,
+            Level::Unknown => 4,
+        }
+    }
+
+    /// The one level of a set, or X when the set is empty or holds more than one.
+    fn of_bits(bits: u8) -> Level {
+        match bits {
+            1 => Level::Low,
+            2 => Level::High,
+            _ => Level::Unknown,
         }
     }
 }
@@ -51,6 +63,43 @@ struct Switch {
     source: usize,
 }
 
+// channel-connected regions of one group, reused so that settling allocates nothing
+struct Regions {
+    region: Vec<usize>, // by node
+    sources: Vec<u8>,   // level bits of the sources each region meets
+    queue: Vec<usize>,
+    possible: Vec<u8>, // by node, through switches that are on or may be
+}
+
+impl Regions {
+    fn new(network: &Network) -> Regions {
+        let count = network.names.len();
+        Regions {
+            region: vec![0; count],
+            sources: Vec::new(),
+            queue: Vec::with_capacity(count),
+            possible: vec![0; count],
+        }
+    }
+}
+
+// buffers of a network settled vector after vector, and the groups that may change
+struct Settling {
+    regions: Regions,
+    updated: Vec<Level>,
+    stale: Vec<bool>, // by group
+}
+
+impl Settling {
+    fn new(network: &Network) -> Settling {
+        Settling {
+            regions: Regions::new(network),
+            updated: Vec::new(),
+            stale: vec![true; network.groups.len()],
+        }
+    }
+}
+
 struct Network {
     names: Vec<String>,
     index: BTreeMap<String, usize>,
@@ -58,6 +107,7 @@ struct Network {
     switches: Vec<Switch>,
     neighbours: Vec<Vec<(usize, usize)>>, // (switch, node at its other end)
     groups: Vec<Vec<usize>>,              // channel-connected nodes, sources excluded
+    readers: Vec<Vec<usize>>,             // by node, the groups whose levels depend on it
 }
 
 impl Network {
@@ -145,6 +195,22 @@ impl Network {
             groups.push(group);
         }
 
+        // a group reads its own nodes, the sources beside them and the gates of their switches
+        let mut readers: Vec<Vec<usize>> = vec![Vec::new(); names.len()];
+        for (position, group) in groups.iter().enumerate() {
+            for &node in group {
+                readers[node].push(position);
+                for &(switch, other) in &neighbours[node] {
+                    readers[switches[switch].gate].push(position);
+                    readers[other].push(position);
+                }
+            }
+        }
+        for list in &mut readers {
+            list.sort_unstable();
+            list.dedup();
+        }
+
         Ok(Network {
             names,
             index,
@@ -152,6 +218,7 @@ impl Network {
             switches,
             neighbours,
             groups,
+            readers,
         })
     }
 
@@ -163,60 +230,116 @@ impl Network {
         }
     }
 
-    // sources met through conducting switches, none passed through
-    fn reach(&self, start: usize, levels: &[Level], maybe: bool) -> Vec<Level> {
-        let mut region = vec![start];
-        let mut seen = BTreeSet::from([start]);
-        let mut sources = Vec::new();
-        let mut next = 0;
-        while next < region.len() {
-            for &(switch, other) in &self.neighbours[region[next]] {
-                let conduction = self.conduction(&self.switches[switch], levels);
-                if conduction == Conduction::Off || (conduction == Conduction::Maybe && !maybe) {
-                    continue;
-                }
-                if self.driven[other] {
-                    sources.push(levels[other]);
-                } else if seen.insert(other) {
-                    region.push(other);
-                }
-            }
-            next += 1;
+    /// Splits a group into regions joined by conducting switches, and gathers the level bits of
+    /// the sources that each region meets, none passed through. Returns whether a switch with
+    /// its gate at X was met, without which the regions are the same whether or not such
+    /// switches count.
+    fn label(&self, group: &[usize], levels: &[Level], maybe: bool, regions: &mut Regions) -> bool {
+        let Regions {
+            region,
+            sources,
+            queue,
+            ..
+        } = regions;
+        const NONE: usize = usize::MAX;
+        for &node in group {
+            region[node] = NONE;
         }
-        sources
+        sources.clear();
+        let mut met_maybe = false;
+        for &start in group {
+            if region[start] != NONE {
+                continue;
+            }
+            let id = sources.len();
+            sources.push(0);
+            region[start] = id;
+            queue.clear();
+            queue.push(start);
+            let mut next = 0;
+            while next < queue.len() {
+                for &(switch, other) in &self.neighbours[queue[next]] {
+                    match self.conduction(&self.switches[switch], levels) {
+                        Conduction::Off => continue,
+                        Conduction::Maybe => {
+                            met_maybe = true;
+                            if !maybe {
+                                continue;
+                            }
+                        }
+                        Conduction::On => {}
+                    }
+                    if self.driven[other] {
+                        sources[id] |= levels[other].bit();
+                    } else if region[other] == NONE {
+                        region[other] = id;
+                        queue.push(other);
+                    }
+                }
+                next += 1;
+            }
+        }
+        met_maybe
     }
 
     /// A node tied to sources takes their level, or X when they disagree or a gate at X may add
     /// another. A node tied to none keeps its own level.
-    fn resolve(&self, node: usize, levels: &[Level]) -> Level {
-        let definite = self.reach(node, levels, false);
-        let possible = self.reach(node, levels, true);
-        // Charge is not shared between floating nodes. A stack node still at X from the start
-        // would otherwise turn the latch node it touches during a clock overlap into X, and the
-        // latch loop would hold that X.
-        let retained = definite.is_empty().then_some(levels[node]);
-        possible
-            .into_iter()
-            .chain(retained)
-            .reduce(Level::join)
-            .unwrap_or(Level::Unknown)
+    fn resolve(&self, group: &[usize], levels: &[Level], regions: &mut Regions, updated: &mut Vec<Level>) {
+        let met_maybe = self.label(group, levels, true, regions);
+        for &node in group {
+            regions.possible[node] = regions.sources[regions.region[node]];
+        }
+        if met_maybe {
+            self.label(group, levels, false, regions);
+        }
+        updated.clear();
+        for &node in group {
+            let mut bits = regions.possible[node];
+            // Charge is not shared between floating nodes. A stack node still at X from the
+            // start would otherwise turn the latch node it touches during a clock overlap into
+            // X, and the latch loop would hold that X.
+            if regions.sources[regions.region[node]] == 0 {
+                bits |= levels[node].bit();
+            }
+            updated.push(Level::of_bits(bits));
+        }
     }
 
     // sweeps over the groups until one changes no node
+    #[cfg(test)]
     fn settle(&self, levels: &mut [Level]) -> Result<(), usize> {
+        self.settle_stale(levels, &mut Settling::new(self))
+    }
+
+    /// Settles as `settle` does, evaluating the stale groups only. A group whose last
+    /// evaluation changed nothing, and none of whose inputs has changed since, would change
+    /// nothing again. The sweeps are those of evaluating every group, and every group is left
+    /// fresh when the levels settle.
+    fn settle_stale(&self, levels: &mut [Level], settling: &mut Settling) -> Result<(), usize> {
         // An acyclic network settles within one sweep per group, and latch loops need a few
         // more, so the limit scales with the group count.
         let limit = 4 * self.groups.len() + 8;
+        let Settling {
+            regions,
+            updated,
+            stale,
+        } = settling;
         for _ in 0..limit {
             let mut changed = false;
-            for group in &self.groups {
-                let updated: Vec<Level> = group
-                    .iter()
-                    .map(|&node| self.resolve(node, levels))
-                    .collect();
-                for (&node, level) in group.iter().zip(updated) {
-                    changed |= levels[node] != level;
-                    levels[node] = level;
+            for (position, group) in self.groups.iter().enumerate() {
+                if !stale[position] {
+                    continue;
+                }
+                stale[position] = false;
+                self.resolve(group, levels, regions, updated);
+                for (&node, &level) in group.iter().zip(updated.iter()) {
+                    if levels[node] != level {
+                        changed = true;
+                        levels[node] = level;
+                        for &reader in &self.readers[node] {
+                            stale[reader] = true;
+                        }
+                    }
                 }
             }
             if !changed {
@@ -226,11 +349,28 @@ impl Network {
         Err(limit)
     }
 
+    // a source's level, and the groups that read it marked stale
+    fn drive(&self, levels: &mut [Level], node: usize, level: Level, settling: &mut Settling) {
+        if levels[node] != level {
+            levels[node] = level;
+            for &reader in &self.readers[node] {
+                settling.stale[reader] = true;
+            }
+        }
+    }
+
     fn floating(&self, levels: &[Level]) -> BTreeSet<String> {
-        (0..self.names.len())
-            .filter(|&node| !self.driven[node] && self.reach(node, levels, false).is_empty())
-            .map(|node| self.names[node].clone())
-            .collect()
+        let mut regions = Regions::new(self);
+        let mut floating = BTreeSet::new();
+        for group in &self.groups {
+            self.label(group, levels, false, &mut regions);
+            for &node in group {
+                if regions.sources[regions.region[node]] == 0 {
+                    floating.insert(self.names[node].clone());
+                }
+            }
+        }
+        floating
     }
 }
 
@@ -242,21 +382,26 @@ pub fn initial_guess(
     state: &State,
     vdd: f64,
 ) -> Result<Guess> {
-    let expected = expected_levels(spec, state)?;
+    let writer = Writer::new(spec)?;
+    let expected = writer.expected_levels(state)?;
     let (network, mut levels) = prepare(subckt, ports, spec)?;
+    let mut settling = Settling::new(&network);
 
     // Every state is written in enumeration order before the state itself. A stack node that
     // the final phase cuts off is set only in a phase that the state's own sequence may lack
     // (pd5 of DFFHQNx2 after the clock edge, pd3 of DHLx1 held transparent), and it keeps the
     // level of the last phase that drove it.
-    for written in enumerate(spec)?.iter().chain([state]) {
-        write(&network, &mut levels, ports, spec, written).with_context(|| {
-            format!(
-                "switch-level evaluation of {} for state {}",
-                subckt.name,
-                state.label()
-            )
-        })?;
+    for written in writer.states().iter().chain([state]) {
+        writer
+            .sequence(written)
+            .and_then(|sequence| apply(&network, &mut levels, &mut settling, ports, &sequence, written))
+            .with_context(|| {
+                format!(
+                    "switch-level evaluation of {} for state {}",
+                    subckt.name,
+                    state.label()
+                )
+            })?;
     }
 
     // read-back
@@ -299,6 +444,7 @@ pub fn initial_guess(
     Ok(Guess {
         voltages,
         floating: network.floating(&levels),
+        expected,
     })
 }
 
@@ -344,6 +490,7 @@ fn prepare(
     Ok((network, levels))
 }
 
+#[cfg(test)]
 fn write(
     network: &Network,
     levels: &mut [Level],
@@ -351,11 +498,23 @@ fn write(
     spec: &CellSpec,
     written: &State,
 ) -> Result<()> {
-    for (step, vector) in write_sequence(spec, written)?.iter().enumerate() {
+    let sequence = write_sequence(spec, written)?;
+    apply(network, levels, &mut Settling::new(network), ports, &sequence, written)
+}
+
+fn apply(
+    network: &Network,
+    levels: &mut [Level],
+    settling: &mut Settling,
+    ports: &BTreeMap<String, String>,
+    sequence: &[BTreeMap<String, bool>],
+    written: &State,
+) -> Result<()> {
+    for (step, vector) in sequence.iter().enumerate() {
         for (pin, value) in vector {
-            levels[network.index[&ports[pin]]] = Level::of(*value);
+            network.drive(levels, network.index[&ports[pin]], Level::of(*value), settling);
         }
-        if let Err(limit) = network.settle(levels) {
+        if let Err(limit) = network.settle_stale(levels, settling) {
             bail!(
                 "vector {} ({}) of the write sequence of {} does not settle within {limit} sweeps",
                 step + 1,
@@ -407,6 +566,63 @@ mod tests {
             assert_eq!(v("VSS"), 0.0);
             assert_eq!(guess.voltages.len(), 17, "{}", s.label());
             assert_eq!(guess.floating, dff_floating(&s), "{}", s.label());
+        }
+    }
+
+    /// Settles as the sweeps did before stale groups were skipped, evaluating every group.
+    fn settle_every_group(network: &Network, levels: &mut [Level]) -> Result<(), usize> {
+        let limit = 4 * network.groups.len() + 8;
+        let mut regions = Regions::new(network);
+        let mut updated = Vec::new();
+        for _ in 0..limit {
+            let mut changed = false;
+            for group in &network.groups {
+                network.resolve(group, levels, &mut regions, &mut updated);
+                for (&node, &level) in group.iter().zip(&updated) {
+                    changed |= levels[node] != level;
+                    levels[node] = level;
+                }
+            }
+            if !changed {
+                return Ok(());
+            }
+        }
+        Err(limit)
+    }
+
+    #[test]
+    fn skipping_stale_groups_changes_no_level() {
+        let cells = [
+            (dff(), dff_netlist(), dff_ports()),
+            (dhl(), subckt(KIT_BLOCKS, "DHLx1_ASAP7_75t_R"), identity(&["CLK", "D", "Q", "VDD", "VSS"])),
+        ];
+        for (spec, netlist, ports) in cells {
+            let (network, mut skipped) = prepare(&netlist, &ports, &spec).unwrap();
+            let mut every = skipped.clone();
+            let mut settling = Settling::new(&network);
+            for s in enumerate(&spec).unwrap() {
+                for vector in write_sequence(&spec, &s).unwrap() {
+                    for (pin, value) in &vector {
+                        let node = network.index[&ports[pin]];
+                        network.drive(&mut skipped, node, Level::of(*value), &mut settling);
+                        every[node] = Level::of(*value);
+                    }
+                    assert_eq!(
+                        network.settle_stale(&mut skipped, &mut settling),
+                        settle_every_group(&network, &mut every)
+                    );
+                    assert_eq!(skipped, every, "{} {}", spec.name, s.label());
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn guess_carries_expected_levels() {
+        let (spec, netlist, ports) = (dff(), dff_netlist(), dff_ports());
+        for s in enumerate(&spec).unwrap() {
+            let guess = initial_guess(&netlist, &ports, &spec, &s, 0.7).unwrap();
+            assert_eq!(guess.expected, crate::states::expected_levels(&spec, &s).unwrap());
         }
     }
 
