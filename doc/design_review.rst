@@ -4,8 +4,9 @@ Design review
 The plan's design review worked concrete cases through it before design work began. Each row
 gives the failing case, its severity, the fix taken (or the reason for none) and the test or run
 that now covers it. Rows P1 to P6 came from planning probes on this machine, F1 to F11 from the
-first review, and R1 and R2 from a second review of the plan. A part that is not built yet says
-so and stands on signoff/pending.
+first review, R1 and R2 from a second review of the plan, and C1 to C6 from a review of the
+landed first cell, run with edited libraries, caches and inputs. A part that is not built yet
+says so and stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +82,9 @@ so and stands on signoff/pending.
      - A rail node held by an on device sits 1 to 3 mV off its rail with asinh interpolation
        from Vds = 0.
      - high
-     - Conductance form below four thermal voltages of Vds.
-     - table.rs conductance-region tests; the INVx1 output offset against an ngspice operating
+     - Conductance form below four thermal voltages of Vds, blended into the compressed form
+       across the next Vds interval so that the look-up stays continuous.
+     - table.rs conductance-region and continuity tests; the INVx1 output offset against an ngspice operating
        point in tests/solver_ngspice.rs.
    * - F6
      - Log interpolation against 1/T loses the sign of a negative or zero current.
@@ -104,7 +106,7 @@ so and stands on signoff/pending.
      - CI priced on 8 cores; planted faults re-running every reference.
      - high
      - Budget on 2 cores; reference results cached by their inputs.
-     - reference.rs cache tests; the planted faults reuse the cached runs.
+     - reference.rs and capacitance.rs cache tests; the planted faults reuse the cached runs.
    * - F10
      - 54 libraries at the next release overrun CI.
      - high, next release
@@ -131,3 +133,46 @@ so and stands on signoff/pending.
        than 0.5%, and a ratio r outside 0 to 1 is rejected.
      - reference.rs tests two_modes_rejected_at_the_review_samples and
        two_modes_accepted_once_the_doublings_settle.
+   * - C1
+     - The written-Liberty check took its supply and units from the library under test: a
+       copy with nom_voltage 70 and one state 26% high passed.
+     - high
+     - Supply, temperature and units come from the run; every header attribute, the
+       operating_conditions group, related_pg_pin, cell_leakage_power and the writer's `when`
+       form must equal what the run writes.
+     - check.rs tests supply_of_the_library_is_not_taken, header_departures_fail,
+       related_pg_pin_is_vdd, cell_leakage_power_is_the_mean, only_the_writers_form_is_read.
+   * - C2
+     - Exchanging the values of !CLK & D & !IQ and !CLK & D & !IQN (4.2% apart) passed the
+       5% bound.
+     - high
+     - Each value must lie nearer its own reference than its IQ partner's; partners within the
+       reference's resolution are counted as not judged (plan review D2 for the choice of the
+       partner alone).
+     - check.rs test exchanged_partners_fail_within_the_bound; the planted IQ/IQN fault.
+   * - C3
+     - Pending rows were matched by substring, so otis:heldout:tt_40 and otis:arcs:* passed.
+     - high
+     - Rows are matched against the exact ids of the project's accuracy checks and of the
+       sign-off's reference check and delay and slew items.
+     - check.rs test pending_rows.
+   * - C4
+     - Tables were not keyed on the sweep deck or the OSDI file, and an edited table, reference
+       or capacitance file was used as it stood.
+     - high
+     - Every cache is keyed on all its inputs and sealed by a checksum of its own content; a
+       file that fails is set aside as NAME.rejected and made again.
+     - checksum.rs tests; tests/sweep_ngspice.rs and tests/cache_ngspice.rs.
+   * - C5
+     - Id jumped 0.8% at the edge of the conductance region off the grid, and the forward and
+       exchanged look-ups disagreed at Vds = 0.
+     - medium
+     - A blend across the interval above the edge, and Id(0) = -(Ig + Ib) / 2 from the
+       interpolated gate and bulk currents.
+     - table.rs tests continuous_across_the_edges_of_the_conductance_region and
+       continuous_across_zero_vds; tests/sweep_ngspice.rs on the swept tables.
+   * - C6
+     - Two runs on one build folder broke each other's sweeps and reference runs.
+     - medium
+     - An advisory lock on build/ for the whole run; files written aside and renamed.
+     - files.rs lock test; tests/run_lock_ngspice.rs.
