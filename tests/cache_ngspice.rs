@@ -1,11 +1,11 @@
+mod common;
+
 use otis::capacitance::{self, CapacitanceCase};
 use otis::checksum::{seal, unseal};
 use otis::config::{Cells, Flavour, Process};
-use otis::flow;
 use otis::kit::Kit;
 use otis::netlist::Library;
-use otis::reference::{self, ReferenceCase};
-use otis::states;
+use otis::reference;
 use std::path::{Path, PathBuf};
 
 fn build(name: &str) -> PathBuf {
@@ -52,28 +52,10 @@ fn mark(path: &Path) {
 // One DFFHQNx2 state: an edited or truncated entry is set aside and the state simulated again.
 #[test]
 fn reference_cache_edited_truncated_and_stale() {
-    let kit = Kit::locate("asap7", Flavour::R, Process::TT).unwrap();
-    let vdd = kit.header.nom_voltage;
-    let cells = Cells::load(Path::new("cells.toml")).unwrap();
-    let spec = cells.get("DFFHQNx2").unwrap();
-    let library = Library::parse_file(&kit.cdl).unwrap();
-    let subckt = library.get("DFFHQNx2_ASAP7_75t_R").unwrap();
-    let ports = flow::bind(spec, subckt).unwrap();
-    let state = states::enumerate(spec)
-        .unwrap()
-        .into_iter()
-        .find(|s| s.label() == "CLK1_D0_IQ0")
-        .unwrap();
+    let dff = common::dff_state("CLK1_D0_IQ0");
+    let kit = &dff.kit;
     let build = build("cache-ngspice-reference");
-    let case = ReferenceCase {
-        kit: &kit,
-        subckt,
-        ports: &ports,
-        spec,
-        state: &state,
-        temperature: 25.0,
-        vdd,
-    };
+    let case = dff.reference_case(25.0);
 
     let first = reference::run_reference(&case, &build).unwrap();
     let path = entry(&build.join("reference"));

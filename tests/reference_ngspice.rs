@@ -1,11 +1,9 @@
+mod common;
+
 use otis::check;
-use otis::config::{Cells, Flavour, Polarity, Process};
-use otis::flow;
-use otis::kit::Kit;
-use otis::netlist::Library;
-use otis::reference::{self, ReferenceCase};
+use otis::config::{Flavour, Polarity};
+use otis::reference;
 use otis::solver::{self, Devices, SolveCase};
-use otis::states;
 use otis::sweep;
 use std::path::{Path, PathBuf};
 
@@ -15,39 +13,21 @@ const TEMPERATURE: f64 = 25.0;
 // on swept tables, held to the specification's bound on supply current.
 #[test]
 fn dffhqnx2_state_agrees_with_the_solver() {
-    let kit = Kit::locate("asap7", Flavour::R, Process::TT).unwrap();
-    let vdd = kit.header.nom_voltage;
-    let cells = Cells::load(Path::new("cells.toml")).unwrap();
-    let spec = cells.get("DFFHQNx2").unwrap();
-    let library = Library::parse_file(&kit.cdl).unwrap();
-    let subckt = library.get("DFFHQNx2_ASAP7_75t_R").unwrap();
-    let ports = flow::bind(spec, subckt).unwrap();
-    let state = states::enumerate(spec)
-        .unwrap()
-        .into_iter()
-        .find(|s| s.label() == "CLK1_D1_IQ1")
-        .unwrap();
+    let dff = common::dff_state("CLK1_D1_IQ1");
+    let (kit, vdd, spec, subckt, ports, state) = (&dff.kit, dff.vdd, &dff.spec, &dff.subckt, &dff.ports, &dff.state);
     let limits = check::load_limits(Path::new("checks/limits.toml")).unwrap().written_liberty;
 
     // REFERENCE
     let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("reference-ngspice");
     let _ = std::fs::remove_dir_all(&build);
-    let case = ReferenceCase {
-        kit: &kit,
-        subckt,
-        ports: &ports,
-        spec,
-        state: &state,
-        temperature: TEMPERATURE,
-        vdd,
-    };
+    let case = dff.reference_case(TEMPERATURE);
     let reference = reference::run_reference(&case, &build).unwrap();
 
     // SOLVER
     // The tables are those of solver_ngspice, so a test run sweeps them once.
     let tables = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("solver-ngspice");
-    let nmos = sweep::ensure_table(&kit, Polarity::N, TEMPERATURE, vdd, &tables).unwrap();
-    let pmos = sweep::ensure_table(&kit, Polarity::P, TEMPERATURE, vdd, &tables).unwrap();
+    let nmos = sweep::ensure_table(kit, Polarity::N, TEMPERATURE, vdd, &tables).unwrap();
+    let pmos = sweep::ensure_table(kit, Polarity::P, TEMPERATURE, vdd, &tables).unwrap();
     let devices = Devices {
         nmos_model: Flavour::R.model(Polarity::N),
         nmos: &nmos,
@@ -56,9 +36,9 @@ fn dffhqnx2_state_agrees_with_the_solver() {
     };
     let solved = solver::solve(&SolveCase {
         subckt,
-        ports: &ports,
+        ports,
         spec,
-        state: &state,
+        state,
         devices: &devices,
         vdd,
         context: "DFFHQNx2_ASAP7_75t_R (R, TT, 25 degC)".into(),
