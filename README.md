@@ -16,10 +16,10 @@ A fresh machine needs the tools below on PATH and two variables exported before 
 | signoff | the project's sign-off |
 | make, patch, diff | the Makefile, the planted faults of the sign-off, the repeat run |
 
-On this machine the variables are set as follows.
+Both variables are exported in the shell that builds and runs OTIS.
 
-    export PDK_ROOT=/opt/pdk
-    export FLOW_HOME=/opt/orfs/flow
+    export PDK_ROOT=<folder that holds asap7/>
+    export FLOW_HOME=<flow folder that holds platforms/asap7/>
 
 With these in place, two commands build and check the libraries.
 
