@@ -130,7 +130,7 @@ pub fn load_limits(path: &Path) -> Result<Limits> {
 pub fn parse_limits(text: &str) -> Result<Limits> {
     let file: LimitsFile = toml::from_str(text)?;
 
-    // HELD OUT
+    // [held_out]
     let section = "held_out";
     let held = file.held_out;
     if held.temperatures_c.is_empty() {
@@ -951,17 +951,10 @@ mod tests {
     use crate::liberty::header::tests::header;
     use crate::liberty::{CellModel, LibraryModel};
     use crate::solver::StateResult;
+    use crate::states::tests::dff;
 
     fn project(path: &str) -> std::path::PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
-    }
-
-    fn dff() -> CellSpec {
-        Cells::load(&project("cells.toml"))
-            .unwrap()
-            .get("DFFHQNx2")
-            .unwrap()
-            .clone()
     }
 
     fn limits() -> WrittenLimits {
@@ -1130,7 +1123,7 @@ mod tests {
         limits_fail("temperatures_c = [40.0, 70.0]", "temperatures_c = []", &["temperatures_c"]);
         limits_fail("class_bound_cap_pct = 50.0", "class_bound_cap_pct = 50.1", &["twice"]);
         limits_fail("offset_study_cells = [\"INVx1\"]", "offset_study_cells = []", &["offset_study_cells"]);
-        // 0 degC is a held-out temperature of its own
+        // the FF point's 0 degC passes the checks on numbers
         assert!(parse_limits(LIMITS).unwrap().held_out.points[0].temperature_c == 0.0);
         assert!(parse_limits(&LIMITS.replacen("class_bound_cap_pct = 50.0", "class_bound_cap_pct = 50", 1)).is_ok());
     }

@@ -233,6 +233,7 @@ mod tests {
     use super::super::read::read;
     use super::*;
     use crate::config::Cells;
+    use crate::states::tests::dff;
     use std::path::{Path, PathBuf};
     use std::process::Command;
 
@@ -254,14 +255,6 @@ mod tests {
 
     // Made-up powers of DFFHQNx2 in pW, in enumeration order
     const POWERS: [f64; 8] = [250.0, 261.0, 285.0, 273.0, 230.0, 244.0, 298.0, 219.0];
-
-    fn dff() -> CellSpec {
-        Cells::load(&project("cells.toml"))
-            .unwrap()
-            .get("DFFHQNx2")
-            .unwrap()
-            .clone()
-    }
 
     fn dff_model(spec: &CellSpec) -> CellModel<'_> {
         let order = states::enumerate(spec).unwrap();
