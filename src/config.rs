@@ -66,6 +66,9 @@ pub enum Process {
 }
 
 impl Process {
+    /// The kit's cards, as it ships them.
+    pub const ALL: [Process; 3] = [Process::TT, Process::FF, Process::SS];
+
     pub fn parse(text: &str) -> Result<Self> {
         match text {
             "TT" => Ok(Process::TT),

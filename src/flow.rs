@@ -39,24 +39,21 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBu
     let mut written = Vec::new();
     let temperatures: usize = config.corners.iter().map(|c| c.temperatures.len()).sum();
     let sweeps = Bar::new("sweep", 2 * temperatures * config.flavours.len());
+
+    // KIT SWITCHES OF EVERY CARD
+    for &flavour in &config.flavours {
+        for process in Process::ALL {
+            let kit = Kit::locate(KIT_NAME, flavour, process)?;
+            for polarity in [Polarity::N, Polarity::P] {
+                progress::line(kit.switch_line(polarity)?);
+            }
+        }
+    }
+
     for &flavour in &config.flavours {
         for corner in &config.corners {
             let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
             let vdd = kit.header.nom_voltage;
-            for polarity in [Polarity::N, Polarity::P] {
-                let model = flavour.model(polarity);
-                let switches = kit
-                    .switches
-                    .get(&model)
-                    .with_context(|| format!("{} has no model {model}", kit.card.display()))?;
-                progress::line(format!(
-                    "kit {model} in {}: igcmod = {}, igbmod = {}, gidlmod = {}",
-                    kit.card.display(),
-                    switches.igcmod,
-                    switches.igbmod,
-                    switches.gidlmod
-                ));
-            }
             let schematic = Library::parse_file(&kit.cdl)?;
             let extracted = Library::parse_file(&kit.sp)?;
             for &temperature in &corner.temperatures {

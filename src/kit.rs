@@ -92,6 +92,22 @@ impl Kit {
             switches,
         })
     }
+
+    /// The card's leakage switches of one model of the flavour, as the kit step reports them.
+    pub fn switch_line(&self, polarity: Polarity) -> Result<String> {
+        let model = self.flavour.model(polarity);
+        let switches = self
+            .switches
+            .get(&model)
+            .with_context(|| format!("{} has no model {model}", self.card.display()))?;
+        Ok(format!(
+            "kit {model} in {}: igcmod = {}, igbmod = {}, gidlmod = {}",
+            self.card.display(),
+            switches.igcmod,
+            switches.igbmod,
+            switches.gidlmod
+        ))
+    }
 }
 
 fn root(value: Option<OsString>, variable: &str) -> Result<PathBuf> {
@@ -343,7 +359,7 @@ mod tests {
     #[test]
     fn locates_every_flavour_and_corner() {
         for flavour in [Flavour::R, Flavour::L, Flavour::SL] {
-            for process in [Process::TT, Process::FF, Process::SS] {
+            for process in Process::ALL {
                 let kit = Kit::locate("asap7", flavour, process).unwrap();
                 assert_eq!(kit.header.units["leakage_power_unit"], "1pW", "{flavour} {process}");
             }
@@ -363,6 +379,18 @@ mod tests {
         assert_eq!(kit.card_sha256, sha256_file(&kit.card).unwrap());
         assert_eq!(kit.card_sha256.len(), 64);
         assert!(kit.switches.contains_key("nmos_lvt") && kit.switches.contains_key("pmos_lvt"));
+    }
+
+    #[test]
+    fn switch_line_names_card_and_model() {
+        let mut kit = Kit::locate("asap7", Flavour::SL, Process::FF).unwrap();
+        let line = kit.switch_line(Polarity::P).unwrap();
+        assert!(line.starts_with("kit pmos_slvt in "), "{line}");
+        assert!(line.ends_with("7nm_FF.pm: igcmod = 1, igbmod = 0, gidlmod = 1"), "{line}");
+
+        kit.switches.remove("pmos_slvt");
+        let text = message(kit.switch_line(Polarity::P));
+        assert!(text.contains("pmos_slvt") && text.contains("7nm_FF.pm"), "{text}");
     }
 
     #[test]
