@@ -1,7 +1,7 @@
 CARGO ?= cargo
 OTIS = target/release/otis
 
-.PHONY: all build run test flow repeat own signoff check clean
+.PHONY: all build run test flow repeat own signoff check bench clean
 
 all: run
 
@@ -31,6 +31,11 @@ signoff: flow
 	signoff run signoff/otis.toml
 
 check: test flow repeat own signoff
+
+# CPU of OTIS against direct ngspice runs of the states of otis.toml, from empty caches under
+# build/bench/, on the two worker threads of the CI machine. A measurement, not a test.
+bench: build
+	$(OTIS) bench --jobs 2
 
 clean:
 	rm -rf build

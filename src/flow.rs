@@ -2,7 +2,7 @@ use crate::conditions::{corner_name, library_name, KIT_NAME};
 use crate::config::{CellSpec, Cells, Flavour, Polarity, Process, RunConfig};
 use crate::kit::{self, Kit};
 use crate::liberty::{self, CellModel, LibraryModel};
-use crate::netlist::Library;
+use crate::netlist::{Library, Subckt};
 use crate::check;
 use crate::capacitance::{self, CapacitanceCase};
 use crate::files::write_atomically;
@@ -122,37 +122,9 @@ fn characterise<'a>(
     let context = context(&full_name, kit.flavour, kit.process, temperature);
     let subckt = schematic.get(&full_name)?;
     let ports = bind(spec, subckt)?;
-    let state_list = states::enumerate(spec)?;
 
     // SOLVE
-    let started = Instant::now();
-    let timed = state_list
-        .par_iter()
-        .map(|state| {
-            let begun = Instant::now();
-            solver::solve(&SolveCase {
-                subckt,
-                ports: &ports,
-                spec,
-                state,
-                devices,
-                vdd,
-                context: context.clone(),
-            })
-            .map(|result| (result, begun.elapsed().as_secs_f64()))
-        })
-        .collect::<Result<Vec<(StateResult, f64)>>>()?;
-    let count = timed.len().max(1) as f64;
-    let iterations = timed.iter().map(|(result, _)| result.newton_iterations).sum::<usize>() as f64;
-    let seconds = timed.iter().map(|(_, seconds)| seconds).sum::<f64>();
-    let results: Vec<StateResult> = timed.into_iter().map(|(result, _)| result).collect();
-    progress::line(format!(
-        "solve {} states of {context} in {:.3} s, {:.1} Newton iterations and {:.3} ms a state",
-        results.len(),
-        started.elapsed().as_secs_f64(),
-        iterations / count,
-        1e3 * seconds / count
-    ));
+    let results = solve_states(subckt, &ports, spec, devices, vdd, &context)?;
 
     // PIN CAPACITANCE
     let started = Instant::now();
@@ -189,6 +161,48 @@ fn characterise<'a>(
         capacitance,
         states: results,
     })
+}
+
+/// Solves every state of a cell on the device tables in the worker pool, in the order of
+/// `states::enumerate`.
+pub fn solve_states(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+    devices: &Devices,
+    vdd: f64,
+    context: &str,
+) -> Result<Vec<StateResult>> {
+    let state_list = states::enumerate(spec)?;
+    let started = Instant::now();
+    let timed = state_list
+        .par_iter()
+        .map(|state| {
+            let begun = Instant::now();
+            solver::solve(&SolveCase {
+                subckt,
+                ports,
+                spec,
+                state,
+                devices,
+                vdd,
+                context: context.to_string(),
+            })
+            .map(|result| (result, begun.elapsed().as_secs_f64()))
+        })
+        .collect::<Result<Vec<(StateResult, f64)>>>()?;
+    let count = timed.len().max(1) as f64;
+    let iterations = timed.iter().map(|(result, _)| result.newton_iterations).sum::<usize>() as f64;
+    let seconds = timed.iter().map(|(_, seconds)| seconds).sum::<f64>();
+    let results: Vec<StateResult> = timed.into_iter().map(|(result, _)| result).collect();
+    progress::line(format!(
+        "solve {} states of {context} in {:.3} s, {:.1} Newton iterations and {:.3} ms a state",
+        results.len(),
+        started.elapsed().as_secs_f64(),
+        iterations / count,
+        1e3 * seconds / count
+    ));
+    Ok(results)
 }
 
 // per-state results beside the library

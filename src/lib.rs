@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod capacitance;
 pub mod check;
 pub mod checksum;

@@ -2,6 +2,7 @@ use anyhow::{Context, Result};
 use clap::{Args, Parser, Subcommand};
 use otis::config::{Cells, RunConfig};
 use otis::files::{beside, project_root, RunLock};
+use otis::bench;
 use otis::flow;
 use otis::validate;
 use std::path::PathBuf;
@@ -36,6 +37,13 @@ enum Command {
         #[arg(long, value_name = "FILE")]
         pending: Option<PathBuf>,
     },
+    /// CPU of the sweeps and solve against direct ngspice runs of the same states, from empty
+    /// caches. The build folder defaults to build/bench/ beside the run configuration and is
+    /// emptied first.
+    Bench {
+        #[command(flatten)]
+        common: Common,
+    },
 }
 
 #[derive(Args)]
@@ -63,8 +71,8 @@ struct Project {
 }
 
 impl Common {
-    /// Loads the run and its cells, sizes the worker pool and locks build/.
-    fn open(self) -> Result<(Project, RunLock)> {
+    /// Loads the run and its cells, sizes the worker pool and locks the build folder.
+    fn open(self, default_build: &str) -> Result<(Project, RunLock)> {
         if let Some(jobs) = self.jobs {
             rayon::ThreadPoolBuilder::new()
                 .num_threads(jobs.into())
@@ -76,7 +84,7 @@ impl Common {
         let config = RunConfig::load(&self.config)?;
         let cells = Cells::load(&cells_file)?;
         validate::check_run(&config, &self.config, &cells, &cells_file)?;
-        let build = beside(root, self.build, "build");
+        let build = beside(root, self.build, default_build);
         let lock = RunLock::take(&build)?;
         Ok((Project { config, cells, build }, lock))
     }
@@ -86,7 +94,7 @@ fn main() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
         Command::Run { common } => {
-            let (project, _lock) = common.open()?;
+            let (project, _lock) = common.open("build")?;
             flow::run(&project.config, &project.cells, &project.build)?;
         }
         Command::Check {
@@ -97,7 +105,7 @@ fn main() -> Result<()> {
             let root = project_root(&common.config).to_path_buf();
             let limits = beside(&root, limits, "checks/limits.toml");
             let pending = beside(&root, pending, "signoff/pending");
-            let (project, lock) = common.open()?;
+            let (project, lock) = common.open("build")?;
             let passed = flow::check(&project.config, &project.cells, &project.build, &limits, &pending)?;
             drop(lock);
             if !passed {
@@ -105,6 +113,11 @@ fn main() -> Result<()> {
                 std::process::exit(1);
             }
             println!("otis check: PASS");
+        }
+        Command::Bench { common } => {
+            let (project, _lock) = common.open("build/bench")?;
+            let measured = bench::run(&project.config, &project.cells, &project.build)?;
+            print!("{}", bench::report(&measured)?);
         }
     }
     Ok(())

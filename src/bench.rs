@@ -1,0 +1,476 @@
+use crate::conditions::KIT_NAME;
+use crate::config::{Cells, Polarity, RunConfig};
+use crate::flow;
+use crate::kit::Kit;
+use crate::netlist::Library;
+use crate::progress::Bar;
+use crate::reference::{self, ReferenceCase};
+use crate::solver::Devices;
+use crate::spice;
+use crate::sweep;
+use anyhow::{bail, ensure, Context, Result};
+use rayon::prelude::*;
+use std::fmt::{self, Write as _};
+use std::ops::AddAssign;
+use std::path::Path;
+
+// Written into the bench folder, which a later bench may then empty
+const MARKER: &str = ".bench";
+
+// GRIDS OF THE RELEASES
+
+/// A grid of libraries: table sets (the nmos and pmos tables of one flavour, card and
+/// temperature) and the states solved on each.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct GridSize {
+    pub name: &'static str,
+    pub table_sets: usize,
+    pub states_per_set: usize,
+}
+
+/// Three flavours at TT 25 and 90 degC, 86 states each.
+pub const FIRST_RELEASE: GridSize = GridSize {
+    name: "first release",
+    table_sets: 6,
+    states_per_set: 86,
+};
+
+/// Three cards, six temperatures and three flavours, 86 states each.
+pub const NEXT_RELEASE: GridSize = GridSize {
+    name: "next release",
+    table_sets: 54,
+    states_per_set: 86,
+};
+
+// MEASUREMENT
+
+/// User and system CPU of one phase, s: the waited ngspice children and the OTIS process.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct PhaseCpu {
+    pub ngspice: f64,
+    pub otis: f64,
+}
+
+impl PhaseCpu {
+    pub fn total(&self) -> f64 {
+        self.ngspice + self.otis
+    }
+}
+
+impl AddAssign for PhaseCpu {
+    fn add_assign(&mut self, other: PhaseCpu) {
+        self.ngspice += other.ngspice;
+        self.otis += other.otis;
+    }
+}
+
+/// The CPU of every phase of one bench run, summed over its table sets and states.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Measurement {
+    pub table_sets: usize,
+    pub states: usize,
+    pub sweeps: PhaseCpu,
+    pub solve: PhaseCpu,
+    pub reference: PhaseCpu,
+}
+
+/// CPU seconds of one table set's two sweeps, of solving one state and of one direct run.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct UnitCosts {
+    pub sweeps_per_set: f64,
+    pub solve_per_state: f64,
+    pub reference_per_state: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum BreakEven {
+    States(f64),
+    // a direct run costs no more than a solve, so OTIS never catches up
+    Never,
+}
+
+/// CPU seconds of a whole grid, by OTIS and by direct runs.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Projection {
+    pub otis: f64,
+    pub direct: f64,
+}
+
+impl Projection {
+    pub fn ratio(&self) -> f64 {
+        self.otis / self.direct
+    }
+}
+
+impl Measurement {
+    /// OTIS pays for its sweeps and solve, ngspice and its own process alike.
+    pub fn otis_cpu(&self) -> f64 {
+        self.sweeps.total() + self.solve.total()
+    }
+
+    /// Direct runs are priced at their ngspice CPU alone. The bench's own share of the reference
+    /// phase (decks, output parsing, cache keys) is left out, which favours the direct runs.
+    pub fn direct_cpu(&self) -> f64 {
+        self.reference.ngspice
+    }
+
+    /// The measured OTIS to direct ratio, below 1 where OTIS costs less.
+    pub fn ratio(&self) -> Result<f64> {
+        self.unit_costs()?;
+        Ok(self.otis_cpu() / self.direct_cpu())
+    }
+
+    /// Fails on a missing, zero or garbled measurement, which no figure may come from.
+    pub fn unit_costs(&self) -> Result<UnitCosts> {
+        ensure!(self.table_sets > 0, "no table set was measured");
+        ensure!(self.states > 0, "no state was measured");
+        for (phase, cpu) in [("sweeps", self.sweeps), ("solve", self.solve), ("reference", self.reference)] {
+            for (part, seconds) in [("ngspice", cpu.ngspice), ("OTIS", cpu.otis)] {
+                ensure!(
+                    seconds.is_finite() && seconds >= 0.0,
+                    "the {part} CPU of the {phase} phase is {seconds} s"
+                );
+            }
+        }
+        ensure!(self.sweeps.ngspice > 0.0, "the sweeps ran no ngspice; were the tables cached?");
+        ensure!(self.solve.otis > 0.0, "the solve took no CPU");
+        ensure!(
+            self.reference.ngspice > 0.0,
+            "the reference phase ran no ngspice; were the results cached?"
+        );
+        Ok(UnitCosts {
+            sweeps_per_set: self.sweeps.total() / self.table_sets as f64,
+            solve_per_state: self.solve.total() / self.states as f64,
+            reference_per_state: self.direct_cpu() / self.states as f64,
+        })
+    }
+}
+
+impl UnitCosts {
+    /// States per table set above which OTIS costs less CPU than direct runs.
+    pub fn break_even(&self) -> BreakEven {
+        let saving = self.reference_per_state - self.solve_per_state;
+        if saving > 0.0 {
+            BreakEven::States(self.sweeps_per_set / saving)
+        } else {
+            BreakEven::Never
+        }
+    }
+
+    pub fn project(&self, grid: &GridSize) -> Projection {
+        let sets = grid.table_sets as f64;
+        let states = sets * grid.states_per_set as f64;
+        Projection {
+            otis: sets * self.sweeps_per_set + states * self.solve_per_state,
+            direct: states * self.reference_per_state,
+        }
+    }
+}
+
+impl fmt::Display for BreakEven {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            BreakEven::States(states) => write!(f, "{states:.1} states per table set"),
+            BreakEven::Never => write!(f, "none, a direct run costs no more CPU than a solve"),
+        }
+    }
+}
+
+// CPU CLOCK
+
+#[derive(Clone, Copy)]
+struct Clock {
+    own: f64,
+    children: f64,
+}
+
+impl Clock {
+    fn now() -> Result<Clock> {
+        Ok(Clock {
+            own: rusage_seconds(libc::RUSAGE_SELF)?,
+            children: rusage_seconds(libc::RUSAGE_CHILDREN)?,
+        })
+    }
+
+    fn since(&self, start: &Clock) -> PhaseCpu {
+        PhaseCpu {
+            ngspice: self.children - start.children,
+            otis: self.own - start.own,
+        }
+    }
+}
+
+// RUSAGE_CHILDREN counts children once they are waited for, which every ngspice run is
+fn rusage_seconds(who: libc::c_int) -> Result<f64> {
+    let mut usage = std::mem::MaybeUninit::<libc::rusage>::zeroed();
+    // SAFETY: getrusage writes a whole rusage into the buffer, which is zeroed and large enough
+    let status = unsafe { libc::getrusage(who, usage.as_mut_ptr()) };
+    if status != 0 {
+        bail!("getrusage failed: {}", std::io::Error::last_os_error());
+    }
+    // SAFETY: zeroed, then filled by getrusage
+    let usage = unsafe { usage.assume_init() };
+    let seconds = |time: libc::timeval| time.tv_sec as f64 + 1e-6 * time.tv_usec as f64;
+    Ok(seconds(usage.ru_utime) + seconds(usage.ru_stime))
+}
+
+// BENCH RUN
+
+/// Empties the bench folder, keeping its lock. A folder with files but no marker is refused,
+/// so that a run's own build/ is never emptied by mistake.
+fn empty_folder(build: &Path) -> Result<()> {
+    let mut entries = Vec::new();
+    for entry in std::fs::read_dir(build).with_context(|| format!("cannot list {}", build.display()))? {
+        let entry = entry.with_context(|| format!("cannot list {}", build.display()))?;
+        if entry.file_name() != ".lock" {
+            entries.push(entry);
+        }
+    }
+    if !entries.is_empty() && !build.join(MARKER).is_file() {
+        bail!(
+            "{} holds files and was not made by otis bench; name a new or empty folder",
+            build.display()
+        );
+    }
+    for entry in entries {
+        let path = entry.path();
+        let removed = if entry.file_type()?.is_dir() {
+            std::fs::remove_dir_all(&path)
+        } else {
+            std::fs::remove_file(&path)
+        };
+        removed.with_context(|| format!("cannot remove {}", path.display()))?;
+    }
+    let marker = build.join(MARKER);
+    std::fs::write(&marker, "otis bench folder, emptied by every otis bench\n")
+        .with_context(|| format!("cannot write {}", marker.display()))
+}
+
+/// Sweeps, solves and runs directly every state of the run in an emptied folder, one phase
+/// after another, and returns the CPU of each phase.
+pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Measurement> {
+    empty_folder(build)?;
+
+    // Asked once per process, here, so that no phase pays for it
+    spice::ngspice_version()?;
+
+    let mut measured = Measurement::default();
+    for &flavour in &config.flavours {
+        for corner in &config.corners {
+            let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
+            let vdd = kit.header.nom_voltage;
+            let schematic = Library::parse_file(&kit.cdl)?;
+            let mut cases = Vec::new();
+            for cell in &config.cells {
+                let spec = cells.get(cell)?;
+                let subckt = schematic.get(&spec.full_name(flavour))?;
+                let ports = flow::bind(spec, subckt)?;
+                cases.push((spec, subckt, ports));
+            }
+            for &temperature in &corner.temperatures {
+                // SWEEPS
+                let start = Clock::now()?;
+                let nmos = sweep::ensure_table(&kit, Polarity::N, temperature, vdd, build)?;
+                let pmos = sweep::ensure_table(&kit, Polarity::P, temperature, vdd, build)?;
+                measured.sweeps += Clock::now()?.since(&start);
+                measured.table_sets += 1;
+
+                // SOLVE
+                let devices = Devices {
+                    nmos_model: flavour.model(Polarity::N),
+                    nmos: &nmos,
+                    pmos_model: flavour.model(Polarity::P),
+                    pmos: &pmos,
+                };
+                let mut solved = Vec::new();
+                let start = Clock::now()?;
+                for (spec, subckt, ports) in &cases {
+                    let context = flow::context(&subckt.name, flavour, corner.process, temperature);
+                    for result in flow::solve_states(subckt, ports, spec, &devices, vdd, &context)? {
+                        solved.push((*spec, *subckt, ports, result.state));
+                    }
+                }
+                measured.solve += Clock::now()?.since(&start);
+                measured.states += solved.len();
+
+                // REFERENCE RUNS
+                let bar = Bar::new("reference", solved.len());
+                let start = Clock::now()?;
+                solved.par_iter().try_for_each(|(spec, subckt, ports, state)| -> Result<()> {
+                    let case = ReferenceCase {
+                        kit: &kit,
+                        subckt,
+                        ports,
+                        spec,
+                        state,
+                        temperature,
+                        vdd,
+                    };
+                    reference::run_reference(&case, build)?;
+                    bar.finish(format_args!("{} {}", subckt.name, state.label()));
+                    Ok(())
+                })?;
+                measured.reference += Clock::now()?.since(&start);
+            }
+        }
+    }
+    Ok(measured)
+}
+
+// REPORT
+
+/// The figures of a bench run, as printed on standard output.
+pub fn report(measured: &Measurement) -> Result<String> {
+    let unit = measured.unit_costs()?;
+    let mut text = String::new();
+    writeln!(
+        text,
+        "otis bench: {} table sets, {} states, {} worker threads",
+        measured.table_sets,
+        measured.states,
+        rayon::current_num_threads()
+    )?;
+    writeln!(text, "{:<11} {:>12} {:>12}", "CPU (s)", "ngspice", "OTIS")?;
+    for (phase, cpu) in [("sweeps", measured.sweeps), ("solve", measured.solve), ("reference", measured.reference)] {
+        writeln!(text, "{phase:<11} {:>12.3} {:>12.3}", cpu.ngspice, cpu.otis)?;
+    }
+    writeln!(text, "OTIS, sweeps and solve: {:.2} s", measured.otis_cpu())?;
+    writeln!(text, "direct, reference ngspice: {:.2} s", measured.direct_cpu())?;
+    writeln!(text, "ratio OTIS/direct: {:.3}", measured.ratio()?)?;
+    writeln!(text, "sweeps per table set: {:.3} s", unit.sweeps_per_set)?;
+    writeln!(text, "solve per state: {:.3} ms", 1e3 * unit.solve_per_state)?;
+    writeln!(text, "reference per state: {:.3} s", unit.reference_per_state)?;
+    writeln!(text, "break-even: {}", unit.break_even())?;
+    for grid in [FIRST_RELEASE, NEXT_RELEASE] {
+        let projection = unit.project(&grid);
+        writeln!(
+            text,
+            "{} ({} table sets of {} states): OTIS {:.0} s, direct {:.0} s, ratio OTIS/direct {:.3}",
+            grid.name,
+            grid.table_sets,
+            grid.states_per_set,
+            projection.otis,
+            projection.direct,
+            projection.ratio()
+        )?;
+    }
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // 20 s of sweeps over 2 table sets, 16 states at 10 ms a solve and 0.51 s a direct run
+    fn measured() -> Measurement {
+        Measurement {
+            table_sets: 2,
+            states: 16,
+            sweeps: PhaseCpu { ngspice: 18.0, otis: 2.0 },
+            solve: PhaseCpu { ngspice: 0.0, otis: 0.16 },
+            reference: PhaseCpu { ngspice: 8.16, otis: 0.5 },
+        }
+    }
+
+    fn close(value: f64, expected: f64) -> bool {
+        (value - expected).abs() <= 1e-9 * expected.abs()
+    }
+
+    #[test]
+    fn unit_costs_by_hand() {
+        let unit = measured().unit_costs().unwrap();
+        assert!(close(unit.sweeps_per_set, 10.0));
+        assert!(close(unit.solve_per_state, 0.01));
+        assert!(close(unit.reference_per_state, 0.51));
+    }
+
+    #[test]
+    fn ratio_by_hand() {
+        // (20 + 0.16) / 8.16, the reference phase's own 0.5 s not counted
+        assert!(close(measured().ratio().unwrap(), 20.16 / 8.16));
+    }
+
+    #[test]
+    fn break_even_by_hand() {
+        // 10 s / (0.51 s - 0.01 s)
+        match measured().unit_costs().unwrap().break_even() {
+            BreakEven::States(states) => assert!(close(states, 20.0), "{states}"),
+            BreakEven::Never => panic!("no break-even"),
+        }
+    }
+
+    #[test]
+    fn projections_by_hand() {
+        let unit = measured().unit_costs().unwrap();
+        let first = unit.project(&FIRST_RELEASE);
+        assert!(close(first.otis, 6.0 * 10.0 + 516.0 * 0.01));
+        assert!(close(first.direct, 516.0 * 0.51));
+        assert!(close(first.ratio(), 65.16 / 263.16));
+        let next = unit.project(&NEXT_RELEASE);
+        assert!(close(next.otis, 54.0 * 10.0 + 4644.0 * 0.01));
+        assert!(close(next.direct, 4644.0 * 0.51));
+        assert!(close(next.ratio(), 586.44 / 2368.44));
+    }
+
+    #[test]
+    fn no_break_even_when_reference_costs_no_more_than_solve() {
+        let mut equal = measured();
+        equal.reference.ngspice = 0.16;
+        assert_eq!(equal.unit_costs().unwrap().break_even(), BreakEven::Never);
+
+        let mut cheaper = measured();
+        cheaper.reference.ngspice = 0.08;
+        let unit = cheaper.unit_costs().unwrap();
+        assert_eq!(unit.break_even(), BreakEven::Never);
+        assert!(unit.break_even().to_string().starts_with("none"));
+        assert!(unit.project(&FIRST_RELEASE).ratio() > 1.0);
+    }
+
+    #[test]
+    fn zero_or_missing_measurements_fail() {
+        let cases: [fn(&mut Measurement); 7] = [
+            |m| m.table_sets = 0,
+            |m| m.states = 0,
+            |m| m.sweeps.ngspice = 0.0,
+            |m| m.solve.otis = 0.0,
+            |m| m.reference.ngspice = 0.0,
+            |m| m.sweeps.otis = f64::NAN,
+            |m| m.reference.otis = -0.1,
+        ];
+        for spoil in cases {
+            let mut spoilt = measured();
+            spoil(&mut spoilt);
+            assert!(spoilt.unit_costs().is_err(), "{spoilt:?}");
+            assert!(spoilt.ratio().is_err(), "{spoilt:?}");
+            assert!(report(&spoilt).is_err(), "{spoilt:?}");
+        }
+        assert!(Measurement::default().unit_costs().is_err());
+    }
+
+    #[test]
+    fn report_names_every_figure() {
+        let text = report(&measured()).unwrap();
+        for figure in [
+            "ratio OTIS/direct: 2.471",
+            "break-even: 20.0 states per table set",
+            "first release (6 table sets of 86 states)",
+            "next release (54 table sets of 86 states)",
+        ] {
+            assert!(text.contains(figure), "{figure} not in\n{text}");
+        }
+    }
+
+    #[test]
+    fn bench_folder_of_another_run_is_refused() {
+        let folder = std::env::temp_dir().join(format!("otis_bench_refused_{}", std::process::id()));
+        std::fs::create_dir_all(folder.join("lib")).unwrap();
+        assert!(empty_folder(&folder).is_err());
+        assert!(folder.join("lib").is_dir());
+
+        std::fs::write(folder.join(MARKER), "").unwrap();
+        empty_folder(&folder).unwrap();
+        assert!(!folder.join("lib").exists());
+        assert!(folder.join(MARKER).is_file());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}

@@ -38,12 +38,13 @@ The binary is target/release/otis. Both subcommands read a run configuration, ot
 
     otis run   [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
     otis check [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N] [--limits FILE] [--pending FILE]
+    otis bench [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
 
 | Option | Default | Contents |
 | --- | --- | --- |
 | --config | otis.toml | flavours, corners, temperatures and cells of the run |
 | --cells | cells.toml beside the configuration | cell descriptions |
-| --build | build/ beside the configuration | tables, libraries, caches and run folders |
+| --build | build/ beside the configuration (build/bench/ for bench) | tables, libraries, caches and run folders |
 | --jobs | RAYON_NUM_THREADS, else every core | worker threads |
 | --limits (check only) | checks/limits.toml beside the configuration | bounds of the project's checks |
 | --pending (check only) | signoff/pending beside the configuration | open items of the sign-off |
@@ -53,6 +54,8 @@ A path given on the command line is taken relative to the working folder.
 `otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` prints on standard output one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, then one line per section of checks/limits.toml. It ends with `otis check: PASS`, or `otis check: FAIL` and exit status 1. Its per-state table is written to build/check/written_liberty.txt.
 
 The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. The device sweeps run one at a time. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
+
+`otis bench`, also run by `make bench`, measures the CPU of OTIS against direct ngspice runs of the same states. It empties its build folder, then sweeps the devices, solves the states and runs every state directly for each flavour, corner and temperature of otis.toml, one phase after another. It prints the CPU of each phase, the ratio of OTIS to direct runs, the break-even in states per table set and the ratio projected to the first-release and next-release grids. It refuses a folder that holds files and was not made by an earlier bench, so a run's own build/ is never emptied. The method and the latest figures are in the performance note in doc/.
 
 A run holds an advisory lock on build/.lock for its whole length. A second `otis run` or `otis check` on the same build folder prints `otis: build/ is in use by another run; waiting` and starts when the first has finished. Libraries, result files, the check report, device tables, reference results and pin capacitances are written beside their final name and renamed into place, so a reader never sees half a file.
 
@@ -73,7 +76,7 @@ Progress goes to standard error, and every progress line begins with `otis: ` an
 | checks/limits.toml | bounds of the project's own checks (locked) |
 | signoff/ | sign-off configuration, its locked limits, and the pending list |
 | tests/cases/, tests/fixtures/ | inputs written here, and files taken from the kit |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table and the performance note |
 
 ## Checks
 
