@@ -37,9 +37,8 @@ enum Command {
         #[arg(long, value_name = "FILE")]
         pending: Option<PathBuf>,
     },
-    /// CPU of the sweeps and solve against direct ngspice runs of the same states, from empty
-    /// caches. The build folder defaults to build/bench/ beside the run configuration and is
-    /// emptied first.
+    /// CPU of the sweeps and solve against direct ngspice runs of the same states, from an
+    /// emptied build folder
     Bench {
         #[command(flatten)]
         common: Common,
@@ -55,7 +54,7 @@ struct Common {
     #[arg(long, value_name = "FILE")]
     cells: Option<PathBuf>,
     /// Folder of tables, libraries, caches and run folders, locked while a run uses it [default:
-    /// build/ beside the run configuration]
+    /// build/ beside the run configuration, build/bench/ for bench]
     #[arg(long, value_name = "FOLDER")]
     build: Option<PathBuf>,
     /// Worker threads, each running at most one ngspice at a time [default: RAYON_NUM_THREADS if
