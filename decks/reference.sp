@@ -27,21 +27,17 @@ VVSS vss 0 @VSS@
 * OUTPUT LOADS
 @LOADS@
 
+* HOLD CLOCK
+* The transient stops at each hold on this node, which equals the time. A stop on time itself
+* puts a breakpoint there and changes every later step, and this source leaves the samples of a
+* whole run bit for bit.
+botis_time otis_time 0 v=time
+
 .tran @STEP@ @STOP@ 0 @MAXSTEP@
 
+* The stages of the hold come on standard input one at a time, and the run ends at the first
+* hold that settles.
 .control
 pre_osdi @OSDI@
-run
-
-* CURRENTS DELIVERED BY THE SOURCES, LEVELS ABOVE VSS
-let supply = -i(vvdd)
-@VECTORS@
-
-* SAMPLES
-@MEASURES@
-
-* A MISSING OR NON-NUMERIC MEASURE FAILS THE RUN
-@GUARDS@
-quit 0
 .endc
 .end

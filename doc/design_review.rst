@@ -132,7 +132,9 @@ says so and stands on signoff/pending.
      - The hold doubles until two successive doublings each move the supply current by less
        than 0.5%, and a ratio r outside 0 to 1 is rejected.
      - reference.rs tests two_modes_rejected_at_the_review_samples and
-       two_modes_accepted_once_the_doublings_settle.
+       two_modes_accepted_once_the_doublings_settle. The run stops at the first settled hold,
+       judged by the same test (stages_stop_at_the_first_settled_hold_between,
+       stages_that_never_settle_fail).
    * - C1
      - The written-Liberty check took its supply and units from the library under test: a
        copy with nom_voltage 70 and one state 26% high passed.

@@ -2,15 +2,16 @@ use crate::checksum::{read_sealed_toml, sha256, sha256_file, through_run_cache, 
 use crate::conditions::temperature_tag;
 use crate::config::CellSpec;
 use crate::deck::{
-    check_level, guards, instance, measure, pin_node, port_nodes, pwl, seconds, sequence_levels, EDGE, TIME_STEP,
+    check_level, instance, measure, pin_node, port_nodes, pwl, seconds, sequence_levels, EDGE, TIME_STEP,
 };
 use crate::kit::Kit;
 use crate::netlist::Subckt;
-use crate::spice::{fill_template, measures, ngspice_version, run_deck};
+use crate::spice::{fill_template, measures, ngspice_version, Session};
 use crate::states::{expected_levels, write_sequence, State};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
+use std::ops::Range;
 use std::path::{Path, PathBuf};
 
 const REFERENCE_DECK: &str = include_str!("../decks/reference.sp");
@@ -77,6 +78,11 @@ impl Schedule {
         points
     }
 
+    /// How many of the sample points lie at or before t_k.
+    pub fn samples_through(&self, k: u32) -> usize {
+        self.points().partition_point(|&point| point <= 3 << k)
+    }
+
     // s after the start of the hold, ascending
     pub fn times(&self) -> Vec<f64> {
         self.points()
@@ -94,20 +100,28 @@ pub struct Settled {
     pub current: f64,
 }
 
-/// The first hold t_k (k >= 2) at which the supply current counts as settled:
-/// - each of the two doublings t_(k-2) to t_(k-1) and t_(k-1) to t_k changed the current by at
+/// The first hold t_j (2 <= j <= k) at which the supply current counts as settled:
+/// - each of the two doublings t_(j-2) to t_(j-1) and t_(j-1) to t_j changed the current by at
 ///   most RESOLUTION or by less than SETTLED of the later value, and
-/// - the three samples at t_k / 3, 2 t_k / 3 and t_k leave a remainder (see `remainder`) below
-///   SETTLED of the current at t_k.
+/// - the three samples at t_j / 3, 2 t_j / 3 and t_j leave a remainder (see `remainder`) below
+///   SETTLED of the current at t_j.
 ///
-/// `currents` holds the supply current at each of `schedule.times()`.
-pub fn settle(schedule: &Schedule, currents: &[f64]) -> Result<Settled> {
-    let points = schedule.points();
+/// `currents` holds the supply current at each of `schedule.times()` up to t_k. None means that
+/// no hold up to t_k settled and a later one remains, and when t_k is the schedule's last hold
+/// that is an error.
+pub fn settle(schedule: &Schedule, currents: &[f64], k: u32) -> Result<Option<Settled>> {
     ensure!(
-        currents.len() == points.len(),
-        "{} supply current samples for a schedule of {}",
+        k <= schedule.doublings,
+        "hold t_{k} lies beyond the schedule's {} doublings",
+        schedule.doublings
+    );
+    let points = schedule.points();
+    let count = schedule.samples_through(k);
+    ensure!(
+        currents.len() == count,
+        "{} supply current samples where the holds up to {:.3} us have {count}",
         currents.len(),
-        points.len()
+        schedule.hold(k) * 1e6
     );
     if let Some(bad) = currents.iter().find(|value| !value.is_finite()) {
         bail!("a supply current sample is {bad}");
@@ -120,20 +134,23 @@ pub fn settle(schedule: &Schedule, currents: &[f64]) -> Result<Settled> {
     let at = |point: u64| currents[index(point)];
 
     let mut reason = String::from("fewer than three holds");
-    for k in 2..=schedule.doublings {
-        let holds = [at(3 << (k - 2)), at(3 << (k - 1)), at(3 << k)];
-        let thirds = [at(1 << k), at(1 << (k + 1)), at(3 << k)];
+    for j in 2..=k {
+        let holds = [at(3 << (j - 2)), at(3 << (j - 1)), at(3 << j)];
+        let thirds = [at(1 << j), at(1 << (j + 1)), at(3 << j)];
         match judge(holds, thirds) {
             Ok(()) => {
-                return Ok(Settled {
-                    doubling: k,
-                    hold: schedule.hold(k),
-                    sample: index(3 << k),
-                    current: at(3 << k),
-                })
+                return Ok(Some(Settled {
+                    doubling: j,
+                    hold: schedule.hold(j),
+                    sample: index(3 << j),
+                    current: at(3 << j),
+                }))
             }
             Err(why) => reason = why,
         }
+    }
+    if k < schedule.doublings {
+        return Ok(None);
     }
     bail!(
         "the supply current did not settle within {} doublings of a {:.3} us hold; at {:.3} us {reason}",
@@ -243,36 +260,6 @@ pub fn reference_deck(plan: &ReferencePlan) -> Result<String> {
         .map(|pin| format!("cload_{0} {0} vss {1:e}", pin_node(pin), OUTPUT_LOAD))
         .collect();
 
-    let mut vectors = Vec::new();
-    for (i, pin) in plan.inputs.iter().enumerate() {
-        vectors.push(format!("let input{i} = -i(v{})", pin_node(pin)));
-    }
-    for (n, node) in plan.probes().iter().enumerate() {
-        vectors.push(format!("let probe{n} = v({node}) - v(vss)"));
-    }
-
-    let start = plan.hold_start();
-    let mut lines = Vec::new();
-    for (j, time) in plan.schedule.times().iter().enumerate() {
-        let at = start + time;
-        lines.push(format!(
-            "meas tran supply_{j} find supply at={}",
-            seconds(at)
-        ));
-        for i in 0..plan.inputs.len() {
-            lines.push(format!(
-                "meas tran input{i}_{j} find input{i} at={}",
-                seconds(at)
-            ));
-        }
-    }
-    for n in 0..plan.expected.len() {
-        lines.push(format!(
-            "meas tran level{n} find probe{n} at={}",
-            seconds(plan.stop())
-        ));
-    }
-
     let values = BTreeMap::from([
         ("TITLE", plan.title.clone()),
         ("CARD", plan.card.display().to_string()),
@@ -286,11 +273,78 @@ pub fn reference_deck(plan: &ReferencePlan) -> Result<String> {
         ("STEP", seconds(TIME_STEP)),
         ("STOP", seconds(plan.stop())),
         ("MAXSTEP", seconds(plan.schedule.first / 2.0)),
-        ("VECTORS", vectors.join("\n")),
-        ("GUARDS", guards(&lines)),
-        ("MEASURES", lines.join("\n")),
     ]);
     fill_template(REFERENCE_DECK, &values)
+}
+
+// STAGES
+
+/// One part of the hold: the transient runs on to t_k and the samples after t_(k-1) are read.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Stage {
+    pub doubling: u32,
+    pub samples: Range<usize>, // in Schedule::times
+    pub commands: String,      // ngspice control commands
+}
+
+/// The stages to t_2, t_3 and on to the schedule's last hold. No hold before t_2 can be judged,
+/// so the first stage runs to t_2.
+pub fn reference_stages(plan: &ReferencePlan) -> Vec<Stage> {
+    let schedule = &plan.schedule;
+    let first = schedule.doublings.min(2);
+    let mut start = 0;
+    (first..=schedule.doublings)
+        .map(|k| {
+            let end = schedule.samples_through(k);
+            let stage = Stage {
+                doubling: k,
+                samples: start..end,
+                commands: stage_commands(plan, k, k == first, start..end),
+            };
+            start = end;
+            stage
+        })
+        .collect()
+}
+
+fn stage_commands(plan: &ReferencePlan, k: u32, first: bool, samples: Range<usize>) -> String {
+    let start = plan.hold_start();
+    let end = start + plan.schedule.hold(k);
+    let mut lines = Vec::new();
+
+    // RUN ON TO THE HOLD
+    // The transient stops at the first time point past the hold, so that each sample lies
+    // between two time points, as in a whole run. The last stage runs to the deck's stop time.
+    if !first {
+        lines.push("delete all".to_string());
+    }
+    if k < plan.schedule.doublings {
+        lines.push(format!("stop when v(otis_time) > {}", seconds(end)));
+    }
+    lines.push(if first { "run" } else { "resume" }.to_string());
+
+    // CURRENTS DELIVERED BY THE SOURCES, LEVELS ABOVE VSS
+    lines.push("let supply = -i(vvdd)".to_string());
+    for (i, pin) in plan.inputs.iter().enumerate() {
+        lines.push(format!("let input{i} = -i(v{})", pin_node(pin)));
+    }
+    for (n, node) in plan.probes().iter().enumerate() {
+        lines.push(format!("let probe{n} = v({node}) - v(vss)"));
+    }
+
+    // SAMPLES
+    let times = plan.schedule.times();
+    for j in samples {
+        let at = seconds(start + times[j]);
+        lines.push(format!("meas tran supply_{j} find supply at={at}"));
+        for i in 0..plan.inputs.len() {
+            lines.push(format!("meas tran input{i}_{j} find input{i} at={at}"));
+        }
+    }
+    for n in 0..plan.expected.len() {
+        lines.push(format!("meas tran level{n} find probe{n} at={}", seconds(end)));
+    }
+    lines.join("\n")
 }
 
 // in the deck's order
@@ -298,39 +352,74 @@ pub fn reference_deck(plan: &ReferencePlan) -> Result<String> {
 pub struct Readings {
     pub supply: Vec<f64>,      // by sample
     pub inputs: Vec<Vec<f64>>, // by input, then sample
-    pub levels: Vec<f64>,      // each expected node above VSS at the end
+    pub levels: Vec<f64>,      // each expected node above VSS at the end of the last stage
 }
 
-pub fn read_reference(plan: &ReferencePlan, output: &str) -> Result<Readings> {
+/// Adds the samples that one stage printed.
+pub fn read_stage(
+    plan: &ReferencePlan,
+    stage: &Stage,
+    output: &str,
+    readings: &mut Readings,
+) -> Result<()> {
+    ensure!(
+        readings.supply.len() == stage.samples.start && readings.inputs.len() == plan.inputs.len(),
+        "the readings do not end where the stage to {:.3} us starts",
+        plan.schedule.hold(stage.doubling) * 1e6
+    );
     let values = measures(output);
-    let samples = plan.schedule.times().len();
-    let supply = (0..samples)
-        .map(|j| measure(&values, &format!("supply_{j}")))
-        .collect::<Result<Vec<_>>>()?;
-    let inputs = (0..plan.inputs.len())
-        .map(|i| {
-            (0..samples)
-                .map(|j| measure(&values, &format!("input{i}_{j}")))
-                .collect::<Result<Vec<_>>>()
-        })
-        .collect::<Result<Vec<_>>>()?;
-    let levels = (0..plan.expected.len())
+    for j in stage.samples.clone() {
+        readings.supply.push(measure(&values, &format!("supply_{j}"))?);
+        for (i, currents) in readings.inputs.iter_mut().enumerate() {
+            currents.push(measure(&values, &format!("input{i}_{j}"))?);
+        }
+    }
+    readings.levels = (0..plan.expected.len())
         .map(|n| measure(&values, &format!("level{n}")))
         .collect::<Result<Vec<_>>>()?;
-    Ok(Readings {
-        supply,
-        inputs,
-        levels,
-    })
+    Ok(())
 }
 
-pub fn evaluate_reference(plan: &ReferencePlan, readings: &Readings) -> Result<ReferenceResult> {
-    ensure!(
-        readings.inputs.len() == plan.inputs.len() && readings.levels.len() == plan.expected.len(),
-        "the readings do not match the deck's inputs and nodes"
-    );
-    let settled = settle(&plan.schedule, &readings.supply)?;
+/// Runs the stages in order through `run`, which returns what ngspice printed, and stops after
+/// the first stage whose hold settles. `source` names the run in errors.
+pub fn run_stages(
+    plan: &ReferencePlan,
+    stages: &[Stage],
+    source: &str,
+    mut run: impl FnMut(&Stage) -> Result<String>,
+) -> Result<ReferenceResult> {
+    let mut readings = Readings {
+        supply: Vec::new(),
+        inputs: vec![Vec::new(); plan.inputs.len()],
+        levels: Vec::new(),
+    };
+    for stage in stages {
+        let output = run(stage)?;
+        read_stage(plan, stage, &output, &mut readings).with_context(|| {
+            format!(
+                "in the output of {source} up to the hold of {:.3} us",
+                plan.schedule.hold(stage.doubling) * 1e6
+            )
+        })?;
+        if let Some(settled) = settle(&plan.schedule, &readings.supply, stage.doubling)? {
+            return evaluate_reference(plan, &readings, &settled);
+        }
+    }
+    bail!("the stages of {source} end before the last hold of the schedule")
+}
 
+pub fn evaluate_reference(
+    plan: &ReferencePlan,
+    readings: &Readings,
+    settled: &Settled,
+) -> Result<ReferenceResult> {
+    ensure!(
+        readings.inputs.len() == plan.inputs.len()
+            && readings.inputs.iter().all(|currents| currents.len() == readings.supply.len())
+            && settled.sample < readings.supply.len()
+            && readings.levels.len() == plan.expected.len(),
+        "the readings do not match the deck's inputs, nodes and samples"
+    );
     for ((name, &high), &level) in plan.expected.iter().zip(&readings.levels) {
         check_level(name, high, level, plan.vdd)?;
     }
@@ -359,12 +448,24 @@ pub fn evaluate_reference(plan: &ReferencePlan, readings: &Readings) -> Result<R
     })
 }
 
+/// The deck and its stages, as the run sends them to ngspice.
+fn script_text(deck: &str, stages: &[Stage]) -> String {
+    let mut text = deck.to_string();
+    for stage in stages {
+        text.push_str(&stage.commands);
+        text.push('\n');
+    }
+    text
+}
+
 pub fn simulate_reference(plan: &ReferencePlan, folder: &Path) -> Result<ReferenceResult> {
     let deck = reference_deck(plan)?;
-    let run = run_deck(folder, "reference.sp", &deck)?;
-    let readings = read_reference(plan, &run.output)
-        .with_context(|| format!("in the output of {}", folder.display()))?;
-    evaluate_reference(plan, &readings)
+    let stages = reference_stages(plan);
+    let mut session = Session::start(folder, "reference.sp", &deck)?;
+    let source = folder.display().to_string();
+    let result = run_stages(plan, &stages, &source, |stage| session.command(&stage.commands))?;
+    session.finish()?;
+    Ok(result)
 }
 
 // cached under build/reference
@@ -380,6 +481,7 @@ pub fn run_reference(case: &ReferenceCase, build: &Path) -> Result<ReferenceResu
 fn reference_cached(case: &ReferenceCase, label: &str, build: &Path) -> Result<ReferenceResult> {
     let plan = reference_plan(case, label)?;
     let deck = reference_deck(&plan)?;
+    let script = script_text(&deck, &reference_stages(&plan));
     let key = CacheKey {
         cell: case.subckt.name.clone(),
         flavour: case.kit.flavour.name().to_string(),
@@ -389,7 +491,7 @@ fn reference_cached(case: &ReferenceCase, label: &str, build: &Path) -> Result<R
         netlist_sha256: sha256_file(&case.subckt.file)?,
         card_sha256: case.kit.card_sha256.clone(),
         osdi_sha256: sha256_file(&case.kit.osdi)?,
-        deck_sha256: sha256(deck.as_bytes()),
+        deck_sha256: sha256(script.as_bytes()),
         ngspice: ngspice_version()?,
     };
     through_run_cache(
@@ -433,8 +535,8 @@ fn reference_plan(case: &ReferenceCase, label: &str) -> Result<ReferencePlan> {
 
 // RESULT CACHE
 
-/// Everything a cached reference result depends on. The deck's checksum covers the converted
-/// netlist, write sequence, schedule, supply and temperature.
+/// Everything a cached reference result depends on. The checksum of the deck and its stages
+/// covers the converted netlist, write sequence, schedule, supply and temperature.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CacheKey {
@@ -580,6 +682,10 @@ mod tests {
             .collect();
         assert_eq!(times, vec![1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0]);
         assert_eq!(Schedule::REFERENCE.times().len(), 19);
+        let through: Vec<usize> = (0..=2).map(|k| schedule.samples_through(k)).collect();
+        assert_eq!(through, vec![3, 5, 7]);
+        assert_eq!(Schedule::REFERENCE.samples_through(2), 7);
+        assert_eq!(Schedule::REFERENCE.samples_through(8), 19);
         assert!((Schedule::REFERENCE.hold(8) - 512e-6).abs() < 1e-12);
     }
 
@@ -606,7 +712,9 @@ mod tests {
             first: 0.75e-6,
             doublings: 8,
         };
-        let settled = settle(&schedule, &samples(&schedule, two_modes)).unwrap();
+        let settled = settle(&schedule, &samples(&schedule, two_modes), 8)
+            .unwrap()
+            .unwrap();
         assert_eq!(settled.doubling, 8);
         assert!((settled.hold - 192e-6).abs() < 1e-12);
         assert!((settled.current - 100.0 * PA).abs() < SETTLED * 100.0 * PA);
@@ -615,7 +723,7 @@ mod tests {
             first: 0.75e-6,
             doublings: 7,
         };
-        let error = settle(&short, &samples(&short, two_modes)).unwrap_err();
+        let error = settle(&short, &samples(&short, two_modes), 7).unwrap_err();
         assert!(format!("{error}").contains("did not settle"), "{error}");
     }
 
@@ -673,14 +781,35 @@ mod tests {
     #[test]
     fn garbled_samples_fail() {
         let schedule = Schedule::REFERENCE;
-        assert!(settle(&schedule, &[100.0 * PA; 18]).is_err());
+        assert!(settle(&schedule, &[100.0 * PA; 18], 8).is_err());
         let mut currents = vec![100.0 * PA; 19];
-        assert!(settle(&schedule, &currents).is_ok());
+        assert!(settle(&schedule, &currents, 8).unwrap().is_some());
+        assert!(settle(&schedule, &currents, 9).is_err());
+        assert!(settle(&schedule, &currents[..8], 2).is_err());
+        assert!(settle(&schedule, &currents[..7], 2).unwrap().is_some());
         currents[4] = f64::NAN;
-        assert!(settle(&schedule, &currents).is_err());
+        assert!(settle(&schedule, &currents, 8).is_err());
+        assert!(settle(&schedule, &currents[..7], 2).is_err());
     }
 
-    // DECK AND OUTPUT
+    #[test]
+    fn open_until_the_last_hold() {
+        // two_modes on the reference schedule settles at none of the holds up to 16 us.
+        let schedule = Schedule::REFERENCE;
+        let currents = samples(&schedule, two_modes);
+        for k in 2..=3 {
+            let count = schedule.samples_through(k);
+            assert_eq!(settle(&schedule, &currents[..count], k).unwrap(), None);
+        }
+        let short = Schedule {
+            first: 2e-6,
+            doublings: 3,
+        };
+        let error = settle(&short, &currents[..9], 3).unwrap_err();
+        assert!(format!("{error}").contains("did not settle within 3 doublings"), "{error}");
+    }
+
+    // DECK AND STAGES
 
     fn vector(clk: bool, d: bool) -> BTreeMap<String, bool> {
         BTreeMap::from([("CLK".to_string(), clk), ("D".to_string(), d)])
@@ -709,16 +838,28 @@ mod tests {
         }
     }
 
-    // flat supply current, both states right
-    fn printout(plan: &ReferencePlan) -> String {
-        let mut text = String::from("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n");
-        for j in 0..plan.schedule.times().len() {
-            text.push_str(&format!("supply_{j}            =  2.500000e-10\n"));
+    // a stage's samples of a supply current over the hold, inputs flat, both states right
+    fn printout(plan: &ReferencePlan, stage: &Stage, current: impl Fn(f64) -> f64) -> String {
+        let times = plan.schedule.times();
+        let mut text = String::from("ngspice 12 -> resume\nDoing analysis at TEMP = 25.000000\n");
+        for j in stage.samples.clone() {
+            text.push_str(&format!("ngspice 13 -> meas tran supply_{j} find supply at=1e-6\n"));
+            text.push_str(&format!("supply_{j}            =  {:.6e}\n", current(times[j])));
             text.push_str(&format!("input0_{j}            =  1.000000e-12\n"));
             text.push_str(&format!("input1_{j}            =  -2.000000e-12\n"));
         }
         text.push_str("level0              =  1.000000e-07\nlevel1              =  6.999000e-01\n");
         text
+    }
+
+    // the result and the holds of the stages that ran
+    fn staged(plan: &ReferencePlan, current: impl Fn(f64) -> f64) -> (Result<ReferenceResult>, Vec<u32>) {
+        let mut ran = Vec::new();
+        let result = run_stages(plan, &reference_stages(plan), "test", |stage| {
+            ran.push(stage.doubling);
+            Ok(printout(plan, stage, &current))
+        });
+        (result, ran)
     }
 
     #[test]
@@ -727,10 +868,11 @@ mod tests {
         let deck = reference_deck(&plan).unwrap();
         assert!(deck.starts_with("OTIS reference run DFFHQNx2_ASAP7_75t_R TT 25 C CLK1_D1_IQ1\n"));
         assert!(deck.contains(".include /kit/7nm_TT.pm\n.temp 25\n"));
-        assert!(deck.contains("pre_osdi /kit/bsimcmg.osdi"));
+        assert!(deck.contains("pre_osdi /kit/bsimcmg.osdi\n.endc"));
         assert!(deck.contains("VVSS vss 0 -0.7"));
         assert!(deck.contains("XDUT clk d qn vdd vss DFF"));
         assert!(deck.contains("cload_qn qn vss 1e-16"));
+        assert!(deck.contains("botis_time otis_time 0 v=time"));
         // CLK low, then high from 500 ps on; D high until its last edge at 1.5 ns.
         assert!(deck.contains(
             "Vclk clk 0 pwl(0e0 -0.7 5e-10 -0.7 5.05e-10 0 1e-9 0 1.005e-9 0 1.5e-9 0 1.505e-9 0)"
@@ -738,17 +880,8 @@ mod tests {
         assert!(deck.contains(
             "Vd d 0 pwl(0e0 0 5e-10 0 5.05e-10 0 1e-9 0 1.005e-9 0 1.5e-9 0 1.505e-9 -0.7)"
         ));
-        assert!(deck.contains("let probe0 = v(qn) - v(vss)\nlet probe1 = v(xdut.net32) - v(vss)"));
-        // The hold starts at 1.505 ns; the first sample is 2/3 us later.
-        let first = 1.505e-9 + 2e-6 / 3.0;
-        assert!(deck.contains(&format!(
-            "meas tran supply_0 find supply at={}",
-            seconds(first)
-        )));
-        assert!(deck.contains("meas tran level1 find probe1 at=5.12001505e-4"));
-        assert_eq!(deck.matches("meas tran ").count(), 19 * 3 + 2);
-        assert_eq!(deck.matches("quit 1").count(), 19 * 3 + 2);
-        assert!(!deck.contains('@'));
+        assert!(deck.contains(".tran 1e-12 5.12001505e-4 0 1e-6"));
+        assert!(!deck.contains("meas") && !deck.contains('@'));
     }
 
     #[test]
@@ -760,14 +893,46 @@ mod tests {
     }
 
     #[test]
-    fn output_reads() {
+    fn stages_run_on_from_hold_to_hold() {
         let plan = plan();
-        let readings = read_reference(&plan, &printout(&plan)).unwrap();
-        assert_eq!(readings.supply.len(), 19);
-        assert_eq!(readings.inputs[1][18], -2e-12);
-        assert_eq!(readings.levels, vec![1e-7, 0.6999]);
+        let stages = reference_stages(&plan);
+        let holds: Vec<u32> = stages.iter().map(|stage| stage.doubling).collect();
+        assert_eq!(holds, (2..=8).collect::<Vec<_>>());
+        assert_eq!(stages[0].samples, 0..7);
+        assert_eq!(stages[1].samples, 7..9);
+        assert_eq!(stages[6].samples, 17..19);
 
-        let result = evaluate_reference(&plan, &readings).unwrap();
+        // The hold starts at 1.505 ns, and t_2 is 8 us.
+        let first = &stages[0].commands;
+        assert!(first.starts_with("stop when v(otis_time) > 8.001505e-6\nrun\nlet supply = -i(vvdd)\n"));
+        assert!(first.contains("let probe0 = v(qn) - v(vss)\nlet probe1 = v(xdut.net32) - v(vss)"));
+        let sample = seconds(1.505e-9 + 2e-6 / 3.0);
+        assert!(first.contains(&format!("meas tran supply_0 find supply at={sample}")));
+        assert!(first.contains("meas tran input1_6 find input1 at=8.001505e-6"));
+        assert!(first.contains("meas tran level1 find probe1 at=8.001505e-6"));
+        assert!(!first.contains("delete") && !first.contains("resume"));
+
+        let middle = &stages[1].commands;
+        assert!(middle.starts_with("delete all\nstop when v(otis_time) > 1.6001505e-5\nresume\n"));
+        assert!(middle.contains("meas tran supply_8 find supply at=1.6001505e-5"));
+        assert!(!middle.contains("supply_6 ") && !middle.contains("supply_9 "));
+
+        // The last stage runs to the deck's stop time.
+        let last = &stages[6].commands;
+        assert!(last.starts_with("delete all\nresume\n"));
+        assert!(!last.contains("stop when"));
+        assert!(last.contains("meas tran level1 find probe1 at=5.12001505e-4"));
+
+        let measures: usize = stages.iter().map(|stage| stage.commands.matches("meas tran ").count()).sum();
+        assert_eq!(measures, 19 * 3 + 7 * 2);
+    }
+
+    #[test]
+    fn stages_stop_at_the_first_hold() {
+        let plan = plan();
+        let (result, ran) = staged(&plan, |_| 250.0 * PA);
+        let result = result.unwrap();
+        assert_eq!(ran, vec![2]);
         assert_eq!(result.supply_current, 2.5e-10);
         assert!((result.hold - 8e-6).abs() < 1e-15);
         // D ends low, so only VDD and CLK deliver power.
@@ -776,46 +941,122 @@ mod tests {
     }
 
     #[test]
-    fn missing_or_garbled_measure_fails() {
+    fn stages_stop_at_the_first_settled_hold_between() {
+        // Settles at t_5 = 64 us, as the whole schedule judges it.
+        let decay = |time: f64| (100.0 + 10.0 * (-time / 4e-6).exp()) * PA;
         let plan = plan();
-        let good = printout(&plan);
-        let missing = good.replace(
-            "supply_7            =  2.500000e-10\n",
-            " meas tran supply_7 find supply at=1e-5 failed!\n",
-        );
-        let garbled = good.replace(
-            "input1_3            =  -2.000000e-12",
-            "input1_3            =  -2.0000x0e-12",
-        );
-        let not_number = good.replace(
-            "level1              =  6.999000e-01",
-            "level1              =  nan",
-        );
+        let whole = settle(&plan.schedule, &samples(&plan.schedule, decay), 8)
+            .unwrap()
+            .unwrap();
+        assert_eq!(whole.doubling, 5);
+        let (result, ran) = staged(&plan, decay);
+        let result = result.unwrap();
+        assert_eq!(ran, vec![2, 3, 4, 5]);
+        assert_eq!(result.hold, whole.hold);
+        // printed to seven digits
+        assert!((result.supply_current - whole.current).abs() < 1e-6 * whole.current);
+    }
+
+    #[test]
+    fn stages_run_to_the_last_hold() {
+        let mut plan = plan();
+        plan.schedule = Schedule {
+            first: 0.75e-6,
+            doublings: 8,
+        };
+        let (result, ran) = staged(&plan, two_modes);
+        assert_eq!(ran, (2..=8).collect::<Vec<_>>());
+        assert!((result.unwrap().hold - 192e-6).abs() < 1e-12);
+    }
+
+    #[test]
+    fn stages_that_never_settle_fail() {
+        let mut plan = plan();
+        plan.schedule = Schedule {
+            first: 0.75e-6,
+            doublings: 7,
+        };
+        let (result, ran) = staged(&plan, two_modes);
+        assert_eq!(ran, (2..=7).collect::<Vec<_>>());
+        let error = format!("{:#}", result.unwrap_err());
+        let whole = settle(&plan.schedule, &samples(&plan.schedule, two_modes), 7).unwrap_err();
+        assert_eq!(error, format!("{whole:#}"));
+        let start = "the supply current did not settle within 7 doublings of a 0.750 us hold";
+        assert!(error.starts_with(start), "{error}");
+    }
+
+    #[test]
+    fn missing_or_garbled_sample_fails() {
+        // The current does not settle by t_3, so the stage to t_3 runs and its fault ends the run.
+        let plan = plan();
+        let stages = reference_stages(&plan);
+        let good = printout(&plan, &stages[1], two_modes);
+        let supply_8 = good.lines().find(|line| line.starts_with("supply_8 ")).unwrap().to_string();
+        let failed = " meas tran supply_8 find supply at=1.6001505e-5 failed!\n";
+        let missing = good.replace(&format!("{supply_8}\n"), failed);
+        let garbled = good.replace(&supply_8, &supply_8.replace('e', "x"));
+        let not_number = good.replace(&supply_8, "supply_8            =  nan");
+        let no_input = good.replace("input1_7            =  -2.000000e-12\n", "");
+        let no_level = good.replace("level1              =  6.999000e-01\n", "");
         for (output, name) in [
-            (missing, "supply_7"),
-            (garbled, "input1_3"),
-            (not_number, "level1"),
+            (missing, "supply_8"),
+            (garbled, "supply_8"),
+            (not_number, "supply_8"),
+            (no_input, "input1_7"),
+            (no_level, "level1"),
         ] {
-            let error = read_reference(&plan, &output).unwrap_err();
-            assert!(format!("{error}").contains(name), "{error}");
+            let mut ran = Vec::new();
+            let result = run_stages(&plan, &stages, "test", |stage| {
+                ran.push(stage.doubling);
+                Ok(if stage.doubling == 3 {
+                    output.clone()
+                } else {
+                    printout(&plan, stage, two_modes)
+                })
+            });
+            let error = format!("{:#}", result.unwrap_err());
+            assert!(error.contains(name) && error.contains("up to the hold of 16.000 us"), "{error}");
+            assert_eq!(ran, vec![2, 3]);
         }
+
+        // An ngspice error in a stage ends the run there.
+        let mut ran = Vec::new();
+        let result = run_stages(&plan, &stages, "test", |stage| {
+            ran.push(stage.doubling);
+            ensure!(stage.doubling < 3, "ngspice reported an error");
+            Ok(printout(&plan, stage, two_modes))
+        });
+        assert!(format!("{}", result.unwrap_err()).contains("ngspice reported an error"));
+        assert_eq!(ran, vec![2, 3]);
     }
 
     #[test]
     fn wrong_state_fails() {
         let plan = plan();
-        let mut readings = read_reference(&plan, &printout(&plan)).unwrap();
+        let stages = reference_stages(&plan);
+        let mut readings = Readings {
+            supply: Vec::new(),
+            inputs: vec![Vec::new(); 2],
+            levels: Vec::new(),
+        };
+        read_stage(&plan, &stages[0], &printout(&plan, &stages[0], |_| 250.0 * PA), &mut readings).unwrap();
+        let settled = settle(&plan.schedule, &readings.supply, 2).unwrap().unwrap();
         readings.levels[0] = 0.0699;
-        assert!(evaluate_reference(&plan, &readings).is_ok());
+        assert!(evaluate_reference(&plan, &readings, &settled).is_ok());
         readings.levels[0] = 0.0701;
-        let error = evaluate_reference(&plan, &readings).unwrap_err();
+        let error = evaluate_reference(&plan, &readings, &settled).unwrap_err();
         assert!(format!("{error}").contains("QN"), "{error}");
         readings.levels[0] = 0.0;
         readings.levels[1] = 0.7 - 0.0699;
-        assert!(evaluate_reference(&plan, &readings).is_ok());
+        assert!(evaluate_reference(&plan, &readings, &settled).is_ok());
         readings.levels[1] = 0.7 - 0.0701;
-        let error = evaluate_reference(&plan, &readings).unwrap_err();
+        let error = evaluate_reference(&plan, &readings, &settled).unwrap_err();
         assert!(format!("{error}").contains("net32"), "{error}");
+
+        // A stage read out of order
+        let skipped = printout(&plan, &stages[2], |_| 250.0 * PA);
+        let error = read_stage(&plan, &stages[2], &skipped, &mut readings).unwrap_err();
+        assert!(format!("{error}").contains("do not end where"), "{error}");
     }
 
     // CACHE

@@ -1,7 +1,8 @@
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::io::{BufRead, BufReader, Read, Write};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 use std::sync::OnceLock;
 
 pub struct SpiceRun {
@@ -73,17 +74,7 @@ fn ask_version() -> Result<String> {
 /// Runs one deck in batch mode in its own folder, single-threaded.
 /// A non-zero exit or an error line in the output fails the run.
 pub fn run_deck(folder: &Path, deck_name: &str, deck: &str) -> Result<SpiceRun> {
-    std::fs::create_dir_all(folder)
-        .with_context(|| format!("cannot make run folder {}", folder.display()))?;
-    let deck_path = folder.join(deck_name);
-    std::fs::write(&deck_path, deck)
-        .with_context(|| format!("cannot write {}", deck_path.display()))?;
-    // ngspice sets its OpenMP thread count from its own num_threads variable, which overrides
-    // OMP_NUM_THREADS (ngspice-45 here ran two busy threads without it). The run folder's
-    // .spiceinit holds it to one.
-    let init = folder.join(".spiceinit");
-    std::fs::write(&init, "set num_threads=1\n")
-        .with_context(|| format!("cannot write {}", init.display()))?;
+    let deck_path = prepare(folder, deck_name, deck)?;
     let output = Command::new("ngspice")
         .arg("-b")
         .arg(deck_name)
@@ -99,6 +90,152 @@ pub fn run_deck(folder: &Path, deck_name: &str, deck: &str) -> Result<SpiceRun> 
         folder: folder.to_path_buf(),
         output: text,
     })
+}
+
+// run folder with the deck, single-threaded
+fn prepare(folder: &Path, deck_name: &str, deck: &str) -> Result<PathBuf> {
+    std::fs::create_dir_all(folder)
+        .with_context(|| format!("cannot make run folder {}", folder.display()))?;
+    let deck_path = folder.join(deck_name);
+    std::fs::write(&deck_path, deck)
+        .with_context(|| format!("cannot write {}", deck_path.display()))?;
+    // ngspice sets its OpenMP thread count from its own num_threads variable, which overrides
+    // OMP_NUM_THREADS (ngspice-45 here ran two busy threads without it). The run folder's
+    // .spiceinit holds it to one.
+    let init = folder.join(".spiceinit");
+    std::fs::write(&init, "set num_threads=1\n")
+        .with_context(|| format!("cannot write {}", init.display()))?;
+    Ok(deck_path)
+}
+
+/// One deck loaded by ngspice in pipe mode, whose commands are sent a batch at a time, so that
+/// the next batch can depend on what the last one printed. An error line in any batch, an exit
+/// before a batch ends, or a non-zero exit fails the run. ngspice.log in the run folder holds
+/// standard output and then standard error.
+pub struct Session {
+    child: Child,
+    input: Option<ChildStdin>,
+    output: BufReader<ChildStdout>,
+    transcript: String,
+    errors: PathBuf, // standard error
+    deck_path: PathBuf,
+    batches: usize,
+}
+
+impl Session {
+    pub fn start(folder: &Path, deck_name: &str, deck: &str) -> Result<Session> {
+        let deck_path = prepare(folder, deck_name, deck)?;
+        let errors = folder.join("ngspice.stderr");
+        let error_file = std::fs::File::create(&errors)
+            .with_context(|| format!("cannot write {}", errors.display()))?;
+        let mut child = Command::new("ngspice")
+            .arg("-p")
+            .arg(deck_name)
+            .current_dir(folder)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(error_file)
+            .spawn()
+            .context("cannot start ngspice; it must be on PATH")?;
+        let input = child.stdin.take().context("ngspice has no standard input")?;
+        let output = child.stdout.take().context("ngspice has no standard output")?;
+        Ok(Session {
+            child,
+            input: Some(input),
+            output: BufReader::new(output),
+            transcript: String::new(),
+            errors,
+            deck_path,
+            batches: 0,
+        })
+    }
+
+    /// Sends the commands and returns what ngspice printed on standard output until they ended.
+    pub fn command(&mut self, commands: &str) -> Result<String> {
+        self.batches += 1;
+        let marker = format!("otis_batch_{}_done", self.batches);
+        let input = self.input.as_mut().context("the ngspice session has ended")?;
+        input
+            .write_all(format!("{}\necho {marker}\n", commands.trim_end()).as_bytes())
+            .and_then(|()| input.flush())
+            .with_context(|| {
+                format!("cannot send commands to ngspice on {}", self.deck_path.display())
+            })?;
+
+        let mut text = String::new();
+        loop {
+            let mut line = Vec::new();
+            let read = self.output.read_until(b'\n', &mut line).with_context(|| {
+                format!("cannot read the output of ngspice on {}", self.deck_path.display())
+            })?;
+            if read == 0 {
+                self.transcript.push_str(&text);
+                let status = self.child.wait().context("cannot wait for ngspice")?;
+                let log = self.log(&self.errors()?);
+                bail!(
+                    "ngspice ended on {} before its commands did ({status}): {}",
+                    self.deck_path.display(),
+                    first_error(&log).unwrap_or("no error line")
+                );
+            }
+            let line = String::from_utf8_lossy(&line);
+            text.push_str(&line);
+            // The command itself comes back after the prompt.
+            let line = line.trim_end();
+            if line.ends_with(&marker) && !line.contains("echo") {
+                break;
+            }
+        }
+        self.transcript.push_str(&text);
+        let errors = self.errors()?;
+        if let Some(line) = first_error(&text).or_else(|| first_error(&errors)) {
+            bail!("ngspice reported an error on {}: {line}", self.deck_path.display());
+        }
+        Ok(text)
+    }
+
+    /// Quits ngspice and judges the whole run as `run_deck` does.
+    pub fn finish(mut self) -> Result<()> {
+        if let Some(mut input) = self.input.take() {
+            // A closed input also ends the session, so a failed write is judged by the exit.
+            input.write_all(b"quit 0\n").ok();
+        }
+        let mut rest = Vec::new();
+        self.output.read_to_end(&mut rest).with_context(|| {
+            format!("cannot read the output of ngspice on {}", self.deck_path.display())
+        })?;
+        self.transcript.push_str(&String::from_utf8_lossy(&rest));
+        let status = self.child.wait().context("cannot wait for ngspice")?;
+        let log = self.log(&self.errors()?);
+        judge_output(&log, &status.to_string(), status.success(), &self.deck_path)
+    }
+
+    fn errors(&self) -> Result<String> {
+        let bytes = std::fs::read(&self.errors)
+            .with_context(|| format!("cannot read {}", self.errors.display()))?;
+        Ok(String::from_utf8_lossy(&bytes).into_owned())
+    }
+
+    // standard output, then standard error
+    fn log(&self, errors: &str) -> String {
+        let log = format!("{}{errors}", self.transcript);
+        if let Some(folder) = self.deck_path.parent() {
+            std::fs::write(folder.join("ngspice.log"), &log).ok();
+        }
+        log
+    }
+}
+
+impl Drop for Session {
+    // A session left after a failed batch is ended here.
+    fn drop(&mut self) {
+        if self.input.take().is_some() && matches!(self.child.try_wait(), Ok(None)) {
+            self.child.kill().ok();
+            self.child.wait().ok();
+            self.log(&self.errors().unwrap_or_default());
+        }
+    }
 }
 
 /// A run fails on a non-zero exit, an error line, or no output at all.

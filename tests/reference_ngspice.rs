@@ -4,6 +4,7 @@ use otis::check;
 use otis::config::{Flavour, Polarity};
 use otis::reference;
 use otis::solver::{self, Devices, SolveCase};
+use otis::spice::{measures, Session};
 use otis::sweep;
 use std::path::{Path, PathBuf};
 
@@ -59,7 +60,57 @@ fn dffhqnx2_state_agrees_with_the_solver() {
     assert!(reference.supply_current > 0.0, "{reference:?}");
     assert!(error <= allowed, "solver {solved:?} against reference {reference:?}");
 
+    // The transient stopped at the accepted hold, before the schedule's last
+    let run = build.join("reference/runs/DFFHQNx2_ASAP7_75t_R_R_tt_25c_CLK1_D1_IQ1");
+    let log = std::fs::read_to_string(run.join("ngspice.log")).unwrap();
+    let stopped = log.lines().filter(|line| line.contains("condition met: stop")).count();
+    let schedule = reference::Schedule::REFERENCE;
+    let doubling = (reference.hold / schedule.first).log2().round() as usize;
+    println!("accepted at {:.0} us after {stopped} stops", reference.hold * 1e6);
+    assert!(reference.hold < schedule.hold(schedule.doublings), "{reference:?}");
+    // one stop at each hold from t_2 to the accepted one
+    assert_eq!(stopped, doubling - 1, "{log}");
+
     // A second call reads the cache and gives the same result
     let again = reference::run_reference(&case, &build).unwrap();
     assert_eq!(again, reference);
+}
+
+const RC_DECK: &str = "session test\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 20n\n.end\n";
+
+fn session_folder(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("session-ngspice").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    folder
+}
+
+// An RC step in two stages: values after each, then an ngspice error and an early exit, which fail.
+#[test]
+fn session_runs_in_stages_and_fails_on_errors() {
+    let mut session = Session::start(&session_folder("good"), "rc.sp", RC_DECK).unwrap();
+    let first = session
+        .command("stop when time > 5n\nrun\nmeas tran early find v(b) at=5n")
+        .unwrap();
+    let second = session.command("delete all\nresume\nmeas tran late find v(b) at=20n").unwrap();
+    let (early, late) = (measures(&first)["early"], measures(&second)["late"]);
+    assert!(!measures(&first).contains_key("late"));
+    assert!(early > 0.95 && early < late && late <= 1.0, "{early} {late}");
+    session.finish().unwrap();
+
+    let mut session = Session::start(&session_folder("error"), "rc.sp", RC_DECK).unwrap();
+    session.command("stop when time > 5n\nrun").unwrap();
+    let error = session.command("meas tran late find v(b) at=20n").unwrap_err();
+    assert!(format!("{error}").contains("out of interval"), "{error}");
+    drop(session);
+
+    let mut session = Session::start(&session_folder("quit"), "rc.sp", RC_DECK).unwrap();
+    let error = session.command("run\nquit 1").unwrap_err();
+    assert!(format!("{error}").contains("ended"), "{error}");
+    assert!(session.command("run").is_err());
+
+    let unknown = RC_DECK.replace("r1 a b 1k", "q1 a b 0 nosuchmodel");
+    let error = Session::start(&session_folder("unknown"), "rc.sp", &unknown)
+        .and_then(|mut session| session.command("run"))
+        .unwrap_err();
+    assert!(format!("{error}").contains("error"), "{error}");
 }

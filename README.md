@@ -52,11 +52,11 @@ A path given on the command line is taken relative to the working folder.
 
 `otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` prints on standard output one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, then one line per section of checks/limits.toml. It ends with `otis check: PASS`, or `otis check: FAIL` and exit status 1. Its per-state table is written to build/check/written_liberty.txt.
 
-The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. The device sweeps run one at a time. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
+The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. The device sweeps run one at a time. A reference run holds its ngspice process open in pipe mode, sends the hold in stages and stops at the first hold whose supply current has settled, so a state that settles early does not pay for the longest hold. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
 
 A run holds an advisory lock on build/.lock for its whole length. A second `otis run` or `otis check` on the same build folder prints `otis: build/ is in use by another run; waiting` and starts when the first has finished. Libraries, result files, the check report, device tables, reference results and pin capacitances are written beside their final name and renamed into place, so a reader never sees half a file.
 
-Reference results and pin capacitances are kept as one TOML file each under build/reference/ and build/capacitance/. Each file records what its result depends on: the cell, state or pin, flavour, corner, temperature and supply, the checksums of the netlist, model card, OSDI model and filled deck, and the ngspice version. When any of these changes, the run is simply made again. The first line of each file is a checksum of the rest, and a file that fails it or does not parse is renamed to NAME.rejected, where it is kept for a look but never read, and made again. One line names it and the reason, for example `otis: build/reference/X.toml set aside as X.toml.rejected: checksum does not match`.
+Reference results and pin capacitances are kept as one TOML file each under build/reference/ and build/capacitance/. Each file records what its result depends on: the cell, state or pin, flavour, corner, temperature and supply, the checksums of the netlist, model card, OSDI model and filled deck (for a reference run, with the commands of its stages), and the ngspice version. When any of these changes, the run is simply made again. The first line of each file is a checksum of the rest, and a file that fails it or does not parse is renamed to NAME.rejected, where it is kept for a look but never read, and made again. One line names it and the reason, for example `otis: build/reference/X.toml set aside as X.toml.rejected: checksum does not match`.
 
 Device tables under build/tables/ are sealed and set aside in the same way. A table made for another kit file, sweep deck, temperature, grid, table format or ngspice version is swept again in place.
 
