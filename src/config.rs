@@ -1,4 +1,5 @@
 use crate::expr::Expr;
+use crate::sweep;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -150,10 +151,6 @@ pub struct RunConfig {
     pub corners: Vec<Corner>,
 }
 
-// Temperature limits of a run, degC
-pub const LOWEST_TEMPERATURE: f64 = -55.0;
-pub const HIGHEST_TEMPERATURE: f64 = 150.0;
-
 impl RunConfig {
     pub fn load(path: &Path) -> Result<Self> {
         let text = std::fs::read_to_string(path)
@@ -185,7 +182,7 @@ impl RunConfig {
         Ok(config)
     }
 
-    /// Every list filled and free of repeats, and every temperature within the run's limits.
+    /// Every list filled and free of repeats, and every temperature a table temperature.
     pub fn validate(&self) -> Result<()> {
         if self.flavours.is_empty() {
             bail!("flavours = [] names no flavour; a run needs at least one of R, L and SL");
@@ -214,9 +211,10 @@ impl RunConfig {
                 bail!("{key} = [] lists no temperature; a corner needs at least one");
             }
             for &temperature in &corner.temperatures {
-                if !(LOWEST_TEMPERATURE..=HIGHEST_TEMPERATURE).contains(&temperature) {
+                if !sweep::is_table_temperature(temperature) {
                     bail!(
-                        "{key} holds {temperature} degC; each temperature must be a finite number from {LOWEST_TEMPERATURE} to {HIGHEST_TEMPERATURE} degC"
+                        "{key} holds {temperature} degC, which is no table temperature; each temperature must be one of {}",
+                        sweep::table_temperature_list()
                     );
                 }
             }
@@ -449,19 +447,27 @@ mod tests {
     }
 
     #[test]
-    fn temperature_limits() {
-        assert!(temperatures("[-55.0, 150.0]").is_ok());
+    fn only_table_temperatures() {
+        assert!(temperatures("[-40.0, -10.0, 25.0, 55.0, 90.0, 125.0]").is_ok());
+        assert!(temperatures("[125.0, 25.0]").is_ok());
         for (list, shown) in [
-            ("[150.001]", "150.001"),
-            ("[-55.001]", "-55.001"),
+            ("[125.001]", "125.001"),
+            ("[-40.001]", "-40.001"),
+            ("[25.0, 40.0]", "40"),
+            ("[24.999]", "24.999"),
             ("[25.0, nan]", "NaN"),
             ("[inf]", "inf"),
             ("[-inf]", "-inf"),
-            ("[400.0]", "400"),
-            ("[-300.0]", "-300"),
+            ("[150.0]", "150"),
+            ("[-55.0]", "-55"),
         ] {
             let text = message(temperatures(list));
-            for part in ["process = \"TT\"", "temperatures", shown, "from -55 to 150 degC"] {
+            for part in [
+                "process = \"TT\"",
+                "temperatures",
+                &format!("holds {shown} degC, which is no table temperature"),
+                "one of -40, -10, 25, 55, 90 and 125 degC",
+            ] {
                 assert!(text.contains(part), "'{part}' missing from: {text}");
             }
         }

@@ -65,7 +65,7 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBu
                     let name = sweep::table_path(build, &kit, polarity, temperature);
                     let name = name.file_stem().unwrap_or_default().to_string_lossy();
                     sweeps.start(&name);
-                    let table = sweep::ensure_table(&kit, polarity, temperature, vdd, build)?;
+                    let table = sweep::table_at(&kit, polarity, temperature, vdd, build)?;
                     sweeps.finish(format_args!("{name} ready"));
                     Ok(table)
                 };

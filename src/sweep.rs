@@ -3,7 +3,7 @@ use crate::kit::Kit;
 use crate::checksum::{self, Cached};
 use crate::conditions;
 use crate::spice;
-use crate::table::{Currents, DeviceTable, Grid, TableHeader, TableRequest};
+use crate::table::{self, Currents, DeviceTable, Grid, TableHeader, TableRequest};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -15,9 +15,21 @@ const OUTPUT: &str = "currents.txt";
 /// Reach of the grid beyond the supply on every side, V.
 const MARGIN: f64 = 0.1;
 
-/// Table temperatures of this release and the next, degC. The vds axis holds a point at or just
-/// below four thermal voltages of each, where the conductance region of that table ends.
-const TABLE_TEMPERATURES: [f64; 6] = [-40.0, -10.0, 25.0, 55.0, 90.0, 125.0];
+/// Table temperatures of every card, degC, rising. A library is written only at these, and a
+/// table is swept only at these. The vds axis holds a point at or just below four thermal
+/// voltages of each, where the conductance region of that table ends.
+pub const TABLE_TEMPERATURES: [f64; 6] = [-40.0, -10.0, 25.0, 55.0, 90.0, 125.0];
+
+pub fn is_table_temperature(temperature: f64) -> bool {
+    TABLE_TEMPERATURES.contains(&temperature)
+}
+
+/// The table temperatures for a message, as "-40, -10, 25, 55, 90 and 125 degC".
+pub fn table_temperature_list() -> String {
+    let names: Vec<String> = TABLE_TEMPERATURES.iter().map(f64::to_string).collect();
+    let (last, rest) = names.split_last().expect("table temperatures");
+    format!("{} and {last} degC", rest.join(", "))
+}
 
 /// The bias grid for a supply, in the device's own sense.
 pub fn grid(vdd: f64) -> Grid {
@@ -80,6 +92,33 @@ pub fn table_path(build: &Path, kit: &Kit, polarity: Polarity, temperature: f64)
         .join(format!("{}.table", table_name(kit, polarity, temperature)))
 }
 
+/// The table at any temperature from the lowest to the highest table temperature: at a table
+/// temperature the stored or newly swept table, and between them the blend of the three
+/// nearest, made in memory and never written.
+pub fn table_at(
+    kit: &Kit,
+    polarity: Polarity,
+    temperature: f64,
+    vdd: f64,
+    build: &Path,
+) -> Result<DeviceTable> {
+    if is_table_temperature(temperature) {
+        return ensure_table(kit, polarity, temperature, vdd, build);
+    }
+    let temperatures = table::blend_temperatures(temperature)?;
+    crate::progress::line(format!(
+        "blend {} at {temperature} degC from the tables at {}, {} and {} degC",
+        table_name(kit, polarity, temperature),
+        temperatures[0],
+        temperatures[1],
+        temperatures[2]
+    ));
+    let [coldest, middle, hottest] =
+        temperatures.map(|table| ensure_table(kit, polarity, table, vdd, build));
+    DeviceTable::blend([&coldest?, &middle?, &hottest?], temperature)
+        .with_context(|| format!("the {} blend", table_name(kit, polarity, temperature)))
+}
+
 /// Loads the table if one with a matching header is under build/, else runs the sweep and writes it.
 pub fn ensure_table(
     kit: &Kit,
@@ -100,6 +139,12 @@ pub fn ensure_table_from(
     vdd: f64,
     build: &Path,
 ) -> Result<DeviceTable> {
+    if !is_table_temperature(temperature) {
+        bail!(
+            "a table is swept only at a table temperature ({}), not at {temperature} degC",
+            table_temperature_list()
+        );
+    }
     let grid = grid(vdd);
     let deck = sweep_deck(template, kit, polarity, temperature, &grid)?;
     let request = TableRequest {
@@ -504,6 +549,17 @@ mod tests {
                 "{temperature} C: {below} V against 4kT/q {limit} V"
             );
         }
+    }
+
+    #[test]
+    fn table_temperatures() {
+        for temperature in [-40.0, -10.0, 25.0, 55.0, 90.0, 125.0] {
+            assert!(is_table_temperature(temperature), "{temperature}");
+        }
+        for temperature in [40.0, 25.000001, 24.999999, -55.0, 150.0, f64::NAN] {
+            assert!(!is_table_temperature(temperature), "{temperature}");
+        }
+        assert_eq!(table_temperature_list(), "-40, -10, 25, 55, 90 and 125 degC");
     }
 
     #[test]

@@ -1,6 +1,7 @@
-use crate::checksum::{read_sealed, seal, Cached};
+use crate::checksum::{read_sealed, seal, sha256, Cached};
 use crate::config::{Flavour, Polarity, Process};
 use crate::files::write_atomically;
+use crate::sweep::{table_temperature_list, TABLE_TEMPERATURES};
 use anyhow::{bail, Context, Result};
 use std::fmt;
 use std::ops::{Add, Mul};
@@ -142,7 +143,7 @@ pub struct DeviceTable {
     drain: Vec<f64>,        // asinh(Id / I0)
     gate: Vec<f64>,         // asinh(Ig / I0)
     bulk: Vec<f64>,         // asinh(Ib / I0)
-    conductance: Vec<f64>,  // asinh(G / G0) on vds points 0..=conductance_top + 1
+    conductance: Vec<f64>,  // asinh(G / G0) on every vds point, so that blended tables line up
     conductance_top: usize, // vds index of the last grid point at or below 4 kT/q
 }
 
@@ -206,10 +207,12 @@ impl DeviceTable {
         let gate = swept.iter().map(|c| compress(c.gate)).collect();
         let bulk = swept.iter().map(|c| compress(c.bulk)).collect();
 
-        // Conductance (Id - Id(0)) / Vds up to the first grid point above the region, where the
-        // look-up blends into the compressed current. At Vds = 0 it is extrapolated in the
-        // compressed form from the first two points, because 0/0 has no value.
-        let (gates, drains, bulks) = (grid.vgs.len(), top + 2, grid.vbs.len());
+        // Conductance (Id - Id(0)) / Vds at every vds point. The look-up reads it up to the
+        // first point above the region, and a blend of tables at other temperatures reads it
+        // up to the first point above the blend temperature's region. At Vds = 0 it is
+        // extrapolated in the compressed form from the first two points, because 0/0 has no
+        // value.
+        let (gates, drains, bulks) = (grid.vgs.len(), grid.vds.len(), grid.vbs.len());
         let mut conductance = vec![0.0; gates * drains * bulks];
         for b in 0..bulks {
             for g in 0..gates {
@@ -456,9 +459,7 @@ impl DeviceTable {
         let bulk = trilinear(&self.bulk, shape, g, zero, b).expand(CURRENT_SCALE);
         let at_zero = (gate + bulk) * -0.5;
 
-        let near_zero = &grid.vds[..=self.conductance_top + 1];
-        let near_shape = (grid.vgs.len(), near_zero.len());
-        let conductance = trilinear(&self.conductance, near_shape, g, locate(near_zero, vds), b)
+        let conductance = trilinear(&self.conductance, shape, g, locate(&grid.vds, vds), b)
             .expand(CONDUCTANCE_SCALE);
         Graded {
             value: at_zero.value + vds * conductance.value,
@@ -490,6 +491,203 @@ fn conductance_top(grid: &Grid, temperature: f64) -> Result<usize> {
         bail!("the vds axis has no point above 4 kT/q = {limit:.4} V at {temperature} C");
     }
     Ok(top)
+}
+
+// TEMPERATURE BLEND
+/// 1/T with T in kelvin, for a temperature in degC.
+fn inverse_kelvin(temperature: f64) -> f64 {
+    1.0 / (temperature + 273.15)
+}
+
+/// The three table temperatures nearest to a temperature in 1/T, in rising order. An exact tie
+/// goes to the lower temperature. There is nothing to blend between below the lowest or above
+/// the highest table temperature, so a temperature there is refused.
+pub fn blend_temperatures(temperature: f64) -> Result<[f64; 3]> {
+    let lowest = TABLE_TEMPERATURES[0];
+    let highest = TABLE_TEMPERATURES[TABLE_TEMPERATURES.len() - 1];
+    if !(lowest..=highest).contains(&temperature) {
+        bail!(
+            "{temperature} degC lies outside the table temperatures ({}); a blend does not \
+             extrapolate",
+            table_temperature_list()
+        );
+    }
+    let target = inverse_kelvin(temperature);
+    let mut ranked =
+        TABLE_TEMPERATURES.map(|table| ((inverse_kelvin(table) - target).abs(), table));
+    ranked.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
+    let mut nearest = [ranked[0].1, ranked[1].1, ranked[2].1];
+    nearest.sort_by(f64::total_cmp);
+    Ok(nearest)
+}
+
+impl DeviceTable {
+    /// The table at a temperature between three tables of one card, flavour and polarity on
+    /// one grid. Each stored value, compressed, is quadratic (Lagrange) in 1/T through the three
+    /// tables, and the swept currents are the expansion of the blended values. The conductance
+    /// region is that of the blend temperature. At a table's own temperature the blend is that
+    /// table.
+    pub fn blend(tables: [&DeviceTable; 3], temperature: f64) -> Result<DeviceTable> {
+        let first = tables[0];
+        for other in &tables[1..] {
+            if let Some((field, ours, theirs)) = first.blend_mismatch(other) {
+                bail!(
+                    "cannot blend the tables at {} and {} degC: the {field} differs ({ours} \
+                     against {theirs})",
+                    first.header.request.temperature,
+                    other.header.request.temperature
+                );
+            }
+        }
+        let temperatures = tables.map(|table| table.header.request.temperature);
+        for k in 0..3 {
+            if temperatures[k + 1..].contains(&temperatures[k]) {
+                bail!(
+                    "cannot blend the {} tables: two are at {} degC, and a blend needs three \
+                     temperatures",
+                    first.header.model,
+                    temperatures[k]
+                );
+            }
+        }
+        let lowest = temperatures.iter().copied().fold(f64::INFINITY, f64::min);
+        let highest = temperatures
+            .iter()
+            .copied()
+            .fold(f64::NEG_INFINITY, f64::max);
+        if !(lowest..=highest).contains(&temperature) {
+            bail!(
+                "cannot blend the {} tables at {lowest} to {highest} degC to {temperature} degC: \
+                 a blend does not extrapolate",
+                first.header.model
+            );
+        }
+        if let Some(table) = tables
+            .iter()
+            .find(|table| table.header.request.temperature == temperature)
+        {
+            return Ok((*table).clone());
+        }
+
+        // LAGRANGE WEIGHTS IN 1/T
+        let target = inverse_kelvin(temperature);
+        let points = temperatures.map(inverse_kelvin);
+        let weights: [f64; 3] = std::array::from_fn(|k| {
+            (0..3)
+                .filter(|&j| j != k)
+                .map(|j| (target - points[j]) / (points[k] - points[j]))
+                .product()
+        });
+        let mix = |stored: fn(&DeviceTable) -> &[f64]| -> Vec<f64> {
+            (0..stored(first).len())
+                .map(|i| {
+                    weights
+                        .iter()
+                        .zip(tables)
+                        .map(|(weight, table)| weight * stored(table)[i])
+                        .sum()
+                })
+                .collect()
+        };
+        let drain = mix(|table| &table.drain);
+        let gate = mix(|table| &table.gate);
+        let bulk = mix(|table| &table.bulk);
+        let conductance = mix(|table| &table.conductance);
+
+        // HEADER
+        // No deck ran at the blend temperature, so the header keeps the three decks' checksums
+        // in one.
+        let mut header = first.header.clone();
+        header.request.temperature = temperature;
+        let decks: Vec<&str> = tables
+            .iter()
+            .map(|table| table.header.request.deck_sha256.as_str())
+            .collect();
+        header.request.deck_sha256 = sha256(decks.join("\n").as_bytes());
+
+        let expand = |value: f64| CURRENT_SCALE * value.sinh();
+        let swept = (0..drain.len())
+            .map(|i| Currents {
+                drain: expand(drain[i]),
+                gate: expand(gate[i]),
+                bulk: expand(bulk[i]),
+            })
+            .collect();
+        Ok(DeviceTable {
+            conductance_top: conductance_top(&first.grid, temperature)?,
+            header,
+            grid: first.grid.clone(),
+            swept,
+            drain,
+            gate,
+            bulk,
+            conductance,
+        })
+    }
+
+    /// The first field other than the temperature and the deck in which two tables differ,
+    /// with both values.
+    fn blend_mismatch(&self, other: &DeviceTable) -> Option<(String, String, String)> {
+        let (ours, theirs) = (&self.header, &other.header);
+        let fields = [
+            (
+                "polarity",
+                ours.request.polarity.name().to_string(),
+                theirs.request.polarity.name().to_string(),
+            ),
+            (
+                "flavour",
+                ours.request.flavour.name().to_string(),
+                theirs.request.flavour.name().to_string(),
+            ),
+            (
+                "process",
+                ours.request.process.name().to_string(),
+                theirs.request.process.name().to_string(),
+            ),
+            (
+                "card",
+                ours.request.card.display().to_string(),
+                theirs.request.card.display().to_string(),
+            ),
+            (
+                "card_sha256",
+                ours.request.card_sha256.clone(),
+                theirs.request.card_sha256.clone(),
+            ),
+            (
+                "osdi_sha256",
+                ours.request.osdi_sha256.clone(),
+                theirs.request.osdi_sha256.clone(),
+            ),
+            ("model", ours.model.clone(), theirs.model.clone()),
+            ("ngspice", ours.ngspice.clone(), theirs.ngspice.clone()),
+        ];
+        if let Some((field, a, b)) = fields.into_iter().find(|(_, a, b)| a != b) {
+            return Some((field.to_string(), a, b));
+        }
+        for (name, a, b) in [
+            ("vgs", &self.grid.vgs, &other.grid.vgs),
+            ("vds", &self.grid.vds, &other.grid.vds),
+            ("vbs", &self.grid.vbs, &other.grid.vbs),
+        ] {
+            if a.len() != b.len() {
+                return Some((
+                    format!("grid's {name} axis"),
+                    format!("{} points", a.len()),
+                    format!("{} points", b.len()),
+                ));
+            }
+            if let Some(k) = (0..a.len()).find(|&k| a[k] != b[k]) {
+                return Some((
+                    format!("grid's {name} point {k}"),
+                    format!("{} V", a[k]),
+                    format!("{} V", b[k]),
+                ));
+            }
+        }
+        None
+    }
 }
 
 // INTERPOLATION
@@ -879,24 +1077,28 @@ mod tests {
 
     /// A table whose stored quantities are the multilinear functions above.
     fn multilinear_table() -> DeviceTable {
+        let table = shaped_table(25.0, |stored, _| stored);
+        assert_eq!(table.conductance_limit(), 0.1);
+        table
+    }
+
+    /// A table at a temperature whose stored quantities are the multilinear functions above,
+    /// each passed through `shape` with the temperature.
+    fn shaped_table(temperature: f64, shape: fn(f64, f64) -> f64) -> DeviceTable {
         let grid = test_grid();
-        let top = conductance_top(&grid, 25.0).unwrap();
-        assert_eq!(grid.vds[top], 0.1);
+        let top = conductance_top(&grid, temperature).unwrap();
         let mut drain = vec![0.0; grid.points()];
         let mut gate = drain.clone();
         let mut bulk = drain.clone();
-        let mut conductance = vec![0.0; grid.vgs.len() * (top + 2) * grid.vbs.len()];
+        let mut conductance = drain.clone();
         for (b, &vbs) in grid.vbs.iter().enumerate() {
             for (d, &vds) in grid.vds.iter().enumerate() {
                 for (g, &vgs) in grid.vgs.iter().enumerate() {
                     let i = grid.index(g, d, b);
-                    drain[i] = stored_drain(vgs, vds, vbs);
-                    gate[i] = stored_gate(vgs, vds, vbs);
-                    bulk[i] = stored_bulk(vgs, vds, vbs);
-                    if d <= top + 1 {
-                        conductance[(b * (top + 2) + d) * grid.vgs.len() + g] =
-                            stored_conductance(vgs, vds, vbs);
-                    }
+                    drain[i] = shape(stored_drain(vgs, vds, vbs), temperature);
+                    gate[i] = shape(stored_gate(vgs, vds, vbs), temperature);
+                    bulk[i] = shape(stored_bulk(vgs, vds, vbs), temperature);
+                    conductance[i] = shape(stored_conductance(vgs, vds, vbs), temperature);
                 }
             }
         }
@@ -908,8 +1110,10 @@ mod tests {
                 bulk: expand(&bulk[i]),
             })
             .collect();
+        let mut header = header(Polarity::N);
+        header.request.temperature = temperature;
         DeviceTable {
-            header: header(Polarity::N),
+            header,
             grid,
             swept,
             drain,
@@ -922,23 +1126,40 @@ mod tests {
 
     /// What the look-up must return for the multilinear table at a bias with vds >= 0.
     fn expected_forward(vgs: f64, vds: f64, vbs: f64) -> Currents {
+        expected_shaped(vgs, vds, vbs, 25.0, |stored, _| stored)
+    }
+
+    /// What the look-up must return at a bias with vds >= 0 for a table at a temperature whose
+    /// stored quantities are the multilinear functions passed through `shape`.
+    fn expected_shaped(
+        vgs: f64,
+        vds: f64,
+        vbs: f64,
+        temperature: f64,
+        shape: fn(f64, f64) -> f64,
+    ) -> Currents {
+        let grid = test_grid();
+        let top = conductance_top(&grid, temperature).unwrap();
+        let (limit, blend_end) = (grid.vds[top], grid.vds[top + 1]);
+        let stored = |function: fn(f64, f64, f64) -> f64, vds: f64| {
+            shape(function(vgs, vds, vbs), temperature)
+        };
         let expand = |c: f64| CURRENT_SCALE * c.sinh();
-        let linear = -0.5
-            * (expand(stored_gate(vgs, 0.0, vbs)) + expand(stored_bulk(vgs, 0.0, vbs)))
-            + vds * CONDUCTANCE_SCALE * stored_conductance(vgs, vds, vbs).sinh();
-        let compressed = expand(stored_drain(vgs, vds, vbs));
-        let drain = if vds <= 0.1 {
+        let linear = -0.5 * (expand(stored(stored_gate, 0.0)) + expand(stored(stored_bulk, 0.0)))
+            + vds * CONDUCTANCE_SCALE * stored(stored_conductance, vds).sinh();
+        let compressed = expand(stored(stored_drain, vds));
+        let drain = if vds <= limit {
             linear
-        } else if vds < 0.2 {
-            let weight = (vds - 0.1) / 0.1;
+        } else if vds < blend_end {
+            let weight = (vds - limit) / (blend_end - limit);
             (1.0 - weight) * linear + weight * compressed
         } else {
             compressed
         };
         Currents {
             drain,
-            gate: expand(stored_gate(vgs, vds, vbs)),
-            bulk: expand(stored_bulk(vgs, vds, vbs)),
+            gate: expand(stored(stored_gate, vds)),
+            bulk: expand(stored(stored_bulk, vds)),
         }
     }
 
@@ -1061,6 +1282,10 @@ mod tests {
             }
         }
         let table = DeviceTable::from_currents(header(Polarity::N), grid, swept).unwrap();
+        // stored at every vds point, above the region too, for a blend at a higher temperature
+        let last = table.grid.vds.len() - 1;
+        let stored_last = table.conductance[table.grid.index(2, last, 1)];
+        assert!((stored_last - stored(0.1, 0.4)).abs() < 1e-9 * stored(0.1, 0.4).abs());
         let vds = 0.004;
         let expected = at_zero(0.1) + vds * CONDUCTANCE_SCALE * stored(0.1, vds).sinh();
         let found = table.lookup(0.1, vds, -0.1).drain;
@@ -1151,6 +1376,402 @@ mod tests {
             .contains("vbs = 0.1"));
         assert!(table.outside_grid(f64::NAN, 0.1, 0.0).is_some());
         assert!(table.lookup(f64::NAN, 0.1, 0.0).drain.is_nan());
+    }
+
+    // TEMPERATURE BLEND
+    /// Quadratic in 1/T, times and plus, so that three tables hold it exactly and a straight line
+    /// through two does not. The factor and the term stay positive, so no stored value crosses
+    /// zero.
+    fn in_temperature(stored: f64, temperature: f64) -> f64 {
+        let u = 1000.0 / (temperature + 273.15) - 3.3;
+        stored * (1.0 + 0.3 * u - 0.5 * u * u) + 0.5 - 0.4 * u + 0.6 * u * u
+    }
+
+    fn temperature_tables(temperatures: [f64; 3]) -> [DeviceTable; 3] {
+        temperatures.map(|temperature| shaped_table(temperature, in_temperature))
+    }
+
+    /// The blend of the three nearest tables of `in_temperature`.
+    fn blended(temperature: f64) -> DeviceTable {
+        let [a, b, c] = temperature_tables(blend_temperatures(temperature).unwrap());
+        DeviceTable::blend([&a, &b, &c], temperature).unwrap()
+    }
+
+    /// What the look-up of `blended` must return at a bias of either sign of vds.
+    fn expected_blend(vgs: f64, vds: f64, vbs: f64, temperature: f64) -> Currents {
+        if vds >= 0.0 {
+            return expected_shaped(vgs, vds, vbs, temperature, in_temperature);
+        }
+        let exchanged = expected_shaped(vgs - vds, -vds, vbs - vds, temperature, in_temperature);
+        Currents {
+            drain: -(exchanged.drain + exchanged.gate + exchanged.bulk),
+            gate: exchanged.gate,
+            bulk: exchanged.bulk,
+        }
+    }
+
+    fn assert_blend(temperature: f64, biases: &[(f64, f64, f64)], what: &str) {
+        let table = blended(temperature);
+        for &(vgs, vds, vbs) in biases {
+            assert_close(
+                table.lookup(vgs, vds, vbs),
+                expected_blend(vgs, vds, vbs, temperature),
+                &format!("{what} at {temperature} C, ({vgs}, {vds}, {vbs}) V"),
+            );
+        }
+    }
+
+    #[test]
+    fn blend_off_the_grid_in_temperature_and_every_voltage() {
+        // 4 kT/q is 0.094 V at 0 C and 0.101 V at 20 C, so the region ends at 0.06 and 0.1 V
+        assert_eq!(blended(0.0).conductance_limit(), 0.06);
+        assert_eq!(blended(20.0).conductance_limit(), 0.1);
+        for temperature in [0.0, 20.0, 40.0, 70.0, -25.0] {
+            assert_blend(
+                temperature,
+                &[
+                    (0.0123, 0.1567, -0.2345),
+                    (-0.137, 0.35, 0.011),
+                    (0.2, 0.27, -0.05),
+                ],
+                "compressed form",
+            );
+        }
+    }
+
+    #[test]
+    fn blend_in_the_conductance_region_and_the_interval_above() {
+        let region = [
+            (0.05, 0.02, -0.15),
+            (-0.11, 0.004, 0.02),
+            (0.21, 0.045, -0.29),
+        ];
+        let above_low_limit = [(0.05, 0.07, -0.15), (-0.11, 0.0999, 0.02)];
+        let above_high_limit = [
+            (0.05, 0.1001, -0.15),
+            (-0.11, 0.15, 0.02),
+            (0.21, 0.1999, -0.29),
+        ];
+        for temperature in [0.0, -25.0] {
+            assert_blend(temperature, &region, "conductance region");
+            assert_blend(temperature, &above_low_limit, "interval above the region");
+        }
+        // The -10 C table's own region ends at 0.06 V, so the blend at 20 C reads its conductance
+        // up to 0.2 V, beyond what the table itself uses
+        let sources = blend_temperatures(20.0).unwrap();
+        assert_eq!(sources, [-10.0, 25.0, 55.0]);
+        assert_eq!(
+            shaped_table(-10.0, in_temperature).conductance_limit(),
+            0.06
+        );
+        for temperature in [20.0, 40.0, 70.0] {
+            assert_blend(temperature, &region, "conductance region");
+            assert_blend(temperature, &above_low_limit, "conductance region");
+            assert_blend(temperature, &above_high_limit, "interval above the region");
+        }
+    }
+
+    #[test]
+    fn blend_in_the_last_interval() {
+        assert_eq!(blend_temperatures(110.0).unwrap(), [55.0, 90.0, 125.0]);
+        for temperature in [110.0, 124.9] {
+            assert_blend(
+                temperature,
+                &[(0.27, 0.33, 0.01), (0.3, 0.4, 0.05), (0.29, 0.05, 0.03)],
+                "last interval",
+            );
+        }
+        assert_eq!(blend_temperatures(-39.9).unwrap(), [-40.0, -10.0, 25.0]);
+        assert_blend(
+            -39.9,
+            &[(-0.19, 0.01, -0.29), (0.27, 0.33, 0.01)],
+            "first interval",
+        );
+    }
+
+    #[test]
+    fn blend_at_negative_vds() {
+        for temperature in [40.0, 0.0, 110.0] {
+            assert_blend(
+                temperature,
+                &[
+                    (-0.1, -0.25, -0.28),
+                    (0.02, -0.045, -0.2),
+                    (0.05, -0.15, -0.2),
+                ],
+                "exchanged",
+            );
+        }
+    }
+
+    #[test]
+    fn blend_derivatives_match_central_differences() {
+        let table = blended(40.0);
+        for bias in [
+            [0.0123, 0.1567, -0.2345],
+            [0.05, 0.02, -0.15],
+            [-0.1, -0.25, -0.28],
+        ] {
+            assert_gradients(&table, bias, "blend at 40 C");
+        }
+    }
+
+    #[test]
+    fn blend_keeps_the_swept_currents_in_step() {
+        let table = blended(40.0);
+        assert_eq!(table.header.request.temperature, 40.0);
+        let point = table.swept(2, 5, 1);
+        let (vgs, vds, vbs) = (table.grid.vgs[2], table.grid.vds[5], table.grid.vbs[1]);
+        let expected = CURRENT_SCALE * in_temperature(stored_drain(vgs, vds, vbs), 40.0).sinh();
+        assert!(((point.drain - expected) / expected).abs() < 1e-9);
+        let expected = CURRENT_SCALE * in_temperature(stored_bulk(vgs, vds, vbs), 40.0).sinh();
+        assert!(((point.bulk - expected) / expected).abs() < 1e-9);
+    }
+
+    #[test]
+    fn straight_line_through_two_tables_is_not_enough() {
+        // At 40 C, between the 25 and 55 C tables, in the compressed form
+        let (vgs, vds, vbs) = (0.0123, 0.35, -0.2345);
+        let stored = stored_drain(vgs, vds, vbs);
+        let inverse = |temperature: f64| 1.0 / (temperature + 273.15);
+        let share = (inverse(40.0) - inverse(25.0)) / (inverse(55.0) - inverse(25.0));
+        let line =
+            (1.0 - share) * in_temperature(stored, 25.0) + share * in_temperature(stored, 55.0);
+        let line = CURRENT_SCALE * line.sinh();
+        let expected = expected_blend(vgs, vds, vbs, 40.0).drain;
+        assert!(((line - expected) / expected).abs() > 1e-2);
+        assert_close(
+            blended(40.0).lookup(vgs, vds, vbs),
+            expected_blend(vgs, vds, vbs, 40.0),
+            "three tables",
+        );
+    }
+
+    #[test]
+    fn blend_at_a_table_temperature_is_that_table() {
+        let [a, b, c] = temperature_tables([25.0, 55.0, 90.0]);
+        for (temperature, table) in [(25.0, &a), (55.0, &b), (90.0, &c)] {
+            let blend = DeviceTable::blend([&c, &a, &b], temperature).unwrap();
+            assert_eq!(blend.header, table.header);
+            assert_eq!(blend.swept, table.swept);
+            assert_eq!(blend.conductance_top, table.conductance_top);
+            for (vgs, vds, vbs) in [
+                (0.0123, 0.1567, -0.2345),
+                (0.05, 0.02, -0.15),
+                (-0.1, -0.25, -0.28),
+            ] {
+                assert_eq!(blend.lookup(vgs, vds, vbs), table.lookup(vgs, vds, vbs));
+            }
+        }
+    }
+
+    #[test]
+    fn blend_does_not_depend_on_the_order_of_the_tables() {
+        let [a, b, c] = temperature_tables([25.0, 55.0, 90.0]);
+        let one = DeviceTable::blend([&a, &b, &c], 40.0).unwrap();
+        let other = DeviceTable::blend([&c, &a, &b], 40.0).unwrap();
+        let (found, expected) = (
+            one.lookup(0.0123, 0.1567, -0.2345),
+            other.lookup(0.0123, 0.1567, -0.2345),
+        );
+        assert_close(found, expected, "order");
+        assert_eq!(one.header, other.header.clone());
+    }
+
+    fn blend_refusal(tables: [&DeviceTable; 3], temperature: f64) -> String {
+        format!("{:#}", DeviceTable::blend(tables, temperature).unwrap_err())
+    }
+
+    #[test]
+    fn mismatched_tables_are_not_blended() {
+        let [a, b, c] = temperature_tables([25.0, 55.0, 90.0]);
+        let changed = |change: fn(&mut DeviceTable)| {
+            let mut table = c.clone();
+            change(&mut table);
+            table
+        };
+        // the odd table, the field, its value in the other tables and in the odd one
+        let cases: [(DeviceTable, &str, &str, &str); 10] = [
+            (
+                changed(|t| t.grid.vbs[0] = -0.31),
+                "grid's vbs point 0",
+                "-0.3 V",
+                "-0.31 V",
+            ),
+            (
+                changed(|t| t.grid.vds[3] = 0.065),
+                "grid's vds point 3",
+                "0.06 V",
+                "0.065 V",
+            ),
+            (
+                changed(|t| t.grid.vgs.push(0.35)),
+                "grid's vgs axis",
+                "4 points",
+                "5 points",
+            ),
+            (
+                changed(|t| t.header.request.polarity = Polarity::P),
+                "polarity",
+                "nmos",
+                "pmos",
+            ),
+            (
+                changed(|t| t.header.request.flavour = Flavour::L),
+                "flavour",
+                "R",
+                "L",
+            ),
+            (
+                changed(|t| t.header.request.process = Process::FF),
+                "process",
+                "TT",
+                "FF",
+            ),
+            (
+                changed(|t| t.header.request.card = PathBuf::from("/kit/models/7nm_FF.pm")),
+                "card",
+                "/kit/models/7nm_TT.pm",
+                "/kit/models/7nm_FF.pm",
+            ),
+            (
+                changed(|t| t.header.request.osdi_sha256 = "00".repeat(32)),
+                "osdi_sha256",
+                &"cd".repeat(32),
+                &"00".repeat(32),
+            ),
+            (
+                changed(|t| t.header.model = "nmos_lvt".into()),
+                "model",
+                "nmos_rvt",
+                "nmos_lvt",
+            ),
+            (
+                changed(|t| t.header.ngspice = "ngspice-44".into()),
+                "ngspice",
+                "ngspice-45",
+                "ngspice-44",
+            ),
+        ];
+        for (odd, field, usual, unusual) in &cases {
+            for (tables, first, second, temperatures) in [
+                ([&a, &b, odd], usual, unusual, "at 25 and 90 degC"),
+                ([odd, &a, &b], unusual, usual, "at 90 and 25 degC"),
+            ] {
+                let message = blend_refusal(tables, 40.0);
+                let expected = format!(
+                    "cannot blend the tables {temperatures}: the {field} differs ({first} against {second})"
+                );
+                assert_eq!(message, expected);
+            }
+        }
+        // the deck is made for each temperature, so it may differ
+        let other_deck = changed(|t| t.header.request.deck_sha256 = "00".repeat(32));
+        assert!(DeviceTable::blend([&a, &b, &other_deck], 40.0).is_ok());
+    }
+
+    #[test]
+    fn blend_needs_three_temperatures_around_its_own() {
+        let [a, b, c] = temperature_tables([25.0, 55.0, 90.0]);
+        let message = blend_refusal([&a, &b, &b.clone()], 40.0);
+        assert!(message.contains("two are at 55 degC"), "{message}");
+        let message = blend_refusal([&a, &b, &a.clone()], 40.0);
+        assert!(message.contains("two are at 25 degC"), "{message}");
+        for temperature in [90.001, 24.999, f64::NAN] {
+            let message = blend_refusal([&a, &b, &c], temperature);
+            assert!(
+                message.contains(&format!("at 25 to 90 degC to {temperature} degC"))
+                    && message.contains("does not extrapolate"),
+                "{message}"
+            );
+        }
+        assert!(DeviceTable::blend([&a, &b, &c], 89.999).is_ok());
+        assert!(DeviceTable::blend([&a, &b, &c], 25.001).is_ok());
+    }
+
+    #[test]
+    fn blend_temperatures_outside_the_tables_are_refused() {
+        for temperature in [125.001, -40.001, 150.0, f64::NAN, f64::INFINITY] {
+            let message = format!("{:#}", blend_temperatures(temperature).unwrap_err());
+            assert!(
+                message.contains(&format!(
+                    "{temperature} degC lies outside the table temperatures"
+                )) && message.contains("-40, -10, 25, 55, 90 and 125 degC")
+                    && message.contains("does not extrapolate"),
+                "{message}"
+            );
+        }
+        assert_eq!(blend_temperatures(125.0).unwrap(), [55.0, 90.0, 125.0]);
+        assert_eq!(blend_temperatures(-40.0).unwrap(), [-40.0, -10.0, 25.0]);
+    }
+
+    #[test]
+    fn three_nearest_in_inverse_temperature() {
+        // the distances in 1/T are worked in three_nearest_each_side_of_a_midpoint
+        for (temperature, expected) in [
+            (40.0, [25.0, 55.0, 90.0]),
+            (70.0, [55.0, 90.0, 125.0]),
+            (0.0, [-10.0, 25.0, 55.0]),
+            (100.0, [55.0, 90.0, 125.0]),
+            (-25.0, [-40.0, -10.0, 25.0]),
+        ] {
+            assert_eq!(
+                blend_temperatures(temperature).unwrap(),
+                expected,
+                "{temperature} C"
+            );
+        }
+    }
+
+    /// The temperature equally far in 1/T from two table temperatures.
+    fn midpoint(low: f64, high: f64) -> f64 {
+        2.0 / (inverse_kelvin(low) + inverse_kelvin(high)) - 273.15
+    }
+
+    #[test]
+    fn three_nearest_each_side_of_a_midpoint() {
+        // Between two neighbours the third table is the nearer of the next one down and the
+        // next one up. The midpoints lie at -0.54, 32.02 and 67.82 C.
+        for (low, high, within) in [
+            (-40.0, 55.0, [-10.0, 25.0]),
+            (-10.0, 90.0, [25.0, 55.0]),
+            (25.0, 125.0, [55.0, 90.0]),
+        ] {
+            let middle = midpoint(low, high);
+            assert!(within[0] < middle && middle < within[1], "{middle}");
+            assert_eq!(
+                blend_temperatures(middle - 1e-6).unwrap(),
+                [low, within[0], within[1]],
+                "just below {middle} C"
+            );
+            assert_eq!(
+                blend_temperatures(middle + 1e-6).unwrap(),
+                [within[0], within[1], high],
+                "just above {middle} C"
+            );
+        }
+        assert!((midpoint(-10.0, 90.0) - 32.0166).abs() < 1e-4);
+    }
+
+    #[test]
+    fn exact_tie_goes_to_the_lower_temperature() {
+        // A temperature a few units in the last place from the midpoint where both distances
+        // in 1/T round to the same number
+        for (low, high, within) in [(-10.0, 90.0, [25.0, 55.0]), (25.0, 125.0, [55.0, 90.0])] {
+            let middle: f64 = midpoint(low, high);
+            let tie = (-20i64..=20)
+                .map(|step| f64::from_bits((middle.to_bits() as i64 + step) as u64))
+                .find(|&t| {
+                    (inverse_kelvin(low) - inverse_kelvin(t)).abs()
+                        == (inverse_kelvin(high) - inverse_kelvin(t)).abs()
+                })
+                .expect("a tie near the midpoint");
+            assert_eq!(
+                blend_temperatures(tie).unwrap(),
+                [low, within[0], within[1]],
+                "{tie} C"
+            );
+        }
     }
 
     // DERIVATIVES

@@ -1,4 +1,5 @@
 use otis::config::{Cells, Corner, Flavour, Process, RunConfig};
+use otis::sweep;
 use otis::validate;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
@@ -89,30 +90,42 @@ fn case(name: &str) -> String {
 }
 
 // RUN CONFIGURATION
+const TABLE_TEMPERATURES: &str = "one of -40, -10, 25, 55, 90 and 125 degC";
+
 #[test]
 fn nan_temperature_refused() {
     let parts = [
         "nan.toml",
-        "temperatures holds NaN degC",
-        "from -55 to 150 degC",
+        "temperatures holds NaN degC, which is no table temperature",
+        TABLE_TEMPERATURES,
     ];
     refused("nan", &case("nan"), "cells.toml", &parts);
 }
 
 #[test]
-fn temperatures_past_the_limits_refused() {
+fn temperatures_past_the_table_temperatures_refused() {
     let parts = [
         "hot.toml",
-        "temperatures holds 150.001 degC",
-        "from -55 to 150 degC",
+        "temperatures holds 125.001 degC, which is no table temperature",
+        TABLE_TEMPERATURES,
     ];
     refused("hot", &case("hot"), "cells.toml", &parts);
     let parts = [
         "cold.toml",
-        "temperatures holds -55.001 degC",
-        "from -55 to 150 degC",
+        "temperatures holds -40.001 degC, which is no table temperature",
+        TABLE_TEMPERATURES,
     ];
     refused("cold", &case("cold"), "cells.toml", &parts);
+}
+
+#[test]
+fn temperature_between_tables_refused() {
+    let parts = [
+        "between_tables.toml",
+        "temperatures holds 40 degC, which is no table temperature",
+        TABLE_TEMPERATURES,
+    ];
+    refused("between_tables", &case("between_tables"), "cells.toml", &parts);
 }
 
 #[test]
@@ -217,7 +230,7 @@ fn project_inputs_pass_in_every_flavour_and_corner() {
             .into_iter()
             .map(|process| Corner {
                 process,
-                temperatures: vec![-55.0, 150.0],
+                temperatures: sweep::TABLE_TEMPERATURES.to_vec(),
             })
             .collect(),
     };

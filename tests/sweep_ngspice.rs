@@ -419,3 +419,48 @@ fn unreadable_table_folder_stops_the_run() {
     assert!(message.contains("pmos_rvt_tt_25c.table"), "{message}");
     assert!(Path::new(&path).is_dir());
 }
+
+// TEMPERATURE BLEND
+#[test]
+fn table_between_table_temperatures_is_a_blend_never_written() {
+    let kit = kit();
+    let (cold, hot) = (nmos_rvt(), nmos_rvt_hot());
+    let message = format!(
+        "{:#}",
+        sweep::ensure_table(&kit, Polarity::N, 40.0, 0.7, &build()).unwrap_err()
+    );
+    assert!(
+        message.contains("only at a table temperature") && message.contains("not at 40 degC"),
+        "{message}"
+    );
+
+    let blend = {
+        let _one_at_a_time = SWEEP
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner());
+        sweep::table_at(&kit, Polarity::N, 40.0, 0.7, &build()).unwrap()
+    };
+    assert_eq!(blend.header.request.temperature, 40.0);
+    assert_eq!(blend.grid, cold.grid);
+    assert!(!sweep::table_path(&build(), &kit, Polarity::N, 40.0).exists());
+
+    // The off current of a fin rises with temperature, and the blend lies between its tables
+    let warm = stored(&sweep::table_path(&build(), &kit, Polarity::N, 55.0));
+    let off = |table: &DeviceTable| table.lookup(0.0, 0.7, 0.0).drain;
+    assert!(
+        off(cold) < off(&blend) && off(&blend) < off(&warm) && off(&warm) < off(hot),
+        "{:e} {:e} {:e} {:e}",
+        off(cold),
+        off(&blend),
+        off(&warm),
+        off(hot)
+    );
+
+    // at a table temperature the stored table itself
+    let stored_again = sweep::table_at(&kit, Polarity::N, 25.0, 0.7, &build()).unwrap();
+    assert_eq!(stored_again.header, cold.header);
+    assert_eq!(
+        stored_again.lookup(0.013, 0.0071, -0.21),
+        cold.lookup(0.013, 0.0071, -0.21)
+    );
+}

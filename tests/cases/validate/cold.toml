@@ -3,4 +3,4 @@ cells = ["DFFHQNx2"]
 
 [[corner]]
 process = "TT"
-temperatures = [-55.001, 25.0]
+temperatures = [-40.001, 25.0]

@@ -3,4 +3,4 @@ cells = ["DFFHQNx2"]
 
 [[corner]]
 process = "TT"
-temperatures = [25.0, 150.001]
+temperatures = [25.0, 125.001]

@@ -28,7 +28,7 @@ With these in place, two commands build and check the libraries.
 
 The first command sweeps the devices, solves the cells of otis.toml and writes one library per flavour, corner and temperature under build/lib/ (for example build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib). The first run on an empty build/ spends most of its time in the device sweeps, whose tables are kept for later runs. The second command runs the unit and ngspice tests, that flow, the flow again on one thread (the libraries must come out byte-identical), the project's own checks (`otis check`) and the sign-off, `signoff run signoff/otis.toml`.
 
-Both `otis run` and `otis check` first check otis.toml and cells.toml against each other and against the kit's netlists, and stop on the first fault with the file, key and value it concerns. Temperatures must lie from -55 to 150 degC, and every cell of the run must be described in cells.toml and be a subcircuit of every flavour's .cdl and .sp whose ports bind to its pins.
+Both `otis run` and `otis check` first check otis.toml and cells.toml against each other and against the kit's netlists, and stop on the first fault with the file, key and value it concerns. Every temperature must be a table temperature (-40, -10, 25, 55, 90 or 125 degC), and every cell of the run must be described in cells.toml and be a subcircuit of every flavour's .cdl and .sp whose ports bind to its pins.
 
 The sign-off command `signoff` is a tool this project needs, installed on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, part and figure that is not met yet.
 
