@@ -1,7 +1,7 @@
 CARGO ?= cargo
 OTIS = target/release/otis
 
-.PHONY: all build run test flow repeat own signoff check clean
+.PHONY: all build run test tables flow repeat own signoff check release clean
 
 all: run
 
@@ -31,6 +31,12 @@ signoff: flow
 	signoff run signoff/otis.toml
 
 check: test flow repeat own signoff
+
+# Every table of the run's flavours on the three cards at the six table temperatures
+tables: build
+	$(OTIS) tables
+
+release: tables check
 
 clean:
 	rm -rf build

@@ -107,6 +107,46 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBu
     Ok(written)
 }
 
+/// Every device table of the run's flavours on the three cards at every table temperature, each
+/// card at the nominal supply of its own kit header. The sweeps share the worker pool, one
+/// ngspice process per worker.
+pub fn tables(config: &RunConfig, build: &Path) -> Result<Vec<PathBuf>> {
+    let started = Instant::now();
+    let mut wanted = Vec::new();
+    for &flavour in &config.flavours {
+        for process in [Process::TT, Process::FF, Process::SS] {
+            let kit = Kit::locate(KIT_NAME, flavour, process)?;
+            for temperature in sweep::TABLE_TEMPERATURES {
+                for polarity in [Polarity::N, Polarity::P] {
+                    wanted.push((kit.clone(), polarity, temperature));
+                }
+            }
+        }
+    }
+
+    let bar = Bar::new("tables", wanted.len());
+    let paths = wanted
+        .par_iter()
+        .map(|(kit, polarity, temperature)| {
+            let path = sweep::table_path(build, kit, *polarity, *temperature);
+            let name = path.file_stem().unwrap_or_default().to_string_lossy().into_owned();
+            bar.start(&name);
+            let vdd = kit.header.nom_voltage;
+            sweep::ensure_table(kit, *polarity, *temperature, vdd, build)?;
+            bar.finish(format_args!("{name} ready at {vdd} V"));
+            Ok(path)
+        })
+        .collect::<Result<Vec<PathBuf>>>()?;
+    drop(bar);
+    progress::line(format!(
+        "tables: {} under {} in {:.1} s",
+        paths.len(),
+        build.join("tables").display(),
+        started.elapsed().as_secs_f64()
+    ));
+    Ok(paths)
+}
+
 #[allow(clippy::too_many_arguments)]
 fn characterise<'a>(
     kit: &Kit,

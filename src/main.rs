@@ -24,6 +24,12 @@ enum Command {
         #[command(flatten)]
         common: Common,
     },
+    /// Sweep every device table of the run's flavours on the TT, FF and SS cards at every table
+    /// temperature
+    Tables {
+        #[command(flatten)]
+        common: Common,
+    },
     /// Compare the written libraries with direct ngspice runs
     Check {
         #[command(flatten)]
@@ -88,6 +94,10 @@ fn main() -> Result<()> {
         Command::Run { common } => {
             let (project, _lock) = common.open()?;
             flow::run(&project.config, &project.cells, &project.build)?;
+        }
+        Command::Tables { common } => {
+            let (project, _lock) = common.open()?;
+            flow::tables(&project.config, &project.build)?;
         }
         Command::Check {
             common,

@@ -52,10 +52,10 @@ fn otis(command: &str, name: &str, config: &str, cells: &str) -> Outcome {
     }
 }
 
-/// Both commands must stop with exit code 1 and a message holding every part, before they sweep,
+/// Every command must stop with exit code 1 and a message holding every part, before they sweep,
 /// simulate or write anything.
 fn refused(name: &str, config: &str, cells: &str, parts: &[&str]) {
-    for command in ["run", "check"] {
+    for command in ["run", "tables", "check"] {
         let outcome = otis(command, name, config, cells);
         let label = format!("otis {command} on {name}");
         assert_eq!(outcome.code, Some(1), "{label}: {}", outcome.stderr);

@@ -34,13 +34,15 @@ The sign-off command `signoff` is a tool this project needs, installed on the ma
 
 ## Running OTIS
 
-The binary is target/release/otis. Both subcommands read a run configuration, otis.toml in the working folder unless `--config` names another. The folder of that file is the project root, and the other inputs and build/ are found beside it, so OTIS can be started from any folder.
+The binary is target/release/otis. Every subcommand reads a run configuration, otis.toml in the working folder unless `--config` names another. The folder of that file is the project root, and the other inputs and build/ are found beside it, so OTIS can be started from any folder.
 
-    otis run   [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
-    otis check [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N] [--limits FILE] [--pending FILE]
+    otis run    [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
+    otis tables [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
+    otis check  [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N] [--limits FILE] [--pending FILE]
 
 | Option | Default | Contents |
 | --- | --- | --- |
+| tables (subcommand) | | sweeps or loads every device table of the run's flavours on the TT, FF and SS cards at the six table temperatures |
 | --config | otis.toml | flavours, corners, temperatures and cells of the run |
 | --cells | cells.toml beside the configuration | cell descriptions |
 | --build | build/ beside the configuration | tables, libraries, caches and run folders |
@@ -52,7 +54,9 @@ A path given on the command line is taken relative to the working folder.
 
 `otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` prints on standard output one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, then one line per section of checks/limits.toml. It ends with `otis check: PASS`, or `otis check: FAIL` and exit status 1. Its per-state table is written to build/check/written_liberty.txt.
 
-The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. The device sweeps run one at a time. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
+`otis tables` sweeps, or loads where stored, the nmos and pmos tables of each flavour of the run on the TT, FF and SS cards at the six table temperatures, -40, -10, 25, 55, 90 and 125 degC, each card at the nominal supply of its own kit header. Libraries are written only at table temperatures. At a temperature between them, as in the held-out check, each table is blended in memory from the three tables nearest in 1/T and never written. `make release` runs `otis tables` and then `make check`.
+
+The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. In `otis run` the device sweeps run one at a time, and `otis tables` runs them on the pool. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
 
 A run holds an advisory lock on build/.lock for its whole length. A second `otis run` or `otis check` on the same build folder prints `otis: build/ is in use by another run; waiting` and starts when the first has finished. Libraries, result files, the check report, device tables, reference results and pin capacitances are written beside their final name and renamed into place, so a reader never sees half a file.
 
@@ -60,7 +64,7 @@ Reference results and pin capacitances are kept as one TOML file each under buil
 
 Device tables under build/tables/ are sealed and set aside in the same way. A table made for another kit file, sweep deck, temperature, grid, table format or ngspice version is swept again in place.
 
-Progress goes to standard error, and every progress line begins with `otis: ` and the step (kit, sweep, solve, capacitance, liberty, reference). On a terminal the sweeps, the pin capacitance and the reference runs draw a progress bar. When standard error is not a terminal, as in CI logs, each finished item is a line of its own instead, for example `otis: reference 3/8 DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0`. Results go to standard output.
+Progress goes to standard error, and every progress line begins with `otis: ` and the step (kit, sweep, tables, blend, solve, capacitance, liberty, reference). On a terminal the sweeps, the pin capacitance and the reference runs draw a progress bar. When standard error is not a terminal, as in CI logs, each finished item is a line of its own instead, for example `otis: reference 3/8 DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0`. Results go to standard output.
 
 ## Layout
 
