@@ -1,7 +1,7 @@
 CARGO ?= cargo
 OTIS = target/release/otis
 
-.PHONY: all build run test flow repeat own signoff check bench clean
+.PHONY: all build run test tables flow repeat own signoff check release bench clean
 
 all: run
 
@@ -36,6 +36,12 @@ check: test flow repeat own signoff
 # build/bench/, on the two worker threads of the CI machine. A measurement, not a test.
 bench: build
 	$(OTIS) bench --jobs 2
+
+# Every table of the run's flavours on the three cards at the six table temperatures
+tables: build
+	$(OTIS) tables
+
+release: tables check
 
 clean:
 	rm -rf build

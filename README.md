@@ -30,17 +30,18 @@ The first command sweeps the devices, solves the cells of otis.toml and writes o
 
 otis.toml names DFFHQNx2 in the R, L and SL flavours at the typical corner, 25 and 90 degC, so a run writes six libraries, otis_seq_R, otis_seq_L and otis_seq_SL at tt_0p70v_25c and tt_0p70v_90c. Each flavour takes its own models of the card (nmos_rvt and pmos_rvt for R, the _lvt models for L, the _slvt models for SL) and its own kit netlists (asap7sc7p5t_28_R, _L and _SL).
 
-Both `otis run` and `otis check` first check otis.toml and cells.toml against each other and against the kit's netlists, and stop on the first fault with the file, key and value it concerns. Temperatures must lie from -55 to 150 degC, and every cell of the run must be described in cells.toml and be a subcircuit of every flavour's .cdl and .sp whose ports bind to its pins.
+Both `otis run` and `otis check` first check otis.toml and cells.toml against each other and against the kit's netlists, and stop on the first fault with the file, key and value it concerns. Every temperature must be a table temperature (-40, -10, 25, 55, 90 or 125 degC), and every cell of the run must be described in cells.toml and be a subcircuit of every flavour's .cdl and .sp whose ports bind to its pins.
 
 The sign-off command `signoff` is a tool this project needs, installed on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, part and figure that is not met yet.
 
 ## Running OTIS
 
-The binary is target/release/otis. Both subcommands read a run configuration, otis.toml in the working folder unless `--config` names another. The folder of that file is the project root, and the other inputs and build/ are found beside it, so OTIS can be started from any folder.
+The binary is target/release/otis. Every subcommand reads a run configuration, otis.toml in the working folder unless `--config` names another. The folder of that file is the project root, and the other inputs and build/ are found beside it, so OTIS can be started from any folder.
 
-    otis run   [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
-    otis check [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N] [--limits FILE] [--pending FILE]
-    otis bench [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
+    otis run    [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
+    otis tables [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
+    otis check  [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N] [--limits FILE] [--pending FILE]
+    otis bench  [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
 
 | Option | Default | Contents |
 | --- | --- | --- |
@@ -55,7 +56,9 @@ A path given on the command line is taken relative to the working folder.
 
 `otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` prints on standard output one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, then one line per section of checks/limits.toml. It ends with `otis check: PASS`, or `otis check: FAIL` and exit status 1. Its per-state table is written to build/check/written_liberty.txt.
 
-The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. The device sweeps run one at a time. A reference run holds its ngspice process open in pipe mode, sends the hold in stages and stops at the first hold whose supply current has settled, so a state that settles early does not pay for the longest hold. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
+`otis tables` sweeps, or loads where stored, the nmos and pmos tables of each flavour of the run on the TT, FF and SS cards at the six table temperatures, -40, -10, 25, 55, 90 and 125 degC, each card at the nominal supply of its own kit header. Libraries are written only at table temperatures. At a temperature between them, as in the held-out check, each table is blended in memory from the three tables nearest in 1/T and never written. `make release` runs `otis tables` and then `make check`.
+
+The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. In `otis run` the device sweeps run one at a time, and `otis tables` runs them on the pool. A reference run holds its ngspice process open in pipe mode, sends the hold in stages and stops at the first hold whose supply current has settled, so a state that settles early does not pay for the longest hold. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
 
 `otis bench`, also run by `make bench`, measures the CPU of OTIS against direct ngspice runs of the same states. It empties its build folder, then sweeps the devices, solves the states and runs every state directly for each flavour, corner and temperature of otis.toml, one phase after another. It prints the CPU of each phase, the ratio of OTIS to direct runs, the break-even in states per table set and the ratio projected to the first-release and next-release grids. It refuses a folder that holds files and was not made by an earlier bench, so a run's own build/ is never emptied. The method and the latest figures are in the performance note in doc/.
 
@@ -65,7 +68,7 @@ Reference results and pin capacitances are kept as one TOML file each under buil
 
 Device tables under build/tables/ are sealed and set aside in the same way. A table made for another kit file, sweep deck, temperature, grid, table format or ngspice version is swept again in place.
 
-Progress goes to standard error, and every progress line begins with `otis: ` and the step (kit, sweep, solve, capacitance, liberty, reference). On a terminal the sweeps, the pin capacitance and the reference runs draw a progress bar. When standard error is not a terminal, as in CI logs, each finished item is a line of its own instead, for example `otis: reference 3/8 DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0`. Results go to standard output.
+Progress goes to standard error, and every progress line begins with `otis: ` and the step (kit, sweep, tables, blend, solve, capacitance, liberty, reference). On a terminal the sweeps, the pin capacitance and the reference runs draw a progress bar. When standard error is not a terminal, as in CI logs, each finished item is a line of its own instead, for example `otis: reference 3/8 DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0`. Results go to standard output.
 
 The kit step prints igcmod, igbmod and gidlmod for every card of the kit (TT, FF and SS) and every flavour of the run, one line per card and model, whichever corners the run writes.
 
