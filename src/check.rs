@@ -1,5 +1,6 @@
 use crate::conditions::{format_number, library_name, operating_conditions_name};
 use crate::config::{CellSpec, Flavour, Process};
+use crate::held_out::{self, PointReport};
 use crate::liberty::{self, LibertyHeader, ReadGroup, ReadLibrary};
 use crate::reference::{RESOLUTION, SETTLED};
 use crate::states::{self, State};
@@ -14,8 +15,7 @@ use std::path::Path;
 pub const SECTIONS: [&str; 4] = ["held_out", "written_liberty", "kit_median", "report_power"];
 
 /// Checks whose part is not built yet, with the pending row that lists the part.
-pub const NOT_BUILT: [(&str, &str); 3] = [
-    ("held_out", "plan:temperature-grid"),
+pub const NOT_BUILT: [(&str, &str); 2] = [
     ("kit_median", "plan:kit-comparison"),
     ("report_power", "plan:report-power"),
 ];
@@ -509,9 +509,25 @@ impl StateError {
         self.error <= self.allowed
     }
 
-    fn load(&self) -> f64 {
+    /// Error over its allowance, above 1 when it fails.
+    pub fn load(&self) -> f64 {
         self.error / self.allowed
     }
+}
+
+/// What a state may be off by, W: worst_error_pct of the reference or floor_pa of supply current
+/// at the supply, whichever is larger.
+pub fn allowed_error(reference: f64, worst_error_pct: f64, floor_pa: f64, vdd: f64) -> f64 {
+    (worst_error_pct / 100.0 * reference.abs()).max(floor_pa * 1e-12 * vdd)
+}
+
+/// The state with the largest error against its allowance, the first cell and state on a tie.
+pub fn worst_error<'a>(errors: impl IntoIterator<Item = &'a StateError>) -> Option<&'a StateError> {
+    errors.into_iter().max_by(|a, b| {
+        a.load()
+            .total_cmp(&b.load())
+            .then_with(|| (&b.cell, &b.state).cmp(&(&a.cell, &a.state)))
+    })
 }
 
 // at least as near the IQ partner's reference as its own
@@ -645,7 +661,6 @@ pub fn compare_written(
     reference: &BTreeMap<(String, State), f64>,
     limits: &WrittenLimits,
 ) -> Result<WrittenReport> {
-    let floor = limits.floor_pa * 1e-12 * decoded.vdd;
     let mut errors = Vec::with_capacity(decoded.states.len());
     for entry in &decoded.states {
         let value = *reference
@@ -675,7 +690,7 @@ pub fn compare_written(
             written: entry.written,
             reference: value,
             error: (entry.written - value).abs(),
-            allowed: (limits.worst_error_pct / 100.0 * value.abs()).max(floor),
+            allowed: allowed_error(value, limits.worst_error_pct, limits.floor_pa, decoded.vdd),
         });
     }
 
@@ -718,13 +733,7 @@ pub fn compare_written(
         }
     }
 
-    let worst = errors
-        .iter()
-        .max_by(|a, b| {
-            a.load()
-                .total_cmp(&b.load())
-                .then_with(|| (&b.cell, &b.state).cmp(&(&a.cell, &a.state)))
-        })
+    let worst = worst_error(&errors)
         .cloned()
         .ok_or_else(|| anyhow!("library {} has no leakage_power group", decoded.library))?;
     let failures = errors.into_iter().filter(|e| !e.passes()).collect::<Vec<_>>();
@@ -887,9 +896,19 @@ pub fn accuracy_id(key: &str) -> Option<String> {
 
 // STATUS OF EACH SECTION
 
-pub fn section_status(pending: &Pending, pending_name: &str, written: &WrittenTotals, limits: &Limits) -> Vec<(String, bool)> {
+pub fn section_status(
+    pending: &Pending,
+    pending_name: &str,
+    written: &WrittenTotals,
+    held: &[PointReport],
+    limits: &Limits,
+) -> Vec<(String, bool)> {
     let mut lines = Vec::new();
     for section in SECTIONS {
+        if section == "held_out" {
+            lines.push(held_out::section_line(held, &limits.held_out));
+            continue;
+        }
         if let Some((_, row)) = NOT_BUILT.iter().find(|(name, _)| *name == section) {
             match pending.find(row) {
                 Some(found) => lines.push((
@@ -1720,31 +1739,38 @@ mod tests {
         let limits = parse_limits(LIMITS).unwrap();
         let mut totals = WrittenTotals::default();
         totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_25c", 1030.0));
-        let pending = parse_pending(
-            "plan:temperature-grid   tables\nplan:kit-comparison   shipped values\nplan:report-power   OpenSTA\n",
-        )
-        .unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &limits);
+        let held = vec![PointReport {
+            point: "tt 40 degC".into(),
+            errors: vec![report_with(&spec, "", 1010.0).worst],
+            problems: Vec::new(),
+        }];
+        let pending = parse_pending("plan:kit-comparison   shipped values\nplan:report-power   OpenSTA\n").unwrap();
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
         assert_eq!(lines.len(), 4);
         assert!(lines.iter().all(|(_, pass)| *pass), "{lines:?}");
-        assert_eq!(lines[0].0, "limits [held_out] not built yet: open as plan:temperature-grid (line 1 of signoff/pending)");
+        assert_eq!(lines[0].0, "limits [held_out] PASS: worst error 1.000% of the reference (tt 40 degC DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0), bound 5% or 1 pA; 1 states at 1 points");
         assert!(lines[1].0.starts_with("limits [written_liberty] PASS: worst error 3.000% of the reference (otis_seq_R_tt_0p70v_25c DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0)"), "{}", lines[1].0);
-        assert!(lines[2].0.contains("[kit_median] not built yet: open as plan:kit-comparison (line 2"));
-        assert!(lines[3].0.contains("[report_power] not built yet: open as plan:report-power (line 3"));
+        assert!(lines[2].0.contains("[kit_median] not built yet: open as plan:kit-comparison (line 1"));
+        assert!(lines[3].0.contains("[report_power] not built yet: open as plan:report-power (line 2"));
 
         // A part not built that no row lists
-        let pending = parse_pending("plan:temperature-grid   tables\nplan:report-power   OpenSTA\n").unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &limits);
+        let pending = parse_pending("plan:report-power   OpenSTA\n").unwrap();
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
         assert!(!lines[2].1);
         assert_eq!(lines[2].0, "limits [kit_median] FAIL: not built yet, and signoff/pending has no row plan:kit-comparison");
         assert!(lines[0].1 && lines[3].1);
 
+        // The held-out check never stands on the pending list
+        let pending = parse_pending("plan:temperature-grid   tables\nplan:kit-comparison   shipped values\nplan:report-power   OpenSTA\n").unwrap();
+        let lines = section_status(&pending, "signoff/pending", &totals, &[], &limits);
+        assert_eq!(lines[0], ("limits [held_out] FAIL: no held-out point was checked".to_string(), false));
+
         // A failed library, and no library at all
         totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_90c", 1060.0));
-        let lines = section_status(&pending, "signoff/pending", &totals, &limits);
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
         assert!(!lines[1].1);
         assert!(lines[1].0.starts_with("limits [written_liberty] FAIL: 1 of 2 libraries failed (otis_seq_R_tt_0p70v_90c); worst error 6.000%"), "{}", lines[1].0);
-        let lines = section_status(&pending, "signoff/pending", &WrittenTotals::default(), &limits);
+        let lines = section_status(&pending, "signoff/pending", &WrittenTotals::default(), &held, &limits);
         assert_eq!(lines[1], ("limits [written_liberty] FAIL: no library was checked".to_string(), false));
     }
 }

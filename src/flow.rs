@@ -4,12 +4,13 @@ use crate::kit::{self, Kit};
 use crate::liberty::{self, CellModel, LibraryModel};
 use crate::netlist::Library;
 use crate::check;
+use crate::held_out;
 use crate::capacitance::{self, CapacitanceCase};
 use crate::files::write_atomically;
 use crate::progress::{self, Bar};
 use crate::reference::{self, ReferenceCase};
 use crate::solver::{self, Devices, SolveCase, StateResult};
-use crate::states;
+use crate::states::{self, State};
 use crate::sweep;
 use anyhow::{Context, Result};
 use rayon::prelude::*;
@@ -107,24 +108,21 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBu
     Ok(written)
 }
 
-#[allow(clippy::too_many_arguments)]
-fn characterise<'a>(
+/// Every state of one cell on the given device models, in enumeration order.
+pub fn solve_states(
     kit: &Kit,
-    spec: &'a CellSpec,
+    spec: &CellSpec,
     schematic: &Library,
-    extracted: &Library,
     devices: &Devices,
     temperature: f64,
     vdd: f64,
-    build: &Path,
-) -> Result<CellModel<'a>> {
+) -> Result<Vec<StateResult>> {
     let full_name = spec.full_name(kit.flavour);
     let context = context(&full_name, kit.flavour, kit.process, temperature);
     let subckt = schematic.get(&full_name)?;
     let ports = bind(spec, subckt)?;
     let state_list = states::enumerate(spec)?;
 
-    // SOLVE
     let started = Instant::now();
     let timed = state_list
         .par_iter()
@@ -153,6 +151,23 @@ fn characterise<'a>(
         iterations / count,
         1e3 * seconds / count
     ));
+    Ok(results)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn characterise<'a>(
+    kit: &Kit,
+    spec: &'a CellSpec,
+    schematic: &Library,
+    extracted: &Library,
+    devices: &Devices,
+    temperature: f64,
+    vdd: f64,
+    build: &Path,
+) -> Result<CellModel<'a>> {
+    let full_name = spec.full_name(kit.flavour);
+    let context = context(&full_name, kit.flavour, kit.process, temperature);
+    let results = solve_states(kit, spec, schematic, devices, temperature, vdd)?;
 
     // PIN CAPACITANCE
     let started = Instant::now();
@@ -266,41 +281,13 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
                 };
 
                 // REFERENCE RUNS
-                let started = Instant::now();
-                let total = decoded.states.len();
-                let bar = Bar::new("reference", total);
-                let references = decoded
+                let wanted: Vec<(String, State)> = decoded
                     .states
-                    .par_iter()
-                    .map(|entry| {
-                        let spec = specs
-                            .iter()
-                            .find(|s| s.full_name(flavour) == entry.cell)
-                            .with_context(|| format!("cell {} is not in the run", entry.cell))?;
-                        let subckt = schematic.get(&entry.cell)?;
-                        let ports = bind(spec, subckt)?;
-                        let result = reference::run_reference(
-                            &ReferenceCase {
-                                kit: &kit,
-                                subckt,
-                                ports: &ports,
-                                spec,
-                                state: &entry.state,
-                                temperature,
-                                vdd,
-                            },
-                            build,
-                        )?;
-                        bar.finish(format_args!("{} {}", entry.cell, entry.state.label()));
-                        Ok(((entry.cell.clone(), entry.state.clone()), result.power))
-                    })
-                    .collect::<Result<BTreeMap<_, _>>>()?;
-                drop(bar);
-                progress::line(format!(
-                    "reference {total} states for {} in {:.1} s",
-                    path.display(),
-                    started.elapsed().as_secs_f64()
-                ));
+                    .iter()
+                    .map(|entry| (entry.cell.clone(), entry.state.clone()))
+                    .collect();
+                let what = path.display().to_string();
+                let references = reference_powers(&kit, &schematic, &specs, &wanted, temperature, vdd, build, &what)?;
 
                 let outcome = check::compare_written(&decoded, &references, &limits.written_liberty)?;
                 for line in outcome.lines() {
@@ -325,10 +312,177 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
     }
     write_atomically(&build.join("check").join("written_liberty.txt"), report)?;
 
+    // HELD-OUT POINTS
+    let mut held = Vec::new();
+    let mut report = String::new();
+    for point in held_out::points(&limits.held_out) {
+        let outcome = held_out_point(config, &specs, &point, &limits.held_out, build);
+        for line in outcome.lines(&limits.held_out) {
+            writeln!(report, "{line}")?;
+        }
+        println!("{}", outcome.summary(&limits.held_out));
+        held.push(outcome);
+    }
+    write_atomically(&build.join("check").join("held_out.txt"), report)?;
+
     // SECTIONS OF THE LIMITS
-    for (line, pass) in check::section_status(&pending, &pending_name, &totals, &limits) {
+    for (line, pass) in check::section_status(&pending, &pending_name, &totals, &held, &limits) {
         println!("{line}");
         passed &= pass;
     }
     Ok(passed)
+}
+
+/// Direct ngspice runs of the given states, cached and in parallel, as power from all sources in
+/// W by cell and state.
+#[allow(clippy::too_many_arguments)]
+fn reference_powers(
+    kit: &Kit,
+    schematic: &Library,
+    specs: &[&CellSpec],
+    wanted: &[(String, State)],
+    temperature: f64,
+    vdd: f64,
+    build: &Path,
+    what: &str,
+) -> Result<BTreeMap<(String, State), f64>> {
+    let started = Instant::now();
+    let bar = Bar::new("reference", wanted.len());
+    let references = wanted
+        .par_iter()
+        .map(|(cell, state)| {
+            let spec = specs
+                .iter()
+                .find(|s| s.full_name(kit.flavour) == *cell)
+                .with_context(|| format!("cell {cell} is not in the run"))?;
+            let subckt = schematic.get(cell)?;
+            let ports = bind(spec, subckt)?;
+            let result = reference::run_reference(
+                &ReferenceCase {
+                    kit,
+                    subckt,
+                    ports: &ports,
+                    spec,
+                    state,
+                    temperature,
+                    vdd,
+                },
+                build,
+            )?;
+            bar.finish(format_args!("{cell} {}", state.label()));
+            Ok(((cell.clone(), state.clone()), result.power))
+        })
+        .collect::<Result<BTreeMap<_, _>>>()?;
+    drop(bar);
+    progress::line(format!(
+        "reference {} states for {what} in {:.1} s",
+        wanted.len(),
+        started.elapsed().as_secs_f64()
+    ));
+    Ok(references)
+}
+
+// HELD-OUT CHECK
+
+/// One held-out point over every flavour and cell of the run. Whatever stops it (a kit file, a
+/// supply that differs from the limits, a sweep, a solve or a reference run) fails the point.
+fn held_out_point(
+    config: &RunConfig,
+    specs: &[&CellSpec],
+    point: &held_out::Point,
+    limits: &check::HeldOutLimits,
+    build: &Path,
+) -> held_out::PointReport {
+    let started = Instant::now();
+    let table_temperature = sweep::is_table_temperature(point.temperature);
+    let mut report = held_out::PointReport {
+        point: point.name(),
+        errors: Vec::new(),
+        problems: Vec::new(),
+    };
+
+    // SOLVE AND REFERENCE
+    if !table_temperature {
+        match held_out_errors(config, specs, point, limits, build) {
+            Ok(errors) => report.errors = errors,
+            Err(error) => report.problems.push(format!("{error:#}")),
+        }
+    }
+
+    // NO TABLE AT THE POINT
+    match tables_at(config, point, build) {
+        Ok(found) => report
+            .problems
+            .extend(held_out::table_problems(point, table_temperature, &found)),
+        Err(error) => report.problems.push(format!("{error:#}")),
+    }
+    progress::line(format!(
+        "held-out {} checked in {:.1} s",
+        point.name(),
+        started.elapsed().as_secs_f64()
+    ));
+    report
+}
+
+fn held_out_errors(
+    config: &RunConfig,
+    specs: &[&CellSpec],
+    point: &held_out::Point,
+    limits: &check::HeldOutLimits,
+    build: &Path,
+) -> Result<Vec<check::StateError>> {
+    let temperature = point.temperature;
+    let mut solved = Vec::new();
+    let mut references = BTreeMap::new();
+    for &flavour in &config.flavours {
+        let kit = Kit::locate(KIT_NAME, flavour, point.process)?;
+        let vdd = held_out::supply(point, kit.header.nom_voltage, &kit.header.file.display().to_string())?;
+        let schematic = Library::parse_file(&kit.cdl)?;
+
+        // BLENDED TABLES
+        let (nmos, pmos) = rayon::join(
+            || sweep::table_at(&kit, Polarity::N, temperature, vdd, build),
+            || sweep::table_at(&kit, Polarity::P, temperature, vdd, build),
+        );
+        let tables = || format!("device tables of {flavour} at {}", point.name());
+        let (nmos, pmos) = (nmos.with_context(tables)?, pmos.with_context(tables)?);
+        let devices = Devices {
+            nmos_model: flavour.model(Polarity::N),
+            nmos: &nmos,
+            pmos_model: flavour.model(Polarity::P),
+            pmos: &pmos,
+        };
+
+        let mut wanted = Vec::new();
+        for spec in specs {
+            let cell = spec.full_name(flavour);
+            for result in solve_states(&kit, spec, &schematic, &devices, temperature, vdd)? {
+                wanted.push((cell.clone(), result.state.clone()));
+                solved.push(held_out::Solved {
+                    cell: cell.clone(),
+                    state: result.state,
+                    power: result.power,
+                    vdd,
+                });
+            }
+        }
+        let what = format!("{flavour} at held-out {}", point.name());
+        references.extend(reference_powers(&kit, &schematic, specs, &wanted, temperature, vdd, build, &what)?);
+    }
+    held_out::compare(&solved, &references, limits)
+}
+
+// device table files at the point, of every flavour and polarity
+fn tables_at(config: &RunConfig, point: &held_out::Point, build: &Path) -> Result<Vec<PathBuf>> {
+    let mut found = Vec::new();
+    for &flavour in &config.flavours {
+        let kit = Kit::locate(KIT_NAME, flavour, point.process)?;
+        for polarity in [Polarity::N, Polarity::P] {
+            let path = sweep::table_path(build, &kit, polarity, point.temperature);
+            if path.exists() {
+                found.push(path);
+            }
+        }
+    }
+    Ok(found)
 }

@@ -66,7 +66,7 @@ Progress goes to standard error, and every progress line begins with `otis: ` an
 
 | Path | Contents |
 | --- | --- |
-| src/ | the crate: config, validate, conditions, kit, sweep, table, netlist, states, switch-level evaluation, solver, Liberty (parser, reader, writer), reference, capacitance, check, flow, files (run lock, atomic writes) and progress |
+| src/ | the crate: config, validate, conditions, kit, sweep, table, netlist, states, switch-level evaluation, solver, Liberty (parser, reader, writer), reference, capacitance, check, held-out check, flow, files (run lock, atomic writes) and progress |
 | decks/ | SPICE deck templates for the sweeps, the reference runs and pin capacitance |
 | cells.toml | cell descriptions in Liberty terms, with the storage nodes of each netlist |
 | otis.toml | the run: flavours, corners, temperatures, cells |
@@ -83,4 +83,6 @@ The supply, temperature and units are the run's: the temperature of the corner i
 
 An IQ and IQN exchange can move a value by less than the 5% bound, so each value must also lie nearer its own state's reference than its IQ partner's (the state with the same pins and the other IQ). A pair is not judged, and is counted as such, when its two references differ by no more than the sum of their settling resolutions, each 0.5% of the reference plus 0.2 pA of supply current at the supply. Other states are not compared, because unrelated states of DFFHQNx2 R lie as close as 0.80% at TT and 25 °C.
 
-Every section of checks/limits.toml is read and validated, and `otis check` prints one status line for each. A section whose check is not built yet passes only while its part stands on signoff/pending (plan:temperature-grid for held_out, plan:kit-comparison for kit_median, plan:report-power for report_power). The check fails if a pending row names an accuracy check: one of the project's held_out, written_liberty and kit_median, the sign-off's reference check, or the delay and slew items of its arcs check. Any part of a key that reads heldout, writtenliberty or kitmedian with case, '-' and '_' ignored names one, as does an arcs row with no item or with an item that holds a wildcard, /delay or /slew.
+The held-out check solves every state of every cell and flavour of the run on blended device tables at the points of checks/limits.toml (TT 40 and 70 °C, FF 0.77 V and 0 °C, SS 0.63 V and 100 °C) and compares the leakage power of each, from all sources as in the Liberty value, with a direct ngspice run, by the same error and bound as the written-Liberty check. The supply of each point is the nom_voltage of the kit's shipped header for that corner, and a point whose vdd in the limits differs from it fails. So does a point that is a table temperature, or one at which any device table file lies under build/tables/. `otis check` prints one line per point and writes every state to build/check/held_out.txt. The check sweeps the table temperatures its blends need, and its reference runs are cached like the written-Liberty check's.
+
+Every section of checks/limits.toml is read and validated, and `otis check` prints one status line for each. A section whose check is not built yet passes only while its part stands on signoff/pending (plan:kit-comparison for kit_median, plan:report-power for report_power). The check fails if a pending row names an accuracy check: one of the project's held_out, written_liberty and kit_median, the sign-off's reference check, or the delay and slew items of its arcs check. Any part of a key that reads heldout, writtenliberty or kitmedian with case, '-' and '_' ignored names one, as does an arcs row with no item or with an item that holds a wildcard, /delay or /slew.
