@@ -410,7 +410,7 @@ fn held_out_point(
     }
 
     // NO TABLE AT THE POINT
-    match tables_at(config, point, build) {
+    match tables_at(point, build) {
         Ok(found) => report
             .problems
             .extend(held_out::table_problems(point, table_temperature, &found)),
@@ -472,10 +472,10 @@ fn held_out_errors(
     held_out::compare(&solved, &references, limits)
 }
 
-// device table files at the point, of every flavour and polarity
-fn tables_at(config: &RunConfig, point: &held_out::Point, build: &Path) -> Result<Vec<PathBuf>> {
+/// Device table files at the point, of every flavour and polarity, those outside the run too.
+fn tables_at(point: &held_out::Point, build: &Path) -> Result<Vec<PathBuf>> {
     let mut found = Vec::new();
-    for &flavour in &config.flavours {
+    for flavour in [Flavour::R, Flavour::L, Flavour::SL] {
         let kit = Kit::locate(KIT_NAME, flavour, point.process)?;
         for polarity in [Polarity::N, Polarity::P] {
             let path = sweep::table_path(build, &kit, polarity, point.temperature);
