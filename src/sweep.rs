@@ -891,16 +891,3 @@ mod tests {
         assert!(worst_errors(&table, &probe, &three, 1e-14, Scale::Own).is_err());
     }
 }
-
-// STUB UNTIL THE BLEND LANDS
-// TABLE_TEMPERATURES stays the private constant above until the blend makes it public.
-pub fn is_table_temperature(temperature: f64) -> bool {
-    TABLE_TEMPERATURES.iter().any(|&table| (table - temperature).abs() < 1e-9)
-}
-
-pub fn table_at(kit: &Kit, polarity: Polarity, temperature: f64, vdd: f64, build: &Path) -> Result<DeviceTable> {
-    if !is_table_temperature(temperature) {
-        bail!("no blend between table temperatures yet, so no table at {temperature} degC");
-    }
-    ensure_table(kit, polarity, temperature, vdd, build)
-}
