@@ -89,8 +89,10 @@ says so and stands on signoff/pending.
    * - F6
      - Log interpolation against 1/T loses the sign of a negative or zero current.
      - high
-     - Temperature blend in the compressed form; library temperatures on the grid.
-     - Not built yet (plan:temperature-grid).
+     - Temperature blend in the compressed form, quadratic in 1/T through the three nearest
+       table temperatures; library temperatures on the grid.
+     - table.rs blend tests; the held-out check of otis check at TT 40 and 70 °C, FF 0 °C and
+       SS 100 °C, where no table may lie.
    * - F7
      - Two samples 1 us apart accept a 2% error on a floating node with a 10 us time constant.
      - medium

@@ -129,11 +129,15 @@ fn run_and_check_from_another_folder() {
                 stdout.contains("written-liberty otis_seq_R_tt_0p70v_25c PASS"),
                 "{stdout}"
             );
+            for point in ["tt 40", "tt 70", "ff 0", "ss 100"] {
+                assert!(stdout.contains(&format!("held-out {point} degC PASS")), "{stdout}");
+            }
             assert!(stdout.contains("otis check: PASS"), "{stdout}");
         }
     }
     assert!(root.join("build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib").is_file());
     assert!(root.join("build/check/written_liberty.txt").is_file());
+    assert!(root.join("build/check/held_out.txt").is_file());
     assert_eq!(
         std::fs::read_dir(&away).unwrap().count(),
         0,
