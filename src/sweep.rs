@@ -1,4 +1,4 @@
-use crate::config::Polarity;
+use crate::config::{Polarity, Process};
 use crate::kit::Kit;
 use crate::checksum::{self, Cached};
 use crate::conditions;
@@ -19,35 +19,93 @@ const MARGIN: f64 = 0.1;
 /// below four thermal voltages of each, where the conductance region of that table ends.
 const TABLE_TEMPERATURES: [f64; 6] = [-40.0, -10.0, 25.0, 55.0, 90.0, 125.0];
 
-/// The bias grid for a supply, in the device's own sense.
-pub fn grid(vdd: f64) -> Grid {
+/// Most points of a TT grid, a fifth of the first grid (146 x 50 x 19).
+pub const TT_POINT_LIMIT: usize = 27_740;
+
+/// Largest steps of one card's grid, V.
+#[derive(Clone, Copy, Debug, PartialEq)]
+struct Spacing {
+    vgs: f64, // between -VDD and VDD
+    vds: f64, // from 0.15 V to VDD
+    vbs: f64, // from -VDD - MARGIN to MARGIN
+}
+
+/// Steps of each card, chosen from the measured errors in the surrogate grid report. FF takes a
+/// finer vds step because its midpoint errors between the rails were the largest of the three.
+fn spacing(process: Process) -> Spacing {
+    match process {
+        Process::TT | Process::SS => Spacing {
+            vgs: 0.02,
+            vds: 0.035,
+            vbs: 0.1,
+        },
+        Process::FF => Spacing {
+            vgs: 0.02,
+            vds: 0.025,
+            vbs: 0.1,
+        },
+    }
+}
+
+/// Largest step in the margin beyond the supply, V. Settled states stay within the supply, and
+/// the margin only catches Newton steps.
+const MARGIN_STEP: f64 = 0.05;
+
+/// The bias grid of a card at its supply, in the device's own sense.
+///
+/// Settled states sit on the rails, so 0 and the supply are grid points on every axis. A rail
+/// that fell between grid points put the off current of DFFHQNx2 at FF 1.8% high.
+pub fn grid(process: Process, vdd: f64) -> Grid {
+    let step = spacing(process);
     let edge = vdd + MARGIN;
 
-    // VGS: 10 mV up to where the device is well on, 20 mV above
-    let fine_high = 0.5f64.min(edge);
-    let vgs = segments(&[(-edge, fine_high, 0.01), (fine_high, edge, 0.02)]);
+    // VGS: both rails and 0
+    let vgs = segments(&[
+        (-edge, -vdd, MARGIN_STEP),
+        (-vdd, 0.0, step.vgs),
+        (0.0, vdd, step.vgs),
+        (vdd, edge, MARGIN_STEP),
+    ]);
 
-    // VDS: fine near 0 where stack nodes sit, then the conductance limits, then 25 mV
-    let mut vds = vec![
-        0.0, 0.001, 0.002, 0.003, 0.004, 0.005, 0.0075, 0.01, 0.0125, 0.015, 0.02, 0.025, 0.03,
-    ];
-    vds.extend([0.04, 0.05, 0.06, 0.07]);
+    // VDS: fine near 0 where stack nodes sit, then the conductance limits, then to the supply
+    let mut vds = vec![0.0, 0.001, 0.002, 0.004, 0.007, 0.01, 0.015, 0.02, 0.03, 0.05, 0.07];
     for temperature in TABLE_TEMPERATURES {
-        let limit = (4.0 * crate::table::thermal_voltage(temperature) * 1000.0).floor() / 1000.0;
-        vds.push(limit);
+        vds.push(conductance_point(temperature));
     }
-    vds.extend(segments(&[(0.15, edge, 0.025)]));
-    vds.retain(|&v| v <= edge + 1e-12);
+    vds.extend(segments(&[(0.15, vdd, step.vds), (vdd, edge, MARGIN_STEP)]));
     vds.sort_by(f64::total_cmp);
     vds.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
 
     // VBS: to the supply below the source, and the margin above it
-    let vbs = segments(&[(-edge, MARGIN, 0.05)]);
+    let vbs = segments(&[
+        (-edge, -vdd, step.vbs),
+        (-vdd, 0.0, step.vbs),
+        (0.0, MARGIN, step.vbs),
+    ]);
 
     Grid { vgs, vds, vbs }
 }
 
-/// Points from each (start, end, largest step) segment, split into equal steps, rounded to 1 uV.
+/// Fails when a TT grid holds more than a fifth of the first grid's points. The other cards have
+/// no limit of their own.
+pub fn check_point_count(process: Process, grid: &Grid) -> Result<()> {
+    if process == Process::TT && grid.points() > TT_POINT_LIMIT {
+        bail!(
+            "the TT grid holds {} points, over the limit of {TT_POINT_LIMIT}",
+            grid.points()
+        );
+    }
+    Ok(())
+}
+
+/// The vds point at or just below four thermal voltages, to 1 mV.
+fn conductance_point(temperature: f64) -> f64 {
+    (4.0 * crate::table::thermal_voltage(temperature) * 1000.0).floor() / 1000.0
+}
+
+/// Points from each (start, end, largest step) segment, split into equal steps, rounded to 1 mV.
+/// A point with more digits was once printed by the sweep 1 uV off the value in its deck, which
+/// fails the read-back of the grid.
 fn segments(parts: &[(f64, f64, f64)]) -> Vec<f64> {
     let mut points: Vec<f64> = Vec::new();
     for &(start, end, step) in parts {
@@ -56,7 +114,8 @@ fn segments(parts: &[(f64, f64, f64)]) -> Vec<f64> {
         }
         let count = ((end - start) / step - 1e-9).ceil().max(1.0) as usize;
         for i in 0..=count {
-            let value = ((start + (end - start) * i as f64 / count as f64) * 1e6).round() / 1e6;
+            // adding 0 turns -0 into 0
+            let value = ((start + (end - start) * i as f64 / count as f64) * 1e3).round() / 1e3 + 0.0;
             if points.last().is_none_or(|&last| value > last + 1e-9) {
                 points.push(value);
             }
@@ -100,7 +159,7 @@ pub fn ensure_table_from(
     vdd: f64,
     build: &Path,
 ) -> Result<DeviceTable> {
-    let grid = grid(vdd);
+    let grid = grid(kit.process, vdd);
     let deck = sweep_deck(template, kit, polarity, temperature, &grid)?;
     let request = TableRequest {
         polarity,
@@ -439,71 +498,116 @@ mod tests {
         axis.windows(2).all(|pair| pair[1] > pair[0])
     }
 
-    #[test]
-    fn grid_spans_the_supply_with_margin() {
-        let grid = grid(0.7);
-        assert!(
-            strictly_increasing(&grid.vgs)
-                && strictly_increasing(&grid.vds)
-                && strictly_increasing(&grid.vbs)
-        );
-        assert_eq!((grid.vgs[0], *grid.vgs.last().unwrap()), (-0.8, 0.8));
-        assert_eq!((grid.vds[0], *grid.vds.last().unwrap()), (0.0, 0.8));
-        assert_eq!((grid.vbs[0], *grid.vbs.last().unwrap()), (-0.8, 0.1));
-        assert_eq!(
-            (grid.vgs.len(), grid.vds.len(), grid.vbs.len()),
-            (146, 50, 19)
-        );
-        assert!(grid
-            .vgs
-            .windows(2)
-            .all(|pair| pair[1] - pair[0] <= 0.02 + 1e-9));
-        assert!(grid
-            .vbs
-            .windows(2)
-            .all(|pair| pair[1] - pair[0] <= 0.05 + 1e-9));
-        assert!(grid
-            .vds
-            .windows(2)
-            .all(|pair| pair[1] - pair[0] <= 0.025 + 1e-9));
-        assert!(grid.vds[1..6]
-            .iter()
-            .zip([0.001, 0.002, 0.003, 0.004, 0.005])
-            .all(|(a, b)| *a == b));
+    const CARDS: [(Process, f64); 3] = [(Process::TT, 0.7), (Process::FF, 0.77), (Process::SS, 0.63)];
+
+    fn holds(axis: &[f64], value: f64) -> bool {
+        axis.iter().any(|&v| (v - value).abs() < 1e-12)
+    }
+
+    /// Largest step between two grid points that lie within [low, high].
+    fn largest_step(axis: &[f64], low: f64, high: f64) -> f64 {
+        axis.windows(2)
+            .filter(|pair| pair[0] >= low - 1e-12 && pair[1] <= high + 1e-12)
+            .map(|pair| pair[1] - pair[0])
+            .fold(0.0, f64::max)
     }
 
     #[test]
-    fn grid_of_other_supplies_ends_on_the_margin() {
-        for vdd in [0.63, 0.77] {
-            let grid = grid(vdd);
+    fn grid_of_each_card_spans_its_supply_with_margin() {
+        for (process, vdd) in CARDS {
+            let grid = grid(process, vdd);
             let edge = vdd + MARGIN;
-            assert!(
-                (grid.vgs[0] + edge).abs() < 1e-9 && (grid.vgs.last().unwrap() - edge).abs() < 1e-9
-            );
-            assert!((grid.vds.last().unwrap() - edge).abs() < 1e-9);
-            assert!(
-                (grid.vbs[0] + edge).abs() < 1e-9
-                    && (grid.vbs.last().unwrap() - MARGIN).abs() < 1e-9
-            );
             assert!(
                 strictly_increasing(&grid.vgs)
                     && strictly_increasing(&grid.vds)
                     && strictly_increasing(&grid.vbs)
             );
+            let close = |a: f64, b: f64| (a - b).abs() < 1e-9;
+            assert!(close(grid.vgs[0], -edge) && close(*grid.vgs.last().unwrap(), edge));
+            assert!(grid.vds[0] == 0.0 && close(*grid.vds.last().unwrap(), edge));
+            assert!(close(grid.vbs[0], -edge) && close(*grid.vbs.last().unwrap(), MARGIN));
+        }
+    }
+
+    #[test]
+    fn rails_are_grid_points_on_every_axis() {
+        for (process, vdd) in CARDS {
+            let grid = grid(process, vdd);
+            for value in [-vdd, 0.0, vdd] {
+                assert!(holds(&grid.vgs, value), "{process} vgs {value}");
+            }
+            assert!(holds(&grid.vds, 0.0) && holds(&grid.vds, vdd), "{process} vds");
+            assert!(holds(&grid.vbs, -vdd) && holds(&grid.vbs, 0.0), "{process} vbs");
+            let negative_zero = |v: &f64| *v == 0.0 && v.is_sign_negative();
+            assert!(
+                !grid.vgs.iter().chain(&grid.vds).chain(&grid.vbs).any(negative_zero),
+                "{process}: a point is -0"
+            );
+        }
+    }
+
+    #[test]
+    fn steps_keep_to_the_spacing_of_each_card() {
+        // each point is rounded to 1 mV, so a step may exceed its spacing by that much
+        const ROUNDING: f64 = 0.001 + 1e-9;
+        for (process, vdd) in CARDS {
+            let grid = grid(process, vdd);
+            let step = spacing(process);
+            let edge = vdd + MARGIN;
+            assert!(largest_step(&grid.vgs, -vdd, vdd) <= step.vgs + ROUNDING, "{process}");
+            assert!(largest_step(&grid.vgs, -edge, edge) <= MARGIN_STEP + ROUNDING, "{process}");
+            assert!(largest_step(&grid.vds, 0.15, vdd) <= step.vds + ROUNDING, "{process}");
+            assert!(largest_step(&grid.vds, vdd, edge) <= MARGIN_STEP + ROUNDING, "{process}");
+            assert!(largest_step(&grid.vbs, -edge, MARGIN) <= step.vbs + ROUNDING, "{process}");
+            assert_eq!(&grid.vds[..6], &[0.0, 0.001, 0.002, 0.004, 0.007, 0.01], "{process}");
+            assert!(largest_step(&grid.vds, 0.0, 0.15) <= 0.02 + 1e-9, "{process}");
         }
     }
 
     #[test]
     fn grid_has_a_point_just_below_four_thermal_voltages() {
-        let grid = grid(0.7);
-        for temperature in TABLE_TEMPERATURES {
-            let limit = 4.0 * thermal_voltage(temperature);
-            let below = grid.vds.iter().rev().find(|&&v| v <= limit).unwrap();
-            assert!(
-                limit - below < 0.001,
-                "{temperature} C: {below} V against 4kT/q {limit} V"
-            );
+        for (process, vdd) in CARDS {
+            let grid = grid(process, vdd);
+            for temperature in TABLE_TEMPERATURES {
+                let limit = 4.0 * thermal_voltage(temperature);
+                let below = grid.vds.iter().rev().find(|&&v| v <= limit).unwrap();
+                assert!(
+                    limit - below < 0.001,
+                    "{process} {temperature} C: {below} V against 4kT/q {limit} V"
+                );
+            }
         }
+    }
+
+    #[test]
+    fn grid_sizes_of_the_cards() {
+        let sizes = CARDS.map(|(process, vdd)| {
+            let grid = grid(process, vdd);
+            (grid.vgs.len(), grid.vds.len(), grid.vbs.len())
+        });
+        assert_eq!(sizes, [(75, 36, 10), (83, 45, 11), (69, 34, 10)]);
+        assert!(check_point_count(Process::TT, &grid(Process::TT, 0.7)).is_ok());
+    }
+
+    fn grid_of(vgs: usize, vds: usize, vbs: usize) -> Grid {
+        let axis = |count: usize| (0..count).map(|i| i as f64).collect();
+        Grid {
+            vgs: axis(vgs),
+            vds: axis(vds),
+            vbs: axis(vbs),
+        }
+    }
+
+    #[test]
+    fn tt_point_limit_fails_just_past_it() {
+        let at_limit = grid_of(73, 20, 19);
+        let past_limit = grid_of(1321, 7, 3);
+        assert_eq!((at_limit.points(), past_limit.points()), (27_740, 27_741));
+        assert!(check_point_count(Process::TT, &at_limit).is_ok());
+        let message = check_point_count(Process::TT, &past_limit).unwrap_err().to_string();
+        assert!(message.contains("27741 points, over the limit of 27740"), "{message}");
+        assert!(check_point_count(Process::FF, &past_limit).is_ok());
+        assert!(check_point_count(Process::SS, &past_limit).is_ok());
     }
 
     #[test]

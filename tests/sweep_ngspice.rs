@@ -40,7 +40,7 @@ fn shared(
     let _one_at_a_time = SWEEP
         .lock()
         .unwrap_or_else(|poisoned| poisoned.into_inner());
-    cell.get_or_init(|| sweep::ensure_table(&kit(), polarity, temperature, 0.7, &build()).unwrap())
+    cell.get_or_init(|| sweep::ensure_table(&kit(), polarity, temperature, kit().header.nom_voltage, &build()).unwrap())
 }
 
 /// The nmos_rvt table at TT and 25 C, swept once for all tests of this file.
