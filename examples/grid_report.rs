@@ -31,6 +31,14 @@ const DESIGN: [(Process, &[f64]); 3] = [
     (Process::SS, &[90.0]),
 ];
 
+/// The held-out points, none of them a table temperature: the solver runs on tables blended
+/// between the three nearest table temperatures.
+const HELD_OUT: [(Process, &[f64]); 3] = [
+    (Process::TT, &[40.0, 70.0]),
+    (Process::FF, &[0.0]),
+    (Process::SS, &[100.0]),
+];
+
 /// Midpoint errors are measured at 25 degC and at the coldest table temperature in use.
 const MIDPOINT_TEMPERATURES: [f64; 2] = [25.0, -10.0];
 
@@ -56,7 +64,11 @@ fn main() -> Result<()> {
     writeln!(text, "# Device surrogate grid\n")?;
     points_section(&mut text)?;
     midpoint_section(&mut text, &build)?;
-    solver_section(&mut text, &build)?;
+    let tables = "Leakage power per state from the solver on the tables above";
+    solver_section(&mut text, &build, "at the table temperatures of the libraries", tables, &DESIGN)?;
+    let blends = "Leakage power per state from the solver on tables blended in 1/T between the three \
+                  nearest table temperatures";
+    solver_section(&mut text, &build, "at the held-out points", blends, &HELD_OUT)?;
     print!("{text}");
     write_atomically(Path::new(REPORT), text)?;
     Ok(())
@@ -182,23 +194,28 @@ fn cell(process: Process) -> Result<Cell> {
     Ok(Cell { kit, vdd, spec, subckt, ports, states })
 }
 
-fn solver_section(text: &mut String, build: &Path) -> Result<()> {
-    writeln!(text, "## {CELL} R solver against direct ngspice\n")?;
+fn solver_section(
+    text: &mut String,
+    build: &Path,
+    title: &str,
+    tables: &str,
+    points: &[(Process, &[f64])],
+) -> Result<()> {
+    writeln!(text, "## {CELL} R solver against direct ngspice {title}\n")?;
     writeln!(
         text,
-        "Leakage power per state from the solver on the tables above, against the reference run \
-         of the written-Liberty check and against the same run held for {:.1} ms (mean of its last \
-         {LAST_SAMPLES} samples). Error in percent.\n",
+        "{tables}, against the reference run of the written-Liberty check and against the same run \
+         held for {:.1} ms (mean of its last {LAST_SAMPLES} samples). Error in percent.\n",
         LONG_HOLD.hold(LONG_HOLD.doublings) * 1e3
     )?;
     writeln!(text, "| card | °C | state | solver (pW) | reference (pW) | error | {:.1} ms hold (pW) | error |", LONG_HOLD.hold(LONG_HOLD.doublings) * 1e3)?;
     writeln!(text, "| --- | --- | --- | --- | --- | --- | --- | --- |")?;
     let mut worst = Vec::new();
-    for (process, temperatures) in DESIGN {
+    for &(process, temperatures) in points {
         let cell = cell(process)?;
         for &temperature in temperatures {
-            let nmos = sweep::ensure_table(&cell.kit, Polarity::N, temperature, cell.vdd, build)?;
-            let pmos = sweep::ensure_table(&cell.kit, Polarity::P, temperature, cell.vdd, build)?;
+            let nmos = sweep::table_at(&cell.kit, Polarity::N, temperature, cell.vdd, build)?;
+            let pmos = sweep::table_at(&cell.kit, Polarity::P, temperature, cell.vdd, build)?;
             let rows = compare_states(&cell, &nmos, &pmos, temperature, build)?;
             let mut largest = [(0.0f64, String::new()), (0.0f64, String::new())];
             for (label, solved, referenced, long) in rows {
