@@ -324,8 +324,17 @@ fn long_hold(cell: &Cell, state: &State, temperature: f64, build: &Path) -> Resu
     let folder = build
         .join("long_hold")
         .join(format!("{}_{}_{temperature}_{}", cell.subckt.name, cell.kit.process, state.label()));
-    let run = spice::run_deck(&folder, "reference.sp", &deck)?;
-    let readings = reference::read_reference(&plan, &run.output)?;
+    let mut session = spice::Session::start(&folder, "reference.sp", &deck)?;
+    let mut readings = reference::Readings {
+        supply: Vec::new(),
+        inputs: vec![Vec::new(); plan.inputs.len()],
+        levels: Vec::new(),
+    };
+    for stage in reference::reference_stages(&plan) {
+        let output = session.command(&stage.commands)?;
+        reference::read_stage(&plan, &stage, &output, &mut readings)?;
+    }
+    session.finish()?;
 
     let last = |samples: &[f64]| samples[samples.len() - LAST_SAMPLES..].iter().sum::<f64>() / LAST_SAMPLES as f64;
     let held = plan.sequence.last().context("the write sequence is empty")?;

@@ -37,7 +37,8 @@ pub const TT_POINT_LIMIT: usize = 27_740;
 /// Largest steps of one card's grid, V.
 #[derive(Clone, Copy, Debug, PartialEq)]
 struct Spacing {
-    vgs: f64, // between -VDD and VDD
+    vgs: f64,       // within FINE_VGS
+    vgs_outer: f64, // from FINE_VGS to the supply
     vds: f64, // from 0.15 V to VDD
     vbs: f64, // from -VDD - MARGIN to MARGIN
 }
@@ -48,16 +49,22 @@ fn spacing(process: Process) -> Spacing {
     match process {
         Process::TT | Process::SS => Spacing {
             vgs: 0.02,
+            vgs_outer: 0.05,
             vds: 0.035,
             vbs: 0.1,
         },
         Process::FF => Spacing {
             vgs: 0.02,
+            vgs_outer: 0.05,
             vds: 0.025,
             vbs: 0.1,
         },
     }
 }
+
+/// The fine vgs band, V: from the off devices' stack nodes up through the turn-on of every
+/// flavour, where log I bends most.
+const FINE_VGS: (f64, f64) = (-0.3, 0.5);
 
 /// Largest step in the margin beyond the supply, V. Settled states stay within the supply, and
 /// the margin only catches Newton steps.
@@ -71,11 +78,12 @@ pub fn grid(process: Process, vdd: f64) -> Grid {
     let step = spacing(process);
     let edge = vdd + MARGIN;
 
-    // VGS: both rails and 0
+    // VGS: both rails and 0, fine where the devices turn on and stack nodes sit
     let vgs = segments(&[
         (-edge, -vdd, MARGIN_STEP),
-        (-vdd, 0.0, step.vgs),
-        (0.0, vdd, step.vgs),
+        (-vdd, FINE_VGS.0, step.vgs_outer),
+        (FINE_VGS.0, FINE_VGS.1, step.vgs),
+        (FINE_VGS.1, vdd, step.vgs_outer),
         (vdd, edge, MARGIN_STEP),
     ]);
 
@@ -599,7 +607,9 @@ mod tests {
             let grid = grid(process, vdd);
             let step = spacing(process);
             let edge = vdd + MARGIN;
-            assert!(largest_step(&grid.vgs, -vdd, vdd) <= step.vgs + ROUNDING, "{process}");
+            assert!(largest_step(&grid.vgs, FINE_VGS.0, FINE_VGS.1) <= step.vgs + ROUNDING, "{process}");
+            assert!(largest_step(&grid.vgs, -vdd, vdd) <= step.vgs_outer + ROUNDING, "{process}");
+            assert!(grid.vgs.contains(&FINE_VGS.0) && grid.vgs.contains(&FINE_VGS.1), "{process}");
             assert!(largest_step(&grid.vgs, -edge, edge) <= MARGIN_STEP + ROUNDING, "{process}");
             assert!(largest_step(&grid.vds, 0.15, vdd) <= step.vds + ROUNDING, "{process}");
             assert!(largest_step(&grid.vds, vdd, edge) <= MARGIN_STEP + ROUNDING, "{process}");
@@ -630,7 +640,7 @@ mod tests {
             let grid = grid(process, vdd);
             (grid.vgs.len(), grid.vds.len(), grid.vbs.len())
         });
-        assert_eq!(sizes, [(75, 36, 10), (83, 45, 11), (69, 34, 10)]);
+        assert_eq!(sizes, [(57, 36, 10), (61, 45, 11), (55, 34, 10)]);
         assert!(check_point_count(Process::TT, &grid(Process::TT, 0.7)).is_ok());
     }
 
