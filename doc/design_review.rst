@@ -4,9 +4,10 @@ Design review
 The plan's design review worked concrete cases through it before design work began. Each row
 gives the failing case, its severity, the fix taken (or the reason for none) and the test or run
 that now covers it. Rows P1 to P6 came from planning probes on this machine, F1 to F11 from the
-first review, R1 and R2 from a second review of the plan, and C1 to C6 from a review of the
-landed first cell, run with edited libraries, caches and inputs. A part that is not built yet
-says so and stands on signoff/pending.
+first review, R1 and R2 from a second review of the plan, C1 to C6 from a review of the landed
+first cell, run with edited libraries, caches and inputs, D1 to D5 from the review of the
+plan's second revision, and G1 from the measurements that set the lean grid. A part that is
+not built yet says so and stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +181,54 @@ says so and stands on signoff/pending.
      - medium
      - An advisory lock on build/ for the whole run; files written aside and renamed.
      - files.rs lock test; tests/run_lock_ngspice.rs.
+   * - D1
+     - DFFHQNx2 R at FF 0.77 V, 0 degC from FF tables at -10 and 25 degC blended along a straight
+       line in 1/T came out 8.55% high on CLK = 0, D = 0, IQ = 0, and 3.39% at TT 40 degC. The
+       drain-to-bulk current of an off nmos_rvt fin hardly moves with temperature while the
+       channel current grows sevenfold, so the curve in 1/T is convex.
+     - high
+     - Each grid value is blended in the compressed form, quadratic in 1/T through the three
+       nearest table temperatures, and every card has the six-temperature grid.
+     - table.rs tests blend_off_the_grid_in_temperature_and_every_voltage,
+       blend_in_the_last_interval and straight_line_through_two_tables_is_not_enough; the
+       held-out check of otis check, where DFFHQNx2 R came to +0.97% at TT 40 degC and +0.66% at
+       FF 0 degC (reports/surrogate_grid.md).
+   * - D2
+     - An identity test against every other state's reference fails a value that meets the 5%
+       bound, because unrelated DFFHQNx2 R states lie as close as 0.27% (FF 25 degC).
+     - medium
+     - Each value is compared with its IQ partner's reference only (row C2).
+     - check.rs tests exchanged_partners_fail_within_the_bound and
+       pairs_within_the_resolution_are_not_judged.
+   * - D3
+     - The lean grid was proven at TT only; at FF the same spacing left 0.84% at 25 degC and
+       1.53% at -10 degC, and the first grid 1.16% at -10 degC.
+     - medium
+     - Each card's grid is set by measured error at its table temperatures and held-out point.
+     - reports/surrogate_grid.md from examples/grid_report.rs. Two causes were found at FF. A
+       rail between grid points put the off current 1.8% high, so 0 and the supply are grid
+       points on every axis. The 1.16% at FF -10 degC was the reference (row G1), not the grid.
+       sweep.rs grid tests hold each card's steps and the TT limit of 27,740 points.
+   * - D4
+     - The held-out check on every state at four points is 1,032 reference runs for the first
+       release, where the budget counted about 120.
+     - low
+     - Budget corrected; reference runs stop at the first accepted hold.
+     - reference.rs stage tests (stages_stop_at_the_first_hold, stages_run_to_the_last_hold,
+       stages_that_never_settle_fail); the run counts in the closing note of the surrogate
+       work.
+   * - D5
+     - A planted SL-with-R fault in the flavour map that the solver's binding shares stops the
+       solver, and a crash is not a catch.
+     - medium
+     - The patch changes the model that the sweep deck instantiates, so the SL tables hold R
+       currents and the checks see wrong values.
+     - tests/faults/sl_with_r_model.patch, two [[fault]] entries in signoff/otis.toml.
+   * - G1
+     - The settling rule accepts a plateau. DFFHQNx2 R at FF -10 degC, CLK = 1, D = 0, IQ = 0 is
+       flat from 4 to 10.7 us, is accepted at the 8 us hold, and then rises 1.2% by 16 us; a
+       4.1 ms hold lies 1.1% above the accepted value. TT and SS at -10 degC show the same.
+     - medium, below 0 degC
+     - Not fixed. No library or held-out point of this release lies below 0 degC, and the
+       held-out FF point at 0 degC agrees with the 4.1 ms hold within 0.03%.
+     - reports/surrogate_grid.md (reference against the 4.1 ms hold); listed in signoff/pending.

@@ -308,19 +308,7 @@ fn long_hold(cell: &Cell, state: &State, temperature: f64, build: &Path) -> Resu
         schedule: LONG_HOLD,
     };
 
-    // The last measure falls on the stop time, which ngspice misses by rounding on this hold,
-    // so the transient runs 0.1% longer.
-    let deck = reference::reference_deck(&plan)?
-        .lines()
-        .map(|line| match line.strip_prefix(".tran ") {
-            Some(rest) => {
-                let words: Vec<&str> = rest.split_whitespace().collect();
-                let stop: f64 = words[1].parse().context("stop time of the long hold")?;
-                Ok(format!(".tran {} {:e} {}\n", words[0], 1.001 * stop, words[2..].join(" ")))
-            }
-            None => Ok(format!("{line}\n")),
-        })
-        .collect::<Result<String>>()?;
+    let deck = reference::reference_deck(&plan)?;
     let folder = build
         .join("long_hold")
         .join(format!("{}_{}_{temperature}_{}", cell.subckt.name, cell.kit.process, state.label()));

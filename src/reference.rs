@@ -271,7 +271,9 @@ pub fn reference_deck(plan: &ReferencePlan) -> Result<String> {
         ("INSTANCE", instance(&plan.port_nodes, &plan.cell)),
         ("LOADS", loads.join("\n")),
         ("STEP", seconds(TIME_STEP)),
-        ("STOP", seconds(plan.stop())),
+        // One maximum step past the last sample, which a stop time equal to it can leave outside
+        // the run by rounding ("out of interval" on a 4.1 ms hold).
+        ("STOP", seconds(plan.stop() + plan.schedule.first / 2.0)),
         ("MAXSTEP", seconds(plan.schedule.first / 2.0)),
     ]);
     fill_template(REFERENCE_DECK, &values)
@@ -501,6 +503,37 @@ fn reference_cached(case: &ReferenceCase, label: &str, build: &Path) -> Result<R
         |run_folder| simulate_reference(&plan, run_folder),
         |path, result| write_cache(path, &key, result),
     )
+}
+
+/// A state held to the last hold of a schedule whatever the settling, with its value read at
+/// that hold. It measures how far an accepted reference lies from a long hold, and is never
+/// cached.
+pub fn hold_to_end(case: &ReferenceCase, schedule: Schedule, folder: &Path) -> Result<ReferenceResult> {
+    let label = case.state.label();
+    let mut plan = reference_plan(case, &label)?;
+    plan.schedule = schedule;
+    let deck = reference_deck(&plan)?;
+    let mut session = Session::start(folder, "reference.sp", &deck)?;
+    let mut readings = Readings {
+        supply: Vec::new(),
+        inputs: vec![Vec::new(); plan.inputs.len()],
+        levels: Vec::new(),
+    };
+    for stage in reference_stages(&plan) {
+        let output = session.command(&stage.commands)?;
+        read_stage(&plan, &stage, &output, &mut readings)
+            .with_context(|| format!("long hold of {} in state {label}", case.subckt.name))?;
+    }
+    session.finish()?;
+
+    let sample = readings.supply.len().checked_sub(1).context("the long hold read no sample")?;
+    let last = Settled {
+        doubling: schedule.doublings,
+        hold: schedule.hold(schedule.doublings),
+        sample,
+        current: readings.supply[sample],
+    };
+    evaluate_reference(&plan, &readings, &last)
 }
 
 fn reference_plan(case: &ReferenceCase, label: &str) -> Result<ReferencePlan> {
@@ -880,7 +913,7 @@ mod tests {
         assert!(deck.contains(
             "Vd d 0 pwl(0e0 0 5e-10 0 5.05e-10 0 1e-9 0 1.005e-9 0 1.5e-9 0 1.505e-9 -0.7)"
         ));
-        assert!(deck.contains(".tran 1e-12 5.12001505e-4 0 1e-6"));
+        assert!(deck.contains(".tran 1e-12 5.13001505e-4 0 1e-6"));
         assert!(!deck.contains("meas") && !deck.contains('@'));
     }
 

@@ -1,8 +1,8 @@
 mod common;
 
 use otis::check;
-use otis::config::{Flavour, Polarity};
-use otis::reference;
+use otis::config::{Flavour, Polarity, Process};
+use otis::reference::{self, Schedule};
 use otis::solver::{self, Devices, SolveCase};
 use otis::spice::{measures, Session};
 use otis::sweep;
@@ -113,4 +113,43 @@ fn session_runs_in_stages_and_fails_on_errors() {
         .and_then(|mut session| session.command("run"))
         .unwrap_err();
     assert!(format!("{error}").contains("error"), "{error}");
+}
+
+// LONG HOLD
+const LONG_HOLD: Schedule = Schedule {
+    first: 2e-6,
+    doublings: 11,
+};
+
+/// Share by which the accepted reference of a state lies from the same state held 4.1 ms.
+fn gap_to_long_hold(process: Process, temperature: f64, label: &str) -> f64 {
+    let dff = common::dff_state_at(process, label);
+    let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("reference-long-hold");
+    let case = dff.reference_case(temperature);
+    let accepted = reference::run_reference(&case, &build).unwrap();
+    let folder = build.join(format!("long_{process}_{temperature}_{label}"));
+    let long = reference::hold_to_end(&case, LONG_HOLD, &folder).unwrap();
+    let gap = (accepted.power - long.power) / long.power;
+    println!(
+        "{label} at {process} {temperature} degC: accepted at {:.0} us {:.4e} W, 4.1 ms hold {:.4e} W, {:+.3}%",
+        accepted.hold * 1e6,
+        accepted.power,
+        long.power,
+        100.0 * gap
+    );
+    gap
+}
+
+// A second simulation of the reference: the accepted value against a 4.1 ms hold.
+#[test]
+fn accepted_reference_agrees_with_a_long_hold() {
+    let gap = gap_to_long_hold(Process::TT, TEMPERATURE, "CLK1_D0_IQ1");
+    assert!(gap.abs() < reference::SETTLED, "{:+.3}%", 100.0 * gap);
+}
+
+#[test]
+#[ignore = "listed miss: the settling rule accepts a plateau at FF -10 degC, 1.19% below a 4.1 ms hold against its 0.5%"]
+fn accepted_reference_at_ff_minus_10_agrees_with_a_long_hold() {
+    let gap = gap_to_long_hold(Process::FF, -10.0, "CLK1_D0_IQ0");
+    assert!(gap.abs() < reference::SETTLED, "{:+.3}%", 100.0 * gap);
 }

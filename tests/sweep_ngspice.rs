@@ -159,19 +159,19 @@ fn assert_midpoint_bounds([drain, gate, bulk]: [Worst; 3]) {
 }
 
 #[test]
-#[ignore = "listed miss: on the lean TT grid the worst errors above 1 pA are Id 3.475% at vgs -0.69 V, vds 0.2015 V, vbs 0.05 V, Ig 0.189% and Ib 12.03% against bounds of 1%, 0.1% and 5%"]
+#[ignore = "listed miss: on the lean TT grid the worst errors above 1 pA are Id 3.48% at vgs -0.525 V, vds 0.075 V, vbs -0.25 V, Ig 0.189% and Ib 14.7% against bounds of 1%, 0.1% and 5%"]
 fn nmos_rvt_midpoint_interpolation_error() {
     assert_midpoint_bounds(midpoint_errors(nmos_rvt(), Polarity::N, 25.0));
 }
 
 #[test]
-#[ignore = "listed miss: on the lean TT grid the worst errors above 1 pA are Id 4.311% at vgs -0.775 V, vds 0.236 V, vbs -0.75 V (1.03 pA), Ig 0.618% and Ib 4.145% against bounds of 1%, 0.1% and 5%"]
+#[ignore = "listed miss: on the lean TT grid the worst errors above 1 pA are Id 4.73% at vgs -0.525 V, vds 0.4765 V, vbs -0.65 V (1.02 pA), Ig 0.618% and Ib 4.97% against bounds of 1%, 0.1% and 5%"]
 fn pmos_rvt_midpoint_interpolation_error() {
     assert_midpoint_bounds(midpoint_errors(pmos_rvt(), Polarity::P, 25.0));
 }
 
 #[test]
-#[ignore = "listed miss: on the lean TT grid the worst errors above 1 pA at 90 C are Id 3.18% at vgs -0.17 V, vds 0.305 V, vbs 0.05 V, Ig 0.189% and Ib 13.68% against bounds of 1%, 0.1% and 5%"]
+#[ignore = "listed miss: on the lean TT grid the worst Id error above 1 pA at 90 C is 3.18% at vgs -0.17 V, vds 0.305 V, vbs 0.05 V against the bound of 1%"]
 fn nmos_rvt_midpoint_interpolation_error_at_90_c() {
     assert_midpoint_bounds(midpoint_errors(nmos_rvt_hot(), Polarity::N, 90.0));
 }

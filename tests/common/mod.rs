@@ -7,7 +7,7 @@ use otis::states::{self, State};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-// ONE DFFHQNX2 R STATE AT TT
+// ONE DFFHQNX2 R STATE
 pub struct DffState {
     pub kit: Kit,
     pub vdd: f64,
@@ -18,7 +18,11 @@ pub struct DffState {
 }
 
 pub fn dff_state(label: &str) -> DffState {
-    let kit = Kit::locate("asap7", Flavour::R, Process::TT).unwrap();
+    dff_state_at(Process::TT, label)
+}
+
+pub fn dff_state_at(process: Process, label: &str) -> DffState {
+    let kit = Kit::locate("asap7", Flavour::R, process).unwrap();
     let vdd = kit.header.nom_voltage;
     let spec = Cells::load(Path::new("cells.toml")).unwrap().get("DFFHQNx2").unwrap().clone();
     let subckt = Library::parse_file(&kit.cdl).unwrap().get("DFFHQNx2_ASAP7_75t_R").unwrap().clone();
