@@ -72,6 +72,20 @@ Progress goes to standard error, and every progress line begins with `otis: ` an
 
 The kit step prints igcmod, igbmod and gidlmod for every card of the kit (TT, FF and SS) and every flavour of the run, one line per card and model, whichever corners the run writes.
 
+## Device tables
+
+Each table holds the drain, gate and bulk currents of one fin (nfin = 1, l = 20n) of one device, flavour and card at one table temperature, swept by ngspice over Vgs, Vds and Vbs in the device's own sense. Each card is swept over its own supply, read from the nom_voltage of its shipped SEQ header (TT 0.7 V, FF 0.77 V, SS 0.63 V), with 0.1 V of margin on every side for Newton steps. Settled states sit on the rails, so 0 and the supply are grid points on every axis.
+
+| Card | Vgs | Vds | Vbs | Points |
+| --- | --- | --- | --- | --- |
+| TT | 57 | 36 | 10 | 20,520 |
+| FF | 61 | 45 | 11 | 30,195 |
+| SS | 55 | 34 | 10 | 18,700 |
+
+Vgs is stepped by 20 mV from -0.3 to 0.5 V, where the devices turn on and stack nodes sit, and by 50 mV beyond. Vds is fine near 0, holds a point just below four thermal voltages of every table temperature (the end of the conductance region at that temperature), and is stepped by 35 mV above 0.15 V (25 mV at FF). Vbs is stepped by 0.1 V. The spacing was set by the solver's error against direct ngspice on DFFHQNx2 at each card's table temperatures and held-out point, and reports/surrogate_grid.md, written by `cargo run --release --example grid_report`, gives those errors and the interpolation error at the grid's midpoints for every device and card.
+
+Between table temperatures, every stored value is blended in its compressed form, quadratic in 1/T through the three table temperatures nearest in 1/T, so a current of either sign keeps its sign. Libraries are written at table temperatures only, and the held-out check runs between them.
+
 ## Layout
 
 | Path | Contents |

@@ -32,29 +32,29 @@ The projections assume that every cell, flavour, card and temperature costs what
 
 ## Figures
 
-We ran `make bench` (`otis bench --jobs 2`) on commit 0a22606, whose otis.toml holds DFFHQNx2 in flavour R at TT 25 and 90 degC, with ngspice-45. That is 2 table sets, 16 states and 2 worker threads. Each sweep covered 138,700 grid points.
+We ran `make bench` (`otis bench --jobs 2`) twice in a row on commit 709e1bf, on an 8-core machine with nothing else running (load average 0.1 before the first run). otis.toml holds DFFHQNx2 in the R, L and SL flavours at TT 25 and 90 degC, which is 6 table sets and 48 states. Each sweep covered the TT grid of 20,520 points, and each direct run stopped at the first hold that settled.
 
-| Phase | ngspice CPU (s) | OTIS CPU (s) |
+| Phase | ngspice CPU (s), run 1 | OTIS CPU (s), run 1 | ngspice CPU (s), run 2 | OTIS CPU (s), run 2 |
+| --- | --- | --- | --- | --- |
+| sweeps | 10.499 | 0.829 | 10.219 | 0.768 |
+| solve | 0.000 | 0.017 | 0.000 | 0.017 |
+| reference | 9.432 | 0.448 (not counted) | 10.071 | 0.484 (not counted) |
+
+| Figure | Run 1 | Run 2 |
 | --- | --- | --- |
-| sweeps | 24.977 | 1.492 |
-| solve | 0.000 | 0.006 |
-| reference | 5.923 | 0.150 (not counted) |
-
-| Figure | Value |
-| --- | --- |
-| OTIS, sweeps and solve | 26.48 s |
-| direct, reference ngspice | 5.92 s |
-| ratio OTIS/direct | 4.470 |
-| sweeps per table set | 13.235 s |
-| solve per state | 0.390 ms |
-| direct run per state | 0.370 s |
-| break-even | 35.8 states per table set |
+| ratio OTIS/direct | 1.203 | 1.093 |
+| sweeps per table set | 1.888 s | 1.831 s |
+| solve per state | 0.364 ms | 0.358 ms |
+| direct run per state | 0.196 s | 0.210 s |
+| break-even | 9.6 states per table set | 8.7 states per table set |
 
 | Projection | OTIS CPU (s) | Direct CPU (s) | Ratio OTIS/direct |
 | --- | --- | --- | --- |
-| first release, 6 table sets of 86 states | 80 | 191 | 0.417 |
-| next release, 54 table sets of 86 states | 716 | 1,719 | 0.417 |
+| first release, 6 table sets of 86 states (run 1) | 12 | 101 | 0.114 |
+| first release, 6 table sets of 86 states (run 2) | 11 | 108 | 0.103 |
+| next release, 54 table sets of 86 states (run 1) | 104 | 913 | 0.114 |
+| next release, 54 table sets of 86 states (run 2) | 101 | 974 | 0.103 |
 
-The machine has 8 cores and was shared with other jobs during the run (load average about 9), and CPU seconds grow with such load. An earlier run of the same code two minutes before gave 15.624 s per table set, 0.527 s per direct run, a ratio of 3.706 and a break-even of 29.7 states per table set. The sweep cost thus moved by 18% between two runs, the direct-run cost by 42% and the break-even by 20%, so a change in the break-even smaller than about a quarter needs repeated runs before we read anything into it.
+Both runs put the break-even below 10 states per table set, so the first-release grid costs about a tenth of the direct runs. The margin is small. The direct run per state moved by 7% between the two runs, and the break-even by 10%, so a loaded machine can push it over 10. The break-even was 35.8 states per table set at 0a22606, with the first grid of 138,700 points and every direct run held to 512 us, measured while the machine was shared with other jobs. The lean grid cut a sweep to about a seventh of its CPU, while stopping the direct runs once settled cut them to about 0.6 of theirs, which alone raises the break-even.
 
-At this commit the break-even lies far above the aim of fewer than 10 states per table set. The sweeps are almost all of OTIS's cost, and the solve is under a millisecond a state.
+The sweeps are still nearly all of OTIS's cost, about 0.85 s of ngspice CPU for a sweep of 20,520 points. A direct run costs about 0.2 s, most of which is ngspice starting and reading the model card.
