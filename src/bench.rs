@@ -276,12 +276,7 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Measuremen
                 measured.table_sets += 1;
 
                 // SOLVE
-                let devices = Devices {
-                    nmos_model: flavour.model(Polarity::N),
-                    nmos: &nmos,
-                    pmos_model: flavour.model(Polarity::P),
-                    pmos: &pmos,
-                };
+                let devices = Devices::of(flavour, &nmos, &pmos);
                 let mut solved = Vec::new();
                 let start = Clock::now()?;
                 for (spec, subckt, ports) in &cases {

@@ -69,12 +69,7 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBu
                 };
                 let nmos = table(Polarity::N)?;
                 let pmos = table(Polarity::P)?;
-                let devices = Devices {
-                    nmos_model: flavour.model(Polarity::N),
-                    nmos: &nmos,
-                    pmos_model: flavour.model(Polarity::P),
-                    pmos: &pmos,
-                };
+                let devices = Devices::of(flavour, &nmos, &pmos);
                 let mut models = Vec::new();
                 for cell in &config.cells {
                     let spec = cells.get(cell)?;
@@ -496,12 +491,7 @@ fn held_out_errors(
         );
         let tables = || format!("device tables of {flavour} at {}", point.name());
         let (nmos, pmos) = (nmos.with_context(tables)?, pmos.with_context(tables)?);
-        let devices = Devices {
-            nmos_model: flavour.model(Polarity::N),
-            nmos: &nmos,
-            pmos_model: flavour.model(Polarity::P),
-            pmos: &pmos,
-        };
+        let devices = Devices::of(flavour, &nmos, &pmos);
 
         let mut wanted = Vec::new();
         for spec in specs {

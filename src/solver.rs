@@ -1,4 +1,4 @@
-use crate::config::CellSpec;
+use crate::config::{CellSpec, Flavour, Polarity};
 use crate::netlist::Subckt;
 use crate::states::State;
 use crate::switch_level;
@@ -60,6 +60,18 @@ pub struct Devices<'a> {
     pub nmos: &'a dyn DeviceModel,
     pub pmos_model: String,
     pub pmos: &'a dyn DeviceModel,
+}
+
+impl<'a> Devices<'a> {
+    /// The nmos and pmos tables of one flavour, bound to its model names.
+    pub fn of(flavour: Flavour, nmos: &'a DeviceTable, pmos: &'a DeviceTable) -> Devices<'a> {
+        Devices {
+            nmos_model: flavour.model(Polarity::N),
+            nmos,
+            pmos_model: flavour.model(Polarity::P),
+            pmos,
+        }
+    }
 }
 
 pub struct SolveCase<'a> {
