@@ -227,8 +227,12 @@ not built yet says so and stands on signoff/pending.
    * - G1
      - The settling rule accepts a plateau. DFFHQNx2 R at FF -10 degC, CLK = 1, D = 0, IQ = 0 is
        flat from 4 to 10.7 us, is accepted at the 8 us hold, and then rises 1.2% by 16 us; a
-       4.1 ms hold lies 1.1% above the accepted value. TT and SS at -10 degC show the same.
-     - medium, below 0 degC
-     - Not fixed. No library or held-out point of this release lies below 0 degC, and the
-       held-out FF point at 0 degC agrees with the 4.1 ms hold within 0.03%.
-     - reports/surrogate_grid.md (reference against the 4.1 ms hold); listed in signoff/pending.
+       4.1 ms hold lies 1.19% above the accepted value. At the held-out FF point (0 degC) the
+       reference of CLK = 1, D = 0, IQ = 1 lies 0.97% below the 4.1 ms hold.
+     - medium
+     - Not fixed, because the settling rule is kept as it stands. The held-out gate at FF 0 degC
+       compares the solver with a reference up to 0.97% low, and the solver lies within 0.64%
+       of the 4.1 ms hold on every DFFHQNx2 R state there, so the gate's 5% still holds with
+       margin.
+     - reports/surrogate_grid.md (reference against the 4.1 ms hold); tests/reference_ngspice.rs
+       tests on the long hold, two of them ignored and listed in signoff/pending.

@@ -153,3 +153,10 @@ fn accepted_reference_at_ff_minus_10_agrees_with_a_long_hold() {
     let gap = gap_to_long_hold(Process::FF, -10.0, "CLK1_D0_IQ0");
     assert!(gap.abs() < reference::SETTLED, "{:+.3}%", 100.0 * gap);
 }
+
+#[test]
+#[ignore = "listed miss: at the held-out FF point (0 degC) the settling rule accepts a plateau 0.97% below a 4.1 ms hold against its 0.5%"]
+fn accepted_reference_at_ff_0_agrees_with_a_long_hold() {
+    let gap = gap_to_long_hold(Process::FF, 0.0, "CLK1_D0_IQ1");
+    assert!(gap.abs() < reference::SETTLED, "{:+.3}%", 100.0 * gap);
+}

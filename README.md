@@ -82,7 +82,7 @@ Each table holds the drain, gate and bulk currents of one fin (nfin = 1, l = 20n
 | FF | 61 | 45 | 11 | 30,195 |
 | SS | 55 | 34 | 10 | 18,700 |
 
-Vgs is stepped by 20 mV from -0.3 to 0.5 V, where the devices turn on and stack nodes sit, and by 50 mV beyond. Vds is fine near 0, holds a point just below four thermal voltages of every table temperature (the end of the conductance region at that temperature), and is stepped by 35 mV above 0.15 V (25 mV at FF). Vbs is stepped by 0.1 V. The spacing was set by the solver's error against direct ngspice on DFFHQNx2 at each card's table temperatures and held-out point, and reports/surrogate_grid.md, written by `cargo run --release --example grid_report`, gives those errors and the interpolation error at the grid's midpoints for every device and card.
+Vgs is stepped by 20 mV from -0.3 to 0.5 V, where the devices turn on and stack nodes sit, and by 50 mV beyond. Vds is fine near 0, holds a point just below four thermal voltages of every table temperature (the end of the conductance region at that temperature), and is stepped by 35 mV above 0.15 V (25 mV at FF). Vbs is stepped by 0.1 V. The spacing was set by the solver's error against direct ngspice on the eight states of DFFHQNx2 R at each card's table temperatures and held-out point, and reports/surrogate_grid.md, written by `cargo run --release --example grid_report`, gives those errors and the interpolation error at the grid's midpoints for every device and card.
 
 Between table temperatures, every stored value is blended in its compressed form, quadratic in 1/T through the three table temperatures nearest in 1/T, so a current of either sign keeps its sign. Libraries are written at table temperatures only, and the held-out check runs between them.
 
