@@ -1,14 +1,12 @@
 use anyhow::{Context, Result};
 use otis::conditions::KIT_NAME;
 use otis::config::{Cells, CellSpec, Flavour, Polarity, Process};
-use otis::deck::port_nodes;
 use otis::files::write_atomically;
 use otis::flow;
 use otis::kit::Kit;
 use otis::netlist::{Library, Subckt};
-use otis::reference::{self, ReferenceCase, ReferencePlan, Schedule};
+use otis::reference::{self, ReferenceCase, Schedule};
 use otis::solver::{self, Devices, SolveCase};
-use otis::spice;
 use otis::states::{self, State};
 use otis::sweep::{self, Scale, Worst};
 use otis::table::DeviceTable;
@@ -50,8 +48,6 @@ const LONG_HOLD: Schedule = Schedule {
     first: 2e-6,
     doublings: 11,
 };
-const NODE_CAP: f64 = 0.1e-15; // F, as in the reference
-const LAST_SAMPLES: usize = 4;
 
 fn main() -> Result<()> {
     rayon::ThreadPoolBuilder::new()
@@ -205,7 +201,7 @@ fn solver_section(
     writeln!(
         text,
         "{tables}, against the reference run of the written-Liberty check and against the same run \
-         held for {:.1} ms (mean of its last {LAST_SAMPLES} samples). Error in percent.\n",
+         held for {:.1} ms, read at the end of the hold. Error in percent.\n",
         LONG_HOLD.hold(LONG_HOLD.doublings) * 1e3
     )?;
     writeln!(text, "| card | °C | state | solver (pW) | reference (pW) | error | {:.1} ms hold (pW) | error |", LONG_HOLD.hold(LONG_HOLD.doublings) * 1e3)?;
@@ -289,48 +285,19 @@ fn compare_states(
         .collect()
 }
 
-/// Leakage power of one state after the long hold, W.
+/// Leakage power of one state at the end of the long hold, W.
 fn long_hold(cell: &Cell, state: &State, temperature: f64, build: &Path) -> Result<f64> {
-    let ground = cell.subckt.bound_port(&cell.ports, "VSS")?;
-    let plan = ReferencePlan {
-        title: format!("{} {} {temperature} C {} long hold", cell.subckt.name, cell.kit.process, state.label()),
-        card: cell.kit.card.clone(),
-        osdi: cell.kit.osdi.clone(),
+    let case = ReferenceCase {
+        kit: &cell.kit,
+        subckt: &cell.subckt,
+        ports: &cell.ports,
+        spec: &cell.spec,
+        state,
         temperature,
         vdd: cell.vdd,
-        netlist: cell.subckt.to_ngspice(Some((NODE_CAP, ground.as_str()))),
-        cell: cell.subckt.name.clone(),
-        port_nodes: port_nodes(&cell.subckt.ports, &cell.ports)?,
-        inputs: cell.spec.inputs().map(|pin| pin.name.clone()).collect(),
-        outputs: cell.spec.outputs().map(|pin| pin.name.clone()).collect(),
-        sequence: states::write_sequence(&cell.spec, state)?,
-        expected: states::expected_levels(&cell.spec, state)?,
-        schedule: LONG_HOLD,
     };
-
-    let deck = reference::reference_deck(&plan)?;
     let folder = build
         .join("long_hold")
         .join(format!("{}_{}_{temperature}_{}", cell.subckt.name, cell.kit.process, state.label()));
-    let mut session = spice::Session::start(&folder, "reference.sp", &deck)?;
-    let mut readings = reference::Readings {
-        supply: Vec::new(),
-        inputs: vec![Vec::new(); plan.inputs.len()],
-        levels: Vec::new(),
-    };
-    for stage in reference::reference_stages(&plan) {
-        let output = session.command(&stage.commands)?;
-        reference::read_stage(&plan, &stage, &output, &mut readings)?;
-    }
-    session.finish()?;
-
-    let last = |samples: &[f64]| samples[samples.len() - LAST_SAMPLES..].iter().sum::<f64>() / LAST_SAMPLES as f64;
-    let held = plan.sequence.last().context("the write sequence is empty")?;
-    let mut power = cell.vdd * last(&readings.supply);
-    for (pin, currents) in plan.inputs.iter().zip(&readings.inputs) {
-        if held[pin] {
-            power += cell.vdd * last(currents);
-        }
-    }
-    Ok(power)
+    Ok(reference::hold_to_end(&case, LONG_HOLD, &folder)?.power)
 }
