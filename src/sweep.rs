@@ -213,6 +213,7 @@ pub fn ensure_table_from(
         );
     }
     let grid = grid(kit.process, vdd);
+    check_point_count(kit.process, &grid)?;
     let deck = sweep_deck(template, kit, polarity, temperature, &grid)?;
     let request = TableRequest {
         polarity,
