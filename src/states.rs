@@ -420,28 +420,17 @@ pub(crate) mod tests {
     pub(crate) const KIT_BLOCKS: &str = include_str!("../tests/fixtures/states/asap7sc7p5t_28_R_seq.cdl");
 
     // Cell descriptions
-    pub(crate) fn dff() -> CellSpec {
+    pub(crate) fn described(name: &str) -> CellSpec {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml");
-        Cells::load(&path).unwrap().get("DFFHQNx2").unwrap().clone()
+        Cells::load(&path).unwrap().get(name).unwrap().clone()
     }
 
-    const DHL: &str = r#"
-[cell.DHLx1]
-pins = [
-  { name = "CLK", direction = "input", clock = true },
-  { name = "D", direction = "input" },
-  { name = "Q", direction = "output", function = "IQ" },
-]
-[cell.DHLx1.latch]
-enable = "CLK"
-data_in = "D"
-[cell.DHLx1.storage]
-MH = "!IQ"
-net088 = "IQ"
-"#;
+    pub(crate) fn dff() -> CellSpec {
+        described("DFFHQNx2")
+    }
 
     pub(crate) fn dhl() -> CellSpec {
-        Cells::parse(DHL).unwrap().get("DHLx1").unwrap().clone()
+        described("DHLx1")
     }
 
     fn spec_with(text: &str, name: &str) -> CellSpec {

@@ -194,6 +194,7 @@ impl Network {
             group.sort_unstable();
             groups.push(group);
         }
+        let groups = in_gate_order(groups, &switches, &neighbours, names.len());
 
         // a group reads its own nodes, the sources beside them and the gates of their switches
         let mut readers: Vec<Vec<usize>> = vec![Vec::new(); names.len()];
@@ -374,6 +375,48 @@ impl Network {
     }
 }
 
+/// Groups ordered so that each comes after the groups that drive its gates, loops broken at the
+/// lowest-numbered group. A sweep then settles a clock buffer before the latches it feeds. In
+/// node order a latch could see clkn and clkb both high for one sweep after a falling CLK (as in
+/// DFFLQNx1), and the fight between the transfer gate and the slave's feedback left the loop at X.
+fn in_gate_order(
+    groups: Vec<Vec<usize>>,
+    switches: &[Switch],
+    neighbours: &[Vec<(usize, usize)>],
+    count: usize,
+) -> Vec<Vec<usize>> {
+    let mut owner = vec![usize::MAX; count];
+    for (position, group) in groups.iter().enumerate() {
+        for &node in group {
+            owner[node] = position;
+        }
+    }
+    let mut drivers: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); groups.len()];
+    for (position, group) in groups.iter().enumerate() {
+        for &node in group {
+            for &(switch, _) in &neighbours[node] {
+                let driver = owner[switches[switch].gate];
+                if driver != usize::MAX && driver != position {
+                    drivers[position].insert(driver);
+                }
+            }
+        }
+    }
+
+    let mut placed = vec![false; groups.len()];
+    let mut order = Vec::with_capacity(groups.len());
+    while order.len() < groups.len() {
+        let ready = (0..groups.len())
+            .find(|&g| !placed[g] && drivers[g].iter().all(|&d| placed[d]))
+            .or_else(|| (0..groups.len()).find(|&g| !placed[g]));
+        let Some(next) = ready else { break };
+        placed[next] = true;
+        order.push(next);
+    }
+    let mut groups: Vec<Option<Vec<usize>>> = groups.into_iter().map(Some).collect();
+    order.into_iter().filter_map(|g| groups[g].take()).collect()
+}
+
 // every node's voltage after the write sequence, at switch level
 pub fn initial_guess(
     subckt: &Subckt,
@@ -530,7 +573,7 @@ fn apply(
 mod tests {
     use super::*;
     use crate::netlist::Mosfet;
-    use crate::states::tests::{dff, dff_netlist, dff_ports, dhl, error, identity, set, state, subckt, KIT_BLOCKS};
+    use crate::states::tests::{described, dff, dff_netlist, dff_ports, dhl, error, identity, set, state, subckt, KIT_BLOCKS};
 
     fn dff_floating(s: &State) -> BTreeSet<String> {
         let (clock, data, iq) = (s.inputs[0].1, s.inputs[1].1, s.iq);
@@ -658,6 +701,49 @@ mod tests {
                 (false, true) => set(&["pu1"]),
             };
             assert_eq!(guess.floating, floating, "{}", s.label());
+        }
+    }
+
+    /// Kit name, .cdl port order and pins of every cell of cells.toml.
+    fn kit_cells() -> Vec<(CellSpec, Subckt, BTreeMap<String, String>)> {
+        ["DFFHQNx2", "DFFLQNx1", "DHLx1", "ICGx1", "SDFHx1"]
+            .iter()
+            .map(|name| {
+                let spec = described(name);
+                let netlist = subckt(KIT_BLOCKS, &spec.full_name(crate::config::Flavour::R));
+                let ports = netlist.bind_pins(&spec.pins.iter().map(|p| p.name.as_str()).collect::<Vec<_>>()).unwrap();
+                (spec, netlist, ports)
+            })
+            .collect()
+    }
+
+    #[test]
+    fn every_kit_cell_guessed_in_every_state() {
+        for (spec, netlist, ports) in kit_cells() {
+            for s in enumerate(&spec).unwrap() {
+                let guess = initial_guess(&netlist, &ports, &spec, &s, 0.7)
+                    .unwrap_or_else(|e| panic!("{} {}: {e:#}", spec.name, s.label()));
+                for (node, high) in &guess.expected {
+                    let node = ports.get(node).unwrap_or(node);
+                    assert_eq!(guess.voltages[node], if *high { 0.7 } else { 0.0 }, "{} {} {node}", spec.name, s.label());
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn clock_buffers_settle_before_latches() {
+        let spec = described("DFFLQNx1");
+        let netlist = subckt(KIT_BLOCKS, "DFFLQNx1_ASAP7_75t_R");
+        let ports = identity(&["CLK", "D", "QN", "VDD", "VSS"]);
+        let (network, _) = prepare(&netlist, &ports, &spec).unwrap();
+        let position = |name: &str| {
+            let node = network.index[name];
+            network.groups.iter().position(|g| g.contains(&node)).unwrap()
+        };
+        assert!(position("clkn") < position("clkb"));
+        for latch in ["MH", "SH", "net029", "SS"] {
+            assert!(position("clkb") < position(latch), "{latch}");
         }
     }
 
