@@ -398,7 +398,7 @@ pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], run: &RunCondi
         problems.extend(pg_pin_problems(cell));
 
         let all = states::enumerate(spec).with_context(context)?;
-        let mut seen: BTreeMap<State, &str> = BTreeMap::new();
+        let mut seen: BTreeMap<State, Vec<(&str, f64)>> = BTreeMap::new();
         for group in &cell.leakage {
             let when = &group.when;
             let state = states::decode_when(spec, when)
@@ -411,22 +411,25 @@ pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], run: &RunCondi
                     state.label()
                 );
             }
-            if let Some(first) = seen.insert(state.clone(), when) {
+
+            // OpenSTA 3.1.0 takes a positive IQ as 1 and IQN as 0 (design review P4)
+            let forms = states::forms(spec, &state).with_context(context)?;
+            let earlier = seen.entry(state.clone()).or_default();
+            if let Some((first, _)) = earlier.iter().find(|(first, _)| *first == when || forms.len() == 1) {
                 bail!(
                     "{}: \"{first}\" and \"{when}\" both select state {}",
                     context(),
                     state.label()
                 );
             }
-
-            // OpenSTA 3.1.0 takes a positive IQ as 1 and IQN as 0 (design review P4)
-            let form = state.when();
-            if *when != form {
+            earlier.push((when, group.value));
+            if !forms.contains(when) {
                 problems.push(format!(
-                    "cell {} line {}: when \"{when}\" selects {} but is not the writer's form \"{form}\"; only that form, pins in cells.toml order and the stored state last as !IQ or !IQN, is read right by OpenSTA 3.1.0",
+                    "cell {} line {}: when \"{when}\" selects {} but is not the writer's form \"{}\"; only that form, pins in cells.toml order and the stored state last as !IQ or !IQN, is read right by OpenSTA 3.1.0",
                     cell.name,
                     group.line,
-                    state.label()
+                    state.label(),
+                    forms.join("\" or \"")
                 ));
             }
             if group.related_pg_pin.as_deref() != Some("VDD") {
@@ -444,18 +447,40 @@ pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], run: &RunCondi
                 written: group.value * run.power_scale,
             });
         }
+
+        // FORCED STATES UNDER BOTH LITERALS
+        let mut per_state = Vec::with_capacity(all.len());
         for state in &all {
-            if !seen.contains_key(state) {
+            let Some(groups) = seen.get(state) else {
                 bail!("{}: no leakage_power group for state {}", context(), state.label());
+            };
+            let forms = states::forms(spec, state).with_context(context)?;
+            for form in forms.iter().filter(|_| forms.len() > 1) {
+                if !groups.iter().any(|(when, _)| when == form) {
+                    problems.push(format!(
+                        "cell {} has no group \"{form}\" for state {}, which clear or preset force; report_power needs it under !IQ and !IQN",
+                        cell.name,
+                        state.label()
+                    ));
+                }
             }
+            if groups.iter().any(|(_, value)| *value != groups[0].1) {
+                problems.push(format!(
+                    "cell {} gives state {} the values {}; one state has one value",
+                    cell.name,
+                    state.label(),
+                    groups.iter().map(|(_, value)| format_number(*value)).collect::<Vec<_>>().join(" and ")
+                ));
+            }
+            per_state.push(groups.iter().map(|(_, value)| value).sum::<f64>() / groups.len() as f64);
         }
 
-        // MEAN OF THE GROUPS
-        let values: Vec<f64> = cell.leakage.iter().map(|g| g.value).collect();
+        // MEAN OVER THE STATES
+        let values = per_state;
         let mean = values.iter().sum::<f64>() / values.len() as f64;
         match cell.cell_leakage_power {
             None => problems.push(format!(
-                "cell {} has no cell_leakage_power; the mean of its groups is {}",
+                "cell {} has no cell_leakage_power; the mean of its states is {}",
                 cell.name,
                 format_number(mean)
             )),
@@ -466,7 +491,7 @@ pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], run: &RunCondi
                 let allowed = groups + print_precision(mean.abs() + groups);
                 if (total - mean).abs() > allowed {
                     problems.push(format!(
-                        "cell_leakage_power of cell {} is {} and the mean of its {} groups is {}, {:.3e} apart where printing allows {:.3e}",
+                        "cell_leakage_power of cell {} is {} and the mean of its {} states is {}, {:.3e} apart where printing allows {:.3e}",
                         cell.name,
                         format_number(total),
                         values.len(),
@@ -970,7 +995,7 @@ mod tests {
     use crate::liberty::header::tests::header;
     use crate::liberty::{CellModel, LibraryModel};
     use crate::solver::StateResult;
-    use crate::states::tests::dff;
+    use crate::states::tests::{described, dff};
 
     fn project(path: &str) -> std::path::PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
@@ -1020,7 +1045,10 @@ mod tests {
                 spec,
                 full_name: spec.full_name(Flavour::R),
                 area: 0.30618,
-                capacitance: [("CLK".to_string(), 0.5e-15), ("D".to_string(), 0.6e-15)].into(),
+                capacitance: spec
+                    .inputs()
+                    .map(|pin| (pin.name.clone(), if pin.name == "D" { 0.6e-15 } else { 0.5e-15 }))
+                    .collect(),
                 states: results,
             }],
         };
@@ -1265,7 +1293,7 @@ mod tests {
         let spec = dff();
         one_problem(
             edited(&spec, "cell_leakage_power : 204.476;", "cell_leakage_power : 1000000;"),
-            &["cell_leakage_power of cell DFFHQNx2_ASAP7_75t_R is 1e6", "mean of its 8 groups is 204.476"],
+            &["cell_leakage_power of cell DFFHQNx2_ASAP7_75t_R is 1e6", "mean of its 8 states is 204.476"],
         );
         one_problem(edited(&spec, "    cell_leakage_power : 204.476;\n", ""), &["no cell_leakage_power"]);
 
@@ -1385,6 +1413,127 @@ mod tests {
             read.cells[0].leakage.reverse();
             assert_eq!(compare_read(&spec, &read, &FLAT).worst.state, order[worst]);
         }
+    }
+
+    // EVERY KIND OF CELL
+    const KINDS: [&str; 6] = ["DFFHQNx2", "DFFLQNx1", "DHLx1", "ICGx1", "SDFHx1", "DFFASRHQNx1"];
+
+    // all different, a few hundred pW
+    fn distinct(count: usize) -> Vec<f64> {
+        (0..count).map(|i| 200.0 + 7.0 * i as f64).collect()
+    }
+
+    #[test]
+    fn every_kind_decodes_to_its_states() {
+        for name in KINDS {
+            let spec = described(name);
+            let order = states::enumerate(&spec).unwrap();
+            let powers = distinct(order.len());
+            let read = liberty::read(&written_text(&spec, &powers)).unwrap();
+            let decoded = decode(&read, &spec);
+            assert!(decoded.problems.is_empty(), "{name}: {:?}", decoded.problems);
+
+            // Each group in writer order, a forced state's two groups together
+            let mut expected = Vec::new();
+            for (state, power) in order.iter().zip(&powers) {
+                for when in states::forms(&spec, state).unwrap() {
+                    expected.push((state.clone(), when, *power));
+                }
+            }
+            let found: Vec<(State, String, f64)> = decoded
+                .states
+                .iter()
+                .map(|entry| (entry.state.clone(), entry.when.clone(), (entry.written * 1e12 * 1e6).round() / 1e6))
+                .collect();
+            assert_eq!(found, expected, "{name}");
+            let covered: std::collections::BTreeSet<&State> = decoded.states.iter().map(|e| &e.state).collect();
+            assert_eq!(covered.len(), order.len(), "{name}");
+
+            // The check picks the larger of two unequal errors, in either order of the groups
+            let last = order.len() - 1;
+            for (first, second) in [(0, last), (last, 0)] {
+                let mut reference = powers.clone();
+                reference[first] *= 0.98;
+                reference[second] *= 0.99;
+                let mut read = read.clone();
+                let report = compare_read(&spec, &read, &reference);
+                assert_eq!(report.worst.state, order[first], "{name}");
+                read.cells[0].leakage.reverse();
+                assert_eq!(compare_read(&spec, &read, &reference).worst.state, order[first], "{name}");
+            }
+        }
+    }
+
+    fn asynchronous_text() -> (CellSpec, String) {
+        let spec = described("DFFASRHQNx1");
+        let text = written_text(&spec, &distinct(20));
+        (spec, text)
+    }
+
+    #[test]
+    fn forced_states_read_under_both_literals() {
+        let (spec, text) = asynchronous_text();
+        let decoded = decode(&liberty::read(&text).unwrap(), &spec);
+        assert!(decoded.problems.is_empty(), "{:?}", decoded.problems);
+        assert_eq!(decoded.states.len(), 8 + 2 * 12);
+
+        // RESETN = 0, SETN = 1, CLK = 0, D = 1: IQ forced to 0
+        let cleared: Vec<&WrittenState> = decoded
+            .states
+            .iter()
+            .filter(|e| e.state.label() == "CLK0_D1_RESETN0_SETN1_IQ0")
+            .collect();
+        assert_eq!(cleared.len(), 2);
+        assert_eq!(cleared[0].when, "!CLK & D & !RESETN & SETN & !IQ");
+        assert_eq!(cleared[1].when, "!CLK & D & !RESETN & SETN & !IQN");
+        assert_eq!(cleared[0].written, cleared[1].written);
+
+        // Only the free states have IQ partners
+        let report = compare_read(&spec, &liberty::read(&text).unwrap(), &distinct(20));
+        assert!(report.pass(), "{:?}", report.lines());
+        assert_eq!(report.judged + report.not_judged, 4);
+        assert_eq!(report.compared, 32);
+    }
+
+    #[test]
+    fn forced_state_with_one_literal_is_a_fault() {
+        let (spec, text) = asynchronous_text();
+        let group = "    leakage_power () {\n      when : \"!CLK & D & !RESETN & SETN & !IQN\";\n";
+        let at = text.find(group).unwrap();
+        let end = at + text[at..].find("    }\n").unwrap() + 6;
+        let read = liberty::read(&format!("{}{}", &text[..at], &text[end..])).unwrap();
+        let problems = decode(&read, &spec).problems;
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        assert!(problems[0].contains("no group \"!CLK & D & !RESETN & SETN & !IQN\" for state CLK0_D1_RESETN0_SETN1_IQ0"), "{problems:?}");
+    }
+
+    #[test]
+    fn forced_state_with_two_values_is_a_fault() {
+        let (spec, text) = asynchronous_text();
+        let mut read = liberty::read(&text).unwrap();
+        let group = read.cells[0]
+            .leakage
+            .iter_mut()
+            .find(|g| g.when == "!CLK & D & !RESETN & SETN & !IQN")
+            .unwrap();
+        group.value += 1.0;
+        let problems = decode(&read, &spec).problems;
+        assert!(problems.iter().any(|p| p.contains("gives state CLK0_D1_RESETN0_SETN1_IQ0 the values")), "{problems:?}");
+    }
+
+    #[test]
+    fn forced_state_twice_under_one_literal_fails() {
+        let (spec, text) = asynchronous_text();
+        let mut read = liberty::read(&text).unwrap();
+        let copy = read.cells[0]
+            .leakage
+            .iter()
+            .find(|g| g.when == "!CLK & D & !RESETN & SETN & !IQ")
+            .unwrap()
+            .clone();
+        read.cells[0].leakage.push(copy);
+        let text = message(decode_library(&read, &[&spec], &run()));
+        assert!(text.contains("both select state CLK0_D1_RESETN0_SETN1_IQ0"), "{text}");
     }
 
     #[test]

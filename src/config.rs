@@ -239,11 +239,44 @@ fn repeated<T: PartialEq>(items: &[T]) -> Option<&T> {
 }
 
 // CELL DESCRIPTIONS (cells.toml)
+
+/// Values of Liberty's clock_gating_integrated_cell for a latch-based or latch-free gate.
+pub const CLOCK_GATE_KINDS: [&str; 8] = [
+    "latch_posedge",
+    "latch_posedge_precontrol",
+    "latch_posedge_postcontrol",
+    "latch_negedge",
+    "latch_negedge_precontrol",
+    "latch_negedge_postcontrol",
+    "none_posedge",
+    "none_negedge",
+];
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum Direction {
     Input,
     Output,
+}
+
+/// A pin's part in an integrated clock gate, as clock_gate_clock_pin and its kin.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum ClockGate {
+    Clock,
+    Enable,
+    Test,
+    Out,
+}
+
+impl ClockGate {
+    pub fn attribute(self) -> &'static str {
+        match self {
+            ClockGate::Clock => "clock_gate_clock_pin",
+            ClockGate::Enable => "clock_gate_enable_pin",
+            ClockGate::Test => "clock_gate_test_pin",
+            ClockGate::Out => "clock_gate_out_pin",
+        }
+    }
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -255,6 +288,8 @@ pub struct PinSpec {
     pub clock: bool,
     #[serde(default)]
     pub function: Option<String>,
+    #[serde(default)]
+    pub clock_gate: Option<ClockGate>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -287,6 +322,8 @@ pub struct CellSpec {
     pub ff: Option<FlipFlop>,
     #[serde(default)]
     pub latch: Option<Latch>,
+    #[serde(default)]
+    pub clock_gating_integrated_cell: Option<String>,
     /// Netlist node to the value it holds in a settled state, over the pins and IQ.
     pub storage: BTreeMap<String, String>,
     #[serde(skip)]
@@ -333,6 +370,61 @@ impl CellSpec {
             found.push((format!("cell.{name}.storage.{node}"), value.as_str()));
         }
         found
+    }
+
+    /// A clock gate has its kind, a latch, one clock, enable and out pin and at most one test pin,
+    /// each of the right direction. Pins of other cells carry no clock-gate part.
+    fn check_clock_gate(&self) -> Result<()> {
+        let name = &self.name;
+        let parts: Vec<(&PinSpec, ClockGate)> = self
+            .pins
+            .iter()
+            .filter_map(|pin| pin.clock_gate.map(|part| (pin, part)))
+            .collect();
+        let Some(kind) = &self.clock_gating_integrated_cell else {
+            if let Some((pin, part)) = parts.first() {
+                bail!(
+                    "cell.{name} pin {} is clock_gate = \"{}\" but the cell has no clock_gating_integrated_cell",
+                    pin.name,
+                    part.attribute()
+                );
+            }
+            return Ok(());
+        };
+        if !CLOCK_GATE_KINDS.contains(&kind.as_str()) {
+            bail!(
+                "cell.{name}.clock_gating_integrated_cell = \"{kind}\" is not one of Liberty's {}",
+                CLOCK_GATE_KINDS.join(", ")
+            );
+        }
+        if kind.starts_with("latch_") && self.latch.is_none() {
+            bail!("cell.{name} is a {kind} clock gate and needs a latch group");
+        }
+        for (part, direction, least, most) in [
+            (ClockGate::Clock, Direction::Input, 1, 1),
+            (ClockGate::Enable, Direction::Input, 1, 1),
+            (ClockGate::Test, Direction::Input, 0, 1),
+            (ClockGate::Out, Direction::Output, 1, 1),
+        ] {
+            let pins: Vec<&PinSpec> = parts.iter().filter(|(_, p)| *p == part).map(|(pin, _)| *pin).collect();
+            if pins.len() < least || pins.len() > most {
+                bail!(
+                    "cell.{name} has {} pins with clock_gate = \"{}\"; a clock gate needs {}",
+                    pins.len(),
+                    format!("{part:?}").to_lowercase(),
+                    if least == most { format!("exactly {least}") } else { format!("at most {most}") }
+                );
+            }
+            if let Some(pin) = pins.iter().find(|pin| pin.direction != direction) {
+                bail!(
+                    "cell.{name} pin {} is the clock gate's {} but not an {}",
+                    pin.name,
+                    format!("{part:?}").to_lowercase(),
+                    if direction == Direction::Input { "input" } else { "output" }
+                );
+            }
+        }
+        Ok(())
     }
 
     /// Every expression parses and reads only the input pins, IQ and IQN, the values a state gives.
@@ -392,6 +484,7 @@ impl Cells {
                 }
             }
             spec.check_expressions()?;
+            spec.check_clock_gate()?;
         }
         Ok(Cells { cells })
     }
@@ -550,6 +643,55 @@ net32 = "IQ"
     fn storage_key_naming_a_pin_fails() {
         let text = cells_message(&DFF.replace("net32 = ", "QN = "));
         assert!(text.contains("cell.DFFHQNx2.storage.QN names a pin"), "{text}");
+    }
+
+    const GATE: &str = r#"
+[cell.ICGx1]
+clock_gating_integrated_cell = "latch_posedge_precontrol"
+pins = [
+  { name = "CLK", direction = "input", clock = true, clock_gate = "clock" },
+  { name = "ENA", direction = "input", clock_gate = "enable" },
+  { name = "SE", direction = "input", clock_gate = "test" },
+  { name = "GCLK", direction = "output", function = "CLK & IQ", clock_gate = "out" },
+]
+[cell.ICGx1.latch]
+enable = "!CLK"
+data_in = "ENA | SE"
+[cell.ICGx1.storage]
+"#;
+
+    #[test]
+    fn clock_gate_reads() {
+        let cells = Cells::parse(GATE).unwrap();
+        let spec = cells.get("ICGx1").unwrap();
+        assert_eq!(spec.clock_gating_integrated_cell.as_deref(), Some("latch_posedge_precontrol"));
+        assert_eq!(spec.pins[2].clock_gate, Some(ClockGate::Test));
+        // The test pin may be left out
+        assert!(Cells::parse(&GATE.replace(", clock_gate = \"test\"", "")).is_ok());
+    }
+
+    #[test]
+    fn broken_clock_gate_fails() {
+        for (from, to, part) in [
+            (", clock_gate = \"enable\"", "", "0 pins with clock_gate = \"enable\"; a clock gate needs exactly 1"),
+            (", clock_gate = \"test\"", ", clock_gate = \"clock\"", "2 pins with clock_gate = \"clock\""),
+            (", clock_gate = \"out\"", "", "0 pins with clock_gate = \"out\""),
+            ("latch_posedge_precontrol", "latch_sideways", "\"latch_sideways\" is not one of Liberty's"),
+            ("clock_gating_integrated_cell = \"latch_posedge_precontrol\"\n", "", "pin CLK is clock_gate = \"clock_gate_clock_pin\" but the cell has no clock_gating_integrated_cell"),
+        ] {
+            let text = GATE.replacen(from, to, 1);
+            assert_ne!(text, GATE, "{from}");
+            let message = cells_message(&text);
+            assert!(message.contains(part), "'{part}' missing from: {message}");
+        }
+        let text = GATE.replace("[cell.ICGx1.latch]\nenable = \"!CLK\"\ndata_in = \"ENA | SE\"\n", "[cell.ICGx1.ff]\nclocked_on = \"CLK\"\nnext_state = \"ENA\"\n");
+        assert!(cells_message(&text).contains("needs a latch group"));
+        assert!(cells_message(&GATE.replace("clock_gate = \"clock\"", "clock_gate = \"gate\"")).contains("gate"));
+        let swapped = GATE
+            .replace("clock_gate = \"clock\"", "clock_gate = \"swap\"")
+            .replace("clock_gate = \"out\"", "clock_gate = \"clock\"")
+            .replace("clock_gate = \"swap\"", "clock_gate = \"out\"");
+        assert!(cells_message(&swapped).contains("pin GCLK is the clock gate's clock but not an input"));
     }
 
     #[test]

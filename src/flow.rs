@@ -12,6 +12,7 @@ use crate::reference::{self, ReferenceCase};
 use crate::solver::{self, Devices, SolveCase, StateResult};
 use crate::states::{self, State};
 use crate::sweep;
+use crate::switch_level;
 use anyhow::{Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
@@ -221,6 +222,7 @@ pub fn solve_states(
 ) -> Result<Vec<StateResult>> {
     let state_list = states::enumerate(spec)?;
     let started = Instant::now();
+    switch_level::check_no_hidden_state(subckt, ports, spec).with_context(|| context.to_string())?;
     let timed = state_list
         .par_iter()
         .map(|state| {

@@ -27,6 +27,11 @@ impl State {
 
     /// Inputs in cells.toml order, then the stored state negated (!IQ for 0, !IQN for 1).
     pub fn when(&self) -> String {
+        self.when_as(self.iq)
+    }
+
+    // the pins of this state with the given stored literal
+    fn when_as(&self, iq: bool) -> String {
         let mut terms: Vec<String> = self
             .inputs
             .iter()
@@ -38,7 +43,7 @@ impl State {
                 }
             })
             .collect();
-        terms.push(if self.iq { "!IQN" } else { "!IQ" }.to_string());
+        terms.push(if iq { "!IQN" } else { "!IQ" }.to_string());
         terms.join(" & ")
     }
 
@@ -53,8 +58,17 @@ impl State {
 
 // SEQUENTIAL GROUP
 enum Storage {
-    FlipFlop { clocked_on: Expr, next_state: Expr },
-    Latch { enable: Expr, data_in: Expr },
+    FlipFlop {
+        clocked_on: Expr,
+        next_state: Expr,
+        clear: Option<Expr>,
+        preset: Option<Expr>,
+        both: Option<bool>, // IQ with clear and preset asserted together
+    },
+    Latch {
+        enable: Expr,
+        data_in: Expr,
+    },
 }
 
 fn parse(spec: &CellSpec, what: &str, text: &str) -> Result<Expr> {
@@ -66,19 +80,54 @@ fn eval(spec: &CellSpec, what: &str, expr: &Expr, values: &BTreeMap<String, bool
         .with_context(|| format!("{what} of cell {}", spec.name))
 }
 
+// clear_preset_var1 and var2 as the levels of IQ and IQN
+fn both_asserted(spec: &CellSpec, var1: Option<&str>, var2: Option<&str>) -> Result<Option<bool>> {
+    let level = |key: &str, value: &str| match value {
+        "L" => Ok(false),
+        "H" => Ok(true),
+        other => bail!(
+            "cell {} has {key} {other}; states are enumerated for L and H only, the levels that transistors settle to",
+            spec.name
+        ),
+    };
+    match (var1, var2) {
+        (None, None) => Ok(None),
+        (Some(var1), Some(var2)) => {
+            let (iq, iqn) = (level("clear_preset_var1", var1)?, level("clear_preset_var2", var2)?);
+            if iq == iqn {
+                bail!(
+                    "cell {} has clear_preset_var1 {var1} and clear_preset_var2 {var2}; IQN must be the complement of IQ, as QN and the storage nodes are read from IQ",
+                    spec.name
+                );
+            }
+            Ok(Some(iq))
+        }
+        _ => bail!(
+            "cell {} gives only one of clear_preset_var1 and clear_preset_var2; both asserted needs the two",
+            spec.name
+        ),
+    }
+}
+
 impl Storage {
     fn of(spec: &CellSpec) -> Result<Storage> {
         match (&spec.ff, &spec.latch) {
             (Some(ff), None) => {
-                if ff.clear.is_some() || ff.preset.is_some() {
+                let clear = ff.clear.as_ref().map(|text| parse(spec, "clear", text)).transpose()?;
+                let preset = ff.preset.as_ref().map(|text| parse(spec, "preset", text)).transpose()?;
+                let both = both_asserted(spec, ff.clear_preset_var1.as_deref(), ff.clear_preset_var2.as_deref())?;
+                if both.is_some() && (clear.is_none() || preset.is_none()) {
                     bail!(
-                        "cell {} has an ff with clear or preset; states of asynchronous controls are not enumerated",
+                        "cell {} gives clear_preset_var1 and var2 without both clear and preset",
                         spec.name
                     );
                 }
                 Ok(Storage::FlipFlop {
                     clocked_on: parse(spec, "clocked_on", &ff.clocked_on)?,
                     next_state: parse(spec, "next_state", &ff.next_state)?,
+                    clear,
+                    preset,
+                    both,
                 })
             }
             (None, Some(latch)) => Ok(Storage::Latch {
@@ -86,6 +135,30 @@ impl Storage {
                 data_in: parse(spec, "data_in", &latch.data_in)?,
             }),
             _ => bail!("cell {} needs exactly one of ff or latch", spec.name),
+        }
+    }
+
+    /// The IQ that clear or preset force on an input vector, or None where neither is asserted.
+    fn forced(&self, spec: &CellSpec, vector: &BTreeMap<String, bool>) -> Result<Option<bool>> {
+        let Storage::FlipFlop { clear, preset, both, .. } = self else {
+            return Ok(None);
+        };
+        let asserted = |what: &str, expr: &Option<Expr>| match expr {
+            Some(expr) => eval(spec, what, expr, vector),
+            None => Ok(false),
+        };
+        match (asserted("clear", clear)?, asserted("preset", preset)?) {
+            (false, false) => Ok(None),
+            (true, false) => Ok(Some(false)),
+            (false, true) => Ok(Some(true)),
+            (true, true) => match both {
+                Some(iq) => Ok(Some(*iq)),
+                None => bail!(
+                    "cell {} can have clear and preset asserted together ({}) but gives no clear_preset_var1 and var2",
+                    spec.name,
+                    describe(vector)
+                ),
+            },
         }
     }
 }
@@ -149,10 +222,13 @@ pub fn enumerate(spec: &CellSpec) -> Result<Vec<State>> {
     let mut states = Vec::new();
     for vector in input_vectors(&names) {
         match &storage {
-            Storage::FlipFlop { .. } => {
-                states.push(state_of(&names, &vector, false));
-                states.push(state_of(&names, &vector, true));
-            }
+            Storage::FlipFlop { .. } => match storage.forced(spec, &vector)? {
+                Some(iq) => states.push(state_of(&names, &vector, iq)),
+                None => {
+                    states.push(state_of(&names, &vector, false));
+                    states.push(state_of(&names, &vector, true));
+                }
+            },
             Storage::Latch { enable, data_in } => {
                 if eval(spec, "enable", enable, &vector)? {
                     states.push(state_of(
@@ -168,6 +244,23 @@ pub fn enumerate(spec: &CellSpec) -> Result<Vec<State>> {
         }
     }
     Ok(states)
+}
+
+/// Whether clear or preset force the state's IQ, so that no other IQ goes with its pins.
+pub fn is_forced(spec: &CellSpec, state: &State) -> Result<bool> {
+    let vector: BTreeMap<String, bool> = state.inputs.iter().cloned().collect();
+    Ok(Storage::of(spec)?.forced(spec, &vector)?.is_some())
+}
+
+/// The `when` strings the writer gives a state. A forced state is written under both !IQ and
+/// !IQN, because OpenSTA takes the duty of IQ from next_state and ignores clear and preset, and
+/// either literal must find the group.
+pub fn forms(spec: &CellSpec, state: &State) -> Result<Vec<String>> {
+    if is_forced(spec, state)? {
+        Ok(vec![state.when_as(false), state.when_as(true)])
+    } else {
+        Ok(vec![state.when()])
+    }
 }
 
 fn check_state(spec: &CellSpec, state: &State) -> Result<()> {
@@ -277,15 +370,35 @@ fn sequence_of(
         Storage::FlipFlop {
             clocked_on,
             next_state,
+            ..
         } => {
+            let free = |v: &BTreeMap<String, bool>| -> Result<bool> { Ok(storage.forced(spec, v)?.is_none()) };
+
+            // The other value is written first, so that the controls are seen to force this one
+            if storage.forced(spec, &target)?.is_some() {
+                let released = search(spec, state, &candidates, "clear and preset released", free)?;
+                let prior = State {
+                    inputs: state
+                        .inputs
+                        .iter()
+                        .map(|(name, _)| (name.clone(), released[name]))
+                        .collect(),
+                    iq: !iq,
+                };
+                let mut sequence = sequence_of(spec, storage, vectors, &prior)?;
+                sequence.push(target);
+                return Ok(sequence);
+            }
+
             let clock_pins = clocked_on.variables();
             let load = search(
                 spec,
                 state,
                 &candidates,
-                "clocked_on false and next_state = IQ",
+                "clocked_on false, clear and preset released and next_state = IQ",
                 |v| {
-                    Ok(!eval(spec, "clocked_on", clocked_on, v)?
+                    Ok(free(v)?
+                        && !eval(spec, "clocked_on", clocked_on, v)?
                         && eval(spec, "next_state", next_state, v)? == iq)
                 },
             )?;
@@ -299,6 +412,7 @@ fn sequence_of(
                         .iter()
                         .all(|(name, value)| clock_pins.contains(name) || load[name] == *value);
                     Ok(same_data
+                        && free(v)?
                         && eval(spec, "clocked_on", clocked_on, v)?
                         && eval(spec, "next_state", next_state, v)? == iq)
                 },
@@ -306,6 +420,14 @@ fn sequence_of(
             let mut release = edge.clone();
             for pin in &clock_pins {
                 release.insert(pin.clone(), target[pin]);
+            }
+            if !free(&release)? {
+                bail!(
+                    "releasing the clock of cell {} asserts clear or preset ({}), so state {} cannot be written",
+                    spec.name,
+                    describe(&release),
+                    state.label()
+                );
             }
             Ok(vec![load, edge, release, target])
         }
@@ -383,6 +505,8 @@ pub fn decode_when(spec: &CellSpec, when: &str) -> Result<State> {
         }
     }
 
+    // A forced state answers to either stored literal, its outputs to the forced IQ
+    let storage = Storage::of(spec)?;
     let mut selected = Vec::new();
     for state in enumerate(spec)? {
         let mut values = state.values();
@@ -390,7 +514,14 @@ pub fn decode_when(spec: &CellSpec, when: &str) -> Result<State> {
             let what = format!("function of output {name}");
             values.insert(name.clone(), eval(spec, &what, function, &state.values())?);
         }
-        if expr.eval(&values)? {
+        let vector: BTreeMap<String, bool> = state.inputs.iter().cloned().collect();
+        let mut matched = expr.eval(&values)?;
+        if !matched && storage.forced(spec, &vector)?.is_some() {
+            values.insert("IQ".to_string(), !state.iq);
+            values.insert("IQN".to_string(), state.iq);
+            matched = expr.eval(&values)?;
+        }
+        if matched {
             selected.push(state);
         }
     }
@@ -590,30 +721,133 @@ pub(crate) mod tests {
         );
     }
 
+    fn asynchronous() -> CellSpec {
+        described("DFFASRHQNx1")
+    }
+
+    fn async_state(clock: bool, data: bool, reset: bool, set: bool, iq: bool) -> State {
+        state(&[("CLK", clock), ("D", data), ("RESETN", reset), ("SETN", set)], iq)
+    }
+
     #[test]
-    fn asynchronous_controls_fail() {
-        let text = r#"
-[cell.DFFASRHQNx1]
-pins = [
-  { name = "CLK", direction = "input", clock = true },
-  { name = "D", direction = "input" },
-  { name = "RESETN", direction = "input" },
-  { name = "SETN", direction = "input" },
-  { name = "QN", direction = "output", function = "IQN" },
-]
-[cell.DFFASRHQNx1.ff]
-clocked_on = "CLK"
-next_state = "D"
-clear = "!RESETN"
-[cell.DFFASRHQNx1.storage]
-"#;
-        let message = error(enumerate(&spec_with(text, "DFFASRHQNx1")));
-        assert!(
-            message.contains("DFFASRHQNx1") && message.contains("clear or preset"),
-            "{message}"
+    fn asynchronous_flip_flop_states() {
+        let spec = asynchronous();
+        let states = enumerate(&spec).unwrap();
+        assert_eq!(states.len(), 20);
+
+        // Eight free states with both controls released, one forced state per other vector
+        let forced: Vec<&State> = states.iter().filter(|s| is_forced(&spec, s).unwrap()).collect();
+        assert_eq!(forced.len(), 12);
+        for s in &states {
+            let (reset, set) = (s.inputs[2].1, s.inputs[3].1);
+            match (reset, set) {
+                (true, true) => assert!(!is_forced(&spec, s).unwrap(), "{}", s.label()),
+                (false, true) => assert!(!s.iq, "{}", s.label()),
+                (true, false) => assert!(s.iq, "{}", s.label()),
+                (false, false) => assert!(s.iq, "{} follows clear_preset_var1 H", s.label()),
+            }
+        }
+        assert_eq!(states[0].label(), "CLK0_D0_RESETN0_SETN0_IQ1");
+        assert_eq!(states[3].label(), "CLK0_D0_RESETN1_SETN1_IQ0");
+    }
+
+    #[test]
+    fn forced_state_written_under_both_literals() {
+        let spec = asynchronous();
+        let s = async_state(false, true, false, true, false);
+        assert!(enumerate(&spec).unwrap().contains(&s));
+        let whens = forms(&spec, &s).unwrap();
+        assert_eq!(
+            whens,
+            ["!CLK & D & !RESETN & SETN & !IQ", "!CLK & D & !RESETN & SETN & !IQN"]
         );
-        let preset = text.replace("clear = \"!RESETN\"", "preset = \"!SETN\"");
-        assert!(enumerate(&spec_with(&preset, "DFFASRHQNx1")).is_err());
+        for when in &whens {
+            assert_eq!(decode_when(&spec, when).unwrap(), s, "{when}");
+        }
+        // QN follows the forced IQ, whichever literal names the group
+        assert_eq!(decode_when(&spec, "!CLK & D & !RESETN & SETN & QN").unwrap(), s);
+        assert!(error(decode_when(&spec, "!CLK & D & !RESETN & SETN & !QN")).contains("selects no state"));
+
+        // A free state keeps one form and its partner
+        let free = async_state(false, true, true, true, false);
+        assert_eq!(forms(&spec, &free).unwrap(), ["!CLK & D & RESETN & SETN & !IQ"]);
+        assert_ne!(
+            decode_when(&spec, "!CLK & D & RESETN & SETN & !IQN").unwrap(),
+            free
+        );
+    }
+
+    #[test]
+    fn forced_state_write_sequence() {
+        let spec = asynchronous();
+        let vector4 = |clock, data, reset, set| {
+            vector(&[("CLK", clock), ("D", data), ("RESETN", reset), ("SETN", set)])
+        };
+        // IQ = 1 written with both controls released, then clear asserted
+        let cleared = async_state(false, true, false, true, false);
+        assert_eq!(
+            write_sequence(&spec, &cleared).unwrap(),
+            vec![
+                vector4(false, true, true, true),
+                vector4(true, true, true, true),
+                vector4(false, true, true, true),
+                vector4(false, true, true, true),
+                vector4(false, true, false, true),
+            ]
+        );
+        // Both asserted from IQ = 0
+        let both = async_state(true, false, false, false, true);
+        let sequence = write_sequence(&spec, &both).unwrap();
+        assert_eq!(sequence.first(), Some(&vector4(false, false, true, true)));
+        assert_eq!(sequence.last(), Some(&vector4(true, false, false, false)));
+        // A free state is written with the controls released throughout
+        let free = async_state(true, false, true, true, true);
+        for step in write_sequence(&spec, &free).unwrap() {
+            assert!(step["RESETN"] && step["SETN"], "{}", describe(&step));
+        }
+    }
+
+    #[test]
+    fn asynchronous_levels() {
+        let spec = asynchronous();
+        let levels = expected_levels(&spec, &async_state(true, false, false, false, true)).unwrap();
+        assert_eq!(
+            levels,
+            vector(&[("QN", false), ("MH", true), ("MS", true), ("SH", true), ("SS", true)])
+        );
+        let levels = expected_levels(&spec, &async_state(false, true, false, true, false)).unwrap();
+        assert_eq!(
+            levels,
+            vector(&[("QN", true), ("MH", false), ("MS", true), ("SH", false), ("SS", true)])
+        );
+    }
+
+    fn with_variables(var1: Option<&str>, var2: Option<&str>) -> CellSpec {
+        let mut spec = asynchronous();
+        let ff = spec.ff.as_mut().unwrap();
+        ff.clear_preset_var1 = var1.map(String::from);
+        ff.clear_preset_var2 = var2.map(String::from);
+        spec
+    }
+
+    #[test]
+    fn both_asserted_needs_levels() {
+        assert!(error(enumerate(&with_variables(None, None))).contains("no clear_preset_var1"));
+        assert!(error(enumerate(&with_variables(Some("H"), None))).contains("only one of"));
+        assert!(error(enumerate(&with_variables(Some("X"), Some("L")))).contains("clear_preset_var1 X"));
+        assert!(error(enumerate(&with_variables(Some("H"), Some("N")))).contains("clear_preset_var2 N"));
+        assert!(error(enumerate(&with_variables(Some("H"), Some("H")))).contains("complement"));
+        let low = enumerate(&with_variables(Some("L"), Some("H"))).unwrap();
+        assert!(low.contains(&async_state(false, false, false, false, false)));
+
+        // Levels for both asserted without both controls
+        let mut spec = asynchronous();
+        spec.ff.as_mut().unwrap().preset = None;
+        assert!(error(enumerate(&spec)).contains("without both clear and preset"));
+        spec.ff.as_mut().unwrap().clear_preset_var1 = None;
+        spec.ff.as_mut().unwrap().clear_preset_var2 = None;
+        // Clear alone: eight cleared vectors and eight free ones
+        assert_eq!(enumerate(&spec).unwrap().len(), 8 + 16);
     }
 
     #[test]

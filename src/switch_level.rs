@@ -491,6 +491,54 @@ pub fn initial_guess(
     })
 }
 
+/// Stops on a hidden state: a node that a conducting path drives to a level that depends on which
+/// state was written before, with the pins and IQ the same. Such a state would need solving in
+/// each of its forms, and a cells.toml storage expression could not describe it.
+pub fn check_no_hidden_state(subckt: &Subckt, ports: &BTreeMap<String, String>, spec: &CellSpec) -> Result<()> {
+    let writer = Writer::new(spec)?;
+    let (network, mut warm) = prepare(subckt, ports, spec)?;
+    let mut settling = Settling::new(&network);
+    let context = || format!("hidden-state check of {}", subckt.name);
+    for written in writer.states() {
+        let sequence = writer.sequence(written).with_context(context)?;
+        apply(&network, &mut warm, &mut settling, ports, &sequence, written).with_context(context)?;
+    }
+
+    for state in writer.states() {
+        let own = writer.sequence(state).with_context(context)?;
+        let mut first: Option<(&State, Vec<Level>)> = None;
+        for prior in writer.states() {
+            let mut levels = warm.clone();
+            let mut settling = Settling::new(&network);
+            let sequence = writer.sequence(prior).with_context(context)?;
+            apply(&network, &mut levels, &mut settling, ports, &sequence, prior).with_context(context)?;
+            apply(&network, &mut levels, &mut settling, ports, &own, state).with_context(context)?;
+            let floating = network.floating(&levels);
+            match &first {
+                None => first = Some((prior, levels)),
+                Some((before, reference)) => {
+                    let differs = (0..levels.len()).find(|&node| {
+                        levels[node] != reference[node] && !floating.contains(&network.names[node])
+                    });
+                    if let Some(node) = differs {
+                        bail!(
+                            "state {} of {} is hidden: node {} is left at {:?} when {} was written before it and at {:?} after {}; hidden states are not solved in each form",
+                            state.label(),
+                            subckt.name,
+                            network.names[node],
+                            reference[node],
+                            before.label(),
+                            levels[node],
+                            prior.label()
+                        );
+                    }
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
 // rails driven, every other node at X
 fn prepare(
     subckt: &Subckt,
@@ -572,6 +620,7 @@ fn apply(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::config::Cells;
     use crate::netlist::Mosfet;
     use crate::states::tests::{described, dff, dff_netlist, dff_ports, dhl, error, identity, set, state, subckt, KIT_BLOCKS};
 
@@ -706,7 +755,7 @@ mod tests {
 
     /// Kit name, .cdl port order and pins of every cell of cells.toml.
     fn kit_cells() -> Vec<(CellSpec, Subckt, BTreeMap<String, String>)> {
-        ["DFFHQNx2", "DFFLQNx1", "DHLx1", "ICGx1", "SDFHx1"]
+        ["DFFHQNx2", "DFFLQNx1", "DHLx1", "ICGx1", "SDFHx1", "DFFASRHQNx1"]
             .iter()
             .map(|name| {
                 let spec = described(name);
@@ -729,6 +778,39 @@ mod tests {
                 }
             }
         }
+    }
+
+    #[test]
+    fn no_kit_cell_has_a_hidden_state() {
+        for (spec, netlist, ports) in kit_cells() {
+            check_no_hidden_state(&netlist, &ports, &spec).unwrap_or_else(|e| panic!("{e:#}"));
+        }
+    }
+
+    #[test]
+    fn hidden_state_is_found() {
+        // A master latch on MH written only while CLK is low, and read by no storage expression:
+        // described as a latch on CLK alone, the flip-flop's master is history in the CLK = 1 states
+        let spec = Cells::parse(
+            r#"
+[cell.DFFHQNx2]
+pins = [
+  { name = "CLK", direction = "input", clock = true },
+  { name = "D", direction = "input" },
+  { name = "QN", direction = "output", function = "IQN" },
+]
+[cell.DFFHQNx2.latch]
+enable = "CLK"
+data_in = "D"
+[cell.DFFHQNx2.storage]
+"#,
+        )
+        .unwrap()
+        .get("DFFHQNx2")
+        .unwrap()
+        .clone();
+        let message = error(check_no_hidden_state(&dff_netlist(), &dff_ports(), &spec));
+        assert!(message.contains("is hidden") && message.contains("DFFHQNx2_ASAP7_75t_R"), "{message}");
     }
 
     #[test]

@@ -128,7 +128,7 @@ fn write_cell(out: &mut String, cell: &CellModel, power_scale: f64, capacitance_
             .get(state)
             .ok_or_else(|| anyhow!("no result for state {}", state.label()))?;
         let watts = list.iter().sum::<f64>() / list.len() as f64;
-        values.push((state.when(), watts / power_scale));
+        values.push((states::forms(spec, state)?, watts / power_scale));
     }
     let mean = values.iter().map(|(_, v)| v).sum::<f64>() / values.len() as f64;
 
@@ -147,6 +147,9 @@ fn write_cell(out: &mut String, cell: &CellModel, power_scale: f64, capacitance_
     writeln!(out, "  cell ({}) {{", cell.full_name)?;
     writeln!(out, "    area : {};", format_number(cell.area))?;
     writeln!(out, "    cell_leakage_power : {};", format_number(mean))?;
+    if let Some(kind) = &spec.clock_gating_integrated_cell {
+        writeln!(out, "    clock_gating_integrated_cell : \"{kind}\";")?;
+    }
     writeln!(out, "    pg_pin (VDD) {{")?;
     writeln!(out, "      pg_type : primary_power;")?;
     writeln!(out, "      voltage_name : \"VDD\";")?;
@@ -155,12 +158,14 @@ fn write_cell(out: &mut String, cell: &CellModel, power_scale: f64, capacitance_
     writeln!(out, "      pg_type : primary_ground;")?;
     writeln!(out, "      voltage_name : \"VSS\";")?;
     writeln!(out, "    }}")?;
-    for (when, value) in &values {
-        writeln!(out, "    leakage_power () {{")?;
-        writeln!(out, "      when : \"{when}\";")?;
-        writeln!(out, "      value : {};", format_number(*value))?;
-        writeln!(out, "      related_pg_pin : VDD;")?;
-        writeln!(out, "    }}")?;
+    for (whens, value) in &values {
+        for when in whens {
+            writeln!(out, "    leakage_power () {{")?;
+            writeln!(out, "      when : \"{when}\";")?;
+            writeln!(out, "      value : {};", format_number(*value))?;
+            writeln!(out, "      related_pg_pin : VDD;")?;
+            writeln!(out, "    }}")?;
+        }
     }
 
     if let Some(ff) = &spec.ff {
@@ -195,6 +200,9 @@ fn write_cell(out: &mut String, cell: &CellModel, power_scale: f64, capacitance_
 
     for pin in &spec.pins {
         writeln!(out, "    pin ({}) {{", pin.name)?;
+        if let Some(part) = pin.clock_gate {
+            writeln!(out, "      {} : true;", part.attribute())?;
+        }
         match pin.direction {
             Direction::Input => {
                 writeln!(out, "      direction : input;")?;
@@ -423,14 +431,26 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "states::enumerate does not yet enumerate a flip-flop with asynchronous clear and preset"]
     fn clear_and_preset_group() {
         let cells = Cells::load(&project("tests/cases/liberty/cells.toml")).unwrap();
         let header = header();
-        let text = write(&library(&header, vec![made_up_model(cells.get("DFFASRHQNx1").unwrap())])).unwrap();
+        let spec = cells.get("DFFASRHQNx1").unwrap();
+        let text = write(&library(&header, vec![made_up_model(spec)])).unwrap();
         assert!(text.contains(
-            "      clear : \"!RESETN\";\n      preset : \"!SETN\";\n      clear_preset_var1 : L;\n      clear_preset_var2 : H;\n"
+            "      clear : \"!RESETN\";\n      preset : \"!SETN\";\n      clear_preset_var1 : H;\n      clear_preset_var2 : L;\n"
         ));
+
+        // 8 free states once, 12 forced states under both literals with one value
+        assert_eq!(text.matches("leakage_power ()").count(), 8 + 2 * 12);
+        let read = read(&text).unwrap();
+        let groups = &read.cells[0].leakage;
+        let cleared = groups.iter().filter(|g| g.when.starts_with("!CLK & D & !RESETN & SETN & ")).collect::<Vec<_>>();
+        assert_eq!(cleared.len(), 2);
+        assert_eq!((cleared[0].when.as_str(), cleared[1].when.as_str()), ("!CLK & D & !RESETN & SETN & !IQ", "!CLK & D & !RESETN & SETN & !IQN"));
+        assert_eq!(cleared[0].value, cleared[1].value);
+        // The mean is over the 20 states, each forced state counted once: 200 + 7 * 19 / 2 pW
+        assert_eq!(read.cells[0].cell_leakage_power, Some(266.5));
+
         let path = write_scratch(&text, "opensta_clear_preset.lib");
         let report = opensta(&path);
         assert!(opensta_clean(&report), "{report}");
@@ -566,6 +586,38 @@ mod tests {
     fn yosys_clean(text: &str) -> bool {
         let lower = text.to_lowercase();
         !lower.contains("warning:") && !lower.contains("error:")
+    }
+
+    #[test]
+    fn every_kind_read_by_opensta_and_yosys() {
+        let names = ["DFFHQNx2", "DFFLQNx1", "DHLx1", "ICGx1", "SDFHx1", "DFFASRHQNx1"];
+        let specs: Vec<CellSpec> = names.iter().map(|name| crate::states::tests::described(name)).collect();
+        let header = header();
+        let text = write(&library(&header, specs.iter().map(made_up_model).collect())).unwrap();
+
+        // Clock gate in Liberty's own attributes
+        let icg = &text[text.find("cell (ICGx1_ASAP7_75t_R)").unwrap()..text.find("cell (SDFHx1_ASAP7_75t_R)").unwrap()];
+        assert!(icg.contains("    clock_gating_integrated_cell : \"latch_posedge_precontrol\";\n"));
+        assert!(icg.contains("latch (IQ, IQN) {\n      enable : \"!CLK\";\n      data_in : \"ENA | SE\";\n    }"));
+        for (pin, attribute) in [
+            ("CLK", "clock_gate_clock_pin"),
+            ("ENA", "clock_gate_enable_pin"),
+            ("SE", "clock_gate_test_pin"),
+            ("GCLK", "clock_gate_out_pin"),
+        ] {
+            assert!(icg.contains(&format!("pin ({pin}) {{\n      {attribute} : true;\n")), "{pin}");
+        }
+        assert!(icg.contains("function : \"CLK & IQ\";"));
+        assert_eq!(text.matches("clock_gate_").count(), 4);
+        assert!(text.contains("cell (DFFLQNx1_ASAP7_75t_R)") && text.contains("clocked_on : \"!CLK\";"));
+        assert!(text.contains("next_state : \"(SE & SI) | (!SE & D)\";"));
+
+        let report = opensta(&write_scratch(&text, "opensta_every_kind.lib"));
+        assert!(opensta_clean(&report), "{report}");
+        assert!(report.contains("library otis_seq_R_tt_0p70v_25c cells 6"), "{report}");
+        let report = yosys(&write_scratch(&text, "yosys_every_kind.lib"));
+        assert!(yosys_clean(&report), "{report}");
+        assert!(report.contains("Imported 6 cell types"), "{report}");
     }
 
     #[test]

@@ -28,7 +28,7 @@ clocked_on = "CLK"
 next_state = "D"
 clear = "!RESETN"
 preset = "!SETN"
-clear_preset_var1 = "L"
-clear_preset_var2 = "H"
+clear_preset_var1 = "H"
+clear_preset_var2 = "L"
 
 [cell.DFFASRHQNx1.storage]
