@@ -6,8 +6,9 @@ gives the failing case, its severity, the fix taken (or the reason for none) and
 that now covers it. Rows P1 to P6 came from planning probes on this machine, F1 to F11 from the
 first review, R1 and R2 from a second review of the plan, C1 to C6 from a review of the landed
 first cell, run with edited libraries, caches and inputs, D1 to D5 from the review of the
-plan's second revision, and G1 from the measurements that set the lean grid. A part that is
-not built yet says so and stands on signoff/pending.
+plan's second revision, G1 from the measurements that set the lean grid, and H1 to H3 from
+working the five further cells through the design. A part that is not built yet says so and
+stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -236,3 +237,33 @@ not built yet says so and stands on signoff/pending.
        margin.
      - reports/surrogate_grid.md (reference against the 4.1 ms hold); tests/reference_ngspice.rs
        tests on the long hold, two of them ignored and listed in signoff/pending.
+   * - H1
+     - DFFLQNx1 at switch level, CLK falling with D = 1. The groups settled in node order, so the
+       slave saw clkn and clkb both high for one sweep, the transfer gate fought the slave's
+       feedback, and the X it left was held by the latch loop in every state.
+     - high
+     - The switch-level groups settle in gate order, each after the groups that drive its
+       gates, so a clock buffer settles before the latches it feeds.
+     - switch_level.rs tests clock_buffers_settle_before_latches and
+       every_kit_cell_guessed_in_every_state.
+   * - H2
+     - The plan names the master of DFFASRHQNx1 under an asserted control as a hidden state.
+       Worked through the netlist it is not one. While CLK is low the master is transparent,
+       and while CLK is high RESETN low pulls MH high through MM10 and MM11 and SETN low pulls
+       MS high through MM47.
+     - low
+     - No form is solved twice. Every run writes each state after every other state at switch
+       level and stops if a driven node depends on the state before, because a hidden state
+       would need each form solved and a storage expression could not describe it.
+     - switch_level.rs tests no_kit_cell_has_a_hidden_state and hidden_state_is_found; the
+       check runs in every solve.
+   * - H3
+     - A forced state of DFFASRHQNx1 written with one `when`, as free states are. With
+       RESETN = 0, SETN = 1, CLK = 0 and D = 1, OpenSTA takes IQ's duty from D and ignores
+       clear, so a group under !IQ alone is never selected (review row F2).
+     - medium
+     - A forced state is written under both !IQ and !IQN with one value, and both decode to it.
+       The written-Liberty check requires both groups and one value.
+     - states.rs test forced_state_written_under_both_literals; check.rs tests
+       forced_states_read_under_both_literals, forced_state_with_one_literal_is_a_fault and
+       forced_state_with_two_values_is_a_fault.

@@ -576,7 +576,8 @@ pub fn pair_resolution(first: f64, second: f64, vdd: f64) -> f64 {
 #[derive(Clone, Debug, PartialEq)]
 pub struct WrittenReport {
     pub library: String,
-    pub compared: usize,
+    pub compared: usize, // groups, a forced state's two among them
+    pub states: usize,
     /// The state with the largest error against its allowance.
     pub worst: StateError,
     /// Every state over its allowance, in library order.
@@ -621,10 +622,11 @@ impl WrittenReport {
     pub fn summary(&self) -> String {
         let worst = &self.worst;
         format!(
-            "written-liberty {} {}: {} states, worst {} {} ({}) written {:.4e} W against {:.4e} W, error {:.3}% of the reference, {:.3e} W of {:.3e} W allowed; {} over the bound; identity {} partner pairs judged, {} not judged, {} nearer the partner{}; {} library faults",
+            "written-liberty {} {}: {} groups of {} states, worst {} {} ({}) written {:.4e} W against {:.4e} W, error {:.3}% of the reference, {:.3e} W of {:.3e} W allowed; {} over the bound; identity {} partner pairs judged, {} not judged, {} nearer the partner{}; {} library faults",
             self.library,
             if self.pass() { "PASS" } else { "FAIL" },
             self.compared,
+            self.states,
             worst.cell,
             worst.state.label(),
             worst.when,
@@ -765,6 +767,12 @@ pub fn compare_written(
     Ok(WrittenReport {
         library: decoded.library.clone(),
         compared: decoded.states.len(),
+        states: decoded
+            .states
+            .iter()
+            .map(|entry| (&entry.cell, &entry.state))
+            .collect::<std::collections::BTreeSet<_>>()
+            .len(),
         worst,
         failures,
         judged,
@@ -780,6 +788,7 @@ pub fn compare_written(
 pub struct WrittenTotals {
     pub libraries: usize,
     pub failed: Vec<String>, // library names
+    pub groups: usize,
     pub states: usize,
     pub worst: Option<(String, StateError)>,
     pub judged: usize,
@@ -793,7 +802,8 @@ impl WrittenTotals {
         if !report.pass() {
             self.failed.push(report.library.clone());
         }
-        self.states += report.compared;
+        self.groups += report.compared;
+        self.states += report.states;
         self.judged += report.judged;
         self.not_judged += report.not_judged;
         if let Some(closest) = &report.closest {
@@ -953,12 +963,13 @@ pub fn section_status(
         let bound = &limits.written_liberty;
         let line = match &written.worst {
             Some((library, worst)) if written.pass() => format!(
-                "limits [{section}] PASS: worst error {:.3}% of the reference ({library} {} {}), bound {}% or {} pA; {} states in {} libraries; {} partner pairs judged, {} not judged{}",
+                "limits [{section}] PASS: worst error {:.3}% of the reference ({library} {} {}), bound {}% or {} pA; {} groups of {} states in {} libraries; {} partner pairs judged, {} not judged{}",
                 100.0 * worst.share(),
                 worst.cell,
                 worst.state.label(),
                 bound.worst_error_pct,
                 bound.floor_pa,
+                written.groups,
                 written.states,
                 written.libraries,
                 written.judged,
@@ -1492,7 +1503,7 @@ mod tests {
         let report = compare_read(&spec, &liberty::read(&text).unwrap(), &distinct(20));
         assert!(report.pass(), "{:?}", report.lines());
         assert_eq!(report.judged + report.not_judged, 4);
-        assert_eq!(report.compared, 32);
+        assert_eq!((report.compared, report.states), (32, 20));
     }
 
     #[test]

@@ -28,7 +28,26 @@ With these in place, two commands build and check the libraries.
 
 The first command sweeps the devices, solves the cells of otis.toml and writes one library per flavour, corner and temperature under build/lib/ (for example build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib). The first run on an empty build/ spends most of its time in the device sweeps, whose tables are kept for later runs. The second command runs the unit and ngspice tests, that flow, the flow again on one thread (the libraries must come out byte-identical), the project's own checks (`otis check`) and the sign-off, `signoff run signoff/otis.toml`.
 
-otis.toml names DFFHQNx2 in the R, L and SL flavours at the typical corner, 25 and 90 degC, so a run writes six libraries, otis_seq_R, otis_seq_L and otis_seq_SL at tt_0p70v_25c and tt_0p70v_90c. Each flavour takes its own models of the card (nmos_rvt and pmos_rvt for R, the _lvt models for L, the _slvt models for SL) and its own kit netlists (asap7sc7p5t_28_R, _L and _SL).
+otis.toml names the six cells below in the R, L and SL flavours at the typical corner, 25 and 90 degC, so a run writes six libraries, otis_seq_R, otis_seq_L and otis_seq_SL at tt_0p70v_25c and tt_0p70v_90c, with eighteen cells each. Each flavour takes its own models of the card (nmos_rvt and pmos_rvt for R, the _lvt models for L, the _slvt models for SL) and its own kit netlists (asap7sc7p5t_28_R, _L and _SL).
+
+## Cells
+
+| Cell | Liberty group | Pins | States |
+| --- | --- | --- | --- |
+| DFFHQNx2 | `ff`, clocked_on CLK, next_state D, QN = IQN | CLK D, QN | 8 |
+| DFFLQNx1 | `ff`, clocked_on !CLK, next_state D, QN = IQN | CLK D, QN | 8 |
+| DHLx1 | `latch`, enable CLK, data_in D, Q = IQ | CLK D, Q | 6 |
+| ICGx1 | clock_gating_integrated_cell latch_posedge_precontrol, `latch` with enable !CLK and data_in ENA \| SE, GCLK = CLK & IQ | CLK ENA SE, GCLK | 12 |
+| SDFHx1 | `ff`, clocked_on CLK, next_state (SE & SI) \| (!SE & D), QN = IQN | CLK D SE SI, QN | 32 |
+| DFFASRHQNx1 | `ff` with clear !RESETN, preset !SETN, clear_preset_var1 H and clear_preset_var2 L, QN = IQN | CLK D RESETN SETN, QN | 20 |
+
+The specification's ASYNC_DFFHx1 is not in the kit. Its flip-flop with asynchronous set and reset is DFFASRHQNx1, which is characterised and written under its own name. Pins are bound to netlist ports by name with case ignored, because the kit spells RESETn and SETn in the .cdl and RESETN and SETN in the .sp, and every deck instantiates a cell in its own netlist's port order (ICGx1 is CLK ENA GCLK SE in the .cdl and VSS VDD ENA SE CLK GCLK in the .sp).
+
+A state is a value of every input pin and of IQ. A flip-flop has both IQ values for each input vector, and a latch has one where it is transparent. Where clear or preset is asserted, IQ is forced and the vector has one state. DFFASRHQNx1 therefore has 8 free states and 12 forced ones. With RESETN and SETN both low, both slave NAND gates pull high, so SH is high and QN low, and the run reads this back in the solver and in ngspice on every both-asserted state. cells.toml says so with clear_preset_var1 H and clear_preset_var2 L.
+
+A forced state is written under both `!IQ` and `!IQN` of its pins, with one value. OpenSTA takes the duty of IQ from next_state and ignores clear and preset, so either literal must find the group. The written-Liberty check decodes both to the forced state and requires the two groups and their one value. cell_leakage_power is the mean over the states, each counted once.
+
+Each storage node of cells.toml is an expression over the pins and IQ, read from the netlist, and the switch-level evaluation that starts the solver must agree with it on every state or the run stops. Before solving, every state of a cell is also written after every other state at switch level, and the run stops if any driven node then depends on the state written before it (a hidden state, which the pins and IQ cannot name). No cell of this release has one. The master of DFFASRHQNx1, the candidate, is transparent while CLK is low and is set by the asserted control itself while CLK is high.
 
 Both `otis run` and `otis check` first check otis.toml and cells.toml against each other and against the kit's netlists, and stop on the first fault with the file, key and value it concerns. Every temperature must be a table temperature (-40, -10, 25, 55, 90 or 125 degC), and every cell of the run must be described in cells.toml and be a subcircuit of every flavour's .cdl and .sp whose ports bind to its pins.
 
@@ -103,9 +122,9 @@ Between table temperatures, every stored value is blended in its compressed form
 
 `otis check` reads each written library back, decodes every `when` to a state and compares its value with a direct ngspice run of that state on the same .cdl. The bound is in checks/limits.toml (worst error at most 5% or 1 pA of supply current, whichever is larger), and a miss fails.
 
-The supply, temperature and units are the run's: the temperature of the corner in otis.toml, and the units and nom_voltage of the kit's shipped SEQ header, which the writer uses too. Values are decoded in those units. The library's units, nom_voltage, nom_temperature, nom_process, voltage_map, operating_conditions group and default_operating_conditions must equal the run's, every leakage_power group must have related_pg_pin VDD, and cell_leakage_power must equal the mean of the groups within the print precision of six significant digits. A `when` must be exactly the writer's form for its state, the input pins in cells.toml order and the stored state last as !IQ or !IQN, because OpenSTA 3.1.0 reads a positive IQ or IQN literal wrongly.
+The supply, temperature and units are the run's: the temperature of the corner in otis.toml, and the units and nom_voltage of the kit's shipped SEQ header, which the writer uses too. Values are decoded in those units. The library's units, nom_voltage, nom_temperature, nom_process, voltage_map, operating_conditions group and default_operating_conditions must equal the run's, every leakage_power group must have related_pg_pin VDD, and cell_leakage_power must equal the mean over the states within the print precision of six significant digits. A `when` must be exactly the writer's form for its state, the input pins in cells.toml order and the stored state last as !IQ or !IQN, because OpenSTA 3.1.0 reads a positive IQ or IQN literal wrongly. A forced state must have both of its forms with one value.
 
-An IQ and IQN exchange can move a value by less than the 5% bound, so each value must also lie nearer its own state's reference than its IQ partner's (the state with the same pins and the other IQ). A pair is not judged, and is counted as such, when its two references differ by no more than the sum of their settling resolutions, each 0.5% of the reference plus 0.2 pA of supply current at the supply. Other states are not compared, because unrelated states of DFFHQNx2 R lie as close as 0.80% at TT and 25 °C.
+An IQ and IQN exchange can move a value by less than the 5% bound, so each value must also lie nearer its own state's reference than its IQ partner's (the state with the same pins and the other IQ). A forced state has no partner. A pair is not judged, and is counted as such, when its two references differ by no more than the sum of their settling resolutions, each 0.5% of the reference plus 0.2 pA of supply current at the supply. Other states are not compared, because unrelated states of DFFHQNx2 R lie as close as 0.80% at TT and 25 °C.
 
 The held-out check solves every state of every cell and flavour of the run on blended device tables at the points of checks/limits.toml (TT 40 and 70 °C, FF 0.77 V and 0 °C, SS 0.63 V and 100 °C) and compares the leakage power of each, from all sources as in the Liberty value, with a direct ngspice run, by the same error and bound as the written-Liberty check. The supply of each point is the nom_voltage of the kit's shipped header for that corner, and a point whose vdd in the limits differs from it fails. So does a point that is a table temperature, or one at which any device table file lies under build/tables/. `otis check` prints one line per point and writes every state to build/check/held_out.txt. The check sweeps the table temperatures its blends need, and its reference runs are cached like the written-Liberty check's.
 
