@@ -76,6 +76,63 @@ fn dffhqnx2_state_agrees_with_the_solver() {
     assert_eq!(again, reference);
 }
 
+// With RESETN and SETN both low both slave NAND gates of DFFASRHQNx1 pull high, so QN is low and
+// SH and SS are high, as clear_preset_var1 H and clear_preset_var2 L say. The reference reads
+// every output and storage node back, and so does the solver on swept tables.
+#[test]
+fn both_asserted_reads_back_in_ngspice_and_the_solver() {
+    let cell = common::cell_state("DFFASRHQNx1", Process::TT, "CLK0_D1_RESETN0_SETN0_IQ1");
+    let levels = otis::states::expected_levels(&cell.spec, &cell.state).unwrap();
+    let expected: Vec<(&str, bool)> = vec![("MH", false), ("MS", true), ("QN", false), ("SH", true), ("SS", true)];
+    assert_eq!(levels.iter().map(|(n, l)| (n.as_str(), *l)).collect::<Vec<_>>(), expected);
+
+    let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("reference-both-asserted");
+    let _ = std::fs::remove_dir_all(&build);
+    let reference = reference::run_reference(&cell.reference_case(TEMPERATURE), &build).unwrap();
+    assert!(reference.supply_current > 0.0, "{reference:?}");
+
+    let tables = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("solver-ngspice");
+    let nmos = sweep::ensure_table(&cell.kit, Polarity::N, TEMPERATURE, cell.vdd, &tables).unwrap();
+    let pmos = sweep::ensure_table(&cell.kit, Polarity::P, TEMPERATURE, cell.vdd, &tables).unwrap();
+    let devices = Devices::of(Flavour::R, &nmos, &pmos);
+    let solved = solver::solve(&SolveCase {
+        subckt: &cell.subckt,
+        ports: &cell.ports,
+        spec: &cell.spec,
+        state: &cell.state,
+        devices: &devices,
+        vdd: cell.vdd,
+        context: "DFFASRHQNx1_ASAP7_75t_R (R, TT, 25 degC)".into(),
+    })
+    .unwrap();
+    let volts = |node: &str| solved.voltages[node];
+    println!(
+        "both asserted: QN {:.4} V, SH {:.4} V, SS {:.4} V; supply {:.2} pA solver, {:.2} pA ngspice",
+        volts("QN"),
+        volts("SH"),
+        volts("SS"),
+        solved.supply_current * 1e12,
+        reference.supply_current * 1e12
+    );
+    assert!(volts("QN") < 0.01 && volts("SH") > cell.vdd - 0.01 && volts("SS") > cell.vdd - 0.01);
+
+    // Described the other way (clear wins), the read-back fails in ngspice
+    let mut clear_wins = cell.spec.clone();
+    let ff = clear_wins.ff.as_mut().unwrap();
+    ff.clear_preset_var1 = Some("L".into());
+    ff.clear_preset_var2 = Some("H".into());
+    let state = otis::states::enumerate(&clear_wins)
+        .unwrap()
+        .into_iter()
+        .find(|s| s.label() == "CLK0_D1_RESETN0_SETN0_IQ0")
+        .unwrap();
+    let mut case = cell.reference_case(TEMPERATURE);
+    case.spec = &clear_wins;
+    case.state = &state;
+    let message = format!("{:#}", reference::run_reference(&case, &build).unwrap_err());
+    assert!(message.contains("QN ends at 0.0000 V where the state needs 0.7 V"), "{message}");
+}
+
 const RC_DECK: &str = "session test\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 20n\n.end\n";
 
 fn session_folder(name: &str) -> PathBuf {

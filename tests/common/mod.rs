@@ -22,10 +22,15 @@ pub fn dff_state(label: &str) -> DffState {
 }
 
 pub fn dff_state_at(process: Process, label: &str) -> DffState {
+    cell_state("DFFHQNx2", process, label)
+}
+
+// any cell of cells.toml, R flavour
+pub fn cell_state(cell: &str, process: Process, label: &str) -> DffState {
     let kit = Kit::locate("asap7", Flavour::R, process).unwrap();
     let vdd = kit.header.nom_voltage;
-    let spec = Cells::load(Path::new("cells.toml")).unwrap().get("DFFHQNx2").unwrap().clone();
-    let subckt = Library::parse_file(&kit.cdl).unwrap().get("DFFHQNx2_ASAP7_75t_R").unwrap().clone();
+    let spec = Cells::load(Path::new("cells.toml")).unwrap().get(cell).unwrap().clone();
+    let subckt = Library::parse_file(&kit.cdl).unwrap().get(&spec.full_name(Flavour::R)).unwrap().clone();
     let ports = flow::bind(&spec, &subckt).unwrap();
     let state = states::enumerate(&spec)
         .unwrap()
