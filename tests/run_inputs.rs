@@ -157,7 +157,7 @@ fn undescribed_cell_refused() {
         "nocell.toml",
         "cells holds NOCELLx1",
         "not described in cells.toml",
-        "described are DFFHQNx2",
+        "described are DFFASRHQNx1, DFFHQNx2, DFFLQNx1, DHLx1, ICGx1, SDFHx1",
     ];
     refused("nocell", &case("nocell"), "cells.toml", &parts);
 }
@@ -184,7 +184,7 @@ fn garbled_storage_refused() {
         "does not parse",
         "CLK, D, IQ, IQN",
     ];
-    refused("garbled", "otis.toml", &case("cells_garbled"), &parts);
+    refused("garbled", &case("dffhqnx2"), &case("cells_garbled"), &parts);
 }
 
 #[test]
@@ -193,7 +193,7 @@ fn pin_without_port_refused() {
         "cells_wrong_pin.toml: pins of cell.DFFHQNx2",
         "pin Q of cell DFFHQNx2_ASAP7_75t_R is not a port",
     ];
-    refused("wrong_pin", "otis.toml", &case("cells_wrong_pin"), &parts);
+    refused("wrong_pin", &case("dffhqnx2"), &case("cells_wrong_pin"), &parts);
 }
 
 #[test]
@@ -204,7 +204,7 @@ fn storage_node_outside_the_netlist_refused() {
     ];
     refused(
         "missing_node",
-        "otis.toml",
+        &case("dffhqnx2"),
         &case("cells_missing_node"),
         &parts,
     );
@@ -225,7 +225,7 @@ fn project_inputs_pass_in_every_flavour_and_corner() {
 
     let every = RunConfig {
         flavours: vec![Flavour::R, Flavour::L, Flavour::SL],
-        cells: vec!["DFFHQNx2".into()],
+        cells: cells.cells.keys().cloned().collect(),
         corners: [Process::TT, Process::FF, Process::SS]
             .into_iter()
             .map(|process| Corner {
