@@ -201,7 +201,7 @@ impl Clock {
 }
 
 // RUSAGE_CHILDREN counts children once they are waited for, which every ngspice run is
-fn rusage_seconds(who: libc::c_int) -> Result<f64> {
+pub fn rusage_seconds(who: libc::c_int) -> Result<f64> {
     let mut usage = std::mem::MaybeUninit::<libc::rusage>::zeroed();
     // SAFETY: getrusage writes a whole rusage into the buffer, which is zeroed and large enough
     let status = unsafe { libc::getrusage(who, usage.as_mut_ptr()) };

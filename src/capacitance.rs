@@ -5,10 +5,11 @@ use crate::deck::{
     check_level, guards, instance, measure, pin_node, port_nodes, pwl, seconds, sequence_levels, EDGE, TIME_STEP,
 };
 use crate::kit::Kit;
-use crate::netlist::Library;
+use crate::netlist::{Element, Library, Subckt};
 use crate::spice::{fill_template, measures, ngspice_version, run_deck};
-use crate::states::{enumerate, expected_levels, write_sequence};
-use anyhow::{ensure, Context, Result};
+use crate::states::{enumerate, expected_levels, write_sequence, State};
+use crate::switch_level::{edge_levels, NodeLevel};
+use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -25,10 +26,15 @@ const MAX_STEP: f64 = 10e-12;
 // where the longer window reads 0.47 fF (a 400 ps window reads the same).
 const CHARGE_WINDOW: f64 = 120e-12; // from the start of the ramp
 
-/// One input on the kit's extracted .sp, measured as charge over swing.
+// below the kit's shortest wire, 31 mohm
+const SHORT_BELOW: f64 = 1e-3; // ohm
+
+/// One input on the kit's extracted .sp, measured as charge over swing. The .cdl gives the
+/// switch-level classes of its edges.
 pub struct CapacitanceCase<'a> {
     pub kit: &'a Kit,
     pub library: &'a Library,
+    pub schematic: &'a Library,
     pub cell: &'a str,
     pub spec: &'a CellSpec,
     pub pin: &'a str,
@@ -36,10 +42,11 @@ pub struct CapacitanceCase<'a> {
     pub vdd: f64,
 }
 
-// a state written before one edge of the measured pin
+// a state written before one edge of the measured pin, for every member of its class
 #[derive(Clone, Debug)]
 pub struct Segment {
     pub state: String,
+    pub members: Vec<String>, // the state first
     pub sequence: Vec<BTreeMap<String, bool>>,
     pub outputs: BTreeMap<String, bool>, // level each output needs, true for VDD
 }
@@ -64,6 +71,7 @@ pub struct CapacitancePlan {
 #[serde(deny_unknown_fields)]
 pub struct EdgeCapacitance {
     pub state: String,
+    pub members: Vec<String>,
     pub rising: bool,
     pub farads: f64,
 }
@@ -225,6 +233,7 @@ pub fn read_capacitance(plan: &CapacitancePlan, output: &str) -> Result<Vec<Edge
         );
         edges.push(EdgeCapacitance {
             state: segment.state.clone(),
+            members: segment.members.clone(),
             rising,
             farads,
         });
@@ -264,36 +273,122 @@ pub fn pin_capacitance(case: &CapacitanceCase, build: &Path) -> Result<f64> {
 }
 
 fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
-    let subckt = case.library.get(case.cell)?;
+    let classes = case_classes(case)?;
+    let plan = capacitance_plan(case, &classes)?;
+    let deck = capacitance_deck(&plan)?;
+    let key = cache_key(case, &plan, &deck)?;
+    let members: Vec<Vec<String>> = plan.segments.iter().map(|segment| segment.members.clone()).collect();
+    let edges = through_run_cache(
+        &build.join("capacitance"),
+        &key.stem(),
+        |path| read_cache(path, &key, &members),
+        |run_folder| simulate_capacitance(&plan, run_folder),
+        |path, edges| write_cache(path, &key, edges),
+    )?;
+
+    // Every member of a class is written with the capacitance measured on its first state.
+    Ok(largest(&edges)?.farads)
+}
+
+// EDGE CLASSES
+
+/// The states of the cell in classes whose edges of the pin the switch level cannot tell
+/// apart, each class and the classes in enumeration order. Two states share a class when the
+/// pin moves the same way and every drain and source of a transistor it gates has the same
+/// level before the edge and after it, and floats in both or in neither. A state with such a
+/// node at X is a class of its own.
+pub fn edge_classes(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+    pin: &str,
+) -> Result<Vec<Vec<State>>> {
+    let channel = gated_channel(subckt, ports, spec, pin)?;
+
+    type Key = (bool, Vec<Option<NodeLevel>>);
+    let mut keyed: Vec<(Key, Vec<State>)> = Vec::new();
+    for state in enumerate(spec)? {
+        let levels = edge_levels(subckt, ports, spec, &state, pin)?;
+        let high = state
+            .inputs
+            .iter()
+            .find(|(name, _)| name == pin)
+            .map(|(_, high)| *high)
+            .with_context(|| format!("state {} gives no level for pin {pin}", state.label()))?;
+        let mut around = Vec::new();
+        for node in &channel {
+            around.push(levels.before[node]);
+            around.push(levels.after[node]);
+        }
+        let known = around.iter().all(Option::is_some);
+        let key = (high, around);
+        match keyed.iter_mut().find(|(other, _)| known && other == &key) {
+            Some((_, members)) => members.push(state),
+            None => keyed.push((key, vec![state])),
+        }
+    }
+    Ok(keyed.into_iter().map(|(_, members)| members).collect())
+}
+
+// drains and sources of the transistors the pin gates
+fn gated_channel(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+    pin: &str,
+) -> Result<Vec<String>> {
+    if !spec.inputs().any(|input| input.name == pin) {
+        bail!("pin {pin} is not an input of cell {}", spec.name);
+    }
+    let gate = subckt.bound_port(ports, pin)?;
+    let mut channel = std::collections::BTreeSet::new();
+    for element in &subckt.elements {
+        if let Element::Mosfet(mosfet) = element {
+            if &mosfet.gate == gate {
+                channel.insert(mosfet.drain.clone());
+                channel.insert(mosfet.source.clone());
+            }
+        }
+    }
+    ensure!(
+        !channel.is_empty(),
+        "no transistor of {} in {} has pin {pin} at its gate",
+        subckt.name,
+        subckt.file.display()
+    );
+    Ok(channel.into_iter().collect())
+}
+
+/// The classes of the case's pin on the .cdl.
+pub fn case_classes(case: &CapacitanceCase) -> Result<Vec<Vec<State>>> {
+    let subckt = case.schematic.get(case.cell)?;
+    let ports = subckt.bind_pins(&pins(case))?;
+    edge_classes(subckt, &ports, case.spec, case.pin)
+}
+
+/// Every state a class of its own, the deck before the classes.
+pub fn single_states(case: &CapacitanceCase) -> Result<Vec<Vec<State>>> {
+    Ok(enumerate(case.spec)?.into_iter().map(|state| vec![state]).collect())
+}
+
+fn pins<'a>(case: &'a CapacitanceCase) -> Vec<&'a str> {
     let mut pins: Vec<&str> = case.spec.pins.iter().map(|pin| pin.name.as_str()).collect();
     pins.extend(["VDD", "VSS"]);
-    let ports = subckt.bind_pins(&pins)?;
+    pins
+}
+
+/// The deck of one pin, one segment for each class.
+pub fn capacitance_plan(case: &CapacitanceCase, classes: &[Vec<State>]) -> Result<CapacitancePlan> {
+    let subckt = case.library.get(case.cell)?;
+    let ports = subckt.bind_pins(&pins(case))?;
     let netlist: Vec<String> = case
         .library
         .closure(case.cell)?
         .iter()
-        .map(|part| part.to_ngspice(None))
+        .map(|part| part.to_ngspice_shorted(SHORT_BELOW))
         .collect();
     let outputs: Vec<String> = case.spec.outputs().map(|pin| pin.name.clone()).collect();
-
-    let mut segments = Vec::new();
-    for state in enumerate(case.spec)? {
-        let levels = expected_levels(case.spec, &state)?;
-        let mut needed = BTreeMap::new();
-        for pin in &outputs {
-            let level = levels
-                .get(pin)
-                .with_context(|| format!("no level for output {pin} in state {}", state.label()))?;
-            needed.insert(pin.clone(), *level);
-        }
-        segments.push(Segment {
-            state: state.label(),
-            sequence: write_sequence(case.spec, &state)?,
-            outputs: needed,
-        });
-    }
-
-    let plan = CapacitancePlan {
+    Ok(CapacitancePlan {
         title: format!(
             "{} pin {} {} {} C",
             case.cell, case.pin, case.kit.process, case.temperature
@@ -308,11 +403,37 @@ fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
         inputs: case.spec.inputs().map(|pin| pin.name.clone()).collect(),
         outputs,
         pin: case.pin.to_string(),
-        segments,
-    };
-    let deck = capacitance_deck(&plan)?;
-    let key = CacheKey {
-        cell: subckt.name.clone(),
+        segments: segments(case.spec, classes)?,
+    })
+}
+
+/// One segment for each class, written to its first state.
+pub fn segments(spec: &CellSpec, classes: &[Vec<State>]) -> Result<Vec<Segment>> {
+    ensure!(!classes.is_empty(), "no class of states to measure in");
+    let mut segments = Vec::new();
+    for class in classes {
+        let state = class.first().context("a class of states is empty")?;
+        let levels = expected_levels(spec, state)?;
+        let mut needed = BTreeMap::new();
+        for pin in spec.outputs() {
+            let level = levels
+                .get(&pin.name)
+                .with_context(|| format!("no level for output {} in state {}", pin.name, state.label()))?;
+            needed.insert(pin.name.clone(), *level);
+        }
+        segments.push(Segment {
+            state: state.label(),
+            members: class.iter().map(State::label).collect(),
+            sequence: write_sequence(spec, state)?,
+            outputs: needed,
+        });
+    }
+    Ok(segments)
+}
+
+pub fn cache_key(case: &CapacitanceCase, plan: &CapacitancePlan, deck: &str) -> Result<CacheKey> {
+    Ok(CacheKey {
+        cell: plan.cell.clone(),
         pin: case.pin.to_string(),
         flavour: case.kit.flavour.name().to_string(),
         corner: case.kit.process.name().to_string(),
@@ -323,22 +444,14 @@ fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
         osdi_sha256: sha256_file(&case.kit.osdi)?,
         deck_sha256: sha256(deck.as_bytes()),
         ngspice: ngspice_version()?,
-    };
-    let states: Vec<String> = plan.segments.iter().map(|segment| segment.state.clone()).collect();
-    let edges = through_run_cache(
-        &build.join("capacitance"),
-        &key.stem(),
-        |path| read_cache(path, &key, &states),
-        |run_folder| simulate_capacitance(&plan, run_folder),
-        |path, edges| write_cache(path, &key, edges),
-    )?;
-    Ok(largest(&edges)?.farads)
+    })
 }
 
 // RESULT CACHE
 
 /// Everything a cached pin capacitance depends on. The deck's checksum covers the converted
-/// netlist, write sequences, edges and measure windows.
+/// netlist, write sequences, edges and measure windows, and the entry's class members are
+/// checked on reading.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CacheKey {
@@ -377,13 +490,18 @@ struct CacheFile {
 
 /// The cached edges when the file is sealed, parses and records exactly `key`. A file made from
 /// other inputs is a miss, and one whose content fails its checksum or its checks is rejected.
-pub fn read_cache(path: &Path, key: &CacheKey, states: &[String]) -> Result<Cached<Vec<EdgeCapacitance>>> {
+pub fn read_cache(path: &Path, key: &CacheKey, classes: &[Vec<String>]) -> Result<Cached<Vec<EdgeCapacitance>>> {
     read_sealed_toml(path, |file: CacheFile| {
         if &file.key != key {
             return Ok(None);
         }
-        if !file.edge.iter().map(|edge| &edge.state).eq(states) {
+        if !file.edge.iter().map(|edge| edge.members.first()).eq(classes.iter().map(|class| class.first()))
+            || file.edge.iter().any(|edge| edge.members.first() != Some(&edge.state))
+        {
             return Err("holds edges of other states than the deck's".to_string());
+        }
+        if !file.edge.iter().map(|edge| &edge.members).eq(classes) {
+            return Err("holds other class members than the plan's".to_string());
         }
         if !file
             .edge
@@ -409,6 +527,7 @@ mod tests {
     use super::*;
     use crate::checksum::seal;
     use crate::checksum::testing::{assert_every_change_misses, assert_set_aside_and_rerun, scratch};
+    use crate::states::tests::{dff, dff_netlist, dff_ports, state};
 
     fn vector(clk: bool, d: bool) -> BTreeMap<String, bool> {
         BTreeMap::from([("CLK".to_string(), clk), ("D".to_string(), d)])
@@ -417,6 +536,7 @@ mod tests {
     fn edge(state: &str, farads: f64) -> EdgeCapacitance {
         EdgeCapacitance {
             state: state.into(),
+            members: vec![state.into()],
             rising: true,
             farads,
         }
@@ -432,9 +552,105 @@ mod tests {
         assert!(largest(&[small, edge("CLK1_D0_IQ0", f64::NAN)]).is_err());
     }
 
+    // EDGE CLASSES
+
+    fn dff_classes(pin: &str) -> Vec<Vec<String>> {
+        edge_classes(&dff_netlist(), &dff_ports(), &dff(), pin)
+            .unwrap()
+            .iter()
+            .map(|class| class.iter().map(State::label).collect())
+            .collect()
+    }
+
+    fn labels(names: &[&str]) -> Vec<String> {
+        names.iter().map(|name| name.to_string()).collect()
+    }
+
+    // CLK gates only the inverter to clkn, which follows it in every state.
+    #[test]
+    fn dff_clock_classes_by_edge() {
+        assert_eq!(
+            dff_classes("CLK"),
+            [
+                labels(&["CLK0_D0_IQ0", "CLK0_D0_IQ1", "CLK0_D1_IQ0", "CLK0_D1_IQ1"]),
+                labels(&["CLK1_D0_IQ0", "CLK1_D0_IQ1", "CLK1_D1_IQ0", "CLK1_D1_IQ1"]),
+            ]
+        );
+    }
+
+    // D gates MM5 (pd1 to VSS) and MM3 (pu1 to VDD). With CLK low both join net15 through MM4
+    // and MM1, which follows D whatever IQ is, so IQ0 and IQ1 merge. With CLK high the node the
+    // off transistor leaves floating keeps the level of the write's load phase, D = IQ: pd1
+    // floats high in CLK1_D0_IQ0 and low in CLK1_D0_IQ1, so they split. After D rises pu1
+    // floats high in both.
+    #[test]
+    fn dff_data_classes_merge_and_split() {
+        let classes = dff_classes("D");
+        assert!(classes.contains(&labels(&["CLK0_D0_IQ0", "CLK0_D0_IQ1"])), "{classes:?}");
+        assert!(classes.contains(&labels(&["CLK0_D1_IQ0", "CLK0_D1_IQ1"])), "{classes:?}");
+        for split in ["CLK1_D0_IQ0", "CLK1_D0_IQ1", "CLK1_D1_IQ0", "CLK1_D1_IQ1"] {
+            assert!(classes.contains(&labels(&[split])), "{split} {classes:?}");
+        }
+        assert_eq!(classes.len(), 6);
+
+        let (netlist, ports, spec) = (dff_netlist(), dff_ports(), dff());
+        let pd1 = |iq: bool| {
+            let s = state(&[("CLK", true), ("D", false)], iq);
+            let levels = edge_levels(&netlist, &ports, &spec, &s, "D").unwrap();
+            (levels.before["pd1"], levels.after["pd1"], levels.before["pu1"], levels.after["pu1"])
+        };
+        let level = |high, floating| Some(NodeLevel { high, floating });
+        assert_eq!(
+            pd1(false),
+            (level(true, true), level(false, false), level(true, false), level(true, true))
+        );
+        assert_eq!(
+            pd1(true),
+            (level(false, true), level(false, false), level(true, false), level(true, true))
+        );
+    }
+
+    #[test]
+    fn classes_of_a_pin_not_in_the_cell_fail() {
+        let message = format!("{:#}", edge_classes(&dff_netlist(), &dff_ports(), &dff(), "SE").unwrap_err());
+        assert!(message.contains("pin SE is not an input of cell DFFHQNx2"), "{message}");
+        let message = format!("{:#}", edge_classes(&dff_netlist(), &dff_ports(), &dff(), "QN").unwrap_err());
+        assert!(message.contains("pin QN is not an input"), "{message}");
+    }
+
+    #[test]
+    fn reduced_plan_writes_one_segment_per_class() {
+        let spec = dff();
+        let classes = edge_classes(&dff_netlist(), &dff_ports(), &spec, "D").unwrap();
+        let reduced = segments(&spec, &classes).unwrap();
+        assert_eq!(reduced.len(), classes.len());
+        for (segment, class) in reduced.iter().zip(&classes) {
+            assert_eq!(segment.state, class[0].label());
+            assert_eq!(segment.members, class.iter().map(State::label).collect::<Vec<_>>());
+            assert_eq!(segment.sequence, write_sequence(&spec, &class[0]).unwrap());
+        }
+
+        let mut plan = capacitance_plan();
+        plan.pin = "D".into();
+        plan.segments = reduced;
+        let deck = capacitance_deck(&plan).unwrap();
+        assert_eq!(deck.matches("meas tran charge").count(), 6);
+        assert!(deck.contains("meas tran charge5 ") && !deck.contains("charge6"));
+    }
+
+    #[test]
+    fn empty_classes_fail() {
+        let spec = dff();
+        assert!(format!("{}", segments(&spec, &[]).unwrap_err()).contains("no class of states"));
+        let first = enumerate(&spec).unwrap()[0].clone();
+        let message = format!("{}", segments(&spec, &[vec![first], Vec::new()]).unwrap_err());
+        assert!(message.contains("a class of states is empty"), "{message}");
+    }
+
     fn capacitance_plan() -> CapacitancePlan {
         let segment = |state: &str, clk: bool, iq: bool| Segment {
             state: state.into(),
+            members: vec![state.into()],
             sequence: vec![
                 vector(false, iq),
                 vector(true, iq),
@@ -517,23 +733,28 @@ mod tests {
         vec![
             EdgeCapacitance {
                 state: "CLK0_D1_IQ1".into(),
+                members: vec!["CLK0_D1_IQ1".into(), "CLK0_D1_IQ0".into()],
                 rising: true,
                 farads: 3.2831e-16 / 0.7,
             },
             EdgeCapacitance {
                 state: "CLK1_D1_IQ0".into(),
+                members: vec!["CLK1_D1_IQ0".into()],
                 rising: false,
                 farads: 3.27769e-16 / 0.7,
             },
         ]
     }
 
-    fn states() -> Vec<String> {
-        vec!["CLK0_D1_IQ1".into(), "CLK1_D1_IQ0".into()]
+    fn classes() -> Vec<Vec<String>> {
+        vec![
+            vec!["CLK0_D1_IQ1".into(), "CLK0_D1_IQ0".into()],
+            vec!["CLK1_D1_IQ0".into()],
+        ]
     }
 
     fn rejection(path: &Path) -> String {
-        match read_cache(path, &key(), &states()).unwrap() {
+        match read_cache(path, &key(), &classes()).unwrap() {
             Cached::Rejected(reason) => reason,
             other => panic!("{} was not rejected: {other:?}", path.display()),
         }
@@ -542,9 +763,9 @@ mod tests {
     #[test]
     fn cache_round_trip() {
         let path = scratch("capacitance", "round").join("entry.toml");
-        assert_eq!(read_cache(&path, &key(), &states()).unwrap(), Cached::Miss);
+        assert_eq!(read_cache(&path, &key(), &classes()).unwrap(), Cached::Miss);
         write_cache(&path, &key(), &edges()).unwrap();
-        let Cached::Hit(read) = read_cache(&path, &key(), &states()).unwrap() else {
+        let Cached::Hit(read) = read_cache(&path, &key(), &classes()).unwrap() else {
             panic!("no hit");
         };
         assert_eq!(read, edges());
@@ -572,7 +793,7 @@ mod tests {
             |key| key.deck_sha256 = "d5".into(),
             |key| key.ngspice = "ngspice-44".into(),
         ];
-        assert_every_change_misses(&key(), &changes, |other| read_cache(&path, other, &states()));
+        assert_every_change_misses(&key(), &changes, |other| read_cache(&path, other, &classes()));
         std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
     }
 
@@ -595,6 +816,8 @@ mod tests {
         for (broken, reason) in [
             (body.replace("rising", "rise"), "does not parse"),
             (body.replace("CLK1_D1_IQ0", "CLK1_D0_IQ0"), "holds edges of other states"),
+            (body.replace("\"CLK0_D1_IQ0\"", "\"CLK0_D0_IQ0\""), "holds other class members"),
+            (body.replace(", \"CLK0_D1_IQ0\"", ""), "holds other class members"),
             (body.replace(&farads, "farads = -1e-16"), "holds a capacitance"),
             (body.replace(&farads, "farads = inf"), "holds a capacitance"),
         ] {
@@ -620,7 +843,7 @@ mod tests {
             [&key(), &other],
             &edges(),
             (&stored, &raised),
-            |path, key| read_cache(path, key, &states()),
+            |path, key| read_cache(path, key, &classes()),
             |path, key, edges| write_cache(path, key, edges),
         );
         std::fs::remove_dir_all(&folder).unwrap();

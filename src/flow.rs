@@ -182,6 +182,7 @@ fn characterise<'a>(
             let case = CapacitanceCase {
                 kit,
                 library: extracted,
+                schematic,
                 cell: &full_name,
                 spec,
                 pin,

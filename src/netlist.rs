@@ -687,6 +687,18 @@ impl Subckt {
     /// a capacitor of that value runs from every internal node to the ground port.
     /// Panics when the ground port is not a port of the subcircuit.
     pub fn to_ngspice(&self, node_cap: Option<(f64, &str)>) -> String {
+        self.ngspice_text(node_cap, None)
+    }
+
+    /// As `to_ngspice` without node capacitors, with each resistor below `ohms` written as a
+    /// zero-volt source between its nodes. The kit's .sp joins nets with 10 uohm resistors, and
+    /// ngspice then needs about 20 Newton iterations a time point on SDFHx1, where the sources
+    /// need 3.
+    pub fn to_ngspice_shorted(&self, ohms: f64) -> String {
+        self.ngspice_text(None, Some(ohms))
+    }
+
+    fn ngspice_text(&self, node_cap: Option<(f64, &str)>, short_below: Option<f64>) -> String {
         let mut text = String::new();
         writeln!(text, "* {} from {}", self.name, self.file.display()).unwrap();
         writeln!(text, ".subckt {} {}", self.name, self.ports.join(" ")).unwrap();
@@ -700,7 +712,12 @@ impl Subckt {
                 Element::Resistor {
                     name, a, b, ohms, ..
                 } => {
-                    writeln!(text, "{name} {a} {b} {ohms:e}")
+                    if short_below.is_some_and(|below| *ohms < below) {
+                        // no element read from a netlist is a voltage source
+                        writeln!(text, "vshort_{name} {a} {b} 0")
+                    } else {
+                        writeln!(text, "{name} {a} {b} {ohms:e}")
+                    }
                 }
                 Element::Capacitor {
                     name, a, b, farads, ..
@@ -1173,6 +1190,22 @@ mod tests {
                 ".ends",
             ]
         );
+    }
+
+    #[test]
+    fn ngspice_text_shorts_small_resistors() {
+        let library = parse(
+            ".subckt A a b\nr1 a n1 1e-05\nr2 n1 b 0.0308642\nx1 n1 b B\n.ends\n.subckt B p q\n.ends\n",
+        )
+        .unwrap();
+        let cell = library.get("A").unwrap();
+        let body: Vec<String> = cell.to_ngspice_shorted(1e-3).lines().skip(2).map(String::from).collect();
+        assert_eq!(
+            body,
+            ["vshort_r1 a n1 0", "r2 n1 b 3.08642e-2", "x1 n1 b B", ".ends"]
+        );
+        assert!(cell.to_ngspice_shorted(1e-6).contains("r1 a n1 1e-5"));
+        assert_eq!(cell.to_ngspice(None).replace("r1 a n1 1e-5", "vshort_r1 a n1 0"), cell.to_ngspice_shorted(1e-3));
     }
 
     #[test]

@@ -429,23 +429,7 @@ pub fn initial_guess(
     let expected = writer.expected_levels(state)?;
     let (network, mut levels) = prepare(subckt, ports, spec)?;
     let mut settling = Settling::new(&network);
-
-    // Every state is written in enumeration order before the state itself. A stack node that
-    // the final phase cuts off is set only in a phase that the state's own sequence may lack
-    // (pd5 of DFFHQNx2 after the clock edge, pd3 of DHLx1 held transparent), and it keeps the
-    // level of the last phase that drove it.
-    for written in writer.states().iter().chain([state]) {
-        writer
-            .sequence(written)
-            .and_then(|sequence| apply(&network, &mut levels, &mut settling, ports, &sequence, written))
-            .with_context(|| {
-                format!(
-                    "switch-level evaluation of {} for state {}",
-                    subckt.name,
-                    state.label()
-                )
-            })?;
-    }
+    write_history(&network, &mut levels, &mut settling, ports, &writer, subckt, state)?;
 
     // read-back
     let unknown: Vec<&str> = (0..network.names.len())
@@ -489,6 +473,121 @@ pub fn initial_guess(
         floating: network.floating(&levels),
         expected,
     })
+}
+
+/// Every state written in enumeration order before the state itself. A stack node that the
+/// final phase cuts off is set only in a phase that the state's own sequence may lack (pd5 of
+/// DFFHQNx2 after the clock edge, pd3 of DHLx1 held transparent), and it keeps the level of the
+/// last phase that drove it.
+fn write_history(
+    network: &Network,
+    levels: &mut [Level],
+    settling: &mut Settling,
+    ports: &BTreeMap<String, String>,
+    writer: &Writer,
+    subckt: &Subckt,
+    state: &State,
+) -> Result<()> {
+    for written in writer.states().iter().chain([state]) {
+        writer
+            .sequence(written)
+            .and_then(|sequence| apply(network, levels, settling, ports, &sequence, written))
+            .with_context(|| {
+                format!(
+                    "switch-level evaluation of {} for state {}",
+                    subckt.name,
+                    state.label()
+                )
+            })?;
+    }
+    Ok(())
+}
+
+// a node's level, and whether no conducting path drives it
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct NodeLevel {
+    pub high: bool,
+    pub floating: bool,
+}
+
+/// Every node's level in a written state and after one input pin has toggled from there, None
+/// for X.
+#[derive(Clone, Debug, PartialEq)]
+pub struct EdgeLevels {
+    pub before: BTreeMap<String, Option<NodeLevel>>,
+    pub after: BTreeMap<String, Option<NodeLevel>>,
+}
+
+/// Levels around one edge of `pin`, settled at switch level from the levels of `initial_guess`.
+/// A node that the state's own write sequence leaves at X, starting from X everywhere, takes
+/// its level from the states written before, and those differ from deck to deck. Such a node
+/// reads X here, and so does one where the two starts disagree on its level or on whether it
+/// floats, on either side of the edge.
+pub fn edge_levels(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+    state: &State,
+    pin: &str,
+) -> Result<EdgeLevels> {
+    if !spec.inputs().any(|input| input.name == pin) {
+        bail!("pin {pin} is not an input of cell {}", spec.name);
+    }
+    let writer = Writer::new(spec)?;
+    let (network, start) = prepare(subckt, ports, spec)?;
+    let context = || format!("switch-level edge of {pin} of {} in state {}", subckt.name, state.label());
+    let node = network.index[subckt.bound_port(ports, pin)?.as_str()];
+
+    // WRITTEN AFTER EVERY STATE
+    let mut history = start.clone();
+    let mut settling = Settling::new(&network);
+    write_history(&network, &mut history, &mut settling, ports, &writer, subckt, state)?;
+    let mut history_after = history.clone();
+    toggle(&network, &mut history_after, &mut settling, node).with_context(context)?;
+
+    // WRITTEN FROM X
+    let mut own = start;
+    let mut settling = Settling::new(&network);
+    let sequence = writer.sequence(state)?;
+    apply(&network, &mut own, &mut settling, ports, &sequence, state).with_context(context)?;
+    let mut own_after = own.clone();
+    toggle(&network, &mut own_after, &mut settling, node).with_context(context)?;
+
+    let agreed = |history: &[Level], own: &[Level]| -> BTreeMap<String, Option<NodeLevel>> {
+        let (history_floating, own_floating) = (network.floating(history), network.floating(own));
+        let mut levels = BTreeMap::new();
+        for (position, name) in network.names.iter().enumerate() {
+            let floating = history_floating.contains(name);
+            let level = match (history[position], own[position]) {
+                (Level::High, Level::High) => Some(true),
+                (Level::Low, Level::Low) => Some(false),
+                _ => None,
+            };
+            let level = level
+                .filter(|_| floating == own_floating.contains(name))
+                .map(|high| NodeLevel { high, floating });
+            levels.insert(name.clone(), level);
+        }
+        levels
+    };
+    Ok(EdgeLevels {
+        before: agreed(&history, &own),
+        after: agreed(&history_after, &own_after),
+    })
+}
+
+// the pin at the other level, settled
+fn toggle(network: &Network, levels: &mut [Level], settling: &mut Settling, node: usize) -> Result<()> {
+    let level = match levels[node] {
+        Level::High => Level::Low,
+        Level::Low => Level::High,
+        Level::Unknown => bail!("pin {} is at X before its edge", network.names[node]),
+    };
+    network.drive(levels, node, level, settling);
+    if let Err(limit) = network.settle_stale(levels, settling) {
+        bail!("the edge of {} does not settle within {limit} sweeps", network.names[node]);
+    }
+    Ok(())
 }
 
 // rails driven, every other node at X
@@ -680,6 +779,34 @@ mod tests {
             .map(|n| network.names[n].as_str())
             .collect();
         assert_eq!(unknown, ["pd5"]);
+    }
+
+    #[test]
+    fn edge_levels_of_clock_on_dff() {
+        let (spec, netlist, ports) = (dff(), dff_netlist(), dff_ports());
+        let s = state(&[("CLK", true), ("D", true)], true);
+        let levels = edge_levels(&netlist, &ports, &spec, &s, "CLK").unwrap();
+        let level = |high, floating| Some(NodeLevel { high, floating });
+        assert_eq!(levels.before["CLK"], level(true, false));
+        assert_eq!(levels.after["CLK"], level(false, false));
+        assert_eq!(levels.before["clkn"], level(false, false));
+        assert_eq!(levels.after["clkn"], level(true, false));
+        // The master opens on the falling clock and the slave keeps IQ.
+        assert_eq!(levels.after["net32"], level(true, false));
+        assert_eq!(levels.after["QN"], level(false, false));
+
+        // pd5 is set only by the states written before (own_sequence_leaves_stack_at_x)
+        let guess = initial_guess(&netlist, &ports, &spec, &s, 0.7).unwrap();
+        assert!(guess.voltages.contains_key("pd5"));
+        assert_eq!(levels.before["pd5"], None);
+    }
+
+    #[test]
+    fn edge_levels_of_a_pin_not_in_the_cell_fail() {
+        let (spec, netlist, ports) = (dff(), dff_netlist(), dff_ports());
+        let s = enumerate(&spec).unwrap()[0].clone();
+        assert!(error(edge_levels(&netlist, &ports, &spec, &s, "SE")).contains("pin SE is not an input"));
+        assert!(error(edge_levels(&netlist, &ports, &spec, &s, "QN")).contains("pin QN is not an input"));
     }
 
     #[test]

@@ -100,10 +100,12 @@ fn capacitance_cache_edited_truncated_and_stale() {
     let cells = Cells::load(Path::new("cells.toml")).unwrap();
     let spec = cells.get("DFFHQNx2").unwrap();
     let library = Library::parse_file(&kit.sp).unwrap();
+    let schematic = Library::parse_file(&kit.cdl).unwrap();
     let build = build("cache-ngspice-capacitance");
     let case = CapacitanceCase {
         kit: &kit,
         library: &library,
+        schematic: &schematic,
         cell: "DFFHQNx2_ASAP7_75t_R",
         spec,
         pin: "D",
