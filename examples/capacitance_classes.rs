@@ -16,20 +16,22 @@ const COMMAND: &str = "cargo run --release --example capacitance_classes";
 const CELLS: [&str; 5] = ["DFFHQNx2", "DFFLQNx1", "DHLx1", "ICGx1", "SDFHx1"];
 const SPOT_CHECK: &str = "SDFHx1";
 const RUNS: &str = "build/capacitance_classes";
+const PROCESSES: usize = 3;
 const CACHE: &str = "build/capacitance";
 
-// R at 25 degC for every cell, then the spot checks of the other flavours
+// R for every cell, then the spot checks of the other flavours
 fn sections() -> Vec<(Flavour, f64, Vec<&'static str>)> {
     vec![
         (Flavour::R, 25.0, CELLS.to_vec()),
+        (Flavour::R, 90.0, CELLS.to_vec()),
         (Flavour::L, 25.0, vec![SPOT_CHECK]),
         (Flavour::SL, 25.0, vec![SPOT_CHECK]),
     ]
 }
 
-/// Without arguments, each section runs in a process of its own, so that the CPU time of its
-/// children is its own, and the report goes to standard output. `--section FLAVOUR TEMPERATURE
-/// CELL,CELL` prints one section.
+/// Without arguments, each section runs in a process of its own, at most PROCESSES at a time,
+/// so that the CPU time of its children is its own, and the report goes to standard output.
+/// `--section FLAVOUR TEMPERATURE CELL,CELL` prints one section.
 fn main() -> Result<()> {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     match arguments.as_slice() {
@@ -45,18 +47,20 @@ fn main() -> Result<()> {
 
 fn report() -> Result<()> {
     let program = std::env::current_exe()?;
-    let children = sections()
-        .into_iter()
-        .map(|(flavour, temperature, cells)| {
-            Command::new(&program)
+    let mut waiting = sections().into_iter();
+    let mut running = std::collections::VecDeque::new();
+    let mut parts = Vec::new();
+    loop {
+        while running.len() < PROCESSES {
+            let Some((flavour, temperature, cells)) = waiting.next() else { break };
+            let child = Command::new(&program)
                 .args(["--section", flavour.name(), &temperature.to_string(), &cells.join(",")])
                 .stdout(std::process::Stdio::piped())
                 .spawn()
-                .context("cannot start a section")
-        })
-        .collect::<Result<Vec<_>>>()?;
-    let mut parts = Vec::new();
-    for child in children {
+                .context("cannot start a section")?;
+            running.push_back(child);
+        }
+        let Some(child) = running.pop_front() else { break };
         let output = child.wait_with_output()?;
         ensure!(output.status.success(), "a section failed: {}", output.status);
         parts.push(String::from_utf8(output.stdout)?);
@@ -67,17 +71,20 @@ fn report() -> Result<()> {
     writeln!(text, "# Pin capacitance classes\n")?;
     writeln!(
         text,
-        "We measured every input pin three times on the kit's .sp, each deck one ngspice run. \
-         The deck of 96f1955 writes every state on the netlist as the kit gives it (before). The \
-         second writes every state with the 10 uohm resistors of the .sp as zero-volt sources \
-         (shorted). The third is the deck `otis run` now uses, shorted, with one segment for each \
-         switch-level class, written to the class's first state (classes). The largest edge is \
-         the value the Liberty file gets. The member excess is how far the before deck's edge of \
+        "We measured every input pin four times on the kit's .sp, each deck one ngspice run. \
+         The deck of 96f1955 writes every state on the netlist as the kit gives it and toggles \
+         the pin 200 ps after the write's last vector (before). The second writes every state \
+         with the 10 uohm resistors of the .sp as zero-volt sources (shorted). The third is \
+         shorted and waits 200 ps more before each edge (settled). The fourth is the deck \
+         `otis run` now uses, shorted and settled, with one segment for each switch-level class, \
+         written to the class's first state (classes). The largest edge is the value the Liberty \
+         file gets, and the change is that of classes from before. The member excess is how far the before deck's edge of \
          a class member lies above that of its first state, the worst over the pin's classes. \
          CPU time is the user and system time of the ngspice child as getrusage reports it. \
          The last column says whether the before run repeats bit for bit the entry that 96f1955 \
-         left in build/capacitance. R runs every cell, and the L and SL sections are spot checks \
-         on {SPOT_CHECK}, all at TT and 25 degC.\n"
+         left in build/capacitance, where it holds R at 25 degC only. R runs every cell at 25 and \
+         90 degC, and the L and SL sections are spot checks on {SPOT_CHECK} at 25 degC, all at TT. \
+         Up to {PROCESSES} sections run at once.\n"
     )?;
     for part in parts {
         text.push_str(&part);
@@ -92,6 +99,7 @@ struct PinRow {
     classes: Vec<Vec<State>>,
     before: Run,
     shorted: Run,
+    settled: Run,
     reduced: Run,
     cached: &'static str,
 }
@@ -124,7 +132,9 @@ fn section(flavour: Flavour, temperature: f64, cells: &[&str]) -> Result<String>
                 vdd,
             };
             let classes = capacitance::case_classes(&case)?;
-            let shorted_plan = capacitance::capacitance_plan(&case, &capacitance::single_states(&case)?)?;
+            let settled_plan = capacitance::capacitance_plan(&case, &capacitance::single_states(&case)?)?;
+            let mut shorted_plan = settled_plan.clone();
+            shorted_plan.settle = 0.0;
             let mut before_plan = shorted_plan.clone();
             before_plan.netlist = extracted
                 .closure(&full_name)?
@@ -137,6 +147,7 @@ fn section(flavour: Flavour, temperature: f64, cells: &[&str]) -> Result<String>
             eprintln!("capacitance_classes: {full_name} {} {} classes", pin.name, classes.len());
             let before = timed_run(&before_plan, &folder.join("before"))?;
             let shorted = timed_run(&shorted_plan, &folder.join("shorted"))?;
+            let settled = timed_run(&settled_plan, &folder.join("settled"))?;
             let reduced = timed_run(&reduced_plan, &folder.join("classes"))?;
             let cached = compare_cache(&case, &before_plan, &before.edges)?;
             rows.push(PinRow {
@@ -145,6 +156,7 @@ fn section(flavour: Flavour, temperature: f64, cells: &[&str]) -> Result<String>
                 classes,
                 before,
                 shorted,
+                settled,
                 reduced,
                 cached,
             });
@@ -212,19 +224,20 @@ fn write_section(flavour: Flavour, temperature: f64, rows: &[PinRow]) -> Result<
     writeln!(text, "## {flavour}, TT, {temperature} degC\n")?;
     writeln!(
         text,
-        "| Cell | Pin | States | Classes | Before largest (fF) | Shorted largest (fF) | Classes largest (fF) | Change | Member excess | Before run as cached |"
+        "| Cell | Pin | States | Classes | Before largest (fF) | Shorted | Settled | Classes | Change | Member excess | Before run as cached |"
     )?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
     let mut worst = 0.0_f64;
     for row in rows {
         let before = capacitance::largest(&row.before.edges)?;
         let shorted = capacitance::largest(&row.shorted.edges)?;
+        let settled = capacitance::largest(&row.settled.edges)?;
         let reduced = capacitance::largest(&row.reduced.edges)?;
         let change = 100.0 * (reduced.farads / before.farads - 1.0);
         worst = worst.max(change.abs());
         writeln!(
             text,
-            "| {} | {} | {} | {} | {:.4} ({}) | {:.4} ({}) | {:.4} ({}) | {change:+.2} % | {:+.2} % | {} |",
+            "| {} | {} | {} | {} | {:.4} ({}) | {:.4} | {:.4} | {:.4} ({}) | {change:+.2} % | {:+.2} % | {} |",
             row.cell,
             row.pin,
             row.before.edges.len(),
@@ -232,7 +245,7 @@ fn write_section(flavour: Flavour, temperature: f64, rows: &[PinRow]) -> Result<
             before.farads * 1e15,
             before.state,
             shorted.farads * 1e15,
-            shorted.state,
+            settled.farads * 1e15,
             reduced.farads * 1e15,
             reduced.state,
             member_excess(row)?,
@@ -241,20 +254,25 @@ fn write_section(flavour: Flavour, temperature: f64, rows: &[PinRow]) -> Result<
     }
     writeln!(text, "\nThe classes deck's largest edge is within {worst:.2} % of the before deck's on every pin.\n")?;
 
-    writeln!(text, "| Cell | Pin | Before CPU (s) | Shorted CPU (s) | Classes CPU (s) |")?;
-    writeln!(text, "|---|---|---|---|---|")?;
-    let (mut before, mut shorted, mut reduced) = (0.0, 0.0, 0.0);
+    writeln!(text, "| Cell | Pin | Before CPU (s) | Shorted | Settled | Classes |")?;
+    writeln!(text, "|---|---|---|---|---|---|")?;
+    let mut total = [0.0; 4];
     for row in rows {
-        before += row.before.cpu;
-        shorted += row.shorted.cpu;
-        reduced += row.reduced.cpu;
+        let cpu = [row.before.cpu, row.shorted.cpu, row.settled.cpu, row.reduced.cpu];
+        for (sum, cpu) in total.iter_mut().zip(cpu) {
+            *sum += cpu;
+        }
         writeln!(
             text,
-            "| {} | {} | {:.1} | {:.1} | {:.1} |",
-            row.cell, row.pin, row.before.cpu, row.shorted.cpu, row.reduced.cpu
+            "| {} | {} | {:.1} | {:.1} | {:.1} | {:.1} |",
+            row.cell, row.pin, cpu[0], cpu[1], cpu[2], cpu[3]
         )?;
     }
-    writeln!(text, "| all | | {before:.1} | {shorted:.1} | {reduced:.1} |\n")?;
+    writeln!(
+        text,
+        "| all | | {:.1} | {:.1} | {:.1} | {:.1} |\n",
+        total[0], total[1], total[2], total[3]
+    )?;
 
     writeln!(text, "Classes, the first state of each measured for all:\n")?;
     for row in rows {

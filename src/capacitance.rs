@@ -26,6 +26,11 @@ const MAX_STEP: f64 = 10e-12;
 // where the longer window reads 0.47 fF (a 400 ps window reads the same).
 const CHARGE_WINDOW: f64 = 120e-12; // from the start of the ramp
 
+// The edge waits one more period after the write's last vector. Nodes of the input stage of
+// SDFHx1 still move 200 ps after a change of D, and a class measured on a state whose write ends
+// with that change read its D edge up to 0.8 % below the class's largest member.
+const SETTLE: f64 = 200e-12;
+
 // below the kit's shortest wire, 31 mohm
 const SHORT_BELOW: f64 = 1e-3; // ohm
 
@@ -65,6 +70,7 @@ pub struct CapacitancePlan {
     pub outputs: Vec<String>,
     pub pin: String,
     pub segments: Vec<Segment>,
+    pub settle: f64, // from the end of the write to the edge
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -82,12 +88,12 @@ struct SegmentTimes {
 }
 
 impl CapacitancePlan {
-    // vectors one period each, the pin's edge, then one period
+    // vectors one period each, the settling time, the pin's edge, then one period
     fn timeline(&self) -> Vec<SegmentTimes> {
         let mut start = 0.0;
         let mut times = Vec::new();
         for segment in &self.segments {
-            let edge = start + segment.sequence.len() as f64 * VECTOR_PERIOD;
+            let edge = start + segment.sequence.len() as f64 * VECTOR_PERIOD + self.settle;
             times.push(SegmentTimes { start, edge });
             start = edge + RAMP + VECTOR_PERIOD;
         }
@@ -404,6 +410,7 @@ pub fn capacitance_plan(case: &CapacitanceCase, classes: &[Vec<State>]) -> Resul
         outputs,
         pin: case.pin.to_string(),
         segments: segments(case.spec, classes)?,
+        settle: SETTLE,
     })
 }
 
@@ -675,6 +682,7 @@ mod tests {
                 segment("CLK0_D1_IQ1", false, true),
                 segment("CLK1_D1_IQ0", true, false),
             ],
+            settle: 0.0,
         }
     }
 
@@ -689,6 +697,15 @@ mod tests {
         assert!(deck.contains("meas tran charge0 integ pin from=8e-10 to=9.2e-10"));
         assert!(deck.contains("meas tran level1_0 find probe0 at=1.82e-9"));
         assert!(!deck.contains('@'));
+
+        // One period to settle: the first edge at 1 ns, the second state from 1.22 ns
+        let mut plan = capacitance_plan();
+        plan.settle = 200e-12;
+        let deck = capacitance_deck(&plan).unwrap();
+        assert!(deck.contains("Vclk clk 0 pwl(0e0 0 2e-10 0 2.05e-10 0.7 4e-10 0.7 4.05e-10 0 6e-10 0 6.05e-10 0 1e-9 0 1.02e-9 0.7 1.22e-9 0.7 1.225e-9 0 "));
+        assert!(deck.contains("meas tran charge0 integ pin from=1e-9 to=1.12e-9"));
+        assert!(deck.contains("meas tran level1_0 find probe0 at=2.22e-9"));
+        assert!(deck.contains(".tran 1e-12 2.44e-9 0 1e-11 uic"));
     }
 
     #[test]
