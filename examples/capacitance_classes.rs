@@ -71,14 +71,16 @@ fn report() -> Result<()> {
     writeln!(text, "# Pin capacitance classes\n")?;
     writeln!(
         text,
-        "We measured every input pin four times on the kit's .sp, each deck one ngspice run. \
+        "We measured every input pin five times on the kit's .sp, each deck one ngspice run. \
          The deck of 96f1955 writes every state on the netlist as the kit gives it and toggles \
          the pin 200 ps after the write's last vector (before). The second writes every state \
          with the 10 uohm resistors of the .sp as zero-volt sources (shorted). The third is \
-         shorted and waits 200 ps more before each edge (settled). The fourth is the deck \
-         `otis run` now uses, shorted and settled, with one segment for each switch-level class, \
-         written to the class's first state (classes). The largest edge is the value the Liberty \
-         file gets, and the change is that of classes from before. The member excess is how far the before deck's edge of \
+         shorted and waits 200 ps more before each edge (settled). The fourth is shorted and \
+         settled with one segment for each switch-level class, written to the class's first \
+         state (classes). The fifth is the deck `otis run` now uses, the classes deck where a \
+         segment also measures the edge back when the state its edge leaves is the first of a \
+         class still to be measured (paired). The largest edge is the value the Liberty file \
+         gets, and the change is that of paired from before. The member excess is how far the before deck's edge of \
          a class member lies above that of its first state, the worst over the pin's classes. \
          CPU time is the user and system time of the ngspice child as getrusage reports it. \
          The last column says whether the before run repeats bit for bit the entry that 96f1955 \
@@ -101,6 +103,9 @@ struct PinRow {
     shorted: Run,
     settled: Run,
     reduced: Run,
+    paired: Run,
+    writes: Vec<String>, // each segment of the paired deck
+
     cached: &'static str,
 }
 
@@ -132,7 +137,10 @@ fn section(flavour: Flavour, temperature: f64, cells: &[&str]) -> Result<String>
                 vdd,
             };
             let classes = capacitance::case_classes(&case)?;
-            let settled_plan = capacitance::capacitance_plan(&case, &capacitance::single_states(&case)?)?;
+            let settled_plan = capacitance::capacitance_plan(
+                &case,
+                capacitance::segments(spec, &capacitance::single_states(&case)?)?,
+            )?;
             let mut shorted_plan = settled_plan.clone();
             shorted_plan.settle = 0.0;
             let mut before_plan = shorted_plan.clone();
@@ -142,13 +150,15 @@ fn section(flavour: Flavour, temperature: f64, cells: &[&str]) -> Result<String>
                 .map(|part| part.to_ngspice(None))
                 .collect::<Vec<_>>()
                 .join("\n");
-            let reduced_plan = capacitance::capacitance_plan(&case, &classes)?;
+            let reduced_plan = capacitance::capacitance_plan(&case, capacitance::segments(spec, &classes)?)?;
+            let paired_plan = capacitance::capacitance_plan(&case, capacitance::case_segments(&case)?)?;
             let folder = Path::new(RUNS).join(format!("{full_name}_{temperature}c_{}", pin.name));
             eprintln!("capacitance_classes: {full_name} {} {} classes", pin.name, classes.len());
             let before = timed_run(&before_plan, &folder.join("before"))?;
             let shorted = timed_run(&shorted_plan, &folder.join("shorted"))?;
             let settled = timed_run(&settled_plan, &folder.join("settled"))?;
             let reduced = timed_run(&reduced_plan, &folder.join("classes"))?;
+            let paired = timed_run(&paired_plan, &folder.join("paired"))?;
             let cached = compare_cache(&case, &before_plan, &before.edges)?;
             rows.push(PinRow {
                 cell: cell.to_string(),
@@ -158,6 +168,15 @@ fn section(flavour: Flavour, temperature: f64, cells: &[&str]) -> Result<String>
                 shorted,
                 settled,
                 reduced,
+                paired,
+                writes: paired_plan
+                    .segments
+                    .iter()
+                    .map(|segment| match &segment.back {
+                        Some(back) => format!("{} then {}", segment.state, back.state),
+                        None => segment.state.clone(),
+                    })
+                    .collect(),
                 cached,
             });
         }
@@ -224,54 +243,57 @@ fn write_section(flavour: Flavour, temperature: f64, rows: &[PinRow]) -> Result<
     writeln!(text, "## {flavour}, TT, {temperature} degC\n")?;
     writeln!(
         text,
-        "| Cell | Pin | States | Classes | Before largest (fF) | Shorted | Settled | Classes | Change | Member excess | Before run as cached |"
+        "| Cell | Pin | States | Classes | Writes | Before largest (fF) | Shorted | Settled | Classes | Paired | Change | Member excess | Before run as cached |"
     )?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
     let mut worst = 0.0_f64;
     for row in rows {
         let before = capacitance::largest(&row.before.edges)?;
         let shorted = capacitance::largest(&row.shorted.edges)?;
         let settled = capacitance::largest(&row.settled.edges)?;
         let reduced = capacitance::largest(&row.reduced.edges)?;
-        let change = 100.0 * (reduced.farads / before.farads - 1.0);
+        let paired = capacitance::largest(&row.paired.edges)?;
+        let change = 100.0 * (paired.farads / before.farads - 1.0);
         worst = worst.max(change.abs());
         writeln!(
             text,
-            "| {} | {} | {} | {} | {:.4} ({}) | {:.4} | {:.4} | {:.4} ({}) | {change:+.2} % | {:+.2} % | {} |",
+            "| {} | {} | {} | {} | {} | {:.4} ({}) | {:.4} | {:.4} | {:.4} | {:.4} ({}) | {change:+.2} % | {:+.2} % | {} |",
             row.cell,
             row.pin,
             row.before.edges.len(),
             row.classes.len(),
+            row.writes.len(),
             before.farads * 1e15,
             before.state,
             shorted.farads * 1e15,
             settled.farads * 1e15,
             reduced.farads * 1e15,
-            reduced.state,
+            paired.farads * 1e15,
+            paired.state,
             member_excess(row)?,
             row.cached
         )?;
     }
-    writeln!(text, "\nThe classes deck's largest edge is within {worst:.2} % of the before deck's on every pin.\n")?;
+    writeln!(text, "\nThe paired deck's largest edge is within {worst:.2} % of the before deck's on every pin.\n")?;
 
-    writeln!(text, "| Cell | Pin | Before CPU (s) | Shorted | Settled | Classes |")?;
-    writeln!(text, "|---|---|---|---|---|---|")?;
-    let mut total = [0.0; 4];
+    writeln!(text, "| Cell | Pin | Before CPU (s) | Shorted | Settled | Classes | Paired |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|")?;
+    let mut total = [0.0; 5];
     for row in rows {
-        let cpu = [row.before.cpu, row.shorted.cpu, row.settled.cpu, row.reduced.cpu];
+        let cpu = [row.before.cpu, row.shorted.cpu, row.settled.cpu, row.reduced.cpu, row.paired.cpu];
         for (sum, cpu) in total.iter_mut().zip(cpu) {
             *sum += cpu;
         }
         writeln!(
             text,
-            "| {} | {} | {:.1} | {:.1} | {:.1} | {:.1} |",
-            row.cell, row.pin, cpu[0], cpu[1], cpu[2], cpu[3]
+            "| {} | {} | {:.1} | {:.1} | {:.1} | {:.1} | {:.1} |",
+            row.cell, row.pin, cpu[0], cpu[1], cpu[2], cpu[3], cpu[4]
         )?;
     }
     writeln!(
         text,
-        "| all | | {:.1} | {:.1} | {:.1} | {:.1} |\n",
-        total[0], total[1], total[2], total[3]
+        "| all | | {:.1} | {:.1} | {:.1} | {:.1} | {:.1} |\n",
+        total[0], total[1], total[2], total[3], total[4]
     )?;
 
     writeln!(text, "Classes, the first state of each measured for all:\n")?;
@@ -282,6 +304,10 @@ fn write_section(flavour: Flavour, temperature: f64, rows: &[PinRow]) -> Result<
             .map(|class| class.iter().map(State::label).collect::<Vec<_>>().join(" "))
             .collect();
         writeln!(text, "- {} {}: ({})", row.cell, row.pin, classes.join(") ("))?;
+    }
+    writeln!(text, "\nWrites of the paired deck, each with the state its edge leaves where that is measured too:\n")?;
+    for row in rows {
+        writeln!(text, "- {} {}: {}", row.cell, row.pin, row.writes.join(", "))?;
     }
     writeln!(text)?;
     Ok(text)

@@ -8,7 +8,7 @@ use crate::kit::Kit;
 use crate::netlist::{Element, Library, Subckt};
 use crate::spice::{fill_template, measures, ngspice_version, run_deck};
 use crate::states::{enumerate, expected_levels, write_sequence, State};
-use crate::switch_level::{edge_levels, NodeLevel};
+use crate::switch_level::{edge_levels, EdgeLevels, NodeLevel};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -54,6 +54,15 @@ pub struct Segment {
     pub members: Vec<String>, // the state first
     pub sequence: Vec<BTreeMap<String, bool>>,
     pub outputs: BTreeMap<String, bool>, // level each output needs, true for VDD
+    pub back: Option<Back>,
+}
+
+// the state the edge leaves, measured by the pin's edge back, for every member of its class
+#[derive(Clone, Debug, PartialEq)]
+pub struct Back {
+    pub state: String,
+    pub members: Vec<String>,
+    pub outputs: BTreeMap<String, bool>,
 }
 
 #[derive(Clone, Debug)]
@@ -85,25 +94,48 @@ pub struct EdgeCapacitance {
 struct SegmentTimes {
     start: f64,
     edge: f64,
+    back: Option<f64>,
+}
+
+impl SegmentTimes {
+    fn end(&self) -> f64 {
+        self.back.unwrap_or(self.edge) + RAMP + VECTOR_PERIOD
+    }
 }
 
 impl CapacitancePlan {
-    // vectors one period each, the settling time, the pin's edge, then one period
+    // vectors one period each, the settling time and the pin's edge, the same again before the
+    // edge back, then one period
     fn timeline(&self) -> Vec<SegmentTimes> {
         let mut start = 0.0;
         let mut times = Vec::new();
         for segment in &self.segments {
             let edge = start + segment.sequence.len() as f64 * VECTOR_PERIOD + self.settle;
-            times.push(SegmentTimes { start, edge });
-            start = edge + RAMP + VECTOR_PERIOD;
+            let back = segment
+                .back
+                .as_ref()
+                .map(|_| edge + RAMP + VECTOR_PERIOD + self.settle);
+            let times_of = SegmentTimes { start, edge, back };
+            start = times_of.end();
+            times.push(times_of);
         }
         times
     }
 
     fn stop(&self) -> f64 {
-        self.timeline()
-            .last()
-            .map_or(0.0, |last| last.edge + RAMP + VECTOR_PERIOD)
+        self.timeline().last().map_or(0.0, SegmentTimes::end)
+    }
+
+    /// The class members of every measured edge, in the deck's order.
+    pub fn members(&self) -> Vec<Vec<String>> {
+        let mut members = Vec::new();
+        for segment in &self.segments {
+            members.push(segment.members.clone());
+            if let Some(back) = &segment.back {
+                members.push(back.members.clone());
+            }
+        }
+        members
     }
 
     fn pin_before_edge(&self, segment: &Segment) -> Result<bool> {
@@ -159,6 +191,10 @@ pub fn capacitance_deck(plan: &CapacitancePlan) -> Result<String> {
                 };
                 points.push((times.edge, from));
                 points.push((times.edge + RAMP, to));
+                if let Some(back) = times.back {
+                    points.push((back, to));
+                    points.push((back + RAMP, from));
+                }
             }
         }
         sources.push(format!(
@@ -176,21 +212,26 @@ pub fn capacitance_deck(plan: &CapacitancePlan) -> Result<String> {
 
     let mut lines = Vec::new();
     for (s, (segment, times)) in plan.segments.iter().zip(&timeline).enumerate() {
-        lines.push(format!(
-            "meas tran charge{s} integ pin from={} to={}",
-            seconds(times.edge),
-            seconds(times.edge + CHARGE_WINDOW)
-        ));
-        for (n, pin) in plan.outputs.iter().enumerate() {
-            ensure!(
-                segment.outputs.contains_key(pin),
-                "state {} gives no level for output {pin}",
-                segment.state
-            );
+        let mut edges = vec![(format!("{s}"), &segment.state, &segment.outputs, times.edge)];
+        if let (Some(back), Some(time)) = (&segment.back, times.back) {
+            edges.push((format!("{s}b"), &back.state, &back.outputs, time));
+        }
+        for (name, state, outputs, time) in edges {
             lines.push(format!(
-                "meas tran level{s}_{n} find probe{n} at={}",
-                seconds(times.edge)
+                "meas tran charge{name} integ pin from={} to={}",
+                seconds(time),
+                seconds(time + CHARGE_WINDOW)
             ));
+            for (n, pin) in plan.outputs.iter().enumerate() {
+                ensure!(
+                    outputs.contains_key(pin),
+                    "state {state} gives no level for output {pin}"
+                );
+                lines.push(format!(
+                    "meas tran level{name}_{n} find probe{n} at={}",
+                    seconds(time)
+                ));
+            }
         }
     }
 
@@ -219,30 +260,35 @@ pub fn read_capacitance(plan: &CapacitancePlan, output: &str) -> Result<Vec<Edge
     let values = measures(output);
     let mut edges = Vec::new();
     for (s, segment) in plan.segments.iter().enumerate() {
-        for (n, pin) in plan.outputs.iter().enumerate() {
-            let level = measure(&values, &format!("level{s}_{n}"))?;
-            let high = *segment.outputs.get(pin).with_context(|| {
-                format!("state {} gives no level for output {pin}", segment.state)
-            })?;
-            check_level(pin, high, level, plan.vdd)
-                .with_context(|| format!("before the edge in state {}", segment.state))?;
-        }
-        let charge = measure(&values, &format!("charge{s}"))?;
         let rising = !plan.pin_before_edge(segment)?;
-        let swing = if rising { plan.vdd } else { -plan.vdd };
-        let farads = charge / swing;
-        ensure!(
-            farads > 0.0,
-            "the {} edge in state {} moved a charge of {charge:e} C against its swing",
-            if rising { "rising" } else { "falling" },
-            segment.state
-        );
-        edges.push(EdgeCapacitance {
-            state: segment.state.clone(),
-            members: segment.members.clone(),
-            rising,
-            farads,
-        });
+        let mut measured = vec![(format!("{s}"), &segment.state, &segment.members, &segment.outputs, rising)];
+        if let Some(back) = &segment.back {
+            measured.push((format!("{s}b"), &back.state, &back.members, &back.outputs, !rising));
+        }
+        for (name, state, members, outputs, rising) in measured {
+            for (n, pin) in plan.outputs.iter().enumerate() {
+                let level = measure(&values, &format!("level{name}_{n}"))?;
+                let high = *outputs
+                    .get(pin)
+                    .with_context(|| format!("state {state} gives no level for output {pin}"))?;
+                check_level(pin, high, level, plan.vdd)
+                    .with_context(|| format!("before the edge in state {state}"))?;
+            }
+            let charge = measure(&values, &format!("charge{name}"))?;
+            let swing = if rising { plan.vdd } else { -plan.vdd };
+            let farads = charge / swing;
+            ensure!(
+                farads > 0.0,
+                "the {} edge in state {state} moved a charge of {charge:e} C against its swing",
+                if rising { "rising" } else { "falling" }
+            );
+            edges.push(EdgeCapacitance {
+                state: state.clone(),
+                members: members.clone(),
+                rising,
+                farads,
+            });
+        }
     }
     Ok(edges)
 }
@@ -279,11 +325,10 @@ pub fn pin_capacitance(case: &CapacitanceCase, build: &Path) -> Result<f64> {
 }
 
 fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
-    let classes = case_classes(case)?;
-    let plan = capacitance_plan(case, &classes)?;
+    let plan = capacitance_plan(case, case_segments(case)?)?;
     let deck = capacitance_deck(&plan)?;
     let key = cache_key(case, &plan, &deck)?;
-    let members: Vec<Vec<String>> = plan.segments.iter().map(|segment| segment.members.clone()).collect();
+    let members = plan.members();
     let edges = through_run_cache(
         &build.join("capacitance"),
         &key.stem(),
@@ -298,6 +343,17 @@ fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
 
 // EDGE CLASSES
 
+type Levels = BTreeMap<String, Option<NodeLevel>>;
+
+// the pin's level before the edge, then each channel node's level before and after it
+type EdgeKey = (bool, Vec<NodeLevel>);
+
+struct Class {
+    members: Vec<State>,
+    key: Option<EdgeKey>, // None for a class of one state with a channel node at X
+    levels: EdgeLevels,   // of the first state
+}
+
 /// The states of the cell in classes whose edges of the pin the switch level cannot tell
 /// apart, each class and the classes in enumeration order. Two states share a class when the
 /// pin moves the same way and every drain and source of a transistor it gates has the same
@@ -309,31 +365,49 @@ pub fn edge_classes(
     spec: &CellSpec,
     pin: &str,
 ) -> Result<Vec<Vec<State>>> {
-    let channel = gated_channel(subckt, ports, spec, pin)?;
+    let classes = classify(subckt, ports, spec, pin, &gated_channel(subckt, ports, spec, pin)?)?;
+    Ok(classes.into_iter().map(|class| class.members).collect())
+}
 
-    type Key = (bool, Vec<Option<NodeLevel>>);
-    let mut keyed: Vec<(Key, Vec<State>)> = Vec::new();
+fn classify(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+    pin: &str,
+    channel: &[String],
+) -> Result<Vec<Class>> {
+    let mut classes: Vec<Class> = Vec::new();
     for state in enumerate(spec)? {
         let levels = edge_levels(subckt, ports, spec, &state, pin)?;
-        let high = state
-            .inputs
-            .iter()
-            .find(|(name, _)| name == pin)
-            .map(|(_, high)| *high)
-            .with_context(|| format!("state {} gives no level for pin {pin}", state.label()))?;
-        let mut around = Vec::new();
-        for node in &channel {
-            around.push(levels.before[node]);
-            around.push(levels.after[node]);
-        }
-        let known = around.iter().all(Option::is_some);
-        let key = (high, around);
-        match keyed.iter_mut().find(|(other, _)| known && other == &key) {
-            Some((_, members)) => members.push(state),
-            None => keyed.push((key, vec![state])),
+        let key = edge_key(pin_level(&state, pin)?, channel, &levels.before, &levels.after);
+        match classes.iter_mut().find(|class| key.is_some() && class.key == key) {
+            Some(class) => class.members.push(state),
+            None => classes.push(Class {
+                members: vec![state],
+                key,
+                levels,
+            }),
         }
     }
-    Ok(keyed.into_iter().map(|(_, members)| members).collect())
+    Ok(classes)
+}
+
+fn edge_key(high: bool, channel: &[String], before: &Levels, after: &Levels) -> Option<EdgeKey> {
+    let mut around = Vec::new();
+    for node in channel {
+        around.push(before.get(node).copied().flatten()?);
+        around.push(after.get(node).copied().flatten()?);
+    }
+    Some((high, around))
+}
+
+fn pin_level(state: &State, pin: &str) -> Result<bool> {
+    state
+        .inputs
+        .iter()
+        .find(|(name, _)| name == pin)
+        .map(|(_, high)| *high)
+        .with_context(|| format!("state {} gives no level for pin {pin}", state.label()))
 }
 
 // drains and sources of the transistors the pin gates
@@ -365,11 +439,96 @@ fn gated_channel(
     Ok(channel.into_iter().collect())
 }
 
-/// The classes of the case's pin on the .cdl.
+// PAIRED EDGES
+
+/// The deck's segments on the classes of `edge_classes`. Each segment writes the first state of
+/// a class and measures the pin's edge there. When the state that edge leaves keeps the stored
+/// bit, is the first of a class not yet measured, and the switch level gives the edge back that
+/// class's levels, the segment measures the edge back too, and that class needs no write of its
+/// own.
+pub fn paired_segments(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+    pin: &str,
+) -> Result<Vec<Segment>> {
+    let channel = gated_channel(subckt, ports, spec, pin)?;
+    let classes = classify(subckt, ports, spec, pin, &channel)?;
+    let mut measured = vec![false; classes.len()];
+    let mut order = Vec::new();
+    for (first, class) in classes.iter().enumerate() {
+        if measured[first] {
+            continue;
+        }
+        measured[first] = true;
+        // The edge back waits as long as an edge after a write, and a stored bit that the edge
+        // turned over would still be settling, as the last change of a write does (see SETTLE).
+        // ICGx1 read SE 0.55 % low where its rising edge had turned the latch over.
+        let mut back = None;
+        let left = state_left(spec, ports, &class.members[0], pin, &class.levels.after)?;
+        if let Some(left) = left.filter(|left| left.iq == class.members[0].iq) {
+            let high = !pin_level(&class.members[0], pin)?;
+            let key = edge_key(high, &channel, &class.levels.after, &class.levels.back);
+            let found = classes
+                .iter()
+                .position(|other| other.members[0] == left && other.key.is_some() && other.key == key);
+            if let Some(second) = found.filter(|&second| !measured[second]) {
+                measured[second] = true;
+                back = Some(second);
+            }
+        }
+        order.push((first, back));
+    }
+
+    let members: Vec<Vec<State>> = classes.into_iter().map(|class| class.members).collect();
+    build_segments(spec, &members, &order)
+}
+
+/// The enumerated state the pin's edge leaves the cell in, its inputs those of `state` with
+/// the pin toggled and IQ the one whose outputs and storage nodes the switch level gives after
+/// the edge. None when no state or more than one fits.
+fn state_left(
+    spec: &CellSpec,
+    ports: &BTreeMap<String, String>,
+    state: &State,
+    pin: &str,
+    after: &Levels,
+) -> Result<Option<State>> {
+    let mut inputs = state.inputs.clone();
+    for (name, high) in &mut inputs {
+        if name == pin {
+            *high = !*high;
+        }
+    }
+    let mut fits = Vec::new();
+    for candidate in enumerate(spec)?.into_iter().filter(|other| other.inputs == inputs) {
+        let mut fit = true;
+        for (name, high) in expected_levels(spec, &candidate)? {
+            let node = if spec.outputs().any(|output| output.name == name) {
+                ports.get(&name).unwrap_or(&name)
+            } else {
+                &name
+            };
+            fit &= after.get(node).copied().flatten().is_some_and(|level| level.high == high);
+        }
+        if fit {
+            fits.push(candidate);
+        }
+    }
+    Ok(if fits.len() == 1 { fits.pop() } else { None })
+}
+
+/// The classes and segments of the case's pin on the .cdl.
 pub fn case_classes(case: &CapacitanceCase) -> Result<Vec<Vec<State>>> {
     let subckt = case.schematic.get(case.cell)?;
     let ports = subckt.bind_pins(&pins(case))?;
     edge_classes(subckt, &ports, case.spec, case.pin)
+}
+
+pub fn case_segments(case: &CapacitanceCase) -> Result<Vec<Segment>> {
+    let subckt = case.schematic.get(case.cell)?;
+    let ports = subckt.bind_pins(&pins(case))?;
+    paired_segments(subckt, &ports, case.spec, case.pin)
 }
 
 /// Every state a class of its own, the deck before the classes.
@@ -383,8 +542,8 @@ fn pins<'a>(case: &'a CapacitanceCase) -> Vec<&'a str> {
     pins
 }
 
-/// The deck of one pin, one segment for each class.
-pub fn capacitance_plan(case: &CapacitanceCase, classes: &[Vec<State>]) -> Result<CapacitancePlan> {
+/// The deck of one pin on the given segments.
+pub fn capacitance_plan(case: &CapacitanceCase, segments: Vec<Segment>) -> Result<CapacitancePlan> {
     let subckt = case.library.get(case.cell)?;
     let ports = subckt.bind_pins(&pins(case))?;
     let netlist: Vec<String> = case
@@ -409,33 +568,55 @@ pub fn capacitance_plan(case: &CapacitanceCase, classes: &[Vec<State>]) -> Resul
         inputs: case.spec.inputs().map(|pin| pin.name.clone()).collect(),
         outputs,
         pin: case.pin.to_string(),
-        segments: segments(case.spec, classes)?,
+        segments,
         settle: SETTLE,
     })
 }
 
-/// One segment for each class, written to its first state.
+/// One segment for each class, written to its first state, none paired.
 pub fn segments(spec: &CellSpec, classes: &[Vec<State>]) -> Result<Vec<Segment>> {
+    let order: Vec<(usize, Option<usize>)> = (0..classes.len()).map(|class| (class, None)).collect();
+    build_segments(spec, classes, &order)
+}
+
+// each written class, with the class measured by the edge back
+fn build_segments(spec: &CellSpec, classes: &[Vec<State>], order: &[(usize, Option<usize>)]) -> Result<Vec<Segment>> {
     ensure!(!classes.is_empty(), "no class of states to measure in");
+    let first = |class: usize| -> Result<&State> { classes[class].first().context("a class of states is empty") };
+    let labels = |class: usize| classes[class].iter().map(State::label).collect::<Vec<_>>();
     let mut segments = Vec::new();
-    for class in classes {
-        let state = class.first().context("a class of states is empty")?;
-        let levels = expected_levels(spec, state)?;
-        let mut needed = BTreeMap::new();
-        for pin in spec.outputs() {
-            let level = levels
-                .get(&pin.name)
-                .with_context(|| format!("no level for output {} in state {}", pin.name, state.label()))?;
-            needed.insert(pin.name.clone(), *level);
-        }
+    for &(written, back) in order {
+        let state = first(written)?;
+        let back = match back {
+            Some(class) => Some(Back {
+                state: first(class)?.label(),
+                members: labels(class),
+                outputs: output_levels(spec, first(class)?)?,
+            }),
+            None => None,
+        };
         segments.push(Segment {
             state: state.label(),
-            members: class.iter().map(State::label).collect(),
+            members: labels(written),
             sequence: write_sequence(spec, state)?,
-            outputs: needed,
+            outputs: output_levels(spec, state)?,
+            back,
         });
     }
     Ok(segments)
+}
+
+// level each output needs, true for VDD
+fn output_levels(spec: &CellSpec, state: &State) -> Result<BTreeMap<String, bool>> {
+    let levels = expected_levels(spec, state)?;
+    let mut needed = BTreeMap::new();
+    for pin in spec.outputs() {
+        let level = levels
+            .get(&pin.name)
+            .with_context(|| format!("no level for output {} in state {}", pin.name, state.label()))?;
+        needed.insert(pin.name.clone(), *level);
+    }
+    Ok(needed)
 }
 
 pub fn cache_key(case: &CapacitanceCase, plan: &CapacitancePlan, deck: &str) -> Result<CacheKey> {
@@ -534,7 +715,7 @@ mod tests {
     use super::*;
     use crate::checksum::seal;
     use crate::checksum::testing::{assert_every_change_misses, assert_set_aside_and_rerun, scratch};
-    use crate::states::tests::{dff, dff_netlist, dff_ports, state};
+    use crate::states::tests::{described, dff, dff_netlist, dff_ports, state, subckt, KIT_BLOCKS};
 
     fn vector(clk: bool, d: bool) -> BTreeMap<String, bool> {
         BTreeMap::from([("CLK".to_string(), clk), ("D".to_string(), d)])
@@ -645,6 +826,98 @@ mod tests {
         assert!(deck.contains("meas tran charge5 ") && !deck.contains("charge6"));
     }
 
+    fn labels_of(segments: &[Segment]) -> Vec<(String, Option<String>)> {
+        segments
+            .iter()
+            .map(|segment| (segment.state.clone(), segment.back.as_ref().map(|back| back.state.clone())))
+            .collect()
+    }
+
+    fn pair(first: &str, back: Option<&str>) -> (String, Option<String>) {
+        (first.to_string(), back.map(String::from))
+    }
+
+    // A rising CLK from CLK0_D0_IQ0 loads D = 0 and leaves CLK1_D0_IQ0, the first state of the
+    // falling class. A rising D leaves CLK0_D1_IQ0 (master open, IQ kept) and CLK1_D1_IQ0 with
+    // pu1 floating high as its own write leaves it. From CLK1_D0_IQ1 it leaves pu1 floating
+    // high, where the write of CLK1_D1_IQ1 leaves it low, so that class is written.
+    #[test]
+    fn paired_plan_measures_every_class_once() {
+        let (netlist, ports, spec) = (dff_netlist(), dff_ports(), dff());
+        let clock = paired_segments(&netlist, &ports, &spec, "CLK").unwrap();
+        assert_eq!(labels_of(&clock), [pair("CLK0_D0_IQ0", Some("CLK1_D0_IQ0"))]);
+
+        let data = paired_segments(&netlist, &ports, &spec, "D").unwrap();
+        assert_eq!(
+            labels_of(&data),
+            [
+                pair("CLK0_D0_IQ0", Some("CLK0_D1_IQ0")),
+                pair("CLK1_D0_IQ0", Some("CLK1_D1_IQ0")),
+                pair("CLK1_D0_IQ1", None),
+                pair("CLK1_D1_IQ1", None),
+            ]
+        );
+        let back = data[0].back.as_ref().unwrap();
+        assert_eq!(back.members, labels(&["CLK0_D1_IQ0", "CLK0_D1_IQ1"]));
+        assert_eq!(back.outputs, BTreeMap::from([("QN".to_string(), true)]));
+
+        let mut plan = capacitance_plan();
+        plan.pin = "D".into();
+        plan.segments = data;
+        let mut measured = plan.members();
+        let mut classes = dff_classes("D");
+        assert_eq!(measured.len(), classes.len());
+        measured.sort();
+        classes.sort();
+        assert_eq!(measured, classes);
+    }
+
+    // A rising SE with CLK low opens ICGx1's latch to 1, so CLK0_ENA0_SE0_IQ0 leaves
+    // CLK0_ENA0_SE1_IQ1, the first state of its class, but turns the stored bit over.
+    #[test]
+    fn edge_that_turns_the_stored_bit_over_is_not_paired() {
+        let spec = described("ICGx1");
+        let netlist = subckt(KIT_BLOCKS, "ICGx1_ASAP7_75t_R");
+        let ports = netlist.bind_pins(&["CLK", "ENA", "SE", "GCLK", "VDD", "VSS"]).unwrap();
+        let classes = edge_classes(&netlist, &ports, &spec, "SE").unwrap();
+        assert_eq!(classes[1][0].label(), "CLK0_ENA0_SE1_IQ1");
+        let written = paired_segments(&netlist, &ports, &spec, "SE").unwrap();
+        assert_eq!(labels_of(&written)[0], pair("CLK0_ENA0_SE0_IQ0", None));
+        assert_eq!(written.len(), classes.len());
+    }
+
+    #[test]
+    fn deck_measures_the_edge_back() {
+        let mut plan = capacitance_plan();
+        plan.segments[0].back = Some(Back {
+            state: "CLK1_D1_IQ1".into(),
+            members: vec!["CLK1_D1_IQ1".into()],
+            outputs: BTreeMap::from([("QN".to_string(), false)]),
+        });
+        let deck = capacitance_deck(&plan).unwrap();
+        // CLK rises at 800 ps, falls back at 1.02 ns, and the second state starts at 1.24 ns.
+        assert!(deck.contains("Vclk clk 0 pwl(0e0 0 2e-10 0 2.05e-10 0.7 4e-10 0.7 4.05e-10 0 6e-10 0 6.05e-10 0 8e-10 0 8.2e-10 0.7 1.02e-9 0.7 1.04e-9 0 1.24e-9 0 1.245e-9 0 "), "{deck}");
+        assert!(deck.contains("meas tran charge0b integ pin from=1.02e-9 to=1.14e-9"));
+        assert!(deck.contains("meas tran level0b_0 find probe0 at=1.02e-9"));
+        assert!(deck.contains("meas tran charge1 integ pin from=2.04e-9 to=2.16e-9"));
+
+        let output = "charge0             =  3.28310e-16\n\
+                      level0_0            =  1.326508e-07\n\
+                      charge0b            =  -3.30000e-16\n\
+                      level0b_0           =  2.1e-07\n\
+                      charge1             =  -3.27769e-16\n\
+                      level1_0            =  6.999999e-01\n";
+        let edges = read_capacitance(&plan, output).unwrap();
+        let states: Vec<(&str, bool)> = edges.iter().map(|edge| (edge.state.as_str(), edge.rising)).collect();
+        assert_eq!(states, [("CLK0_D1_IQ1", true), ("CLK1_D1_IQ1", false), ("CLK1_D1_IQ0", false)]);
+        assert!((edges[1].farads - 3.3e-16 / 0.7).abs() < 1e-24);
+        let high_before_back = output.replace("2.1e-07", "6.9e-01");
+        let message = format!("{:#}", read_capacitance(&plan, &high_before_back).unwrap_err());
+        assert!(message.contains("before the edge in state CLK1_D1_IQ1"), "{message}");
+        let with_the_swing = output.replace("-3.30000e-16", "3.30000e-16");
+        assert!(read_capacitance(&plan, &with_the_swing).is_err());
+    }
+
     #[test]
     fn empty_classes_fail() {
         let spec = dff();
@@ -665,6 +938,7 @@ mod tests {
                 vector(clk, true),
             ],
             outputs: BTreeMap::from([("QN".to_string(), !iq)]),
+            back: None,
         };
         CapacitancePlan {
             title: "DFFHQNx2_ASAP7_75t_R pin CLK TT 25 C".into(),

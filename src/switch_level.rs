@@ -510,19 +510,20 @@ pub struct NodeLevel {
     pub floating: bool,
 }
 
-/// Every node's level in a written state and after one input pin has toggled from there, None
-/// for X.
+/// Every node's level in a written state, after one input pin has toggled from there and after
+/// it has toggled back, None for X.
 #[derive(Clone, Debug, PartialEq)]
 pub struct EdgeLevels {
     pub before: BTreeMap<String, Option<NodeLevel>>,
     pub after: BTreeMap<String, Option<NodeLevel>>,
+    pub back: BTreeMap<String, Option<NodeLevel>>,
 }
 
-/// Levels around one edge of `pin`, settled at switch level from the levels of `initial_guess`.
-/// A node that the state's own write sequence leaves at X, starting from X everywhere, takes
-/// its level from the states written before, and those differ from deck to deck. Such a node
-/// reads X here, and so does one where the two starts disagree on its level or on whether it
-/// floats, on either side of the edge.
+/// Levels around one edge of `pin` and its edge back, settled at switch level from the levels
+/// of `initial_guess`. A node that the state's own write sequence leaves at X, starting from X
+/// everywhere, takes its level from the states written before, and those differ from deck to
+/// deck. Such a node reads X here, and so does one where the two starts disagree on its level
+/// or on whether it floats, at any of the three times.
 pub fn edge_levels(
     subckt: &Subckt,
     ports: &BTreeMap<String, String>,
@@ -544,6 +545,8 @@ pub fn edge_levels(
     write_history(&network, &mut history, &mut settling, ports, &writer, subckt, state)?;
     let mut history_after = history.clone();
     toggle(&network, &mut history_after, &mut settling, node).with_context(context)?;
+    let mut history_back = history_after.clone();
+    toggle(&network, &mut history_back, &mut settling, node).with_context(context)?;
 
     // WRITTEN FROM X
     let mut own = start;
@@ -552,6 +555,8 @@ pub fn edge_levels(
     apply(&network, &mut own, &mut settling, ports, &sequence, state).with_context(context)?;
     let mut own_after = own.clone();
     toggle(&network, &mut own_after, &mut settling, node).with_context(context)?;
+    let mut own_back = own_after.clone();
+    toggle(&network, &mut own_back, &mut settling, node).with_context(context)?;
 
     let agreed = |history: &[Level], own: &[Level]| -> BTreeMap<String, Option<NodeLevel>> {
         let (history_floating, own_floating) = (network.floating(history), network.floating(own));
@@ -573,6 +578,7 @@ pub fn edge_levels(
     Ok(EdgeLevels {
         before: agreed(&history, &own),
         after: agreed(&history_after, &own_after),
+        back: agreed(&history_back, &own_back),
     })
 }
 
@@ -794,6 +800,8 @@ mod tests {
         // The master opens on the falling clock and the slave keeps IQ.
         assert_eq!(levels.after["net32"], level(true, false));
         assert_eq!(levels.after["QN"], level(false, false));
+        assert_eq!(levels.back["clkn"], level(false, false));
+        assert_eq!(levels.back["net32"], level(true, false));
 
         // pd5 is set only by the states written before (own_sequence_leaves_stack_at_x)
         let guess = initial_guess(&netlist, &ports, &spec, &s, 0.7).unwrap();
