@@ -6,7 +6,7 @@ gives the failing case, its severity, the fix taken (or the reason for none) and
 that now covers it. Rows P1 to P6 came from planning probes on this machine, F1 to F11 from the
 first review, R1 and R2 from a second review of the plan, C1 to C6 from a review of the landed
 first cell, run with edited libraries, caches and inputs, D1 to D5 from the review of the
-plan's second revision, G1 from the measurements that set the lean grid, and H1 to H3 from
+plan's second revision, G1 from the measurements that set the lean grid, and H1 to H4 from
 working the five further cells through the design. A part that is not built yet says so and
 stands on signoff/pending.
 
@@ -267,3 +267,13 @@ stands on signoff/pending.
      - states.rs test forced_state_written_under_both_literals; check.rs tests
        forced_states_read_under_both_literals, forced_state_with_one_literal_is_a_fault and
        forced_state_with_two_values_is_a_fault.
+   * - H4
+     - Pin capacitance in every state on the .sp as it stands. SDFHx1 took 71 to 220 s a pin at
+       one temperature (the D deck near 26 ns on tiny steps), and the release came to about
+       4,900 s of CPU, 41 minutes on the 2-core CI machine, where the plan counted 1 to 3.
+     - high
+     - One state a switch-level class of edges, the edge back measured where it starts another
+       class, and the .sp's 10 uohm resistors written as zero-volt sources. Every written value
+       lies within 0.4% of the every-state value, and the release takes about 650 s of CPU.
+     - capacitance.rs and switch_level.rs class tests; examples/capacitance_classes.rs; the
+       comparison in the README's pin capacitance section.

@@ -105,6 +105,14 @@ Vgs is stepped by 20 mV from -0.3 to 0.5 V, where the devices turn on and stack 
 
 Between table temperatures, every stored value is blended in its compressed form, quadratic in 1/T through the three table temperatures nearest in 1/T, so a current of either sign keeps its sign. Libraries are written at table temperatures only, and the held-out check runs between them.
 
+## Pin capacitance
+
+Each input's capacitance is measured by ngspice on the kit's extracted .sp, the netlist that the sign-off simulates, as charge over swing. The deck writes a state, waits, ramps the pin in 20 ps and integrates the charge its source delivers over 120 ps from the start of the ramp, because the .sp's input wiring goes on charging the gates after the pin has arrived. The largest edge over the states is written.
+
+A pin is not measured in every state. At switch level on the .cdl, states whose edges of the pin agree in direction and in the level and drive of every drain and source of a transistor that the pin gates form one class, and the first state of each class is measured and stands for it. Where the edge leaves the cell in a state that starts a class still to be measured, the edge back is measured there without a new write. The .sp joins nets with 10 uohm resistors, with which ngspice needed about 20 Newton iterations a time point on SDFHx1 against 3 without, so each resistor below 1 mohm is written as a zero-volt source.
+
+On the 102 inputs of the six libraries the written value lies within 0.4% of the largest edge over every state as the former deck measured it (libraries of commit 494b80a against those of 5a27c15, both `otis run --jobs 4`). The run of 5a27c15 took 700 s of CPU from empty capacitance caches, sweeps included.
+
 ## Layout
 
 | Path | Contents |
