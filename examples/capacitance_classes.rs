@@ -12,6 +12,10 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+#[path = "common/commit.rs"]
+mod common;
+use common::commit;
+
 const COMMAND: &str = "cargo run --release --example capacitance_classes";
 const CELLS: [&str; 5] = ["DFFHQNx2", "DFFLQNx1", "DHLx1", "ICGx1", "SDFHx1"];
 const SPOT_CHECK: &str = "SDFHx1";
@@ -331,19 +335,4 @@ fn member_excess(row: &PinRow) -> Result<f64> {
         }
     }
     Ok(worst)
-}
-
-fn commit() -> Result<String> {
-    let git = |args: &[&str]| -> Result<String> {
-        let output = Command::new("git").args(args).output().context("cannot run git")?;
-        ensure!(output.status.success(), "git {} failed", args.join(" "));
-        Ok(String::from_utf8(output.stdout)?.trim().to_string())
-    };
-    let head = git(&["rev-parse", "--short", "HEAD"])?;
-    let changed = !git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
-    Ok(if changed {
-        format!("{head} with uncommitted changes")
-    } else {
-        head
-    })
 }

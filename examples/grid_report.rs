@@ -14,7 +14,10 @@ use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+
+#[path = "common/commit.rs"]
+mod common;
+use common::commit;
 
 const COMMAND: &str = "cargo run --release --example grid_report";
 const REPORT: &str = "reports/surrogate_grid.md";
@@ -68,21 +71,6 @@ fn main() -> Result<()> {
     print!("{text}");
     write_atomically(Path::new(REPORT), text)?;
     Ok(())
-}
-
-fn commit() -> Result<String> {
-    let git = |args: &[&str]| -> Result<String> {
-        let output = Command::new("git").args(args).output().context("cannot run git")?;
-        anyhow::ensure!(output.status.success(), "git {} failed", args.join(" "));
-        Ok(String::from_utf8(output.stdout)?.trim().to_string())
-    };
-    let head = git(&["rev-parse", "--short", "HEAD"])?;
-    let changed = !git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
-    Ok(if changed {
-        format!("{head} with uncommitted changes")
-    } else {
-        head
-    })
 }
 
 fn kit(flavour: Flavour, process: Process) -> Result<Kit> {
