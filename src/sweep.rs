@@ -7,6 +7,7 @@ use crate::table::{self, Currents, DeviceTable, Grid, TableHeader, TableRequest}
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex, OnceLock};
 use std::time::Instant;
 
 const TEMPLATE: &str = include_str!("../decks/sweep.sp");
@@ -228,6 +229,11 @@ pub fn ensure_table_from(
     let path = table_path(build, kit, polarity, temperature);
     let version = spice::ngspice_version()?;
 
+    // A second caller of the same table waits here and then loads what the first wrote, because
+    // both would sweep in the same folder
+    let lock = table_lock(&path);
+    let _sweeping = lock.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+
     let reason = match stored(&path, &request, &grid, &version)? {
         Stored::Usable(table) => return Ok(*table),
         Stored::Stale(reason) => reason,
@@ -255,6 +261,16 @@ pub fn ensure_table_from(
         start.elapsed().as_secs_f64()
     ));
     Ok(table)
+}
+
+// one lock a table file, for the life of the process
+fn table_lock(path: &Path) -> Arc<Mutex<()>> {
+    static LOCKS: OnceLock<Mutex<BTreeMap<PathBuf, Arc<Mutex<()>>>>> = OnceLock::new();
+    let mut locks = LOCKS
+        .get_or_init(Default::default)
+        .lock()
+        .unwrap_or_else(|poisoned| poisoned.into_inner());
+    locks.entry(path.to_path_buf()).or_default().clone()
 }
 
 enum Stored {

@@ -466,3 +466,25 @@ fn table_between_table_temperatures_is_a_blend_never_written() {
         cold.lookup(0.013, 0.0071, -0.21)
     );
 }
+
+// Two threads asking for one table at once: the second waits for the first's sweep and loads
+// its table, where both once swept into one folder and read each other's output
+#[test]
+fn two_callers_of_one_table_share_its_sweep() {
+    let folder = scratch("two_callers");
+    let kit = kit();
+    let vdd = kit.header.nom_voltage;
+    let tables: Vec<DeviceTable> = std::thread::scope(|scope| {
+        let calls: Vec<_> = (0..2)
+            .map(|_| scope.spawn(|| sweep::ensure_table(&kit, Polarity::N, 25.0, vdd, &folder)))
+            .collect();
+        calls.into_iter().map(|call| call.join().unwrap().unwrap()).collect()
+    });
+    assert_eq!(tables[0].header, tables[1].header);
+    assert_eq!(tables[0].grid, tables[1].grid);
+    let point = (-0.1, 0.35, -0.05);
+    assert_eq!(
+        tables[0].lookup(point.0, point.1, point.2),
+        tables[1].lookup(point.0, point.1, point.2)
+    );
+}
