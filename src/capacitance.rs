@@ -337,7 +337,9 @@ fn measure_pin(case: &CapacitanceCase, build: &Path) -> Result<f64> {
         |path, edges| write_cache(path, &key, edges),
     )?;
 
-    // Every member of a class is written with the capacitance measured on its first state.
+    // Every member of a class is written with the capacitance measured on its first state. For
+    // the 13 inputs of the five cells at R, TT and 25 degC the largest edge stays within 0.30 %
+    // of that over every state (the report Pin capacitance classes).
     Ok(largest(&edges)?.farads)
 }
 

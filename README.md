@@ -60,11 +60,13 @@ A path given on the command line is taken relative to the working folder.
 
 The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. In `otis run` the device sweeps run one at a time, and `otis tables` runs them on the pool. A reference run holds its ngspice process open in pipe mode, sends the hold in stages and stops at the first hold whose supply current has settled, so a state that settles early does not pay for the longest hold. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
 
+The capacitance of an input pin is the charge its source delivers over one edge, divided by the swing, on the kit's extracted .sp, and the library takes the largest edge over the states of the cell. One ngspice deck for each pin writes states in turn and toggles the pin 400 ps after each write. We do not write every state. States whose edges the switch level on the .cdl cannot tell apart form a class, because the pin moves the same way and every drain and source of a transistor it gates has the same level before the edge and after it, driven or floating. The deck measures the first state of each class, and every member of the class is written with that state's value. Where the edge leaves the first state of a class still to be measured, keeps the stored bit and gives that class's levels at switch level, the deck measures the edge back there instead of writing that state. The deck also writes the .sp's 10 uohm resistors as zero-volt sources, since with them ngspice needed about 20 Newton iterations a time point on SDFHx1. For the 13 inputs of DFFHQNx2, DFFLQNx1, DHLx1, ICGx1 and SDFHx1 at R, TT and 25 degC the written values stay within 0.30 % of those of the deck that writes every state, and the decks take 78 CPU seconds where they took 472 (the report Pin capacitance classes, made by `cargo run --release --example capacitance_classes` at commit cb5e271).
+
 `otis bench`, also run by `make bench`, measures the CPU of OTIS against direct ngspice runs of the same states. It empties its build folder, then sweeps the devices, solves the states and runs every state directly for each flavour, corner and temperature of otis.toml, one phase after another. It prints the CPU of each phase, the ratio of OTIS to direct runs, the break-even in states per table set and the ratio projected to the first-release and next-release grids. It refuses a folder that holds files and was not made by an earlier bench, so a run's own build/ is never emptied. The method and the latest figures are in the performance note in doc/.
 
 A run holds an advisory lock on build/.lock for its whole length. A second `otis run` or `otis check` on the same build folder prints `otis: build/ is in use by another run; waiting` and starts when the first has finished. Libraries, result files, the check report, device tables, reference results and pin capacitances are written beside their final name and renamed into place, so a reader never sees half a file.
 
-Reference results and pin capacitances are kept as one TOML file each under build/reference/ and build/capacitance/. Each file records what its result depends on: the cell, state or pin, flavour, corner, temperature and supply, the checksums of the netlist, model card, OSDI model and filled deck (for a reference run, with the commands of its stages), and the ngspice version. When any of these changes, the run is simply made again. The first line of each file is a checksum of the rest, and a file that fails it or does not parse is renamed to NAME.rejected, where it is kept for a look but never read, and made again. One line names it and the reason, for example `otis: build/reference/X.toml set aside as X.toml.rejected: checksum does not match`.
+Reference results and pin capacitances are kept as one TOML file each under build/reference/ and build/capacitance/. Each file records what its result depends on: the cell, state or pin, flavour, corner, temperature and supply, the checksums of the netlist, model card, OSDI model and filled deck (for a reference run, with the commands of its stages), and the ngspice version. A pin-capacitance file also lists the members of each measured class, and one whose classes differ from the run's is set aside. When any of these changes, the run is simply made again. The first line of each file is a checksum of the rest, and a file that fails it or does not parse is renamed to NAME.rejected, where it is kept for a look but never read, and made again. One line names it and the reason, for example `otis: build/reference/X.toml set aside as X.toml.rejected: checksum does not match`.
 
 Device tables under build/tables/ are sealed and set aside in the same way. A table made for another kit file, sweep deck, temperature, grid, table format or ngspice version is swept again in place.
 
