@@ -79,8 +79,6 @@ A path given on the command line is taken relative to the working folder.
 
 The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. In `otis run` the device sweeps run one at a time, and `otis tables` runs them on the pool. A reference run holds its ngspice process open in pipe mode, sends the hold in stages and stops at the first hold whose supply current has settled, so a state that settles early does not pay for the longest hold. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
 
-The capacitance of an input pin is the charge its source delivers over one edge, divided by the swing, on the kit's extracted .sp, and the library takes the largest edge over the states of the cell. One ngspice deck for each pin writes states in turn and toggles the pin 400 ps after each write. We do not write every state. States whose edges the switch level on the .cdl cannot tell apart form a class, because the pin moves the same way and every drain and source of a transistor it gates has the same level before the edge and after it, driven or floating. The deck measures the first state of each class, and every member of the class is written with that state's value. Where the edge leaves the first state of a class still to be measured, keeps the stored bit and gives that class's levels at switch level, the deck measures the edge back there instead of writing that state. The deck also writes the .sp's 10 uohm resistors as zero-volt sources, since with them ngspice needed about 20 Newton iterations a time point on SDFHx1. For the 13 inputs of DFFHQNx2, DFFLQNx1, DHLx1, ICGx1 and SDFHx1 at R, TT and 25 degC the written values stay within 0.30 % of those of the deck that writes every state, and the decks take 78 CPU seconds where they took 472 (the report Pin capacitance classes, made by `cargo run --release --example capacitance_classes` at commit cb5e271).
-
 `otis bench`, also run by `make bench`, measures the CPU of OTIS against direct ngspice runs of the same states. It empties its build folder, then sweeps the devices, solves the states and runs every state directly for each flavour, corner and temperature of otis.toml, one phase after another. It prints the CPU of each phase, the ratio of OTIS to direct runs, the break-even in states per table set and the ratio projected to the first-release and next-release grids. It refuses a folder that holds files and was not made by an earlier bench, so a run's own build/ is never emptied. The method and the latest figures are in the performance note in doc/.
 
 A run holds an advisory lock on build/.lock for its whole length. A second `otis run` or `otis check` on the same build folder prints `otis: build/ is in use by another run; waiting` and starts when the first has finished. Libraries, result files, the check report, device tables, reference results and pin capacitances are written beside their final name and renamed into place, so a reader never sees half a file.
@@ -109,11 +107,11 @@ Between table temperatures, every stored value is blended in its compressed form
 
 ## Pin capacitance
 
-Each input's capacitance is measured by ngspice on the kit's extracted .sp, the netlist that the sign-off simulates, as charge over swing. The deck writes a state, waits, ramps the pin in 20 ps and integrates the charge its source delivers over 120 ps from the start of the ramp, because the .sp's input wiring goes on charging the gates after the pin has arrived. The largest edge over the states is written.
+Each input's capacitance is measured by ngspice on the kit's extracted .sp, the netlist that the sign-off simulates, as charge over swing. The deck writes a state, waits 400 ps, ramps the pin in 20 ps and integrates the charge its source delivers over 120 ps from the start of the ramp, because the .sp's input wiring goes on charging the gates after the pin has arrived. The largest edge over the states is written.
 
-A pin is not measured in every state. At switch level on the .cdl, states whose edges of the pin agree in direction and in the level and drive of every drain and source of a transistor that the pin gates form one class, and the first state of each class is measured and stands for it. Where the edge leaves the cell in a state that starts a class still to be measured, the edge back is measured there without a new write. The .sp joins nets with 10 uohm resistors, with which ngspice needed about 20 Newton iterations a time point on SDFHx1 against 3 without, so each resistor below 1 mohm is written as a zero-volt source.
+A pin is not measured in every state. At switch level on the .cdl, states whose edges of the pin agree in direction and in the level of every drain and source of a transistor that the pin gates, driven or floating, before the edge and after it, form one class. The first state of each class is measured, and every member is written with its value. Where the edge leaves the cell in the first state of a class still to be measured, with the stored bit kept, the edge back is measured there without a new write. The .sp joins nets with 10 uohm resistors, with which ngspice needed about 20 Newton iterations a time point on SDFHx1 against 3 without, so each resistor below 1 mohm is written as a zero-volt source.
 
-On the 102 inputs of the six libraries the written value lies within 0.4% of the largest edge over every state as the former deck measured it (libraries of commit 494b80a against those of 5a27c15, both `otis run --jobs 4`). The run of 5a27c15 took 700 s of CPU from empty capacitance caches, sweeps included.
+The report Pin capacitance classes (`cargo run --release --example capacitance_classes` at commit cb5e271) compares the decks on the 13 inputs of DFFHQNx2, DFFLQNx1, DHLx1, ICGx1 and SDFHx1 at R, TT and 25 degC. The written values stay within 0.30% of the deck that writes every state, and the decks take 78 CPU seconds where they took 472. Inside a class, analog settling that the switch level cannot see leaves members up to 2.75% above the state measured (SDFHx1 SI), so a class value is not a per-state figure. The written value is the largest over the classes. On all 102 inputs of the six libraries it lies within 0.4% of the every-state value (libraries of commit 494b80a against those of 5a27c15, both `otis run --jobs 4`), and the run of 5a27c15 took 700 s of CPU from empty capacitance caches, sweeps included.
 
 ## Layout
 
