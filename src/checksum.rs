@@ -155,6 +155,8 @@ pub fn through_run_cache<T>(
     write: impl FnOnce(&Path, &T) -> Result<()>,
 ) -> Result<T> {
     let run_folder = folder.join("runs").join(stem);
+    let lock = crate::files::path_lock(&run_folder);
+    let _running = lock.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let make = || {
         if run_folder.exists() {
             std::fs::remove_dir_all(&run_folder)
@@ -455,6 +457,39 @@ mod tests {
             |_, _| panic!("a hit was written again"),
         );
         assert_eq!(hit.unwrap(), 7.25);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn one_entry_made_once_by_two_threads() {
+        let folder = scratch("checksum", "two_threads");
+        let runs = std::sync::atomic::AtomicUsize::new(0);
+        let start = std::sync::Barrier::new(2);
+        let values: Vec<f64> = std::thread::scope(|scope| {
+            let calls: Vec<_> = (0..2)
+                .map(|_| {
+                    scope.spawn(|| {
+                        start.wait();
+                        through_run_cache(
+                            &folder,
+                            "entry",
+                            |path| read_sealed(path, parse_number),
+                            |run_folder| {
+                                runs.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                                std::fs::create_dir_all(run_folder)?;
+                                std::fs::write(run_folder.join("ngspice.log"), "run")?;
+                                Ok(3.5)
+                            },
+                            |path, value| write_atomically(path, seal(&value.to_string())),
+                        )
+                        .unwrap()
+                    })
+                })
+                .collect();
+            calls.into_iter().map(|call| call.join().unwrap()).collect()
+        });
+        assert_eq!(values, [3.5, 3.5]);
+        assert_eq!(runs.load(std::sync::atomic::Ordering::SeqCst), 1);
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

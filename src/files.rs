@@ -1,7 +1,9 @@
 use anyhow::{Context, Result};
 use fs4::{FileExt, TryLockError};
 use std::fs::{File, OpenOptions};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex, OnceLock};
 
 // PROJECT PATHS
 
@@ -62,6 +64,18 @@ impl RunLock {
 }
 
 // ATOMIC WRITES
+
+/// One lock a path for the life of the process. Two threads that would make the same file in the
+/// same run folder (one table, one reference state, one pin) take it, so that the second waits
+/// and then reads what the first wrote.
+pub fn path_lock(path: &Path) -> Arc<Mutex<()>> {
+    static LOCKS: OnceLock<Mutex<BTreeMap<PathBuf, Arc<Mutex<()>>>>> = OnceLock::new();
+    let mut locks = LOCKS
+        .get_or_init(Default::default)
+        .lock()
+        .unwrap_or_else(|poisoned| poisoned.into_inner());
+    locks.entry(path.to_path_buf()).or_default().clone()
+}
 
 /// Writes beside the target and renames into place, so a reader never sees half a file.
 pub fn write_atomically(path: &Path, bytes: impl AsRef<[u8]>) -> Result<()> {

@@ -329,10 +329,13 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
                 };
 
                 // REFERENCE RUNS
+                // a forced state's two groups share one reference run
                 let wanted: Vec<(String, State)> = decoded
                     .states
                     .iter()
                     .map(|entry| (entry.cell.clone(), entry.state.clone()))
+                    .collect::<std::collections::BTreeSet<_>>()
+                    .into_iter()
                     .collect();
                 let what = path.display().to_string();
                 let references = reference_powers(&kit, &schematic, &specs, &wanted, temperature, vdd, build, &what)?;

@@ -7,7 +7,6 @@ use crate::table::{self, Currents, DeviceTable, Grid, TableHeader, TableRequest}
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::sync::{Arc, Mutex, OnceLock};
 use std::time::Instant;
 
 const TEMPLATE: &str = include_str!("../decks/sweep.sp");
@@ -231,7 +230,7 @@ pub fn ensure_table_from(
 
     // A second caller of the same table waits here and then loads what the first wrote, because
     // both would sweep in the same folder
-    let lock = table_lock(&path);
+    let lock = crate::files::path_lock(&path);
     let _sweeping = lock.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
 
     let reason = match stored(&path, &request, &grid, &version)? {
@@ -261,16 +260,6 @@ pub fn ensure_table_from(
         start.elapsed().as_secs_f64()
     ));
     Ok(table)
-}
-
-// one lock a table file, for the life of the process
-fn table_lock(path: &Path) -> Arc<Mutex<()>> {
-    static LOCKS: OnceLock<Mutex<BTreeMap<PathBuf, Arc<Mutex<()>>>>> = OnceLock::new();
-    let mut locks = LOCKS
-        .get_or_init(Default::default)
-        .lock()
-        .unwrap_or_else(|poisoned| poisoned.into_inner());
-    locks.entry(path.to_path_buf()).or_default().clone()
 }
 
 enum Stored {
