@@ -269,6 +269,16 @@ pub enum ClockGate {
 }
 
 impl ClockGate {
+    /// The value in cells.toml.
+    pub fn key(self) -> &'static str {
+        match self {
+            ClockGate::Clock => "clock",
+            ClockGate::Enable => "enable",
+            ClockGate::Test => "test",
+            ClockGate::Out => "out",
+        }
+    }
+
     pub fn attribute(self) -> &'static str {
         match self {
             ClockGate::Clock => "clock_gate_clock_pin",
@@ -386,7 +396,7 @@ impl CellSpec {
                 bail!(
                     "cell.{name} pin {} is clock_gate = \"{}\" but the cell has no clock_gating_integrated_cell",
                     pin.name,
-                    part.attribute()
+                    part.key()
                 );
             }
             return Ok(());
@@ -411,7 +421,7 @@ impl CellSpec {
                 bail!(
                     "cell.{name} has {} pins with clock_gate = \"{}\"; a clock gate needs {}",
                     pins.len(),
-                    format!("{part:?}").to_lowercase(),
+                    part.key(),
                     if least == most { format!("exactly {least}") } else { format!("at most {most}") }
                 );
             }
@@ -419,7 +429,7 @@ impl CellSpec {
                 bail!(
                     "cell.{name} pin {} is the clock gate's {} but not an {}",
                     pin.name,
-                    format!("{part:?}").to_lowercase(),
+                    part.key(),
                     if direction == Direction::Input { "input" } else { "output" }
                 );
             }
@@ -677,7 +687,7 @@ data_in = "ENA | SE"
             (", clock_gate = \"test\"", ", clock_gate = \"clock\"", "2 pins with clock_gate = \"clock\""),
             (", clock_gate = \"out\"", "", "0 pins with clock_gate = \"out\""),
             ("latch_posedge_precontrol", "latch_sideways", "\"latch_sideways\" is not one of Liberty's"),
-            ("clock_gating_integrated_cell = \"latch_posedge_precontrol\"\n", "", "pin CLK is clock_gate = \"clock_gate_clock_pin\" but the cell has no clock_gating_integrated_cell"),
+            ("clock_gating_integrated_cell = \"latch_posedge_precontrol\"\n", "", "pin CLK is clock_gate = \"clock\" but the cell has no clock_gating_integrated_cell"),
         ] {
             let text = GATE.replacen(from, to, 1);
             assert_ne!(text, GATE, "{from}");
