@@ -43,7 +43,7 @@ stands on signoff/pending.
      - medium
      - The stored state is written last and negated (!IQ, !IQN).
      - states.rs `when` tests; the written-Liberty check decodes every group and fails any
-       `when` other than the writer's form (check.rs only_the_writers_form_is_read).
+       `when` other than the writer's form (check/written.rs only_the_writers_form_is_read).
    * - P5
      - Yosys abc with the kit's Liberty stops with "ABC failed with status B".
      - medium
@@ -56,8 +56,8 @@ stands on signoff/pending.
      - medium
      - The written-Liberty check at 5%, its identity test against the IQ partner's reference,
        and a planted IQ/IQN fault.
-     - check.rs tests, among them exchanged_partners_fail_within_the_bound; the planted fault in
-       signoff/otis.toml.
+     - check/written.rs tests, among them exchanged_partners_fail_within_the_bound; the planted
+       fault in signoff/otis.toml.
    * - F1
      - The 90 degC library matched nom_temperature to the shipped 25 degC header.
      - high
@@ -146,7 +146,7 @@ stands on signoff/pending.
      - Supply, temperature and units come from the run; every header attribute, the
        operating_conditions group, related_pg_pin, cell_leakage_power and the writer's `when`
        form must equal what the run writes.
-     - check.rs tests supply_of_the_library_is_not_taken, header_departures_fail,
+     - check/written.rs tests supply_of_the_library_is_not_taken, header_departures_fail,
        related_pg_pin_is_vdd, cell_leakage_power_is_the_mean, only_the_writers_form_is_read.
    * - C2
      - Exchanging the values of !CLK & D & !IQ and !CLK & D & !IQN (4.2% apart) passed the
@@ -155,13 +155,13 @@ stands on signoff/pending.
      - Each value must lie nearer its own reference than its IQ partner's; partners within the
        reference's resolution are counted as not judged (plan review D2 for the choice of the
        partner alone).
-     - check.rs test exchanged_partners_fail_within_the_bound; the planted IQ/IQN fault.
+     - check/written.rs test exchanged_partners_fail_within_the_bound; the planted IQ/IQN fault.
    * - C3
      - Pending rows were matched by substring, so otis:heldout:tt_40 and otis:arcs:* passed.
      - high
      - Rows are matched against the exact ids of the project's accuracy checks and of the
        sign-off's reference check and delay and slew items.
-     - check.rs test pending_rows.
+     - check/pending.rs test pending_rows.
    * - C4
      - Tables were not keyed on the sweep deck or the OSDI file, and an edited table, reference
        or capacitance file was used as it stood.
@@ -199,7 +199,7 @@ stands on signoff/pending.
        bound, because unrelated DFFHQNx2 R states lie as close as 0.27% (FF 25 degC).
      - medium
      - Each value is compared with its IQ partner's reference only (row C2).
-     - check.rs tests exchanged_partners_fail_within_the_bound and
+     - check/written.rs tests exchanged_partners_fail_within_the_bound and
        pairs_within_the_resolution_are_not_judged.
    * - D3
      - The lean grid was proven at TT only; at FF the same spacing left 0.84% at 25 degC and
@@ -264,7 +264,7 @@ stands on signoff/pending.
      - medium
      - A forced state is written under both !IQ and !IQN with one value, and both decode to it.
        The written-Liberty check requires both groups and one value.
-     - states.rs test forced_state_written_under_both_literals; check.rs tests
+     - states.rs test forced_state_written_under_both_literals; check/written.rs tests
        forced_states_read_under_both_literals, forced_state_with_one_literal_is_a_fault and
        forced_state_with_two_values_is_a_fault.
    * - H4

@@ -1,24 +1,40 @@
-use crate::config::{Flavour, Process};
-
 // the only kit whose files are laid out here
 pub const KIT_NAME: &str = "asap7";
 
+// TABLE TEMPERATURES
+
+/// Table temperatures of every card, degC, rising. A library is written only at these, and a
+/// table is swept only at these. The vds axis holds a point at or just below four thermal
+/// voltages of each, where the conductance region of that table ends.
+pub const TABLE_TEMPERATURES: [f64; 6] = [-40.0, -10.0, 25.0, 55.0, 90.0, 125.0];
+
+pub fn is_table_temperature(temperature: f64) -> bool {
+    TABLE_TEMPERATURES.contains(&temperature)
+}
+
+/// The table temperatures for a message, as "-40, -10, 25, 55, 90 and 125 degC".
+pub fn table_temperature_list() -> String {
+    let names: Vec<String> = TABLE_TEMPERATURES.iter().map(f64::to_string).collect();
+    let (last, rest) = names.split_last().expect("table temperatures");
+    format!("{} and {last} degC", rest.join(", "))
+}
+
 // NAMES
 
-// as otis_seq_R_tt_0p70v_25c
-pub fn library_name(flavour: Flavour, process: Process, vdd: f64, temperature: f64) -> String {
+/// As otis_seq_R_tt_0p70v_25c, from the flavour's name (R) and the process's lower-case name
+/// (tt).
+pub fn library_name(flavour: &str, process: &str, vdd: f64, temperature: f64) -> String {
     format!(
-        "otis_seq_{}_{}_{}v_{}c",
-        flavour.name(),
-        process.lower(),
+        "otis_seq_{flavour}_{process}_{}v_{}c",
         format!("{vdd:.2}").replace('.', "p"),
         temperature_tag(temperature)
     )
 }
 
-/// As tt_25. Sign-off names its corners by it, so it must not change.
-pub fn corner_name(process: Process, temperature: f64) -> String {
-    format!("{}_{}", process.lower(), temperature_tag(temperature))
+/// As tt_25, from the process's lower-case name. Sign-off names its corners by it, so it must
+/// not change.
+pub fn corner_name(process: &str, temperature: f64) -> String {
+    format!("{process}_{}", temperature_tag(temperature))
 }
 
 // as PVT_0P7V_25C
@@ -77,22 +93,24 @@ mod tests {
     use super::*;
 
     #[test]
+    fn table_temperatures() {
+        for temperature in [-40.0, -10.0, 25.0, 55.0, 90.0, 125.0] {
+            assert!(is_table_temperature(temperature), "{temperature}");
+        }
+        for temperature in [40.0, 25.000001, 24.999999, -55.0, 150.0, f64::NAN] {
+            assert!(!is_table_temperature(temperature), "{temperature}");
+        }
+        assert_eq!(table_temperature_list(), "-40, -10, 25, 55, 90 and 125 degC");
+    }
+
+    #[test]
     fn names() {
-        assert_eq!(
-            library_name(Flavour::R, Process::TT, 0.7, 25.0),
-            "otis_seq_R_tt_0p70v_25c"
-        );
-        assert_eq!(
-            library_name(Flavour::SL, Process::TT, 0.7, -40.0),
-            "otis_seq_SL_tt_0p70v_m40c"
-        );
-        assert_eq!(
-            library_name(Flavour::L, Process::FF, 0.77, 0.0),
-            "otis_seq_L_ff_0p77v_0c"
-        );
-        assert_eq!(corner_name(Process::TT, 25.0), "tt_25");
-        assert_eq!(corner_name(Process::TT, 90.0), "tt_90");
-        assert_eq!(corner_name(Process::TT, -40.0), "tt_m40");
+        assert_eq!(library_name("R", "tt", 0.7, 25.0), "otis_seq_R_tt_0p70v_25c");
+        assert_eq!(library_name("SL", "tt", 0.7, -40.0), "otis_seq_SL_tt_0p70v_m40c");
+        assert_eq!(library_name("L", "ff", 0.77, 0.0), "otis_seq_L_ff_0p77v_0c");
+        assert_eq!(corner_name("tt", 25.0), "tt_25");
+        assert_eq!(corner_name("tt", 90.0), "tt_90");
+        assert_eq!(corner_name("tt", -40.0), "tt_m40");
         assert_eq!(temperature_tag(27.5), "27p5");
         assert_eq!(operating_conditions_name(0.7, 25.0), "PVT_0P7V_25C");
         assert_eq!(operating_conditions_name(0.7, -40.0), "PVT_0P7V_M40C");

@@ -1,5 +1,5 @@
 use crate::expr::Expr;
-use crate::sweep;
+use crate::conditions;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -214,10 +214,10 @@ impl RunConfig {
                 bail!("{key} = [] lists no temperature; a corner needs at least one");
             }
             for &temperature in &corner.temperatures {
-                if !sweep::is_table_temperature(temperature) {
+                if !conditions::is_table_temperature(temperature) {
                     bail!(
                         "{key} holds {temperature} degC, which is no table temperature; each temperature must be one of {}",
-                        sweep::table_temperature_list()
+                        conditions::table_temperature_list()
                     );
                 }
             }

@@ -1,10 +1,14 @@
-use crate::conditions::{corner_name, library_name, KIT_NAME};
+use crate::conditions::{self, corner_name, library_name, KIT_NAME};
 use crate::config::{CellSpec, Cells, Flavour, Polarity, Process, RunConfig};
 use crate::kit::{self, Kit};
 use crate::liberty::{self, CellModel, LibraryModel};
 use crate::netlist::{Library, Subckt};
-use crate::check;
-use crate::held_out;
+use crate::check::error::StateError;
+use crate::check::held_out;
+use crate::check::limits::{load_limits, HeldOutLimits};
+use crate::check::pending::read_pending;
+use crate::check::section_status;
+use crate::check::written::{compare_written, decode_library, RunConditions, WrittenTotals};
 use crate::capacitance::{self, CapacitanceCase};
 use crate::files::write_atomically;
 use crate::progress::{self, Bar};
@@ -33,8 +37,8 @@ pub fn context(cell: &str, flavour: Flavour, process: Process, temperature: f64)
 pub fn library_path(build: &Path, flavour: Flavour, process: Process, vdd: f64, temperature: f64) -> PathBuf {
     build
         .join("lib")
-        .join(corner_name(process, temperature))
-        .join(format!("{}.lib", library_name(flavour, process, vdd, temperature)))
+        .join(corner_name(process.lower(), temperature))
+        .join(format!("{}.lib", library_name(flavour.name(), process.lower(), vdd, temperature)))
 }
 
 pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBuf>> {
@@ -110,7 +114,7 @@ pub fn tables(config: &RunConfig, build: &Path) -> Result<Vec<PathBuf>> {
     for &flavour in &config.flavours {
         for process in [Process::TT, Process::FF, Process::SS] {
             let kit = Kit::locate(KIT_NAME, flavour, process)?;
-            for temperature in sweep::TABLE_TEMPERATURES {
+            for temperature in conditions::TABLE_TEMPERATURES {
                 for polarity in [Polarity::N, Polarity::P] {
                     wanted.push((kit.clone(), polarity, temperature));
                 }
@@ -256,7 +260,7 @@ pub fn solve_states(
 
 // per-state results beside the library
 fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
-    let name = library_name(library.flavour, library.process, library.vdd, library.temperature);
+    let name = library_name(library.flavour.name(), library.process.lower(), library.vdd, library.temperature);
     let path = build.join("results").join(format!("{name}.csv"));
     let mut text = String::from("cell,state,when,supply_current_a,power_w,newton_iterations,transient_steps\n");
     for cell in &library.cells {
@@ -280,11 +284,11 @@ fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
 /// False when a check fails, and an error when a check could not run.
 pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pending: &Path) -> Result<bool> {
     let mut passed = true;
-    let limits = check::load_limits(limits)?;
+    let limits = load_limits(limits)?;
 
     // PENDING LIST
     let pending_name = pending.display().to_string();
-    let pending = check::read_pending(pending)?;
+    let pending = read_pending(pending)?;
     let named = pending.accuracy_rows();
     if named.is_empty() {
         println!("pending list: {} rows, none names an accuracy check", pending.rows.len());
@@ -301,21 +305,21 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
         .iter()
         .map(|c| cells.get(c))
         .collect::<Result<_>>()?;
-    let mut totals = check::WrittenTotals::default();
+    let mut totals = WrittenTotals::default();
     let mut report = String::new();
     for &flavour in &config.flavours {
         for corner in &config.corners {
             let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
             let schematic = Library::parse_file(&kit.cdl)?;
             for &temperature in &corner.temperatures {
-                let run = check::RunConditions::new(&kit.header, flavour, corner.process, temperature)?;
+                let run = RunConditions::new(&kit.header, flavour, corner.process, temperature)?;
                 let vdd = run.vdd;
                 let path = library_path(build, flavour, corner.process, vdd, temperature);
                 let decoded = std::fs::read_to_string(&path)
                     .with_context(|| format!("cannot read written library {}", path.display()))
                     .and_then(|text| liberty::read(&text).with_context(|| format!("in {}", path.display())))
                     .and_then(|library| {
-                        check::decode_library(&library, &specs, &run).with_context(|| format!("in {}", path.display()))
+                        decode_library(&library, &specs, &run).with_context(|| format!("in {}", path.display()))
                     });
                 let decoded = match decoded {
                     Ok(decoded) => decoded,
@@ -340,7 +344,7 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
                 let what = path.display().to_string();
                 let references = reference_powers(&kit, &schematic, &specs, &wanted, temperature, vdd, build, &what)?;
 
-                let outcome = check::compare_written(&decoded, &references, &limits.written_liberty)?;
+                let outcome = compare_written(&decoded, &references, &limits.written_liberty)?;
                 for line in outcome.lines() {
                     println!("{line}");
                     writeln!(report, "{line}")?;
@@ -377,7 +381,7 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
     write_atomically(&build.join("check").join("held_out.txt"), report)?;
 
     // SECTIONS OF THE LIMITS
-    for (line, pass) in check::section_status(&pending, &pending_name, &totals, &held, &limits) {
+    for (line, pass) in section_status(&pending, &pending_name, &totals, &held, &limits) {
         println!("{line}");
         passed &= pass;
     }
@@ -441,11 +445,11 @@ fn held_out_point(
     config: &RunConfig,
     specs: &[&CellSpec],
     point: &held_out::Point,
-    limits: &check::HeldOutLimits,
+    limits: &HeldOutLimits,
     build: &Path,
 ) -> held_out::PointReport {
     let started = Instant::now();
-    let table_temperature = sweep::is_table_temperature(point.temperature);
+    let table_temperature = conditions::is_table_temperature(point.temperature);
     let mut report = held_out::PointReport {
         point: point.name(),
         errors: Vec::new(),
@@ -479,9 +483,9 @@ fn held_out_errors(
     config: &RunConfig,
     specs: &[&CellSpec],
     point: &held_out::Point,
-    limits: &check::HeldOutLimits,
+    limits: &HeldOutLimits,
     build: &Path,
-) -> Result<Vec<check::StateError>> {
+) -> Result<Vec<StateError>> {
     let temperature = point.temperature;
     let mut solved = Vec::new();
     let mut references = BTreeMap::new();

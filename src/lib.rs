@@ -8,7 +8,6 @@ pub mod deck;
 pub mod expr;
 pub mod files;
 pub mod flow;
-pub mod held_out;
 pub mod kit;
 pub mod liberty;
 pub mod netlist;

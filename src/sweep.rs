@@ -1,7 +1,7 @@
 use crate::config::{Polarity, Process};
 use crate::kit::Kit;
 use crate::checksum::{self, Cached};
-use crate::conditions;
+use crate::conditions::{self, is_table_temperature, table_temperature_list, TABLE_TEMPERATURES};
 use crate::spice;
 use crate::table::{self, Currents, DeviceTable, Grid, TableHeader, TableRequest};
 use anyhow::{bail, Context, Result};
@@ -14,22 +14,6 @@ const OUTPUT: &str = "currents.txt";
 
 /// Reach of the grid beyond the supply on every side, V.
 const MARGIN: f64 = 0.1;
-
-/// Table temperatures of every card, degC, rising. A library is written only at these, and a
-/// table is swept only at these. The vds axis holds a point at or just below four thermal
-/// voltages of each, where the conductance region of that table ends.
-pub const TABLE_TEMPERATURES: [f64; 6] = [-40.0, -10.0, 25.0, 55.0, 90.0, 125.0];
-
-pub fn is_table_temperature(temperature: f64) -> bool {
-    TABLE_TEMPERATURES.contains(&temperature)
-}
-
-/// The table temperatures for a message, as "-40, -10, 25, 55, 90 and 125 degC".
-pub fn table_temperature_list() -> String {
-    let names: Vec<String> = TABLE_TEMPERATURES.iter().map(f64::to_string).collect();
-    let (last, rest) = names.split_last().expect("table temperatures");
-    format!("{} and {last} degC", rest.join(", "))
-}
 
 /// Most points of a TT grid, a fifth of the first grid (146 x 50 x 19).
 pub const TT_POINT_LIMIT: usize = 27_740;
@@ -669,17 +653,6 @@ mod tests {
         assert!(message.contains("27741 points, over the limit of 27740"), "{message}");
         assert!(check_point_count(Process::FF, &past_limit).is_ok());
         assert!(check_point_count(Process::SS, &past_limit).is_ok());
-    }
-
-    #[test]
-    fn table_temperatures() {
-        for temperature in [-40.0, -10.0, 25.0, 55.0, 90.0, 125.0] {
-            assert!(is_table_temperature(temperature), "{temperature}");
-        }
-        for temperature in [40.0, 25.000001, 24.999999, -55.0, 150.0, f64::NAN] {
-            assert!(!is_table_temperature(temperature), "{temperature}");
-        }
-        assert_eq!(table_temperature_list(), "-40, -10, 25, 55, 90 and 125 degC");
     }
 
     #[test]

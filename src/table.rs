@@ -1,7 +1,7 @@
 use crate::checksum::{read_sealed, seal, sha256, Cached};
 use crate::config::{Flavour, Polarity, Process};
 use crate::files::write_atomically;
-use crate::sweep::{table_temperature_list, TABLE_TEMPERATURES};
+use crate::conditions::{table_temperature_list, TABLE_TEMPERATURES};
 use anyhow::{bail, Context, Result};
 use std::fmt;
 use std::ops::{Add, Mul};

@@ -16,7 +16,7 @@ const TEMPERATURE: f64 = 25.0;
 fn dffhqnx2_state_agrees_with_the_solver() {
     let dff = common::dff_state("CLK1_D1_IQ1");
     let (kit, vdd, spec, subckt, ports, state) = (&dff.kit, dff.vdd, &dff.spec, &dff.subckt, &dff.ports, &dff.state);
-    let limits = check::load_limits(Path::new("checks/limits.toml")).unwrap().written_liberty;
+    let limits = check::limits::load_limits(Path::new("checks/limits.toml")).unwrap().written_liberty;
 
     // REFERENCE
     let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("reference-ngspice");

@@ -1,5 +1,5 @@
 use otis::config::{Cells, Corner, Flavour, Process, RunConfig};
-use otis::sweep;
+use otis::conditions;
 use otis::validate;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
@@ -230,7 +230,7 @@ fn project_inputs_pass_in_every_flavour_and_corner() {
             .into_iter()
             .map(|process| Corner {
                 process,
-                temperatures: sweep::TABLE_TEMPERATURES.to_vec(),
+                temperatures: conditions::TABLE_TEMPERATURES.to_vec(),
             })
             .collect(),
     };

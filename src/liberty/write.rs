@@ -49,7 +49,7 @@ pub fn write(library: &LibraryModel) -> Result<String> {
         bail!("temperature {} is not a number", library.temperature);
     }
 
-    let name = library_name(library.flavour, library.process, library.vdd, library.temperature);
+    let name = library_name(library.flavour.name(), library.process.lower(), library.vdd, library.temperature);
     let conditions = operating_conditions_name(library.vdd, library.temperature);
     let voltage = format_number(library.vdd / voltage_scale);
     let nom_voltage = format_number(header.nom_voltage);

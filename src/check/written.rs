@@ -1,200 +1,12 @@
+use crate::check::error::{allowed_error, print_precision, worst_error, StateError};
+use crate::check::identity::{self, closest_text, Closest, Mistaken};
+use crate::check::limits::WrittenLimits;
 use crate::conditions::{format_number, library_name, operating_conditions_name};
 use crate::config::{CellSpec, Flavour, Process};
-use crate::held_out::{self, PointReport};
 use crate::liberty::{self, LibertyHeader, ReadGroup, ReadLibrary};
-use crate::reference::{RESOLUTION, SETTLED};
 use crate::states::{self, State};
 use anyhow::{anyhow, bail, Context, Result};
-use serde::Deserialize;
 use std::collections::BTreeMap;
-use std::path::Path;
-
-// LIMITS
-
-// in file order
-pub const SECTIONS: [&str; 4] = ["held_out", "written_liberty", "kit_median", "report_power"];
-
-/// Checks whose part is not built yet, with the pending row that lists the part.
-pub const NOT_BUILT: [(&str, &str); 2] = [
-    ("kit_median", "plan:kit-comparison"),
-    ("report_power", "plan:report-power"),
-];
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct Limits {
-    pub held_out: HeldOutLimits,
-    pub written_liberty: WrittenLimits,
-    pub kit_median: KitMedianLimits,
-    pub report_power: ReportPowerLimits,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct HeldOutLimits {
-    pub worst_error_pct: f64,
-    pub floor_pa: f64,
-    pub temperatures_c: Vec<f64>, // at TT
-    pub points: Vec<HeldOutPoint>,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct HeldOutPoint {
-    pub process: Process,
-    pub vdd: f64,
-    pub temperature_c: f64,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct WrittenLimits {
-    pub worst_error_pct: f64,
-    pub floor_pa: f64,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct KitMedianLimits {
-    pub specification_pct: f64,
-    pub class_bound_cap_pct: f64,
-    pub offset_study_cells: Vec<String>,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct ReportPowerLimits {
-    pub relative_error: f64,
-}
-
-#[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
-struct LimitsFile {
-    held_out: HeldOutFile,
-    written_liberty: WrittenFile,
-    kit_median: KitMedianFile,
-    report_power: ReportPowerFile,
-}
-
-#[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
-struct HeldOutFile {
-    worst_error_pct: f64,
-    floor_pa: f64,
-    temperatures_c: Vec<f64>,
-    point: Vec<PointFile>,
-}
-
-#[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
-struct PointFile {
-    process: String,
-    vdd: f64,
-    temperature_c: f64,
-}
-
-#[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
-struct WrittenFile {
-    worst_error_pct: f64,
-    floor_pa: f64,
-}
-
-#[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
-struct KitMedianFile {
-    specification_pct: f64,
-    class_bound_cap_pct: f64,
-    offset_study_cells: Vec<String>,
-}
-
-#[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
-struct ReportPowerFile {
-    relative_error: f64,
-}
-
-fn positive(section: &str, key: &str, value: f64) -> Result<f64> {
-    if !(value.is_finite() && value > 0.0) {
-        bail!("[{section}] {key} is {value}; it must be a positive number");
-    }
-    Ok(value)
-}
-
-fn finite(section: &str, key: &str, value: f64) -> Result<f64> {
-    if !value.is_finite() {
-        bail!("[{section}] {key} is {value}; it must be a finite number");
-    }
-    Ok(value)
-}
-
-pub fn load_limits(path: &Path) -> Result<Limits> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read limits {}", path.display()))?;
-    parse_limits(&text).with_context(|| format!("in {}", path.display()))
-}
-
-pub fn parse_limits(text: &str) -> Result<Limits> {
-    let file: LimitsFile = toml::from_str(text)?;
-
-    // [held_out]
-    let section = "held_out";
-    let held = file.held_out;
-    if held.temperatures_c.is_empty() {
-        bail!("[held_out] temperatures_c lists no temperature");
-    }
-    if held.point.is_empty() {
-        bail!("[held_out] has no [[held_out.point]]");
-    }
-    let mut points = Vec::new();
-    for point in &held.point {
-        points.push(HeldOutPoint {
-            process: Process::parse(&point.process.to_ascii_uppercase())
-                .with_context(|| format!("[[held_out.point]] process '{}'", point.process))?,
-            vdd: positive("held_out.point", "vdd", point.vdd)?,
-            temperature_c: finite("held_out.point", "temperature_c", point.temperature_c)?,
-        });
-    }
-    let held_out = HeldOutLimits {
-        worst_error_pct: positive(section, "worst_error_pct", held.worst_error_pct)?,
-        floor_pa: positive(section, "floor_pa", held.floor_pa)?,
-        temperatures_c: held
-            .temperatures_c
-            .iter()
-            .map(|t| finite(section, "temperatures_c", *t))
-            .collect::<Result<_>>()?,
-        points,
-    };
-
-    // WRITTEN LIBERTY
-    let section = "written_liberty";
-    let written_liberty = WrittenLimits {
-        worst_error_pct: positive(section, "worst_error_pct", file.written_liberty.worst_error_pct)?,
-        floor_pa: positive(section, "floor_pa", file.written_liberty.floor_pa)?,
-    };
-
-    // KIT MEDIAN
-    let section = "kit_median";
-    let median = file.kit_median;
-    let specification_pct = positive(section, "specification_pct", median.specification_pct)?;
-    let class_bound_cap_pct = positive(section, "class_bound_cap_pct", median.class_bound_cap_pct)?;
-    if class_bound_cap_pct > 2.0 * specification_pct {
-        bail!(
-            "[kit_median] class_bound_cap_pct {class_bound_cap_pct} is more than twice specification_pct {specification_pct}"
-        );
-    }
-    if median.offset_study_cells.is_empty() || median.offset_study_cells.iter().any(|c| c.trim().is_empty()) {
-        bail!("[kit_median] offset_study_cells must name at least one cell, and no empty name");
-    }
-    let kit_median = KitMedianLimits {
-        specification_pct,
-        class_bound_cap_pct,
-        offset_study_cells: median.offset_study_cells,
-    };
-
-    let report_power = ReportPowerLimits {
-        relative_error: positive("report_power", "relative_error", file.report_power.relative_error)?,
-    };
-    Ok(Limits {
-        held_out,
-        written_liberty,
-        kit_median,
-        report_power,
-    })
-}
 
 // CONDITIONS OF THE RUN
 
@@ -229,7 +41,7 @@ impl RunConditions {
         }
         Ok(RunConditions {
             flavour,
-            library: library_name(flavour, process, vdd, temperature),
+            library: library_name(flavour.name(), process.lower(), vdd, temperature),
             operating_conditions: operating_conditions_name(vdd, temperature),
             units: header.units.clone(),
             nom_voltage: header.nom_voltage,
@@ -239,20 +51,6 @@ impl RunConditions {
             power_scale,
         })
     }
-}
-
-/// Half a unit in the sixth significant digit of the value, the most that the writer's printing
-/// can move it.
-pub fn print_precision(value: f64) -> f64 {
-    let magnitude = value.abs();
-    if magnitude == 0.0 || !magnitude.is_finite() {
-        return 0.0;
-    }
-    let mut exponent = magnitude.log10().floor() as i32;
-    if 10f64.powi(exponent + 1) <= magnitude {
-        exponent += 1;
-    }
-    0.5 * 10f64.powi(exponent - 5)
 }
 
 fn same_number(text: &str, expected: f64) -> bool {
@@ -514,66 +312,6 @@ pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], run: &RunCondi
 // COMPARISON
 
 #[derive(Clone, Debug, PartialEq)]
-pub struct StateError {
-    pub cell: String,
-    pub state: State,
-    pub when: String,
-    pub written: f64,   // W
-    pub reference: f64, // W
-    pub error: f64,     // |written - reference|, W
-    pub allowed: f64,   // max(worst_error_pct of the reference, floor_pa at vdd), W
-}
-
-impl StateError {
-    /// Error as a share of the reference.
-    pub fn share(&self) -> f64 {
-        self.error / self.reference.abs()
-    }
-
-    pub fn passes(&self) -> bool {
-        self.error <= self.allowed
-    }
-
-    /// Error over its allowance, above 1 when it fails.
-    pub fn load(&self) -> f64 {
-        self.error / self.allowed
-    }
-}
-
-/// What a state may be off by, W: worst_error_pct of the reference or floor_pa of supply current
-/// at the supply, whichever is larger.
-pub fn allowed_error(reference: f64, worst_error_pct: f64, floor_pa: f64, vdd: f64) -> f64 {
-    (worst_error_pct / 100.0 * reference.abs()).max(floor_pa * 1e-12 * vdd)
-}
-
-/// The state with the largest error against its allowance, the first cell and state on a tie.
-pub fn worst_error<'a>(errors: impl IntoIterator<Item = &'a StateError>) -> Option<&'a StateError> {
-    errors.into_iter().max_by(|a, b| {
-        a.load()
-            .total_cmp(&b.load())
-            .then_with(|| (&b.cell, &b.state).cmp(&(&a.cell, &a.state)))
-    })
-}
-
-// at least as near the IQ partner's reference as its own
-#[derive(Clone, Debug, PartialEq)]
-pub struct Mistaken {
-    pub cell: String,
-    pub state: State,
-    pub partner: State,
-    pub written: f64,   // W
-    pub reference: f64, // W, own
-    pub partner_reference: f64,
-}
-
-/// A reference can be off by the settling share of its value (SETTLED) and by the supply-current
-/// resolution at the supply (RESOLUTION times vdd), so two partners whose references lie closer
-/// than the sum of both cannot be told apart and are not judged.
-pub fn pair_resolution(first: f64, second: f64, vdd: f64) -> f64 {
-    2.0 * RESOLUTION * vdd + SETTLED * (first.abs() + second.abs())
-}
-
-#[derive(Clone, Debug, PartialEq)]
 pub struct WrittenReport {
     pub library: String,
     pub compared: usize, // groups, a forced state's two among them
@@ -589,29 +327,6 @@ pub struct WrittenReport {
     pub closest: Option<Closest>,
     pub mistaken: Vec<Mistaken>,
     pub problems: Vec<String>,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct Closest {
-    pub cell: String,
-    pub state: State,
-    pub ratio: f64,
-}
-
-impl Closest {
-    fn describe(&self) -> String {
-        format!("{:.2}% at {} {}", 100.0 * self.ratio, self.cell, self.state.label())
-    }
-
-    fn nearer(&self, other: &Option<Closest>) -> bool {
-        match other {
-            Some(other) => {
-                self.ratio > other.ratio
-                    || (self.ratio == other.ratio && (&self.cell, &self.state) < (&other.cell, &other.state))
-            }
-            None => true,
-        }
-    }
 }
 
 impl WrittenReport {
@@ -674,13 +389,6 @@ impl WrittenReport {
     }
 }
 
-fn closest_text(closest: &Option<Closest>) -> String {
-    match closest {
-        Some(closest) => format!(" (own over partner distance at most {})", closest.describe()),
-        None => String::new(),
-    }
-}
-
 /// References in W by cell and state. A state without a usable reference is an error, never a
 /// pass.
 pub fn compare_written(
@@ -722,43 +430,7 @@ pub fn compare_written(
     }
 
     // IDENTITY
-    let mut judged = 0;
-    let mut not_judged = 0;
-    let mut closest: Option<Closest> = None;
-    let mut mistaken = Vec::new();
-    for low in errors.iter().filter(|e| !e.state.iq) {
-        let Some(high) = errors
-            .iter()
-            .find(|e| e.cell == low.cell && e.state.iq && e.state.inputs == low.state.inputs)
-        else {
-            continue;
-        };
-        if (low.reference - high.reference).abs() <= pair_resolution(low.reference, high.reference, decoded.vdd) {
-            not_judged += 1;
-            continue;
-        }
-        judged += 1;
-        for (own, partner) in [(low, high), (high, low)] {
-            let candidate = Closest {
-                cell: own.cell.clone(),
-                state: own.state.clone(),
-                ratio: (own.written - own.reference).abs() / (own.written - partner.reference).abs(),
-            };
-            if candidate.nearer(&closest) {
-                closest = Some(candidate);
-            }
-            if (own.written - own.reference).abs() >= (own.written - partner.reference).abs() {
-                mistaken.push(Mistaken {
-                    cell: own.cell.clone(),
-                    state: own.state.clone(),
-                    partner: partner.state.clone(),
-                    written: own.written,
-                    reference: own.reference,
-                    partner_reference: partner.reference,
-                });
-            }
-        }
-    }
+    let partners = identity::judge(&errors, decoded.vdd);
 
     let worst = worst_error(&errors)
         .cloned()
@@ -775,10 +447,10 @@ pub fn compare_written(
             .len(),
         worst,
         failures,
-        judged,
-        not_judged,
-        closest,
-        mistaken,
+        judged: partners.judged,
+        not_judged: partners.not_judged,
+        closest: partners.closest,
+        mistaken: partners.mistaken,
         problems: decoded.problems.clone(),
     })
 }
@@ -831,182 +503,16 @@ impl WrittenTotals {
     }
 }
 
-// PENDING LIST
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct PendingRow {
-    pub line: usize,
-    pub key: String,
-    pub reason: String,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct Pending {
-    pub rows: Vec<PendingRow>,
-}
-
-pub fn read_pending(path: &Path) -> Result<Pending> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read pending list {}", path.display()))?;
-    parse_pending(&text).with_context(|| format!("in {}", path.display()))
-}
-
-pub fn parse_pending(text: &str) -> Result<Pending> {
-    let mut rows = Vec::new();
-    for (index, line) in text.lines().enumerate() {
-        let trimmed = line.trim();
-        if trimmed.is_empty() || trimmed.starts_with('#') {
-            continue;
-        }
-        let (key, reason) = trimmed
-            .split_once(char::is_whitespace)
-            .map(|(k, r)| (k, r.trim()))
-            .unwrap_or((trimmed, ""));
-        if reason.is_empty() {
-            bail!("line {}: row {key} gives no reason", index + 1);
-        }
-        rows.push(PendingRow {
-            line: index + 1,
-            key: key.to_string(),
-            reason: reason.to_string(),
-        });
-    }
-    Ok(Pending { rows })
-}
-
-impl Pending {
-    // rows that name an accuracy check, which may never stand open
-    pub fn accuracy_rows(&self) -> Vec<String> {
-        self.rows
-            .iter()
-            .filter_map(|row| {
-                accuracy_id(&row.key).map(|id| format!("line {}: row {} names {id}", row.line, row.key))
-            })
-            .collect()
-    }
-
-    pub fn find(&self, key: &str) -> Option<&PendingRow> {
-        self.rows.iter().find(|row| row.key == key)
-    }
-}
-
-/// The accuracy check that a pending key (NAME:CHECK or NAME:CHECK:ITEM) names, if any: one of
-/// the project's own, the sign-off's `reference`, or the delay and slew items of its `arcs`.
-pub fn accuracy_id(key: &str) -> Option<String> {
-    for part in key.split(':') {
-        let normal: String = part
-            .to_ascii_lowercase()
-            .chars()
-            .filter(|c| *c != '-' && *c != '_')
-            .collect();
-        let own = match normal.as_str() {
-            "heldout" => "held_out",
-            "writtenliberty" => "written_liberty",
-            "kitmedian" => "kit_median",
-            _ => continue,
-        };
-        return Some(format!("the project's accuracy check {own}"));
-    }
-
-    let mut parts = key.splitn(3, ':');
-    let _name = parts.next();
-    let check = parts.next()?.to_ascii_lowercase();
-    let item = parts.next().map(str::to_ascii_lowercase);
-    if check.contains('*') {
-        return Some(format!("every sign-off check ({check}), reference and arcs among them"));
-    }
-    if check == "reference" {
-        return Some("the sign-off accuracy check reference".to_string());
-    }
-    if check == "arcs" {
-        match item {
-            None => return Some("the sign-off check arcs with its delay and slew items".to_string()),
-            Some(item) if item.contains('*') || item.contains("/delay") || item.contains("/slew") => {
-                return Some(format!("sign-off arcs item {item}, which can be a delay or slew item"))
-            }
-            Some(_) => {}
-        }
-    }
-    None
-}
-
-// STATUS OF EACH SECTION
-
-pub fn section_status(
-    pending: &Pending,
-    pending_name: &str,
-    written: &WrittenTotals,
-    held: &[PointReport],
-    limits: &Limits,
-) -> Vec<(String, bool)> {
-    let mut lines = Vec::new();
-    for section in SECTIONS {
-        if section == "held_out" {
-            lines.push(held_out::section_line(held, &limits.held_out));
-            continue;
-        }
-        if let Some((_, row)) = NOT_BUILT.iter().find(|(name, _)| *name == section) {
-            match pending.find(row) {
-                Some(found) => lines.push((
-                    format!(
-                        "limits [{section}] not built yet: open as {row} (line {} of {pending_name})",
-                        found.line
-                    ),
-                    true,
-                )),
-                None => lines.push((
-                    format!("limits [{section}] FAIL: not built yet, and {pending_name} has no row {row}"),
-                    false,
-                )),
-            }
-            continue;
-        }
-        let bound = &limits.written_liberty;
-        let line = match &written.worst {
-            Some((library, worst)) if written.pass() => format!(
-                "limits [{section}] PASS: worst error {:.3}% of the reference ({library} {} {}), bound {}% or {} pA; {} groups of {} states in {} libraries; {} partner pairs judged, {} not judged{}",
-                100.0 * worst.share(),
-                worst.cell,
-                worst.state.label(),
-                bound.worst_error_pct,
-                bound.floor_pa,
-                written.groups,
-                written.states,
-                written.libraries,
-                written.judged,
-                written.not_judged,
-                closest_text(&written.closest)
-            ),
-            Some((library, worst)) => format!(
-                "limits [{section}] FAIL: {} of {} libraries failed ({}); worst error {:.3}% of the reference ({library} {} {}), bound {}% or {} pA",
-                written.failed.len(),
-                written.libraries,
-                written.failed.join(", "),
-                100.0 * worst.share(),
-                worst.cell,
-                worst.state.label(),
-                bound.worst_error_pct,
-                bound.floor_pa
-            ),
-            None if written.libraries > 0 => format!(
-                "limits [{section}] FAIL: no library of {} could be compared ({})",
-                written.libraries,
-                written.failed.join(", ")
-            ),
-            None => format!("limits [{section}] FAIL: no library was checked"),
-        };
-        lines.push((line, written.pass()));
-    }
-    lines
-}
-
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
+    use crate::check::identity::pair_resolution;
     use crate::config::Cells;
     use crate::liberty::header::tests::header;
     use crate::liberty::{CellModel, LibraryModel};
     use crate::solver::StateResult;
     use crate::states::tests::{described, dff};
+    use std::path::Path;
 
     fn project(path: &str) -> std::path::PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
@@ -1111,80 +617,6 @@ mod tests {
 
     // DFFHQNx2 R as written at TT 25 degC, pW
     const TT_25: [f64; 8] = [198.555, 228.922, 223.879, 214.814, 182.488, 210.15, 187.0, 190.0];
-
-    // LIMITS
-
-    const LIMITS: &str = include_str!("../checks/limits.toml");
-
-    #[test]
-    fn project_limits() {
-        let limits = load_limits(&project("checks/limits.toml")).unwrap();
-        assert_eq!(
-            limits.written_liberty,
-            WrittenLimits {
-                worst_error_pct: 5.0,
-                floor_pa: 1.0
-            }
-        );
-        assert_eq!(limits.held_out.temperatures_c, vec![40.0, 70.0]);
-        assert_eq!(
-            limits.held_out.points,
-            vec![
-                HeldOutPoint {
-                    process: Process::FF,
-                    vdd: 0.77,
-                    temperature_c: 0.0
-                },
-                HeldOutPoint {
-                    process: Process::SS,
-                    vdd: 0.63,
-                    temperature_c: 100.0
-                },
-            ]
-        );
-        assert_eq!(limits.kit_median.class_bound_cap_pct, 50.0);
-        assert_eq!(limits.kit_median.offset_study_cells, vec!["INVx1".to_string()]);
-        assert_eq!(limits.report_power.relative_error, 1e-3);
-        assert!(load_limits(&project("checks/absent.toml")).is_err());
-    }
-
-    fn limits_fail(from: &str, to: &str, expected: &[&str]) {
-        assert!(LIMITS.contains(from), "{from}");
-        let text = message(parse_limits(&LIMITS.replacen(from, to, 1)));
-        for part in expected {
-            assert!(text.contains(part), "'{text}' lacks '{part}'");
-        }
-    }
-
-    #[test]
-    fn missing_section_fails() {
-        limits_fail("[kit_median]", "[kit_medians]", &["kit_median"]);
-        limits_fail("[report_power]\nrelative_error = 1.0e-3\n", "", &["report_power"]);
-        limits_fail("[[held_out.point]]\nprocess = \"ff\"", "[[held_out.points]]\nprocess = \"ff\"", &["points"]);
-    }
-
-    #[test]
-    fn unknown_or_missing_key_fails() {
-        limits_fail("floor_pa = 1.0\n\n[kit_median]", "floor_pa = 1.0\nfloor_fa = 1.0\n\n[kit_median]", &["floor_fa"]);
-        limits_fail("worst_error_pct = 5.0\nfloor_pa = 1.0\ntemperatures", "worst_error_pct = 5.0\ntemperatures", &["floor_pa"]);
-        limits_fail("vdd = 0.63\n", "", &["vdd"]);
-        limits_fail("process = \"ss\"", "process = \"nokit\"", &["nokit"]);
-    }
-
-    #[test]
-    fn garbled_number_fails() {
-        limits_fail("relative_error = 1.0e-3", "relative_error = \"1.0e-3\"", &["relative_error"]);
-        limits_fail("relative_error = 1.0e-3", "relative_error = 0.0", &["relative_error", "positive"]);
-        limits_fail("floor_pa = 1.0\n\n[kit_median]", "floor_pa = -1.0\n\n[kit_median]", &["[written_liberty] floor_pa", "positive"]);
-        limits_fail("vdd = 0.77", "vdd = nan", &["vdd"]);
-        limits_fail("temperature_c = 100.0", "temperature_c = inf", &["temperature_c", "finite"]);
-        limits_fail("temperatures_c = [40.0, 70.0]", "temperatures_c = []", &["temperatures_c"]);
-        limits_fail("class_bound_cap_pct = 50.0", "class_bound_cap_pct = 50.1", &["twice"]);
-        limits_fail("offset_study_cells = [\"INVx1\"]", "offset_study_cells = []", &["offset_study_cells"]);
-        // the FF point's 0 degC passes the checks on numbers
-        assert!(parse_limits(LIMITS).unwrap().held_out.points[0].temperature_c == 0.0);
-        assert!(parse_limits(&LIMITS.replacen("class_bound_cap_pct = 50.0", "class_bound_cap_pct = 50", 1)).is_ok());
-    }
 
     // CONDITIONS OF THE RUN
 
@@ -1801,7 +1233,7 @@ mod tests {
 
     // TOTALS
 
-    fn report_with(spec: &CellSpec, library: &str, raised: f64) -> WrittenReport {
+    pub(crate) fn report_with(spec: &CellSpec, library: &str, raised: f64) -> WrittenReport {
         let mut written = FLAT;
         written[0] = raised;
         let mut report = compare(spec, &written, &FLAT);
@@ -1829,108 +1261,5 @@ mod tests {
         totals.add_unread("third");
         assert!(!totals.pass());
         assert_eq!(totals.failed, vec!["third".to_string()]);
-    }
-
-    // PENDING LIST
-
-    const ORDINARY: &str = "# open items\n\notis:liberty:DFFLQNx1_ASAP7_75t_R/*/present  not built yet\notis:kit:offset    tool: the class bound is the project's own\n";
-
-    #[test]
-    fn pending_rows() {
-        let pending = parse_pending(ORDINARY).unwrap();
-        assert_eq!(pending.rows.len(), 2);
-        assert_eq!(pending.rows[1].line, 4);
-        assert!(pending.accuracy_rows().is_empty());
-
-        for key in [
-            "otis:heldout:tt_40",
-            "otis:arcs:*",
-            "otis:arcs",
-            "otis:reference",
-            "otis:arcs:DFFHQNx2_ASAP7_75t_R/tt_25/delay/*",
-            "otis:arcs:DFFHQNx2_ASAP7_75t_R/tt_25/slew/rise",
-            "otis:arcs:*/tt_90/*",
-            "otis:*:DFFHQNx2_ASAP7_75t_R/tt_25/present",
-            "plan:Held-Out",
-            "x:kit_median",
-            "otis:held_out",
-            "written_liberty",
-            "otis:WRITTEN-LIBERTY:tt_90",
-            "Kit-Median",
-        ] {
-            let pending = parse_pending(&format!("{ORDINARY}{key}   waiting for the reference runs\n")).unwrap();
-            let rows = pending.accuracy_rows();
-            assert_eq!(rows.len(), 1, "{key}");
-            assert!(rows[0].contains("line 5") && rows[0].contains(key), "{}", rows[0]);
-        }
-        assert!(accuracy_id("otis:heldout:tt_40").unwrap().contains("held_out"));
-        assert!(accuracy_id("otis:reference").unwrap().contains("reference"));
-
-        for key in [
-            "otis:arcs:DFFHQNx2_ASAP7_75t_R/tt_25/leakage/mean",
-            "otis:arcs:DFFHQNx2_ASAP7_75t_R/tt_25/capacitance/CLK",
-            "plan:temperature-grid",
-            "plan:kit-comparison",
-            "otis:held_out_extra",
-            "otis:references",
-        ] {
-            assert_eq!(accuracy_id(key), None, "{key}");
-        }
-
-        let text = message(parse_pending("otis:liberty:DFFHQNx2_ASAP7_75t_R/tt_25/present\n"));
-        assert!(text.contains("line 1") && text.contains("no reason"), "{text}");
-        assert!(read_pending(&project("signoff/absent_pending")).is_err());
-    }
-
-    #[test]
-    fn project_pending_list() {
-        let pending = read_pending(&project("signoff/pending")).unwrap();
-        assert_eq!(pending.accuracy_rows(), Vec::<String>::new());
-        for (_, row) in NOT_BUILT {
-            assert!(pending.find(row).is_some(), "{row}");
-        }
-    }
-
-    // SECTIONS
-
-    #[test]
-    fn section_lines() {
-        let spec = dff();
-        let limits = parse_limits(LIMITS).unwrap();
-        let mut totals = WrittenTotals::default();
-        totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_25c", 1030.0));
-        let held = vec![PointReport {
-            point: "tt 40 degC".into(),
-            errors: vec![report_with(&spec, "", 1010.0).worst],
-            problems: Vec::new(),
-        }];
-        let pending = parse_pending("plan:kit-comparison   shipped values\nplan:report-power   OpenSTA\n").unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
-        assert_eq!(lines.len(), 4);
-        assert!(lines.iter().all(|(_, pass)| *pass), "{lines:?}");
-        assert_eq!(lines[0].0, "limits [held_out] PASS: worst error 1.000% of the reference (tt 40 degC DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0), bound 5% or 1 pA; 1 states at 1 points");
-        assert!(lines[1].0.starts_with("limits [written_liberty] PASS: worst error 3.000% of the reference (otis_seq_R_tt_0p70v_25c DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0)"), "{}", lines[1].0);
-        assert!(lines[2].0.contains("[kit_median] not built yet: open as plan:kit-comparison (line 1"));
-        assert!(lines[3].0.contains("[report_power] not built yet: open as plan:report-power (line 2"));
-
-        // A part not built that no row lists
-        let pending = parse_pending("plan:report-power   OpenSTA\n").unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
-        assert!(!lines[2].1);
-        assert_eq!(lines[2].0, "limits [kit_median] FAIL: not built yet, and signoff/pending has no row plan:kit-comparison");
-        assert!(lines[0].1 && lines[3].1);
-
-        // The held-out check never stands on the pending list
-        let pending = parse_pending("plan:temperature-grid   tables\nplan:kit-comparison   shipped values\nplan:report-power   OpenSTA\n").unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &[], &limits);
-        assert_eq!(lines[0], ("limits [held_out] FAIL: no held-out point was checked".to_string(), false));
-
-        // A failed library, and no library at all
-        totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_90c", 1060.0));
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
-        assert!(!lines[1].1);
-        assert!(lines[1].0.starts_with("limits [written_liberty] FAIL: 1 of 2 libraries failed (otis_seq_R_tt_0p70v_90c); worst error 6.000%"), "{}", lines[1].0);
-        let lines = section_status(&pending, "signoff/pending", &WrittenTotals::default(), &held, &limits);
-        assert_eq!(lines[1], ("limits [written_liberty] FAIL: no library was checked".to_string(), false));
     }
 }

@@ -1,4 +1,5 @@
-use crate::check::{self, HeldOutLimits, StateError};
+use crate::check::error::{allowed_error, print_precision, worst_error, StateError};
+use crate::check::limits::HeldOutLimits;
 use crate::conditions::format_number;
 use crate::config::Process;
 use crate::states::State;
@@ -46,7 +47,7 @@ pub fn supply(point: &Point, kit_vdd: f64, header: &str) -> Result<f64> {
         bail!("nom_voltage {kit_vdd} of {header} is not a positive voltage");
     }
     if let Some(vdd) = point.vdd {
-        if (vdd - kit_vdd).abs() > check::print_precision(kit_vdd) {
+        if (vdd - kit_vdd).abs() > print_precision(kit_vdd) {
             bail!(
                 "held-out point {} has vdd = {} V in the limits, and the kit's nom_voltage is {} V ({header})",
                 point.name(),
@@ -115,7 +116,7 @@ pub fn compare(
             written: entry.power,
             reference,
             error: (entry.power - reference).abs(),
-            allowed: check::allowed_error(reference, limits.worst_error_pct, limits.floor_pa, entry.vdd),
+            allowed: allowed_error(reference, limits.worst_error_pct, limits.floor_pa, entry.vdd),
         });
     }
     Ok(errors)
@@ -137,7 +138,7 @@ fn signed(error: &StateError) -> f64 {
 
 impl PointReport {
     pub fn worst(&self) -> Option<&StateError> {
-        check::worst_error(&self.errors)
+        worst_error(&self.errors)
     }
 
     pub fn failures(&self) -> impl Iterator<Item = &StateError> {
@@ -237,7 +238,7 @@ pub fn section_line(reports: &[PointReport], limits: &HeldOutLimits) -> (String,
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::check::{parse_limits, HeldOutPoint};
+    use crate::check::limits::{parse_limits, HeldOutPoint};
     use crate::states::{self, tests::dff};
 
     const CELL: &str = "DFFHQNx2_ASAP7_75t_R";

@@ -1,0 +1,274 @@
+use crate::config::Process;
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+use std::path::Path;
+
+// in file order
+pub const SECTIONS: [&str; 4] = ["held_out", "written_liberty", "kit_median", "report_power"];
+
+/// Checks whose part is not built yet, with the pending row that lists the part.
+pub const NOT_BUILT: [(&str, &str); 2] = [
+    ("kit_median", "plan:kit-comparison"),
+    ("report_power", "plan:report-power"),
+];
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Limits {
+    pub held_out: HeldOutLimits,
+    pub written_liberty: WrittenLimits,
+    pub kit_median: KitMedianLimits,
+    pub report_power: ReportPowerLimits,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct HeldOutLimits {
+    pub worst_error_pct: f64,
+    pub floor_pa: f64,
+    pub temperatures_c: Vec<f64>, // at TT
+    pub points: Vec<HeldOutPoint>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct HeldOutPoint {
+    pub process: Process,
+    pub vdd: f64,
+    pub temperature_c: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct WrittenLimits {
+    pub worst_error_pct: f64,
+    pub floor_pa: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitMedianLimits {
+    pub specification_pct: f64,
+    pub class_bound_cap_pct: f64,
+    pub offset_study_cells: Vec<String>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ReportPowerLimits {
+    pub relative_error: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct LimitsFile {
+    held_out: HeldOutFile,
+    written_liberty: WrittenFile,
+    kit_median: KitMedianFile,
+    report_power: ReportPowerFile,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct HeldOutFile {
+    worst_error_pct: f64,
+    floor_pa: f64,
+    temperatures_c: Vec<f64>,
+    point: Vec<PointFile>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PointFile {
+    process: String,
+    vdd: f64,
+    temperature_c: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct WrittenFile {
+    worst_error_pct: f64,
+    floor_pa: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct KitMedianFile {
+    specification_pct: f64,
+    class_bound_cap_pct: f64,
+    offset_study_cells: Vec<String>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ReportPowerFile {
+    relative_error: f64,
+}
+
+fn positive(section: &str, key: &str, value: f64) -> Result<f64> {
+    if !(value.is_finite() && value > 0.0) {
+        bail!("[{section}] {key} is {value}; it must be a positive number");
+    }
+    Ok(value)
+}
+
+fn finite(section: &str, key: &str, value: f64) -> Result<f64> {
+    if !value.is_finite() {
+        bail!("[{section}] {key} is {value}; it must be a finite number");
+    }
+    Ok(value)
+}
+
+pub fn load_limits(path: &Path) -> Result<Limits> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read limits {}", path.display()))?;
+    parse_limits(&text).with_context(|| format!("in {}", path.display()))
+}
+
+pub fn parse_limits(text: &str) -> Result<Limits> {
+    let file: LimitsFile = toml::from_str(text)?;
+
+    // [held_out]
+    let section = "held_out";
+    let held = file.held_out;
+    if held.temperatures_c.is_empty() {
+        bail!("[held_out] temperatures_c lists no temperature");
+    }
+    if held.point.is_empty() {
+        bail!("[held_out] has no [[held_out.point]]");
+    }
+    let mut points = Vec::new();
+    for point in &held.point {
+        points.push(HeldOutPoint {
+            process: Process::parse(&point.process.to_ascii_uppercase())
+                .with_context(|| format!("[[held_out.point]] process '{}'", point.process))?,
+            vdd: positive("held_out.point", "vdd", point.vdd)?,
+            temperature_c: finite("held_out.point", "temperature_c", point.temperature_c)?,
+        });
+    }
+    let held_out = HeldOutLimits {
+        worst_error_pct: positive(section, "worst_error_pct", held.worst_error_pct)?,
+        floor_pa: positive(section, "floor_pa", held.floor_pa)?,
+        temperatures_c: held
+            .temperatures_c
+            .iter()
+            .map(|t| finite(section, "temperatures_c", *t))
+            .collect::<Result<_>>()?,
+        points,
+    };
+
+    // WRITTEN LIBERTY
+    let section = "written_liberty";
+    let written_liberty = WrittenLimits {
+        worst_error_pct: positive(section, "worst_error_pct", file.written_liberty.worst_error_pct)?,
+        floor_pa: positive(section, "floor_pa", file.written_liberty.floor_pa)?,
+    };
+
+    // KIT MEDIAN
+    let section = "kit_median";
+    let median = file.kit_median;
+    let specification_pct = positive(section, "specification_pct", median.specification_pct)?;
+    let class_bound_cap_pct = positive(section, "class_bound_cap_pct", median.class_bound_cap_pct)?;
+    if class_bound_cap_pct > 2.0 * specification_pct {
+        bail!(
+            "[kit_median] class_bound_cap_pct {class_bound_cap_pct} is more than twice specification_pct {specification_pct}"
+        );
+    }
+    if median.offset_study_cells.is_empty() || median.offset_study_cells.iter().any(|c| c.trim().is_empty()) {
+        bail!("[kit_median] offset_study_cells must name at least one cell, and no empty name");
+    }
+    let kit_median = KitMedianLimits {
+        specification_pct,
+        class_bound_cap_pct,
+        offset_study_cells: median.offset_study_cells,
+    };
+
+    let report_power = ReportPowerLimits {
+        relative_error: positive("report_power", "relative_error", file.report_power.relative_error)?,
+    };
+    Ok(Limits {
+        held_out,
+        written_liberty,
+        kit_median,
+        report_power,
+    })
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+
+    fn project(path: &str) -> std::path::PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
+    }
+
+    fn message(result: Result<impl std::fmt::Debug>) -> String {
+        format!("{:#}", result.unwrap_err())
+    }
+
+    pub(crate) const LIMITS: &str = include_str!("../../checks/limits.toml");
+
+    #[test]
+    fn project_limits() {
+        let limits = load_limits(&project("checks/limits.toml")).unwrap();
+        assert_eq!(
+            limits.written_liberty,
+            WrittenLimits {
+                worst_error_pct: 5.0,
+                floor_pa: 1.0
+            }
+        );
+        assert_eq!(limits.held_out.temperatures_c, vec![40.0, 70.0]);
+        assert_eq!(
+            limits.held_out.points,
+            vec![
+                HeldOutPoint {
+                    process: Process::FF,
+                    vdd: 0.77,
+                    temperature_c: 0.0
+                },
+                HeldOutPoint {
+                    process: Process::SS,
+                    vdd: 0.63,
+                    temperature_c: 100.0
+                },
+            ]
+        );
+        assert_eq!(limits.kit_median.class_bound_cap_pct, 50.0);
+        assert_eq!(limits.kit_median.offset_study_cells, vec!["INVx1".to_string()]);
+        assert_eq!(limits.report_power.relative_error, 1e-3);
+        assert!(load_limits(&project("checks/absent.toml")).is_err());
+    }
+
+    fn limits_fail(from: &str, to: &str, expected: &[&str]) {
+        assert!(LIMITS.contains(from), "{from}");
+        let text = message(parse_limits(&LIMITS.replacen(from, to, 1)));
+        for part in expected {
+            assert!(text.contains(part), "'{text}' lacks '{part}'");
+        }
+    }
+
+    #[test]
+    fn missing_section_fails() {
+        limits_fail("[kit_median]", "[kit_medians]", &["kit_median"]);
+        limits_fail("[report_power]\nrelative_error = 1.0e-3\n", "", &["report_power"]);
+        limits_fail("[[held_out.point]]\nprocess = \"ff\"", "[[held_out.points]]\nprocess = \"ff\"", &["points"]);
+    }
+
+    #[test]
+    fn unknown_or_missing_key_fails() {
+        limits_fail("floor_pa = 1.0\n\n[kit_median]", "floor_pa = 1.0\nfloor_fa = 1.0\n\n[kit_median]", &["floor_fa"]);
+        limits_fail("worst_error_pct = 5.0\nfloor_pa = 1.0\ntemperatures", "worst_error_pct = 5.0\ntemperatures", &["floor_pa"]);
+        limits_fail("vdd = 0.63\n", "", &["vdd"]);
+        limits_fail("process = \"ss\"", "process = \"nokit\"", &["nokit"]);
+    }
+
+    #[test]
+    fn garbled_number_fails() {
+        limits_fail("relative_error = 1.0e-3", "relative_error = \"1.0e-3\"", &["relative_error"]);
+        limits_fail("relative_error = 1.0e-3", "relative_error = 0.0", &["relative_error", "positive"]);
+        limits_fail("floor_pa = 1.0\n\n[kit_median]", "floor_pa = -1.0\n\n[kit_median]", &["[written_liberty] floor_pa", "positive"]);
+        limits_fail("vdd = 0.77", "vdd = nan", &["vdd"]);
+        limits_fail("temperature_c = 100.0", "temperature_c = inf", &["temperature_c", "finite"]);
+        limits_fail("temperatures_c = [40.0, 70.0]", "temperatures_c = []", &["temperatures_c"]);
+        limits_fail("class_bound_cap_pct = 50.0", "class_bound_cap_pct = 50.1", &["twice"]);
+        limits_fail("offset_study_cells = [\"INVx1\"]", "offset_study_cells = []", &["offset_study_cells"]);
+        // the FF point's 0 degC passes the checks on numbers
+        assert!(parse_limits(LIMITS).unwrap().held_out.points[0].temperature_c == 0.0);
+        assert!(parse_limits(&LIMITS.replacen("class_bound_cap_pct = 50.0", "class_bound_cap_pct = 50", 1)).is_ok());
+    }
+}

@@ -1,0 +1,132 @@
+pub mod error;
+pub mod held_out;
+pub mod identity;
+pub mod limits;
+pub mod pending;
+pub mod written;
+
+use crate::check::held_out::PointReport;
+use crate::check::identity::closest_text;
+use crate::check::limits::{Limits, NOT_BUILT, SECTIONS};
+use crate::check::pending::Pending;
+use crate::check::written::WrittenTotals;
+
+// STATUS OF EACH SECTION
+
+pub fn section_status(
+    pending: &Pending,
+    pending_name: &str,
+    written: &WrittenTotals,
+    held: &[PointReport],
+    limits: &Limits,
+) -> Vec<(String, bool)> {
+    let mut lines = Vec::new();
+    for section in SECTIONS {
+        if section == "held_out" {
+            lines.push(held_out::section_line(held, &limits.held_out));
+            continue;
+        }
+        if let Some((_, row)) = NOT_BUILT.iter().find(|(name, _)| *name == section) {
+            match pending.find(row) {
+                Some(found) => lines.push((
+                    format!(
+                        "limits [{section}] not built yet: open as {row} (line {} of {pending_name})",
+                        found.line
+                    ),
+                    true,
+                )),
+                None => lines.push((
+                    format!("limits [{section}] FAIL: not built yet, and {pending_name} has no row {row}"),
+                    false,
+                )),
+            }
+            continue;
+        }
+        let bound = &limits.written_liberty;
+        let line = match &written.worst {
+            Some((library, worst)) if written.pass() => format!(
+                "limits [{section}] PASS: worst error {:.3}% of the reference ({library} {} {}), bound {}% or {} pA; {} groups of {} states in {} libraries; {} partner pairs judged, {} not judged{}",
+                100.0 * worst.share(),
+                worst.cell,
+                worst.state.label(),
+                bound.worst_error_pct,
+                bound.floor_pa,
+                written.groups,
+                written.states,
+                written.libraries,
+                written.judged,
+                written.not_judged,
+                closest_text(&written.closest)
+            ),
+            Some((library, worst)) => format!(
+                "limits [{section}] FAIL: {} of {} libraries failed ({}); worst error {:.3}% of the reference ({library} {} {}), bound {}% or {} pA",
+                written.failed.len(),
+                written.libraries,
+                written.failed.join(", "),
+                100.0 * worst.share(),
+                worst.cell,
+                worst.state.label(),
+                bound.worst_error_pct,
+                bound.floor_pa
+            ),
+            None if written.libraries > 0 => format!(
+                "limits [{section}] FAIL: no library of {} could be compared ({})",
+                written.libraries,
+                written.failed.join(", ")
+            ),
+            None => format!("limits [{section}] FAIL: no library was checked"),
+        };
+        lines.push((line, written.pass()));
+    }
+    lines
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::check::limits::{parse_limits, tests::LIMITS};
+    use crate::check::pending::parse_pending;
+    use crate::check::written::tests::report_with;
+    use crate::states::tests::dff;
+
+    #[test]
+    fn section_lines() {
+        let spec = dff();
+        let limits = parse_limits(LIMITS).unwrap();
+        let mut totals = WrittenTotals::default();
+        totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_25c", 1030.0));
+        let held = vec![PointReport {
+            point: "tt 40 degC".into(),
+            errors: vec![report_with(&spec, "", 1010.0).worst],
+            problems: Vec::new(),
+        }];
+        let pending = parse_pending("plan:kit-comparison   shipped values\nplan:report-power   OpenSTA\n").unwrap();
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
+        assert_eq!(lines.len(), 4);
+        assert!(lines.iter().all(|(_, pass)| *pass), "{lines:?}");
+        assert_eq!(lines[0].0, "limits [held_out] PASS: worst error 1.000% of the reference (tt 40 degC DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0), bound 5% or 1 pA; 1 states at 1 points");
+        assert!(lines[1].0.starts_with("limits [written_liberty] PASS: worst error 3.000% of the reference (otis_seq_R_tt_0p70v_25c DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0)"), "{}", lines[1].0);
+        assert!(lines[2].0.contains("[kit_median] not built yet: open as plan:kit-comparison (line 1"));
+        assert!(lines[3].0.contains("[report_power] not built yet: open as plan:report-power (line 2"));
+
+        // A part not built that no row lists
+        let pending = parse_pending("plan:report-power   OpenSTA\n").unwrap();
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
+        assert!(!lines[2].1);
+        assert_eq!(lines[2].0, "limits [kit_median] FAIL: not built yet, and signoff/pending has no row plan:kit-comparison");
+        assert!(lines[0].1 && lines[3].1);
+
+        // The held-out check never stands on the pending list
+        let pending = parse_pending("plan:temperature-grid   tables\nplan:kit-comparison   shipped values\nplan:report-power   OpenSTA\n").unwrap();
+        let lines = section_status(&pending, "signoff/pending", &totals, &[], &limits);
+        assert_eq!(lines[0], ("limits [held_out] FAIL: no held-out point was checked".to_string(), false));
+
+        // A failed library, and no library at all
+        totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_90c", 1060.0));
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
+        assert!(!lines[1].1);
+        assert!(lines[1].0.starts_with("limits [written_liberty] FAIL: 1 of 2 libraries failed (otis_seq_R_tt_0p70v_90c); worst error 6.000%"), "{}", lines[1].0);
+        let lines = section_status(&pending, "signoff/pending", &WrittenTotals::default(), &held, &limits);
+        assert_eq!(lines[1], ("limits [written_liberty] FAIL: no library was checked".to_string(), false));
+    }
+}

@@ -117,7 +117,7 @@ The report Pin capacitance classes (`cargo run --release --example capacitance_c
 
 | Path | Contents |
 | --- | --- |
-| src/ | the crate: config, validate, conditions, kit, sweep, table, netlist, states, switch-level evaluation, solver, Liberty (parser, reader, writer), reference, capacitance, check, held-out check, flow, files (run lock, atomic writes) and progress |
+| src/ | the crate: config, validate, conditions, kit, sweep, table, netlist, states, switch-level evaluation, solver, Liberty (parser, reader, writer), reference, capacitance, the checks (src/check/: limits, written Liberty, IQ identity, pending list, held-out), flow, files (run lock, atomic writes) and progress |
 | decks/ | SPICE deck templates for the sweeps, the reference runs and pin capacitance |
 | cells.toml | cell descriptions in Liberty terms, with the storage nodes of each netlist |
 | otis.toml | the run: flavours, corners, temperatures, cells |
