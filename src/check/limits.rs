@@ -4,12 +4,23 @@ use serde::Deserialize;
 use std::path::Path;
 
 // in file order
-pub const SECTIONS: [&str; 4] = ["held_out", "written_liberty", "kit_median", "report_power"];
+pub const SECTIONS: [&str; 7] = [
+    "held_out",
+    "written_liberty",
+    "kit_median",
+    "report_power",
+    "capacitance",
+    "timing_held_out",
+    "timed_paths",
+];
 
 /// Checks whose part is not built yet, with the pending row that lists the part.
-pub const NOT_BUILT: [(&str, &str); 2] = [
+pub const NOT_BUILT: [(&str, &str); 5] = [
     ("kit_median", "plan:kit-comparison"),
     ("report_power", "plan:report-power"),
+    ("capacitance", "plan:next-release:arcs"), // charge tables
+    ("timing_held_out", "plan:next-release:arcs"),
+    ("timed_paths", "plan:next-release:path-decks"),
 ];
 
 #[derive(Clone, Debug, PartialEq)]
@@ -18,6 +29,9 @@ pub struct Limits {
     pub written_liberty: WrittenLimits,
     pub kit_median: KitMedianLimits,
     pub report_power: ReportPowerLimits,
+    pub capacitance: CapacitanceLimits,
+    pub timing_held_out: TimingHeldOutLimits,
+    pub timed_paths: TimedPathsLimits,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -53,6 +67,22 @@ pub struct ReportPowerLimits {
     pub relative_error: f64,
 }
 
+#[derive(Clone, Debug, PartialEq)]
+pub struct CapacitanceLimits {
+    pub worst_error_pct: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct TimingHeldOutLimits {
+    pub worst_error_pct: f64,
+    pub floor_ps: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct TimedPathsLimits {
+    pub worst_error_pct: f64,
+}
+
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct LimitsFile {
@@ -60,6 +90,9 @@ struct LimitsFile {
     written_liberty: WrittenFile,
     kit_median: KitMedianFile,
     report_power: ReportPowerFile,
+    capacitance: PercentFile,
+    timing_held_out: TimingHeldOutFile,
+    timed_paths: PercentFile,
 }
 
 #[derive(Deserialize)]
@@ -98,6 +131,20 @@ struct KitMedianFile {
 #[serde(deny_unknown_fields)]
 struct ReportPowerFile {
     relative_error: f64,
+}
+
+// [capacitance] and [timed_paths]
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PercentFile {
+    worst_error_pct: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TimingHeldOutFile {
+    worst_error_pct: f64,
+    floor_ps: f64,
 }
 
 fn positive(section: &str, key: &str, value: f64) -> Result<f64> {
@@ -180,11 +227,27 @@ pub fn parse_limits(text: &str) -> Result<Limits> {
     let report_power = ReportPowerLimits {
         relative_error: positive("report_power", "relative_error", file.report_power.relative_error)?,
     };
+
+    // CHECKS OF THE NEXT RELEASE
+    let capacitance = CapacitanceLimits {
+        worst_error_pct: positive("capacitance", "worst_error_pct", file.capacitance.worst_error_pct)?,
+    };
+    let section = "timing_held_out";
+    let timing_held_out = TimingHeldOutLimits {
+        worst_error_pct: positive(section, "worst_error_pct", file.timing_held_out.worst_error_pct)?,
+        floor_ps: positive(section, "floor_ps", file.timing_held_out.floor_ps)?,
+    };
+    let timed_paths = TimedPathsLimits {
+        worst_error_pct: positive("timed_paths", "worst_error_pct", file.timed_paths.worst_error_pct)?,
+    };
     Ok(Limits {
         held_out,
         written_liberty,
         kit_median,
         report_power,
+        capacitance,
+        timing_held_out,
+        timed_paths,
     })
 }
 
@@ -231,6 +294,15 @@ pub(crate) mod tests {
         assert_eq!(limits.kit_median.class_bound_cap_pct, 50.0);
         assert_eq!(limits.kit_median.offset_study_cells, vec!["INVx1".to_string()]);
         assert_eq!(limits.report_power.relative_error, 1e-3);
+        assert_eq!(limits.capacitance, CapacitanceLimits { worst_error_pct: 2.0 });
+        assert_eq!(
+            limits.timing_held_out,
+            TimingHeldOutLimits {
+                worst_error_pct: 5.0,
+                floor_ps: 2.0
+            }
+        );
+        assert_eq!(limits.timed_paths, TimedPathsLimits { worst_error_pct: 10.0 });
         assert!(load_limits(&project("checks/absent.toml")).is_err());
     }
 
@@ -270,5 +342,57 @@ pub(crate) mod tests {
         // the FF point's 0 degC passes the checks on numbers
         assert!(parse_limits(LIMITS).unwrap().held_out.points[0].temperature_c == 0.0);
         assert!(parse_limits(&LIMITS.replacen("class_bound_cap_pct = 50.0", "class_bound_cap_pct = 50", 1)).is_ok());
+    }
+
+    // CHECKS OF THE NEXT RELEASE
+
+    const NEXT_RELEASE: [(&str, &str); 4] = [
+        ("capacitance", "worst_error_pct"),
+        ("timing_held_out", "worst_error_pct"),
+        ("timing_held_out", "floor_ps"),
+        ("timed_paths", "worst_error_pct"),
+    ];
+
+    /// The project's limits with one key of one section given another value, or left out.
+    fn with_value(section: &str, key: &str, value: Option<&str>) -> String {
+        let start = LIMITS.find(&format!("[{section}]\n")).unwrap();
+        let at = start + LIMITS[start..].find(&format!("\n{key} = ")).unwrap() + 1;
+        let end = at + LIMITS[at..].find('\n').unwrap() + 1;
+        let line = value.map(|value| format!("{key} = {value}\n")).unwrap_or_default();
+        format!("{}{line}{}", &LIMITS[..at], &LIMITS[end..])
+    }
+
+    #[test]
+    fn next_release_bounds_just_past_zero_fail() {
+        for (section, key) in NEXT_RELEASE {
+            let name = format!("[{section}] {key}");
+            for value in ["0.0", "-1e-9", "inf", "nan"] {
+                let text = message(parse_limits(&with_value(section, key, Some(value))));
+                assert!(text.contains(&name) && text.contains("positive"), "{name} = {value}: {text}");
+            }
+            let within = parse_limits(&with_value(section, key, Some("1e-9"))).unwrap();
+            let found = match (section, key) {
+                ("capacitance", _) => within.capacitance.worst_error_pct,
+                ("timing_held_out", "floor_ps") => within.timing_held_out.floor_ps,
+                ("timing_held_out", _) => within.timing_held_out.worst_error_pct,
+                _ => within.timed_paths.worst_error_pct,
+            };
+            assert_eq!(found, 1e-9, "{name}");
+        }
+    }
+
+    #[test]
+    fn next_release_key_missing_or_garbled_fails() {
+        for (section, key) in NEXT_RELEASE {
+            for value in [None, Some("\"2.0\""), Some("2.0 %"), Some("[2.0]")] {
+                let text = message(parse_limits(&with_value(section, key, value)));
+                assert!(text.contains(key), "[{section}] {key} = {value:?}: {text}");
+            }
+        }
+        limits_fail("[capacitance]\nworst_error_pct = 2.0\n", "", &["capacitance"]);
+        limits_fail("[timing_held_out]", "[timing_heldout]", &["timing_heldout"]);
+        limits_fail("[timed_paths]\nworst_error_pct = 10.0\n", "", &["timed_paths"]);
+        limits_fail("floor_ps = 2.0\n", "floor_fs = 2.0\n", &["floor_fs"]);
+        limits_fail("[timed_paths]\nworst_error_pct = 10.0\n", "[timed_paths]\nworst_error_pct = 10.0\nfloor_ps = 2.0\n", &["floor_ps"]);
     }
 }

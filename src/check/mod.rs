@@ -89,6 +89,8 @@ mod tests {
     use crate::check::written::tests::report_with;
     use crate::states::tests::dff;
 
+    const PARTS: &str = "plan:kit-comparison   shipped values\nplan:report-power   OpenSTA\nplan:next-release:arcs   charge tables and arcs\nplan:next-release:path-decks   ngspice of whole paths\n";
+
     #[test]
     fn section_lines() {
         let spec = dff();
@@ -100,9 +102,9 @@ mod tests {
             errors: vec![report_with(&spec, "", 1010.0).worst],
             problems: Vec::new(),
         }];
-        let pending = parse_pending("plan:kit-comparison   shipped values\nplan:report-power   OpenSTA\n").unwrap();
+        let pending = parse_pending(PARTS).unwrap();
         let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
-        assert_eq!(lines.len(), 4);
+        assert_eq!(lines.len(), 7);
         assert!(lines.iter().all(|(_, pass)| *pass), "{lines:?}");
         assert_eq!(lines[0].0, "limits [held_out] PASS: worst error 1.000% of the reference (tt 40 degC DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0), bound 5% or 1 pA; 1 states at 1 points");
         assert!(lines[1].0.starts_with("limits [written_liberty] PASS: worst error 3.000% of the reference (otis_seq_R_tt_0p70v_25c DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0)"), "{}", lines[1].0);
@@ -117,7 +119,7 @@ mod tests {
         assert!(lines[0].1 && lines[3].1);
 
         // The held-out check never stands on the pending list
-        let pending = parse_pending("plan:temperature-grid   tables\nplan:kit-comparison   shipped values\nplan:report-power   OpenSTA\n").unwrap();
+        let pending = parse_pending(&format!("plan:temperature-grid   tables\n{PARTS}")).unwrap();
         let lines = section_status(&pending, "signoff/pending", &totals, &[], &limits);
         assert_eq!(lines[0], ("limits [held_out] FAIL: no held-out point was checked".to_string(), false));
 
@@ -128,5 +130,47 @@ mod tests {
         assert!(lines[1].0.starts_with("limits [written_liberty] FAIL: 1 of 2 libraries failed (otis_seq_R_tt_0p70v_90c); worst error 6.000%"), "{}", lines[1].0);
         let lines = section_status(&pending, "signoff/pending", &WrittenTotals::default(), &held, &limits);
         assert_eq!(lines[1], ("limits [written_liberty] FAIL: no library was checked".to_string(), false));
+    }
+    #[test]
+    fn next_release_sections_stand_on_their_parts() {
+        let spec = dff();
+        let limits = parse_limits(LIMITS).unwrap();
+        let mut totals = WrittenTotals::default();
+        totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_25c", 1030.0));
+        let held = vec![PointReport {
+            point: "tt 40 degC".into(),
+            errors: vec![report_with(&spec, "", 1010.0).worst],
+            problems: Vec::new(),
+        }];
+        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", &totals, &held, &limits);
+        assert_eq!(
+            lines[4..],
+            [
+                ("limits [capacitance] not built yet: open as plan:next-release:arcs (line 3 of signoff/pending)".to_string(), true),
+                ("limits [timing_held_out] not built yet: open as plan:next-release:arcs (line 3 of signoff/pending)".to_string(), true),
+                ("limits [timed_paths] not built yet: open as plan:next-release:path-decks (line 4 of signoff/pending)".to_string(), true),
+            ]
+        );
+
+        // Without the arcs row both of its checks fail, and only they
+        let pending = parse_pending(&PARTS.replace("plan:next-release:arcs   charge tables and arcs\n", "")).unwrap();
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
+        let failed: Vec<&str> = lines.iter().filter(|(_, pass)| !pass).map(|(line, _)| line.as_str()).collect();
+        assert_eq!(
+            failed,
+            [
+                "limits [capacitance] FAIL: not built yet, and signoff/pending has no row plan:next-release:arcs",
+                "limits [timing_held_out] FAIL: not built yet, and signoff/pending has no row plan:next-release:arcs",
+            ]
+        );
+
+        // Without the path decks row
+        let pending = parse_pending(&PARTS.replace("plan:next-release:path-decks   ngspice of whole paths\n", "")).unwrap();
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
+        let failed: Vec<&str> = lines.iter().filter(|(_, pass)| !pass).map(|(line, _)| line.as_str()).collect();
+        assert_eq!(
+            failed,
+            ["limits [timed_paths] FAIL: not built yet, and signoff/pending has no row plan:next-release:path-decks"]
+        );
     }
 }

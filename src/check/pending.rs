@@ -70,6 +70,8 @@ pub fn accuracy_id(key: &str) -> Option<String> {
             "heldout" => "held_out",
             "writtenliberty" => "written_liberty",
             "kitmedian" => "kit_median",
+            "timingheldout" => "timing_held_out",
+            "timedpaths" => "timed_paths",
             _ => continue,
         };
         return Some(format!("the project's accuracy check {own}"));
@@ -160,11 +162,47 @@ mod tests {
     }
 
     #[test]
+    fn timing_gates_never_stand_open() {
+        for key in [
+            "otis:timing_held_out",
+            "plan:Timing-Held-Out",
+            "TIMINGHELDOUT",
+            "x:timing-held_out:DFFHQNx2_ASAP7_75t_R/tt_25",
+            "otis:timed_paths",
+            "plan:next-release:Timed-Paths",
+            "timedpaths",
+            "x:TIMED_PATHS:tt_90",
+        ] {
+            let pending = parse_pending(&format!("{ORDINARY}{key}   waiting for the path runs\n")).unwrap();
+            let rows = pending.accuracy_rows();
+            assert_eq!(rows.len(), 1, "{key}");
+            assert!(rows[0].contains("line 5") && rows[0].contains(key), "{}", rows[0]);
+        }
+        assert!(accuracy_id("plan:Timing-Held-Out").unwrap().ends_with("timing_held_out"));
+        assert!(accuracy_id("x:TIMED_PATHS:tt_90").unwrap().ends_with("timed_paths"));
+
+        // A row that names the part that builds a gate is not the gate
+        for key in [
+            "plan:next-release:arcs",
+            "plan:next-release:path-decks",
+            "otis:timing",
+            "otis:timing_held",
+            "otis:timed_path",
+            "otis:timed_paths_extra",
+            "otis:held_out_timing",
+            "plan:timed-paths-design",
+        ] {
+            assert_eq!(accuracy_id(key), None, "{key}");
+        }
+    }
+
+    #[test]
     fn project_pending_list() {
         let pending = read_pending(&project("signoff/pending")).unwrap();
         assert_eq!(pending.accuracy_rows(), Vec::<String>::new());
         for (_, row) in NOT_BUILT {
             assert!(pending.find(row).is_some(), "{row}");
+            assert_eq!(accuracy_id(row), None, "{row}");
         }
     }
 }

@@ -136,4 +136,14 @@ An IQ and IQN exchange can move a value by less than the 5% bound, so each value
 
 The held-out check solves every state of every cell and flavour of the run on blended device tables at the points of checks/limits.toml (TT 40 and 70 °C, FF 0.77 V and 0 °C, SS 0.63 V and 100 °C) and compares the leakage power of each, from all sources as in the Liberty value, with a direct ngspice run, by the same error and bound as the written-Liberty check. The supply of each point is the nom_voltage of the kit's shipped header for that corner, and a point whose vdd in the limits differs from it fails. So does a point that is a table temperature, or one at which any device table file lies under build/tables/. `otis check` prints one line per point and writes every state to build/check/held_out.txt. The check sweeps the table temperatures its blends need, and its reference runs are cached like the written-Liberty check's.
 
-Every section of checks/limits.toml is read and validated, and `otis check` prints one status line for each. A section whose check is not built yet passes only while its part stands on signoff/pending (plan:kit-comparison for kit_median, plan:report-power for report_power). The check fails if a pending row names an accuracy check: one of the project's held_out, written_liberty and kit_median, the sign-off's reference check, or the delay and slew items of its arcs check. Any part of a key that reads heldout, writtenliberty or kitmedian with case, '-' and '_' ignored names one, as does an arcs row with no item or with an item that holds a wildcard, /delay or /slew.
+Every section of checks/limits.toml is read and validated, and a missing or unknown key fails. A bound or supply must be a positive number and a temperature a finite one. `otis check` prints one status line for each section. A section whose check is not built yet is printed as `limits [SECTION] not built yet: open as ROW (line N of signoff/pending)`, where ROW is the pending row of the part that will build the check. It passes only while that row stands on signoff/pending, and without it the line reads FAIL and the check fails.
+
+| Section | Check not built yet | Row on signoff/pending |
+| --- | --- | --- |
+| kit_median | median error against the kit's shipped SEQ leakage | plan:kit-comparison |
+| report_power | OpenSTA report_power on a small mapped design | plan:report-power |
+| capacitance | pin capacitance from the solver's charge tables against the ngspice deck | plan:next-release:arcs |
+| timing_held_out | delay and slew against ngspice on the .sp, off the index grid and at the held-out points | plan:next-release:arcs |
+| timed_paths | whole timed paths, OpenSTA against ngspice of the same path | plan:next-release:path-decks |
+
+The check fails if a pending row names an accuracy check: one of the project's held_out, written_liberty, kit_median, timing_held_out and timed_paths, the sign-off's reference check, or the delay and slew items of its arcs check. Any part of a key that reads heldout, writtenliberty, kitmedian, timingheldout or timedpaths with case, '-' and '_' ignored names one, as does an arcs row with no item or with an item that holds a wildcard, /delay or /slew. A row therefore names the part that builds a gate, as plan:next-release:arcs does, and never the gate.
