@@ -73,32 +73,39 @@ fn number_attribute(problems: &mut Vec<String>, what: &str, value: Option<&Strin
     }
 }
 
+fn text_attribute(problems: &mut Vec<String>, what: &str, value: Option<&String>, expected: &str) {
+    if value.map(|v| v.trim()) != Some(expected) {
+        differs(problems, what, value, expected);
+    }
+}
+
+const DELAY_MODEL: &str = "table_lookup"; // the writer's
+
+/// Every attribute of the writer's header must be present and equal to the run's, and a missing
+/// one is a fault by its name.
 pub fn header_problems(library: &ReadLibrary, run: &RunConditions) -> Vec<String> {
     let mut problems = Vec::new();
     if library.name != run.library {
         problems.push(format!("library name is {} and the run's is {}", library.name, run.library));
     }
 
+    let attributes = &library.attributes;
+    text_attribute(&mut problems, "delay_model", attributes.get("delay_model"), DELAY_MODEL);
+
     // UNITS
     for (key, expected) in &run.units {
-        let value = library.attributes.get(key);
-        if value.map(|v| v.trim()) != Some(expected.trim()) {
-            differs(&mut problems, key, value, expected);
-        }
+        text_attribute(&mut problems, key, attributes.get(key), expected.trim());
     }
-    for (key, value) in &library.attributes {
+    for (key, value) in attributes {
         if key.ends_with("_unit") && !run.units.contains_key(key) {
             problems.push(format!("{key} is {value} in the library and the run sets no such unit"));
         }
     }
 
     // NOMINAL CONDITIONS
-    let attributes = &library.attributes;
     number_attribute(&mut problems, "nom_voltage", attributes.get("nom_voltage"), run.nom_voltage);
     number_attribute(&mut problems, "nom_temperature", attributes.get("nom_temperature"), run.temperature);
-    if let Some(process) = attributes.get("nom_process") {
-        number_attribute(&mut problems, "nom_process", Some(process), run.nom_process);
-    }
+    number_attribute(&mut problems, "nom_process", attributes.get("nom_process"), run.nom_process);
     number_attribute(&mut problems, "voltage_map of VDD", library.voltage_map.get("VDD"), run.nom_voltage);
     number_attribute(&mut problems, "voltage_map of VSS", library.voltage_map.get("VSS"), 0.0);
 
@@ -126,11 +133,12 @@ pub fn header_problems(library: &ReadLibrary, run: &RunConditions) -> Vec<String
             run.operating_conditions
         )),
     }
-    if let Some(name) = attributes.get("default_operating_conditions") {
-        if name != &run.operating_conditions {
-            differs(&mut problems, "default_operating_conditions", Some(name), &run.operating_conditions);
-        }
-    }
+    text_attribute(
+        &mut problems,
+        "default_operating_conditions",
+        attributes.get("default_operating_conditions"),
+        &run.operating_conditions,
+    );
     problems
 }
 
@@ -690,12 +698,15 @@ pub(crate) mod tests {
             &["process of operating_conditions"],
         );
         one_problem(edited(&spec, "nom_process : 1;", "nom_process : 3;"), &["nom_process is 3"]);
-        assert!(edited(&spec, "  nom_process : 1;\n", "").is_empty());
+        one_problem(edited(&spec, "  nom_process : 1;\n", ""), &["nom_process is missing from the library; the run's is 1"]);
         one_problem(
             edited(&spec, "default_operating_conditions : PVT_0P7V_25C;", "default_operating_conditions : PVT_0P7V_90C;"),
             &["default_operating_conditions is PVT_0P7V_90C"],
         );
-        assert!(edited(&spec, "  default_operating_conditions : PVT_0P7V_25C;\n", "").is_empty());
+        one_problem(
+            edited(&spec, "  default_operating_conditions : PVT_0P7V_25C;\n", ""),
+            &["default_operating_conditions is missing from the library; the run's is PVT_0P7V_25C"],
+        );
         one_problem(edited(&spec, "voltage_map (VDD, 0.7);", "voltage_map (VDD, 0.8);"), &["voltage_map of VDD is 0.8"]);
 
         // Renamed, the group no longer matches the run and neither does the default
@@ -707,6 +718,84 @@ pub(crate) mod tests {
         assert!(problems.iter().any(|p| p.contains("0 operating_conditions groups")), "{problems:?}");
         let problems = edited(&spec, "library (otis_seq_R_tt_0p70v_25c)", "library (otis_seq_R_tt_0p70v_90c)");
         one_problem(problems, &["library name is otis_seq_R_tt_0p70v_90c"]);
+    }
+
+    // every line of the writer's header, a change of it and the name its fault gives
+    const HEADER: [(&str, &str, &str); 18] = [
+        ("library (otis_seq_R_tt_0p70v_25c) {", "library (otis_seq_R_tt_0p70v_90c) {", "library name"),
+        ("  delay_model : table_lookup;", "  delay_model : generic_cmos;", "delay_model"),
+        ("  capacitive_load_unit (1,ff);", "  capacitive_load_unit (1,pf);", "capacitive_load_unit"),
+        ("  current_unit : \"1mA\";", "  current_unit : \"1uA\";", "current_unit"),
+        ("  leakage_power_unit : \"1pW\";", "  leakage_power_unit : \"1nW\";", "leakage_power_unit"),
+        ("  pulling_resistance_unit : \"1kohm\";", "  pulling_resistance_unit : \"1ohm\";", "pulling_resistance_unit"),
+        ("  time_unit : \"1ps\";", "  time_unit : \"1ns\";", "time_unit"),
+        ("  voltage_unit : \"1V\";", "  voltage_unit : \"1mV\";", "voltage_unit"),
+        ("  voltage_map (VDD, 0.7);", "  voltage_map (VDD, 0.8);", "voltage_map of VDD"),
+        ("  voltage_map (VSS, 0);", "  voltage_map (VSS, 0.1);", "voltage_map of VSS"),
+        ("  nom_process : 1;", "  nom_process : 3;", "nom_process"),
+        ("  nom_temperature : 25;", "  nom_temperature : 90;", "nom_temperature"),
+        ("  nom_voltage : 0.7;", "  nom_voltage : 0.77;", "nom_voltage"),
+        ("  operating_conditions (PVT_0P7V_25C) {", "  operating_conditions (PVT_0P7V_90C) {", "operating_conditions"),
+        ("    process : 1;", "    process : 2;", "process of operating_conditions (PVT_0P7V_25C)"),
+        ("    temperature : 25;", "    temperature : 90;", "temperature of operating_conditions (PVT_0P7V_25C)"),
+        ("    voltage : 0.7;", "    voltage : 0.77;", "voltage of operating_conditions (PVT_0P7V_25C)"),
+        ("  default_operating_conditions : PVT_0P7V_25C;", "  default_operating_conditions : PVT_0P7V_90C;", "default_operating_conditions"),
+    ];
+
+    const CONDITIONS: &str = "  operating_conditions (PVT_0P7V_25C) {\n    process : 1;\n    temperature : 25;\n    voltage : 0.7;\n  }\n";
+
+    /// The report of the writer's text with one whole line replaced, every value on its reference.
+    fn line_edited(spec: &CellSpec, line: &str, to: &str) -> WrittenReport {
+        let text = format!("\n{}", written_text(spec, &TT_25));
+        let from = format!("\n{line}\n");
+        assert_eq!(text.matches(&from).count(), 1, "{line}");
+        let read = liberty::read(&text.replacen(&from, &format!("\n{to}"), 1)).unwrap();
+        compare_read(spec, &read, &TT_25)
+    }
+
+    /// A library fault with every value right must fail the library, and must name its part.
+    fn fails_on_fault_alone(report: &WrittenReport, expected: &[&str]) {
+        assert!(report.failures.is_empty() && report.mistaken.is_empty(), "{:?}", report.lines());
+        assert_eq!(report.problems.len(), 1, "{:?}", report.problems);
+        for part in expected {
+            assert!(report.problems[0].contains(part), "'{}' lacks '{part}'", report.problems[0]);
+        }
+        assert!(!report.pass(), "{:?}", report.lines());
+        assert!(report.summary().contains(" FAIL: "), "{}", report.summary());
+    }
+
+    #[test]
+    fn every_header_attribute_of_the_writer_is_required() {
+        let spec = dff();
+        let text = written_text(&spec, &TT_25);
+        let header: Vec<&str> = text.lines().take_while(|line| !line.starts_with("  cell (")).collect();
+        let listed: Vec<&str> = HEADER.iter().map(|(line, _, _)| *line).chain(["  }"]).collect();
+        assert_eq!(header.len(), listed.len(), "{header:?}");
+        for line in &header {
+            assert!(listed.contains(line), "the writer's header line '{line}' has no case");
+        }
+
+        for (line, changed, name) in HEADER {
+            fails_on_fault_alone(&line_edited(&spec, line, &format!("{changed}\n")), &[name]);
+            match line {
+                _ if line.starts_with("library (") => {}
+                _ if line.starts_with("  operating_conditions (") => {
+                    let read = liberty::read(&text.replacen(CONDITIONS, "", 1)).unwrap();
+                    fails_on_fault_alone(
+                        &compare_read(&spec, &read, &TT_25),
+                        &["the library has 0 operating_conditions groups; the run's is one, PVT_0P7V_25C"],
+                    );
+                }
+                _ => fails_on_fault_alone(&line_edited(&spec, line, ""), &[name, "is missing from the library"]),
+            }
+        }
+
+        // A second group, even one equal to the run's
+        let read = liberty::read(&text.replacen(CONDITIONS, &CONDITIONS.repeat(2), 1)).unwrap();
+        fails_on_fault_alone(&compare_read(&spec, &read, &TT_25), &["2 operating_conditions groups"]);
+        let second = CONDITIONS.replace("PVT_0P7V_25C", "PVT_0P7V_90C").replace("25;", "90;");
+        let read = liberty::read(&text.replacen(CONDITIONS, &format!("{CONDITIONS}{second}"), 1)).unwrap();
+        fails_on_fault_alone(&compare_read(&spec, &read, &TT_25), &["2 operating_conditions groups"]);
     }
 
     #[test]

@@ -130,7 +130,7 @@ The report Pin capacitance classes (`cargo run --release --example capacitance_c
 
 `otis check` reads each written library back, decodes every `when` to a state and compares its value with a direct ngspice run of that state on the same .cdl. The bound is in checks/limits.toml (worst error at most 5% or 1 pA of supply current, whichever is larger), and a miss fails.
 
-The supply, temperature and units are the run's: the temperature of the corner in otis.toml, and the units and nom_voltage of the kit's shipped SEQ header, which the writer uses too. Values are decoded in those units. The library's units, nom_voltage, nom_temperature, nom_process, voltage_map, operating_conditions group and default_operating_conditions must equal the run's, every leakage_power group must have related_pg_pin VDD, and cell_leakage_power must equal the mean over the states within the print precision of six significant digits. A `when` must be exactly the writer's form for its state, the input pins in cells.toml order and the stored state last as !IQ or !IQN, because OpenSTA 3.1.0 reads a positive IQ or IQN literal wrongly. A forced state must have both of its forms with one value.
+The supply, temperature and units are the run's: the temperature of the corner in otis.toml, and the units and nom_voltage of the kit's shipped SEQ header, which the writer uses too. Values are decoded in those units. The library must carry every header attribute the writer writes, each equal to the run's, and a missing one fails by name. These are delay_model (table_lookup), the units, nom_voltage, nom_temperature, nom_process (the kit header's), voltage_map of VDD and VSS, one operating_conditions group with the run's name, process, temperature and voltage, and default_operating_conditions. Every leakage_power group must have related_pg_pin VDD, and cell_leakage_power must equal the mean over the states within the print precision of six significant digits. A `when` must be exactly the writer's form for its state, the input pins in cells.toml order and the stored state last as !IQ or !IQN, because OpenSTA 3.1.0 reads a positive IQ or IQN literal wrongly. A forced state must have both of its forms with one value.
 
 An IQ and IQN exchange can move a value by less than the 5% bound, so each value must also lie nearer its own state's reference than its IQ partner's (the state with the same pins and the other IQ). A forced state has no partner. A pair is not judged, and is counted as such, when its two references differ by no more than the sum of their settling resolutions, each 0.5% of the reference plus 0.2 pA of supply current at the supply. Other states are not compared, because unrelated states of DFFHQNx2 R lie as close as 0.80% at TT and 25 °C.
 
