@@ -8,7 +8,7 @@ use crate::check::held_out;
 use crate::check::limits::{load_limits, HeldOutLimits};
 use crate::check::pending::read_pending;
 use crate::check::section_status;
-use crate::check::written::{compare_written, decode_library, RunConditions, WrittenTotals};
+use crate::check::written::{compare_written, RunConditions, WrittenTotals};
 use crate::capacitance::{self, CapacitanceCase};
 use crate::files::write_atomically;
 use crate::progress::{self, Bar};
@@ -315,19 +315,11 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
                 let run = RunConditions::new(&kit.header, flavour, corner.process, temperature)?;
                 let vdd = run.vdd;
                 let path = library_path(build, flavour, corner.process, vdd, temperature);
-                let decoded = std::fs::read_to_string(&path)
-                    .with_context(|| format!("cannot read written library {}", path.display()))
-                    .and_then(|text| liberty::read(&text).with_context(|| format!("in {}", path.display())))
-                    .and_then(|library| {
-                        decode_library(&library, &specs, &run).with_context(|| format!("in {}", path.display()))
-                    });
-                let decoded = match decoded {
+                let decoded = match totals.read_library(&path, &specs, &run) {
                     Ok(decoded) => decoded,
-                    Err(error) => {
-                        let line = format!("written-liberty {} FAIL: {error:#}", run.library);
+                    Err(line) => {
                         println!("{line}");
                         writeln!(report, "{line}")?;
-                        totals.add_unread(&run.library);
                         continue;
                     }
                 };

@@ -86,7 +86,10 @@ mod tests {
     use super::*;
     use crate::check::limits::{parse_limits, tests::LIMITS};
     use crate::check::pending::parse_pending;
-    use crate::check::written::tests::report_with;
+    use crate::check::written::tests::{limits as bound, references, report_with, run, written_text, TT_25};
+    use crate::check::written::{compare_written, decode_library};
+    use crate::checksum::testing::scratch;
+    use crate::liberty;
     use crate::states::tests::dff;
 
     const PARTS: &str = "plan:kit-comparison   shipped values\nplan:report-power   OpenSTA\nplan:next-release:arcs   charge tables and arcs\nplan:next-release:path-decks   ngspice of whole paths\n";
@@ -131,6 +134,77 @@ mod tests {
         let lines = section_status(&pending, "signoff/pending", &WrittenTotals::default(), &held, &limits);
         assert_eq!(lines[1], ("limits [written_liberty] FAIL: no library was checked".to_string(), false));
     }
+    /// The written_liberty line of the checks and its verdict.
+    fn written_status(totals: &WrittenTotals) -> (String, bool) {
+        let spec = dff();
+        let held = vec![PointReport {
+            point: "tt 40 degC".into(),
+            errors: vec![report_with(&spec, "", 1010.0).worst],
+            problems: Vec::new(),
+        }];
+        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", totals, &held, &parse_limits(LIMITS).unwrap());
+        assert!(lines.iter().filter(|(line, _)| !line.starts_with("limits [written_liberty]")).all(|(_, pass)| *pass));
+        lines.into_iter().find(|(line, _)| line.starts_with("limits [written_liberty]")).unwrap()
+    }
+
+    #[test]
+    fn library_fault_alone_fails_the_check() {
+        // Every value on its reference, and nom_temperature 90 where the run's is 25
+        let spec = dff();
+        let text = written_text(&spec, &TT_25).replacen("nom_temperature : 25;", "nom_temperature : 90;", 1);
+        let decoded = decode_library(&liberty::read(&text).unwrap(), &[&spec], &run()).unwrap();
+        let report = compare_written(&decoded, &references(&spec, &TT_25), &bound()).unwrap();
+        assert!(report.failures.is_empty() && report.mistaken.is_empty());
+        assert_eq!(report.problems, ["nom_temperature is 90 in the library and 25 in the run"]);
+
+        let mut totals = WrittenTotals::default();
+        totals.add(&report);
+        let (line, pass) = written_status(&totals);
+        assert!(!pass);
+        assert!(line.starts_with("limits [written_liberty] FAIL: 1 of 1 libraries failed (otis_seq_R_tt_0p70v_25c)"), "{line}");
+    }
+
+    #[test]
+    fn unreadable_library_fails_the_check() {
+        let spec = dff();
+        let folder = scratch("check", "unreadable");
+        let text = written_text(&spec, &TT_25);
+        let good = folder.join("good.lib");
+        std::fs::write(&good, &text).unwrap();
+        let garbled = folder.join("garbled.lib");
+        std::fs::write(&garbled, text.strip_suffix("}\n").unwrap()).unwrap();
+        let undecoded = folder.join("undecoded.lib");
+        std::fs::write(&undecoded, text.replacen("\"!CLK & !D & !IQ\"", "\"!CLK & & !IQ\"", 1)).unwrap();
+
+        for (path, expected) in [
+            (garbled, "unbalanced"),
+            (undecoded, "!CLK & & !IQ"),
+            (folder.join("missing.lib"), "cannot read written library"),
+        ] {
+            // One library compared and passing, then one that cannot be read
+            let mut totals = WrittenTotals::default();
+            let decoded = totals.read_library(&good, &[&spec], &run()).unwrap();
+            totals.add(&compare_written(&decoded, &references(&spec, &TT_25), &bound()).unwrap());
+            assert!(written_status(&totals).1);
+
+            let line = totals.read_library(&path, &[&spec], &run()).unwrap_err();
+            assert!(line.starts_with("written-liberty otis_seq_R_tt_0p70v_25c FAIL: "), "{line}");
+            assert!(line.contains(expected) && line.contains(&path.display().to_string()), "{line}");
+            let (line, pass) = written_status(&totals);
+            assert!(!pass);
+            assert!(line.starts_with("limits [written_liberty] FAIL: 1 of 2 libraries failed"), "{line}");
+
+            // The only library of the run
+            let mut totals = WrittenTotals::default();
+            assert!(totals.read_library(&path, &[&spec], &run()).is_err());
+            assert_eq!(
+                written_status(&totals),
+                ("limits [written_liberty] FAIL: no library of 1 could be compared (otis_seq_R_tt_0p70v_25c)".to_string(), false)
+            );
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
     #[test]
     fn next_release_sections_stand_on_their_parts() {
         let spec = dff();

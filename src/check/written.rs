@@ -7,6 +7,7 @@ use crate::liberty::{self, LibertyHeader, ReadGroup, ReadLibrary};
 use crate::states::{self, State};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
+use std::path::Path;
 
 // CONDITIONS OF THE RUN
 
@@ -506,6 +507,20 @@ impl WrittenTotals {
         self.failed.push(library.to_string());
     }
 
+    /// The written library at path decoded for the run. One that cannot be read, parsed or
+    /// decoded fails here, and its report line is the error.
+    pub fn read_library(&mut self, path: &Path, specs: &[&CellSpec], run: &RunConditions) -> Result<DecodedLibrary, String> {
+        let within = || format!("in {}", path.display());
+        std::fs::read_to_string(path)
+            .with_context(|| format!("cannot read written library {}", path.display()))
+            .and_then(|text| liberty::read(&text).with_context(within))
+            .and_then(|library| decode_library(&library, specs, run).with_context(within))
+            .map_err(|error| {
+                self.add_unread(&run.library);
+                format!("written-liberty {} FAIL: {error:#}", run.library)
+            })
+    }
+
     pub fn pass(&self) -> bool {
         self.libraries > 0 && self.failed.is_empty() && self.worst.is_some()
     }
@@ -526,14 +541,14 @@ pub(crate) mod tests {
         Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
     }
 
-    fn limits() -> WrittenLimits {
+    pub(crate) fn limits() -> WrittenLimits {
         WrittenLimits {
             worst_error_pct: 5.0,
             floor_pa: 1.0,
         }
     }
 
-    fn run() -> RunConditions {
+    pub(crate) fn run() -> RunConditions {
         RunConditions::new(&header(), Flavour::R, Process::TT, 25.0).unwrap()
     }
 
@@ -543,7 +558,7 @@ pub(crate) mod tests {
 
     /// The writer's text for DFFHQNx2 (R, TT, 0.7 V, 25 degC) with the given values in pW, in
     /// enumeration order.
-    fn written_text(spec: &CellSpec, powers: &[f64]) -> String {
+    pub(crate) fn written_text(spec: &CellSpec, powers: &[f64]) -> String {
         let order = states::enumerate(spec).unwrap();
         assert_eq!(order.len(), powers.len());
         let header = header();
@@ -592,7 +607,7 @@ pub(crate) mod tests {
         read
     }
 
-    fn references(spec: &CellSpec, picowatts: &[f64]) -> BTreeMap<(String, State), f64> {
+    pub(crate) fn references(spec: &CellSpec, picowatts: &[f64]) -> BTreeMap<(String, State), f64> {
         states::enumerate(spec)
             .unwrap()
             .into_iter()
@@ -624,7 +639,7 @@ pub(crate) mod tests {
     const FLAT: [f64; 8] = [1000.0; 8];
 
     // DFFHQNx2 R as written at TT 25 degC, pW
-    const TT_25: [f64; 8] = [198.555, 228.922, 223.879, 214.814, 182.488, 210.15, 187.0, 190.0];
+    pub(crate) const TT_25: [f64; 8] = [198.555, 228.922, 223.879, 214.814, 182.488, 210.15, 187.0, 190.0];
 
     // CONDITIONS OF THE RUN
 
@@ -796,6 +811,35 @@ pub(crate) mod tests {
         let second = CONDITIONS.replace("PVT_0P7V_25C", "PVT_0P7V_90C").replace("25;", "90;");
         let read = liberty::read(&text.replacen(CONDITIONS, &format!("{CONDITIONS}{second}"), 1)).unwrap();
         fails_on_fault_alone(&compare_read(&spec, &read, &TT_25), &["2 operating_conditions groups"]);
+    }
+
+    // LIBRARY FAULTS AT THE VERDICT
+
+    #[test]
+    fn voltage_map_of_vss_fails_the_check() {
+        let spec = dff();
+        for changed in ["  voltage_map (VSS, 0.1);\n", "  voltage_map (VSS, -0.7);\n", ""] {
+            fails_on_fault_alone(&line_edited(&spec, "  voltage_map (VSS, 0);", changed), &["voltage_map of VSS"]);
+        }
+    }
+
+    #[test]
+    fn voltage_name_of_pg_pin_fails_the_check() {
+        let spec = dff();
+        let text = written_text(&spec, &TT_25);
+        for (pin, other) in [("VDD", "VSS"), ("VSS", "VDD")] {
+            let kind = if pin == "VDD" { "primary_power" } else { "primary_ground" };
+            let from = format!("    pg_pin ({pin}) {{\n      pg_type : {kind};\n      voltage_name : \"{pin}\";\n");
+            assert!(text.contains(&from), "{from}");
+            let named = format!("voltage_name of pg_pin ({pin}) of cell DFFHQNx2_ASAP7_75t_R");
+            for to in [
+                format!("    pg_pin ({pin}) {{\n      pg_type : {kind};\n      voltage_name : \"{other}\";\n"),
+                format!("    pg_pin ({pin}) {{\n      pg_type : {kind};\n"),
+            ] {
+                let read = liberty::read(&text.replacen(&from, &to, 1)).unwrap();
+                fails_on_fault_alone(&compare_read(&spec, &read, &TT_25), &[&named]);
+            }
+        }
     }
 
     #[test]
