@@ -162,7 +162,7 @@ impl RunConfig {
     }
 
     pub fn parse(text: &str) -> Result<Self> {
-        let file: RunFile = toml::from_str(text)?;
+        let file: RunFile = from_toml(text)?;
         let flavours = file
             .flavours
             .iter()
@@ -226,6 +226,25 @@ impl RunConfig {
             }
         }
         Ok(())
+    }
+}
+
+/// A TOML file read into its schema. A fault is one line that gives the line of the file and
+/// its text, which names the key, ahead of the reason.
+pub fn from_toml<T: serde::de::DeserializeOwned>(text: &str) -> Result<T> {
+    toml::from_str(text).map_err(|error| anyhow!(toml_fault(text, &error)))
+}
+
+fn toml_fault(text: &str, error: &toml::de::Error) -> String {
+    let reason = error.message().trim().replace('\n', " ");
+    let Some(span) = error.span() else {
+        return reason;
+    };
+    let before = text.get(..span.start).unwrap_or(text);
+    let line = before.matches('\n').count() + 1;
+    match text.lines().nth(line - 1).map(str::trim) {
+        Some(content) if !content.is_empty() => format!("line {line} ({content}): {reason}"),
+        _ => format!("line {line}: {reason}"),
     }
 }
 
@@ -480,17 +499,17 @@ impl Cells {
     }
 
     pub fn parse(text: &str) -> Result<Self> {
-        let file: CellsFile = toml::from_str(text)?;
+        let file: CellsFile = from_toml(text)?;
         let mut cells = file.cell;
         for (name, spec) in cells.iter_mut() {
             spec.name = name.clone();
             let kinds = spec.ff.is_some() as usize + spec.latch.is_some() as usize;
             if kinds != 1 {
-                bail!("cell {name} needs exactly one of ff or latch");
+                bail!("cell.{name} needs exactly one of ff or latch");
             }
             for pin in spec.outputs() {
                 if pin.function.is_none() {
-                    bail!("output {} of cell {name} has no function", pin.name);
+                    bail!("cell.{name} pin {} is an output with no function", pin.name);
                 }
             }
             spec.check_expressions()?;
@@ -535,6 +554,28 @@ mod tests {
             "flavours = [\"R\"]\ncells = [\"DFFHQNx2\"]\nvdd = 0.7\n[[corner]]\nprocess = \"TT\"\ntemperatures = [25.0]\n"
         )
         .is_err());
+    }
+
+    #[test]
+    fn unparsed_run_file_fails_on_one_line() {
+        let garbled = format!("flavours = [\"R\", \"L\"\ncells = [\"DFFHQNx2\"]\n{TT_25}");
+        let unknown = format!("flavours = [\"R\"]\ncells = [\"DFFHQNx2\"]\nvdd = 0.7\n{TT_25}");
+        for (text, parts) in [
+            (garbled.as_str(), ["line 2 (cells = [\"DFFHQNx2\"])", "expected `,`"]),
+            (unknown.as_str(), ["line 3 (vdd = 0.7)", "unknown field `vdd`"]),
+        ] {
+            let message = format!("{:#}", RunConfig::parse(text).unwrap_err());
+            assert!(!message.contains('\n'), "{message}");
+            for part in parts {
+                assert!(message.contains(part), "'{part}' missing from: {message}");
+            }
+        }
+        let message = message(temperatures("[25.0, \"hot\"]"));
+        assert!(!message.contains('\n'), "{message}");
+        assert!(
+            message.contains("line 5 (temperatures = [25.0, \"hot\"]): invalid type: string \"hot\", expected f64"),
+            "{message}"
+        );
     }
 
     const TT_25: &str = "[[corner]]\nprocess = \"TT\"\ntemperatures = [25.0]\n";
@@ -647,6 +688,17 @@ net32 = "IQ"
         assert!(text.contains("pin QN function") && text.contains("reads QN"), "{text}");
         let text = cells_message(&DFF.replace("next_state = \"D\"", "next_state = \"D &\""));
         assert!(text.contains("cell.DFFHQNx2.ff.next_state"), "{text}");
+    }
+
+    #[test]
+    fn unparsed_cells_file_fails_on_one_line() {
+        let message = cells_message(&DFF.replace("direction = \"input\" }", "direction = \"input\", dir = 1 }"));
+        assert!(!message.contains('\n'), "{message}");
+        for part in ["line 5 ({ name = \"D\", direction = \"input\", dir = 1 },)", "unknown field `dir`"] {
+            assert!(message.contains(part), "'{part}' missing from: {message}");
+        }
+        let message = cells_message(&DFF.replace("[cell.DFFHQNx2.ff]", "[cell.DFFHQNx2.ff"));
+        assert!(!message.contains('\n') && message.contains("line 8 ([cell.DFFHQNx2.ff): unclosed table"), "{message}");
     }
 
     #[test]

@@ -1,11 +1,13 @@
 use anyhow::{Context, Result};
-use clap::{Args, Parser, Subcommand};
+use clap::error::ErrorKind;
+use clap::{Args, CommandFactory, Parser, Subcommand};
 use otis::config::{Cells, RunConfig};
 use otis::files::{beside, project_root, RunLock};
 use otis::bench;
 use otis::flow;
 use otis::validate;
 use std::path::PathBuf;
+use std::process::ExitCode;
 
 #[derive(Parser)]
 #[command(
@@ -95,8 +97,21 @@ impl Common {
     }
 }
 
-fn main() -> Result<()> {
-    let cli = Cli::parse();
+fn main() -> ExitCode {
+    let cli = match Cli::try_parse() {
+        Ok(cli) => cli,
+        Err(error) => return usage_error(error),
+    };
+    match run(cli) {
+        Ok(code) => code,
+        Err(error) => {
+            eprintln!("Error: {}", one_line(&error));
+            ExitCode::from(1)
+        }
+    }
+}
+
+fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
         Command::Run { common } => {
             let (project, _lock) = common.open("build")?;
@@ -114,12 +129,11 @@ fn main() -> Result<()> {
             let root = project_root(&common.config).to_path_buf();
             let limits = beside(&root, limits, "checks/limits.toml");
             let pending = beside(&root, pending, "signoff/pending");
-            let (project, lock) = common.open("build")?;
+            let (project, _lock) = common.open("build")?;
             let passed = flow::check(&project.config, &project.cells, &project.build, &limits, &pending)?;
-            drop(lock);
             if !passed {
                 eprintln!("otis check: FAIL");
-                std::process::exit(1);
+                return Ok(ExitCode::from(1));
             }
             println!("otis check: PASS");
         }
@@ -129,5 +143,69 @@ fn main() -> Result<()> {
             print!("{}", bench::report(&measured)?);
         }
     }
-    Ok(())
+    Ok(ExitCode::SUCCESS)
+}
+
+// ERRORS
+
+/// The whole chain of an error on one line, outermost context first. Printing it by Display
+/// leaves out the backtrace that anyhow captures under RUST_BACKTRACE.
+fn one_line(error: &anyhow::Error) -> String {
+    error
+        .chain()
+        .map(|cause| match cause.downcast_ref::<toml::de::Error>() {
+            Some(parse) => toml_reason(parse),
+            None => cause.to_string(),
+        })
+        .map(|text| {
+            text.lines()
+                .map(str::trim)
+                .filter(|line| !line.is_empty())
+                .collect::<Vec<_>>()
+                .join(" ")
+        })
+        .collect::<Vec<_>>()
+        .join(": ")
+}
+
+// TOML's own message spreads over several lines with a drawing of the place
+fn toml_reason(error: &toml::de::Error) -> String {
+    let text = error.to_string();
+    let place = text
+        .lines()
+        .next()
+        .and_then(|line| line.strip_prefix("TOML parse error at "));
+    match place {
+        Some(place) => format!("{place}: {}", error.message().trim()),
+        None => error.message().trim().to_string(),
+    }
+}
+
+/// A command line that clap refuses, as one line with exit status 1. Help and the version are
+/// printed as clap prints them.
+fn usage_error(error: clap::Error) -> ExitCode {
+    let commands: Vec<String> = Cli::command()
+        .get_subcommands()
+        .map(|command| command.get_name().to_string())
+        .collect();
+    let reason = match error.kind() {
+        ErrorKind::DisplayHelp | ErrorKind::DisplayVersion => error.exit(),
+        ErrorKind::DisplayHelpOnMissingArgumentOrSubcommand => {
+            let (last, rest) = commands.split_last().expect("otis has commands");
+            format!("no command given; the commands are {} and {last}", rest.join(", "))
+        }
+        _ => error
+            .to_string()
+            .lines()
+            .next()
+            .unwrap_or_default()
+            .trim_start_matches("error: ")
+            .to_string(),
+    };
+    let help = match std::env::args().skip(1).find(|word| commands.contains(word)) {
+        Some(command) => format!("otis {command} --help"),
+        None => "otis --help".to_string(),
+    };
+    eprintln!("Error: {reason}; see {help}");
+    ExitCode::from(1)
 }

@@ -19,17 +19,24 @@ struct Outcome {
 }
 
 fn otis(command: &str, name: &str, config: &str, cells: &str) -> Outcome {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR"))
-        .join("run-inputs")
-        .join(format!("{command}-{name}"));
+    let build = scratch(&format!("{command}-{name}"));
     let _ = std::fs::remove_dir_all(&build);
+    let folder = build.to_str().unwrap();
+    launch(&[command, "--config", config, "--cells", cells, "--build", folder], build.clone())
+}
+
+fn scratch(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("run-inputs").join(name)
+}
+
+// RUST_BACKTRACE is set so that a backtrace would show if an error printed one
+fn launch(args: &[&str], build: PathBuf) -> Outcome {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let started = Instant::now();
     let mut child = Command::new(env!("CARGO_BIN_EXE_otis"))
         .current_dir(root)
-        .args([command, "--config", config, "--cells", cells, "--build"])
-        .arg(&build)
-        .env("RUST_BACKTRACE", "0")
+        .args(args)
+        .env("RUST_BACKTRACE", "1")
         .stdout(Stdio::piped())
         .stderr(Stdio::piped())
         .spawn()
@@ -38,7 +45,7 @@ fn otis(command: &str, name: &str, config: &str, cells: &str) -> Outcome {
         if started.elapsed() > GUARD {
             child.kill().unwrap();
             child.wait().unwrap();
-            panic!("otis {command} on {name} still ran after {GUARD:?}, so the inputs were not checked first");
+            panic!("otis {} still ran after {GUARD:?}, so the inputs were not checked first", args.join(" "));
         }
         std::thread::sleep(Duration::from_millis(20));
     }
@@ -52,29 +59,36 @@ fn otis(command: &str, name: &str, config: &str, cells: &str) -> Outcome {
     }
 }
 
-/// Every command must stop with exit code 1 and a message holding every part, before they sweep,
+/// The one line of an error: exit code 1 and "Error: " with the whole reason, no backtrace.
+fn error_line(outcome: &Outcome, label: &str) -> String {
+    assert_eq!(outcome.code, Some(1), "{label}: {}", outcome.stderr);
+    let lines: Vec<&str> = outcome.stderr.lines().collect();
+    assert_eq!(lines.len(), 1, "{label} printed {} lines: {}", lines.len(), outcome.stderr);
+    assert!(lines[0].starts_with("Error: "), "{label}: {}", outcome.stderr);
+    for word in ["caused by", "backtrace"] {
+        assert!(
+            !outcome.stderr.to_lowercase().contains(word),
+            "{label} printed '{word}': {}",
+            outcome.stderr
+        );
+    }
+    lines[0].to_string()
+}
+
+/// Every command must stop with exit code 1 and one line holding every part, before they sweep,
 /// simulate or write anything.
 fn refused(name: &str, config: &str, cells: &str, parts: &[&str]) {
     for command in ["run", "tables", "check"] {
         let outcome = otis(command, name, config, cells);
         let label = format!("otis {command} on {name}");
-        assert_eq!(outcome.code, Some(1), "{label}: {}", outcome.stderr);
+        let line = error_line(&outcome, &label);
         for part in parts {
-            assert!(
-                outcome.stderr.contains(part),
-                "{label}: '{part}' missing from: {}",
-                outcome.stderr
-            );
+            assert!(line.contains(part), "{label}: '{part}' missing from: {line}");
         }
         assert!(
             !outcome.build.exists(),
             "{label} wrote {}",
             outcome.build.display()
-        );
-        assert!(
-            !outcome.stderr.contains("otis: "),
-            "{label} started work: {}",
-            outcome.stderr
         );
         assert!(
             outcome.stdout.is_empty(),
@@ -148,6 +162,47 @@ fn unknown_flavour_refused() {
         "cells.toml",
         &parts,
     );
+}
+
+#[test]
+fn garbled_run_file_refused() {
+    let parts = [
+        "in tests/cases/validate/garbled.toml: line 3 (cells = [\"DFFHQNx2\"])",
+        "missing comma between array elements",
+    ];
+    refused("garbled_run", &case("garbled"), "cells.toml", &parts);
+}
+
+#[test]
+fn wrong_type_refused() {
+    let parts = [
+        "in tests/cases/validate/wrong_type.toml: line 6 (temperatures = [25.0, \"hot\"])",
+        "invalid type: string \"hot\", expected f64",
+    ];
+    refused("wrong_type", &case("wrong_type"), "cells.toml", &parts);
+}
+
+#[test]
+fn missing_files_refused() {
+    let parts = [
+        "cannot read run configuration tests/cases/validate/absent.toml",
+        "No such file",
+    ];
+    refused("absent_run", &case("absent"), "cells.toml", &parts);
+    let parts = [
+        "cannot read cell descriptions tests/cases/validate/absent.toml",
+        "No such file",
+    ];
+    refused("absent_cells", &case("dffhqnx2"), &case("absent"), &parts);
+}
+
+#[test]
+fn unknown_option_refused() {
+    let build = scratch("unknown-option");
+    let outcome = launch(&["run", "--config", "otis.toml", "--bogus"], build);
+    let line = error_line(&outcome, "otis run --bogus");
+    assert_eq!(line, "Error: unexpected argument '--bogus' found; see otis run --help");
+    assert!(outcome.stdout.is_empty(), "{}", outcome.stdout);
 }
 
 // CELLS AND NETLISTS

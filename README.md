@@ -49,7 +49,7 @@ A forced state is written under both `!IQ` and `!IQN` of its pins, with one valu
 
 Each storage node of cells.toml is an expression over the pins and IQ, read from the netlist, and the switch-level evaluation that starts the solver must agree with it on every state or the run stops. Before solving, every state of a cell is also written after every other state at switch level, and the run stops if any driven node then depends on the state written before it (a hidden state, which the pins and IQ cannot name). No cell of this release has one. The master of DFFASRHQNx1, the candidate, is transparent while CLK is low and is set by the asserted control itself while CLK is high.
 
-Both `otis run` and `otis check` first check otis.toml and cells.toml against each other and against the kit's netlists, and stop on the first fault with the file, key and value it concerns. Every temperature must be a table temperature (-40, -10, 25, 55, 90 or 125 degC), and every cell of the run must be described in cells.toml and be a subcircuit of every flavour's .cdl and .sp whose ports bind to its pins.
+Every command first checks otis.toml and cells.toml against each other and against the kit's netlists, and stops on the first fault with one line that gives the file, key and value it concerns. Every temperature must be a table temperature (-40, -10, 25, 55, 90 or 125 degC), and every cell of the run must be described in cells.toml and be a subcircuit of every flavour's .cdl and .sp whose ports bind to its pins.
 
 The sign-off command `signoff` is a tool this project needs, installed on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, part and figure that is not met yet.
 
@@ -88,6 +88,8 @@ Reference results and pin capacitances are kept as one TOML file each under buil
 Device tables under build/tables/ are sealed and set aside in the same way. A table made for another kit file, sweep deck, temperature, grid, table format or ngspice version is swept again in place.
 
 Progress goes to standard error, and every progress line begins with `otis: ` and the step (kit, sweep, tables, blend, solve, capacitance, liberty, reference). On a terminal the sweeps, the pin capacitance and the reference runs draw a progress bar. When standard error is not a terminal, as in CI logs, each finished item is a line of its own instead, for example `otis: reference 3/8 DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0`. Results go to standard output.
+
+An error stops OTIS with exit status 1 and a single line on standard error, `Error: ` followed by the whole reason, outermost first. For example, a run temperature between the tables gives `Error: in otis.toml: [[corner]] process = "TT": temperatures holds 40 degC, which is no table temperature; each temperature must be one of -40, -10, 25, 55, 90 and 125 degC`. A TOML file that does not parse is reported with the line number and the text of that line, as in `Error: in otis.toml: line 6 (temperatures = [25.0, "hot"]): invalid type: string "hot", expected f64`. A command line that OTIS does not accept is reported in the same way. No backtrace is printed, whatever RUST_BACKTRACE is set to. A check that fails is not an error, and its verdict goes to standard output as above.
 
 The kit step prints igcmod, igbmod and gidlmod for every card of the kit (TT, FF and SS) and every flavour of the run, one line per card and model, whichever corners the run writes.
 
