@@ -13,7 +13,7 @@ use crate::solver::{self, Devices, SolveCase, StateResult};
 use crate::states::{self, State};
 use crate::sweep;
 use crate::switch_level;
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -279,6 +279,19 @@ fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
 
 /// False when a check fails, and an error when a check could not run.
 pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pending: &Path) -> Result<bool> {
+    // LIBRARIES OF THE RUN
+    // A missing library stops the check here, because the held-out sweeps would otherwise take
+    // minutes before it failed.
+    let libraries = library_paths(config, build)?;
+    let missing: Vec<&Path> = libraries
+        .iter()
+        .map(PathBuf::as_path)
+        .filter(|path| !path.is_file())
+        .collect();
+    if !missing.is_empty() {
+        bail!(missing_libraries(build, libraries.len(), &missing));
+    }
+
     let mut passed = true;
     let limits = check::load_limits(limits)?;
 
@@ -382,6 +395,38 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
         passed &= pass;
     }
     Ok(passed)
+}
+
+/// Every library that `otis run` writes for the run.
+pub fn library_paths(config: &RunConfig, build: &Path) -> Result<Vec<PathBuf>> {
+    let mut paths = Vec::new();
+    for &flavour in &config.flavours {
+        for corner in &config.corners {
+            let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
+            let vdd = kit.header.nom_voltage;
+            for &temperature in &corner.temperatures {
+                paths.push(library_path(build, flavour, corner.process, vdd, temperature));
+            }
+        }
+    }
+    Ok(paths)
+}
+
+fn missing_libraries(build: &Path, total: usize, missing: &[&Path]) -> String {
+    let folder = build.join("lib").join("");
+    if missing.len() == total {
+        return format!(
+            "{} holds none of the {total} libraries of the run; run `otis run` first",
+            folder.display()
+        );
+    }
+    let names: Vec<String> = missing.iter().map(|path| path.display().to_string()).collect();
+    format!(
+        "{} of the {total} libraries of the run {} missing ({}); run `otis run` first",
+        missing.len(),
+        if missing.len() == 1 { "is" } else { "are" },
+        names.join(", ")
+    )
 }
 
 /// Direct ngspice runs of the given states, cached and in parallel, as power from all sources in
@@ -531,4 +576,28 @@ fn tables_at(point: &held_out::Point, build: &Path) -> Result<Vec<PathBuf>> {
         }
     }
     Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn missing_libraries_named() {
+        let build = Path::new("build");
+        let first = Path::new("build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib");
+        let second = Path::new("build/lib/tt_90/otis_seq_R_tt_0p70v_90c.lib");
+        assert_eq!(
+            missing_libraries(build, 2, &[first, second]),
+            "build/lib/ holds none of the 2 libraries of the run; run `otis run` first"
+        );
+        assert_eq!(
+            missing_libraries(build, 3, &[second]),
+            "1 of the 3 libraries of the run is missing (build/lib/tt_90/otis_seq_R_tt_0p70v_90c.lib); run `otis run` first"
+        );
+        assert_eq!(
+            missing_libraries(build, 3, &[first, second]),
+            "2 of the 3 libraries of the run are missing (build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib, build/lib/tt_90/otis_seq_R_tt_0p70v_90c.lib); run `otis run` first"
+        );
+    }
 }

@@ -265,6 +265,65 @@ fn storage_node_outside_the_netlist_refused() {
     );
 }
 
+// CHECK BEFORE RUN
+
+/// `otis check` with the project's limits and pending list on a build folder that holds the given
+/// libraries of the six of dffhqnx2.toml.
+fn check_with(name: &str, libraries: &[&str]) -> Outcome {
+    let build = scratch(name);
+    let _ = std::fs::remove_dir_all(&build);
+    std::fs::create_dir_all(&build).unwrap();
+    for library in libraries {
+        let path = build.join("lib").join(library);
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, "").unwrap();
+    }
+    let config = case("dffhqnx2");
+    let folder = build.to_str().unwrap();
+    let args = [
+        "check", "--config", &config, "--cells", "cells.toml", "--build", folder,
+        "--limits", "checks/limits.toml", "--pending", "signoff/pending",
+    ];
+    let outcome = launch(&args, build.clone());
+    assert!(outcome.stdout.is_empty(), "{name}: {}", outcome.stdout);
+    for folder in ["tables", "reference", "check"] {
+        assert!(!build.join(folder).exists(), "{name} made build/{folder}");
+    }
+    outcome
+}
+
+#[test]
+fn check_before_run_stops_at_once() {
+    let outcome = check_with("check-empty", &[]);
+    let line = error_line(&outcome, "otis check on an empty build folder");
+    let folder = outcome.build.join("lib").join("");
+    assert_eq!(
+        line,
+        format!("Error: {} holds none of the 6 libraries of the run; run `otis run` first", folder.display())
+    );
+}
+
+#[test]
+fn check_names_a_missing_library() {
+    let written = [
+        "tt_25/otis_seq_R_tt_0p70v_25c.lib",
+        "tt_90/otis_seq_R_tt_0p70v_90c.lib",
+        "tt_25/otis_seq_L_tt_0p70v_25c.lib",
+        "tt_90/otis_seq_L_tt_0p70v_90c.lib",
+        "tt_25/otis_seq_SL_tt_0p70v_25c.lib",
+    ];
+    let outcome = check_with("check-five", &written);
+    let line = error_line(&outcome, "otis check with five libraries of six");
+    let missing = outcome.build.join("lib/tt_90/otis_seq_SL_tt_0p70v_90c.lib");
+    assert_eq!(
+        line,
+        format!(
+            "Error: 1 of the 6 libraries of the run is missing ({}); run `otis run` first",
+            missing.display()
+        )
+    );
+}
+
 // ACCEPTED INPUTS
 #[test]
 fn project_inputs_pass_in_every_flavour_and_corner() {
