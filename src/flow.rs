@@ -397,6 +397,15 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
     Ok(passed)
 }
 
+/// The last line of `otis check`.
+pub fn verdict(passed: bool) -> &'static str {
+    if passed {
+        "otis check: PASS"
+    } else {
+        "otis check: FAIL"
+    }
+}
+
 /// Every library that `otis run` writes for the run.
 pub fn library_paths(config: &RunConfig, build: &Path) -> Result<Vec<PathBuf>> {
     let mut paths = Vec::new();
@@ -581,6 +590,12 @@ fn tables_at(point: &held_out::Point, build: &Path) -> Result<Vec<PathBuf>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn verdict_lines() {
+        assert_eq!(verdict(true), "otis check: PASS");
+        assert_eq!(verdict(false), "otis check: FAIL");
+    }
 
     #[test]
     fn missing_libraries_named() {

@@ -131,11 +131,10 @@ fn run(cli: Cli) -> Result<ExitCode> {
             let pending = beside(&root, pending, "signoff/pending");
             let (project, _lock) = common.open("build")?;
             let passed = flow::check(&project.config, &project.cells, &project.build, &limits, &pending)?;
+            println!("{}", flow::verdict(passed));
             if !passed {
-                eprintln!("otis check: FAIL");
                 return Ok(ExitCode::from(1));
             }
-            println!("otis check: PASS");
         }
         Command::Bench { common } => {
             let (project, _lock) = common.open("build/bench")?;

@@ -73,7 +73,7 @@ The binary is target/release/otis. Every subcommand reads a run configuration, o
 
 A path given on the command line is taken relative to the working folder.
 
-`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` judges the libraries of the last run, so on a new build folder `otis run` must come first. Where any library of the run is missing, the check stops at once, before any sweep or reference run, with exit status 1 and one line that names what is missing and says to run `otis run` first. Otherwise it prints on standard output one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, then one line per section of checks/limits.toml. It ends with `otis check: PASS`, or `otis check: FAIL` and exit status 1. Its per-state table is written to build/check/written_liberty.txt.
+`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` judges the libraries of the last run, so on a new build folder `otis run` must come first. Where any library of the run is missing, the check stops at once, before any sweep or reference run, with exit status 1 and one line that names what is missing and says to run `otis run` first. Otherwise it prints on standard output one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, then one line per section of checks/limits.toml. Its last line, on standard output too, is `otis check: PASS`, or `otis check: FAIL` with exit status 1. Its per-state table is written to build/check/written_liberty.txt.
 
 `otis tables` sweeps, or loads where stored, the nmos and pmos tables of each flavour of the run on the TT, FF and SS cards at the six table temperatures, -40, -10, 25, 55, 90 and 125 degC, each card at the nominal supply of its own kit header. Libraries are written only at table temperatures. At a temperature between them, as in the held-out check, each table is blended in memory from the three tables nearest in 1/T and never written. `make release` runs `otis tables` and then `make check`.
 
