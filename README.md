@@ -49,7 +49,7 @@ A forced state is written under both `!IQ` and `!IQN` of its pins, with one valu
 
 Each storage node of cells.toml is an expression over the pins and IQ, read from the netlist, and the switch-level evaluation that starts the solver must agree with it on every state or the run stops. Before solving, every state of a cell is also written after every other state at switch level, and the run stops if any driven node then depends on the state written before it (a hidden state, which the pins and IQ cannot name). No cell of this release has one. The master of DFFASRHQNx1, the candidate, is transparent while CLK is low and is set by the asserted control itself while CLK is high.
 
-Both `otis run` and `otis check` first check otis.toml and cells.toml against each other and against the kit's netlists, and stop on the first fault with the file, key and value it concerns. Every temperature must be a table temperature (-40, -10, 25, 55, 90 or 125 degC), and every cell of the run must be described in cells.toml and be a subcircuit of every flavour's .cdl and .sp whose ports bind to its pins.
+Every command first checks otis.toml and cells.toml against each other and against the kit's netlists, and stops on the first fault with one line that gives the file, key and value it concerns. Every temperature must be a table temperature (-40, -10, 25, 55, 90 or 125 degC), and every cell of the run must be described in cells.toml and be a subcircuit of every flavour's .cdl and .sp whose ports bind to its pins.
 
 The sign-off command `signoff` is a tool this project needs, installed on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, part and figure that is not met yet.
 
@@ -73,7 +73,7 @@ The binary is target/release/otis. Every subcommand reads a run configuration, o
 
 A path given on the command line is taken relative to the working folder.
 
-`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` prints on standard output one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, then one line per section of checks/limits.toml. It ends with `otis check: PASS`, or `otis check: FAIL` and exit status 1. Its per-state table is written to build/check/written_liberty.txt.
+`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` judges the libraries of the last run, so on a new build folder `otis run` must come first. Where any library of the run is missing, the check stops at once, before any sweep or reference run, with exit status 1 and one line that names what is missing and says to run `otis run` first. Otherwise it prints on standard output one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, then one line per section of checks/limits.toml. Its last line, on standard output too, is `otis check: PASS`, or `otis check: FAIL` with exit status 1. Its per-state table is written to build/check/written_liberty.txt.
 
 `otis tables` sweeps, or loads where stored, the nmos and pmos tables of each flavour of the run on the TT, FF and SS cards at the six table temperatures, -40, -10, 25, 55, 90 and 125 degC, each card at the nominal supply of its own kit header. Libraries are written only at table temperatures. At a temperature between them, as in the held-out check, each table is blended in memory from the three tables nearest in 1/T and never written. `make release` runs `otis tables` and then `make check`.
 
@@ -88,6 +88,8 @@ Reference results and pin capacitances are kept as one TOML file each under buil
 Device tables under build/tables/ are sealed and set aside in the same way. A table made for another kit file, sweep deck, temperature, grid, table format or ngspice version is swept again in place.
 
 Progress goes to standard error, and every progress line begins with `otis: ` and the step (kit, sweep, tables, blend, solve, capacitance, liberty, reference). On a terminal the sweeps, the pin capacitance and the reference runs draw a progress bar. When standard error is not a terminal, as in CI logs, each finished item is a line of its own instead, for example `otis: reference 3/8 DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0`. Results go to standard output.
+
+An error stops OTIS with exit status 1 and a single line on standard error, `Error: ` followed by the whole reason, outermost first. For example, a run temperature between the tables gives `Error: in otis.toml: [[corner]] process = "TT": temperatures holds 40 degC, which is no table temperature; each temperature must be one of -40, -10, 25, 55, 90 and 125 degC`. A TOML file that does not parse is reported with the line number and the text of that line, as in `Error: in otis.toml: line 6 (temperatures = [25.0, "hot"]): invalid type: string "hot", expected f64`. A command line that OTIS does not accept is reported in the same way. No backtrace is printed, whatever RUST_BACKTRACE is set to. A check that fails is not an error, and its verdict goes to standard output as above.
 
 The kit step prints igcmod, igbmod and gidlmod for every card of the kit (TT, FF and SS) and every flavour of the run, one line per card and model, whichever corners the run writes.
 
