@@ -32,29 +32,31 @@ The projections assume that every cell, flavour, card and temperature costs what
 
 ## Figures
 
-We ran `make bench` (`otis bench --jobs 2`) twice in a row on commit 709e1bf, on an 8-core machine with nothing else running (load average 0.1 before the first run). otis.toml holds DFFHQNx2 in the R, L and SL flavours at TT 25 and 90 degC, which is 6 table sets and 48 states. Each sweep covered the TT grid of 20,520 points, and each direct run stopped at the first hold that settled.
+otis.toml now holds the six cells of the README (DFFHQNx2, DFFLQNx1, DHLx1, ICGx1, SDFHx1 and DFFASRHQNx1) in the R, L and SL flavours at TT 25 and 90 degC. That is 6 table sets of 86 states, 516 states in all, which is the first-release grid above.
 
-| Phase | ngspice CPU (s), run 1 | OTIS CPU (s), run 1 | ngspice CPU (s), run 2 | OTIS CPU (s), run 2 |
+The bench has not been rerun on the six cells yet. The figures below come from `make bench` (`otis bench --jobs 2`), run twice in a row on commit 709e1bf, when otis.toml held DFFHQNx2 alone in the same flavours, corner and temperatures (6 table sets of 8 states, 48 states). The machine had 8 cores and nothing else running (load average 0.1 before the first run). Each sweep covered the TT grid of 20,520 points, and each direct run stopped at the first hold that settled. A new bench run adds its rows to the three tables below.
+
+| Run | Cells | Phase | ngspice CPU (s) | OTIS CPU (s) |
 | --- | --- | --- | --- | --- |
-| sweeps | 10.499 | 0.829 | 10.219 | 0.768 |
-| solve | 0.000 | 0.017 | 0.000 | 0.017 |
-| reference | 9.432 | 0.448 (not counted) | 10.071 | 0.484 (not counted) |
+| 709e1bf, run 1 | DFFHQNx2 | sweeps | 10.499 | 0.829 |
+| 709e1bf, run 1 | DFFHQNx2 | solve | 0.000 | 0.017 |
+| 709e1bf, run 1 | DFFHQNx2 | reference | 9.432 | 0.448 (not counted) |
+| 709e1bf, run 2 | DFFHQNx2 | sweeps | 10.219 | 0.768 |
+| 709e1bf, run 2 | DFFHQNx2 | solve | 0.000 | 0.017 |
+| 709e1bf, run 2 | DFFHQNx2 | reference | 10.071 | 0.484 (not counted) |
 
-| Figure | Run 1 | Run 2 |
-| --- | --- | --- |
-| ratio OTIS/direct | 1.203 | 1.093 |
-| sweeps per table set | 1.888 s | 1.831 s |
-| solve per state | 0.364 ms | 0.358 ms |
-| direct run per state | 0.196 s | 0.210 s |
-| break-even | 9.6 states per table set | 8.7 states per table set |
+| Run | Cells | Table sets | States | Sweeps per table set (s) | Solve per state (ms) | Direct run per state (s) | Break-even (states per table set) | Ratio OTIS/direct |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 709e1bf, run 1 | DFFHQNx2 | 6 | 48 | 1.888 | 0.364 | 0.196 | 9.6 | 1.203 |
+| 709e1bf, run 2 | DFFHQNx2 | 6 | 48 | 1.831 | 0.358 | 0.210 | 8.7 | 1.093 |
 
-| Projection | OTIS CPU (s) | Direct CPU (s) | Ratio OTIS/direct |
-| --- | --- | --- | --- |
-| first release, 6 table sets of 86 states (run 1) | 12 | 101 | 0.114 |
-| first release, 6 table sets of 86 states (run 2) | 11 | 108 | 0.103 |
-| next release, 54 table sets of 86 states (run 1) | 104 | 913 | 0.114 |
-| next release, 54 table sets of 86 states (run 2) | 101 | 974 | 0.103 |
+| Run | Cells | Projection | OTIS CPU (s) | Direct CPU (s) | Ratio OTIS/direct |
+| --- | --- | --- | --- | --- | --- |
+| 709e1bf, run 1 | DFFHQNx2 | first release, 6 table sets of 86 states | 12 | 101 | 0.114 |
+| 709e1bf, run 2 | DFFHQNx2 | first release, 6 table sets of 86 states | 11 | 108 | 0.103 |
+| 709e1bf, run 1 | DFFHQNx2 | next release, 54 table sets of 86 states | 104 | 913 | 0.114 |
+| 709e1bf, run 2 | DFFHQNx2 | next release, 54 table sets of 86 states | 101 | 974 | 0.103 |
 
-Both runs put the break-even below 10 states per table set, so the first-release grid costs about a tenth of the direct runs. The margin is small. The direct run per state moved by 7% between the two runs, and the break-even by 10%, so a loaded machine can push it over 10. The break-even was 35.8 states per table set at 0a22606, with the first grid of 138,700 points and every direct run held to 512 us, measured while the machine was shared with other jobs. The lean grid cut a sweep to about a seventh of its CPU, while stopping the direct runs once settled cut them to about 0.6 of theirs, which alone raises the break-even.
+The projections of these runs price every state of the six cells at what a state of DFFHQNx2 cost. Both runs put the break-even below 10 states per table set, so the first-release grid would cost about a tenth of the direct runs. The margin is small. The direct run per state moved by 7% between the two runs, and the break-even by 10%, so a loaded machine can push it over 10. The break-even was 35.8 states per table set at 0a22606, with the first grid of 138,700 points and every direct run held to 512 us, measured while the machine was shared with other jobs. The lean grid cut a sweep to about a seventh of its CPU, while stopping the direct runs once settled cut them to about 0.6 of theirs, which alone raises the break-even.
 
-The sweeps are still nearly all of OTIS's cost, about 0.85 s of ngspice CPU for a sweep of 20,520 points. A direct run costs about 0.2 s, most of which is ngspice starting and reading the model card.
+Of the phases the bench measures, the sweeps are nearly all of OTIS's cost, about 0.85 s of ngspice CPU for a sweep of 20,520 points. A direct run costs about 0.2 s, most of which is ngspice starting and reading the model card. Pin capacitance, which the bench leaves out, takes most of the CPU of a first `otis run`, as the README's set-up section gives.
