@@ -26,7 +26,7 @@ With these in place, two commands build and check the libraries.
     cargo run --release -- run
     make check
 
-The first command sweeps the devices, solves the cells of otis.toml and writes one library per flavour, corner and temperature under build/lib/ (for example build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib). The first run on an empty build/ spends most of its time in the device sweeps, whose tables are kept for later runs. The second command runs the unit and ngspice tests, that flow, the flow again on one thread (the libraries must come out byte-identical), the project's own checks (`otis check`) and the sign-off, `signoff run signoff/otis.toml`.
+The first command sweeps the devices, solves the cells of otis.toml, measures their pin capacitance and writes one library per flavour, corner and temperature under build/lib/ (for example build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib). The device tables and pin capacitances are kept for later runs. A first run on an empty build/ spends most of its CPU on pin capacitance. At commit 22146f6, `/usr/bin/time -v taskset -c 4 target/release/otis run --jobs 1` took 330 s of CPU (user plus system, its ngspice runs included) from an empty build/, 11 s with only build/capacitance/ kept from that run, and 301 s with everything but build/capacitance/ kept. The second command runs the unit and ngspice tests, that flow, the flow again on one thread (the libraries must come out byte-identical), the project's own checks (`otis check`) and the sign-off, `signoff run signoff/otis.toml`.
 
 otis.toml names the six cells below in the R, L and SL flavours at the typical corner, 25 and 90 degC, so a run writes six libraries, otis_seq_R, otis_seq_L and otis_seq_SL at tt_0p70v_25c and tt_0p70v_90c, with eighteen cells each. Each flavour takes its own models of the card (nmos_rvt and pmos_rvt for R, the _lvt models for L, the _slvt models for SL) and its own kit netlists (asap7sc7p5t_28_R, _L and _SL).
 
