@@ -2,13 +2,13 @@ Design review
 =============
 
 The plan's design review worked concrete cases through it before design work began. Each row
-gives the failing case, its severity, the fix taken (or the reason for none) and the test or run
-that now covers it. Rows P1 to P6 came from planning probes on this machine, F1 to F11 from the
-first review, R1 and R2 from a second review of the plan, C1 to C6 from a review of the landed
-first cell, run with edited libraries, caches and inputs, D1 to D5 from the review of the
-plan's second revision, G1 from the measurements that set the lean grid, and H1 to H4 from
-working the five further cells through the design. A part that is not built yet says so and
-stands on signoff/pending.
+gives the failing case, its severity, the fix taken or planned (or the reason for none) and the
+test or run that now covers it. Rows P1 to P6 came from planning probes on this machine, F1 to
+F11 from the first review, R1 and R2 from a second review of the plan, C1 to C6 from a review of
+the landed first cell, run with edited libraries, caches and inputs, D1 to D5 from the review of
+the plan's second revision, G1 from the measurements that set the lean grid, H1 to H4 from
+working the five further cells through the design, and N1 to N5 from the review of the
+next-release plan. A part that is not built yet says so and stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -126,9 +126,13 @@ stands on signoff/pending.
        next_state and ignores clear, so no `when` is true and report_power cannot return the
        state's value (six such states with clear or preset asserted).
      - high
-     - Where clear or preset forces IQ, the same value goes under both !IQ and !IQN, both decode
-       to the forced state, and the six states join the report_power check.
-     - Not built yet (plan:forced-states).
+     - Where clear or preset forces IQ, the state is written under both !IQ and !IQN with one
+       value, and both decode to the forced state (row H3). The six states are to join the
+       report_power check.
+     - states.rs test forced_state_written_under_both_literals; liberty/write.rs test
+       clear_and_preset_group; check.rs tests forced_states_read_under_both_literals,
+       forced_state_with_one_literal_is_a_fault and forced_state_with_two_values_is_a_fault.
+       report_power is not built yet (plan:report-power).
    * - R2
      - Two exponentials of opposite sign (I = 100 - 10 exp(-t/10us) + 10 exp(-t/1us) pA) pass
        the three-sample remainder test at 3 us while 6.9% from DC.
@@ -274,6 +278,62 @@ stands on signoff/pending.
      - high
      - One state a switch-level class of edges, the edge back measured where it starts another
        class, and the .sp's 10 uohm resistors written as zero-volt sources. Every written value
-       lies within 0.4% of the every-state value, and the release takes about 650 s of CPU.
+       lies within 0.4% of the every-state value, and `otis run --jobs 4` at 5a27c15 took 700 s
+       of CPU from empty capacitance caches, sweeps included.
      - capacitance.rs and switch_level.rs class tests; examples/capacitance_classes.rs; the
        comparison in the README's pin capacitance section.
+   * - N1
+     - CI timing of the six R cells at tt_25 and tt_90 on 2 cores. 40 constraint tables of 7 x 7
+       need about 24,000 transients a corner. At a twentieth of ngspice's 1.2 s a transient that
+       is 48 CPU-minutes for the two corners, five times the plan's line, on top of the 35
+       minutes of wall time that the first-release items take on 2 cores.
+     - high, next release
+     - A solver transient costs at most a hundredth of ngspice's (about 12 ms), each bisection
+       starts from its neighbour's result, CI times the R cells at tt_25 only, timing results are
+       cached so that the planted faults' builds reuse them, and the first-release items are cut
+       first.
+     - Not built yet (plan:next-release:arcs).
+   * - N2
+     - DHLx1 setup against the closing edge, DFFASRHQNx1 removal, ICGx1 hold. With a long offset
+       the latch output has already followed D, and a removal trial never moves QN, so there is
+       no clock-to-output delay to compare with. The bisection lands on the metastable cliff, and
+       the sign-off's trial at the written value fails at random.
+     - high, next release
+     - One pass criterion for each constraint kind: delay push-out for flip-flop and clock-gate
+       setup and recovery, D-to-Q push-out for latch setup, the output held within 10% of its
+       rail for hold and removal, and GCLK high through the CLK-high phase for ICGx1 hold. A
+       bracket is found first, reaching into negative offsets, and a point without one is an
+       error.
+     - Not built yet (plan:next-release:arcs).
+   * - N3
+     - DFFHQNx2 R CLK to QN from CLK = 0, D = 1, IQ = 0. The leakage solver's state lives on the
+       .cdl (net15, clkn, pd1), while the .sp names its nets PM_CELL%N across subcircuits and
+       splits the 6-fin QN devices, so the state cannot be handed over, and a Newton start from a
+       guess can settle either latch state.
+     - high, next release
+     - The pre-edge state is settled on the .sp with each extracted net as one node, by the same
+       switch-level start and read-back, and each net's voltage is then copied to its sub-nodes.
+       A test holds the supply current of the collapsed .sp against the .cdl state.
+     - Not built yet (plan:next-release:arcs).
+   * - N4
+     - A DFFHQNx2 R library whose delays sit 15% from the kit's tables passes the 25% median,
+       although the .sp is an RC extraction, for which the specification's bound is 10%. The
+       kit's own tables lie 5.3 to 6.2% from ngspice, so 10% is within reach.
+     - medium, next release
+     - The timing median is held to 10% by `reference_plain_pct = 10` in [limits] of the
+       sign-off limits, with the reason. A wider figure may come only from a committed
+       measurement, and at most 20%.
+     - The limit is in place: signoff/otis.limits.toml (locked), which signoff/otis.toml
+       includes, sets `reference_plain_pct = 10` under [limits] with the reason in a comment. The
+       delay and slew tables it bounds are not built yet (plan:next-release:arcs).
+   * - N5
+     - DFFASRHQNx1 RESETN to QN listed as a clear arc, and side states that never switch the
+       output (SETN low with RESETN falling, ENA = SE = 0 at a rising CLK, DHLx1's opening edge
+       with D equal to IQ). The sense on QN is reversed, and a run with no 50% crossing reaches
+       the step limit and drops the arc.
+     - medium, next release
+     - Timing type, edge and sense are derived from cells.toml, where a clear of IQ is a preset
+       on QN. Only side states that switch the output in the table's sense are simulated. Each
+       asynchronous arc has a `when` on the other control, and the case with both asserted has
+       its own arc.
+     - Not built yet (plan:next-release:arcs).
