@@ -33,7 +33,10 @@ VVSS vss 0 @VSS@
 * whole run bit for bit.
 botis_time otis_time 0 v=time
 
-.tran @STEP@ @STOP@ 0 @MAXSTEP@
+* The run starts from every node at 0 V with no operating point (uic). Below 0 C the
+* operating point of the first vector fails with "timestep too small" on the latch loops, even
+* after gmin and source stepping with itl1=1000, and the write sequence sets every node anyway.
+.tran @STEP@ @STOP@ 0 @MAXSTEP@ uic
 
 * The stages of the hold come on standard input one at a time, and the run ends at the first
 * hold that settles.

@@ -7,8 +7,9 @@ test or run that now covers it. Rows P1 to P6 came from planning probes on this 
 F11 from the first review, R1 and R2 from a second review of the plan, C1 to C6 from a review of
 the landed first cell, run with edited libraries, caches and inputs, D1 to D5 from the review of
 the plan's second revision, G1 from the measurements that set the lean grid, H1 to H4 from
-working the five further cells through the design, and N1 to N5 from the review of the
-next-release plan. A part that is not built yet says so and stands on signoff/pending.
+working the five further cells through the design, N1 to N5 from the review of the
+next-release plan, and L1 to L3 from a review of the landed six cells with independent ngspice
+decks. A part that is not built yet says so and stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -235,12 +236,10 @@ next-release plan. A part that is not built yet says so and stands on signoff/pe
        4.1 ms hold lies 1.19% above the accepted value. At the held-out FF point (0 degC) the
        reference of CLK = 1, D = 0, IQ = 1 lies 0.97% below the 4.1 ms hold.
      - medium
-     - Not fixed, because the settling rule is kept as it stands. The held-out gate at FF 0 degC
-       compares the solver with a reference up to 0.97% low, and the solver lies within 0.64%
-       of the 4.1 ms hold on every DFFHQNx2 R state there, so the gate's 5% still holds with
-       margin.
-     - reports/surrogate_grid.md (reference against the 4.1 ms hold); tests/reference_ngspice.rs
-       tests on the long hold, two of them ignored and listed in signoff/pending.
+     - Fixed by row L1: a hold counts as settled only once no node of the cell moves, and the
+       current criteria are 0.1%.
+     - tests/reference_ngspice.rs accepted_references_agree_with_long_holds holds both states
+       within 0.1% of a 4.1 ms hold; reports/reference_settling.md.
    * - H1
      - DFFLQNx1 at switch level, CLK falling with D = 1. The groups settled in node order, so the
        slave saw clkn and clkb both high for one sweep, the transfer gate fought the slave's
@@ -337,3 +336,36 @@ next-release plan. A part that is not built yet says so and stands on signoff/pe
        asynchronous arc has a `when` on the other control, and the case with both asserted has
        its own arc.
      - Not built yet (plan:next-release:arcs).
+   * - L1
+     - The settling rule accepts a plateau of the supply current while a floating node is still
+       on its way. DFFASRHQNx1 R at TT 25 degC with CLK, D, RESETN and SETN low was accepted at
+       8 us, 0.74% below a 4.1 ms hold, while net58 fell 47 and 80 mV over the two doublings
+       before it. R states at FF 0 degC were accepted up to 1.58% low (DFFASRHQNx1
+       CLK1_D0_RESETN1_SETN1_IQ1).
+     - high
+     - A hold also needs every output and internal node to move by at most 10 mV over each of
+       the two doublings before it, and the doubling and remainder criteria are 0.1% (at least
+       0.2 pA). The hold runs on to 4.1 ms where a node needs it.
+     - reference.rs tests plateau_is_not_accepted (the samples of that run), node_move_limit,
+       largest_node_move_is_named, stages_run_while_a_node_moves, resolution_floor_of_a_small_current;
+       tests/reference_ngspice.rs accepted_references_agree_with_long_holds;
+       reports/reference_settling.md on every state of the six R cells at TT 25 degC, FF 0 degC
+       and TT -10 and -40 degC.
+   * - L2
+     - The reference stops with "Transient op failed, timestep too small" at -40 degC, and on
+       some states below 0 degC (DFFHQNx2 R CLK0_D0_IQ1 at TT -25 degC). With itl1=1000 the
+       operating point still failed on 32 of the 86 R states at TT -40 degC.
+     - high
+     - The transient starts from 0 V on every node with no operating point (uic), and the write
+       sequence sets the state.
+     - tests/reference_ngspice.rs accepted_references_agree_with_long_holds (TT -25, -40 and
+       -10 degC states); reports/reference_settling.md, where all 86 R states run and read back
+       at TT -10 and -40 degC.
+   * - L3
+     - The reference cache was keyed on the deck but not on the settling constants or the power,
+       so a change of the rule reused results made by the old one.
+     - medium
+     - Each entry records the checksum of the method's text (src/reference/method.rs and the
+       read-back of src/deck.rs), and an entry made by another method is made again.
+     - reference.rs tests a_changed_settling_constant_runs_again and
+       cache_key_changes_with_every_input.

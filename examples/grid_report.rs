@@ -287,5 +287,5 @@ fn long_hold(cell: &Cell, state: &State, temperature: f64, build: &Path) -> Resu
     let folder = build
         .join("long_hold")
         .join(format!("{}_{}_{temperature}_{}", cell.subckt.name, cell.kit.process, state.label()));
-    Ok(reference::hold_to_end(&case, LONG_HOLD, &folder)?.power)
+    Ok(reference::long_hold(&case, LONG_HOLD, &folder)?.power)
 }

@@ -178,17 +178,20 @@ const LONG_HOLD: Schedule = Schedule {
     doublings: 11,
 };
 
+// largest share by which an accepted reference may lie from the level of a 4.1 ms hold
+const LONG_HOLD_GAP: f64 = 1e-3;
+
 /// Share by which the accepted reference of a state lies from the same state held 4.1 ms.
-fn gap_to_long_hold(process: Process, temperature: f64, label: &str) -> f64 {
-    let dff = common::dff_state_at(process, label);
+fn gap_to_long_hold(cell: &str, process: Process, temperature: f64, label: &str) -> f64 {
+    let state = common::cell_state(cell, process, label);
     let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("reference-long-hold");
-    let case = dff.reference_case(temperature);
+    let case = state.reference_case(temperature);
     let accepted = reference::run_reference(&case, &build).unwrap();
-    let folder = build.join(format!("long_{process}_{temperature}_{label}"));
-    let long = reference::hold_to_end(&case, LONG_HOLD, &folder).unwrap();
+    let folder = build.join(format!("long_{cell}_{process}_{temperature}_{label}"));
+    let long = reference::long_hold(&case, LONG_HOLD, &folder).unwrap();
     let gap = (accepted.power - long.power) / long.power;
     println!(
-        "{label} at {process} {temperature} degC: accepted at {:.0} us {:.4e} W, 4.1 ms hold {:.4e} W, {:+.3}%",
+        "{cell} {label} at {process} {temperature} degC: accepted at {:.0} us {:.5e} W, 4.1 ms hold {:.5e} W, {:+.3}%",
         accepted.hold * 1e6,
         accepted.power,
         long.power,
@@ -197,23 +200,48 @@ fn gap_to_long_hold(process: Process, temperature: f64, label: &str) -> f64 {
     gap
 }
 
-// A second simulation of the reference: the accepted value against a 4.1 ms hold.
+// A second simulation of the reference on a fixed sample of states: each accepted value against
+// the same deck held 4.1 ms. The first two sat on a plateau under the rule without node voltages
+// (0.77% and 1.58% low), the FF states are those of design review G1, and the cold ones stopped
+// at the operating point before the run started from uic.
 #[test]
-fn accepted_reference_agrees_with_a_long_hold() {
-    let gap = gap_to_long_hold(Process::TT, TEMPERATURE, "CLK1_D0_IQ1");
-    assert!(gap.abs() < reference::SETTLED, "{:+.3}%", 100.0 * gap);
+fn accepted_references_agree_with_long_holds() {
+    let sample = [
+        ("DFFASRHQNx1", Process::TT, 25.0, "CLK0_D0_RESETN0_SETN0_IQ1"),
+        ("DFFASRHQNx1", Process::FF, 0.0, "CLK1_D0_RESETN1_SETN1_IQ1"),
+        ("DFFHQNx2", Process::TT, 25.0, "CLK1_D0_IQ1"),
+        ("DFFHQNx2", Process::FF, -10.0, "CLK1_D0_IQ0"),
+        ("DFFHQNx2", Process::FF, 0.0, "CLK1_D0_IQ1"),
+        ("DHLx1", Process::TT, -10.0, "CLK0_D0_IQ0"),
+        ("DFFHQNx2", Process::TT, -25.0, "CLK0_D0_IQ1"),
+        ("DFFHQNx2", Process::TT, -40.0, "CLK1_D0_IQ1"),
+    ];
+    let gaps: Vec<(String, f64)> = std::thread::scope(|scope| {
+        let runs: Vec<_> = sample
+            .iter()
+            .map(|&(cell, process, temperature, label)| {
+                scope.spawn(move || {
+                    let name = format!("{cell} {label} at {process} {temperature} degC");
+                    (name, gap_to_long_hold(cell, process, temperature, label))
+                })
+            })
+            .collect();
+        runs.into_iter().map(|run| run.join().unwrap()).collect()
+    });
+    let over: Vec<String> = gaps
+        .iter()
+        .filter(|(_, gap)| gap.abs() >= LONG_HOLD_GAP)
+        .map(|(name, gap)| format!("{name} {:+.3}%", 100.0 * gap))
+        .collect();
+    assert!(over.is_empty(), "{over:?}");
 }
 
+// The worst state of the cold run in reports/reference_settling.md. Its supply current has settled,
+// and the gap comes from the current of the D input, which scatters between 0.58 and 0.83 pA from
+// sample to sample at -40 degC.
 #[test]
-#[ignore = "listed miss: the settling rule accepts a plateau at FF -10 degC, 1.19% below a 4.1 ms hold against its 0.5%"]
-fn accepted_reference_at_ff_minus_10_agrees_with_a_long_hold() {
-    let gap = gap_to_long_hold(Process::FF, -10.0, "CLK1_D0_IQ0");
-    assert!(gap.abs() < reference::SETTLED, "{:+.3}%", 100.0 * gap);
-}
-
-#[test]
-#[ignore = "listed miss: at the held-out FF point (0 degC) the settling rule accepts a plateau 0.97% below a 4.1 ms hold against its 0.5%"]
-fn accepted_reference_at_ff_0_agrees_with_a_long_hold() {
-    let gap = gap_to_long_hold(Process::FF, 0.0, "CLK1_D0_IQ1");
-    assert!(gap.abs() < reference::SETTLED, "{:+.3}%", 100.0 * gap);
+#[ignore = "listed miss: SDFHx1 R at TT -40 degC, CLK1_D1_SE1_SI0_IQ1, lies 0.385% (0.125 pA at the supply) below the level of a 4.1 ms hold against 0.1%"]
+fn cold_reference_agrees_with_a_long_hold() {
+    let gap = gap_to_long_hold("SDFHx1", Process::TT, -40.0, "CLK1_D1_SE1_SI0_IQ1");
+    assert!(gap.abs() < LONG_HOLD_GAP, "{:+.3}%", 100.0 * gap);
 }

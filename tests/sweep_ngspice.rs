@@ -171,7 +171,7 @@ fn pmos_rvt_midpoint_interpolation_error() {
 }
 
 #[test]
-#[ignore = "listed miss: on the lean TT grid the worst Id error above 1 pA at 90 C is 3.18% at vgs -0.17 V, vds 0.305 V, vbs 0.05 V against the bound of 1%"]
+#[ignore = "listed miss: on the lean TT grid at 90 C the worst errors above 1 pA are Id 3.18% at vgs -0.17 V, vds 0.305 V, vbs 0.05 V, Ig 0.189% at vgs -0.775 V, vds 0.725 V, vbs 0.05 V and Ib 24.0% at vgs 0.625 V, vds 0.725 V, vbs -0.45 V against bounds of 1%, 0.1% and 5%"]
 fn nmos_rvt_midpoint_interpolation_error_at_90_c() {
     assert_midpoint_bounds(midpoint_errors(nmos_rvt_hot(), Polarity::N, 90.0));
 }

@@ -1300,11 +1300,11 @@ pub(crate) mod tests {
 
     #[test]
     fn pairs_within_the_resolution_are_not_judged() {
-        // 1000 and 1010 pW at 0.7 V: 2 x 0.14 + 0.005 x 2010 = 10.33 pW
+        // 1000 and 1002 pW at 0.7 V: 2 x 0.14 + 0.001 x 2002 = 2.282 pW
         let spec = dff();
-        assert!((pair_resolution(1000e-12, 1010e-12, 0.7) - 10.33e-12).abs() < 1e-20);
+        assert!((pair_resolution(1000e-12, 1002e-12, 0.7) - 2.282e-12).abs() < 1e-20);
         let mut reference = FLAT;
-        reference[1] = 1010.0;
+        reference[1] = 1002.0;
         let mut written = reference;
         written.swap(0, 1);
         let report = compare(&spec, &written, &reference);
@@ -1313,7 +1313,7 @@ pub(crate) mod tests {
         assert!(report.summary().contains("identity 0 partner pairs judged, 4 not judged"));
 
         // Just past the resolution the pair is judged
-        reference[1] = 1010.4;
+        reference[1] = 1002.3;
         let mut written = reference;
         written.swap(0, 1);
         let report = compare(&spec, &written, &reference);

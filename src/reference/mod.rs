@@ -2,7 +2,7 @@ use crate::checksum::{read_sealed_toml, sha256, sha256_file, through_run_cache, 
 use crate::conditions::temperature_tag;
 use crate::config::CellSpec;
 use crate::deck::{
-    check_level, instance, measure, pin_node, port_nodes, pwl, seconds, sequence_levels, EDGE, TIME_STEP,
+    instance, measure, pin_node, port_nodes, pwl, seconds, sequence_levels, EDGE, TIME_STEP,
 };
 use crate::kit::Kit;
 use crate::netlist::Subckt;
@@ -14,7 +14,10 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::ops::Range;
 use std::path::{Path, PathBuf};
 
-const REFERENCE_DECK: &str = include_str!("../decks/reference.sp");
+mod method;
+pub use method::*;
+
+const REFERENCE_DECK: &str = include_str!("../../decks/reference.sp");
 
 // STIMULUS
 const VECTOR_PERIOD: f64 = 500e-12; // each vector of a write sequence
@@ -40,169 +43,6 @@ pub struct ReferenceResult {
     pub hold: f64,                             // s, at which the run was accepted
 }
 
-// SETTLING
-
-// largest relative change of a doubling, and largest relative remainder
-pub const SETTLED: f64 = 0.005;
-
-/// A change of the supply current of at most this counts as zero, A. It lies above the scatter
-/// between time points of a settled run, which was at most 0.075 pA rms in the DFFHQNx2 probes
-/// at 25 and 90 C.
-pub const RESOLUTION: f64 = 0.2e-12;
-
-/// Hold times t_k = first * 2^k, k = 0 to doublings, counted from the end of the last edge.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Schedule {
-    pub first: f64,
-    pub doublings: u32,
-}
-
-impl Schedule {
-    pub const REFERENCE: Schedule = Schedule {
-        first: 2e-6,
-        doublings: 8,
-    };
-
-    pub fn hold(&self, k: u32) -> f64 {
-        self.first * 2f64.powi(k as i32)
-    }
-
-    /// Sample points in units of first / 3, ascending: every t_k / 3 and t_k, and 2 t_K / 3.
-    /// As integers, each check finds its samples without comparing floating-point times.
-    fn points(&self) -> Vec<u64> {
-        let mut points: Vec<u64> = (0..=self.doublings + 1)
-            .map(|k| 1u64 << k)
-            .chain((0..=self.doublings).map(|k| 3u64 << k))
-            .collect();
-        points.sort_unstable();
-        points
-    }
-
-    /// How many of the sample points lie at or before t_k.
-    pub fn samples_through(&self, k: u32) -> usize {
-        self.points().partition_point(|&point| point <= 3 << k)
-    }
-
-    // s after the start of the hold, ascending
-    pub fn times(&self) -> Vec<f64> {
-        self.points()
-            .iter()
-            .map(|&point| point as f64 * self.first / 3.0)
-            .collect()
-    }
-}
-
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Settled {
-    pub doubling: u32, // k of the accepted hold t_k
-    pub hold: f64,
-    pub sample: usize, // index of t_k in Schedule::times
-    pub current: f64,
-}
-
-/// The first hold t_j (2 <= j <= k) at which the supply current counts as settled:
-/// - each of the two doublings t_(j-2) to t_(j-1) and t_(j-1) to t_j changed the current by at
-///   most RESOLUTION or by less than SETTLED of the later value, and
-/// - the three samples at t_j / 3, 2 t_j / 3 and t_j leave a remainder (see `remainder`) below
-///   SETTLED of the current at t_j.
-///
-/// `currents` holds the supply current at each of `schedule.times()` up to t_k. None means that
-/// no hold up to t_k settled and a later one remains, and when t_k is the schedule's last hold
-/// that is an error.
-pub fn settle(schedule: &Schedule, currents: &[f64], k: u32) -> Result<Option<Settled>> {
-    ensure!(
-        k <= schedule.doublings,
-        "hold t_{k} lies beyond the schedule's {} doublings",
-        schedule.doublings
-    );
-    let points = schedule.points();
-    let count = schedule.samples_through(k);
-    ensure!(
-        currents.len() == count,
-        "{} supply current samples where the holds up to {:.3} us have {count}",
-        currents.len(),
-        schedule.hold(k) * 1e6
-    );
-    if let Some(bad) = currents.iter().find(|value| !value.is_finite()) {
-        bail!("a supply current sample is {bad}");
-    }
-    let index = |point: u64| {
-        points
-            .binary_search(&point)
-            .expect("sample point of the schedule")
-    };
-    let at = |point: u64| currents[index(point)];
-
-    let mut reason = String::from("fewer than three holds");
-    for j in 2..=k {
-        let holds = [at(3 << (j - 2)), at(3 << (j - 1)), at(3 << j)];
-        let thirds = [at(1 << j), at(1 << (j + 1)), at(3 << j)];
-        match judge(holds, thirds) {
-            Ok(()) => {
-                return Ok(Some(Settled {
-                    doubling: j,
-                    hold: schedule.hold(j),
-                    sample: index(3 << j),
-                    current: at(3 << j),
-                }))
-            }
-            Err(why) => reason = why,
-        }
-    }
-    if k < schedule.doublings {
-        return Ok(None);
-    }
-    bail!(
-        "the supply current did not settle within {} doublings of a {:.3} us hold; at {:.3} us {reason}",
-        schedule.doublings,
-        schedule.first * 1e6,
-        schedule.hold(schedule.doublings) * 1e6
-    )
-}
-
-/// Whether the hold ending at holds[2] (which equals thirds[2]) counts as settled, with the reason
-/// when it does not. `holds` are the currents at t_(k-2), t_(k-1) and t_k, `thirds` at t_k / 3,
-/// 2 t_k / 3 and t_k.
-pub fn judge(holds: [f64; 3], thirds: [f64; 3]) -> Result<(), String> {
-    for pair in holds.windows(2) {
-        let change = pair[1] - pair[0];
-        if change.abs() > RESOLUTION && change.abs() >= SETTLED * pair[1].abs() {
-            return Err(format!(
-                "a doubling of the hold changed the supply current by {:.3} %",
-                100.0 * change / pair[1]
-            ));
-        }
-    }
-    let left = remainder(thirds)?;
-    if left < SETTLED * thirds[2].abs() {
-        Ok(())
-    } else {
-        Err(format!(
-            "the three-sample remainder is {:.3} % of the supply current",
-            100.0 * left / thirds[2].abs()
-        ))
-    }
-}
-
-/// Change still to come after the last of three equally spaced samples, |dI2 r / (1 - r)| with
-/// dI1 and dI2 the two steps and r = dI2 / dI1, as for a single exponential. A second step of at
-/// most RESOLUTION counts as zero and leaves nothing to come. Otherwise r must lie strictly between
-/// 0 and 1, because a current that turns or speeds up is not a single decay.
-pub fn remainder(samples: [f64; 3]) -> Result<f64, String> {
-    let first = samples[1] - samples[0];
-    let second = samples[2] - samples[1];
-    if second.abs() <= RESOLUTION {
-        return Ok(0.0);
-    }
-    let ratio = second / first;
-    if !(ratio > 0.0 && ratio < 1.0) {
-        return Err(format!(
-            "the three-sample ratio r = {ratio:.4} lies outside 0 to 1"
-        ));
-    }
-    Ok((second * ratio / (1.0 - ratio)).abs())
-}
-
 // REFERENCE DECK
 
 // taken from the kit, the netlist and cells.toml
@@ -220,6 +60,7 @@ pub struct ReferencePlan {
     pub outputs: Vec<String>,
     pub sequence: Vec<BTreeMap<String, bool>>, // the last vector is held
     pub expected: BTreeMap<String, bool>,      // outputs and storage nodes, true for VDD
+    pub still: Vec<String>,                    // outputs and internal nodes, which must settle
     pub schedule: Schedule,
 }
 
@@ -236,6 +77,14 @@ impl ReferencePlan {
     fn probes(&self) -> Vec<String> {
         self.expected
             .keys()
+            .map(|name| probe_node(name, &self.inputs, &self.outputs))
+            .collect()
+    }
+
+    // in the order of `still`
+    fn still_probes(&self) -> Vec<String> {
+        self.still
+            .iter()
             .map(|name| probe_node(name, &self.inputs, &self.outputs))
             .collect()
     }
@@ -342,6 +191,9 @@ fn stage_commands(plan: &ReferencePlan, k: u32, first: bool, samples: Range<usiz
         for i in 0..plan.inputs.len() {
             lines.push(format!("meas tran input{i}_{j} find input{i} at={at}"));
         }
+        for (n, node) in plan.still_probes().iter().enumerate() {
+            lines.push(format!("meas tran node{n}_{j} find v({node}) at={at}"));
+        }
     }
     for n in 0..plan.expected.len() {
         lines.push(format!("meas tran level{n} find probe{n} at={}", seconds(end)));
@@ -354,7 +206,27 @@ fn stage_commands(plan: &ReferencePlan, k: u32, first: bool, samples: Range<usiz
 pub struct Readings {
     pub supply: Vec<f64>,      // by sample
     pub inputs: Vec<Vec<f64>>, // by input, then sample
+    pub nodes: Vec<Vec<f64>>,  // V, by node of `still`, then sample
     pub levels: Vec<f64>,      // each expected node above VSS at the end of the last stage
+}
+
+impl Readings {
+    pub fn new(plan: &ReferencePlan) -> Readings {
+        Readings {
+            supply: Vec::new(),
+            inputs: vec![Vec::new(); plan.inputs.len()],
+            nodes: vec![Vec::new(); plan.still.len()],
+            levels: Vec::new(),
+        }
+    }
+
+    fn node_samples<'a>(&'a self, plan: &'a ReferencePlan) -> Vec<NodeSamples<'a>> {
+        plan.still
+            .iter()
+            .zip(&self.nodes)
+            .map(|(name, volts)| NodeSamples { name, volts })
+            .collect()
+    }
 }
 
 /// Adds the samples that one stage printed.
@@ -365,7 +237,9 @@ pub fn read_stage(
     readings: &mut Readings,
 ) -> Result<()> {
     ensure!(
-        readings.supply.len() == stage.samples.start && readings.inputs.len() == plan.inputs.len(),
+        readings.supply.len() == stage.samples.start
+            && readings.inputs.len() == plan.inputs.len()
+            && readings.nodes.len() == plan.still.len(),
         "the readings do not end where the stage to {:.3} us starts",
         plan.schedule.hold(stage.doubling) * 1e6
     );
@@ -374,6 +248,9 @@ pub fn read_stage(
         readings.supply.push(measure(&values, &format!("supply_{j}"))?);
         for (i, currents) in readings.inputs.iter_mut().enumerate() {
             currents.push(measure(&values, &format!("input{i}_{j}"))?);
+        }
+        for (n, volts) in readings.nodes.iter_mut().enumerate() {
+            volts.push(measure(&values, &format!("node{n}_{j}"))?);
         }
     }
     readings.levels = (0..plan.expected.len())
@@ -390,11 +267,7 @@ pub fn run_stages(
     source: &str,
     mut run: impl FnMut(&Stage) -> Result<String>,
 ) -> Result<ReferenceResult> {
-    let mut readings = Readings {
-        supply: Vec::new(),
-        inputs: vec![Vec::new(); plan.inputs.len()],
-        levels: Vec::new(),
-    };
+    let mut readings = Readings::new(plan);
     for stage in stages {
         let output = run(stage)?;
         read_stage(plan, stage, &output, &mut readings).with_context(|| {
@@ -403,51 +276,12 @@ pub fn run_stages(
                 plan.schedule.hold(stage.doubling) * 1e6
             )
         })?;
-        if let Some(settled) = settle(&plan.schedule, &readings.supply, stage.doubling)? {
+        let nodes = readings.node_samples(plan);
+        if let Some(settled) = settle(&plan.schedule, &readings.supply, &nodes, stage.doubling)? {
             return evaluate_reference(plan, &readings, &settled);
         }
     }
     bail!("the stages of {source} end before the last hold of the schedule")
-}
-
-pub fn evaluate_reference(
-    plan: &ReferencePlan,
-    readings: &Readings,
-    settled: &Settled,
-) -> Result<ReferenceResult> {
-    ensure!(
-        readings.inputs.len() == plan.inputs.len()
-            && readings.inputs.iter().all(|currents| currents.len() == readings.supply.len())
-            && settled.sample < readings.supply.len()
-            && readings.levels.len() == plan.expected.len(),
-        "the readings do not match the deck's inputs, nodes and samples"
-    );
-    for ((name, &high), &level) in plan.expected.iter().zip(&readings.levels) {
-        check_level(name, high, level, plan.vdd)?;
-    }
-
-    let last = plan
-        .sequence
-        .last()
-        .context("the write sequence is empty")?;
-    let mut input_currents = BTreeMap::new();
-    let mut power = plan.vdd * settled.current;
-    for (pin, currents) in plan.inputs.iter().zip(&readings.inputs) {
-        let current = currents[settled.sample];
-        let high = *last
-            .get(pin)
-            .with_context(|| format!("the last vector gives no value for pin {pin}"))?;
-        if high {
-            power += plan.vdd * current;
-        }
-        input_currents.insert(pin.clone(), current);
-    }
-    Ok(ReferenceResult {
-        supply_current: settled.current,
-        input_currents,
-        power,
-        hold: settled.hold,
-    })
 }
 
 /// The deck and its stages, as the run sends them to ngspice.
@@ -494,6 +328,7 @@ fn reference_cached(case: &ReferenceCase, label: &str, build: &Path) -> Result<R
         card_sha256: case.kit.card_sha256.clone(),
         osdi_sha256: sha256_file(&case.kit.osdi)?,
         deck_sha256: sha256(script.as_bytes()),
+        method_sha256: method_sha256(),
         ngspice: ngspice_version()?,
     };
     through_run_cache(
@@ -505,20 +340,18 @@ fn reference_cached(case: &ReferenceCase, label: &str, build: &Path) -> Result<R
     )
 }
 
-/// A state held to the last hold of a schedule whatever the settling, with its value read at
-/// that hold. It measures how far an accepted reference lies from a long hold, and is never
-/// cached.
-pub fn hold_to_end(case: &ReferenceCase, schedule: Schedule, folder: &Path) -> Result<ReferenceResult> {
+/// A state held to the last hold of a schedule whatever the settling. Its value is the mean over
+/// the samples of the last two doublings (t_K / 4 to t_K), because the samples of a settled run
+/// scatter by up to 0.1 pA about their level. It measures how far an accepted reference lies from
+/// a long hold, and is never cached.
+pub fn long_hold(case: &ReferenceCase, schedule: Schedule, folder: &Path) -> Result<ReferenceResult> {
+    ensure!(schedule.doublings >= 2, "a long hold needs at least two doublings");
     let label = case.state.label();
     let mut plan = reference_plan(case, &label)?;
     plan.schedule = schedule;
     let deck = reference_deck(&plan)?;
     let mut session = Session::start(folder, "reference.sp", &deck)?;
-    let mut readings = Readings {
-        supply: Vec::new(),
-        inputs: vec![Vec::new(); plan.inputs.len()],
-        levels: Vec::new(),
-    };
+    let mut readings = Readings::new(&plan);
     for stage in reference_stages(&plan) {
         let output = session.command(&stage.commands)?;
         read_stage(&plan, &stage, &output, &mut readings)
@@ -526,14 +359,38 @@ pub fn hold_to_end(case: &ReferenceCase, schedule: Schedule, folder: &Path) -> R
     }
     session.finish()?;
 
-    let sample = readings.supply.len().checked_sub(1).context("the long hold read no sample")?;
-    let last = Settled {
-        doubling: schedule.doublings,
+    let from = 3u64 << (schedule.doublings - 2);
+    let samples: Vec<usize> = schedule
+        .points()
+        .iter()
+        .enumerate()
+        .filter(|(_, &point)| point >= from)
+        .map(|(sample, _)| sample)
+        .collect();
+    let values = samples
+        .iter()
+        .map(|&sample| {
+            let settled = Settled {
+                doubling: schedule.doublings,
+                hold: schedule.hold(schedule.doublings),
+                sample,
+                current: *readings.supply.get(sample).context("the long hold read too few samples")?,
+            };
+            evaluate_reference(&plan, &readings, &settled)
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let count = values.len() as f64;
+    let mean = |value: &dyn Fn(&ReferenceResult) -> f64| values.iter().map(value).sum::<f64>() / count;
+    Ok(ReferenceResult {
+        supply_current: mean(&|result| result.supply_current),
+        input_currents: plan
+            .inputs
+            .iter()
+            .map(|pin| (pin.clone(), mean(&|result| result.input_currents[pin])))
+            .collect(),
+        power: mean(&|result| result.power),
         hold: schedule.hold(schedule.doublings),
-        sample,
-        current: readings.supply[sample],
-    };
-    evaluate_reference(&plan, &readings, &last)
+    })
 }
 
 fn reference_plan(case: &ReferenceCase, label: &str) -> Result<ReferencePlan> {
@@ -562,6 +419,12 @@ fn reference_plan(case: &ReferenceCase, label: &str) -> Result<ReferencePlan> {
         outputs: case.spec.outputs().map(|pin| pin.name.clone()).collect(),
         sequence,
         expected: expected_levels(case.spec, case.state)?,
+        still: case
+            .spec
+            .outputs()
+            .map(|pin| pin.name.clone())
+            .chain(case.subckt.internal_nodes())
+            .collect(),
         schedule: Schedule::REFERENCE,
     })
 }
@@ -569,7 +432,8 @@ fn reference_plan(case: &ReferenceCase, label: &str) -> Result<ReferencePlan> {
 // RESULT CACHE
 
 /// Everything a cached reference result depends on. The checksum of the deck and its stages
-/// covers the converted netlist, write sequence, schedule, supply and temperature.
+/// covers the converted netlist, write sequence, schedule, supply and temperature, and that of the
+/// method covers the settling rule, its constants, the power and the read-back.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CacheKey {
@@ -582,6 +446,7 @@ pub struct CacheKey {
     pub card_sha256: String,
     pub osdi_sha256: String,
     pub deck_sha256: String,
+    pub method_sha256: String,
     pub ngspice: String,
 }
 
@@ -714,12 +579,12 @@ mod tests {
             .map(|t| (t * 1e7).round() / 10.0)
             .collect();
         assert_eq!(times, vec![1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0]);
-        assert_eq!(Schedule::REFERENCE.times().len(), 19);
+        assert_eq!(Schedule::REFERENCE.times().len(), 25);
         let through: Vec<usize> = (0..=2).map(|k| schedule.samples_through(k)).collect();
         assert_eq!(through, vec![3, 5, 7]);
         assert_eq!(Schedule::REFERENCE.samples_through(2), 7);
-        assert_eq!(Schedule::REFERENCE.samples_through(8), 19);
-        assert!((Schedule::REFERENCE.hold(8) - 512e-6).abs() < 1e-12);
+        assert_eq!(Schedule::REFERENCE.samples_through(11), 25);
+        assert!((Schedule::REFERENCE.hold(11) - 4.096e-3).abs() < 1e-12);
     }
 
     #[test]
@@ -734,7 +599,7 @@ mod tests {
         assert!(remainder(thirds).unwrap() < SETTLED * thirds[2]);
         // The doublings 0.75 to 1.5 to 3 us do not.
         let holds = [two_modes(0.75e-6), two_modes(1.5e-6), two_modes(3e-6)];
-        let why = judge(holds, thirds).unwrap_err();
+        let why = judge(holds, thirds, &[]).unwrap_err();
         assert!(why.contains("doubling"), "{why}");
     }
 
@@ -745,7 +610,7 @@ mod tests {
             first: 0.75e-6,
             doublings: 8,
         };
-        let settled = settle(&schedule, &samples(&schedule, two_modes), 8)
+        let settled = settle(&schedule, &samples(&schedule, two_modes), &[], 8)
             .unwrap()
             .unwrap();
         assert_eq!(settled.doubling, 8);
@@ -756,36 +621,47 @@ mod tests {
             first: 0.75e-6,
             doublings: 7,
         };
-        let error = settle(&short, &samples(&short, two_modes), 7).unwrap_err();
+        let error = settle(&short, &samples(&short, two_modes), &[], 7).unwrap_err();
         assert!(format!("{error}").contains("did not settle"), "{error}");
     }
 
     #[test]
     fn remainder_limit() {
-        // r = 1/2, so the remainder equals the second step.
-        let steady = [100.0 * PA; 3];
-        let within = [(100.0 - 3.0 * 0.499) * PA, (100.0 - 0.499) * PA, 100.0 * PA];
-        let beyond = [(100.0 - 3.0 * 0.501) * PA, (100.0 - 0.501) * PA, 100.0 * PA];
-        assert!(judge(steady, within).is_ok());
-        assert!(judge(steady, beyond).unwrap_err().contains("remainder"));
+        // r = 1/2, so the remainder equals the second step; 0.1% of 1 nA is 1 pA.
+        let steady = [1000.0 * PA; 3];
+        let within = [(1000.0 - 3.0 * 0.999) * PA, (1000.0 - 0.999) * PA, 1000.0 * PA];
+        let beyond = [(1000.0 - 3.0 * 1.001) * PA, (1000.0 - 1.001) * PA, 1000.0 * PA];
+        assert!(judge(steady, within, &[]).is_ok());
+        assert!(judge(steady, beyond, &[]).unwrap_err().contains("remainder"));
     }
 
     #[test]
     fn doubling_limit() {
         // Each change is taken against the later of its two currents.
-        let later = 100.0 * PA;
+        let later = 1000.0 * PA;
         let steady = [later; 3];
-        let inside = later * (1.0 - 0.00499);
-        let past = later * (1.0 - 0.00501);
-        assert!(judge([inside, later, later], steady).is_ok());
-        assert!(judge([past, later, later], steady)
+        let inside = later * (1.0 - 0.000999);
+        let past = later * (1.0 - 0.001001);
+        assert!(judge([inside, later, later], steady, &[]).is_ok());
+        assert!(judge([past, later, later], steady, &[])
             .unwrap_err()
             .contains("doubling"));
 
-        let end_inside = later / (1.0 - 0.00499);
-        let end_past = later / (1.0 - 0.00501);
-        assert!(judge([later, later, end_inside], [end_inside; 3]).is_ok());
-        assert!(judge([later, later, end_past], [end_past; 3])
+        let end_inside = later / (1.0 - 0.000999);
+        let end_past = later / (1.0 - 0.001001);
+        assert!(judge([later, later, end_inside], [end_inside; 3], &[]).is_ok());
+        assert!(judge([later, later, end_past], [end_past; 3], &[])
+            .unwrap_err()
+            .contains("doubling"));
+    }
+
+    #[test]
+    fn resolution_floor_of_a_small_current() {
+        // At 100 pA a change of 0.19 pA is 0.19% yet below RESOLUTION, and 0.21 pA is not.
+        let later = 100.0 * PA;
+        let steady = [later; 3];
+        assert!(judge([later - 0.19 * PA, later, later], steady, &[]).is_ok());
+        assert!(judge([later - 0.21 * PA, later, later], steady, &[])
             .unwrap_err()
             .contains("doubling"));
     }
@@ -814,15 +690,15 @@ mod tests {
     #[test]
     fn garbled_samples_fail() {
         let schedule = Schedule::REFERENCE;
-        assert!(settle(&schedule, &[100.0 * PA; 18], 8).is_err());
+        assert!(settle(&schedule, &[100.0 * PA; 18], &[], 8).is_err());
         let mut currents = vec![100.0 * PA; 19];
-        assert!(settle(&schedule, &currents, 8).unwrap().is_some());
-        assert!(settle(&schedule, &currents, 9).is_err());
-        assert!(settle(&schedule, &currents[..8], 2).is_err());
-        assert!(settle(&schedule, &currents[..7], 2).unwrap().is_some());
+        assert!(settle(&schedule, &currents, &[], 8).unwrap().is_some());
+        assert!(settle(&schedule, &currents, &[], 9).is_err());
+        assert!(settle(&schedule, &currents[..8], &[], 2).is_err());
+        assert!(settle(&schedule, &currents[..7], &[], 2).unwrap().is_some());
         currents[4] = f64::NAN;
-        assert!(settle(&schedule, &currents, 8).is_err());
-        assert!(settle(&schedule, &currents[..7], 2).is_err());
+        assert!(settle(&schedule, &currents, &[], 8).is_err());
+        assert!(settle(&schedule, &currents[..7], &[], 2).is_err());
     }
 
     #[test]
@@ -832,14 +708,102 @@ mod tests {
         let currents = samples(&schedule, two_modes);
         for k in 2..=3 {
             let count = schedule.samples_through(k);
-            assert_eq!(settle(&schedule, &currents[..count], k).unwrap(), None);
+            assert_eq!(settle(&schedule, &currents[..count], &[], k).unwrap(), None);
         }
         let short = Schedule {
             first: 2e-6,
             doublings: 3,
         };
-        let error = settle(&short, &currents[..9], 3).unwrap_err();
+        let error = settle(&short, &currents[..9], &[], 3).unwrap_err();
         assert!(format!("{error}").contains("did not settle within 3 doublings"), "{error}");
+    }
+
+    // A node of `nodes` still except for its moves over the two doublings to t_2.
+    fn moved(first: f64, second: f64) -> [f64; 3] {
+        [-0.5, -0.5 + first, -0.5 + first + second]
+    }
+
+    #[test]
+    fn node_move_limit() {
+        let steady = [100.0 * PA; 3];
+        for sign in [1.0, -1.0] {
+            let inside = sign * STILL * 0.999;
+            let past = sign * STILL * 1.001;
+            assert!(judge(steady, steady, &[("pd5", moved(inside, 0.0))]).is_ok());
+            assert!(judge(steady, steady, &[("pd5", moved(0.0, inside))]).is_ok());
+            for volts in [moved(past, 0.0), moved(0.0, past)] {
+                let why = judge(steady, steady, &[("pd5", volts)]).unwrap_err();
+                assert!(why.contains("node pd5 moved"), "{why}");
+            }
+        }
+    }
+
+    #[test]
+    fn largest_node_move_is_named() {
+        let steady = [100.0 * PA; 3];
+        let small = ("net58", moved(0.02, 0.0));
+        let large = ("net59", moved(0.0, -0.03));
+        for nodes in [[small, large], [large, small]] {
+            let why = judge(steady, steady, &nodes).unwrap_err();
+            assert_eq!(why, "node net59 moved by -30.00 mV in a doubling of the hold");
+        }
+    }
+
+    // DFFASRHQNx1 R at TT 25 C, CLK = D = RESETN = SETN = 0: the reference deck held 4.1 ms in
+    // ngspice-45, samples up to the 64 us hold. The supply current is flat from 2 to 8 us while
+    // net58 falls from -0.48 to -0.61 V (VSS at -0.7 V), and it rises 0.74% once net58 arrives.
+    // The mean over the samples from 1 to 4.1 ms is 290.8248 pA.
+    const PLATEAU_SUPPLY: [f64; 13] = [
+        280.0081, 286.6809, 288.4538, 288.7339, 288.5371, 288.5039, 288.6637, 289.3145, 290.7656, 290.8588,
+        290.7374, 290.7904, 290.8594,
+    ];
+    const PLATEAU_NET58: [f64; 13] = [
+        -0.445699, -0.462693, -0.479404, -0.495464, -0.526257, -0.554889, -0.606079, -0.645068, -0.670155,
+        -0.670948, -0.669932, -0.670434, -0.670814,
+    ];
+
+    #[test]
+    fn plateau_is_not_accepted() {
+        let schedule = Schedule::REFERENCE;
+        let supply = PLATEAU_SUPPLY.map(|value| value * PA);
+        let net58 = [NodeSamples {
+            name: "net58",
+            volts: &PLATEAU_NET58,
+        }];
+
+        // The current alone settles at 8 us, 0.74% below the long hold.
+        let current_alone = settle(&schedule, &supply[..7], &[], 2).unwrap().unwrap();
+        assert_eq!(current_alone.doubling, 2);
+
+        for k in 2..=4 {
+            let count = schedule.samples_through(k);
+            let nodes = [NodeSamples {
+                name: "net58",
+                volts: &PLATEAU_NET58[..count],
+            }];
+            assert_eq!(settle(&schedule, &supply[..count], &nodes, k).unwrap(), None);
+        }
+        let settled = settle(&schedule, &supply, &net58, 5).unwrap().unwrap();
+        assert_eq!(settled.doubling, 5);
+        assert!((settled.hold - 64e-6).abs() < 1e-12);
+        let long_hold = 290.8248 * PA;
+        assert!((settled.current / long_hold - 1.0).abs() < 1e-3, "{settled:?}");
+    }
+
+    #[test]
+    fn garbled_node_samples_fail() {
+        let schedule = Schedule::REFERENCE;
+        let supply = [100.0 * PA; 7];
+        let volts = [-0.7; 7];
+        let node = |volts: &'static [f64]| [NodeSamples { name: "pd1", volts }];
+        assert!(settle(&schedule, &supply, &node(&[-0.7; 7]), 2).unwrap().is_some());
+        let short = settle(&schedule, &supply, &node(&[-0.7; 6]), 2).unwrap_err();
+        assert!(format!("{short}").contains("node pd1"), "{short}");
+        let mut garbled = volts;
+        garbled[3] = f64::NAN;
+        let garbled: &'static [f64] = Box::leak(Box::new(garbled));
+        let error = settle(&schedule, &supply, &node(garbled), 2).unwrap_err();
+        assert!(format!("{error}").contains("node pd1 is NaN"), "{error}");
     }
 
     // DECK AND STAGES
@@ -867,12 +831,23 @@ mod tests {
                 vector(true, false),
             ],
             expected: BTreeMap::from([("QN".into(), false), ("net32".into(), true)]),
+            still: vec!["QN".into(), "net32".into()],
             schedule: Schedule::REFERENCE,
         }
     }
 
     // a stage's samples of a supply current over the hold, inputs flat, both states right
     fn printout(plan: &ReferencePlan, stage: &Stage, current: impl Fn(f64) -> f64) -> String {
+        printout_moving(plan, stage, current, |_| 0.0)
+    }
+
+    // as printout, with net32 at VDD plus `net32(t)`
+    fn printout_moving(
+        plan: &ReferencePlan,
+        stage: &Stage,
+        current: impl Fn(f64) -> f64,
+        net32: impl Fn(f64) -> f64,
+    ) -> String {
         let times = plan.schedule.times();
         let mut text = String::from("ngspice 12 -> resume\nDoing analysis at TEMP = 25.000000\n");
         for j in stage.samples.clone() {
@@ -880,6 +855,8 @@ mod tests {
             text.push_str(&format!("supply_{j}            =  {:.6e}\n", current(times[j])));
             text.push_str(&format!("input0_{j}            =  1.000000e-12\n"));
             text.push_str(&format!("input1_{j}            =  -2.000000e-12\n"));
+            text.push_str(&format!("node0_{j}             =  -7.000000e-01\n"));
+            text.push_str(&format!("node1_{j}             =  {:.6e}\n", net32(times[j])));
         }
         text.push_str("level0              =  1.000000e-07\nlevel1              =  6.999000e-01\n");
         text
@@ -913,7 +890,7 @@ mod tests {
         assert!(deck.contains(
             "Vd d 0 pwl(0e0 0 5e-10 0 5.05e-10 0 1e-9 0 1.005e-9 0 1.5e-9 0 1.505e-9 -0.7)"
         ));
-        assert!(deck.contains(".tran 1e-12 5.13001505e-4 0 1e-6"));
+        assert!(deck.contains(".tran 1e-12 4.097001505e-3 0 1e-6 uic"));
         assert!(!deck.contains("meas") && !deck.contains('@'));
     }
 
@@ -930,10 +907,10 @@ mod tests {
         let plan = plan();
         let stages = reference_stages(&plan);
         let holds: Vec<u32> = stages.iter().map(|stage| stage.doubling).collect();
-        assert_eq!(holds, (2..=8).collect::<Vec<_>>());
+        assert_eq!(holds, (2..=11).collect::<Vec<_>>());
         assert_eq!(stages[0].samples, 0..7);
         assert_eq!(stages[1].samples, 7..9);
-        assert_eq!(stages[6].samples, 17..19);
+        assert_eq!(stages[9].samples, 23..25);
 
         // The hold starts at 1.505 ns, and t_2 is 8 us.
         let first = &stages[0].commands;
@@ -943,6 +920,8 @@ mod tests {
         assert!(first.contains(&format!("meas tran supply_0 find supply at={sample}")));
         assert!(first.contains("meas tran input1_6 find input1 at=8.001505e-6"));
         assert!(first.contains("meas tran level1 find probe1 at=8.001505e-6"));
+        assert!(first.contains("meas tran node0_6 find v(qn) at=8.001505e-6"));
+        assert!(first.contains("meas tran node1_6 find v(xdut.net32) at=8.001505e-6"));
         assert!(!first.contains("delete") && !first.contains("resume"));
 
         let middle = &stages[1].commands;
@@ -951,13 +930,14 @@ mod tests {
         assert!(!middle.contains("supply_6 ") && !middle.contains("supply_9 "));
 
         // The last stage runs to the deck's stop time.
-        let last = &stages[6].commands;
+        let last = &stages[9].commands;
         assert!(last.starts_with("delete all\nresume\n"));
         assert!(!last.contains("stop when"));
-        assert!(last.contains("meas tran level1 find probe1 at=5.12001505e-4"));
+        assert!(last.contains("meas tran level1 find probe1 at=4.096001505e-3"));
 
+        // supply, two inputs and two nodes a sample, two levels a stage
         let measures: usize = stages.iter().map(|stage| stage.commands.matches("meas tran ").count()).sum();
-        assert_eq!(measures, 19 * 3 + 7 * 2);
+        assert_eq!(measures, 25 * 5 + 10 * 2);
     }
 
     #[test]
@@ -978,7 +958,7 @@ mod tests {
         // Settles at t_5 = 64 us, as the whole schedule judges it.
         let decay = |time: f64| (100.0 + 10.0 * (-time / 4e-6).exp()) * PA;
         let plan = plan();
-        let whole = settle(&plan.schedule, &samples(&plan.schedule, decay), 8)
+        let whole = settle(&plan.schedule, &samples(&plan.schedule, decay), &[], 11)
             .unwrap()
             .unwrap();
         assert_eq!(whole.doubling, 5);
@@ -1012,9 +992,9 @@ mod tests {
         let (result, ran) = staged(&plan, two_modes);
         assert_eq!(ran, (2..=7).collect::<Vec<_>>());
         let error = format!("{:#}", result.unwrap_err());
-        let whole = settle(&plan.schedule, &samples(&plan.schedule, two_modes), 7).unwrap_err();
+        let whole = settle(&plan.schedule, &samples(&plan.schedule, two_modes), &[], 7).unwrap_err();
         assert_eq!(error, format!("{whole:#}"));
-        let start = "the supply current did not settle within 7 doublings of a 0.750 us hold";
+        let start = "the run did not settle within 7 doublings of a 0.750 us hold";
         assert!(error.starts_with(start), "{error}");
     }
 
@@ -1067,13 +1047,9 @@ mod tests {
     fn wrong_state_fails() {
         let plan = plan();
         let stages = reference_stages(&plan);
-        let mut readings = Readings {
-            supply: Vec::new(),
-            inputs: vec![Vec::new(); 2],
-            levels: Vec::new(),
-        };
+        let mut readings = Readings::new(&plan);
         read_stage(&plan, &stages[0], &printout(&plan, &stages[0], |_| 250.0 * PA), &mut readings).unwrap();
-        let settled = settle(&plan.schedule, &readings.supply, 2).unwrap().unwrap();
+        let settled = settle(&plan.schedule, &readings.supply, &[], 2).unwrap().unwrap();
         readings.levels[0] = 0.0699;
         assert!(evaluate_reference(&plan, &readings, &settled).is_ok());
         readings.levels[0] = 0.0701;
@@ -1105,6 +1081,7 @@ mod tests {
             card_sha256: "b2".into(),
             osdi_sha256: "c3".into(),
             deck_sha256: "d4".into(),
+            method_sha256: "e5".into(),
             ngspice: "ngspice-45".into(),
         }
     }
@@ -1163,7 +1140,7 @@ mod tests {
     fn cache_key_changes_with_every_input() {
         let path = scratch("reference", "key").join("entry.toml");
         write_cache(&path, &key(), &result()).unwrap();
-        let changes: [fn(&mut CacheKey); 10] = [
+        let changes: [fn(&mut CacheKey); 11] = [
             |key| key.cell = "DFFHQNx2_ASAP7_75t_L".into(),
             |key| key.flavour = "L".into(),
             |key| key.corner = "FF".into(),
@@ -1173,6 +1150,7 @@ mod tests {
             |key| key.card_sha256 = "b3".into(),
             |key| key.osdi_sha256 = "c4".into(),
             |key| key.deck_sha256 = "d5".into(),
+            |key| key.method_sha256 = "e6".into(),
             |key| key.ngspice = "ngspice-44".into(),
         ];
         assert_every_change_misses(&key(), &changes, |other| read_cache(&path, other, &pins()));
@@ -1243,5 +1221,55 @@ mod tests {
             write_cache,
         );
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    // An entry made by the method with one constant changed is a miss, and the state runs again.
+    #[test]
+    fn a_changed_settling_constant_runs_again() {
+        assert_eq!(method_sha256(), sha256(method_text().as_bytes()));
+        let constants = [
+            ("pub const SETTLED: f64 = 0.001;", "pub const SETTLED: f64 = 0.005;"),
+            ("pub const RESOLUTION: f64 = 0.2e-12;", "pub const RESOLUTION: f64 = 0.3e-12;"),
+            ("pub const STILL: f64 = 10e-3;", "pub const STILL: f64 = 20e-3;"),
+            ("doublings: 11,", "doublings: 8,"),
+        ];
+        let folder = scratch("reference", "method");
+        let path = folder.join("entry.toml");
+        for (now, before) in constants {
+            let text = method_text();
+            assert!(text.contains(now), "{now}");
+            let mut old = key();
+            old.method_sha256 = sha256(text.replacen(now, before, 1).as_bytes());
+            let mut new = key();
+            new.method_sha256 = method_sha256();
+
+            let _ = std::fs::remove_file(&path);
+            write_cache(&path, &old, &result()).unwrap();
+            let runs = std::cell::Cell::new(0);
+            let run = || {
+                runs.set(runs.get() + 1);
+                Ok(result())
+            };
+            let read = |path: &Path| read_cache(path, &new, &pins());
+            crate::checksum::through_cache(&path, read, run, |path, entry| write_cache(path, &new, entry)).unwrap();
+            assert_eq!(runs.get(), 1, "{now}");
+            assert!(hit(&path, &new).is_some());
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn stages_run_while_a_node_moves() {
+        // net32 falls 50 mV a doubling until 32 us and is still from then on
+        let plan = plan();
+        let net32 = |time: f64| -0.05 * (time.min(32e-6) / 2e-6).log2();
+        let mut ran = Vec::new();
+        let result = run_stages(&plan, &reference_stages(&plan), "test", |stage| {
+            ran.push(stage.doubling);
+            Ok(printout_moving(&plan, stage, |_| 250.0 * PA, net32))
+        })
+        .unwrap();
+        assert_eq!(ran, vec![2, 3, 4, 5, 6]);
+        assert!((result.hold - 128e-6).abs() < 1e-12);
     }
 }

@@ -83,7 +83,7 @@ The worker pool solves the states and runs the pin-capacitance and reference dec
 
 A run holds an advisory lock on build/.lock for its whole length. A second `otis run` or `otis check` on the same build folder prints `otis: build/ is in use by another run; waiting` and starts when the first has finished. Libraries, result files, the check report, device tables, reference results and pin capacitances are written beside their final name and renamed into place, so a reader never sees half a file.
 
-Reference results and pin capacitances are kept as one TOML file each under build/reference/ and build/capacitance/. Each file records what its result depends on: the cell, state or pin, flavour, corner, temperature and supply, the checksums of the netlist, model card, OSDI model and filled deck (for a reference run, with the commands of its stages), and the ngspice version. A pin-capacitance file also lists the members of each measured class, and one whose classes differ from the run's is set aside. When any of these changes, the run is simply made again. The first line of each file is a checksum of the rest, and a file that fails it or does not parse is renamed to NAME.rejected, where it is kept for a look but never read, and made again. One line names it and the reason, for example `otis: build/reference/X.toml set aside as X.toml.rejected: checksum does not match`.
+Reference results and pin capacitances are kept as one TOML file each under build/reference/ and build/capacitance/. Each file records what its result depends on: the cell, state or pin, flavour, corner, temperature and supply, the checksums of the netlist, model card, OSDI model and filled deck (for a reference run, with the commands of its stages), for a reference run the checksum of its method (src/reference/method.rs, which holds the settling rule, its constants and the power, and the read-back of src/deck.rs), and the ngspice version. A pin-capacitance file also lists the members of each measured class, and one whose classes differ from the run's is set aside. When any of these changes, the run is simply made again. The first line of each file is a checksum of the rest, and a file that fails it or does not parse is renamed to NAME.rejected, where it is kept for a look but never read, and made again. One line names it and the reason, for example `otis: build/reference/X.toml set aside as X.toml.rejected: checksum does not match`.
 
 Device tables under build/tables/ are sealed and set aside in the same way. A table made for another kit file, sweep deck, temperature, grid, table format or ngspice version is swept again in place.
 
@@ -128,13 +128,27 @@ The report Pin capacitance classes (`cargo run --release --example capacitance_c
 | tests/cases/, tests/fixtures/ | inputs written here, and files taken from the kit |
 | doc/ | design notes, the design review table and the performance note |
 
+## Reference runs
+
+Every check compares OTIS with a direct ngspice run of the same state on the kit's .cdl, with a 0.1 fF capacitor from every internal node to VSS and 0.1 fF on each output. The deck writes the state with the write sequence of the switch-level start (500 ps a vector, 5 ps edges) and then holds the last vector. The transient uses Gear integration and starts from every node at 0 V without an operating point (`uic`), because below 0 °C the operating point of the first vector fails on the latch loops with "timestep too small", even with gmin and source stepping and itl1=1000. The write sequence drives every node to its state in any case.
+
+The hold doubles from 8 us (t_k = 2 us x 2^k) up to 4.1 ms, with the largest step 1 us, and the run stops at the first hold t that counts as settled:
+
+- each of the doublings t/4 to t/2 and t/2 to t changed the supply current by at most 0.2 pA or by less than 0.1% (SETTLED),
+- the three samples at t/3, 2t/3 and t leave a remainder, as for a single exponential, below 0.1% of the current, with the ratio of their two steps strictly between 0 and 1 unless the second step is at most 0.2 pA, and
+- neither doubling moved any output or internal node of the cell by more than 10 mV (STILL).
+
+The last condition is there because the supply current alone can stand still while a floating node is still on its way. On DFFASRHQNx1 R at TT 25 °C with CLK, D, RESETN and SETN low, net58 falls from -0.48 to -0.61 V (VSS at -0.7 V) between 2 and 8 us with the current flat, and the current then rises 0.74% by 16 us. The current alone accepted that state at 8 us. A settled floating node scatters by up to 6 mV between samples at -40 °C, so the limit of 10 mV keeps settled runs from staying open. A run that has not settled at 4.1 ms, reads back a node more than 10% of VDD from the rail its state needs, or prints an ngspice error, fails and gives no value.
+
+The value is the leakage power at the accepted hold, VDD times the current of every source held at VDD (the supply and each input that ends high). The report Reference settling (reports/reference_settling.md, from `cargo run --release --example reference_holds`) compares the accepted value of every state of the six R cells with the same deck held 4.1 ms, at TT 25 °C, FF 0 °C and TT -10 and -40 °C, and tests/reference_ngspice.rs holds a fixed sample of eight states to 0.1% of that level on every `make check`.
+
 ## Checks
 
 `otis check` reads each written library back, decodes every `when` to a state and compares its value with a direct ngspice run of that state on the same .cdl. The bound is in checks/limits.toml (worst error at most 5% or 1 pA of supply current, whichever is larger), and a miss fails.
 
 The supply, temperature and units are the run's: the temperature of the corner in otis.toml, and the units and nom_voltage of the kit's shipped SEQ header, which the writer uses too. Values are decoded in those units. The library must carry every header attribute the writer writes, each equal to the run's, and a missing one fails by name. These are delay_model (table_lookup), the units, nom_voltage, nom_temperature, nom_process (the kit header's), voltage_map of VDD and VSS, one operating_conditions group with the run's name, process, temperature and voltage, and default_operating_conditions. Every leakage_power group must have related_pg_pin VDD, and cell_leakage_power must equal the mean over the states within the print precision of six significant digits. A `when` must be exactly the writer's form for its state, the input pins in cells.toml order and the stored state last as !IQ or !IQN, because OpenSTA 3.1.0 reads a positive IQ or IQN literal wrongly. A forced state must have both of its forms with one value.
 
-An IQ and IQN exchange can move a value by less than the 5% bound, so each value must also lie nearer its own state's reference than its IQ partner's (the state with the same pins and the other IQ). A forced state has no partner. A pair is not judged, and is counted as such, when its two references differ by no more than the sum of their settling resolutions, each 0.5% of the reference plus 0.2 pA of supply current at the supply. Other states are not compared, because unrelated states of DFFHQNx2 R lie as close as 0.80% at TT and 25 °C.
+An IQ and IQN exchange can move a value by less than the 5% bound, so each value must also lie nearer its own state's reference than its IQ partner's (the state with the same pins and the other IQ). A forced state has no partner. A pair is not judged, and is counted as such, when its two references differ by no more than the sum of their settling resolutions, each 0.1% of the reference plus 0.2 pA of supply current at the supply (the settling rule's SETTLED and RESOLUTION). Other states are not compared, because unrelated states of DFFHQNx2 R lie as close as 0.80% at TT and 25 °C.
 
 The held-out check solves every state of every cell and flavour of the run on blended device tables at the points of checks/limits.toml (TT 40 and 70 °C, FF 0.77 V and 0 °C, SS 0.63 V and 100 °C) and compares the leakage power of each, from all sources as in the Liberty value, with a direct ngspice run, by the same error and bound as the written-Liberty check. The supply of each point is the nom_voltage of the kit's shipped header for that corner, and a point whose vdd in the limits differs from it fails. So does a point that is a table temperature, or one at which any device table file lies under build/tables/. `otis check` prints one line per point and writes every state to build/check/held_out.txt. The check sweeps the table temperatures its blends need, and its reference runs are cached like the written-Liberty check's.
 
