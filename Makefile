@@ -1,6 +1,11 @@
 CARGO ?= cargo
 OTIS = target/release/otis
 
+# Worker threads of otis and of the test harness; empty takes RAYON_NUM_THREADS, else every core
+JOBS ?=
+JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS))
+TEST_FLAGS = $(if $(JOBS),-j $(JOBS) -- --test-threads $(JOBS))
+
 .PHONY: all build run test tables flow repeat own signoff check release bench clean
 
 all: run
@@ -9,14 +14,14 @@ build:
 	$(CARGO) build --release
 
 run: build
-	$(OTIS) run
+	$(OTIS) run $(JOBS_FLAG)
 
 test:
-	$(CARGO) test --release
+	$(CARGO) test --release $(TEST_FLAGS)
 
 # CI sample flow: the libraries of otis.toml, written afresh
 flow: build
-	$(OTIS) run
+	$(OTIS) run $(JOBS_FLAG)
 
 # The written libraries must not depend on the thread count
 repeat: flow
@@ -25,7 +30,7 @@ repeat: flow
 	diff -r build/repeat/first build/lib
 
 own: flow
-	$(OTIS) check
+	$(OTIS) check $(JOBS_FLAG)
 
 signoff: flow
 	signoff run signoff/otis.toml
@@ -39,7 +44,7 @@ bench: build
 
 # Every table of the run's flavours on the three cards at the six table temperatures
 tables: build
-	$(OTIS) tables
+	$(OTIS) tables $(JOBS_FLAG)
 
 release: tables check
 
