@@ -94,8 +94,8 @@ mod tests {
 
     const PARTS: &str = "plan:kit-comparison   shipped values\nplan:report-power   OpenSTA\nplan:next-release:arcs   charge tables and arcs\nplan:next-release:path-decks   ngspice of whole paths\n";
 
-    #[test]
-    fn section_lines() {
+    // one passing library and one passing held-out point
+    fn passing() -> (Limits, WrittenTotals, Vec<PointReport>) {
         let spec = dff();
         let limits = parse_limits(LIMITS).unwrap();
         let mut totals = WrittenTotals::default();
@@ -105,6 +105,13 @@ mod tests {
             errors: vec![report_with(&spec, "", 1010.0).worst],
             problems: Vec::new(),
         }];
+        (limits, totals, held)
+    }
+
+    #[test]
+    fn section_lines() {
+        let spec = dff();
+        let (limits, mut totals, held) = passing();
         let pending = parse_pending(PARTS).unwrap();
         let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
         assert_eq!(lines.len(), 7);
@@ -207,15 +214,7 @@ mod tests {
 
     #[test]
     fn next_release_sections_stand_on_their_parts() {
-        let spec = dff();
-        let limits = parse_limits(LIMITS).unwrap();
-        let mut totals = WrittenTotals::default();
-        totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_25c", 1030.0));
-        let held = vec![PointReport {
-            point: "tt 40 degC".into(),
-            errors: vec![report_with(&spec, "", 1010.0).worst],
-            problems: Vec::new(),
-        }];
+        let (limits, totals, held) = passing();
         let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", &totals, &held, &limits);
         assert_eq!(
             lines[4..],

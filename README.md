@@ -77,7 +77,7 @@ A path given on the command line is taken relative to the working folder.
 
 `otis tables` sweeps, or loads where stored, the nmos and pmos tables of each flavour of the run on the TT, FF and SS cards at the six table temperatures, -40, -10, 25, 55, 90 and 125 degC, each card at the nominal supply of its own kit header. Libraries are written only at table temperatures. At a temperature between them, as in the held-out check, each table is blended in memory from the three tables nearest in 1/T and never written. `make release` runs `otis tables` and then `make check`.
 
-The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. In `otis run` the device sweeps run one at a time, and `otis tables` runs them on the pool. A reference run holds its ngspice process open in pipe mode, sends the hold in stages and stops at the first hold whose supply current has settled, so a state that settles early does not pay for the longest hold. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
+The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. In `otis run` the device sweeps run one at a time, and `otis tables` runs them on the pool. A reference run holds its ngspice process open in pipe mode, sends the hold in stages and stops at the first hold that has settled (see Reference runs), so a state that settles early does not pay for the longest hold. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
 
 `otis bench`, also run by `make bench`, measures the CPU of OTIS against direct ngspice runs of the same states. It empties its build folder, then sweeps the devices, solves the states and runs every state directly for each flavour, corner and temperature of otis.toml, one phase after another. It prints the CPU of each phase, the ratio of OTIS to direct runs, the break-even in states per table set and the ratio projected to the first-release and next-release grids. It refuses a folder that holds files and was not made by an earlier bench, so a run's own build/ is never emptied. The method and the latest figures are in the performance note in doc/.
 
