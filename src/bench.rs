@@ -1,3 +1,4 @@
+use crate::capacitance::{self, CapacitanceCase};
 use crate::conditions::KIT_NAME;
 use crate::config::{Cells, Polarity, RunConfig};
 use crate::flow;
@@ -71,13 +72,17 @@ pub struct Measurement {
     pub states: usize,
     pub sweeps: PhaseCpu,
     pub solve: PhaseCpu,
+    pub capacitance: PhaseCpu,
     pub reference: PhaseCpu,
 }
 
-/// CPU seconds of one table set's two sweeps, of solving one state and of one direct run.
+/// CPU seconds of one table set's two sweeps, of one table set's pin capacitance (all of it and
+/// its ngspice part), of solving one state and of one direct run.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct UnitCosts {
     pub sweeps_per_set: f64,
+    pub capacitance_per_set: f64,
+    pub capacitance_ngspice_per_set: f64,
     pub solve_per_state: f64,
     pub reference_per_state: f64,
 }
@@ -103,28 +108,41 @@ impl Projection {
 }
 
 impl Measurement {
-    /// OTIS pays for its sweeps and solve, ngspice and its own process alike.
+    /// OTIS pays for its sweeps, solve and pin capacitance, ngspice and its own process alike.
     pub fn otis_cpu(&self) -> f64 {
-        self.sweeps.total() + self.solve.total()
+        self.sweeps.total() + self.solve.total() + self.capacitance.total()
     }
 
-    /// Direct runs are priced at their ngspice CPU alone. The bench's own share of the reference
-    /// phase (decks, output parsing, cache keys) is left out, which favours the direct runs.
+    /// Direct runs are priced at their ngspice CPU alone: the leakage run of every state and the
+    /// same pin-capacitance decks, which a direct characterisation needs as well. The bench's
+    /// own share of those phases (decks, output parsing, cache keys) is left out, which favours
+    /// the direct runs.
     pub fn direct_cpu(&self) -> f64 {
-        self.reference.ngspice
+        self.reference.ngspice + self.capacitance.ngspice
     }
 
-    /// The measured OTIS to direct ratio, below 1 where OTIS costs less.
+    /// The measured OTIS to direct ratio of the whole run, below 1 where OTIS costs less.
     pub fn ratio(&self) -> Result<f64> {
         self.unit_costs()?;
         Ok(self.otis_cpu() / self.direct_cpu())
+    }
+
+    /// The ratio of the leakage work alone: sweeps and solve against the direct leakage runs.
+    pub fn leakage_ratio(&self) -> Result<f64> {
+        self.unit_costs()?;
+        Ok((self.sweeps.total() + self.solve.total()) / self.reference.ngspice)
     }
 
     /// Fails on a missing, zero or garbled measurement, which no figure may come from.
     pub fn unit_costs(&self) -> Result<UnitCosts> {
         ensure!(self.table_sets > 0, "no table set was measured");
         ensure!(self.states > 0, "no state was measured");
-        for (phase, cpu) in [("sweeps", self.sweeps), ("solve", self.solve), ("reference", self.reference)] {
+        for (phase, cpu) in [
+            ("sweeps", self.sweeps),
+            ("solve", self.solve),
+            ("capacitance", self.capacitance),
+            ("reference", self.reference),
+        ] {
             for (part, seconds) in [("ngspice", cpu.ngspice), ("OTIS", cpu.otis)] {
                 ensure!(
                     seconds.is_finite() && seconds >= 0.0,
@@ -135,23 +153,33 @@ impl Measurement {
         ensure!(self.sweeps.ngspice > 0.0, "the sweeps ran no ngspice; were the tables cached?");
         ensure!(self.solve.otis > 0.0, "the solve took no CPU");
         ensure!(
+            self.capacitance.ngspice > 0.0,
+            "the pin capacitance ran no ngspice; were the results cached?"
+        );
+        ensure!(
             self.reference.ngspice > 0.0,
             "the reference phase ran no ngspice; were the results cached?"
         );
+        let sets = self.table_sets as f64;
         Ok(UnitCosts {
-            sweeps_per_set: self.sweeps.total() / self.table_sets as f64,
+            sweeps_per_set: self.sweeps.total() / sets,
+            capacitance_per_set: self.capacitance.total() / sets,
+            capacitance_ngspice_per_set: self.capacitance.ngspice / sets,
             solve_per_state: self.solve.total() / self.states as f64,
-            reference_per_state: self.direct_cpu() / self.states as f64,
+            reference_per_state: self.reference.ngspice / self.states as f64,
         })
     }
 }
 
 impl UnitCosts {
-    /// States per table set above which OTIS costs less CPU than direct runs.
+    /// States per table set above which OTIS costs less CPU than direct runs. Both pay the
+    /// ngspice part of the pin capacitance, so OTIS has its sweeps and its own share of the
+    /// capacitance phase to earn back.
     pub fn break_even(&self) -> BreakEven {
         let saving = self.reference_per_state - self.solve_per_state;
         if saving > 0.0 {
-            BreakEven::States(self.sweeps_per_set / saving)
+            let fixed = self.sweeps_per_set + self.capacitance_per_set - self.capacitance_ngspice_per_set;
+            BreakEven::States(fixed / saving)
         } else {
             BreakEven::Never
         }
@@ -161,8 +189,8 @@ impl UnitCosts {
         let sets = grid.table_sets as f64;
         let states = sets * grid.states_per_set as f64;
         Projection {
-            otis: sets * self.sweeps_per_set + states * self.solve_per_state,
-            direct: states * self.reference_per_state,
+            otis: sets * (self.sweeps_per_set + self.capacitance_per_set) + states * self.solve_per_state,
+            direct: states * self.reference_per_state + sets * self.capacitance_ngspice_per_set,
         }
     }
 }
@@ -260,6 +288,7 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Measuremen
             let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
             let vdd = kit.header.nom_voltage;
             let schematic = Library::parse_file(&kit.cdl)?;
+            let extracted = Library::parse_file(&kit.sp)?;
             let mut cases = Vec::new();
             for cell in &config.cells {
                 let spec = cells.get(cell)?;
@@ -287,6 +316,31 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Measuremen
                 }
                 measured.solve += Clock::now()?.since(&start);
                 measured.states += solved.len();
+
+                // PIN CAPACITANCE
+                let pins: Vec<_> = cases
+                    .iter()
+                    .flat_map(|(spec, subckt, _)| spec.inputs().map(move |pin| (*spec, *subckt, pin.name.as_str())))
+                    .collect();
+                let bar = Bar::new("capacitance", pins.len());
+                let start = Clock::now()?;
+                pins.par_iter().try_for_each(|(spec, subckt, pin)| -> Result<()> {
+                    let case = CapacitanceCase {
+                        kit: &kit,
+                        library: &extracted,
+                        schematic: &schematic,
+                        cell: &subckt.name,
+                        spec,
+                        pin,
+                        temperature,
+                        vdd,
+                    };
+                    capacitance::pin_capacitance(&case, build)?;
+                    bar.finish(format_args!("{pin} of {}", subckt.name));
+                    Ok(())
+                })?;
+                drop(bar);
+                measured.capacitance += Clock::now()?.since(&start);
 
                 // REFERENCE RUNS
                 let bar = Bar::new("reference", solved.len());
@@ -325,14 +379,21 @@ pub fn report(measured: &Measurement) -> Result<String> {
         measured.states,
         rayon::current_num_threads()
     )?;
-    writeln!(text, "{:<11} {:>12} {:>12}", "CPU (s)", "ngspice", "OTIS")?;
-    for (phase, cpu) in [("sweeps", measured.sweeps), ("solve", measured.solve), ("reference", measured.reference)] {
-        writeln!(text, "{phase:<11} {:>12.3} {:>12.3}", cpu.ngspice, cpu.otis)?;
+    writeln!(text, "{:<12} {:>12} {:>12}", "CPU (s)", "ngspice", "OTIS")?;
+    for (phase, cpu) in [
+        ("sweeps", measured.sweeps),
+        ("solve", measured.solve),
+        ("capacitance", measured.capacitance),
+        ("reference", measured.reference),
+    ] {
+        writeln!(text, "{phase:<12} {:>12.3} {:>12.3}", cpu.ngspice, cpu.otis)?;
     }
-    writeln!(text, "OTIS, sweeps and solve: {:.2} s", measured.otis_cpu())?;
-    writeln!(text, "direct, reference ngspice: {:.2} s", measured.direct_cpu())?;
+    writeln!(text, "OTIS, sweeps, solve and capacitance: {:.2} s", measured.otis_cpu())?;
+    writeln!(text, "direct, reference and capacitance ngspice: {:.2} s", measured.direct_cpu())?;
     writeln!(text, "ratio OTIS/direct: {:.3}", measured.ratio()?)?;
+    writeln!(text, "ratio OTIS/direct of the leakage alone: {:.3}", measured.leakage_ratio()?)?;
     writeln!(text, "sweeps per table set: {:.3} s", unit.sweeps_per_set)?;
+    writeln!(text, "capacitance per table set: {:.3} s", unit.capacitance_per_set)?;
     writeln!(text, "solve per state: {:.3} ms", 1e3 * unit.solve_per_state)?;
     writeln!(text, "reference per state: {:.3} s", unit.reference_per_state)?;
     writeln!(text, "break-even: {}", unit.break_even())?;
@@ -356,13 +417,15 @@ pub fn report(measured: &Measurement) -> Result<String> {
 mod tests {
     use super::*;
 
-    // 20 s of sweeps over 2 table sets, 16 states at 10 ms a solve and 0.51 s a direct run
+    // 20 s of sweeps and 31 s of pin capacitance (30 s of it ngspice) over 2 table sets, 16 states
+    // at 10 ms a solve and 0.51 s a direct run
     fn measured() -> Measurement {
         Measurement {
             table_sets: 2,
             states: 16,
             sweeps: PhaseCpu { ngspice: 18.0, otis: 2.0 },
             solve: PhaseCpu { ngspice: 0.0, otis: 0.16 },
+            capacitance: PhaseCpu { ngspice: 30.0, otis: 1.0 },
             reference: PhaseCpu { ngspice: 8.16, otis: 0.5 },
         }
     }
@@ -375,21 +438,25 @@ mod tests {
     fn unit_costs_by_hand() {
         let unit = measured().unit_costs().unwrap();
         assert!(close(unit.sweeps_per_set, 10.0));
+        assert!(close(unit.capacitance_per_set, 15.5));
+        assert!(close(unit.capacitance_ngspice_per_set, 15.0));
         assert!(close(unit.solve_per_state, 0.01));
         assert!(close(unit.reference_per_state, 0.51));
     }
 
     #[test]
     fn ratio_by_hand() {
-        // (20 + 0.16) / 8.16, the reference phase's own 0.5 s not counted
-        assert!(close(measured().ratio().unwrap(), 20.16 / 8.16));
+        // (20 + 0.16 + 31) / (8.16 + 30), the bench's own 0.5 s of the reference phase and 1 s of
+        // the capacitance phase not charged to the direct runs
+        assert!(close(measured().ratio().unwrap(), 51.16 / 38.16));
+        assert!(close(measured().leakage_ratio().unwrap(), 20.16 / 8.16));
     }
 
     #[test]
     fn break_even_by_hand() {
-        // 10 s / (0.51 s - 0.01 s)
+        // (10 s + 15.5 s - 15 s) / (0.51 s - 0.01 s)
         match measured().unit_costs().unwrap().break_even() {
-            BreakEven::States(states) => assert!(close(states, 20.0), "{states}"),
+            BreakEven::States(states) => assert!(close(states, 21.0), "{states}"),
             BreakEven::Never => panic!("no break-even"),
         }
     }
@@ -398,13 +465,13 @@ mod tests {
     fn projections_by_hand() {
         let unit = measured().unit_costs().unwrap();
         let first = unit.project(&FIRST_RELEASE);
-        assert!(close(first.otis, 6.0 * 10.0 + 516.0 * 0.01));
-        assert!(close(first.direct, 516.0 * 0.51));
-        assert!(close(first.ratio(), 65.16 / 263.16));
+        assert!(close(first.otis, 6.0 * 25.5 + 516.0 * 0.01));
+        assert!(close(first.direct, 516.0 * 0.51 + 6.0 * 15.0));
+        assert!(close(first.ratio(), 158.16 / 353.16));
         let next = unit.project(&NEXT_RELEASE);
-        assert!(close(next.otis, 54.0 * 10.0 + 4644.0 * 0.01));
-        assert!(close(next.direct, 4644.0 * 0.51));
-        assert!(close(next.ratio(), 586.44 / 2368.44));
+        assert!(close(next.otis, 54.0 * 25.5 + 4644.0 * 0.01));
+        assert!(close(next.direct, 4644.0 * 0.51 + 54.0 * 15.0));
+        assert!(close(next.ratio(), 1423.44 / 3178.44));
     }
 
     #[test]
@@ -423,11 +490,13 @@ mod tests {
 
     #[test]
     fn zero_or_missing_measurements_fail() {
-        let cases: [fn(&mut Measurement); 7] = [
+        let cases: [fn(&mut Measurement); 9] = [
             |m| m.table_sets = 0,
             |m| m.states = 0,
             |m| m.sweeps.ngspice = 0.0,
             |m| m.solve.otis = 0.0,
+            |m| m.capacitance.ngspice = 0.0,
+            |m| m.capacitance.otis = f64::INFINITY,
             |m| m.reference.ngspice = 0.0,
             |m| m.sweeps.otis = f64::NAN,
             |m| m.reference.otis = -0.1,
@@ -446,8 +515,9 @@ mod tests {
     fn report_names_every_figure() {
         let text = report(&measured()).unwrap();
         for figure in [
-            "ratio OTIS/direct: 2.471",
-            "break-even: 20.0 states per table set",
+            "ratio OTIS/direct: 1.341",
+            "ratio OTIS/direct of the leakage alone: 2.471",
+            "break-even: 21.0 states per table set",
             "first release (6 table sets of 86 states)",
             "next release (54 table sets of 86 states)",
         ] {

@@ -8,11 +8,12 @@ The bench empties its own build folder (build/bench/) so that no table or refere
 
 - Sweeps: both device sweeps, through the same function as `otis run`.
 - Solve: every state of every cell of the run on those tables, in the worker pool, through the same function as `otis run`.
+- Capacitance: every input pin of every cell, measured on the .sp by the same ngspice decks as `otis run`, in the worker pool.
 - Reference: a direct ngspice run of each of those states, through the same function as `otis check`.
 
-Around each phase we read getrusage for the OTIS process (all its threads) and for its waited child processes, which are the ngspice runs. Every figure is user plus system CPU, never wall time. OTIS is charged with the ngspice and process CPU of its sweeps and solve. The direct runs are charged with their ngspice CPU only, so the bench's own work in that phase (writing decks, reading output, hashing cache keys) is left out, which favours the direct runs.
+Around each phase we read getrusage for the OTIS process (all its threads) and for its waited child processes, which are the ngspice runs. Every figure is user plus system CPU, never wall time. OTIS is charged with the ngspice and process CPU of its sweeps, solve and pin capacitance. A direct characterisation needs the same pin capacitance, so the direct runs are charged with the ngspice CPU of the reference and capacitance phases. The bench's own work in those phases (writing decks, reading output, hashing cache keys) is left out of the direct side, which favours the direct runs. The bench also prints the ratio of the leakage work alone, sweeps and solve against the reference phase's ngspice CPU.
 
-From the totals we take three unit costs: the sweeps of one table set, the solve of one state and the direct run of one state. The break-even is the number of states per table set above which OTIS costs less, that is the sweep cost of a table set divided by what a state saves (direct run less solve). Where a direct run costs no more than a solve there is no break-even, and the bench says so. The projections price a grid of table sets with these unit costs.
+From the totals we take the unit costs: the sweeps and the pin capacitance of one table set, the solve of one state and the direct run of one state. The break-even is the number of states per table set above which OTIS costs less, that is what OTIS pays for a table set beyond the direct runs (the sweeps and its own share of the capacitance phase) divided by what a state saves (direct run less solve). Where a direct run costs no more than a solve there is no break-even, and the bench says so. The projections price a grid of table sets with these unit costs.
 
 | Grid | Table sets | States per table set | States |
 | --- | --- | --- | --- |
@@ -23,7 +24,7 @@ Both grids have 86 states per table set, so with the same unit costs their ratio
 
 ## What the bench leaves out
 
-- Pin capacitance, Liberty writing and the per-state result files of `otis run`.
+- Liberty writing and the per-state result files of `otis run`.
 - Reading the kit, the netlists and the configuration, and the cargo build.
 - The checks of `otis check` and the sign-off.
 - The OTIS process's share of the reference phase, as above.
