@@ -202,8 +202,8 @@ fn gap_to_long_hold(cell: &str, process: Process, temperature: f64, label: &str)
 
 // A second simulation of the reference on a fixed sample of states: each accepted value against
 // the same deck held 4.1 ms. The first two sat on a plateau under the rule without node voltages
-// (0.77% and 1.58% low), the FF states are those of design review G1, and the cold ones stopped
-// at the operating point before the run started from uic.
+// (0.77% and 1.58% low), the two FF states of DFFHQNx2 did too (1.19% and 0.97% low), and the
+// cold ones stopped at the operating point before the run started from uic.
 #[test]
 fn accepted_references_agree_with_long_holds() {
     let sample = [

@@ -73,7 +73,7 @@ The binary is target/release/otis. Every subcommand reads a run configuration, o
 
 A path given on the command line is taken relative to the working folder.
 
-`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` judges the libraries of the last run, so on a new build folder `otis run` must come first. Where any library of the run is missing, the check stops at once, before any sweep or reference run, with exit status 1 and one line that names what is missing and says to run `otis run` first. Otherwise it prints on standard output one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, then one line per section of checks/limits.toml. Its last line, on standard output too, is `otis check: PASS`, or `otis check: FAIL` with exit status 1. Its per-state table is written to build/check/written_liberty.txt.
+`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` judges the libraries of the last run, so on a new build folder `otis run` must come first. Where any library of the run is missing, the check stops at once, before any sweep or reference run, with exit status 1 and one line that names what is missing and says to run `otis run` first. Otherwise it prints on standard output a line on the pending list, one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, one held-out line per point, then one line per section of checks/limits.toml. Its last line, on standard output too, is `otis check: PASS`, or `otis check: FAIL` with exit status 1. Its per-state table is written to build/check/written_liberty.txt.
 
 `otis tables` sweeps, or loads where stored, the nmos and pmos tables of each flavour of the run on the TT, FF and SS cards at the six table temperatures, -40, -10, 25, 55, 90 and 125 degC, each card at the nominal supply of its own kit header. Libraries are written only at table temperatures. At a temperature between them, as in the held-out check, each table is blended in memory from the three tables nearest in 1/T and never written. `make release` runs `otis tables` and then `make check`.
 
@@ -146,7 +146,7 @@ The value is the leakage power at the accepted hold, VDD times the current of ev
 
 `otis check` reads each written library back, decodes every `when` to a state and compares its value with a direct ngspice run of that state on the same .cdl. The bound is in checks/limits.toml (worst error at most 5% or 1 pA of supply current, whichever is larger), and a miss fails.
 
-The supply, temperature and units are the run's: the temperature of the corner in otis.toml, and the units and nom_voltage of the kit's shipped SEQ header, which the writer uses too. Values are decoded in those units. The library must carry every header attribute the writer writes, each equal to the run's, and a missing one fails by name. These are delay_model (table_lookup), the units, nom_voltage, nom_temperature, nom_process (the kit header's), voltage_map of VDD and VSS, one operating_conditions group with the run's name, process, temperature and voltage, and default_operating_conditions. Every leakage_power group must have related_pg_pin VDD, and cell_leakage_power must equal the mean over the states within the print precision of six significant digits. A `when` must be exactly the writer's form for its state, the input pins in cells.toml order and the stored state last as !IQ or !IQN, because OpenSTA 3.1.0 reads a positive IQ or IQN literal wrongly. A forced state must have both of its forms with one value.
+The supply, temperature and units are the run's: the temperature of the corner in otis.toml, and the units and nom_voltage of the kit's shipped SEQ header, which the writer uses too. Values are decoded in those units. The library must carry every header attribute the writer writes, each equal to the run's, and a missing one fails by name. These are delay_model (table_lookup), the units, nom_voltage, nom_temperature, nom_process (the kit header's), voltage_map of VDD and VSS, one operating_conditions group with the run's name, process, temperature and voltage, and default_operating_conditions. The pg_pin groups VDD and VSS must have pg_type primary_power and primary_ground and voltage_name VDD and VSS. Every leakage_power group must have related_pg_pin VDD, and cell_leakage_power must equal the mean over the states within the print precision of six significant digits. A `when` must be exactly the writer's form for its state, the input pins in cells.toml order and the stored state last as !IQ or !IQN, because OpenSTA 3.1.0 reads a positive IQ or IQN literal wrongly. A forced state must have both of its forms with one value.
 
 An IQ and IQN exchange can move a value by less than the 5% bound, so each value must also lie nearer its own state's reference than its IQ partner's (the state with the same pins and the other IQ). A forced state has no partner. A pair is not judged, and is counted as such, when its two references differ by no more than the sum of their settling resolutions, each 0.1% of the reference plus 0.2 pA of supply current at the supply (the settling rule's SETTLED and RESOLUTION). Other states are not compared, because unrelated states of DFFHQNx2 R lie as close as 0.80% at TT and 25 °C.
 
