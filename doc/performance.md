@@ -33,31 +33,37 @@ The projections assume that every cell, flavour, card and temperature costs what
 
 ## Figures
 
-otis.toml now holds the six cells of the README (DFFHQNx2, DFFLQNx1, DHLx1, ICGx1, SDFHx1 and DFFASRHQNx1) in the R, L and SL flavours at TT 25 and 90 degC. That is 6 table sets of 86 states, 516 states in all, which is the first-release grid above.
+otis.toml holds the six cells of the README (DFFHQNx2, DFFLQNx1, DHLx1, ICGx1, SDFHx1 and DFFASRHQNx1) in the R, L and SL flavours at TT 25 and 90 degC. That is 6 table sets of 86 states, 516 states in all, which is the first-release grid above.
 
-The bench has not been rerun on the six cells yet. The figures below come from `make bench` (`otis bench --jobs 2`), run twice in a row on commit 709e1bf, when otis.toml held DFFHQNx2 alone in the same flavours, corner and temperatures (6 table sets of 8 states, 48 states). The machine had 8 cores and nothing else running (load average 0.1 before the first run). Each sweep covered the TT grid of 20,520 points, and each direct run stopped at the first hold that settled. A new bench run adds its rows to the three tables below.
+The figures below come from two bench runs in a row on commit 0440664, pinned to two cores with `taskset -c 2,3`: `make bench`, then `otis bench --jobs 2`, which is what make runs. The machine had 8 cores, a CI run of `make check` held two other cores throughout, and ngspice probes held the other four during the first run. Each sweep covered the TT grid of 20,520 points, and each direct run stopped at the first hold that settled by the rule of the README's Reference runs section.
 
-| Run | Cells | Phase | ngspice CPU (s) | OTIS CPU (s) |
+| Run | Phase | ngspice CPU (s) | OTIS CPU (s) |
+| --- | --- | --- | --- |
+| 0440664, run 1 | sweeps | 10.091 | 0.521 |
+| 0440664, run 1 | solve | 0.000 | 0.424 |
+| 0440664, run 1 | capacitance | 342.986 | 1.680 |
+| 0440664, run 1 | reference | 150.861 | 4.165 (not counted) |
+| 0440664, run 2 | sweeps | 10.039 | 0.464 |
+| 0440664, run 2 | solve | 0.000 | 0.357 |
+| 0440664, run 2 | capacitance | 295.306 | 1.603 |
+| 0440664, run 2 | reference | 129.722 | 3.891 (not counted) |
+
+| Run | Sweeps per table set (s) | Capacitance per table set (s) | Solve per state (ms) | Direct run per state (s) | Break-even (states per table set) | Ratio OTIS/direct, whole run | Ratio, leakage alone |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 0440664, run 1 | 1.769 | 57.444 | 0.823 | 0.292 | 7.0 | 0.720 | 0.073 |
+| 0440664, run 2 | 1.751 | 49.485 | 0.692 | 0.251 | 8.0 | 0.724 | 0.084 |
+
+| Run | Projection | OTIS CPU (s) | Direct CPU (s) | Ratio OTIS/direct |
 | --- | --- | --- | --- | --- |
-| 709e1bf, run 1 | DFFHQNx2 | sweeps | 10.499 | 0.829 |
-| 709e1bf, run 1 | DFFHQNx2 | solve | 0.000 | 0.017 |
-| 709e1bf, run 1 | DFFHQNx2 | reference | 9.432 | 0.448 (not counted) |
-| 709e1bf, run 2 | DFFHQNx2 | sweeps | 10.219 | 0.768 |
-| 709e1bf, run 2 | DFFHQNx2 | solve | 0.000 | 0.017 |
-| 709e1bf, run 2 | DFFHQNx2 | reference | 10.071 | 0.484 (not counted) |
+| 0440664, run 1 | first release, 6 table sets of 86 states | 356 | 494 | 0.720 |
+| 0440664, run 2 | first release, 6 table sets of 86 states | 308 | 425 | 0.724 |
+| 0440664, run 1 | next release, 54 table sets of 86 states | 3201 | 4445 | 0.720 |
+| 0440664, run 2 | next release, 54 table sets of 86 states | 2770 | 3825 | 0.724 |
 
-| Run | Cells | Table sets | States | Sweeps per table set (s) | Solve per state (ms) | Direct run per state (s) | Break-even (states per table set) | Ratio OTIS/direct |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 709e1bf, run 1 | DFFHQNx2 | 6 | 48 | 1.888 | 0.364 | 0.196 | 9.6 | 1.203 |
-| 709e1bf, run 2 | DFFHQNx2 | 6 | 48 | 1.831 | 0.358 | 0.210 | 8.7 | 1.093 |
+Pin capacitance is 96 to 97% of what OTIS pays: 295 to 343 s of ngspice CPU in 102 decks, against 10 s for the sweeps of all six table sets and under half a second for solving the 516 states. The leakage work alone costs 0.073 to 0.084 of the direct runs, but counted whole a run costs 0.72 of a direct characterisation that measures the same pin capacitance. The two runs differ by 14% in the capacitance and reference phases, which shared the machine with other work, while the whole ratio moved by under 1% and the leakage ratio by 0.011. Pin capacitance from the solver's charge tables (the design's next release) is what brings the whole run down to the leakage ratio.
 
-| Run | Cells | Projection | OTIS CPU (s) | Direct CPU (s) | Ratio OTIS/direct |
-| --- | --- | --- | --- | --- | --- |
-| 709e1bf, run 1 | DFFHQNx2 | first release, 6 table sets of 86 states | 12 | 101 | 0.114 |
-| 709e1bf, run 2 | DFFHQNx2 | first release, 6 table sets of 86 states | 11 | 108 | 0.103 |
-| 709e1bf, run 1 | DFFHQNx2 | next release, 54 table sets of 86 states | 104 | 913 | 0.114 |
-| 709e1bf, run 2 | DFFHQNx2 | next release, 54 table sets of 86 states | 101 | 974 | 0.103 |
+A direct run costs about 0.29 s, most of it ngspice starting and reading the model card, with the hold of the settling rule. A sweep of 20,520 points costs about 0.85 s of ngspice CPU.
 
-The projections of these runs price every state of the six cells at what a state of DFFHQNx2 cost. Both runs put the break-even below 10 states per table set, so the first-release grid would cost about a tenth of the direct runs. The margin is small. The direct run per state moved by 7% between the two runs, and the break-even by 10%, so a loaded machine can push it over 10. The break-even was 35.8 states per table set at 0a22606, with the first grid of 138,700 points and every direct run held to 512 us, measured while the machine was shared with other jobs. The lean grid cut a sweep to about a seventh of its CPU, while stopping the direct runs once settled cut them to about 0.6 of theirs, which alone raises the break-even.
+## Earlier runs
 
-Of the phases the bench measures, the sweeps are nearly all of OTIS's cost, about 0.85 s of ngspice CPU for a sweep of 20,520 points. A direct run costs about 0.2 s, most of which is ngspice starting and reading the model card. Pin capacitance, which the bench leaves out, takes most of the CPU of a first `otis run`, as the README's set-up section gives.
+At commit 709e1bf otis.toml held DFFHQNx2 alone in the same flavours, corner and temperatures (6 table sets of 8 states, 48 states), the bench had no capacitance phase, and the reference stopped on the supply current alone at 0.5%. Two runs in a row there gave 1.888 and 1.831 s of sweeps per table set, 0.364 and 0.358 ms a solve, 0.196 and 0.210 s a direct run, break-evens of 9.6 and 8.7 states per table set, and leakage ratios projected to the first-release grid of 0.114 and 0.103. The break-even was 35.8 states per table set at 0a22606, with the first grid of 138,700 points and every direct run held to 512 us.
