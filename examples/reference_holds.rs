@@ -7,6 +7,7 @@ use otis::config::{Cells, Flavour, Process};
 use otis::flow::bind;
 use otis::kit::Kit;
 use otis::netlist::Library;
+use otis::progress::Bar;
 use otis::reference::{self, ReferenceCase, Schedule};
 use otis::states;
 use rayon::prelude::*;
@@ -32,6 +33,18 @@ struct Row {
     accepted_hold: f64,
     accepted: f64, // W
     long: f64,     // W
+}
+
+// the state of the largest gap, and the shortest and longest accepted hold in us
+fn spread<'a>(rows: impl IntoIterator<Item = &'a Row>) -> Result<(&'a Row, f64, f64)> {
+    let rows: Vec<&Row> = rows.into_iter().collect();
+    let worst = rows
+        .iter()
+        .max_by(|a, b| a.gap().abs().total_cmp(&b.gap().abs()))
+        .context("no state")?;
+    let holds = rows.iter().map(|row| row.accepted_hold * 1e6);
+    let (shortest, longest) = holds.fold((f64::MAX, 0.0f64), |(low, high), hold| (low.min(hold), high.max(hold)));
+    Ok((worst, shortest, longest))
 }
 
 impl Row {
@@ -64,12 +77,7 @@ fn main() -> Result<()> {
     let mut sections = String::new();
     for (process, temperature) in POINTS {
         let rows = point(&cells, process, temperature, &build)?;
-        let worst = rows
-            .iter()
-            .max_by(|a, b| a.gap().abs().total_cmp(&b.gap().abs()))
-            .context("no state")?;
-        let holds = rows.iter().map(|row| row.accepted_hold * 1e6);
-        let (shortest, longest) = holds.fold((f64::MAX, 0.0f64), |(low, high), hold| (low.min(hold), high.max(hold)));
+        let (worst, shortest, longest) = spread(&rows)?;
         let over: Vec<&Row> = rows.iter().filter(|row| row.gap().abs() > BOUND).collect();
         writeln!(
             summary,
@@ -85,13 +93,7 @@ fn main() -> Result<()> {
         sections.push_str("| Cell | States | Accepted hold (us) | Largest gap | State |\n|---|---|---|---|---|\n");
         for cell in CELLS {
             let own: Vec<&Row> = rows.iter().filter(|row| row.cell == cell).collect();
-            let worst = own
-                .iter()
-                .max_by(|a, b| a.gap().abs().total_cmp(&b.gap().abs()))
-                .context("no state of a cell")?;
-            let holds = own.iter().map(|row| row.accepted_hold * 1e6);
-            let (shortest, longest) =
-                holds.fold((f64::MAX, 0.0f64), |(low, high), hold| (low.min(hold), high.max(hold)));
+            let (worst, shortest, longest) = spread(own.iter().copied())?;
             writeln!(
                 sections,
                 "| {cell} | {} | {shortest:.0} to {longest:.0} | {:+.3}% | {} |",
@@ -136,8 +138,7 @@ fn point(cells: &Cells, process: Process, temperature: f64, build: &Path) -> Res
             cases.push((cell, spec, subckt, ports.clone(), state));
         }
     }
-    let count = cases.len();
-    let done = std::sync::atomic::AtomicUsize::new(0);
+    let bar = Bar::new(format!("reference_holds {process} {temperature} C"), cases.len());
     cases
         .par_iter()
         .map(|(cell, spec, subckt, ports, state)| {
@@ -156,8 +157,7 @@ fn point(cells: &Cells, process: Process, temperature: f64, build: &Path) -> Res
             let long = reference::long_hold(&case, LONG_HOLD, &folder)
                 .with_context(|| format!("long hold of {} in state {label} at {process} {temperature} C", subckt.name))?;
             std::fs::remove_dir_all(&folder)?;
-            let finished = done.fetch_add(1, std::sync::atomic::Ordering::Relaxed) + 1;
-            eprintln!("reference_holds: {process} {temperature} C {finished}/{count} {} {label}", subckt.name);
+            bar.finish(format_args!("{} {label}", subckt.name));
             Ok(Row {
                 cell,
                 vdd,

@@ -1,4 +1,3 @@
-use crate::capacitance::{self, CapacitanceCase};
 use crate::conditions::KIT_NAME;
 use crate::config::{Cells, Polarity, RunConfig};
 use crate::flow;
@@ -318,28 +317,10 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Measuremen
                 measured.states += solved.len();
 
                 // PIN CAPACITANCE
-                let pins: Vec<_> = cases
-                    .iter()
-                    .flat_map(|(spec, subckt, _)| spec.inputs().map(move |pin| (*spec, *subckt, pin.name.as_str())))
-                    .collect();
-                let bar = Bar::new("capacitance", pins.len());
                 let start = Clock::now()?;
-                pins.par_iter().try_for_each(|(spec, subckt, pin)| -> Result<()> {
-                    let case = CapacitanceCase {
-                        kit: &kit,
-                        library: &extracted,
-                        schematic: &schematic,
-                        cell: &subckt.name,
-                        spec,
-                        pin,
-                        temperature,
-                        vdd,
-                    };
-                    capacitance::pin_capacitance(&case, build)?;
-                    bar.finish(format_args!("{pin} of {}", subckt.name));
-                    Ok(())
-                })?;
-                drop(bar);
+                for (spec, _, _) in &cases {
+                    flow::pin_capacitances(&kit, spec, &schematic, &extracted, temperature, vdd, build)?;
+                }
                 measured.capacitance += Clock::now()?.since(&start);
 
                 // REFERENCE RUNS

@@ -162,22 +162,19 @@ pub fn solve_cell(
     solve_states(subckt, &ports, spec, devices, vdd, &context)
 }
 
+/// The capacitance of every input of one cell on the kit's .sp, pins in parallel, cached under
+/// build/capacitance. `otis run` and the bench both measure it here.
 #[allow(clippy::too_many_arguments)]
-fn characterise<'a>(
+pub fn pin_capacitances(
     kit: &Kit,
-    spec: &'a CellSpec,
+    spec: &CellSpec,
     schematic: &Library,
     extracted: &Library,
-    devices: &Devices,
     temperature: f64,
     vdd: f64,
     build: &Path,
-) -> Result<CellModel<'a>> {
+) -> Result<BTreeMap<String, f64>> {
     let full_name = spec.full_name(kit.flavour);
-    let context = context(&full_name, kit.flavour, kit.process, temperature);
-    let results = solve_cell(kit, spec, schematic, devices, temperature, vdd)?;
-
-    // PIN CAPACITANCE
     let started = Instant::now();
     let inputs: Vec<&str> = spec.inputs().map(|p| p.name.as_str()).collect();
     let bar = Bar::new("capacitance", inputs.len());
@@ -201,10 +198,28 @@ fn characterise<'a>(
         .collect::<Result<BTreeMap<String, f64>>>()?;
     drop(bar);
     progress::line(format!(
-        "capacitance of {} inputs of {context} in {:.1} s",
+        "capacitance of {} inputs of {} in {:.1} s",
         capacitance.len(),
+        context(&full_name, kit.flavour, kit.process, temperature),
         started.elapsed().as_secs_f64()
     ));
+    Ok(capacitance)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn characterise<'a>(
+    kit: &Kit,
+    spec: &'a CellSpec,
+    schematic: &Library,
+    extracted: &Library,
+    devices: &Devices,
+    temperature: f64,
+    vdd: f64,
+    build: &Path,
+) -> Result<CellModel<'a>> {
+    let full_name = spec.full_name(kit.flavour);
+    let results = solve_cell(kit, spec, schematic, devices, temperature, vdd)?;
+    let capacitance = pin_capacitances(kit, spec, schematic, extracted, temperature, vdd, build)?;
 
     Ok(CellModel {
         spec,
