@@ -51,6 +51,11 @@ impl Schedule {
         points
     }
 
+    /// k where the sample point is the hold t_k, none for t_k / 3 and 2 t_K / 3.
+    pub fn hold_of(point: u64) -> Option<u32> {
+        (point.is_multiple_of(3) && (point / 3).is_power_of_two()).then(|| (point / 3).trailing_zeros())
+    }
+
     /// How many of the sample points lie at or before t_k.
     pub fn samples_through(&self, k: u32) -> usize {
         self.points().partition_point(|&point| point <= 3 << k)
@@ -73,7 +78,7 @@ pub struct Settled {
     pub current: f64,
 }
 
-/// The voltage samples of one node, at the same times as the supply current.
+/// The voltages of one node at the holds t_0, t_1 and on, V.
 #[derive(Clone, Copy, Debug)]
 pub struct NodeSamples<'a> {
     pub name: &'a str,
@@ -87,8 +92,8 @@ pub struct NodeSamples<'a> {
 ///   SETTLED of the current at t_j, and
 /// - neither doubling moved any node of `nodes` by more than STILL.
 ///
-/// `currents` and each node's voltages hold a sample at each of `schedule.times()` up to t_k.
-/// None means that no hold up to t_k settled and a later one remains, and when t_k is the
+/// `currents` holds a sample at each of `schedule.times()` up to t_k, and each node a voltage at
+/// each hold t_0 to t_k. None means that no hold up to t_k settled and a later one remains, and when t_k is the
 /// schedule's last hold that is an error.
 pub fn settle(schedule: &Schedule, currents: &[f64], nodes: &[NodeSamples], k: u32) -> Result<Option<Settled>> {
     ensure!(
@@ -109,11 +114,12 @@ pub fn settle(schedule: &Schedule, currents: &[f64], nodes: &[NodeSamples], k: u
     }
     for node in nodes {
         ensure!(
-            node.volts.len() == count,
-            "{} voltage samples of node {} where the holds up to {:.3} us have {count}",
+            node.volts.len() == k as usize + 1,
+            "{} voltage samples of node {} where the holds up to {:.3} us are {}",
             node.volts.len(),
             node.name,
-            schedule.hold(k) * 1e6
+            schedule.hold(k) * 1e6,
+            k + 1
         );
         if let Some(bad) = node.volts.iter().find(|value| !value.is_finite()) {
             bail!("a voltage sample of node {} is {bad}", node.name);
@@ -133,7 +139,7 @@ pub fn settle(schedule: &Schedule, currents: &[f64], nodes: &[NodeSamples], k: u
         let thirds = [1 << j, 1 << (j + 1), 3 << j].map(|point| at(currents, point));
         let node_holds: Vec<(&str, [f64; 3])> = nodes
             .iter()
-            .map(|node| (node.name, hold_points.map(|point| at(node.volts, point))))
+            .map(|node| (node.name, [j - 2, j - 1, j].map(|hold| node.volts[hold as usize])))
             .collect();
         match judge(holds, thirds, &node_holds) {
             Ok(()) => {

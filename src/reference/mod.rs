@@ -184,15 +184,19 @@ fn stage_commands(plan: &ReferencePlan, k: u32, first: bool, samples: Range<usiz
     }
 
     // SAMPLES
+    // Node voltages are judged at the holds alone.
     let times = plan.schedule.times();
+    let points = plan.schedule.points();
     for j in samples {
         let at = seconds(start + times[j]);
         lines.push(format!("meas tran supply_{j} find supply at={at}"));
         for i in 0..plan.inputs.len() {
             lines.push(format!("meas tran input{i}_{j} find input{i} at={at}"));
         }
-        for (n, node) in plan.still_probes().iter().enumerate() {
-            lines.push(format!("meas tran node{n}_{j} find v({node}) at={at}"));
+        if let Some(hold) = Schedule::hold_of(points[j]) {
+            for (n, node) in plan.still_probes().iter().enumerate() {
+                lines.push(format!("meas tran node{n}_h{hold} find v({node}) at={at}"));
+            }
         }
     }
     for n in 0..plan.expected.len() {
@@ -206,7 +210,7 @@ fn stage_commands(plan: &ReferencePlan, k: u32, first: bool, samples: Range<usiz
 pub struct Readings {
     pub supply: Vec<f64>,      // by sample
     pub inputs: Vec<Vec<f64>>, // by input, then sample
-    pub nodes: Vec<Vec<f64>>,  // V, by node of `still`, then sample
+    pub nodes: Vec<Vec<f64>>,  // V, by node of `still`, then hold
     pub levels: Vec<f64>,      // each expected node above VSS at the end of the last stage
 }
 
@@ -244,13 +248,16 @@ pub fn read_stage(
         plan.schedule.hold(stage.doubling) * 1e6
     );
     let values = measures(output);
+    let points = plan.schedule.points();
     for j in stage.samples.clone() {
         readings.supply.push(measure(&values, &format!("supply_{j}"))?);
         for (i, currents) in readings.inputs.iter_mut().enumerate() {
             currents.push(measure(&values, &format!("input{i}_{j}"))?);
         }
-        for (n, volts) in readings.nodes.iter_mut().enumerate() {
-            volts.push(measure(&values, &format!("node{n}_{j}"))?);
+        if let Some(hold) = Schedule::hold_of(points[j]) {
+            for (n, volts) in readings.nodes.iter_mut().enumerate() {
+                volts.push(measure(&values, &format!("node{n}_h{hold}"))?);
+            }
         }
     }
     readings.levels = (0..plan.expected.len())
@@ -750,17 +757,15 @@ mod tests {
     }
 
     // DFFASRHQNx1 R at TT 25 C, CLK = D = RESETN = SETN = 0: the reference deck held 4.1 ms in
-    // ngspice-45, samples up to the 64 us hold. The supply current is flat from 2 to 8 us while
-    // net58 falls from -0.48 to -0.61 V (VSS at -0.7 V), and it rises 0.74% once net58 arrives.
-    // The mean over the samples from 1 to 4.1 ms is 290.8248 pA.
+    // ngspice-45, the supply current at every sample up to the 64 us hold and net58 at the holds
+    // from 2 us. The supply current is flat from 2 to 8 us while net58 falls from -0.48 to
+    // -0.61 V (VSS at -0.7 V), and it rises 0.74% once net58 arrives. The mean over the samples
+    // from 1 to 4.1 ms is 290.8248 pA.
     const PLATEAU_SUPPLY: [f64; 13] = [
         280.0081, 286.6809, 288.4538, 288.7339, 288.5371, 288.5039, 288.6637, 289.3145, 290.7656, 290.8588,
         290.7374, 290.7904, 290.8594,
     ];
-    const PLATEAU_NET58: [f64; 13] = [
-        -0.445699, -0.462693, -0.479404, -0.495464, -0.526257, -0.554889, -0.606079, -0.645068, -0.670155,
-        -0.670948, -0.669932, -0.670434, -0.670814,
-    ];
+    const PLATEAU_NET58: [f64; 6] = [-0.479404, -0.526257, -0.606079, -0.670155, -0.669932, -0.670814];
 
     #[test]
     fn plateau_is_not_accepted() {
@@ -779,7 +784,7 @@ mod tests {
             let count = schedule.samples_through(k);
             let nodes = [NodeSamples {
                 name: "net58",
-                volts: &PLATEAU_NET58[..count],
+                volts: &PLATEAU_NET58[..k as usize + 1],
             }];
             assert_eq!(settle(&schedule, &supply[..count], &nodes, k).unwrap(), None);
         }
@@ -794,16 +799,20 @@ mod tests {
     fn garbled_node_samples_fail() {
         let schedule = Schedule::REFERENCE;
         let supply = [100.0 * PA; 7];
-        let volts = [-0.7; 7];
         let node = |volts: &'static [f64]| [NodeSamples { name: "pd1", volts }];
-        assert!(settle(&schedule, &supply, &node(&[-0.7; 7]), 2).unwrap().is_some());
-        let short = settle(&schedule, &supply, &node(&[-0.7; 6]), 2).unwrap_err();
-        assert!(format!("{short}").contains("node pd1"), "{short}");
-        let mut garbled = volts;
-        garbled[3] = f64::NAN;
-        let garbled: &'static [f64] = Box::leak(Box::new(garbled));
-        let error = settle(&schedule, &supply, &node(garbled), 2).unwrap_err();
+        assert!(settle(&schedule, &supply, &node(&[-0.7; 3]), 2).unwrap().is_some());
+        for wrong in [&[-0.7; 2][..], &[-0.7; 4][..]] {
+            let error = settle(&schedule, &supply, &node(wrong), 2).unwrap_err();
+            assert!(format!("{error}").contains("node pd1"), "{error}");
+        }
+        let error = settle(&schedule, &supply, &node(&[-0.7, f64::NAN, -0.7]), 2).unwrap_err();
         assert!(format!("{error}").contains("node pd1 is NaN"), "{error}");
+    }
+
+    #[test]
+    fn holds_among_the_sample_points() {
+        let holds: Vec<Option<u32>> = Schedule::REFERENCE.points()[..9].iter().map(|&p| Schedule::hold_of(p)).collect();
+        assert_eq!(holds, vec![None, None, Some(0), None, Some(1), None, Some(2), None, Some(3)]);
     }
 
     // DECK AND STAGES
@@ -849,14 +858,17 @@ mod tests {
         net32: impl Fn(f64) -> f64,
     ) -> String {
         let times = plan.schedule.times();
+        let points = plan.schedule.points();
         let mut text = String::from("ngspice 12 -> resume\nDoing analysis at TEMP = 25.000000\n");
         for j in stage.samples.clone() {
             text.push_str(&format!("ngspice 13 -> meas tran supply_{j} find supply at=1e-6\n"));
             text.push_str(&format!("supply_{j}            =  {:.6e}\n", current(times[j])));
             text.push_str(&format!("input0_{j}            =  1.000000e-12\n"));
             text.push_str(&format!("input1_{j}            =  -2.000000e-12\n"));
-            text.push_str(&format!("node0_{j}             =  -7.000000e-01\n"));
-            text.push_str(&format!("node1_{j}             =  {:.6e}\n", net32(times[j])));
+            if let Some(hold) = Schedule::hold_of(points[j]) {
+                text.push_str(&format!("node0_h{hold}            =  -7.000000e-01\n"));
+                text.push_str(&format!("node1_h{hold}            =  {:.6e}\n", net32(times[j])));
+            }
         }
         text.push_str("level0              =  1.000000e-07\nlevel1              =  6.999000e-01\n");
         text
@@ -920,8 +932,11 @@ mod tests {
         assert!(first.contains(&format!("meas tran supply_0 find supply at={sample}")));
         assert!(first.contains("meas tran input1_6 find input1 at=8.001505e-6"));
         assert!(first.contains("meas tran level1 find probe1 at=8.001505e-6"));
-        assert!(first.contains("meas tran node0_6 find v(qn) at=8.001505e-6"));
-        assert!(first.contains("meas tran node1_6 find v(xdut.net32) at=8.001505e-6"));
+        assert!(first.contains("meas tran node0_h2 find v(qn) at=8.001505e-6"));
+        assert!(first.contains("meas tran node1_h2 find v(xdut.net32) at=8.001505e-6"));
+        assert!(first.contains("meas tran node1_h0 find v(xdut.net32) at=2.001505e-6"));
+        // two nodes at the holds t_0, t_1 and t_2, none at the thirds
+        assert_eq!(first.matches("meas tran node").count(), 6);
         assert!(!first.contains("delete") && !first.contains("resume"));
 
         let middle = &stages[1].commands;
@@ -935,9 +950,9 @@ mod tests {
         assert!(!last.contains("stop when"));
         assert!(last.contains("meas tran level1 find probe1 at=4.096001505e-3"));
 
-        // supply, two inputs and two nodes a sample, two levels a stage
+        // supply and two inputs a sample, two nodes a hold, two levels a stage
         let measures: usize = stages.iter().map(|stage| stage.commands.matches("meas tran ").count()).sum();
-        assert_eq!(measures, 25 * 5 + 10 * 2);
+        assert_eq!(measures, 25 * 3 + 12 * 2 + 10 * 2);
     }
 
     #[test]
