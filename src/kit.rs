@@ -110,6 +110,26 @@ impl Kit {
     }
 }
 
+/// The kit's shipped Liberty of a cell family (SEQ, INVBUF) for one flavour and corner, plain or
+/// gzip-compressed, under $FLOW_HOME.
+pub fn shipped_liberty(family: &str, flavour: Flavour, process: Process) -> Result<PathBuf> {
+    shipped_liberty_in(std::env::var_os("FLOW_HOME"), family, flavour, process)
+}
+
+pub fn shipped_liberty_in(
+    flow_home: Option<OsString>,
+    family: &str,
+    flavour: Flavour,
+    process: Process,
+) -> Result<PathBuf> {
+    let folder = root(flow_home, "FLOW_HOME")?.join("platforms").join(KIT_NAME).join("lib/NLDM");
+    let prefix = format!("asap7sc7p5t_{family}_{}_{}_nldm_", flavour.liberty_tag(), process.name());
+    match single_match(&folder, &prefix, ".lib") {
+        Ok(path) => Ok(path),
+        Err(_) => single_match(&folder, &prefix, ".lib.gz"),
+    }
+}
+
 fn root(value: Option<OsString>, variable: &str) -> Result<PathBuf> {
     match value {
         Some(value) if !value.is_empty() => Ok(PathBuf::from(value)),
@@ -364,6 +384,19 @@ mod tests {
                 assert_eq!(kit.header.units["leakage_power_unit"], "1pW", "{flavour} {process}");
             }
         }
+    }
+
+    #[test]
+    fn locates_shipped_libraries() {
+        let inverters = shipped_liberty("INVBUF", Flavour::SL, Process::TT).unwrap();
+        let name = inverters.file_name().unwrap().to_string_lossy().into_owned();
+        assert!(name.starts_with("asap7sc7p5t_INVBUF_SLVT_TT_nldm_") && name.ends_with(".lib.gz"), "{name}");
+        let sequential = shipped_liberty("SEQ", Flavour::R, Process::TT).unwrap();
+        assert_eq!(sequential, Kit::locate("asap7", Flavour::R, Process::TT).unwrap().header.file);
+        let text = message(shipped_liberty("NOFAMILY", Flavour::R, Process::TT));
+        assert!(text.contains("asap7sc7p5t_NOFAMILY_RVT_TT_nldm_*.lib.gz"), "{text}");
+        let text = message(shipped_liberty_in(None, "SEQ", Flavour::R, Process::TT));
+        assert!(text.contains("FLOW_HOME"), "{text}");
     }
 
     #[test]

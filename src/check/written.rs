@@ -204,6 +204,9 @@ pub fn decode_library(library: &ReadLibrary, specs: &[&CellSpec], run: &RunCondi
         let context = || format!("cell {} of library {}", cell.name, library.name);
         problems.extend(pg_pin_problems(cell));
 
+        if let Some(group) = cell.unconditional.first() {
+            bail!("{}: leakage_power on line {} has no when", context(), group.line);
+        }
         let all = states::enumerate(spec).with_context(context)?;
         let mut seen: BTreeMap<State, Vec<(&str, f64)>> = BTreeMap::new();
         for group in &cell.leakage {
@@ -1110,6 +1113,16 @@ pub(crate) mod tests {
         read.cells[0].leakage.push(copy);
         let text = message(decode_library(&read, &[&spec], &run()));
         assert!(text.contains("both select state CLK0_D1_RESETN0_SETN1_IQ0"), "{text}");
+    }
+
+    #[test]
+    fn group_without_when_fails() {
+        let spec = dff();
+        let mut read = library(&spec, &FLAT);
+        let group = read.cells[0].leakage.remove(4);
+        read.cells[0].unconditional.push(group);
+        let text = message(decode_library(&read, &[&spec], &run()));
+        assert!(text.contains("has no when") && text.contains("DFFHQNx2_ASAP7_75t_R"), "{text}");
     }
 
     #[test]

@@ -28,6 +28,8 @@ pub struct ReadCell {
     pub cell_leakage_power: Option<f64>,
     pub pg_pins: Vec<ReadGroup>,
     pub leakage: Vec<ReadLeakage>,
+    /// Groups without a `when`, which the kit gives for the cell as a whole; `when` is empty.
+    pub unconditional: Vec<ReadLeakage>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -120,6 +122,7 @@ fn read_cell(group: &Group) -> Result<ReadCell> {
     let mut cell_leakage_power = None;
     let mut pg_pins: Vec<ReadGroup> = Vec::new();
     let mut leakage = Vec::new();
+    let mut unconditional = Vec::new();
     for item in &group.items {
         match item {
             Item::Attribute { name: key, value, line } if key == "cell_leakage_power" => {
@@ -158,16 +161,18 @@ fn read_cell(group: &Group) -> Result<ReadCell> {
                         *slot = Some((text.clone(), *line));
                     }
                 }
-                let (when, _) =
-                    when.ok_or_else(|| anyhow!("line {}: leakage_power of cell {name} has no when", inner.line))?;
                 let (value, line) =
                     value.ok_or_else(|| anyhow!("line {}: leakage_power of cell {name} has no value", inner.line))?;
-                leakage.push(ReadLeakage {
-                    when,
+                let group = ReadLeakage {
+                    when: when.as_ref().map(|(text, _)| text.clone()).unwrap_or_default(),
                     value: parse_number(&value, line)?,
                     related_pg_pin: related_pg_pin.map(|(pin, _)| pin),
                     line: inner.line,
-                });
+                };
+                match when {
+                    Some(_) => leakage.push(group),
+                    None => unconditional.push(group),
+                }
             }
             _ => {}
         }
@@ -177,6 +182,7 @@ fn read_cell(group: &Group) -> Result<ReadCell> {
         cell_leakage_power,
         pg_pins,
         leakage,
+        unconditional,
     })
 }
 
@@ -228,16 +234,20 @@ mod tests {
             &["line 3", "no value"],
         );
         garbled(
-            "library (a) {\n  cell (X) {\n    leakage_power () {\n      value : 1;\n    }\n  }\n}\n",
-            &["line 3", "no when"],
-        );
-        garbled(
             "library (a) {\n  cell (X) {\n    leakage_power () {\n      when : \"CLK\";\n      value : 1x;\n    }\n  }\n}\n",
             &["line 5", "1x"],
         );
         garbled("library (a) {\n  /* open comment\n}\n", &["line 2", "comment"]);
         garbled("library (a) {\n  comment : \"open\n}\n", &["line 2", "quoted"]);
         garbled("", &["no group"]);
+    }
+
+    #[test]
+    fn group_without_when_is_kept_apart() {
+        let text = "library (a) {\n  cell (X) {\n    leakage_power () {\n      value : 1;\n    }\n    leakage_power () {\n      when : \"A\";\n      value : 2;\n    }\n  }\n}\n";
+        let cell = &read(text).unwrap().cells[0];
+        assert_eq!(cell.leakage.len(), 1);
+        assert_eq!((cell.unconditional[0].when.as_str(), cell.unconditional[0].value, cell.unconditional[0].line), ("", 1.0, 3));
     }
 
     #[test]
