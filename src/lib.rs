@@ -9,6 +9,7 @@ pub mod expr;
 pub mod files;
 pub mod flow;
 pub mod kit;
+pub mod kit_offset;
 pub mod liberty;
 pub mod netlist;
 pub mod progress;

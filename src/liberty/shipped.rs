@@ -17,6 +17,8 @@ pub struct ShippedState {
 #[derive(Clone, Debug, PartialEq)]
 pub struct ShippedLibrary {
     pub file: PathBuf,
+    pub nom_voltage: f64,     // V
+    pub nom_temperature: f64, // degC
     pub cells: BTreeMap<String, Vec<ShippedState>>, // in file order within a cell
 }
 
@@ -38,6 +40,16 @@ pub fn read_shipped(path: &Path) -> Result<ShippedLibrary> {
         .get("leakage_power_unit")
         .ok_or_else(|| anyhow!("{} has no leakage_power_unit", path.display()))?;
     let scale = unit_scale(unit.trim_matches('"'), "W").with_context(|| format!("in {}", path.display()))?;
+    let number = |key: &str| -> Result<f64> {
+        let text = library
+            .attributes
+            .get(key)
+            .ok_or_else(|| anyhow!("{} has no {key}", path.display()))?;
+        text.parse()
+            .map_err(|_| anyhow!("{key} '{text}' in {} is not a number", path.display()))
+    };
+    let nom_voltage = number("nom_voltage")?;
+    let nom_temperature = number("nom_temperature")?;
     let mut cells = BTreeMap::new();
     for cell in &library.cells {
         let states = cell_states(cell, scale).with_context(|| format!("in {}", path.display()))?;
@@ -45,6 +57,8 @@ pub fn read_shipped(path: &Path) -> Result<ShippedLibrary> {
     }
     Ok(ShippedLibrary {
         file: path.to_path_buf(),
+        nom_voltage,
+        nom_temperature,
         cells,
     })
 }
@@ -98,7 +112,7 @@ mod tests {
     use flate2::Compression;
     use std::io::Write;
 
-    const LIBRARY: &str = "library (kit) {\n  leakage_power_unit : \"1pW\";\n  cell (INVx1) {\n    leakage_power () {\n      value : 2.5;\n      when : \"A\";\n      related_pg_pin : VDD;\n    }\n    leakage_power () {\n      value : 0.5;\n      when : \"A\";\n      related_pg_pin : VSS;\n    }\n    leakage_power () {\n      value : 4;\n      when : \"!A\";\n      related_pg_pin : VDD;\n    }\n  }\n}\n";
+    const LIBRARY: &str = "library (kit) {\n  leakage_power_unit : \"1pW\";\n  nom_voltage : 0.7;\n  nom_temperature : 25;\n  cell (INVx1) {\n    leakage_power () {\n      value : 2.5;\n      when : \"A\";\n      related_pg_pin : VDD;\n    }\n    leakage_power () {\n      value : 0.5;\n      when : \"A\";\n      related_pg_pin : VSS;\n    }\n    leakage_power () {\n      value : 4;\n      when : \"!A\";\n      related_pg_pin : VDD;\n    }\n  }\n}\n";
 
     fn message(result: Result<impl std::fmt::Debug>) -> String {
         format!("{:#}", result.unwrap_err())
@@ -112,7 +126,8 @@ mod tests {
         let library = read_shipped(&path).unwrap();
         let states = library.cell("INVx1").unwrap();
         assert_eq!(states.len(), 2);
-        assert_eq!((states[0].when.as_str(), states[0].line), ("A", 4));
+        assert_eq!((states[0].when.as_str(), states[0].line), ("A", 6));
+        assert_eq!((library.nom_voltage, library.nom_temperature), (0.7, 25.0));
         assert!((states[0].power - 3.0e-12).abs() < 1e-24, "{}", states[0].power);
         assert_eq!(states[1].when, "!A");
         assert!((states[1].power - 4.0e-12).abs() < 1e-24);
@@ -143,11 +158,15 @@ mod tests {
         let twice = folder.join("twice.lib");
         std::fs::write(&twice, LIBRARY.replace("related_pg_pin : VSS;", "related_pg_pin : VDD;")).unwrap();
         let error = message(read_shipped(&twice));
-        assert!(error.contains("line 9") && error.contains("twice for VDD"), "{error}");
+        assert!(error.contains("line 11") && error.contains("twice for VDD"), "{error}");
 
         let unitless = folder.join("unitless.lib");
         std::fs::write(&unitless, LIBRARY.replace("  leakage_power_unit : \"1pW\";\n", "")).unwrap();
         assert!(message(read_shipped(&unitless)).contains("no leakage_power_unit"));
+
+        let voltage = folder.join("voltage.lib");
+        std::fs::write(&voltage, LIBRARY.replace("nom_voltage : 0.7;", "nom_voltage : 0.7V;")).unwrap();
+        assert!(message(read_shipped(&voltage)).contains("nom_voltage '0.7V'"));
 
         let number = folder.join("number.lib");
         std::fs::write(&number, LIBRARY.replace("value : 4;", "value : 4x;")).unwrap();
