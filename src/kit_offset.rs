@@ -1,4 +1,3 @@
-use crate::check::limits::KitMedianLimits;
 use crate::conditions::{format_number, KIT_NAME};
 use crate::config::{Flavour, Process};
 use crate::deck::{check_level, instance, measure, pin_node, port_nodes};
@@ -59,8 +58,8 @@ pub struct OffsetStudy {
 
 /// Both input levels of each study cell in the three flavours at TT and the kit's temperature,
 /// direct ngspice on the kit's .cdl and model, each run in its own folder under build/offset/.
-pub fn run_study(limits: &KitMedianLimits, build: &Path) -> Result<OffsetStudy> {
-    ensure!(!limits.offset_study_cells.is_empty(), "the kit offset study names no cell");
+pub fn run_study(cells: &[String], build: &Path) -> Result<OffsetStudy> {
+    ensure!(!cells.is_empty(), "the kit offset study names no cell");
     let process = Process::TT;
     let temperature = SHIPPED_TT_TEMPERATURE;
 
@@ -85,7 +84,7 @@ pub fn run_study(limits: &KitMedianLimits, build: &Path) -> Result<OffsetStudy> 
             );
         }
         let schematic = Library::parse_file(&kit.cdl)?;
-        for cell in &limits.offset_study_cells {
+        for cell in cells {
             let full_name = format!("{cell}_ASAP7_75t_{}", flavour.name());
             let states = shipped.cell(&full_name)?;
             let subckt = schematic.get(&full_name)?;
@@ -221,15 +220,25 @@ pub struct ClassBound {
     pub reason: String,
 }
 
-/// The specification's bound where the study needs no more, else the locked class bound. A
+/// The bounds of a kit median, in percent: the specification's own, the most that a measured
+/// reason may widen it to, and how far a written value may lie from ngspice.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bounds {
+    pub specification_pct: f64,
+    pub cap_pct: f64,
+    pub reference_pct: f64,
+}
+
+/// The specification's bound where the study needs no more, else the class bound at its cap. A
 /// library may lie `reference_pct` from ngspice on either side, so at a ratio r of ngspice to
 /// the kit it can sit up to |r (1 +- reference) - 1| from the kit's value.
-pub fn class_bound(study: &OffsetStudy, limits: &KitMedianLimits, reference_pct: f64) -> Result<ClassBound> {
-    let specification = limits.specification_pct;
-    let cap = limits.class_bound_cap_pct;
+pub fn class_bound(study: &OffsetStudy, bounds: Bounds) -> Result<ClassBound> {
+    let specification = bounds.specification_pct;
+    let cap = bounds.cap_pct;
+    let reference_pct = bounds.reference_pct;
     ensure!(
         specification > 0.0 && cap >= specification && cap <= 2.0 * specification,
-        "[kit_median] class_bound_cap_pct {cap} must lie between specification_pct {specification} and twice it"
+        "the class bound {cap}% must lie between the specification's {specification}% and twice it"
     );
     ensure!(reference_pct > 0.0 && reference_pct < 100.0, "the reference bound {reference_pct}% is not a share");
     let share = reference_pct / 100.0;
@@ -336,13 +345,11 @@ fn capitalised(text: &str) -> String {
 pub mod tests {
     use super::*;
 
-    pub fn limits() -> KitMedianLimits {
-        KitMedianLimits {
-            specification_pct: 25.0,
-            class_bound_cap_pct: 50.0,
-            offset_study_cells: vec!["INVx1".into()],
-        }
-    }
+    pub const BOUNDS: Bounds = Bounds {
+        specification_pct: 25.0,
+        cap_pct: 50.0,
+        reference_pct: 5.0,
+    };
 
     pub fn point(flavour: Flavour, input_high: bool, ngspice: f64, shipped: f64) -> OffsetPoint {
         OffsetPoint {
@@ -372,14 +379,14 @@ pub mod tests {
     #[test]
     fn bound_by_hand() {
         // 0.56 of the kit and 5% below it: 1 - 0.56 x 0.95 = 46.8%
-        let bound = class_bound(&study(vec![point(Flavour::L, false, 56.0, 100.0)]), &limits(), 5.0).unwrap();
+        let bound = class_bound(&study(vec![point(Flavour::L, false, 56.0, 100.0)]), BOUNDS).unwrap();
         assert!((bound.needed_pct - 46.8).abs() < 1e-9, "{}", bound.needed_pct);
         assert_eq!((bound.bound_pct, bound.widened), (50.0, true));
         assert!(bound.reason.contains("0.560 of the shipped value at INVx1_ASAP7_75t_L A=0"), "{}", bound.reason);
         assert!(!bound.reason.contains("left out"), "{}", bound.reason);
 
         // Above the kit the upper side counts: 1.2 x 1.05 - 1 = 26%
-        let bound = class_bound(&study(vec![point(Flavour::R, true, 120.0, 100.0)]), &limits(), 5.0).unwrap();
+        let bound = class_bound(&study(vec![point(Flavour::R, true, 120.0, 100.0)]), BOUNDS).unwrap();
         assert!((bound.needed_pct - 26.0).abs() < 1e-9, "{}", bound.needed_pct);
     }
 
@@ -387,17 +394,17 @@ pub mod tests {
     fn specification_bound_just_inside_and_past() {
         // 1 - r x 0.95 = 25% at r = 0.75 / 0.95
         let edge = 75.0 / 0.95;
-        let inside = class_bound(&study(vec![point(Flavour::R, false, edge + 1e-6, 100.0)]), &limits(), 5.0).unwrap();
+        let inside = class_bound(&study(vec![point(Flavour::R, false, edge + 1e-6, 100.0)]), BOUNDS).unwrap();
         assert_eq!((inside.bound_pct, inside.widened), (25.0, false));
         assert!(inside.reason.contains("within the specification's 25%"), "{}", inside.reason);
-        let past = class_bound(&study(vec![point(Flavour::R, false, edge - 1e-6, 100.0)]), &limits(), 5.0).unwrap();
+        let past = class_bound(&study(vec![point(Flavour::R, false, edge - 1e-6, 100.0)]), BOUNDS).unwrap();
         assert_eq!((past.bound_pct, past.widened), (50.0, true));
     }
 
     #[test]
     fn study_past_the_cap_is_said() {
         // 1 - 0.52 x 0.95 = 50.6%, over the class bound
-        let bound = class_bound(&study(vec![point(Flavour::SL, false, 52.0, 100.0)]), &limits(), 5.0).unwrap();
+        let bound = class_bound(&study(vec![point(Flavour::SL, false, 52.0, 100.0)]), BOUNDS).unwrap();
         assert_eq!(bound.bound_pct, 50.0);
         assert!(bound.needed_pct > 50.0);
         assert!(bound.reason.contains("left out and listed"), "{}", bound.reason);
@@ -408,7 +415,7 @@ pub mod tests {
         let far = point(Flavour::L, false, 56.0, 100.0);
         let near = point(Flavour::R, true, 77.0, 100.0);
         for points in [vec![far.clone(), near.clone()], vec![near, far]] {
-            let bound = class_bound(&study(points), &limits(), 5.0).unwrap();
+            let bound = class_bound(&study(points), BOUNDS).unwrap();
             assert!((bound.needed_pct - 46.8).abs() < 1e-9);
             assert!(bound.reason.contains("INVx1_ASAP7_75t_L"), "{}", bound.reason);
         }
@@ -416,14 +423,13 @@ pub mod tests {
 
     #[test]
     fn bad_studies_and_limits_fail() {
-        assert!(message(class_bound(&study(Vec::new()), &limits(), 5.0)).contains("holds no point"));
+        assert!(message(class_bound(&study(Vec::new()), BOUNDS)).contains("holds no point"));
         let zero = study(vec![point(Flavour::R, false, 0.0, 100.0)]);
-        assert!(message(class_bound(&zero, &limits(), 5.0)).contains("ratio 0"));
-        let mut wide = limits();
-        wide.class_bound_cap_pct = 50.1;
+        assert!(message(class_bound(&zero, BOUNDS)).contains("ratio 0"));
+        let wide = Bounds { cap_pct: 50.1, ..BOUNDS };
         let one = study(vec![point(Flavour::R, false, 70.0, 100.0)]);
-        assert!(message(class_bound(&one, &wide, 5.0)).contains("twice it"));
-        assert!(message(class_bound(&one, &limits(), 0.0)).contains("not a share"));
+        assert!(message(class_bound(&one, wide)).contains("twice it"));
+        assert!(message(class_bound(&one, Bounds { reference_pct: 0.0, ..BOUNDS })).contains("not a share"));
     }
 
     #[test]
@@ -449,7 +455,7 @@ pub mod tests {
     fn report_names_its_figures() {
         let points = vec![point(Flavour::L, false, 56e-12, 100e-12), point(Flavour::L, true, 79e-12, 100e-12)];
         let study = study(points);
-        let bound = class_bound(&study, &limits(), 5.0).unwrap();
+        let bound = class_bound(&study, BOUNDS).unwrap();
         let text = report(&study, &bound, "Generated by `otis report`.").unwrap();
         assert!(text.starts_with("Generated by `otis report`.\n"));
         assert!(text.contains("| INVx1_ASAP7_75t_L | (!A * Y) | 56.000 | 56.000 | 100.000 | 0.560 |"), "{text}");

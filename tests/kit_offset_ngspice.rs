@@ -1,18 +1,13 @@
-use otis::check::limits::KitMedianLimits;
 use otis::config::{Flavour, Process};
 use otis::kit::Kit;
-use otis::kit_offset::{class_bound, run_study};
+use otis::kit_offset::{class_bound, run_study, Bounds};
 use otis::netlist::Library;
 use otis::spice;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-fn limits(cells: &[&str]) -> KitMedianLimits {
-    KitMedianLimits {
-        specification_pct: 25.0,
-        class_bound_cap_pct: 50.0,
-        offset_study_cells: cells.iter().map(|c| c.to_string()).collect(),
-    }
+fn cells(names: &[&str]) -> Vec<String> {
+    names.iter().map(|c| c.to_string()).collect()
 }
 
 fn build(name: &str) -> PathBuf {
@@ -24,7 +19,7 @@ fn build(name: &str) -> PathBuf {
 // about 6% away at R
 #[test]
 fn study_agrees_with_a_transient_hold() {
-    let study = run_study(&limits(&["INVx1"]), &build("study")).unwrap();
+    let study = run_study(&cells(&["INVx1"]), &build("study")).unwrap();
     assert_eq!(study.points.len(), 6);
     for point in &study.points {
         let ratio = point.ratio();
@@ -63,14 +58,21 @@ fn study_agrees_with_a_transient_hold() {
     assert_eq!(low.when, "(!A * Y)");
     assert!((low.ngspice / held - 1.0).abs() < 1e-3, "op {} W against hold {held} W", low.ngspice);
 
-    let bound = class_bound(&study, &limits(&["INVx1"]), 5.0).unwrap();
+    let bound = class_bound(
+        &study,
+        Bounds {
+            specification_pct: 25.0,
+            cap_pct: 50.0,
+            reference_pct: 5.0,
+        },
+    ).unwrap();
     println!("class bound {}%: {}", bound.bound_pct, bound.reason);
 }
 
 #[test]
 fn unknown_study_cell_fails() {
-    let error = format!("{:#}", run_study(&limits(&["NOCELLx1"]), &build("unknown")).unwrap_err());
+    let error = format!("{:#}", run_study(&cells(&["NOCELLx1"]), &build("unknown")).unwrap_err());
     assert!(error.contains("has no cell NOCELLx1_ASAP7_75t_R"), "{error}");
-    let error = format!("{:#}", run_study(&limits(&[]), &build("empty")).unwrap_err());
+    let error = format!("{:#}", run_study(&cells(&[]), &build("empty")).unwrap_err());
     assert!(error.contains("names no cell"), "{error}");
 }
