@@ -6,7 +6,7 @@ JOBS ?=
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS))
 TEST_FLAGS = $(if $(JOBS),-j $(JOBS) -- --test-threads $(JOBS))
 
-.PHONY: all build run test tables flow repeat own signoff check release bench clean
+.PHONY: all build run test tables flow repeat own signoff check release bench report clean
 
 all: run
 
@@ -41,6 +41,10 @@ check: test flow repeat own signoff
 # build/bench/, on the two worker threads of the CI machine. A measurement, not a test.
 bench: build
 	$(OTIS) bench --jobs 2
+
+# The leakage study, reports/leakage_study.md, from the results of a fresh run
+report: flow
+	$(OTIS) report $(JOBS_FLAG)
 
 # Every table of the run's flavours on the three cards at the six table temperatures
 tables: build

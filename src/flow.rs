@@ -273,7 +273,7 @@ pub fn solve_states(
     Ok(results)
 }
 
-// per-state results beside the library
+// per-state results beside the library, with the record of the run
 fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
     let name = library_name(library.flavour.name(), library.process.lower(), library.vdd, library.temperature);
     let path = build.join("results").join(format!("{name}.csv"));
@@ -293,7 +293,7 @@ fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
             )?;
         }
     }
-    write_atomically(&path, text)
+    crate::report::results::write_results(&path, &text)
 }
 
 /// False when a check fails, and an error when a check could not run.

@@ -1,5 +1,6 @@
 use crate::checksum::sha256_file;
 use crate::conditions::KIT_NAME;
+use crate::files::write_atomically;
 use crate::config::{Flavour, Polarity, Process};
 use crate::liberty::parse::{parse, Item};
 use crate::liberty::{LibertyHeader, UNIT_ATTRIBUTES};
@@ -28,6 +29,7 @@ pub struct Kit {
     pub lef: PathBuf,
     pub header: LibertyHeader,
     pub switches: BTreeMap<String, ModelSwitches>, // by model name, as nmos_rvt
+    pub card_variant: Option<String>,                // a card derived from the kit's, as gate_off
 }
 
 impl Kit {
@@ -90,6 +92,47 @@ impl Kit {
             lef,
             header,
             switches,
+            card_variant: None,
+        })
+    }
+
+    /// The kit with its card copied under build/cards/ with igcmod = 0 and igbmod = 0 in every
+    /// model and nothing else changed. Tables swept from the copy are named apart from the run's,
+    /// and the copy's checksum keys them.
+    pub fn without_gate_tunnelling(&self, build: &Path) -> Result<Kit> {
+        let text = std::fs::read_to_string(&self.card)
+            .with_context(|| format!("cannot read model card {}", self.card.display()))?;
+        let changed = gate_tunnelling_off(&text).with_context(|| format!("in model card {}", self.card.display()))?;
+        let stem = self.card.file_stem().unwrap_or_default().to_string_lossy();
+        // ngspice reads the card from the sweep's run folder, so the path must not be relative
+        let card = std::path::absolute(build.join("cards").join(format!("{stem}_{GATE_OFF}.pm")))
+            .with_context(|| format!("cannot place the card copy under {}", build.display()))?;
+        write_atomically(&card, &changed)?;
+
+        let switches = read_switches(&card)?;
+        let unchanged: Vec<&String> = self.switches.keys().collect();
+        if switches.keys().collect::<Vec<_>>() != unchanged {
+            bail!("{} does not hold the models of {}", card.display(), self.card.display());
+        }
+        for (model, own) in &self.switches {
+            let off = &switches[model];
+            if off.igcmod != 0 || off.igbmod != 0 || off.gidlmod != own.gidlmod {
+                bail!(
+                    "model {model} in {} has igcmod = {}, igbmod = {}, gidlmod = {}, where the copy needs 0, 0 and {}",
+                    card.display(),
+                    off.igcmod,
+                    off.igbmod,
+                    off.gidlmod,
+                    own.gidlmod
+                );
+            }
+        }
+        Ok(Kit {
+            card_sha256: sha256_file(&card)?,
+            card,
+            switches,
+            card_variant: Some(GATE_OFF.to_string()),
+            ..self.clone()
         })
     }
 
@@ -273,6 +316,91 @@ pub fn read_switches(card: &Path) -> Result<BTreeMap<String, ModelSwitches>> {
     Ok(switches)
 }
 
+// GATE TUNNELLING OFF
+
+pub const GATE_OFF: &str = "gate_off";
+
+/// The card with the value of every igcmod and igbmod of its models set to 0. A model that
+/// sets either other than once fails.
+pub fn gate_tunnelling_off(text: &str) -> Result<String> {
+    let mut out = String::with_capacity(text.len());
+    let mut model: Option<(String, usize, [usize; 2])> = None; // name, line, igcmod and igbmod found
+    let close = |model: &Option<(String, usize, [usize; 2])>| -> Result<()> {
+        if let Some((name, line, found)) = model {
+            for (key, count) in ["igcmod", "igbmod"].iter().zip(found) {
+                if *count != 1 {
+                    bail!("model {name} at line {line} sets {key} {count} times, where the copy needs it once");
+                }
+            }
+        }
+        Ok(())
+    };
+    for (index, line) in text.split_inclusive('\n').enumerate() {
+        let trimmed = line.trim_start();
+        let continuation = trimmed.starts_with('+');
+        let comment = trimmed.starts_with('*') || trimmed.trim().is_empty();
+        if !continuation && !comment {
+            close(&model)?;
+            let mut words = trimmed.split_whitespace();
+            model = match words.next() {
+                Some(word) if word.eq_ignore_ascii_case(".model") => {
+                    Some((words.next().unwrap_or_default().to_string(), index + 1, [0, 0]))
+                }
+                _ => None,
+            };
+        }
+        let Some((_, _, found)) = model.as_mut().filter(|_| !comment) else {
+            out.push_str(line);
+            continue;
+        };
+        let mut changed = line.to_string();
+        for (slot, key) in found.iter_mut().zip(["igcmod", "igbmod"]) {
+            let (text, count) = zero_parameter(&changed, key);
+            changed = text;
+            *slot += count;
+        }
+        out.push_str(&changed);
+    }
+    close(&model)?;
+    Ok(out)
+}
+
+// every `key = value` of the line, in any case and spacing, with the value 0
+fn zero_parameter(line: &str, key: &str) -> (String, usize) {
+    let lower = line.to_ascii_lowercase();
+    let bytes = line.as_bytes();
+    let word = |b: u8| b.is_ascii_alphanumeric() || b == b'_';
+    let mut out = String::with_capacity(line.len());
+    let mut count = 0;
+    let mut at = 0;
+    while let Some(found) = lower[at..].find(key).map(|offset| at + offset) {
+        let end = found + key.len();
+        let whole = (found == 0 || !word(bytes[found - 1])) && (end == bytes.len() || !word(bytes[end]));
+        let mut cursor = end;
+        while cursor < bytes.len() && bytes[cursor] == b' ' {
+            cursor += 1;
+        }
+        if !whole || cursor >= bytes.len() || bytes[cursor] != b'=' {
+            out.push_str(&line[at..end]);
+            at = end;
+            continue;
+        }
+        cursor += 1;
+        while cursor < bytes.len() && bytes[cursor] == b' ' {
+            cursor += 1;
+        }
+        let value_end = line[cursor..]
+            .find(|c: char| c.is_whitespace())
+            .map_or(line.len(), |offset| cursor + offset);
+        out.push_str(&line[at..cursor]);
+        out.push('0');
+        count += 1;
+        at = value_end;
+    }
+    out.push_str(&line[at..]);
+    (out, count)
+}
+
 // LEF
 
 // um2
@@ -443,6 +571,58 @@ mod tests {
                 "{model}"
             );
         }
+    }
+
+    #[test]
+    fn gate_tunnelling_turned_off_in_every_model() {
+        let pdk = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must point at the kit for the kit tests");
+        let card = PathBuf::from(pdk).join("asap7/models/ngspice/7nm_TT.pm");
+        let text = std::fs::read_to_string(&card).unwrap();
+        let off = gate_tunnelling_off(&text).unwrap();
+
+        // one line a model changes, and only its two values
+        let changed: Vec<(&str, &str)> = text.lines().zip(off.lines()).filter(|(a, b)| a != b).collect();
+        assert_eq!(off.lines().count(), text.lines().count());
+        assert_eq!(changed.len(), 8);
+        for (before, after) in &changed {
+            assert!(before.contains("igcmod  = 1") && before.contains("igbmod  = 0"), "{before}");
+            assert_eq!(after.replace("igcmod  = 0", "igcmod  = 1"), *before);
+        }
+        assert!(off.ends_with('\n') == text.ends_with('\n'));
+    }
+
+    #[test]
+    fn gate_tunnelling_off_in_any_spacing() {
+        let card = ".model n nmos\n* general\n+IGCMOD=1 igbmod =  1 aigc = 1\n+ igcmodx = 2 gidlmod = 1\n.end\n";
+        let off = gate_tunnelling_off(card).unwrap();
+        assert_eq!(off, ".model n nmos\n* general\n+IGCMOD=0 igbmod =  0 aigc = 1\n+ igcmodx = 2 gidlmod = 1\n.end\n");
+
+        let message = format!("{:#}", gate_tunnelling_off(".model n nmos\n+igcmod = 1\n").unwrap_err());
+        assert!(message.contains("model n at line 1 sets igbmod 0 times"), "{message}");
+        let twice = ".model n nmos\n+igcmod = 1 igbmod = 0\n.model p pmos\n+igcmod = 1 igbmod = 0 igbmod = 1\n";
+        let message = format!("{:#}", gate_tunnelling_off(twice).unwrap_err());
+        assert!(message.contains("model p at line 3 sets igbmod 2 times"), "{message}");
+    }
+
+    #[test]
+    fn gate_off_kit_is_a_copy_under_build() {
+        let build = crate::checksum::testing::scratch("kit", "gate_off");
+        let kit = Kit::locate("asap7", Flavour::R, Process::TT).unwrap();
+        let off = kit.without_gate_tunnelling(&build).unwrap();
+        assert_eq!(off.card, std::path::absolute(build.join("cards/7nm_TT_gate_off.pm")).unwrap());
+        assert!(off.card.is_absolute());
+        assert_eq!(off.card_variant.as_deref(), Some("gate_off"));
+        assert_ne!(off.card_sha256, kit.card_sha256);
+        assert_eq!(off.card_sha256, sha256_file(&off.card).unwrap());
+        assert_eq!(
+            off.switches["pmos_rvt"],
+            ModelSwitches {
+                igcmod: 0,
+                igbmod: 0,
+                gidlmod: 1
+            }
+        );
+        assert_eq!((kit.card_variant, off.cdl, off.header), (None, kit.cdl, kit.header));
     }
 
     #[test]

@@ -13,6 +13,7 @@ pub mod liberty;
 pub mod netlist;
 pub mod progress;
 pub mod reference;
+pub mod report;
 pub mod solver;
 pub mod spice;
 pub mod states;

@@ -5,6 +5,7 @@ use otis::config::{Cells, RunConfig};
 use otis::files::{beside, project_root, RunLock};
 use otis::bench;
 use otis::flow;
+use otis::report;
 use otis::validate;
 use std::path::PathBuf;
 use std::process::ExitCode;
@@ -48,6 +49,12 @@ enum Command {
     /// CPU of the sweeps and solve against direct ngspice runs of the same states, from an
     /// emptied build folder
     Bench {
+        #[command(flatten)]
+        common: Common,
+    },
+    /// Write the leakage study (reports/leakage_study.md) from the per-state results of the last
+    /// run
+    Report {
         #[command(flatten)]
         common: Common,
     },
@@ -140,6 +147,12 @@ fn run(cli: Cli) -> Result<ExitCode> {
             let (project, _lock) = common.open("build/bench")?;
             let measured = bench::run(&project.config, &project.cells, &project.build)?;
             print!("{}", bench::report(&measured)?);
+        }
+        Command::Report { common } => {
+            let output = project_root(&common.config).join("reports").join("leakage_study.md");
+            let (project, _lock) = common.open("build")?;
+            report::write(&project.config, &project.cells, &project.build, &output)?;
+            println!("{}", output.display());
         }
     }
     Ok(ExitCode::SUCCESS)

@@ -1,7 +1,7 @@
 use crate::config::{CellSpec, Flavour, Polarity};
 use crate::netlist::Subckt;
 use crate::states::State;
-use crate::switch_level;
+use crate::switch_level::{self, Guess};
 use crate::table::{DeviceTable, TerminalCurrents};
 use anyhow::{bail, Context, Result};
 use nalgebra::{DMatrix, DVector};
@@ -532,6 +532,13 @@ fn read_back(
 }
 
 pub fn solve(case: &SolveCase) -> Result<StateResult> {
+    let guess = switch_level::initial_guess(case.subckt, case.ports, case.spec, case.state, case.vdd)
+        .with_context(|| format!("{}, state {}", case.context, case.state.label()))?;
+    solve_from(case, &guess)
+}
+
+/// As `solve`, from a given switch-level start.
+pub fn solve_from(case: &SolveCase, guess: &Guess) -> Result<StateResult> {
     let context = format!("{}, state {}", case.context, case.state.label());
     let inputs: Vec<(String, f64)> = case
         .state
@@ -539,8 +546,6 @@ pub fn solve(case: &SolveCase) -> Result<StateResult> {
         .iter()
         .map(|(pin, value)| (pin.clone(), if *value { case.vdd } else { 0.0 }))
         .collect();
-    let guess = switch_level::initial_guess(case.subckt, case.ports, case.spec, case.state, case.vdd)
-        .with_context(|| context.clone())?;
     let point = solve_dc(
         case.subckt,
         case.ports,

@@ -129,12 +129,16 @@ fn segments(parts: &[(f64, f64, f64)]) -> Vec<f64> {
 }
 
 fn table_name(kit: &Kit, polarity: Polarity, temperature: f64) -> String {
-    format!(
+    let name = format!(
         "{}_{}_{}c",
         kit.flavour.model(polarity),
         kit.process.lower(),
         conditions::temperature_tag(temperature)
-    )
+    );
+    match &kit.card_variant {
+        Some(variant) => format!("{name}_{variant}"),
+        None => name,
+    }
 }
 
 pub fn table_path(build: &Path, kit: &Kit, polarity: Polarity, temperature: f64) -> PathBuf {
@@ -653,6 +657,17 @@ mod tests {
         assert!(message.contains("27741 points, over the limit of 27740"), "{message}");
         assert!(check_point_count(Process::FF, &past_limit).is_ok());
         assert!(check_point_count(Process::SS, &past_limit).is_ok());
+    }
+
+    #[test]
+    fn tables_of_a_derived_card_are_named_apart() {
+        let mut kit = Kit::locate("asap7", Flavour::SL, Process::TT).unwrap();
+        let build = Path::new("build");
+        let own = table_path(build, &kit, Polarity::P, 90.0);
+        assert_eq!(own, Path::new("build/tables/pmos_slvt_tt_90c.table"));
+        kit.card_variant = Some("gate_off".into());
+        let derived = table_path(build, &kit, Polarity::P, 90.0);
+        assert_eq!(derived, Path::new("build/tables/pmos_slvt_tt_90c_gate_off.table"));
     }
 
     #[test]

@@ -430,8 +430,49 @@ pub fn initial_guess(
     let (network, mut levels) = prepare(subckt, ports, spec)?;
     let mut settling = Settling::new(&network);
     write_history(&network, &mut levels, &mut settling, ports, &writer, subckt, state)?;
+    read_guess(&network, &levels, subckt, ports, spec, state, expected, vdd)
+}
 
-    // read-back
+/// As `initial_guess`, with `prior` written just before the state's own input vector in place of
+/// the state's write sequence. A forced state is written after the other stored value in the
+/// run, and this gives its start after the same value.
+pub fn initial_guess_after(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+    state: &State,
+    prior: &State,
+    vdd: f64,
+) -> Result<Guess> {
+    let writer = Writer::new(spec)?;
+    let expected = writer.expected_levels(state)?;
+    let (network, mut levels) = prepare(subckt, ports, spec)?;
+    let mut settling = Settling::new(&network);
+    write_history(&network, &mut levels, &mut settling, ports, &writer, subckt, prior)?;
+    let own: BTreeMap<String, bool> = state.inputs.iter().cloned().collect();
+    apply(&network, &mut levels, &mut settling, ports, &[own], state).with_context(|| {
+        format!(
+            "switch-level evaluation of {} for state {} after {}",
+            subckt.name,
+            state.label(),
+            prior.label()
+        )
+    })?;
+    read_guess(&network, &levels, subckt, ports, spec, state, expected, vdd)
+}
+
+// every node known and every expected level met
+#[allow(clippy::too_many_arguments)]
+fn read_guess(
+    network: &Network,
+    levels: &[Level],
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+    state: &State,
+    expected: BTreeMap<String, bool>,
+    vdd: f64,
+) -> Result<Guess> {
     let unknown: Vec<&str> = (0..network.names.len())
         .filter(|&node| levels[node] == Level::Unknown)
         .map(|node| network.names[node].as_str())
@@ -465,12 +506,12 @@ pub fn initial_guess(
     let voltages = network
         .names
         .iter()
-        .zip(&levels)
+        .zip(levels)
         .map(|(name, level)| (name.clone(), if *level == Level::High { vdd } else { 0.0 }))
         .collect();
     Ok(Guess {
         voltages,
-        floating: network.floating(&levels),
+        floating: network.floating(levels),
         expected,
     })
 }
@@ -913,6 +954,45 @@ mod tests {
                 }
             }
         }
+    }
+
+    #[test]
+    fn forced_state_after_either_stored_value() {
+        let (spec, netlist, ports) = kit_cells().pop().unwrap();
+        assert_eq!(spec.name, "DFFASRHQNx1");
+        let mut forced = 0;
+        for s in enumerate(&spec).unwrap() {
+            let sequence = write_sequence(&spec, &s).unwrap();
+            if !crate::states::is_forced(&spec, &s).unwrap() {
+                continue;
+            }
+            forced += 1;
+            let released = &sequence[sequence.len() - 2];
+            let prior = |iq| State {
+                inputs: s.inputs.iter().map(|(name, _)| (name.clone(), released[name])).collect(),
+                iq,
+            };
+
+            // the run writes the other value first
+            let run = initial_guess(&netlist, &ports, &spec, &s, 0.7).unwrap();
+            let other = initial_guess_after(&netlist, &ports, &spec, &s, &prior(!s.iq), 0.7).unwrap();
+            assert_eq!(other, run, "{}", s.label());
+
+            let same = initial_guess_after(&netlist, &ports, &spec, &s, &prior(s.iq), 0.7)
+                .unwrap_or_else(|e| panic!("{}: {e:#}", s.label()));
+            assert_eq!(same.expected, run.expected, "{}", s.label());
+        }
+        assert_eq!(forced, 12);
+    }
+
+    #[test]
+    fn guess_after_a_state_reads_back() {
+        // CLK1_D0 holds the master, so writing IQ = 1 last leaves the cell at IQ = 1
+        let (spec, netlist, ports) = (dff(), dff_netlist(), dff_ports());
+        let held = state(&[("CLK", true), ("D", false)], false);
+        let written = state(&[("CLK", true), ("D", false)], true);
+        let message = error(initial_guess_after(&netlist, &ports, &spec, &held, &written, 0.7));
+        assert!(message.contains("in state CLK1_D0_IQ0") && message.contains("but the cell description gives"), "{message}");
     }
 
     #[test]

@@ -1,0 +1,802 @@
+pub mod results;
+mod solve;
+
+use crate::conditions::{format_number, library_name, KIT_NAME};
+use crate::config::{CellSpec, Cells, Flavour, Polarity, Process, RunConfig};
+use crate::files::write_atomically;
+use crate::kit::{Kit, ModelSwitches};
+use crate::liberty::header::unit_scale;
+use crate::progress;
+use crate::states::{self, State};
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+const COMMAND: &str = "otis report";
+
+// FIGURES
+
+/// Equiprobable mean.
+pub fn average(values: &[f64]) -> f64 {
+    values.iter().sum::<f64>() / values.len() as f64
+}
+
+pub fn largest(values: &[f64]) -> f64 {
+    values.iter().copied().fold(f64::NEG_INFINITY, f64::max)
+}
+
+pub fn smallest(values: &[f64]) -> f64 {
+    values.iter().copied().fold(f64::INFINITY, f64::min)
+}
+
+/// Largest state over smallest state.
+pub fn max_over_min(values: &[f64]) -> f64 {
+    largest(values) / smallest(values)
+}
+
+/// Population standard deviation, over every state and not a sample of them.
+pub fn standard_deviation(values: &[f64]) -> f64 {
+    let mean = average(values);
+    let square = values.iter().map(|value| (value - mean).powi(2)).sum::<f64>() / values.len() as f64;
+    square.sqrt()
+}
+
+/// Percent saving of an average against the base's, 100 x (1 - average / base).
+pub fn saving(average: f64, base: f64) -> f64 {
+    100.0 * (1.0 - average / base)
+}
+
+/// Percent of the average as run that goes when gate tunnelling is turned off.
+pub fn gate_share(as_run: f64, gate_off: f64) -> f64 {
+    100.0 * (1.0 - gate_off / as_run)
+}
+
+/// The states from the lowest leakage to the highest.
+pub fn sorted(states: &[StateValue]) -> Vec<&StateValue> {
+    let mut order: Vec<&StateValue> = states.iter().collect();
+    order.sort_by(|a, b| a.power.total_cmp(&b.power));
+    order
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Figures {
+    pub average: f64,
+    pub max_over_min: f64,
+    pub standard_deviation: f64,
+}
+
+impl Figures {
+    /// The figures of one cell's states. Every value must be a positive number.
+    pub fn of(values: &[f64]) -> Result<Figures> {
+        if values.is_empty() {
+            bail!("no states to take figures of");
+        }
+        if let Some(value) = values.iter().find(|value| !(value.is_finite() && **value > 0.0)) {
+            bail!("state value {value} is not a positive number");
+        }
+        Ok(Figures {
+            average: average(values),
+            max_over_min: max_over_min(values),
+            standard_deviation: standard_deviation(values),
+        })
+    }
+}
+
+// RESULTS OF THE RUN
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct StateValue {
+    pub state: State,
+    pub when: String,
+    pub power: f64, // W
+}
+
+/// One cell at one flavour, corner and temperature, its states in enumeration order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellResults {
+    pub cell: String, // as in cells.toml, DFFHQNx2
+    pub flavour: Flavour,
+    pub process: Process,
+    pub temperature: f64,
+    pub states: Vec<StateValue>,
+}
+
+impl CellResults {
+    pub fn powers(&self) -> Vec<f64> {
+        self.states.iter().map(|value| value.power).collect()
+    }
+
+    pub fn average(&self) -> f64 {
+        average(&self.powers())
+    }
+
+    fn at(&self, cell: &str, flavour: Flavour, process: Process, temperature: f64) -> bool {
+        self.cell == cell && self.flavour == flavour && self.process == process && self.temperature == temperature
+    }
+}
+
+fn point(flavour: Flavour, process: Process, temperature: f64) -> String {
+    format!("{flavour} at {process} {} degC", format_number(temperature))
+}
+
+/// Percent saving of the cell's average against its SL average at the same corner and
+/// temperature. A cell that the SL results lack fails.
+pub fn saving_against_sl(all: &[CellResults], of: &CellResults) -> Result<f64> {
+    let base = all
+        .iter()
+        .find(|other| other.at(&of.cell, Flavour::SL, of.process, of.temperature))
+        .with_context(|| {
+            format!(
+                "the saving of {} {} is taken against SL, and the results hold no {} at {}",
+                of.cell,
+                point(of.flavour, of.process, of.temperature),
+                of.cell,
+                point(Flavour::SL, of.process, of.temperature)
+            )
+        })?;
+    Ok(saving(of.average(), base.average()))
+}
+
+/// The cell's states from one results file, matched to the states of cells.toml. A state the
+/// file lacks or gives under another `when`, and a row of the cell that is no state, fail.
+pub fn cell_results(
+    spec: &CellSpec,
+    flavour: Flavour,
+    process: Process,
+    temperature: f64,
+    rows: &[results::Row],
+    path: &Path,
+) -> Result<CellResults> {
+    let full_name = spec.full_name(flavour);
+    let own: Vec<&results::Row> = rows.iter().filter(|row| row.cell == full_name).collect();
+    if own.is_empty() {
+        bail!("{} has no row of cell {full_name}; run `otis run` again", path.display());
+    }
+    let enumerated = states::enumerate(spec)?;
+    for row in &own {
+        if !enumerated.iter().any(|state| state.label() == row.state) {
+            bail!(
+                "{} line {}: {} is not a state of {full_name}",
+                path.display(),
+                row.line,
+                row.state
+            );
+        }
+    }
+    let mut values = Vec::with_capacity(enumerated.len());
+    for state in enumerated {
+        let label = state.label();
+        let row = own
+            .iter()
+            .find(|row| row.state == label)
+            .with_context(|| format!("{} has no row for state {label} of {full_name}", path.display()))?;
+        if row.when != state.when() {
+            bail!(
+                "{} line {}: state {label} of {full_name} has when '{}', where the run writes '{}'",
+                path.display(),
+                row.line,
+                row.when,
+                state.when()
+            );
+        }
+        values.push(StateValue {
+            when: row.when.clone(),
+            power: row.power,
+            state,
+        });
+    }
+    Ok(CellResults {
+        cell: spec.name.clone(),
+        flavour,
+        process,
+        temperature,
+        states: values,
+    })
+}
+
+// STUDY
+
+/// Gate tunnelling of the card of one flavour and corner.
+#[derive(Clone, Debug, PartialEq)]
+struct Switches {
+    flavour: Flavour,
+    process: Process,
+    nmos: ModelSwitches,
+    pmos: ModelSwitches,
+}
+
+struct Study {
+    run_commit: String,
+    unit: String,      // as pW
+    unit_scale: f64,   // W per unit
+    results: Vec<CellResults>,
+    switches: Vec<Switches>,
+    gate_off: Vec<CellResults>,
+    spreads: Vec<solve::Spread>,
+}
+
+/// Writes the leakage study of the run's results to `output`.
+pub fn write(config: &RunConfig, cells: &Cells, build: &Path, output: &Path) -> Result<()> {
+    if !config.flavours.contains(&Flavour::SL) {
+        bail!("the study takes its savings against SL, which is not a flavour of the run");
+    }
+    let specs: Vec<&CellSpec> = config.cells.iter().map(|cell| cells.get(cell)).collect::<Result<_>>()?;
+
+    // RESULTS AND UNITS OF THE RUN
+    let mut results = Vec::new();
+    let mut commits: BTreeMap<String, String> = BTreeMap::new();
+    let mut switches = Vec::new();
+    let mut units: BTreeMap<String, String> = BTreeMap::new();
+    for &flavour in &config.flavours {
+        for corner in &config.corners {
+            let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
+            units.insert(kit.header.unit("leakage_power_unit")?.to_string(), kit.header.file.display().to_string());
+            switches.push(Switches {
+                flavour,
+                process: corner.process,
+                nmos: model_switches(&kit, Polarity::N)?,
+                pmos: model_switches(&kit, Polarity::P)?,
+            });
+            let vdd = kit.header.nom_voltage;
+            for &temperature in &corner.temperatures {
+                let name = library_name(flavour.name(), corner.process.lower(), vdd, temperature);
+                let path = build.join("results").join(format!("{name}.csv"));
+                let (rows, text) = results::read_results(&path)?;
+                commits.insert(results::run_commit(&path, &text)?, path.display().to_string());
+                for spec in &specs {
+                    results.push(cell_results(spec, flavour, corner.process, temperature, &rows, &path)?);
+                }
+            }
+        }
+    }
+    let run_commit = match commits.len() {
+        1 => commits.into_keys().next().unwrap_or_default(),
+        _ => bail!(
+            "the results come from runs at more than one commit ({}); run `otis run` again",
+            commits
+                .iter()
+                .map(|(commit, path)| format!("{path} at {commit}"))
+                .collect::<Vec<_>>()
+                .join(", ")
+        ),
+    };
+    let unit = match units.len() {
+        1 => units.into_keys().next().unwrap_or_default(),
+        _ => bail!(
+            "the kit headers of the run give more than one leakage_power_unit ({})",
+            units
+                .iter()
+                .map(|(unit, file)| format!("{unit} in {file}"))
+                .collect::<Vec<_>>()
+                .join(", ")
+        ),
+    };
+    let scale = unit_scale(&unit, "W")?;
+    for result in &results {
+        saving_against_sl(&results, result)?;
+    }
+
+    // SOLVED FOR THE REPORT
+    let gate_off = solve::gate_off(config, &specs, build)?;
+    let spreads = solve::hidden_spreads(config, &specs, build, &results)?;
+
+    let study = Study {
+        run_commit,
+        unit: unit
+            .strip_prefix('1')
+            .filter(|rest| rest.starts_with(char::is_alphabetic))
+            .map_or_else(|| format!("units of {unit}"), str::to_string),
+        unit_scale: scale,
+        results,
+        switches,
+        gate_off,
+        spreads,
+    };
+    let text = render(config, &specs, &study)?;
+    write_atomically(output, &text)?;
+    progress::line(format!("report: {} written, {} lines", output.display(), text.lines().count()));
+    Ok(())
+}
+
+fn model_switches(kit: &Kit, polarity: Polarity) -> Result<ModelSwitches> {
+    let model = kit.flavour.model(polarity);
+    kit.switches
+        .get(&model)
+        .cloned()
+        .with_context(|| format!("model card {} has no model {model}", kit.card.display()))
+}
+
+// WRITER
+
+/// A value to four significant digits.
+fn significant(value: f64) -> String {
+    let digits = if value.abs() > 0.0 { value.abs().log10().floor() as i32 } else { 0 };
+    let decimals = (3 - digits).max(0) as usize;
+    format!("{value:.decimals$}")
+}
+
+fn switch_text(nmos: i64, pmos: i64) -> String {
+    if nmos == pmos {
+        nmos.to_string()
+    } else {
+        format!("n {nmos}, p {pmos}")
+    }
+}
+
+fn render(config: &RunConfig, specs: &[&CellSpec], study: &Study) -> Result<String> {
+    let unit = &study.unit;
+    let processes: Vec<Process> = config.corners.iter().map(|corner| corner.process).collect();
+    let label = |flavour: Flavour, process: Process, temperature: f64| {
+        if processes.len() == 1 {
+            format!("{flavour} {} degC", format_number(temperature))
+        } else {
+            format!("{flavour} {process} {} degC", format_number(temperature))
+        }
+    };
+    let points: Vec<(Process, f64)> = config
+        .corners
+        .iter()
+        .flat_map(|corner| corner.temperatures.iter().map(|&t| (corner.process, t)))
+        .collect();
+    let conditions = config
+        .corners
+        .iter()
+        .map(|corner| {
+            let temperatures: Vec<String> = corner.temperatures.iter().map(|&t| format_number(t)).collect();
+            format!("{} at {} degC", corner.process, temperatures.join(" and "))
+        })
+        .collect::<Vec<_>>()
+        .join(", ");
+    let mut out = String::new();
+
+    // HEADER
+    writeln!(
+        out,
+        "Generated by `{COMMAND}` from the results of `otis run` at commit {}. Rewrite it with `make report`, never by hand.\n",
+        study.run_commit
+    )?;
+    writeln!(out, "# Leakage study of the sequential cells\n")?;
+    writeln!(
+        out,
+        "Every state of every cell was solved by `otis run` on the device tables of its flavour ({conditions}, at the nom_voltage of the kit's header for the corner), and its leakage power from all sources is read from the run's per-state results under build/results/. \
+         The figures are those of the leakage study we follow (Impact of Technology Scaling on Leakage Reduction Techniques, Section 4.2 and Tables 4.2 and 4.3), with the threshold flavours in the place of its leakage reduction techniques and SL as the base. \
+         Values are in {unit}, the leakage_power_unit of the kit's SEQ headers, and every state counts once.\n"
+    )?;
+    writeln!(out, "| Column | Definition |")?;
+    writeln!(out, "| --- | --- |")?;
+    writeln!(out, "| Average | equiprobable mean over the states |")?;
+    writeln!(out, "| Max/min | largest state over smallest state |")?;
+    writeln!(out, "| Std | population standard deviation over the states |")?;
+    writeln!(out, "| Saving | 100 x (1 - average of the flavour / average of SL), same cell, corner and temperature |")?;
+    writeln!(out, "| igcmod, igbmod | the switches of the flavour's models in the card that ran |")?;
+    writeln!(out, "| Gate share | 100 x (1 - average with gate tunnelling off / average as run) |")?;
+    writeln!(out)?;
+
+    // GATE TUNNELLING
+    let mut flags: Vec<String> = Vec::new();
+    for switches in &study.switches {
+        let text = format!(
+            "igcmod = {} and igbmod = {}, gidlmod = {}",
+            switch_text(switches.nmos.igcmod, switches.pmos.igcmod),
+            switch_text(switches.nmos.igbmod, switches.pmos.igbmod),
+            switch_text(switches.nmos.gidlmod, switches.pmos.gidlmod)
+        );
+        if !flags.contains(&text) {
+            flags.push(text);
+        }
+    }
+    let card_words = if flags.len() == 1 {
+        format!("Every card that ran sets {} in the models of the run's flavours.", flags[0])
+    } else {
+        "The cards that ran set the switches in the table of each cell.".to_string()
+    };
+    writeln!(
+        out,
+        "{card_words} \
+         The gate share is measured the way the study's Table 4.3 compares leakage with Igc and Igb included against leakage ignoring them. \
+         `{COMMAND}` at commit {} copied each card to build/cards/ with igcmod = 0 and igbmod = 0 in every model and everything else unchanged, swept the nmos and pmos tables of every flavour and temperature of the run from that copy, and solved every state of every cell on them with the run's solver, switch-level start and read-back. \
+         The share therefore also holds the change of the node voltages that the gate current causes. \
+         GIDL is not gate tunnelling and stays as the card sets it in both solves.\n",
+        results::COMMIT
+    )?;
+    if specs.iter().any(|spec| spec.name == "DFFASRHQNx1") {
+        writeln!(
+            out,
+            "The specification's ASYNC_DFFHx1 is not in the kit. Its flip-flop with asynchronous set and reset, DFFASRHQNx1, is characterised under its own name.\n"
+        )?;
+    }
+
+    // SAVINGS
+    writeln!(out, "## Savings against SL\n")?;
+    let others: Vec<Flavour> = config.flavours.iter().copied().filter(|&f| f != Flavour::SL).collect();
+    let mut columns = Vec::new();
+    for &(process, temperature) in &points {
+        for &flavour in &others {
+            columns.push((flavour, process, temperature));
+        }
+    }
+    writeln!(
+        out,
+        "Percent saving of each cell's average against its SL average.\n"
+    )?;
+    let header: Vec<String> = columns.iter().map(|&(f, p, t)| label(f, p, t)).collect();
+    writeln!(out, "| Cell | {} |", header.join(" | "))?;
+    writeln!(out, "| --- |{}", " --- |".repeat(columns.len()))?;
+    for spec in specs {
+        let mut cells = Vec::new();
+        for &(flavour, process, temperature) in &columns {
+            let result = find(&study.results, &spec.name, flavour, process, temperature)?;
+            cells.push(format!("{:.2}", saving_against_sl(&study.results, result)?));
+        }
+        writeln!(out, "| {} | {} |", spec.name, cells.join(" | "))?;
+    }
+    writeln!(out)?;
+
+    // CELLS
+    for spec in specs {
+        let count = states::enumerate(spec)?.len();
+        writeln!(out, "## {}\n", spec.name)?;
+        writeln!(
+            out,
+            "| Flavour | Temperature (degC) | Average ({unit}) | Max/min | Std ({unit}) | Saving (%) | igcmod | igbmod | Gate share (%) |"
+        )?;
+        writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- |")?;
+        let mut order = Vec::new();
+        for &flavour in &config.flavours {
+            for &(process, temperature) in &points {
+                order.push((flavour, process, temperature));
+            }
+        }
+        for &(flavour, process, temperature) in &order {
+            let result = find(&study.results, &spec.name, flavour, process, temperature)?;
+            let figures = Figures::of(&result.powers())
+                .with_context(|| format!("{} {}", spec.name, point(flavour, process, temperature)))?;
+            let gate_off = find(&study.gate_off, &spec.name, flavour, process, temperature)?;
+            let switches = study
+                .switches
+                .iter()
+                .find(|s| s.flavour == flavour && s.process == process)
+                .with_context(|| format!("no card switches of {flavour} at {process}"))?;
+            let temperature_text = if processes.len() == 1 {
+                format_number(temperature)
+            } else {
+                format!("{process} {}", format_number(temperature))
+            };
+            writeln!(
+                out,
+                "| {flavour} | {temperature_text} | {} | {:.2} | {} | {:.2} | {} | {} | {:.2} |",
+                significant(figures.average / study.unit_scale),
+                figures.max_over_min,
+                significant(figures.standard_deviation / study.unit_scale),
+                saving_against_sl(&study.results, result)?,
+                switch_text(switches.nmos.igcmod, switches.pmos.igcmod),
+                switch_text(switches.nmos.igbmod, switches.pmos.igbmod),
+                gate_share(result.average(), gate_off.average())
+            )?;
+        }
+        writeln!(out)?;
+
+        // STATES, LOWEST FIRST
+        writeln!(out, "The {count} states in {unit}, lowest first in each column.\n")?;
+        let columns: Vec<Vec<&StateValue>> = order
+            .iter()
+            .map(|&(flavour, process, temperature)| {
+                find(&study.results, &spec.name, flavour, process, temperature).map(|result| sorted(&result.states))
+            })
+            .collect::<Result<_>>()?;
+        let header: Vec<String> = order.iter().map(|&(f, p, t)| label(f, p, t)).collect();
+        writeln!(out, "| | {} |", header.join(" | "))?;
+        writeln!(out, "| --- |{}", " --- |".repeat(order.len()))?;
+        for rank in 0..count {
+            let entries: Vec<String> = columns
+                .iter()
+                .map(|column| {
+                    let value = column[rank];
+                    format!("{} `{}`", significant(value.power / study.unit_scale), value.when)
+                })
+                .collect();
+            writeln!(out, "| {} | {} |", rank + 1, entries.join(" | "))?;
+        }
+        writeln!(out)?;
+
+        // HIDDEN STATES
+        let spreads: Vec<&solve::Spread> = study.spreads.iter().filter(|s| s.cell == spec.name).collect();
+        if !spreads.is_empty() {
+            render_spreads(&mut out, spec, &order, &spreads, &label)?;
+        }
+    }
+    Ok(out)
+}
+
+fn find<'a>(
+    all: &'a [CellResults],
+    cell: &str,
+    flavour: Flavour,
+    process: Process,
+    temperature: f64,
+) -> Result<&'a CellResults> {
+    all.iter()
+        .find(|result| result.at(cell, flavour, process, temperature))
+        .with_context(|| format!("no results of {cell} {}", point(flavour, process, temperature)))
+}
+
+/// Relative spread as a percentage, 0 where the two results agree in every digit.
+fn spread_text(relative: f64) -> String {
+    if relative == 0.0 {
+        "0".to_string()
+    } else {
+        format!("{:+.2e}%", 100.0 * relative)
+    }
+}
+
+fn render_spreads(
+    out: &mut String,
+    spec: &CellSpec,
+    order: &[(Flavour, Process, f64)],
+    spreads: &[&solve::Spread],
+    label: &dyn Fn(Flavour, Process, f64) -> String,
+) -> Result<()> {
+    let mut forced = Vec::new();
+    for state in states::enumerate(spec)? {
+        if states::is_forced(spec, &state)? {
+            forced.push(state);
+        }
+    }
+    let relative = |spread: &solve::Spread| spread.same_history / spread.other_history - 1.0;
+    let largest = spreads.iter().map(|spread| relative(spread).abs()).fold(0.0, f64::max);
+    let alike = spreads.iter().all(|spread| spread.start_differs.is_empty());
+    let driven: Vec<String> = spreads
+        .iter()
+        .filter(|spread| spread.start_differs.iter().any(|difference| !difference.floating))
+        .map(|spread| {
+            format!(
+                "{} ({})",
+                spread.state.label(),
+                label(spread.flavour, spread.process, spread.temperature)
+            )
+        })
+        .collect();
+    let measured = if largest == 0.0 {
+        "The two results agree in every digit on every forced state, flavour and temperature.".to_string()
+    } else {
+        format!("The largest spread measured is {}.", spread_text(largest))
+    };
+
+    writeln!(out, "### Hidden-state spreads of {}\n", spec.name)?;
+    writeln!(
+        out,
+        "The run writes each of the {} forced states (clear or preset asserted) after the other stored value. \
+         `{COMMAND}` also wrote each one after the same stored value at switch level and solved both histories with the run's solver and read-back, each from its own switch-level start. \
+         The spread is the result after the same value over the result after the other value, less one.\n",
+        forced.len()
+    )?;
+    if alike {
+        writeln!(
+            out,
+            "Both histories gave the same switch-level start (every node level and every floating node alike). {measured}\n"
+        )?;
+    } else if driven.is_empty() {
+        writeln!(
+            out,
+            "Both histories leave every driven node at the same level at switch level. \
+             The starts differ only at the nodes listed below, which no conducting path drives in either start and which the solver marks floating and settles by its pseudo-transient, as in the run. {measured}\n"
+        )?;
+    } else {
+        writeln!(
+            out,
+            "The two histories leave a driven node at different levels, a hidden state, on {}. {measured}\n",
+            driven.join(", ")
+        )?;
+    }
+
+    let header: Vec<String> = order.iter().map(|&(f, p, t)| label(f, p, t)).collect();
+    writeln!(out, "| State | Nodes that start apart | {} |", header.join(" | "))?;
+    writeln!(out, "| --- | --- |{}", " --- |".repeat(order.len()))?;
+    for state in &forced {
+        let mut entries = Vec::new();
+        let mut nodes: Vec<String> = Vec::new();
+        for &(flavour, process, temperature) in order {
+            let spread = spreads
+                .iter()
+                .find(|s| s.state == *state && s.flavour == flavour && s.process == process && s.temperature == temperature)
+                .with_context(|| format!("no spread of {} {}", state.label(), point(flavour, process, temperature)))?;
+            entries.push(spread_text(relative(spread)));
+            for difference in &spread.start_differs {
+                let text = if difference.floating {
+                    difference.node.clone()
+                } else {
+                    format!("{} (driven)", difference.node)
+                };
+                if !nodes.contains(&text) {
+                    nodes.push(text);
+                }
+            }
+        }
+        let nodes = if nodes.is_empty() { "none".to_string() } else { nodes.join(", ") };
+        writeln!(out, "| `{}` | {nodes} | {} |", state.when(), entries.join(" | "))?;
+    }
+    writeln!(out)?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn value(label: &str, power: f64) -> StateValue {
+        StateValue {
+            state: State {
+                inputs: vec![("D".to_string(), label.ends_with('1'))],
+                iq: false,
+            },
+            when: label.to_string(),
+            power,
+        }
+    }
+
+    fn close(found: f64, hand: f64) -> bool {
+        ((found - hand) / hand).abs() <= 1e-6
+    }
+
+    #[test]
+    fn hand_calculation() {
+        // four made-up states, pW
+        let states = [30e-12, 10e-12, 40e-12, 20e-12];
+        let figures = Figures::of(&states).unwrap();
+
+        // mean 25, deviations -5 -15 15 5
+        let hand_average = 25e-12;
+        let hand_ratio = 40.0 / 10.0;
+        let hand_std = ((25.0 + 225.0 + 225.0 + 25.0) / 4.0_f64).sqrt() * 1e-12;
+        let hand_saving = 100.0 * (1.0 - 25.0 / 125.0);
+        let found_saving = saving(figures.average, 125e-12);
+
+        assert!(
+            close(figures.average, hand_average),
+            "average {:e} where the hand calculation gives {hand_average:e}",
+            figures.average
+        );
+        assert!(
+            close(figures.max_over_min, hand_ratio),
+            "max/min {} where the hand calculation gives {hand_ratio}",
+            figures.max_over_min
+        );
+        assert!(
+            close(figures.standard_deviation, hand_std),
+            "std {:e} where the hand calculation gives {hand_std:e}",
+            figures.standard_deviation
+        );
+        assert!(
+            close(found_saving, hand_saving),
+            "saving {found_saving} where the hand calculation gives {hand_saving}"
+        );
+    }
+
+    #[test]
+    fn largest_and_smallest_in_either_order() {
+        for values in [[1.0, 3.0], [3.0, 1.0]] {
+            assert_eq!((largest(&values), smallest(&values)), (3.0, 1.0), "{values:?}");
+            assert_eq!(max_over_min(&values), 3.0, "{values:?}");
+        }
+    }
+
+    #[test]
+    fn states_sorted_lowest_first() {
+        let rising = [value("a0", 1e-12), value("b1", 2e-12), value("c0", 3e-12)];
+        let falling = [value("c0", 3e-12), value("b1", 2e-12), value("a0", 1e-12)];
+        for states in [&rising[..], &falling[..]] {
+            let order: Vec<&str> = sorted(states).iter().map(|v| v.when.as_str()).collect();
+            assert_eq!(order, ["a0", "b1", "c0"]);
+        }
+    }
+
+    #[test]
+    fn figures_refuse_what_is_no_leakage() {
+        assert!(Figures::of(&[]).is_err());
+        for bad in [0.0, -1e-12, f64::NAN, f64::INFINITY] {
+            let message = format!("{:#}", Figures::of(&[1e-12, bad]).unwrap_err());
+            assert!(message.contains("is not a positive number"), "{message}");
+        }
+    }
+
+    fn results(cell: &str, flavour: Flavour, temperature: f64, powers: &[f64]) -> CellResults {
+        CellResults {
+            cell: cell.to_string(),
+            flavour,
+            process: Process::TT,
+            temperature,
+            states: powers.iter().map(|&p| value("x0", p)).collect(),
+        }
+    }
+
+    #[test]
+    fn saving_takes_sl_as_the_base() {
+        let all = [
+            results("DFFHQNx2", Flavour::R, 25.0, &[1e-12, 3e-12]),
+            results("DFFHQNx2", Flavour::SL, 25.0, &[7e-12, 9e-12]),
+            results("DFFHQNx2", Flavour::SL, 90.0, &[70e-12, 90e-12]),
+        ];
+        // 2 against 8, never 8 against 2 nor against the SL cell at another temperature
+        assert!(close(saving_against_sl(&all, &all[0]).unwrap(), 75.0));
+        assert_eq!(saving_against_sl(&all, &all[1]).unwrap(), 0.0);
+        assert!(close(saving(8.0, 2.0), -300.0));
+    }
+
+    #[test]
+    fn saving_without_the_sl_cell_fails() {
+        let all = [
+            results("DFFHQNx2", Flavour::R, 25.0, &[1e-12]),
+            results("DHLx1", Flavour::SL, 25.0, &[2e-12]),
+            results("DFFHQNx2", Flavour::SL, 90.0, &[2e-12]),
+        ];
+        let message = format!("{:#}", saving_against_sl(&all, &all[0]).unwrap_err());
+        assert_eq!(
+            message,
+            "the saving of DFFHQNx2 R at TT 25 degC is taken against SL, and the results hold no DFFHQNx2 at SL at TT 25 degC"
+        );
+    }
+
+    fn dff_rows() -> Vec<results::Row> {
+        states::enumerate(&crate::states::tests::dff())
+            .unwrap()
+            .iter()
+            .enumerate()
+            .map(|(index, state)| results::Row {
+                cell: "DFFHQNx2_ASAP7_75t_R".to_string(),
+                state: state.label(),
+                when: state.when(),
+                power: (index + 1) as f64 * 1e-12,
+                line: index + 2,
+            })
+            .collect()
+    }
+
+    fn dff_results(rows: &[results::Row]) -> Result<CellResults> {
+        let path = Path::new("build/results/otis_seq_R_tt_0p70v_25c.csv");
+        cell_results(&crate::states::tests::dff(), Flavour::R, Process::TT, 25.0, rows, path)
+    }
+
+    #[test]
+    fn cell_results_in_enumeration_order() {
+        let mut rows = dff_rows();
+        rows.reverse();
+        let found = dff_results(&rows).unwrap();
+        assert_eq!(found.states.len(), 8);
+        assert_eq!(found.states[0].when, "!CLK & !D & !IQ");
+        assert_eq!(found.states[7].power, 8e-12);
+        assert_eq!(found.cell, "DFFHQNx2");
+    }
+
+    #[test]
+    fn missing_or_wrong_rows_fail() {
+        let message = |rows: &[results::Row]| format!("{:#}", dff_results(rows).unwrap_err());
+
+        let mut rows = dff_rows();
+        rows.remove(5);
+        assert_eq!(
+            message(&rows),
+            "build/results/otis_seq_R_tt_0p70v_25c.csv has no row for state CLK1_D0_IQ1 of DFFHQNx2_ASAP7_75t_R"
+        );
+
+        let mut rows = dff_rows();
+        rows[3].when = "!CLK & D & !IQ".to_string();
+        assert!(message(&rows).ends_with("line 5: state CLK0_D1_IQ1 of DFFHQNx2_ASAP7_75t_R has when '!CLK & D & !IQ', where the run writes '!CLK & D & !IQN'"));
+
+        let mut rows = dff_rows();
+        rows[0].state = "CLK2_D0_IQ0".to_string();
+        assert!(message(&rows).ends_with("line 2: CLK2_D0_IQ0 is not a state of DFFHQNx2_ASAP7_75t_R"));
+
+        let mut rows = dff_rows();
+        rows.iter_mut().for_each(|row| row.cell = "DHLx1_ASAP7_75t_R".to_string());
+        assert!(message(&rows).ends_with("has no row of cell DFFHQNx2_ASAP7_75t_R; run `otis run` again"));
+    }
+
+    #[test]
+    fn four_significant_digits() {
+        assert_eq!(significant(198.5707), "198.6");
+        assert_eq!(significant(19.85707), "19.86");
+        assert_eq!(significant(0.1985707), "0.1986");
+        assert_eq!(significant(135088.7), "135089");
+    }
+}
