@@ -72,6 +72,7 @@ The binary is target/release/otis. Every subcommand reads a run configuration, o
     otis tables [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
     otis check  [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N] [--limits FILE] [--pending FILE]
     otis bench  [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
+    otis report [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
 
 | Option | Default | Contents |
 | --- | --- | --- |
@@ -84,7 +85,7 @@ The binary is target/release/otis. Every subcommand reads a run configuration, o
 
 A path given on the command line is taken relative to the working folder.
 
-`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` judges the libraries of the last run, so on a new build folder `otis run` must come first. Where any library of the run is missing, the check stops at once, before any sweep or reference run, with exit status 1 and one line that names what is missing and says to run `otis run` first. Otherwise it prints on standard output a line on the pending list, one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, one held-out line per point, then one line per section of checks/limits.toml. Its last line, on standard output too, is `otis check: PASS`, or `otis check: FAIL` with exit status 1. Its per-state table is written to build/check/written_liberty.txt.
+`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/, each with a record of its run beside it (see Leakage study). `otis check` judges the libraries of the last run, so on a new build folder `otis run` must come first. Where any library of the run is missing, the check stops at once, before any sweep or reference run, with exit status 1 and one line that names what is missing and says to run `otis run` first. Otherwise it prints on standard output a line on the pending list, one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, one held-out line per point, then one line per section of checks/limits.toml. Its last line, on standard output too, is `otis check: PASS`, or `otis check: FAIL` with exit status 1. Its per-state table is written to build/check/written_liberty.txt.
 
 `otis tables` sweeps, or loads where stored, the nmos and pmos tables of each flavour of the run on the TT, FF and SS cards at the six table temperatures, -40, -10, 25, 55, 90 and 125 degC, each card at the nominal supply of its own kit header. Libraries are written only at table temperatures. At a temperature between them, as in the held-out check, each table is blended in memory from the three tables nearest in 1/T and never written. `make release` runs `otis tables` and then `make check`.
 
@@ -98,7 +99,7 @@ Reference results and pin capacitances are kept as one TOML file each under buil
 
 Device tables under build/tables/ are sealed and set aside in the same way. A table made for another kit file, sweep deck, temperature, grid, table format or ngspice version is swept again in place.
 
-Progress goes to standard error, and every progress line begins with `otis: ` and the step (kit, sweep, tables, blend, solve, capacitance, liberty, reference). On a terminal the sweeps, the pin capacitance and the reference runs draw a progress bar. When standard error is not a terminal, as in CI logs, each finished item is a line of its own instead, for example `otis: reference 3/8 DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0`. Results go to standard output.
+Progress goes to standard error, and every progress line begins with `otis: ` and the step (kit, sweep, tables, blend, solve, capacitance, liberty, reference, report). On a terminal the sweeps, the pin capacitance and the reference runs draw a progress bar. When standard error is not a terminal, as in CI logs, each finished item is a line of its own instead, for example `otis: reference 3/8 DFFHQNx2_ASAP7_75t_R CLK0_D1_IQ0`. Results go to standard output.
 
 An error stops OTIS with exit status 1 and a single line on standard error, `Error: ` followed by the whole reason, outermost first. For example, a run temperature between the tables gives `Error: in otis.toml: [[corner]] process = "TT": temperatures holds 40 degC, which is no table temperature; each temperature must be one of -40, -10, 25, 55, 90 and 125 degC`. A TOML file that does not parse is reported with the line number and the text of that line, as in `Error: in otis.toml: line 6 (temperatures = [25.0, "hot"]): invalid type: string "hot", expected f64`. A command line that OTIS does not accept is reported in the same way. No backtrace is printed, whatever RUST_BACKTRACE is set to. A check that fails is not an error, and its verdict goes to standard output as above.
 
@@ -130,7 +131,7 @@ The report Pin capacitance classes (`cargo run --release --example capacitance_c
 
 | Path | Contents |
 | --- | --- |
-| src/ | the crate: config, validate, conditions, kit, sweep, table, netlist, states, switch-level evaluation, solver, Liberty (parser, reader, writer), reference, capacitance, the checks (src/check/: limits, written Liberty, IQ identity, pending list, held-out), flow, files (run lock, atomic writes) and progress |
+| src/ | the crate: config, validate, conditions, kit, sweep, table, netlist, states, switch-level evaluation, solver, Liberty (parser, reader, writer), reference, capacitance, the checks (src/check/: limits, written Liberty, IQ identity, pending list, held-out), the leakage study (src/report/), flow, files (run lock, atomic writes) and progress |
 | decks/ | SPICE deck templates for the sweeps, the reference runs and pin capacitance |
 | cells.toml | cell descriptions in Liberty terms, with the storage nodes of each netlist |
 | otis.toml | the run: flavours, corners, temperatures, cells |
@@ -138,6 +139,31 @@ The report Pin capacitance classes (`cargo run --release --example capacitance_c
 | signoff/ | sign-off configuration, its locked limits, and the pending list |
 | tests/cases/, tests/fixtures/ | inputs written here, and files taken from the kit |
 | doc/ | design notes, the design review table and the performance note |
+| reports/ | committed reports, each generated by the command named on its first line |
+
+## Leakage study
+
+`otis report` writes reports/leakage_study.md, the leakage study of the cells in the form of the study we follow (Impact of Technology Scaling on Leakage Reduction Techniques, Section 4.2 and Tables 4.2 and 4.3). `make report` runs the flow first and then the report. The file is committed with its generator, and its first line names the command and the commit of the run whose results it holds, so it is rewritten by the command and never edited.
+
+Beside each results file build/results/NAME.csv, `otis run` writes NAME.run with the command, the commit the binary was built from and a checksum of the CSV. The commit is read by build.rs at build time, and "with uncommitted changes" is added where src/, decks/, build.rs, Cargo.toml or Cargo.lock differ from it. The report reads the CSV of every flavour, corner and temperature of otis.toml and stops with one line naming the file, and the line where there is one, on a missing CSV or record, a record whose checksum does not match, a cell or state that is missing or unknown, a `when` that is not the run's, a line that does not parse or a power that is not a positive number. Every CSV must come from one commit. Values are given in the leakage_power_unit of the kit's SEQ headers (pW), as in the writer, and the conditions are those of otis.toml and the kit's header.
+
+For each cell, flavour and temperature the report gives:
+
+| Column | Definition |
+| --- | --- |
+| states | leakage power of every state with its `when`, lowest first |
+| average | equiprobable mean over the states |
+| max/min | largest state over smallest state |
+| std | population standard deviation over the states |
+| saving | 100 x (1 - average of the flavour / average of SL), same cell, corner and temperature |
+| igcmod, igbmod | the switches of the flavour's models in the card that ran |
+| gate share | 100 x (1 - average with gate tunnelling off / average as run) |
+
+The gate share follows the study's Table 4.3, which compares leakage with Igc and Igb included against leakage ignoring them. The report copies each card to build/cards/ (7nm_TT_gate_off.pm) with igcmod = 0 and igbmod = 0 in every model and nothing else changed, sweeps the nmos and pmos tables of every flavour and temperature of the run from the copy (build/tables/*_gate_off.table, cached and set aside like the run's tables and keyed on the copy's checksum), and solves every state of every cell on them with the run's solver, start and read-back. A sweep or solve that fails stops the report, and no share is written without one.
+
+Each forced state of DFFASRHQNx1 (clear or preset asserted) is written after the other stored value in the run. The report also writes it after the same stored value at switch level, solves both histories on the run's tables and lists the spread below the cell's table, with the nodes at which the two switch-level starts differ. The history of the run must give the run's own result again within 1e-6, or the report stops, because the tables under build/ are then not the run's.
+
+At commit dc3a7ec, `taskset -c 0,1 target/release/otis report --jobs 2` took 5.2 s (8.5 s of CPU) with no gate-off tables under build/, for 12 sweeps of under 1 s each and 516 states solved with gate tunnelling off and 144 after both histories, and 0.9 s with the tables cached. The unit tests in src/report/ hold the average, max/min, std and saving to a hand calculation on four made-up states within 1e-6.
 
 ## Reference runs
 
