@@ -6,7 +6,7 @@ JOBS ?=
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS))
 TEST_FLAGS = $(if $(JOBS),-j $(JOBS) -- --test-threads $(JOBS))
 
-.PHONY: all build run test tables flow repeat own signoff check release bench report clean
+.PHONY: all build run test tables flow repeat own signoff check release bench report report-figures clean
 
 all: run
 
@@ -45,6 +45,13 @@ bench: build
 # The leakage study, reports/leakage_study.md, from the results of a fresh run
 report: flow
 	$(OTIS) report $(JOBS_FLAG)
+
+# The unit tests of the report's figures, compiled without the rest of the crate so that the
+# planted max/min fault is checked in seconds
+report-figures:
+	mkdir -p target
+	rustc --edition 2021 --test -A dead_code src/report/figures.rs -o target/report_figures
+	target/report_figures
 
 # Every table of the run's flavours on the three cards at the six table temperatures
 tables: build

@@ -1,5 +1,8 @@
+mod figures;
 pub mod results;
 mod solve;
+
+pub use figures::{average, gate_share, largest, max_over_min, saving, smallest, sorted_by, standard_deviation};
 
 use crate::conditions::{format_number, library_name, KIT_NAME};
 use crate::config::{CellSpec, Cells, Flavour, Polarity, Process, RunConfig};
@@ -15,48 +18,9 @@ use std::path::Path;
 
 const COMMAND: &str = "otis report";
 
-// FIGURES
-
-/// Equiprobable mean.
-pub fn average(values: &[f64]) -> f64 {
-    values.iter().sum::<f64>() / values.len() as f64
-}
-
-pub fn largest(values: &[f64]) -> f64 {
-    values.iter().copied().fold(f64::NEG_INFINITY, f64::max)
-}
-
-pub fn smallest(values: &[f64]) -> f64 {
-    values.iter().copied().fold(f64::INFINITY, f64::min)
-}
-
-/// Largest state over smallest state.
-pub fn max_over_min(values: &[f64]) -> f64 {
-    largest(values) / smallest(values)
-}
-
-/// Population standard deviation, over every state and not a sample of them.
-pub fn standard_deviation(values: &[f64]) -> f64 {
-    let mean = average(values);
-    let square = values.iter().map(|value| (value - mean).powi(2)).sum::<f64>() / values.len() as f64;
-    square.sqrt()
-}
-
-/// Percent saving of an average against the base's, 100 x (1 - average / base).
-pub fn saving(average: f64, base: f64) -> f64 {
-    100.0 * (1.0 - average / base)
-}
-
-/// Percent of the average as run that goes when gate tunnelling is turned off.
-pub fn gate_share(as_run: f64, gate_off: f64) -> f64 {
-    100.0 * (1.0 - gate_off / as_run)
-}
-
 /// The states from the lowest leakage to the highest.
 pub fn sorted(states: &[StateValue]) -> Vec<&StateValue> {
-    let mut order: Vec<&StateValue> = states.iter().collect();
-    order.sort_by(|a, b| a.power.total_cmp(&b.power));
-    order
+    sorted_by(states, |value| value.power)
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -646,45 +610,12 @@ mod tests {
     }
 
     #[test]
-    fn hand_calculation() {
-        // four made-up states, pW
+    fn figures_are_the_hand_checked_functions() {
         let states = [30e-12, 10e-12, 40e-12, 20e-12];
         let figures = Figures::of(&states).unwrap();
-
-        // mean 25, deviations -5 -15 15 5
-        let hand_average = 25e-12;
-        let hand_ratio = 40.0 / 10.0;
-        let hand_std = ((25.0 + 225.0 + 225.0 + 25.0) / 4.0_f64).sqrt() * 1e-12;
-        let hand_saving = 100.0 * (1.0 - 25.0 / 125.0);
-        let found_saving = saving(figures.average, 125e-12);
-
-        assert!(
-            close(figures.average, hand_average),
-            "average {:e} where the hand calculation gives {hand_average:e}",
-            figures.average
-        );
-        assert!(
-            close(figures.max_over_min, hand_ratio),
-            "max/min {} where the hand calculation gives {hand_ratio}",
-            figures.max_over_min
-        );
-        assert!(
-            close(figures.standard_deviation, hand_std),
-            "std {:e} where the hand calculation gives {hand_std:e}",
-            figures.standard_deviation
-        );
-        assert!(
-            close(found_saving, hand_saving),
-            "saving {found_saving} where the hand calculation gives {hand_saving}"
-        );
-    }
-
-    #[test]
-    fn largest_and_smallest_in_either_order() {
-        for values in [[1.0, 3.0], [3.0, 1.0]] {
-            assert_eq!((largest(&values), smallest(&values)), (3.0, 1.0), "{values:?}");
-            assert_eq!(max_over_min(&values), 3.0, "{values:?}");
-        }
+        assert_eq!(figures.average, average(&states));
+        assert_eq!(figures.max_over_min, max_over_min(&states));
+        assert_eq!(figures.standard_deviation, standard_deviation(&states));
     }
 
     #[test]

@@ -163,7 +163,7 @@ The gate share follows the study's Table 4.3, which compares leakage with Igc an
 
 Each forced state of DFFASRHQNx1 (clear or preset asserted) is written after the other stored value in the run. The report also writes it after the same stored value at switch level, solves both histories on the run's tables and lists the spread below the cell's table, with the nodes at which the two switch-level starts differ. The history of the run must give the run's own result again within 1e-6, or the report stops, because the tables under build/ are then not the run's.
 
-At commit dc3a7ec, `taskset -c 0,1 target/release/otis report --jobs 2` took 5.2 s (8.5 s of CPU) with no gate-off tables under build/, for 12 sweeps of under 1 s each and 516 states solved with gate tunnelling off and 144 after both histories, and 0.9 s with the tables cached. The unit tests in src/report/ hold the average, max/min, std and saving to a hand calculation on four made-up states within 1e-6.
+At commit dc3a7ec, `taskset -c 0,1 target/release/otis report --jobs 2` took 5.2 s (8.5 s of CPU) with no gate-off tables under build/, for 12 sweeps of under 1 s each and 516 states solved with gate tunnelling off and 144 after both histories, and 0.9 s with the tables cached. The unit tests of src/report/figures.rs hold the average, max/min, std, saving and gate share to a hand calculation on four made-up states within 1e-6, close enough to catch a factor of 2 or max and min exchanged. The file uses the standard library alone, so `make report-figures` compiles and runs its tests without the rest of the crate in under a second. The planted fault max_min_swapped of signoff/otis.toml runs that target on a copy patched with tests/faults/max_min_swapped.patch, which exchanges max and min in the ratio.
 
 ## Reference runs
 
