@@ -1,7 +1,10 @@
+use crate::check::limits::Limits;
 use crate::conditions::KIT_NAME;
-use crate::config::{Cells, Polarity, RunConfig};
+use crate::config::{CellSpec, Cells, Polarity, Process, RunConfig};
 use crate::flow;
-use crate::kit::Kit;
+use crate::kit::{self, Kit};
+use crate::kit_offset::SHIPPED_TT_TEMPERATURE;
+use crate::liberty::{CellModel, LibraryModel};
 use crate::netlist::Library;
 use crate::progress::Bar;
 use crate::reference::{self, ReferenceCase};
@@ -73,10 +76,12 @@ pub struct Measurement {
     pub solve: PhaseCpu,
     pub capacitance: PhaseCpu,
     pub reference: PhaseCpu,
+    pub comparison: PhaseCpu, // the kit offset study and the comparison with the shipped values
 }
 
 /// CPU seconds of one table set's two sweeps, of one table set's pin capacitance (all of it and
-/// its ngspice part), of solving one state and of one direct run.
+/// its ngspice part), of solving one state and of one direct run, and the kit comparison of a
+/// whole run (all of it and the ngspice of its offset study).
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct UnitCosts {
     pub sweeps_per_set: f64,
@@ -84,6 +89,8 @@ pub struct UnitCosts {
     pub capacitance_ngspice_per_set: f64,
     pub solve_per_state: f64,
     pub reference_per_state: f64,
+    pub comparison_per_run: f64,
+    pub comparison_ngspice_per_run: f64,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -107,17 +114,19 @@ impl Projection {
 }
 
 impl Measurement {
-    /// OTIS pays for its sweeps, solve and pin capacitance, ngspice and its own process alike.
+    /// OTIS pays for its sweeps, solve, pin capacitance and kit comparison, ngspice and its own
+    /// process alike.
     pub fn otis_cpu(&self) -> f64 {
-        self.sweeps.total() + self.solve.total() + self.capacitance.total()
+        self.sweeps.total() + self.solve.total() + self.capacitance.total() + self.comparison.total()
     }
 
-    /// Direct runs are priced at their ngspice CPU alone: the leakage run of every state and the
-    /// same pin-capacitance decks, which a direct characterisation needs as well. The bench's
-    /// own share of those phases (decks, output parsing, cache keys) is left out, which favours
-    /// the direct runs.
+    /// Direct runs are priced at their ngspice CPU alone: the leakage run of every state, the
+    /// same pin-capacitance decks and the same kit offset study, which a direct characterisation
+    /// needs as well to be held to the kit median. The bench's own share of those phases (decks,
+    /// output parsing, cache keys, the shipped libraries) is left out, which favours the direct
+    /// runs.
     pub fn direct_cpu(&self) -> f64 {
-        self.reference.ngspice + self.capacitance.ngspice
+        self.reference.ngspice + self.capacitance.ngspice + self.comparison.ngspice
     }
 
     /// The measured OTIS to direct ratio of the whole run, below 1 where OTIS costs less.
@@ -141,6 +150,7 @@ impl Measurement {
             ("solve", self.solve),
             ("capacitance", self.capacitance),
             ("reference", self.reference),
+            ("comparison", self.comparison),
         ] {
             for (part, seconds) in [("ngspice", cpu.ngspice), ("OTIS", cpu.otis)] {
                 ensure!(
@@ -159,6 +169,7 @@ impl Measurement {
             self.reference.ngspice > 0.0,
             "the reference phase ran no ngspice; were the results cached?"
         );
+        ensure!(self.comparison.ngspice > 0.0, "the kit comparison ran no ngspice for its offset study");
         let sets = self.table_sets as f64;
         Ok(UnitCosts {
             sweeps_per_set: self.sweeps.total() / sets,
@@ -166,6 +177,8 @@ impl Measurement {
             capacitance_ngspice_per_set: self.capacitance.ngspice / sets,
             solve_per_state: self.solve.total() / self.states as f64,
             reference_per_state: self.reference.ngspice / self.states as f64,
+            comparison_per_run: self.comparison.total(),
+            comparison_ngspice_per_run: self.comparison.ngspice,
         })
     }
 }
@@ -173,7 +186,8 @@ impl Measurement {
 impl UnitCosts {
     /// States per table set above which OTIS costs less CPU than direct runs. Both pay the
     /// ngspice part of the pin capacitance, so OTIS has its sweeps and its own share of the
-    /// capacitance phase to earn back.
+    /// capacitance phase to earn back. The kit comparison is paid once a run, not per table set,
+    /// and is left out here.
     pub fn break_even(&self) -> BreakEven {
         let saving = self.reference_per_state - self.solve_per_state;
         if saving > 0.0 {
@@ -188,8 +202,12 @@ impl UnitCosts {
         let sets = grid.table_sets as f64;
         let states = sets * grid.states_per_set as f64;
         Projection {
-            otis: sets * (self.sweeps_per_set + self.capacitance_per_set) + states * self.solve_per_state,
-            direct: states * self.reference_per_state + sets * self.capacitance_ngspice_per_set,
+            otis: sets * (self.sweeps_per_set + self.capacitance_per_set)
+                + states * self.solve_per_state
+                + self.comparison_per_run,
+            direct: states * self.reference_per_state
+                + sets * self.capacitance_ngspice_per_set
+                + self.comparison_ngspice_per_run,
         }
     }
 }
@@ -275,13 +293,20 @@ fn empty_folder(build: &Path) -> Result<()> {
 
 /// Sweeps, solves and runs directly every state of the run in an emptied folder, one phase
 /// after another, and returns the CPU of each phase.
-pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Measurement> {
+pub fn run(config: &RunConfig, cells: &Cells, build: &Path, limits: &Limits) -> Result<Measurement> {
     empty_folder(build)?;
 
     // Asked once per process, here, so that no phase pays for it
     spice::ngspice_version()?;
 
     let mut measured = Measurement::default();
+    let specs: Vec<&CellSpec> = config.cells.iter().map(|c| cells.get(c)).collect::<Result<_>>()?;
+
+    // KIT OFFSET STUDY
+    let start = Clock::now()?;
+    flow::class_bound(limits, build)?;
+    measured.comparison += Clock::now()?.since(&start);
+
     for &flavour in &config.flavours {
         for corner in &config.corners {
             let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
@@ -305,23 +330,57 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Measuremen
 
                 // SOLVE
                 let devices = Devices::of(flavour, &nmos, &pmos);
-                let mut solved = Vec::new();
+                let mut results = Vec::new();
                 let start = Clock::now()?;
                 for (spec, subckt, ports) in &cases {
                     let context = flow::context(&subckt.name, flavour, corner.process, temperature);
-                    for result in flow::solve_states(subckt, ports, spec, &devices, vdd, &context)? {
-                        solved.push((*spec, *subckt, ports, result.state));
-                    }
+                    results.push(flow::solve_states(subckt, ports, spec, &devices, vdd, &context)?);
                 }
                 measured.solve += Clock::now()?.since(&start);
+                let mut solved = Vec::new();
+                for ((spec, subckt, ports), states) in cases.iter().zip(&results) {
+                    solved.extend(states.iter().map(|result| (*spec, *subckt, ports, result.state.clone())));
+                }
                 measured.states += solved.len();
 
                 // PIN CAPACITANCE
                 let start = Clock::now()?;
+                let mut capacitances = Vec::new();
                 for (spec, _, _) in &cases {
-                    flow::pin_capacitances(&kit, spec, &schematic, &extracted, temperature, vdd, build)?;
+                    capacitances.push(flow::pin_capacitances(&kit, spec, &schematic, &extracted, temperature, vdd, build)?);
                 }
                 measured.capacitance += Clock::now()?.since(&start);
+
+                // KIT COMPARISON
+                if corner.process == Process::TT && temperature == SHIPPED_TT_TEMPERATURE {
+                    let start = Clock::now()?;
+                    let mut models = Vec::new();
+                    for (((spec, _, _), states), capacitance) in cases.iter().zip(results).zip(capacitances) {
+                        let full_name = spec.full_name(flavour);
+                        models.push(CellModel {
+                            spec,
+                            area: kit::lef_area(&kit.lef, &full_name)?,
+                            full_name,
+                            capacitance,
+                            states,
+                        });
+                    }
+                    let library = LibraryModel {
+                        flavour,
+                        process: corner.process,
+                        temperature,
+                        vdd,
+                        header: &kit.header,
+                        cells: models,
+                    };
+                    let comparison = flow::compare_library(&library, &specs)?;
+                    ensure!(
+                        comparison.problems.is_empty(),
+                        "the kit comparison of {flavour} could not be made: {}",
+                        comparison.problems.join("; ")
+                    );
+                    measured.comparison += Clock::now()?.since(&start);
+                }
 
                 // REFERENCE RUNS
                 let bar = Bar::new("reference", solved.len());
@@ -366,11 +425,17 @@ pub fn report(measured: &Measurement) -> Result<String> {
         ("solve", measured.solve),
         ("capacitance", measured.capacitance),
         ("reference", measured.reference),
+        ("comparison", measured.comparison),
     ] {
         writeln!(text, "{phase:<12} {:>12.3} {:>12.3}", cpu.ngspice, cpu.otis)?;
     }
-    writeln!(text, "OTIS, sweeps, solve and capacitance: {:.2} s", measured.otis_cpu())?;
-    writeln!(text, "direct, reference and capacitance ngspice: {:.2} s", measured.direct_cpu())?;
+    writeln!(text, "OTIS, sweeps, solve, capacitance and comparison: {:.2} s", measured.otis_cpu())?;
+    writeln!(text, "direct, reference, capacitance and offset study ngspice: {:.2} s", measured.direct_cpu())?;
+    writeln!(
+        text,
+        "the kit offset study ({:.2} s of ngspice) is counted in both columns, because direct runs are held to the kit median too",
+        measured.comparison.ngspice
+    )?;
     writeln!(text, "ratio OTIS/direct: {:.3}", measured.ratio()?)?;
     writeln!(text, "ratio OTIS/direct of the leakage alone: {:.3}", measured.leakage_ratio()?)?;
     writeln!(text, "sweeps per table set: {:.3} s", unit.sweeps_per_set)?;
@@ -399,7 +464,7 @@ mod tests {
     use super::*;
 
     // 20 s of sweeps and 31 s of pin capacitance (30 s of it ngspice) over 2 table sets, 16 states
-    // at 10 ms a solve and 0.51 s a direct run
+    // at 10 ms a solve and 0.51 s a direct run, and a kit comparison of 4.5 s (4 s of it ngspice)
     fn measured() -> Measurement {
         Measurement {
             table_sets: 2,
@@ -408,6 +473,7 @@ mod tests {
             solve: PhaseCpu { ngspice: 0.0, otis: 0.16 },
             capacitance: PhaseCpu { ngspice: 30.0, otis: 1.0 },
             reference: PhaseCpu { ngspice: 8.16, otis: 0.5 },
+            comparison: PhaseCpu { ngspice: 4.0, otis: 0.5 },
         }
     }
 
@@ -423,13 +489,15 @@ mod tests {
         assert!(close(unit.capacitance_ngspice_per_set, 15.0));
         assert!(close(unit.solve_per_state, 0.01));
         assert!(close(unit.reference_per_state, 0.51));
+        assert!(close(unit.comparison_per_run, 4.5));
+        assert!(close(unit.comparison_ngspice_per_run, 4.0));
     }
 
     #[test]
     fn ratio_by_hand() {
-        // (20 + 0.16 + 31) / (8.16 + 30), the bench's own 0.5 s of the reference phase and 1 s of
-        // the capacitance phase not charged to the direct runs
-        assert!(close(measured().ratio().unwrap(), 51.16 / 38.16));
+        // (20 + 0.16 + 31 + 4.5) / (8.16 + 30 + 4), the bench's own 0.5 s of the reference phase,
+        // 1 s of the capacitance phase and 0.5 s of the comparison not charged to the direct runs
+        assert!(close(measured().ratio().unwrap(), 55.66 / 42.16));
         assert!(close(measured().leakage_ratio().unwrap(), 20.16 / 8.16));
     }
 
@@ -446,13 +514,13 @@ mod tests {
     fn projections_by_hand() {
         let unit = measured().unit_costs().unwrap();
         let first = unit.project(&FIRST_RELEASE);
-        assert!(close(first.otis, 6.0 * 25.5 + 516.0 * 0.01));
-        assert!(close(first.direct, 516.0 * 0.51 + 6.0 * 15.0));
-        assert!(close(first.ratio(), 158.16 / 353.16));
+        assert!(close(first.otis, 6.0 * 25.5 + 516.0 * 0.01 + 4.5));
+        assert!(close(first.direct, 516.0 * 0.51 + 6.0 * 15.0 + 4.0));
+        assert!(close(first.ratio(), 162.66 / 357.16));
         let next = unit.project(&NEXT_RELEASE);
-        assert!(close(next.otis, 54.0 * 25.5 + 4644.0 * 0.01));
-        assert!(close(next.direct, 4644.0 * 0.51 + 54.0 * 15.0));
-        assert!(close(next.ratio(), 1423.44 / 3178.44));
+        assert!(close(next.otis, 54.0 * 25.5 + 4644.0 * 0.01 + 4.5));
+        assert!(close(next.direct, 4644.0 * 0.51 + 54.0 * 15.0 + 4.0));
+        assert!(close(next.ratio(), 1427.94 / 3182.44));
     }
 
     #[test]
@@ -471,7 +539,7 @@ mod tests {
 
     #[test]
     fn zero_or_missing_measurements_fail() {
-        let cases: [fn(&mut Measurement); 9] = [
+        let cases: [fn(&mut Measurement); 11] = [
             |m| m.table_sets = 0,
             |m| m.states = 0,
             |m| m.sweeps.ngspice = 0.0,
@@ -481,6 +549,8 @@ mod tests {
             |m| m.reference.ngspice = 0.0,
             |m| m.sweeps.otis = f64::NAN,
             |m| m.reference.otis = -0.1,
+            |m| m.comparison.ngspice = 0.0,
+            |m| m.comparison.otis = f64::NAN,
         ];
         for spoil in cases {
             let mut spoilt = measured();
@@ -496,7 +566,8 @@ mod tests {
     fn report_names_every_figure() {
         let text = report(&measured()).unwrap();
         for figure in [
-            "ratio OTIS/direct: 1.341",
+            "ratio OTIS/direct: 1.320",
+            "the kit offset study (4.00 s of ngspice) is counted in both columns",
             "ratio OTIS/direct of the leakage alone: 2.471",
             "break-even: 21.0 states per table set",
             "first release (6 table sets of 86 states)",

@@ -1,16 +1,19 @@
-use crate::conditions::{self, corner_name, library_name, KIT_NAME};
+use crate::conditions::{self, corner_name, format_number, library_name, KIT_NAME};
 use crate::config::{CellSpec, Cells, Flavour, Polarity, Process, RunConfig};
 use crate::kit::{self, Kit};
 use crate::liberty::{self, CellModel, LibraryModel};
 use crate::netlist::{Library, Subckt};
 use crate::check::error::StateError;
 use crate::check::held_out;
-use crate::check::limits::{load_limits, HeldOutLimits};
+use crate::check::kit_median;
+use crate::check::limits::{load_limits, HeldOutLimits, Limits};
 use crate::check::pending::read_pending;
 use crate::check::section_status;
-use crate::check::written::{compare_written, RunConditions, WrittenTotals};
+use crate::check::written::{compare_written, decode_library, DecodedLibrary, RunConditions, WrittenTotals};
 use crate::capacitance::{self, CapacitanceCase};
 use crate::files::write_atomically;
+use crate::kit_compare::{compare_flavour, KitComparison, Source, WrittenCell};
+use crate::kit_offset::{self, Bounds, ClassBound, SHIPPED_TT_TEMPERATURE};
 use crate::progress::{self, Bar};
 use crate::reference::{self, ReferenceCase};
 use crate::solver::{self, Devices, SolveCase, StateResult};
@@ -41,10 +44,11 @@ pub fn library_path(build: &Path, flavour: Flavour, process: Process, vdd: f64, 
         .join(format!("{}.lib", library_name(flavour.name(), process.lower(), vdd, temperature)))
 }
 
-pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBuf>> {
+pub fn run(config: &RunConfig, cells: &Cells, build: &Path, limits: &Limits) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
     let temperatures: usize = config.corners.iter().map(|c| c.temperatures.len()).sum();
     let sweeps = Bar::new("sweep", 2 * temperatures * config.flavours.len());
+    let specs: Vec<&CellSpec> = config.cells.iter().map(|c| cells.get(c)).collect::<Result<_>>()?;
 
     // KIT SWITCHES OF EVERY CARD
     for &flavour in &config.flavours {
@@ -56,19 +60,26 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBu
         }
     }
 
+    let bound = class_bound(limits, build)?;
     for &flavour in &config.flavours {
-        for corner in &config.corners {
-            let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
+        // MODELS OF EVERY CORNER
+        let kits: Vec<Kit> = config
+            .corners
+            .iter()
+            .map(|corner| Kit::locate(KIT_NAME, flavour, corner.process))
+            .collect::<Result<_>>()?;
+        let mut libraries = Vec::new();
+        for (corner, kit) in config.corners.iter().zip(&kits) {
             let vdd = kit.header.nom_voltage;
             let schematic = Library::parse_file(&kit.cdl)?;
             let extracted = Library::parse_file(&kit.sp)?;
             for &temperature in &corner.temperatures {
                 let started = Instant::now();
                 let table = |polarity| -> Result<_> {
-                    let name = sweep::table_path(build, &kit, polarity, temperature);
+                    let name = sweep::table_path(build, kit, polarity, temperature);
                     let name = name.file_stem().unwrap_or_default().to_string_lossy();
                     sweeps.start(&name);
-                    let table = sweep::table_at(&kit, polarity, temperature, vdd, build)?;
+                    let table = sweep::table_at(kit, polarity, temperature, vdd, build)?;
                     sweeps.finish(format_args!("{name} ready"));
                     Ok(table)
                 };
@@ -76,10 +87,9 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBu
                 let pmos = table(Polarity::P)?;
                 let devices = Devices::of(flavour, &nmos, &pmos);
                 let mut models = Vec::new();
-                for cell in &config.cells {
-                    let spec = cells.get(cell)?;
+                for spec in &specs {
                     models.push(characterise(
-                        &kit, spec, &schematic, &extracted, &devices, temperature, vdd, build,
+                        kit, spec, &schematic, &extracted, &devices, temperature, vdd, build,
                     )?);
                 }
                 let library = LibraryModel {
@@ -90,19 +100,144 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path) -> Result<Vec<PathBu
                     header: &kit.header,
                     cells: models,
                 };
-                let path = library_path(build, flavour, corner.process, vdd, temperature);
-                write_atomically(&path, liberty::write(&library)?)?;
-                write_results(build, &library)?;
-                progress::line(format!(
-                    "liberty {} written in {:.1} s",
-                    path.display(),
-                    started.elapsed().as_secs_f64()
-                ));
-                written.push(path);
+                libraries.push((library, started.elapsed().as_secs_f64()));
             }
+        }
+
+        // KIT COMPARISON
+        let shipped = libraries.iter().map(|(library, _)| library).find(|library| is_shipped_corner(library));
+        let left_out = match shipped {
+            Some(library) => {
+                let comparison = compare_library(library, &specs)?;
+                if !comparison.problems.is_empty() {
+                    bail!("the kit comparison of {flavour} could not be made: {}", comparison.problems.join("; "));
+                }
+                leave_out(flavour, &comparison, &bound, limits.kit_median.specification_pct, &corner_names(config))
+            }
+            None => {
+                progress::line(format!(
+                    "kit comparison {flavour}: the run has no TT {} degC library, so nothing is compared or left out",
+                    SHIPPED_TT_TEMPERATURE
+                ));
+                Vec::new()
+            }
+        };
+
+        // LIBRARIES
+        for (mut library, seconds) in libraries {
+            let started = Instant::now();
+            library.cells.retain(|model| !left_out.contains(&model.full_name));
+            let path = library_path(build, flavour, library.process, library.vdd, library.temperature);
+            write_atomically(&path, liberty::write(&library)?)?;
+            write_results(build, &library)?;
+            progress::line(format!(
+                "liberty {} written in {:.1} s",
+                path.display(),
+                seconds + started.elapsed().as_secs_f64()
+            ));
+            written.push(path);
         }
     }
     Ok(written)
+}
+
+// KIT COMPARISON
+
+/// The kit offset study and the class bound of the kit median that it sets.
+pub fn class_bound(limits: &Limits, build: &Path) -> Result<ClassBound> {
+    let started = Instant::now();
+    let study = kit_offset::run_study(&limits.kit_median.offset_study_cells, build)?;
+    let bound = kit_offset::class_bound(
+        &study,
+        Bounds {
+            specification_pct: limits.kit_median.specification_pct,
+            cap_pct: limits.kit_median.class_bound_cap_pct,
+            reference_pct: limits.written_liberty.worst_error_pct,
+        },
+    )?;
+    progress::line(format!(
+        "kit offset: {} points in {:.1} s, class bound {}% where {:.1}% is needed",
+        study.points.len(),
+        started.elapsed().as_secs_f64(),
+        format_number(bound.bound_pct),
+        bound.needed_pct
+    ));
+    Ok(bound)
+}
+
+/// The kit ships TT libraries at 25 degC alone.
+fn is_shipped_corner(library: &LibraryModel) -> bool {
+    library.process == Process::TT && library.temperature == SHIPPED_TT_TEMPERATURE
+}
+
+/// Corner names of the run as the sign-off keys them, as tt_25.
+pub fn corner_names(config: &RunConfig) -> Vec<String> {
+    config
+        .corners
+        .iter()
+        .flat_map(|corner| corner.temperatures.iter().map(|t| corner_name(corner.process.lower(), *t)))
+        .collect()
+}
+
+/// The written values of the decoded cells of `specs`, grouped by cell.
+pub fn written_cells<'a>(decoded: &DecodedLibrary, specs: &[&'a CellSpec], flavour: Flavour, source: Source) -> Vec<WrittenCell<'a>> {
+    specs
+        .iter()
+        .map(|spec| {
+            let name = spec.full_name(flavour);
+            WrittenCell {
+                spec,
+                source,
+                values: decoded
+                    .states
+                    .iter()
+                    .filter(|entry| entry.cell == name)
+                    .map(|entry| (entry.state.clone(), entry.written))
+                    .collect(),
+            }
+        })
+        .collect()
+}
+
+/// The models of one library, read back from the text that the writer makes of them as the
+/// check reads a written library, against the kit's shipped SEQ values of their flavour.
+pub fn compare_library(library: &LibraryModel, specs: &[&CellSpec]) -> Result<KitComparison> {
+    let text = liberty::write(library)?;
+    let read = liberty::read(&text)?;
+    let run = RunConditions::new(library.header, library.flavour, library.process, library.temperature)?;
+    let decoded = decode_library(&read, specs, &run)?;
+    let shipped = kit::shipped_liberty("SEQ", library.flavour, library.process)?;
+    let cells = written_cells(&decoded, specs, library.flavour, Source::Written);
+    Ok(compare_flavour(library.flavour, &cells, &shipped, run.vdd, library.temperature))
+}
+
+/// Full names of the cells whose median misses the bound in force, each printed with the rows
+/// that the pending list then needs.
+fn leave_out(flavour: Flavour, comparison: &KitComparison, bound: &ClassBound, specification_pct: f64, corners: &[String]) -> Vec<String> {
+    let medians: Vec<f64> = comparison.cells.iter().map(|cell| 100.0 * cell.median()).collect();
+    progress::line(format!(
+        "kit comparison {flavour}: {} cells at TT {} degC, medians {:.1}% to {:.1}% against the specification's {}% and the bound in force, {}%",
+        comparison.cells.len(),
+        SHIPPED_TT_TEMPERATURE,
+        medians.iter().copied().fold(f64::INFINITY, f64::min),
+        medians.iter().copied().fold(f64::NEG_INFINITY, f64::max),
+        format_number(specification_pct),
+        format_number(bound.bound_pct)
+    ));
+    let mut left_out = Vec::new();
+    for cell in comparison.cells.iter().filter(|cell| cell.misses(bound.bound_pct)) {
+        let keys: Vec<String> = corners.iter().map(|corner| kit_median::pending_key(&cell.cell, corner)).collect();
+        progress::line(format!(
+            "left out {} of every {flavour} library: {} misses the bound in force, {}%; signoff/pending needs {} with a reason that gives the {}",
+            cell.cell,
+            kit_median::median_words(cell.median()),
+            format_number(bound.bound_pct),
+            keys.join(" and "),
+            kit_median::median_words(cell.median())
+        ));
+        left_out.push(cell.cell.clone());
+    }
+    left_out
 }
 
 /// Every device table of the run's flavours on the three cards at every table temperature, each
@@ -336,6 +471,14 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
     let mut totals = WrittenTotals::default();
     let mut report = String::new();
     for &flavour in &config.flavours {
+        // A cell missing from the TT 25 degC library was left out by the run, and every other
+        // library of the flavour must lack it too
+        let left_out = left_out_cells(config, &specs, flavour, build)?;
+        let written_specs: Vec<&CellSpec> = specs
+            .iter()
+            .copied()
+            .filter(|spec| !left_out.iter().any(|left| left.name == spec.name))
+            .collect();
         for corner in &config.corners {
             let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
             let schematic = Library::parse_file(&kit.cdl)?;
@@ -343,7 +486,7 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
                 let run = RunConditions::new(&kit.header, flavour, corner.process, temperature)?;
                 let vdd = run.vdd;
                 let path = library_path(build, flavour, corner.process, vdd, temperature);
-                let decoded = match totals.read_library(&path, &specs, &run) {
+                let decoded = match totals.read_library(&path, &written_specs, &run) {
                     Ok(decoded) => decoded,
                     Err(line) => {
                         println!("{line}");
@@ -387,6 +530,22 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
     }
     write_atomically(&build.join("check").join("written_liberty.txt"), report)?;
 
+    // KIT MEDIAN
+    let comparison = kit_comparison(config, &specs, build)?;
+    let bound = class_bound(&limits, build).map_err(|error| format!("{error:#}"));
+    let kit = kit_median::judge(
+        comparison,
+        bound,
+        limits.kit_median.specification_pct,
+        &pending,
+        &pending_name,
+        &corner_names(config),
+    );
+    for line in &kit.lines {
+        println!("{line}");
+    }
+    write_atomically(&build.join("check").join("kit_median.txt"), kit.table())?;
+
     // HELD-OUT POINTS
     let mut held = Vec::new();
     let mut report = String::new();
@@ -401,11 +560,93 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
     write_atomically(&build.join("check").join("held_out.txt"), report)?;
 
     // SECTIONS OF THE LIMITS
-    for (line, pass) in section_status(&pending, &pending_name, &totals, &held, &limits) {
+    for (line, pass) in section_status(&pending, &pending_name, &totals, &held, &kit, &limits) {
         println!("{line}");
         passed &= pass;
     }
     Ok(passed)
+}
+
+/// The written TT 25 degC library of each flavour, and the solver's values of the cells that the
+/// run left out of it, against the kit's shipped SEQ values. Whatever stops a flavour's comparison
+/// is a problem of the comparison.
+pub fn kit_comparison(config: &RunConfig, specs: &[&CellSpec], build: &Path) -> Result<KitComparison> {
+    let mut comparison = KitComparison::default();
+    if !config.corners.iter().any(|c| c.process == Process::TT && c.temperatures.contains(&SHIPPED_TT_TEMPERATURE)) {
+        comparison.problems.push(format!(
+            "the run has no TT {SHIPPED_TT_TEMPERATURE} degC library, the one corner the kit ships, so nothing was compared with the kit"
+        ));
+        return Ok(comparison);
+    }
+    for &flavour in &config.flavours {
+        let kit = Kit::locate(KIT_NAME, flavour, Process::TT)?;
+        let run = RunConditions::new(&kit.header, flavour, Process::TT, SHIPPED_TT_TEMPERATURE)?;
+        let path = library_path(build, flavour, Process::TT, run.vdd, SHIPPED_TT_TEMPERATURE);
+        let left_out = left_out_cells(config, specs, flavour, build)?;
+        let written: Vec<&CellSpec> = specs.iter().copied().filter(|spec| !left_out.iter().any(|left| left.name == spec.name)).collect();
+        let compared = std::fs::read_to_string(&path)
+            .with_context(|| format!("cannot read written library {}", path.display()))
+            .and_then(|text| liberty::read(&text).with_context(|| format!("in {}", path.display())))
+            .and_then(|library| decode_library(&library, &written, &run).with_context(|| format!("in {}", path.display())))
+            .and_then(|decoded| {
+                let mut cells = written_cells(&decoded, &written, flavour, Source::Written);
+                let schematic = Library::parse_file(&kit.cdl)?;
+                cells.extend(solve_left_out(&kit, &schematic, &left_out, build).context("the cells left out")?);
+                let shipped = kit::shipped_liberty("SEQ", flavour, Process::TT)?;
+                Ok(compare_flavour(flavour, &cells, &shipped, run.vdd, SHIPPED_TT_TEMPERATURE))
+            });
+        match compared {
+            Ok(flavour_comparison) => comparison.extend(flavour_comparison),
+            Err(error) => comparison.problems.push(format!("{flavour} not compared with the kit: {error:#}")),
+        }
+    }
+    Ok(comparison)
+}
+
+/// The cells of the run that the TT 25 degC library of the flavour lacks, which the run left out
+/// of every library of the flavour. None where the run has no such library or it cannot be read,
+/// because the check of that library then fails.
+fn left_out_cells<'a>(config: &RunConfig, specs: &[&'a CellSpec], flavour: Flavour, build: &Path) -> Result<Vec<&'a CellSpec>> {
+    let Some(corner) = config
+        .corners
+        .iter()
+        .find(|corner| corner.process == Process::TT && corner.temperatures.contains(&SHIPPED_TT_TEMPERATURE))
+    else {
+        return Ok(Vec::new());
+    };
+    let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
+    let path = library_path(build, flavour, corner.process, kit.header.nom_voltage, SHIPPED_TT_TEMPERATURE);
+    let Ok(library) = std::fs::read_to_string(&path).map_err(anyhow::Error::from).and_then(|text| liberty::read(&text)) else {
+        return Ok(Vec::new());
+    };
+    Ok(specs
+        .iter()
+        .copied()
+        .filter(|spec| !library.cells.iter().any(|cell| cell.name == spec.full_name(flavour)))
+        .collect())
+}
+
+/// The solver's values of the left-out cells at TT 25 degC, which no library holds.
+fn solve_left_out<'a>(kit: &Kit, schematic: &Library, left_out: &[&'a CellSpec], build: &Path) -> Result<Vec<WrittenCell<'a>>> {
+    if left_out.is_empty() {
+        return Ok(Vec::new());
+    }
+    let temperature = SHIPPED_TT_TEMPERATURE;
+    let vdd = kit.header.nom_voltage;
+    let nmos = sweep::table_at(kit, Polarity::N, temperature, vdd, build)?;
+    let pmos = sweep::table_at(kit, Polarity::P, temperature, vdd, build)?;
+    let devices = Devices::of(kit.flavour, &nmos, &pmos);
+    left_out
+        .iter()
+        .map(|spec| {
+            let results = solve_cell(kit, spec, schematic, &devices, temperature, vdd)?;
+            Ok(WrittenCell {
+                spec,
+                source: Source::LeftOut,
+                values: results.into_iter().map(|result| (result.state, result.power)).collect(),
+            })
+        })
+        .collect()
 }
 
 /// The last line of `otis check`.
@@ -601,6 +842,57 @@ fn tables_at(point: &held_out::Point, build: &Path) -> Result<Vec<PathBuf>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn cells_past_a_made_up_bound_are_left_out() {
+        use crate::kit_compare::{CellComparison, StateComparison};
+        let spec = crate::states::tests::dff();
+        let cell = |name: &str, errors: &[f64]| CellComparison {
+            cell: name.into(),
+            flavour: Flavour::L,
+            source: Source::Written,
+            states: errors
+                .iter()
+                .zip(crate::states::enumerate(&spec).unwrap())
+                .map(|(error, state)| StateComparison {
+                    state,
+                    when: String::new(),
+                    line: 1,
+                    written: 1.0 + error,
+                    shipped: 1.0,
+                })
+                .collect(),
+        };
+        let comparison = KitComparison {
+            cells: vec![
+                cell("DFFHQNx2_ASAP7_75t_L", &[-0.3125, -0.375]),
+                cell("DHLx1_ASAP7_75t_L", &[-0.3125, -0.3125]),
+                cell("ICGx1_ASAP7_75t_L", &[-0.25]),
+            ],
+            problems: Vec::new(),
+        };
+        let bound = |bound_pct| ClassBound {
+            bound_pct,
+            needed_pct: 31.0,
+            widened: true,
+            reason: "made up".into(),
+        };
+        let corners = ["tt_25".to_string(), "tt_90".to_string()];
+        assert_eq!(leave_out(Flavour::L, &comparison, &bound(31.0), 25.0, &corners), ["DFFHQNx2_ASAP7_75t_L", "DHLx1_ASAP7_75t_L"]);
+        assert_eq!(leave_out(Flavour::L, &comparison, &bound(31.25), 25.0, &corners), ["DFFHQNx2_ASAP7_75t_L"]);
+        assert!(leave_out(Flavour::L, &comparison, &bound(50.0), 25.0, &corners).is_empty());
+    }
+
+    #[test]
+    fn run_without_the_shipped_corner_cannot_be_compared() {
+        let config = RunConfig::parse("flavours = [\"R\"]\ncells = [\"DFFHQNx2\"]\n\n[[corner]]\nprocess = \"TT\"\ntemperatures = [90.0]\n").unwrap();
+        let comparison = kit_comparison(&config, &[], Path::new("build")).unwrap();
+        assert!(comparison.cells.is_empty());
+        assert_eq!(
+            comparison.problems,
+            ["the run has no TT 25 degC library, the one corner the kit ships, so nothing was compared with the kit"]
+        );
+    }
 
     #[test]
     fn verdict_lines() {

@@ -4,6 +4,7 @@ use clap::{Args, CommandFactory, Parser, Subcommand};
 use otis::config::{Cells, RunConfig};
 use otis::files::{beside, project_root, RunLock};
 use otis::bench;
+use otis::check::limits::load_limits;
 use otis::flow;
 use otis::validate;
 use std::path::PathBuf;
@@ -22,10 +23,15 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Sweep, solve and write the libraries of a run
+    /// Sweep, solve and write the libraries of a run, leaving out each cell whose median against
+    /// the kit's shipped leakage misses the bound in force
     Run {
         #[command(flatten)]
         common: Common,
+        /// Bounds of the project's checks, the kit median's among them [default: checks/limits.toml
+        /// beside the run configuration]
+        #[arg(long, value_name = "FILE")]
+        limits: Option<PathBuf>,
     },
     /// Sweep every device table of the run's flavours on the TT, FF and SS cards at every table
     /// temperature
@@ -113,9 +119,11 @@ fn main() -> ExitCode {
 
 fn run(cli: Cli) -> Result<ExitCode> {
     match cli.command {
-        Command::Run { common } => {
+        Command::Run { common, limits } => {
+            let limits = beside(project_root(&common.config), limits, "checks/limits.toml");
             let (project, _lock) = common.open("build")?;
-            flow::run(&project.config, &project.cells, &project.build)?;
+            let limits = load_limits(&limits)?;
+            flow::run(&project.config, &project.cells, &project.build, &limits)?;
         }
         Command::Tables { common } => {
             let (project, _lock) = common.open("build")?;
@@ -137,8 +145,10 @@ fn run(cli: Cli) -> Result<ExitCode> {
             }
         }
         Command::Bench { common } => {
+            let limits = beside(project_root(&common.config), None, "checks/limits.toml");
             let (project, _lock) = common.open("build/bench")?;
-            let measured = bench::run(&project.config, &project.cells, &project.build)?;
+            let limits = load_limits(&limits)?;
+            let measured = bench::run(&project.config, &project.cells, &project.build, &limits)?;
             print!("{}", bench::report(&measured)?);
         }
     }

@@ -15,8 +15,7 @@ pub const SECTIONS: [&str; 7] = [
 ];
 
 /// Checks whose part is not built yet, with the pending row that lists the part.
-pub const NOT_BUILT: [(&str, &str); 5] = [
-    ("kit_median", "plan:kit-comparison"),
+pub const NOT_BUILT: [(&str, &str); 4] = [
     ("report_power", "plan:report-power"),
     ("capacitance", "plan:next-release:arcs"), // charge tables
     ("timing_held_out", "plan:next-release:arcs"),

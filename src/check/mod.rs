@@ -1,12 +1,14 @@
 pub mod error;
 pub mod held_out;
 pub mod identity;
+pub mod kit_median;
 pub mod limits;
 pub mod pending;
 pub mod written;
 
 use crate::check::held_out::PointReport;
 use crate::check::identity::closest_text;
+use crate::check::kit_median::KitMedianReport;
 use crate::check::limits::{Limits, NOT_BUILT, SECTIONS};
 use crate::check::pending::Pending;
 use crate::check::written::WrittenTotals;
@@ -18,12 +20,17 @@ pub fn section_status(
     pending_name: &str,
     written: &WrittenTotals,
     held: &[PointReport],
+    kit: &KitMedianReport,
     limits: &Limits,
 ) -> Vec<(String, bool)> {
     let mut lines = Vec::new();
     for section in SECTIONS {
         if section == "held_out" {
             lines.push(held_out::section_line(held, &limits.held_out));
+            continue;
+        }
+        if section == "kit_median" {
+            lines.push((kit.section_line(), kit.pass()));
             continue;
         }
         if let Some((_, row)) = NOT_BUILT.iter().find(|(name, _)| *name == section) {
@@ -90,9 +97,13 @@ mod tests {
     use crate::check::written::{compare_written, decode_library};
     use crate::checksum::testing::scratch;
     use crate::liberty;
+    use crate::check::kit_median::judge;
+    use crate::config::Flavour;
+    use crate::kit_compare::{CellComparison, KitComparison, Source, StateComparison};
+    use crate::kit_offset::ClassBound;
     use crate::states::tests::dff;
 
-    const PARTS: &str = "plan:kit-comparison   shipped values\nplan:report-power   OpenSTA\nplan:next-release:arcs   charge tables and arcs\nplan:next-release:path-decks   ngspice of whole paths\n";
+    const PARTS: &str = "plan:report-power   OpenSTA\nplan:next-release:arcs   charge tables and arcs\nplan:next-release:path-decks   ngspice of whole paths\n";
 
     // one passing library and one passing held-out point
     fn passing() -> (Limits, WrittenTotals, Vec<PointReport>) {
@@ -108,37 +119,74 @@ mod tests {
         (limits, totals, held)
     }
 
+    /// The kit median of one cell at the given errors, against a made-up class bound of 50%.
+    fn kit(errors: &[f64]) -> KitMedianReport {
+        let comparison = KitComparison {
+            cells: vec![CellComparison {
+                cell: "DFFHQNx2_ASAP7_75t_L".into(),
+                flavour: Flavour::L,
+                source: Source::Written,
+                states: errors
+                    .iter()
+                    .zip(crate::states::enumerate(&dff()).unwrap())
+                    .map(|(error, state)| StateComparison {
+                        state,
+                        when: "(CLK * D * QN)".into(),
+                        line: 7,
+                        written: 1.0 + error,
+                        shipped: 1.0,
+                    })
+                    .collect(),
+            }],
+            problems: Vec::new(),
+        };
+        let bound = ClassBound {
+            bound_pct: 50.0,
+            needed_pct: 43.0,
+            widened: true,
+            reason: "a made-up study needs 43%".into(),
+        };
+        judge(comparison, Ok(bound), 25.0, &parse_pending("").unwrap(), "signoff/pending", &["tt_25".to_string()])
+    }
+
     #[test]
     fn section_lines() {
         let spec = dff();
         let (limits, mut totals, held) = passing();
         let pending = parse_pending(PARTS).unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
+        let passed = kit(&[-0.375]);
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &passed, &limits);
         assert_eq!(lines.len(), 7);
         assert!(lines.iter().all(|(_, pass)| *pass), "{lines:?}");
         assert_eq!(lines[0].0, "limits [held_out] PASS: worst error 1.000% of the reference (tt 40 degC DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0), bound 5% or 1 pA; 1 states at 1 points");
         assert!(lines[1].0.starts_with("limits [written_liberty] PASS: worst error 3.000% of the reference (otis_seq_R_tt_0p70v_25c DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0)"), "{}", lines[1].0);
-        assert!(lines[2].0.contains("[kit_median] not built yet: open as plan:kit-comparison (line 1"));
-        assert!(lines[3].0.contains("[report_power] not built yet: open as plan:report-power (line 2"));
+        assert!(lines[2].0.starts_with("limits [kit_median] PASS: 1 cells and flavours at TT 25 degC within the bound in force, 50%, against the specification's 25%, medians 37.5%"), "{}", lines[2].0);
+        assert!(lines[3].0.contains("[report_power] not built yet: open as plan:report-power (line 1"));
 
         // A part not built that no row lists
-        let pending = parse_pending("plan:report-power   OpenSTA\n").unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
-        assert!(!lines[2].1);
-        assert_eq!(lines[2].0, "limits [kit_median] FAIL: not built yet, and signoff/pending has no row plan:kit-comparison");
-        assert!(lines[0].1 && lines[3].1);
+        let pending = parse_pending("plan:next-release:arcs   charge tables and arcs\nplan:next-release:path-decks   paths\n").unwrap();
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &passed, &limits);
+        assert!(!lines[3].1);
+        assert_eq!(lines[3].0, "limits [report_power] FAIL: not built yet, and signoff/pending has no row plan:report-power");
+        assert!(lines[0].1 && lines[2].1);
+
+        // The kit median stands on no row, and a median past the bound fails it alone
+        let missed = kit(&[-0.5001]);
+        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", &totals, &held, &missed, &limits);
+        let failed: Vec<&str> = lines.iter().filter(|(_, pass)| !pass).map(|(line, _)| line.as_str()).collect();
+        assert_eq!(failed, ["limits [kit_median] FAIL: DFFHQNx2_ASAP7_75t_L median 50.0% misses the bound in force, 50%"]);
 
         // The held-out check never stands on the pending list
         let pending = parse_pending(&format!("plan:temperature-grid   tables\n{PARTS}")).unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &[], &limits);
+        let lines = section_status(&pending, "signoff/pending", &totals, &[], &passed, &limits);
         assert_eq!(lines[0], ("limits [held_out] FAIL: no held-out point was checked".to_string(), false));
 
         // A failed library, and no library at all
         totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_90c", 1060.0));
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &passed, &limits);
         assert!(!lines[1].1);
         assert!(lines[1].0.starts_with("limits [written_liberty] FAIL: 1 of 2 libraries failed (otis_seq_R_tt_0p70v_90c); worst error 6.000%"), "{}", lines[1].0);
-        let lines = section_status(&pending, "signoff/pending", &WrittenTotals::default(), &held, &limits);
+        let lines = section_status(&pending, "signoff/pending", &WrittenTotals::default(), &held, &passed, &limits);
         assert_eq!(lines[1], ("limits [written_liberty] FAIL: no library was checked".to_string(), false));
     }
     /// The written_liberty line of the checks and its verdict.
@@ -149,7 +197,7 @@ mod tests {
             errors: vec![report_with(&spec, "", 1010.0).worst],
             problems: Vec::new(),
         }];
-        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", totals, &held, &parse_limits(LIMITS).unwrap());
+        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", totals, &held, &kit(&[-0.3]), &parse_limits(LIMITS).unwrap());
         assert!(lines.iter().filter(|(line, _)| !line.starts_with("limits [written_liberty]")).all(|(_, pass)| *pass));
         lines.into_iter().find(|(line, _)| line.starts_with("limits [written_liberty]")).unwrap()
     }
@@ -215,19 +263,20 @@ mod tests {
     #[test]
     fn next_release_sections_stand_on_their_parts() {
         let (limits, totals, held) = passing();
-        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", &totals, &held, &limits);
+        let kit = kit(&[-0.3]);
+        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", &totals, &held, &kit, &limits);
         assert_eq!(
             lines[4..],
             [
-                ("limits [capacitance] not built yet: open as plan:next-release:arcs (line 3 of signoff/pending)".to_string(), true),
-                ("limits [timing_held_out] not built yet: open as plan:next-release:arcs (line 3 of signoff/pending)".to_string(), true),
-                ("limits [timed_paths] not built yet: open as plan:next-release:path-decks (line 4 of signoff/pending)".to_string(), true),
+                ("limits [capacitance] not built yet: open as plan:next-release:arcs (line 2 of signoff/pending)".to_string(), true),
+                ("limits [timing_held_out] not built yet: open as plan:next-release:arcs (line 2 of signoff/pending)".to_string(), true),
+                ("limits [timed_paths] not built yet: open as plan:next-release:path-decks (line 3 of signoff/pending)".to_string(), true),
             ]
         );
 
         // Without the arcs row both of its checks fail, and only they
         let pending = parse_pending(&PARTS.replace("plan:next-release:arcs   charge tables and arcs\n", "")).unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &kit, &limits);
         let failed: Vec<&str> = lines.iter().filter(|(_, pass)| !pass).map(|(line, _)| line.as_str()).collect();
         assert_eq!(
             failed,
@@ -239,7 +288,7 @@ mod tests {
 
         // Without the path decks row
         let pending = parse_pending(&PARTS.replace("plan:next-release:path-decks   ngspice of whole paths\n", "")).unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &limits);
+        let lines = section_status(&pending, "signoff/pending", &totals, &held, &kit, &limits);
         let failed: Vec<&str> = lines.iter().filter(|(_, pass)| !pass).map(|(line, _)| line.as_str()).collect();
         assert_eq!(
             failed,
