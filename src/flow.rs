@@ -507,7 +507,17 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
                 let what = path.display().to_string();
                 let references = reference_powers(&kit, &schematic, &specs, &wanted, temperature, vdd, build, &what)?;
 
-                let outcome = compare_written(&decoded, &references, &limits.written_liberty)?;
+                // A library whose every cell the run left out holds no group to compare
+                let outcome = match compare_written(&decoded, &references, &limits.written_liberty) {
+                    Ok(outcome) => outcome,
+                    Err(error) => {
+                        totals.add_unread(&run.library);
+                        let line = format!("written-liberty {} FAIL: {error:#}", run.library);
+                        println!("{line}");
+                        writeln!(report, "{line}")?;
+                        continue;
+                    }
+                };
                 for line in outcome.lines() {
                     println!("{line}");
                     writeln!(report, "{line}")?;

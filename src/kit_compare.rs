@@ -315,7 +315,7 @@ pub fn report_text(comparison: &KitComparison, specification_pct: f64, bound: &C
     writeln!(text, "# Kit comparison\n")?;
     writeln!(
         text,
-        "Every state of the written libraries at TT and 25 degC, the corner the kit ships, is compared with the kit's shipped SEQ value of the same state. A shipped `when` names the input pins and the outputs, and a written state matches it when its pins are equal and its outputs, read from IQ by the cell's functions, take the named levels (QN = 1 means IQ = 0). Exactly one written state must match each shipped `when`, and every written state must be matched. The shipped value is the sum of the kit's VDD and VSS groups of that `when`, and a forced state counts once however many groups name it.\n"
+        "Every state of the written libraries at TT and 25 degC, the corner the kit ships, is compared with the kit's shipped SEQ value of the same state. A shipped `when` names the input pins and the outputs, and a written state matches it when its pins are equal and its outputs, read from IQ by the cell's functions, take the named levels (QN = 1 means IQ = 0). Exactly one written state must match each shipped `when`, and every written state must be matched. The shipped value is the sum of the kit's VDD and VSS groups of that `when`, and a forced state counts once however many groups name it. A cell that the run left out of its libraries is compared on the solver's values, which no library holds.\n"
     )?;
     writeln!(
         text,

@@ -37,13 +37,31 @@ impl KitMedianReport {
         let Ok(bound) = &self.bound else {
             return "limits [kit_median] FAIL: the class bound was not set".to_string();
         };
-        let Some(first) = self.cells.first() else {
+        if self.cells.is_empty() {
             return "limits [kit_median] FAIL: no cell was compared with the kit".to_string();
+        }
+        let left_out: Vec<String> = self
+            .left_out()
+            .map(|cell| format!("{} {}", cell.cell, median_words(cell.median())))
+            .collect();
+        let left_out = if left_out.is_empty() {
+            "none left out".to_string()
+        } else {
+            format!("left out and open on the pending list: {}", left_out.join(", "))
+        };
+        let written: Vec<&CellComparison> = self.cells.iter().filter(|c| c.source == Source::Written).collect();
+        let Some((first, rest)) = written.split_first() else {
+            return format!(
+                "limits [kit_median] PASS: no cell and flavour written; {left_out}; bound in force {}% because {}",
+                fmt_pct(bound.bound_pct),
+                bound.reason
+            );
         };
 
-        // least and greatest median, and the worst state; the first in order on a tie
-        let (mut least, mut greatest, mut worst) = (first, first, (first, first.worst()));
-        for cell in &self.cells[1..] {
+        // least and greatest median of the written cells, and their worst state; the first in
+        // order on a tie
+        let (mut least, mut greatest, mut worst) = (*first, *first, (*first, first.worst()));
+        for &cell in rest {
             if cell.median() < least.median() {
                 least = cell;
             }
@@ -54,13 +72,9 @@ impl KitMedianReport {
                 worst = (cell, cell.worst());
             }
         }
-        let written = self.cells.len() - self.left_out().count();
-        let left_out: Vec<String> = self
-            .left_out()
-            .map(|cell| format!("{} {}", cell.cell, median_words(cell.median())))
-            .collect();
         format!(
-            "limits [kit_median] PASS: {written} cells and flavours at TT 25 degC within the bound in force, {}%, against the specification's {}%, medians {} ({}) to {} ({}); worst state {} {} at {:+.1}%; {}; bound in force because {}",
+            "limits [kit_median] PASS: {} cells and flavours written at TT 25 degC within the bound in force, {}%, against the specification's {}%, medians {} ({}) to {} ({}); worst state {} {} at {:+.1}%; {left_out}; bound in force because {}",
+            written.len(),
             fmt_pct(bound.bound_pct),
             fmt_pct(self.specification_pct),
             percent(least.median()),
@@ -70,11 +84,6 @@ impl KitMedianReport {
             worst.0.cell,
             worst.1.state.label(),
             100.0 * worst.1.error(),
-            if left_out.is_empty() {
-                "none left out".to_string()
-            } else {
-                format!("left out and open on the pending list: {}", left_out.join(", "))
-            },
             bound.reason
         )
     }
@@ -169,6 +178,7 @@ pub fn judge(
                         }
                         Some(row) => {
                             verdict = "FAIL";
+                            let _ = write!(rows, "; row {key} (line {} of {pending_name}) does not give the {words}", row.line);
                             failures.push(format!(
                                 "{} is left out with its {words}, and row {key} (line {} of {pending_name}) does not name it",
                                 cell.cell, row.line
@@ -176,6 +186,7 @@ pub fn judge(
                         }
                         None => {
                             verdict = "FAIL";
+                            let _ = write!(rows, "; {pending_name} has no row {key}");
                             failures.push(format!(
                                 "{} is left out with its {words}, and {pending_name} has no row {key}",
                                 cell.cell
@@ -273,7 +284,7 @@ mod tests {
         let report = judged(vec![cell(WRITTEN, Source::Written, &[-0.4999, -0.4999, 0.1])], 50.0, "");
         assert!(report.pass(), "{:?}", report.failures);
         let line = report.section_line();
-        assert!(line.starts_with("limits [kit_median] PASS: 1 cells and flavours at TT 25 degC within the bound in force, 50%, against the specification's 25%, medians 50.0%"), "{line}");
+        assert!(line.starts_with("limits [kit_median] PASS: 1 cells and flavours written at TT 25 degC within the bound in force, 50%, against the specification's 25%, medians 50.0%"), "{line}");
         assert!(line.contains("none left out") && line.ends_with("because a made-up study needs 43%"), "{line}");
         assert_eq!(
             report.lines[0],
@@ -325,6 +336,8 @@ mod tests {
         let report = judged(left(), 50.0, rows.lines().next().unwrap());
         assert_eq!(report.failures.len(), 1);
         assert!(report.failures[0].contains("has no row otis:liberty:DFFHQNx2_ASAP7_75t_L/tt_90/present"));
+        assert!(report.lines[1].starts_with("kit-median DFFHQNx2_ASAP7_75t_L FAIL: median 56.2%"), "{}", report.lines[1]);
+        assert!(report.lines[1].ends_with("(line 1 of signoff/pending); signoff/pending has no row otis:liberty:DFFHQNx2_ASAP7_75t_L/tt_90/present"), "{}", report.lines[1]);
 
         // A row that does not give the measured median
         let report = judged(left(), 50.0, &rows.replacen("56.2%", "52.0%", 1));
@@ -336,7 +349,14 @@ mod tests {
         assert!(report.pass(), "{:?}", report.failures);
         assert!(report.lines[1].starts_with("kit-median DFFHQNx2_ASAP7_75t_L LEFT OUT: median 56.2% of 3 states"), "{}", report.lines[1]);
         assert!(report.lines[1].ends_with("; open as otis:liberty:DFFHQNx2_ASAP7_75t_L/tt_25/present (line 1 of signoff/pending); open as otis:liberty:DFFHQNx2_ASAP7_75t_L/tt_90/present (line 2 of signoff/pending)"), "{}", report.lines[1]);
-        assert!(report.section_line().contains("1 cells and flavours") && report.section_line().contains("left out and open on the pending list: DFFHQNx2_ASAP7_75t_L median 56.2%"), "{}", report.section_line());
+        let line = report.section_line();
+        assert!(line.contains("1 cells and flavours written") && line.contains("left out and open on the pending list: DFFHQNx2_ASAP7_75t_L median 56.2%"), "{line}");
+        assert!(line.contains("medians 30.0% (DFFHQNx2_ASAP7_75t_R) to 30.0% (DFFHQNx2_ASAP7_75t_R); worst state DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0 at -30.0%"), "{line}");
+
+        // Every cell left out
+        let report = judged(vec![cell(LEFT, Source::LeftOut, &[-0.625, -0.5625, 0.1])], 50.0, rows);
+        assert!(report.pass());
+        assert!(report.section_line().starts_with("limits [kit_median] PASS: no cell and flavour written; left out and open on the pending list: DFFHQNx2_ASAP7_75t_L median 56.2%"), "{}", report.section_line());
 
         // A left-out cell whose median meets the bound must be written
         let report = judged(left(), 60.0, rows);

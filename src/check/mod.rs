@@ -160,7 +160,7 @@ mod tests {
         assert!(lines.iter().all(|(_, pass)| *pass), "{lines:?}");
         assert_eq!(lines[0].0, "limits [held_out] PASS: worst error 1.000% of the reference (tt 40 degC DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0), bound 5% or 1 pA; 1 states at 1 points");
         assert!(lines[1].0.starts_with("limits [written_liberty] PASS: worst error 3.000% of the reference (otis_seq_R_tt_0p70v_25c DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0)"), "{}", lines[1].0);
-        assert!(lines[2].0.starts_with("limits [kit_median] PASS: 1 cells and flavours at TT 25 degC within the bound in force, 50%, against the specification's 25%, medians 37.5%"), "{}", lines[2].0);
+        assert!(lines[2].0.starts_with("limits [kit_median] PASS: 1 cells and flavours written at TT 25 degC within the bound in force, 50%, against the specification's 25%, medians 37.5%"), "{}", lines[2].0);
         assert!(lines[3].0.contains("[report_power] not built yet: open as plan:report-power (line 1"));
 
         // A part not built that no row lists
