@@ -4,7 +4,7 @@ OTIS (Off-state Transistor-level Inference of Standby leakage) predicts the stat
 
 ## Set-up
 
-A fresh machine needs the tools below on PATH and two variables exported before the first build. .ci/run checks the same list and installs make, patch and diff where they are missing.
+A fresh machine needs the tools below on PATH and two variables exported before the first build. .ci/run checks the same list and installs make, patch, diff and the font where they are missing.
 
 | Tool or variable | Used for |
 | --- | --- |
@@ -15,6 +15,7 @@ A fresh machine needs the tools below on PATH and two variables exported before 
 | OpenSTA (sta) and Yosys | reading the written libraries |
 | signoff | the project's sign-off |
 | make, patch, diff | the Makefile, the planted faults of the sign-off, the repeat run |
+| /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf (Debian package fonts-dejavu-core) | the text of the error histogram, read at run time |
 
 Both variables are exported in the shell that builds and runs OTIS.
 
@@ -68,7 +69,7 @@ The sign-off command `signoff` is a tool this project needs, installed on the ma
 
 The binary is target/release/otis. Every subcommand reads a run configuration, otis.toml in the working folder unless `--config` names another. The folder of that file is the project root, and the other inputs and build/ are found beside it, so OTIS can be started from any folder.
 
-    otis run    [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
+    otis run    [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N] [--limits FILE]
     otis tables [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
     otis check  [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N] [--limits FILE] [--pending FILE]
     otis bench  [--config FILE] [--cells FILE] [--build FOLDER] [--jobs N]
@@ -79,18 +80,18 @@ The binary is target/release/otis. Every subcommand reads a run configuration, o
 | --cells | cells.toml beside the configuration | cell descriptions |
 | --build | build/ beside the configuration (build/bench/ for bench) | tables, libraries, caches and run folders |
 | --jobs | RAYON_NUM_THREADS, else every core | worker threads |
-| --limits (check only) | checks/limits.toml beside the configuration | bounds of the project's checks |
+| --limits (run and check) | checks/limits.toml beside the configuration | bounds of the project's checks |
 | --pending (check only) | signoff/pending beside the configuration | open items of the sign-off |
 
 A path given on the command line is taken relative to the working folder.
 
-`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` judges the libraries of the last run, so on a new build folder `otis run` must come first. Where any library of the run is missing, the check stops at once, before any sweep or reference run, with exit status 1 and one line that names what is missing and says to run `otis run` first. Otherwise it prints on standard output a line on the pending list, one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, one held-out line per point, then one line per section of checks/limits.toml. Its last line, on standard output too, is `otis check: PASS`, or `otis check: FAIL` with exit status 1. Its per-state table is written to build/check/written_liberty.txt.
+`otis run` writes the libraries under build/lib/ and the per-state results as CSV under build/results/. `otis check` judges the libraries of the last run, so on a new build folder `otis run` must come first. Where any library of the run is missing, the check stops at once, before any sweep or reference run, with exit status 1 and one line that names what is missing and says to run `otis run` first. Otherwise it prints on standard output a line on the pending list, one written-liberty line per library, followed by a line for every state over the bound, every value nearer its IQ partner's reference and every library fault, one kit-median line per cell and flavour, one held-out line per point, then one line per section of checks/limits.toml. Its last line, on standard output too, is `otis check: PASS`, or `otis check: FAIL` with exit status 1. Its per-state tables are written to build/check/written_liberty.txt and build/check/kit_median.txt.
 
 `otis tables` sweeps, or loads where stored, the nmos and pmos tables of each flavour of the run on the TT, FF and SS cards at the six table temperatures, -40, -10, 25, 55, 90 and 125 degC, each card at the nominal supply of its own kit header. Libraries are written only at table temperatures. At a temperature between them, as in the held-out check, each table is blended in memory from the three tables nearest in 1/T and never written. `make release` runs `otis tables` and then `make check`.
 
 The worker pool solves the states and runs the pin-capacitance and reference decks, one ngspice process per worker, each held to one thread. In `otis run` the device sweeps run one at a time, and `otis tables` runs them on the pool. A reference run holds its ngspice process open in pipe mode, sends the hold in stages and stops at the first hold that has settled (see Reference runs), so a state that settles early does not pay for the longest hold. `--jobs N` sets the pool to N threads. Without it the pool takes its size from RAYON_NUM_THREADS, and without either it uses every core, so `--jobs` wins when both are given. The written libraries do not depend on the thread count.
 
-`otis bench`, also run by `make bench`, measures the CPU of OTIS against direct ngspice runs of the same states. It empties its build folder, then sweeps the devices, solves the states and runs every state directly for each flavour, corner and temperature of otis.toml, one phase after another. It prints the CPU of each phase, the ratio of OTIS to direct runs, the break-even in states per table set and the ratio projected to the first-release and next-release grids. It refuses a folder that holds files and was not made by an earlier bench, so a run's own build/ is never emptied. The method and the latest figures are in the performance note in doc/.
+`otis bench`, also run by `make bench`, measures the CPU of OTIS against direct ngspice runs of the same states. It empties its build folder and runs the kit offset study, then sweeps the devices, solves the states, compares the TT 25 °C models with the kit and runs every state directly for each flavour, corner and temperature of otis.toml, one phase after another. The study and the bounds come from checks/limits.toml beside the configuration. The comparison phase (the study and the shipped libraries) is charged to OTIS whole, and the study's ngspice CPU to the direct runs as well, because a direct characterisation is held to the kit median too. It prints the CPU of each phase, the ratio of OTIS to direct runs, the break-even in states per table set and the ratio projected to the first-release and next-release grids. It refuses a folder that holds files and was not made by an earlier bench, so a run's own build/ is never emptied. The method and the latest figures are in the performance note in doc/.
 
 A run holds an advisory lock on build/.lock for its whole length. A second `otis run` or `otis check` on the same build folder prints `otis: build/ is in use by another run; waiting` and starts when the first has finished. Libraries, result files, the check report, device tables, reference results and pin capacitances are written beside their final name and renamed into place, so a reader never sees half a file.
 
@@ -130,7 +131,7 @@ The report Pin capacitance classes (`cargo run --release --example capacitance_c
 
 | Path | Contents |
 | --- | --- |
-| src/ | the crate: config, validate, conditions, kit, sweep, table, netlist, states, switch-level evaluation, solver, Liberty (parser, reader, writer), reference, capacitance, the checks (src/check/: limits, written Liberty, IQ identity, pending list, held-out), flow, files (run lock, atomic writes) and progress |
+| src/ | the crate: config, validate, conditions, kit, sweep, table, netlist, states, switch-level evaluation, solver, Liberty (parser, reader, writer), reference, capacitance, the checks (src/check/: limits, written Liberty, IQ identity, pending list, held-out, kit median), the kit offset study, the kit comparison and its histogram, flow, files (run lock, atomic writes) and progress |
 | decks/ | SPICE deck templates for the sweeps, the reference runs and pin capacitance |
 | cells.toml | cell descriptions in Liberty terms, with the storage nodes of each netlist |
 | otis.toml | the run: flavours, corners, temperatures, cells |
@@ -167,10 +168,29 @@ Every section of checks/limits.toml is read and validated, and a missing or unkn
 
 | Section | Check not built yet | Row on signoff/pending |
 | --- | --- | --- |
-| kit_median | median error against the kit's shipped SEQ leakage | plan:kit-comparison |
 | report_power | OpenSTA report_power on a small mapped design | plan:report-power |
 | capacitance | pin capacitance from the solver's charge tables against the ngspice deck | plan:next-release:arcs |
 | timing_held_out | delay and slew against ngspice on the .sp, off the index grid and at the held-out points | plan:next-release:arcs |
 | timed_paths | whole timed paths, OpenSTA against ngspice of the same path | plan:next-release:path-decks |
 
 The check fails if a pending row names an accuracy check: one of the project's held_out, written_liberty, kit_median, timing_held_out and timed_paths, the sign-off's reference check, or the delay and slew items of its arcs check. Any part of a key that reads heldout, writtenliberty, kitmedian, timingheldout or timedpaths with case, '-' and '_' ignored names one, as does an arcs row with no item or with an item that holds a wildcard, /delay or /slew. A row therefore names the part that builds a gate, as plan:next-release:arcs does, and never the gate.
+
+## Kit comparison
+
+The kit ships its SEQ libraries at TT and 25 °C only, so the written libraries are compared with the kit there. Each shipped `when` names the input pins and the outputs, for example `(CLK * !D * QN)`. A written state matches it when its pins are equal and its outputs, computed from IQ by the cell's functions, take the named levels, so QN = 1 means IQ = 0. Exactly one written state must match each shipped `when`, and every written state must be matched by one. A forced state counts once however many groups name it. The shipped value is the sum of the kit's VDD and VSS groups of that `when`, read from the SEQ file of the flavour, which must be characterised at the run's supply and 25 °C.
+
+The error of a state is (written - shipped) / shipped. The median of a cell and flavour is taken over the absolute errors of its states (the mean of the middle two for an even count), and the worst state is the one with the largest absolute error, the first in state order on a tie. The specification bounds the median at 25% on plain netlists. The bound in force is the class bound of the kit offset study, read with [kit_median] of checks/limits.toml: 25% where the study needs no more, else 50%, the most the specification allows. The study runs the kit's INVx1 in ngspice in the three flavours, and its worst offset plus the 5% that a library may lie from ngspice is the figure it needs. Where it needs more than 50%, the bound stays at 50% and the cells that miss it are left out. Every report prints the median beside the 25%, which stays the goal.
+
+`otis run` runs the study, compares each flavour's TT 25 °C models with the kit before it writes any library of that flavour, and prints one line per flavour with its medians. It reads the models back from the text the writer makes of them, as the check reads a written library. A cell whose median misses the bound in force is left out of every library of its flavour, and the run prints a line with its median, the bound and the pending rows it needs. A comparison that cannot be made stops the run.
+
+`otis check` compares the written TT 25 °C libraries in the same way and prints one kit-median line per cell and flavour, with its median, the 25%, the bound in force and the worst state with its shipped `when` and line. The section line `limits [kit_median]` gives the range of the medians and the reason for the bound, and every state is written to build/check/kit_median.txt. The gate is an accuracy check, so it never stands on signoff/pending, and it fails when:
+
+- a written cell and flavour misses the bound in force,
+- a shipped `when` matches no written state or more than one, or a written state matches none,
+- a shipped `when` is not a product of pin levels, or the shipped library is missing, unreadable or of other conditions,
+- the run has no TT 25 °C library, or the study cannot set the bound,
+- a cell that the run left out meets the bound, or lacks its pending rows.
+
+A cell missing from the TT 25 °C library is taken as left out, and every library of its flavour must lack it too, or the written-Liberty check fails. The check solves its states at TT 25 °C to measure its median, and signoff/pending must hold `otis:liberty:CELL/CORNER/present` for every corner of the run (tt_25 and tt_90), each with a reason that gives the median as `median 47.3%`. These are the keys under which the sign-off reports a missing cell.
+
+The report Kit comparison (reports/kit_comparison.md, from `cargo run --release --example kit_comparison` on the libraries of `otis run`) gives the table per cell and flavour, and draws the error histogram of every state to build/report/kit_errors.png, one panel per flavour with lines at 25% and at the bound in force on either side. The histogram is not committed. At the commit of the report every state of the 18 cells and flavours lies 21% to 40% below the shipped value, the R medians are 26.4% to 27.5% and the L and SL medians 30.6% to 32.8%, so every cell misses the 25% and meets the class bound of 50%.
