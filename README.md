@@ -193,4 +193,4 @@ The error of a state is (written - shipped) / shipped. The median of a cell and 
 
 A cell missing from the TT 25 °C library is taken as left out, and every library of its flavour must lack it too, or the written-Liberty check fails. The check solves its states at TT 25 °C to measure its median, and signoff/pending must hold `otis:liberty:CELL/CORNER/present` for every corner of the run (tt_25 and tt_90), each with a reason that gives the median as `median 47.3%`. These are the keys under which the sign-off reports a missing cell.
 
-The report Kit comparison (reports/kit_comparison.md, from `cargo run --release --example kit_comparison` on the libraries of `otis run`) gives the table per cell and flavour, and draws the error histogram of every state to build/report/kit_errors.png, one panel per flavour with lines at 25% and at the bound in force on either side. The histogram is not committed. At the commit of the report every state of the 18 cells and flavours lies 21% to 40% below the shipped value, the R medians are 26.4% to 27.5% and the L and SL medians 30.6% to 32.8%, so every cell misses the 25% and meets the class bound of 50%.
+The report Kit comparison (reports/kit_comparison.md, from `cargo run --release --example kit_comparison` on the libraries of `otis run`) gives the table per cell and flavour, and draws the error histogram of every state to build/report/kit_errors.png, one panel per flavour with lines at 25% and at the bound in force on either side. The histogram is not committed. In the report of commit 5a4f948 every state of the 18 cells and flavours lies 21.4% to 39.4% below the shipped value. The R medians are 26.4% to 27.5% and the L and SL medians 30.6% to 32.8%, so every cell misses the 25% and meets the class bound of 50%, which the study sets because INVx1 L reads 0.560 of its shipped value in ngspice. DFFHQNx2 R lies at 0.688 to 0.769 of the shipped values.
