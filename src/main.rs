@@ -1,7 +1,7 @@
 use anyhow::{Context, Result};
 use clap::error::ErrorKind;
 use clap::{Args, CommandFactory, Parser, Subcommand};
-use otis::config::{Cells, RunConfig};
+use otis::config::{CellSpec, Cells, RunConfig};
 use otis::files::{beside, project_root, RunLock};
 use otis::bench;
 use otis::check::limits::load_limits;
@@ -58,11 +58,16 @@ enum Command {
         #[command(flatten)]
         common: Common,
     },
-    /// Write the leakage study (reports/leakage_study.md) from the per-state results of the last
-    /// run
+    /// Write the leakage study from the per-state results of the last run, the kit offset study
+    /// from direct ngspice runs, and the comparison of the written libraries with the kit's
+    /// shipped values (reports/ and build/report/)
     Report {
         #[command(flatten)]
         common: Common,
+        /// Bounds of the project's checks, the kit median's among them [default: checks/limits.toml
+        /// beside the run configuration]
+        #[arg(long, value_name = "FILE")]
+        limits: Option<PathBuf>,
     },
 }
 
@@ -158,11 +163,24 @@ fn run(cli: Cli) -> Result<ExitCode> {
             let measured = bench::run(&project.config, &project.cells, &project.build, &limits)?;
             print!("{}", bench::report(&measured)?);
         }
-        Command::Report { common } => {
-            let output = project_root(&common.config).join("reports").join("leakage_study.md");
+        Command::Report { common, limits } => {
+            let root = project_root(&common.config).to_path_buf();
+            let limits = beside(&root, limits, "checks/limits.toml");
+            let reports = root.join("reports");
             let (project, _lock) = common.open("build")?;
-            report::write(&project.config, &project.cells, &project.build, &output)?;
-            println!("{}", output.display());
+            let limits = load_limits(&limits)?;
+            let output = reports.join("leakage_study.md");
+            let run_commit = report::write(&project.config, &project.cells, &project.build, &output)?;
+            let specs: Vec<&CellSpec> = project
+                .config
+                .cells
+                .iter()
+                .map(|cell| project.cells.get(cell))
+                .collect::<Result<_>>()?;
+            flow::kit_reports(&project.config, &specs, &limits, &project.build, &reports, &run_commit)?;
+            for name in ["leakage_study.md", "kit_offset.md", "kit_comparison.md"] {
+                println!("{}", reports.join(name).display());
+            }
         }
     }
     Ok(ExitCode::SUCCESS)

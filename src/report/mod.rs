@@ -180,8 +180,8 @@ struct Study {
     spreads: Vec<solve::Spread>,
 }
 
-/// Writes the leakage study of the run's results to `output`.
-pub fn write(config: &RunConfig, cells: &Cells, build: &Path, output: &Path) -> Result<()> {
+/// Writes the leakage study of the run's results to `output`, and gives the commit of that run.
+pub fn write(config: &RunConfig, cells: &Cells, build: &Path, output: &Path) -> Result<String> {
     if !config.flavours.contains(&Flavour::SL) {
         bail!("the study takes its savings against SL, which is not a flavour of the run");
     }
@@ -246,7 +246,7 @@ pub fn write(config: &RunConfig, cells: &Cells, build: &Path, output: &Path) -> 
     let spreads = solve::hidden_spreads(config, &specs, build, &results)?;
 
     let study = Study {
-        run_commit,
+        run_commit: run_commit.clone(),
         unit: unit
             .strip_prefix('1')
             .filter(|rest| rest.starts_with(char::is_alphabetic))
@@ -260,7 +260,7 @@ pub fn write(config: &RunConfig, cells: &Cells, build: &Path, output: &Path) -> 
     let text = render(config, &specs, &study)?;
     write_atomically(output, &text)?;
     progress::line(format!("report: {} written, {} lines", output.display(), text.lines().count()));
-    Ok(())
+    Ok(run_commit)
 }
 
 fn model_switches(kit: &Kit, polarity: Polarity) -> Result<ModelSwitches> {

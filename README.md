@@ -144,7 +144,7 @@ The report Pin capacitance classes (`cargo run --release --example capacitance_c
 
 ## Leakage study
 
-`otis report` writes reports/leakage_study.md, the leakage study of the cells in the form of the study we follow (Impact of Technology Scaling on Leakage Reduction Techniques, Section 4.2 and Tables 4.2 and 4.3). `make report` runs the flow first and then the report. The file is committed with its generator, and its first line names the command and the commit of the run whose results it holds, so it is rewritten by the command and never edited.
+`otis report` writes reports/leakage_study.md, the leakage study of the cells in the form of the study we follow (Impact of Technology Scaling on Leakage Reduction Techniques, Section 4.2 and Tables 4.2 and 4.3). The same command writes the kit offset study and the kit comparison (see Kit comparison). `make report` runs the flow first and then the report. The file is committed with its generator, and its first line names the command and the commit of the run whose results it holds, so it is rewritten by the command and never edited.
 
 Beside each results file build/results/NAME.csv, `otis run` writes NAME.run with the command, the commit the binary was built from and a checksum of the CSV. The commit is read by build.rs at build time, and "with uncommitted changes" is added where src/, decks/, build.rs, Cargo.toml or Cargo.lock differ from it. The report reads the CSV of every flavour, corner and temperature of otis.toml and stops with one line naming the file, and the line where there is one, on a missing CSV or record, a record whose checksum does not match, a cell or state that is missing or unknown, a `when` that is not the run's, a line that does not parse or a power that is not a positive number. Every CSV must come from one commit. Values are given in the leakage_power_unit of the kit's SEQ headers (pW), as in the writer, and the conditions are those of otis.toml and the kit's header.
 
@@ -219,4 +219,18 @@ The error of a state is (written - shipped) / shipped. The median of a cell and 
 
 A cell missing from the TT 25 °C library is taken as left out, and every library of its flavour must lack it too, or the written-Liberty check fails. The check solves its states at TT 25 °C to measure its median, and signoff/pending must hold `otis:liberty:CELL/CORNER/present` for every corner of the run (tt_25 and tt_90), each with a reason that gives the median as `median 47.3%`. These are the keys under which the sign-off reports a missing cell.
 
-The report Kit comparison (reports/kit_comparison.md, from `cargo run --release --example kit_comparison` on the libraries of `otis run`) gives the table per cell and flavour, and draws the error histogram of every state to build/report/kit_errors.png, one panel per flavour with lines at 25% and at the bound in force on either side. The histogram is not committed. In the report of commit 5a4f948 every state of the 18 cells and flavours lies 21.4% to 39.4% below the shipped value. The R medians are 26.4% to 27.5% and the L and SL medians 30.6% to 32.8%, so every cell misses the 25% and meets the class bound of 50%, which the study sets because INVx1 L reads 0.560 of its shipped value in ngspice. DFFHQNx2 R lies at 0.688 to 0.769 of the shipped values.
+### Kit offset study
+
+The kit's shipped leakage came from another simulator on the same model cards. `otis report`, `otis run` and `otis check` each run the kit's INVx1 in the R, L and SL flavours in ngspice, with the kit's .cdl, card and model and no OTIS code, at TT, 0.7 V and 25 °C with the input low and high (decks/inverter_leakage.sp, one `op` run each, with the output read back at the other rail). Leakage is the power from all sources, as in the written libraries. A library may lie 5% from ngspice (the written-Liberty bound), so at a ratio r of ngspice to the shipped value it can sit up to |r (1 ± 0.05) - 1| from the kit, and the largest such figure over the six states is what the study needs. The bound in force is the specification's 25% where the study needs no more, and otherwise the class bound at the cap of [kit_median] in checks/limits.toml, 50%. tests/kit_offset_ngspice.rs holds the R input-low state to 0.1% of a transient hold of the same inverter.
+
+| INVx1 | A = 0 | A = 1 |
+| --- | --- | --- |
+| R | 0.664 | 0.792 |
+| L | 0.560 | 0.793 |
+| SL | 0.561 | 0.796 |
+
+The table gives ngspice over shipped, from reports/kit_offset.md as `otis report` wrote it at commit @COMMIT@. L with A low is the worst state, and 1 - 0.560 x 0.95 = 46.8% is past the 25%, so the bound in force is 50%. From VDD alone, without the input's gate current, the A = 1 ratios are 0.768 (R), 0.771 (L) and 0.788 (SL).
+
+### Reports
+
+`otis report` writes reports/kit_offset.md and reports/kit_comparison.md, each with a first line that names the command and commit, and draws the error histogram of every state to build/report/kit_errors.png, one panel per flavour with lines at 25% and at the bound in force on either side. The histogram is not committed. In the report of commit @COMMIT@ every state of the 18 cells and flavours lies 21.4% to 39.4% below the shipped value. The R medians are 26.4% to 27.5% and the L and SL medians 30.6% to 32.8%, so every cell misses the 25% and meets the class bound of 50%. DFFHQNx2 R lies at 0.688 to 0.769 of the shipped values.
