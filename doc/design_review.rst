@@ -26,7 +26,8 @@ decks. A part that is not built yet says so and stands on signoff/pending.
      - high
      - A committed INVx1 offset study gives one class bound (at most 50%), with the medians
        printed beside the 25% goal.
-     - Not built yet (plan:kit-comparison).
+     - kit_offset.rs unit tests, tests/kit_offset_ngspice.rs (the operating point against a
+       transient hold), reports/kit_offset.md; the kit median gate of ``otis check``.
    * - P2
      - A table in Vgs and Vds alone misses the body bias of a stack's upper device (Id +12%,
        Ib +35% at Vbs = -0.1 V).
@@ -121,7 +122,8 @@ decks. A part that is not built yet says so and stands on signoff/pending.
      - A class bound from the INVx1 offset alone fails a cell that meets each part's bound.
      - medium
      - Class bound 50%, from the measured offset plus the 5% to the reference.
-     - Not built yet (plan:kit-comparison).
+     - kit_offset.rs tests bound_by_hand, specification_bound_just_inside_and_past and
+       study_past_the_cap_is_said; the study needs 46.8% (reports/kit_offset.md).
    * - R1
      - DFFASRHQNx1 held in reset with D = 1: the transistors force IQ = 0, OpenSTA takes IQ from
        next_state and ignores clear, so no `when` is true and report_power cannot return the

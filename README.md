@@ -229,7 +229,7 @@ The kit's shipped leakage came from another simulator on the same model cards. `
 | L | 0.560 | 0.793 |
 | SL | 0.561 | 0.796 |
 
-The table gives ngspice over shipped, from reports/kit_offset.md as `otis report` wrote it at commit @COMMIT@. L with A low is the worst state, and 1 - 0.560 x 0.95 = 46.8% is past the 25%, so the bound in force is 50%. From VDD alone, without the input's gate current, the A = 1 ratios are 0.768 (R), 0.771 (L) and 0.788 (SL).
+The table gives ngspice over shipped, from reports/kit_offset.md as `otis report` wrote it at commit @COMMIT@. L with A low is the worst state, and 1 - 0.560 x 0.95 = 46.8% is past the 25%, so the bound in force is 50%. From VDD alone, without the input's gate current, the A = 1 ratios are 0.768 (R), 0.790 (L) and 0.796 (SL).
 
 ### Reports
 
