@@ -229,8 +229,8 @@ The kit's shipped leakage came from another simulator on the same model cards. `
 | L | 0.560 | 0.793 |
 | SL | 0.561 | 0.796 |
 
-The table gives ngspice over shipped, from reports/kit_offset.md as `otis report` wrote it at commit @COMMIT@. L with A low is the worst state, and 1 - 0.560 x 0.95 = 46.8% is past the 25%, so the bound in force is 50%. From VDD alone, without the input's gate current, the A = 1 ratios are 0.768 (R), 0.790 (L) and 0.796 (SL).
+The table gives ngspice over shipped, from reports/kit_offset.md as `otis report` wrote it at commit 6e0d64d. L with A low is the worst state, and 1 - 0.560 x 0.95 = 46.8% is past the 25%, so the bound in force is 50%. From VDD alone, without the input's gate current, the A = 1 ratios are 0.768 (R), 0.790 (L) and 0.796 (SL).
 
 ### Reports
 
-`otis report` writes reports/kit_offset.md and reports/kit_comparison.md, each with a first line that names the command and commit, and draws the error histogram of every state to build/report/kit_errors.png, one panel per flavour with lines at 25% and at the bound in force on either side. The histogram is not committed. In the report of commit @COMMIT@ every state of the 18 cells and flavours lies 21.4% to 39.4% below the shipped value. The R medians are 26.4% to 27.5% and the L and SL medians 30.6% to 32.8%, so every cell misses the 25% and meets the class bound of 50%. DFFHQNx2 R lies at 0.688 to 0.769 of the shipped values.
+`otis report` writes reports/kit_offset.md and reports/kit_comparison.md, each with a first line that names the command and commit, and draws the error histogram of every state to build/report/kit_errors.png, one panel per flavour with lines at 25% and at the bound in force on either side. The histogram is not committed. In the report of commit 6e0d64d every state of the 18 cells and flavours lies 21.4% to 39.4% below the shipped value. The R medians are 26.4% to 27.5% and the L and SL medians 30.6% to 32.8%, so every cell misses the 25% and meets the class bound of 50%. DFFHQNx2 R lies at 0.688 to 0.769 of the shipped values.
