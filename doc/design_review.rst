@@ -8,8 +8,8 @@ F11 from the first review, R1 and R2 from a second review of the plan, C1 to C6 
 the landed first cell, run with edited libraries, caches and inputs, D1 to D5 from the review of
 the plan's second revision, G1 from the measurements that set the lean grid, H1 to H4 from
 working the five further cells through the design, N1 to N5 from the review of the
-next-release plan, and L1 to L3 from a review of the landed six cells with independent ngspice
-decks. A part that is not built yet says so and stands on signoff/pending.
+next-release plan, L1 to L3 from a review of the landed six cells with independent ngspice
+decks, and K1 from the planted faults run against the kit median gate. A part that is not built yet says so and stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +371,16 @@ decks. A part that is not built yet says so and stands on signoff/pending.
        read-back of src/deck.rs), and an entry made by another method is made again.
      - reference.rs tests a_changed_settling_constant_runs_again and
        cache_key_changes_with_every_input.
+   * - K1
+     - With the kit median gate in the run, the planted pA-as-nA fault put every written value
+       1000 times high, the run's comparison read the writer's text back and left every cell
+       out, and the sign-off's arcs check had no cell to simulate, so the fault went uncaught
+       there. The SL-with-R fault puts the SL medians at 99.2 to 99.3% and leaves the six SL
+       cells out for the same reason.
+     - medium
+     - The run compares the solver's values before anything is written, so a fault of the
+       writer reaches the written-Liberty check, the kit median gate and the sign-off's arcs.
+       A model that misses is left out as designed, and the sign-off then fails the missing
+       cell, so the SL-with-R entry names liberty:DFFHQNx2_ASAP7_75t_SL/tt_25/present.
+     - The [[fault]] entries pa_as_na, pa_as_na_own, sl_with_r_model and sl_with_r_model_own
+       of signoff/otis.toml.

@@ -1,6 +1,6 @@
 use crate::check::limits::Limits;
 use crate::conditions::KIT_NAME;
-use crate::config::{CellSpec, Cells, Polarity, Process, RunConfig};
+use crate::config::{Cells, Polarity, Process, RunConfig};
 use crate::flow;
 use crate::kit::{self, Kit};
 use crate::kit_offset::SHIPPED_TT_TEMPERATURE;
@@ -300,7 +300,6 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path, limits: &Limits) -> 
     spice::ngspice_version()?;
 
     let mut measured = Measurement::default();
-    let specs: Vec<&CellSpec> = config.cells.iter().map(|c| cells.get(c)).collect::<Result<_>>()?;
 
     // KIT OFFSET STUDY
     let start = Clock::now()?;
@@ -373,7 +372,7 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path, limits: &Limits) -> 
                         header: &kit.header,
                         cells: models,
                     };
-                    let comparison = flow::compare_library(&library, &specs)?;
+                    let comparison = flow::compare_library(&library)?;
                     ensure!(
                         comparison.problems.is_empty(),
                         "the kit comparison of {flavour} could not be made: {}",

@@ -108,7 +108,7 @@ pub fn run(config: &RunConfig, cells: &Cells, build: &Path, limits: &Limits) -> 
         let shipped = libraries.iter().map(|(library, _)| library).find(|library| is_shipped_corner(library));
         let left_out = match shipped {
             Some(library) => {
-                let comparison = compare_library(library, &specs)?;
+                let comparison = compare_library(library)?;
                 if !comparison.problems.is_empty() {
                     bail!("the kit comparison of {flavour} could not be made: {}", comparison.problems.join("; "));
                 }
@@ -230,16 +230,22 @@ pub fn written_cells<'a>(decoded: &DecodedLibrary, specs: &[&'a CellSpec], flavo
         .collect()
 }
 
-/// The models of one library, read back from the text that the writer makes of them as the
-/// check reads a written library, against the kit's shipped SEQ values of their flavour.
-pub fn compare_library(library: &LibraryModel, specs: &[&CellSpec]) -> Result<KitComparison> {
-    let text = liberty::write(library)?;
-    let read = liberty::read(&text)?;
-    let run = RunConditions::new(library.header, library.flavour, library.process, library.temperature)?;
-    let decoded = decode_library(&read, specs, &run)?;
+/// The solver's values of the models of one library, before any is written, against the kit's
+/// shipped SEQ values of their flavour. The run leaves out a cell whose model misses. The
+/// written text is not compared here, because a fault of the writer must reach the checks of
+/// the written library and the sign-off rather than empty the library.
+pub fn compare_library(library: &LibraryModel) -> Result<KitComparison> {
     let shipped = kit::shipped_liberty("SEQ", library.flavour, library.process)?;
-    let cells = written_cells(&decoded, specs, library.flavour, Source::Written);
-    Ok(compare_flavour(library.flavour, &cells, &shipped, run.vdd, library.temperature))
+    let cells: Vec<WrittenCell> = library
+        .cells
+        .iter()
+        .map(|model| WrittenCell {
+            spec: model.spec,
+            source: Source::Written, // unless it misses
+            values: model.states.iter().map(|result| (result.state.clone(), result.power)).collect(),
+        })
+        .collect();
+    Ok(compare_flavour(library.flavour, &cells, &shipped, library.vdd, library.temperature))
 }
 
 /// Full names of the cells whose median misses the bound in force, each printed with the rows

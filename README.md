@@ -207,7 +207,7 @@ The kit ships its SEQ libraries at TT and 25 °C only, so the written libraries 
 
 The error of a state is (written - shipped) / shipped. The median of a cell and flavour is taken over the absolute errors of its states (the mean of the middle two for an even count), and the worst state is the one with the largest absolute error, the first in state order on a tie. The specification bounds the median at 25% on plain netlists. The bound in force is the class bound of the kit offset study, read with [kit_median] of checks/limits.toml: 25% where the study needs no more, else 50%, the most the specification allows. The study runs the kit's INVx1 in ngspice in the three flavours, and its worst offset plus the 5% that a library may lie from ngspice is the figure it needs. Where it needs more than 50%, the bound stays at 50% and the cells that miss it are left out. Every report prints the median beside the 25%, which stays the goal.
 
-`otis run` runs the study, compares each flavour's TT 25 °C models with the kit before it writes any library of that flavour, and prints one line per flavour with its medians. It reads the models back from the text the writer makes of them, as the check reads a written library. A cell whose median misses the bound in force is left out of every library of its flavour, and the run prints a line with its median, the bound and the pending rows it needs. A comparison that cannot be made stops the run.
+`otis run` runs the study, compares each flavour's TT 25 °C models with the kit before it writes any library of that flavour, and prints one line per flavour with its medians. It compares the solver's values before any library is written, so that a fault of the writer reaches the checks of the written library and the sign-off rather than emptying the library. A cell whose median misses the bound in force is left out of every library of its flavour, and the run prints a line with its median, the bound and the pending rows it needs. A comparison that cannot be made stops the run.
 
 `otis check` compares the written TT 25 °C libraries in the same way and prints one kit-median line per cell and flavour, with its median, the 25%, the bound in force and the worst state with its shipped `when` and line. The section line `limits [kit_median]` gives the range of the medians and the reason for the bound, and every state is written to build/check/kit_median.txt. The gate is an accuracy check, so it never stands on signoff/pending, and it fails when:
 
