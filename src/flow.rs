@@ -892,24 +892,8 @@ mod tests {
 
     #[test]
     fn cells_past_a_made_up_bound_are_left_out() {
-        use crate::kit_compare::{CellComparison, StateComparison};
-        let spec = crate::states::tests::dff();
-        let cell = |name: &str, errors: &[f64]| CellComparison {
-            cell: name.into(),
-            flavour: Flavour::L,
-            source: Source::Written,
-            states: errors
-                .iter()
-                .zip(crate::states::enumerate(&spec).unwrap())
-                .map(|(error, state)| StateComparison {
-                    state,
-                    when: String::new(),
-                    line: 1,
-                    written: 1.0 + error,
-                    shipped: 1.0,
-                })
-                .collect(),
-        };
+        use crate::kit_compare::tests::cell_at;
+        let cell = |name: &str, errors: &[f64]| cell_at(name, Flavour::L, Source::Written, errors);
         let comparison = KitComparison {
             cells: vec![
                 cell("DFFHQNx2_ASAP7_75t_L", &[-0.3125, -0.375]),

@@ -490,24 +490,28 @@ pub(crate) mod tests {
         assert!((expected + 0.298484).abs() < 1e-6);
     }
 
-    fn cell_with(errors: &[f64]) -> CellComparison {
-        let order = states::enumerate(&dff()).unwrap();
+    /// A DFFHQNx2 comparison whose states, in enumeration order, lie at the given errors.
+    pub fn cell_at(name: &str, flavour: Flavour, source: Source, errors: &[f64]) -> CellComparison {
         CellComparison {
-            cell: "DFFHQNx2_ASAP7_75t_R".into(),
-            flavour: Flavour::R,
-            source: Source::Written,
+            cell: name.into(),
+            flavour,
+            source,
             states: errors
                 .iter()
-                .zip(order)
+                .zip(states::enumerate(&dff()).unwrap())
                 .map(|(error, state)| StateComparison {
                     state,
-                    when: String::new(),
-                    line: 1,
+                    when: "(CLK * D * QN)".into(),
+                    line: 7,
                     written: 1.0 + error,
                     shipped: 1.0,
                 })
                 .collect(),
         }
+    }
+
+    fn cell_with(errors: &[f64]) -> CellComparison {
+        cell_at("DFFHQNx2_ASAP7_75t_R", Flavour::R, Source::Written, errors)
     }
 
     #[test]

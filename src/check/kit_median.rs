@@ -226,8 +226,8 @@ mod tests {
     use super::*;
     use crate::check::pending::parse_pending;
     use crate::config::Flavour;
-    use crate::kit_compare::tests::{shipped_file, DFF_SHIPPED};
-    use crate::kit_compare::{compare_flavour, StateComparison, WrittenCell};
+    use crate::kit_compare::tests::{cell_at, shipped_file, DFF_SHIPPED};
+    use crate::kit_compare::{compare_flavour, WrittenCell};
     use crate::states;
     use crate::states::tests::dff;
 
@@ -243,22 +243,7 @@ mod tests {
     }
 
     fn cell(name: &str, source: Source, errors: &[f64]) -> CellComparison {
-        CellComparison {
-            cell: name.into(),
-            flavour: Flavour::L,
-            source,
-            states: errors
-                .iter()
-                .zip(states::enumerate(&dff()).unwrap())
-                .map(|(error, state)| StateComparison {
-                    state,
-                    when: "(CLK * D * QN)".into(),
-                    line: 7,
-                    written: 1.0 + error,
-                    shipped: 1.0,
-                })
-                .collect(),
-        }
+        cell_at(name, Flavour::L, source, errors)
     }
 
     fn judged(cells: Vec<CellComparison>, bound_pct: f64, pending: &str) -> KitMedianReport {

@@ -99,7 +99,8 @@ mod tests {
     use crate::liberty;
     use crate::check::kit_median::judge;
     use crate::config::Flavour;
-    use crate::kit_compare::{CellComparison, KitComparison, Source, StateComparison};
+    use crate::kit_compare::tests::cell_at;
+    use crate::kit_compare::{KitComparison, Source};
     use crate::kit_offset::ClassBound;
     use crate::states::tests::dff;
 
@@ -122,22 +123,7 @@ mod tests {
     /// The kit median of one cell at the given errors, against a made-up class bound of 50%.
     fn kit(errors: &[f64]) -> KitMedianReport {
         let comparison = KitComparison {
-            cells: vec![CellComparison {
-                cell: "DFFHQNx2_ASAP7_75t_L".into(),
-                flavour: Flavour::L,
-                source: Source::Written,
-                states: errors
-                    .iter()
-                    .zip(crate::states::enumerate(&dff()).unwrap())
-                    .map(|(error, state)| StateComparison {
-                        state,
-                        when: "(CLK * D * QN)".into(),
-                        line: 7,
-                        written: 1.0 + error,
-                        shipped: 1.0,
-                    })
-                    .collect(),
-            }],
+            cells: vec![cell_at("DFFHQNx2_ASAP7_75t_L", Flavour::L, Source::Written, errors)],
             problems: Vec::new(),
         };
         let bound = ClassBound {
