@@ -10,8 +10,9 @@ The bench empties its own build folder (build/bench/) so that no table or refere
 - Solve: every state of every cell of the run on those tables, in the worker pool, through the same function as `otis run`.
 - Capacitance: every input pin of every cell, measured on the .sp by the same ngspice decks as `otis run`, in the worker pool.
 - Reference: a direct ngspice run of each of those states, through the same function as `otis check`.
+- Comparison: once before the table sets, the kit offset study (six ngspice runs of INVx1), and for each TT 25 °C table set the comparison of its models with the kit's shipped SEQ values, through the same functions as `otis run`. A direct characterisation is held to the same kit median, so the study's ngspice CPU is charged to both sides.
 
-Around each phase we read getrusage for the OTIS process (all its threads) and for its waited child processes, which are the ngspice runs. Every figure is user plus system CPU, never wall time. OTIS is charged with the ngspice and process CPU of its sweeps, solve and pin capacitance. A direct characterisation needs the same pin capacitance, so the direct runs are charged with the ngspice CPU of the reference and capacitance phases. The bench's own work in those phases (writing decks, reading output, hashing cache keys) is left out of the direct side, which favours the direct runs. The bench also prints the ratio of the leakage work alone, sweeps and solve against the reference phase's ngspice CPU.
+Around each phase we read getrusage for the OTIS process (all its threads) and for its waited child processes, which are the ngspice runs. Every figure is user plus system CPU, never wall time. OTIS is charged with the ngspice and process CPU of its sweeps, solve, pin capacitance and kit comparison. A direct characterisation needs the same pin capacitance, so the direct runs are charged with the ngspice CPU of the reference and capacitance phases. The bench's own work in those phases (writing decks, reading output, hashing cache keys) is left out of the direct side, which favours the direct runs. The bench also prints the ratio of the leakage work alone, sweeps and solve against the reference phase's ngspice CPU.
 
 From the totals we take the unit costs: the sweeps and the pin capacitance of one table set, the solve of one state and the direct run of one state. The break-even is the number of states per table set above which OTIS costs less, that is what OTIS pays for a table set beyond the direct runs (the sweeps and its own share of the capacitance phase) divided by what a state saves (direct run less solve). Where a direct run costs no more than a solve there is no break-even, and the bench says so. The projections price a grid of table sets with these unit costs.
 
@@ -32,6 +33,24 @@ Both grids have 86 states per table set, so with the same unit costs their ratio
 The projections assume that every cell, flavour, card and temperature costs what the cells of otis.toml cost at its corners. A larger cell costs more for each direct run and each solve, and a sweep's cost may differ between cards.
 
 ## Figures
+
+At commit 9e2971c, `taskset -c 2,3 make bench` ran once while a clean-clone CI run held cores 0 and 1 and unit tests ran on the other four cores part of the time. The comparison phase cost 0.123 s of ngspice (the offset study) and 0.116 s of OTIS CPU, under a tenth of a percent of the run.
+
+| Run | Phase | ngspice CPU (s) | OTIS CPU (s) |
+| --- | --- | --- | --- |
+| 9e2971c | sweeps | 7.494 | 0.498 |
+| 9e2971c | solve | 0.000 | 0.365 |
+| 9e2971c | capacitance | 290.244 | 1.631 |
+| 9e2971c | reference | 114.732 | 2.761 (not counted) |
+| 9e2971c | comparison | 0.123 | 0.116 |
+
+| Run | Sweeps per table set (s) | Capacitance per table set (s) | Solve per state (ms) | Direct run per state (s) | Break-even (states per table set) | Ratio OTIS/direct, whole run | Ratio, leakage alone |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 9e2971c | 1.332 | 48.646 | 0.707 | 0.222 | 7.2 | 0.742 | 0.073 |
+
+Projected to the grids, OTIS costs 300 s against 405 s direct for the first release (0.742) and 2702 s against 3645 s for the next (0.741).
+
+The runs below, at commit 0440664, came before the comparison phase.
 
 otis.toml holds the six cells of the README (DFFHQNx2, DFFLQNx1, DHLx1, ICGx1, SDFHx1 and DFFASRHQNx1) in the R, L and SL flavours at TT 25 and 90 degC. That is 6 table sets of 86 states, 516 states in all, which is the first-release grid above.
 
