@@ -1,9 +1,11 @@
+#[path = "common/inverter.rs"]
+mod inverter;
+use inverter::inverter_deck;
 use otis::config::{Flavour, Process};
 use otis::kit::Kit;
 use otis::kit_offset::{class_bound, run_study, Bounds};
 use otis::netlist::Library;
 use otis::spice;
-use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 fn cells(names: &[&str]) -> Vec<String> {
@@ -31,22 +33,7 @@ fn study_agrees_with_a_transient_hold() {
     let vdd = kit.header.nom_voltage;
     let inverter = Library::parse_file(&kit.cdl).unwrap();
     let inverter = inverter.get("INVx1_ASAP7_75t_R").unwrap();
-    let nodes: BTreeMap<&str, &str> = BTreeMap::from([("A", "a"), ("Y", "y"), ("VDD", "vdd"), ("VSS", "vss")]);
-    let instance = format!(
-        "XDUT {} {}",
-        inverter.ports.iter().map(|p| nodes[p.as_str()]).collect::<Vec<_>>().join(" "),
-        inverter.name
-    );
-    let template = std::fs::read_to_string("tests/cases/inverter_hold.sp").unwrap();
-    let values = BTreeMap::from([
-        ("CARD", kit.card.display().to_string()),
-        ("OSDI", kit.osdi.display().to_string()),
-        ("TEMPERATURE", "25".to_string()),
-        ("NETLIST", inverter.to_ngspice(None)),
-        ("VSS", format!("{}", -vdd)),
-        ("INSTANCE", instance),
-    ]);
-    let deck = spice::fill_template(&template, &values).unwrap();
+    let deck = inverter_deck(&kit, inverter, "tests/cases/inverter_hold.sp");
     let run = spice::run_deck(&build("hold"), "inverter_hold.sp", &deck).unwrap();
     let held = vdd * spice::measures(&run.output)["held"];
 

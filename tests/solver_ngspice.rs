@@ -1,3 +1,6 @@
+#[path = "common/inverter.rs"]
+mod inverter;
+use inverter::inverter_deck;
 use otis::config::{Flavour, Polarity, Process};
 use otis::kit::Kit;
 use otis::netlist::Library;
@@ -58,22 +61,7 @@ fn inverter_output_offset_matches_ngspice() {
     let solved = point.voltages[&ports["Y"]] - vdd;
 
     // DIRECT OPERATING POINT
-    let nodes: BTreeMap<&str, &str> = [("A", "a"), ("VDD", "vdd"), ("VSS", "vss"), ("Y", "y")].into();
-    let instance = format!(
-        "x1 {} {}",
-        inverter.ports.iter().map(|p| nodes[p.as_str()]).collect::<Vec<_>>().join(" "),
-        inverter.name
-    );
-    let template = std::fs::read_to_string("tests/cases/inverter_rail.sp").unwrap();
-    let values = BTreeMap::from([
-        ("CARD", kit.card.display().to_string()),
-        ("OSDI", kit.osdi.display().to_string()),
-        ("TEMPERATURE", "25".to_string()),
-        ("NETLIST", inverter.to_ngspice(None)),
-        ("VSS", format!("{}", -vdd)),
-        ("INSTANCE", instance),
-    ]);
-    let deck = spice::fill_template(&template, &values).unwrap();
+    let deck = inverter_deck(&kit, inverter, "tests/cases/inverter_rail.sp");
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("solver-ngspice/inverter_rail");
     let run = spice::run_deck(&folder, "inverter_rail.sp", &deck).unwrap();
     let direct = *spice::measures(&run.output)
