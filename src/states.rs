@@ -347,13 +347,8 @@ impl<'a> Writer<'a> {
     }
 }
 
-fn sequence_of(
-    spec: &CellSpec,
-    storage: &Storage,
-    vectors: &[BTreeMap<String, bool>],
-    state: &State,
-) -> Result<Vec<BTreeMap<String, bool>>> {
-    let target: BTreeMap<String, bool> = state.inputs.iter().cloned().collect();
+// input vectors, those that differ from the target in fewest pins first
+fn nearest_first<'v>(vectors: &'v [BTreeMap<String, bool>], target: &BTreeMap<String, bool>) -> Vec<&'v BTreeMap<String, bool>> {
     let distance = |vector: &BTreeMap<String, bool>| {
         vector
             .iter()
@@ -363,7 +358,49 @@ fn sequence_of(
     let mut candidates: Vec<(usize, &BTreeMap<String, bool>)> =
         vectors.iter().map(|vector| (distance(vector), vector)).collect();
     candidates.sort_by_key(|(distance, _)| *distance);
-    let candidates: Vec<&BTreeMap<String, bool>> = candidates.into_iter().map(|(_, vector)| vector).collect();
+    candidates.into_iter().map(|(_, vector)| vector).collect()
+}
+
+// the state written just before a forced one: the nearest vector with clear and preset released
+fn released_prior(
+    spec: &CellSpec,
+    storage: &Storage,
+    state: &State,
+    candidates: &[&BTreeMap<String, bool>],
+    iq: bool,
+) -> Result<State> {
+    let free = |v: &BTreeMap<String, bool>| -> Result<bool> { Ok(storage.forced(spec, v)?.is_none()) };
+    let released = search(spec, state, candidates, "clear and preset released", free)?;
+    Ok(State {
+        inputs: state
+            .inputs
+            .iter()
+            .map(|(name, _)| (name.clone(), released[name]))
+            .collect(),
+        iq,
+    })
+}
+
+/// The state from which a forced state is written, with the stored value `iq`. The write
+/// sequence uses the other value than the forced one, so that the controls are seen to force it.
+pub fn forced_prior(spec: &CellSpec, state: &State, iq: bool) -> Result<State> {
+    let writer = Writer::new(spec)?;
+    writer.check(state)?;
+    let target: BTreeMap<String, bool> = state.inputs.iter().cloned().collect();
+    if writer.storage.forced(spec, &target)?.is_none() {
+        bail!("{} of cell {} is not a forced state", state.label(), spec.name);
+    }
+    released_prior(spec, &writer.storage, state, &nearest_first(&writer.vectors, &target), iq)
+}
+
+fn sequence_of(
+    spec: &CellSpec,
+    storage: &Storage,
+    vectors: &[BTreeMap<String, bool>],
+    state: &State,
+) -> Result<Vec<BTreeMap<String, bool>>> {
+    let target: BTreeMap<String, bool> = state.inputs.iter().cloned().collect();
+    let candidates = nearest_first(vectors, &target);
     let iq = state.iq;
 
     match storage {
@@ -376,15 +413,7 @@ fn sequence_of(
 
             // The other value is written first, so that the controls are seen to force this one
             if storage.forced(spec, &target)?.is_some() {
-                let released = search(spec, state, &candidates, "clear and preset released", free)?;
-                let prior = State {
-                    inputs: state
-                        .inputs
-                        .iter()
-                        .map(|(name, _)| (name.clone(), released[name]))
-                        .collect(),
-                    iq: !iq,
-                };
+                let prior = released_prior(spec, storage, state, &candidates, !iq)?;
                 let mut sequence = sequence_of(spec, storage, vectors, &prior)?;
                 sequence.push(target);
                 return Ok(sequence);
@@ -775,6 +804,23 @@ pub(crate) mod tests {
             decode_when(&spec, "!CLK & D & RESETN & SETN & !IQN").unwrap(),
             free
         );
+    }
+
+    #[test]
+    fn forced_prior_is_the_vector_before_the_forced_one() {
+        let spec = asynchronous();
+        let cleared = async_state(false, true, false, true, false);
+        let sequence = write_sequence(&spec, &cleared).unwrap();
+        let before = &sequence[sequence.len() - 2];
+        for iq in [true, false] {
+            let prior = forced_prior(&spec, &cleared, iq).unwrap();
+            assert_eq!(prior.iq, iq);
+            let inputs: BTreeMap<String, bool> = prior.inputs.into_iter().collect();
+            assert_eq!(&inputs, before);
+        }
+        let free = async_state(true, false, true, true, true);
+        let text = format!("{:#}", forced_prior(&spec, &free, false).unwrap_err());
+        assert!(text.contains("is not a forced state"), "{text}");
     }
 
     #[test]

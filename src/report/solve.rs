@@ -127,31 +127,6 @@ pub fn gate_off(config: &RunConfig, specs: &[&CellSpec], build: &Path) -> Result
 
 // HIDDEN STATES
 
-/// The state's last write with the given stored value: the vector before its own, with clear
-/// and preset released.
-fn prior(spec: &CellSpec, state: &State, iq: bool) -> Result<State> {
-    let sequence = states::write_sequence(spec, state)?;
-    let Some(released) = sequence.len().checked_sub(2).map(|index| &sequence[index]) else {
-        bail!("the write sequence of {} of {} has no vector before its own", state.label(), spec.name);
-    };
-    let prior = State {
-        inputs: state
-            .inputs
-            .iter()
-            .map(|(name, _)| (name.clone(), released[name]))
-            .collect(),
-        iq,
-    };
-    if states::is_forced(spec, &prior)? {
-        bail!(
-            "the vector before {} of {} asserts clear or preset, so no stored value can be written there",
-            state.label(),
-            spec.name
-        );
-    }
-    Ok(prior)
-}
-
 /// Every forced state of the cells solved after each stored value, on the run's tables. The
 /// history of the run must give the run's own result again.
 pub fn hidden_spreads(
@@ -209,7 +184,7 @@ pub fn hidden_spreads(
                                 context: context.clone(),
                             };
                             let start = |iq| -> Result<switch_level::Guess> {
-                                switch_level::initial_guess_after(subckt, &ports, spec, state, &prior(spec, state, iq)?, vdd)
+                                switch_level::initial_guess_after(subckt, &ports, spec, state, &states::forced_prior(spec, state, iq)?, vdd)
                                     .with_context(|| format!("{context}, state {}", state.label()))
                             };
                             let (other_start, same_start) = (start(!state.iq)?, start(state.iq)?);
