@@ -9,7 +9,8 @@ the landed first cell, run with edited libraries, caches and inputs, D1 to D5 fr
 the plan's second revision, G1 from the measurements that set the lean grid, H1 to H4 from
 working the five further cells through the design, N1 to N5 from the review of the
 next-release plan, L1 to L3 from a review of the landed six cells with independent ngspice
-decks, and K1 from the planted faults run against the kit median gate. A part that is not built yet says so and stands on signoff/pending.
+decks, K1 from the planted faults run against the kit median gate, and M1 and M2 from mapping
+the report_power design. A part that is not built yet says so and stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +50,10 @@ decks, and K1 from the planted faults run against the kit median gate. A part th
    * - P5
      - Yosys abc with the kit's Liberty stops with "ABC failed with status B".
      - medium
-     - The STA design maps with dfflibmap and cells instanced by name.
-     - Not built yet (plan:yosys-mapping).
+     - The STA design maps with dfflibmap and clockgate, and SDFHx1 is instanced by name.
+     - sta/map.tcl, which fails on any unmapped Yosys cell, run on every written library by
+       `otis check`; check/report_power.rs tests hand_worked_state and
+       library_that_cannot_map_the_design.
    * - P6
      - The sign-off leakage check allows a factor of 1.35; an IQ and IQN exchange moves a
        DFFHQNx2 R state by 4.2 to 15.3% at 25 degC and by 17.7 to 78.4% at 90 degC (the planted
@@ -70,7 +73,9 @@ decks, and K1 from the planted faults run against the kit median gate. A part th
      - States whose IQ differs from next_state cannot be selected by pin activity in OpenSTA.
      - high
      - report_power checks the selectable states; the written-Liberty check covers all.
-     - Written-Liberty check; report_power not built yet (plan:report-power).
+     - The report_power check of `otis check` compares 52 of the 86 states of each library and
+       lists the 34 it cannot select; check/report_power.rs test states_that_opensta_selects;
+       the planted fault iq_iqn_exchanged_report_power in signoff/otis.toml.
    * - F3
      - Pin capacitance on the .cdl misses about 0.18 fF of wiring on CLK.
      - high
@@ -135,7 +140,7 @@ decks, and K1 from the planted faults run against the kit median gate. A part th
      - states.rs test forced_state_written_under_both_literals; liberty/write.rs test
        clear_and_preset_group; check.rs tests forced_states_read_under_both_literals,
        forced_state_with_one_literal_is_a_fault and forced_state_with_two_values_is_a_fault.
-       report_power is not built yet (plan:report-power).
+       The report_power check holds all twelve forced states of DFFASRHQNx1 in every library.
    * - R2
      - Two exponentials of opposite sign (I = 100 - 10 exp(-t/10us) + 10 exp(-t/1us) pA) pass
        the three-sample remainder test at 3 us while 6.9% from DC.
@@ -384,3 +389,23 @@ decks, and K1 from the planted faults run against the kit median gate. A part th
        cell, so the SL-with-R entry names liberty:DFFHQNx2_ASAP7_75t_SL/tt_25/present.
      - The [[fault]] entries pa_as_na, pa_as_na_own, sl_with_r_model and sl_with_r_model_own
        of signoff/otis.toml.
+   * - M1
+     - A flip-flop with asynchronous set and reset written as a process with two asynchronous
+       loads. Yosys gives its $dffsr a set input of resetn & !setn, and after dfflibmap a
+       multiplexer and an inverter stay on SETN that only abc could map (Yosys issue "How to
+       identify bit-level dffsr?").
+     - medium
+     - The RTL instances Yosys's own $_DFFSR_PNN_ cell, read with read_verilog -icells, which
+       dfflibmap maps to DFFASRHQNx1 with nothing left over. That cell lets reset win where
+       both controls are asserted while DFFASRHQNx1 holds IQ = 1 there, and dfflibmap does not
+       compare the two, so the mapped design differs from its RTL in that case alone. The
+       check compares the cell's states, not the RTL.
+     - sta/map.tcl fails on any unmapped Yosys cell; check/report_power.rs test
+       hand_worked_state asserts Yosys's choice for every construct.
+   * - M2
+     - clockgate ties SE of the ICGx1 it places to 0, so report_power could never hold SE high
+       and four selectable states of ICGx1 would go uncompared.
+     - low
+     - sta/map.tcl renames the placed gate and connects its SE to a port of its own, test_se.
+     - The report_power check compares 8 ICGx1 states in every library; check/report_power.rs
+       test states_that_opensta_selects.

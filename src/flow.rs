@@ -8,6 +8,7 @@ use crate::check::held_out;
 use crate::check::kit_median;
 use crate::check::limits::{load_limits, HeldOutLimits, Limits};
 use crate::check::pending::read_pending;
+use crate::check::report_power::{self, PowerTotals};
 use crate::check::section_status;
 use crate::check::written::{compare_written, decode_library, DecodedLibrary, RunConditions, WrittenTotals};
 use crate::capacitance::{self, CapacitanceCase};
@@ -469,7 +470,7 @@ fn write_results(build: &Path, library: &LibraryModel) -> Result<()> {
 }
 
 /// False when a check fails, and an error when a check could not run.
-pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pending: &Path) -> Result<bool> {
+pub fn check(config: &RunConfig, cells: &Cells, build: &Path, sta: &Path, limits: &Path, pending: &Path) -> Result<bool> {
     // LIBRARIES OF THE RUN
     // A missing library stops the check here, because the held-out sweeps would otherwise take
     // minutes before it failed.
@@ -577,6 +578,59 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
     }
     write_atomically(&build.join("check").join("written_liberty.txt"), report)?;
 
+    // REPORT_POWER ON THE MAPPED DESIGN
+    let mut power = PowerTotals::default();
+    let mut report = String::new();
+    for &flavour in &config.flavours {
+        let left_out = left_out_cells(config, &specs, flavour, build)?;
+        let written_specs: Vec<&CellSpec> = specs
+            .iter()
+            .copied()
+            .filter(|spec| !left_out.iter().any(|left| left.name == spec.name))
+            .collect();
+        for corner in &config.corners {
+            let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
+            for &temperature in &corner.temperatures {
+                let run = RunConditions::new(&kit.header, flavour, corner.process, temperature)?;
+                let path = library_path(build, flavour, corner.process, run.vdd, temperature);
+                let results = build.join("results").join(format!("{}.csv", run.library));
+                let folder = report_power::work_folder(build, &run.library);
+                let bound = limits.report_power.relative_error;
+                match report_power::check_library(sta, &path, &run.library, flavour, &written_specs, &results, &folder, bound) {
+                    Ok((outcome, design)) => {
+                        let mapped = format!("yosys {}: mapped with no unmapped cell, {}", run.library, report_power::choices(&design));
+                        println!("{mapped}");
+                        writeln!(report, "{mapped}")?;
+                        for line in outcome.lines() {
+                            println!("{line}");
+                            writeln!(report, "{line}")?;
+                        }
+                        for entry in &outcome.compared {
+                            writeln!(
+                                report,
+                                "  {} {} instance {} OpenSTA {:.6e} W solver {:.6e} W error {:+.4}%",
+                                entry.cell,
+                                entry.state.label(),
+                                entry.instance,
+                                entry.reported,
+                                entry.solver,
+                                100.0 * entry.error()
+                            )?;
+                        }
+                        power.add(&outcome);
+                    }
+                    Err(error) => {
+                        let line = format!("report-power {} FAIL: {error:#}", run.library);
+                        println!("{line}");
+                        writeln!(report, "{line}")?;
+                        power.add_failed(&run.library);
+                    }
+                }
+            }
+        }
+    }
+    write_atomically(&build.join("check").join("report_power.txt"), report)?;
+
     // KIT MEDIAN
     let comparison = kit_comparison(config, &specs, build)?;
     let bound = class_bound(&limits, build).map_err(|error| format!("{error:#}"));
@@ -607,7 +661,7 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, limits: &Path, pen
     write_atomically(&build.join("check").join("held_out.txt"), report)?;
 
     // SECTIONS OF THE LIMITS
-    for (line, pass) in section_status(&pending, &pending_name, &totals, &held, &kit, &limits) {
+    for (line, pass) in section_status(&pending, &pending_name, &totals, &power, &held, &kit, &limits) {
         println!("{line}");
         passed &= pass;
     }

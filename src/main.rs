@@ -150,7 +150,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
             let limits = beside(&root, limits, "checks/limits.toml");
             let pending = beside(&root, pending, "signoff/pending");
             let (project, _lock) = common.open("build")?;
-            let passed = flow::check(&project.config, &project.cells, &project.build, &limits, &pending)?;
+            let passed = flow::check(&project.config, &project.cells, &project.build, &root.join("sta"), &limits, &pending)?;
             println!("{}", flow::verdict(passed));
             if !passed {
                 return Ok(ExitCode::from(1));

@@ -11,9 +11,10 @@ fn project(name: &str) -> PathBuf {
     let _ = std::fs::remove_dir_all(&root);
     std::fs::create_dir_all(root.join("checks")).unwrap();
     std::fs::create_dir_all(root.join("signoff")).unwrap();
+    std::fs::create_dir_all(root.join("sta")).unwrap();
     std::fs::write(root.join("otis.toml"), RUN).unwrap();
     let repository = Path::new(env!("CARGO_MANIFEST_DIR"));
-    for file in ["cells.toml", "checks/limits.toml", "signoff/pending"] {
+    for file in ["cells.toml", "checks/limits.toml", "signoff/pending", "sta/otis_power.v", "sta/map.tcl", "sta/report_power.tcl"] {
         std::fs::copy(repository.join(file), root.join(file)).unwrap();
     }
     root
@@ -129,6 +130,10 @@ fn run_and_check_from_another_folder() {
                 stdout.contains("written-liberty otis_seq_R_tt_0p70v_25c PASS"),
                 "{stdout}"
             );
+            assert!(
+                stdout.contains("report-power otis_seq_R_tt_0p70v_25c PASS: 4 states compared"),
+                "{stdout}"
+            );
             for point in ["tt 40", "tt 70", "ff 0", "ss 100"] {
                 assert!(stdout.contains(&format!("held-out {point} degC PASS")), "{stdout}");
             }
@@ -138,6 +143,7 @@ fn run_and_check_from_another_folder() {
     assert!(root.join("build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib").is_file());
     assert!(root.join("build/check/written_liberty.txt").is_file());
     assert!(root.join("build/check/held_out.txt").is_file());
+    assert!(root.join("build/check/report_power.txt").is_file());
     assert_eq!(
         std::fs::read_dir(&away).unwrap().count(),
         0,

@@ -15,8 +15,7 @@ pub const SECTIONS: [&str; 7] = [
 ];
 
 /// Checks whose part is not built yet, with the pending row that lists the part.
-pub const NOT_BUILT: [(&str, &str); 4] = [
-    ("report_power", "plan:report-power"),
+pub const NOT_BUILT: [(&str, &str); 3] = [
     ("capacitance", "plan:next-release:arcs"), // charge tables
     ("timing_held_out", "plan:next-release:arcs"),
     ("timed_paths", "plan:next-release:path-decks"),

@@ -4,6 +4,7 @@ pub mod identity;
 pub mod kit_median;
 pub mod limits;
 pub mod pending;
+pub mod report_power;
 pub mod written;
 
 use crate::check::held_out::PointReport;
@@ -11,6 +12,7 @@ use crate::check::identity::closest_text;
 use crate::check::kit_median::KitMedianReport;
 use crate::check::limits::{Limits, NOT_BUILT, SECTIONS};
 use crate::check::pending::Pending;
+use crate::check::report_power::PowerTotals;
 use crate::check::written::WrittenTotals;
 
 // STATUS OF EACH SECTION
@@ -19,6 +21,7 @@ pub fn section_status(
     pending: &Pending,
     pending_name: &str,
     written: &WrittenTotals,
+    power: &PowerTotals,
     held: &[PointReport],
     kit: &KitMedianReport,
     limits: &Limits,
@@ -31,6 +34,10 @@ pub fn section_status(
         }
         if section == "kit_median" {
             lines.push((kit.section_line(), kit.pass()));
+            continue;
+        }
+        if section == "report_power" {
+            lines.push(power.section_line(limits.report_power.relative_error));
             continue;
         }
         if let Some((_, row)) = NOT_BUILT.iter().find(|(name, _)| *name == section) {
@@ -103,8 +110,31 @@ mod tests {
     use crate::kit_compare::{KitComparison, Source};
     use crate::kit_offset::ClassBound;
     use crate::states::tests::dff;
+    use crate::check::report_power::Compared;
 
-    const PARTS: &str = "plan:report-power   OpenSTA\nplan:next-release:arcs   charge tables and arcs\nplan:next-release:path-decks   ngspice of whole paths\n";
+    const PARTS: &str = "plan:next-release:arcs   charge tables and arcs\nplan:next-release:path-decks   ngspice of whole paths\n";
+
+    /// One library whose report_power states all lie within the bound.
+    fn power() -> PowerTotals {
+        let worst = Compared {
+            cell: "DFFHQNx2_ASAP7_75t_R".into(),
+            state: dff_states()[4].clone(),
+            instance: "qn_rise_reg".into(),
+            reported: 2.0002e-10,
+            solver: 2e-10,
+        };
+        PowerTotals {
+            libraries: 1,
+            compared: 52,
+            unselectable: 34,
+            failed: Vec::new(),
+            worst: Some(("otis_seq_R_tt_0p70v_25c".into(), worst)),
+        }
+    }
+
+    fn dff_states() -> Vec<crate::states::State> {
+        crate::states::enumerate(&dff()).unwrap()
+    }
 
     // one passing library and one passing held-out point
     fn passing() -> (Limits, WrittenTotals, Vec<PointReport>) {
@@ -141,38 +171,39 @@ mod tests {
         let (limits, mut totals, held) = passing();
         let pending = parse_pending(PARTS).unwrap();
         let passed = kit(&[-0.375]);
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &passed, &limits);
+        let lines = section_status(&pending, "signoff/pending", &totals, &power(), &held, &passed, &limits);
         assert_eq!(lines.len(), 7);
         assert!(lines.iter().all(|(_, pass)| *pass), "{lines:?}");
         assert_eq!(lines[0].0, "limits [held_out] PASS: worst error 1.000% of the reference (tt 40 degC DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0), bound 5% or 1 pA; 1 states at 1 points");
         assert!(lines[1].0.starts_with("limits [written_liberty] PASS: worst error 3.000% of the reference (otis_seq_R_tt_0p70v_25c DFFHQNx2_ASAP7_75t_R CLK0_D0_IQ0)"), "{}", lines[1].0);
         assert!(lines[2].0.starts_with("limits [kit_median] PASS: 1 cells and flavours written at TT 25 degC within the bound in force, 50%, against the specification's 25%, medians 37.5%"), "{}", lines[2].0);
-        assert!(lines[3].0.contains("[report_power] not built yet: open as plan:report-power (line 1"));
+        assert_eq!(lines[3].0, "limits [report_power] PASS: worst error +0.0100% (otis_seq_R_tt_0p70v_25c DFFHQNx2_ASAP7_75t_R CLK1_D0_IQ0), bound 0.1%; 52 states compared in 1 libraries, 34 that OpenSTA cannot select");
 
-        // A part not built that no row lists
-        let pending = parse_pending("plan:next-release:arcs   charge tables and arcs\nplan:next-release:path-decks   paths\n").unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &passed, &limits);
-        assert!(!lines[3].1);
-        assert_eq!(lines[3].0, "limits [report_power] FAIL: not built yet, and signoff/pending has no row plan:report-power");
-        assert!(lines[0].1 && lines[2].1);
+        // A library that report_power fails fails its section alone
+        let mut failed = power();
+        failed.add_failed("otis_seq_L_tt_0p70v_25c");
+        let lines = section_status(&pending, "signoff/pending", &totals, &failed, &held, &passed, &limits);
+        let failing: Vec<&str> = lines.iter().filter(|(_, pass)| !pass).map(|(line, _)| line.as_str()).collect();
+        assert_eq!(failing.len(), 1);
+        assert!(failing[0].starts_with("limits [report_power] FAIL: 1 of 2 libraries failed (otis_seq_L_tt_0p70v_25c)"), "{}", failing[0]);
 
         // The kit median stands on no row, and a median past the bound fails it alone
         let missed = kit(&[-0.5001]);
-        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", &totals, &held, &missed, &limits);
+        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", &totals, &power(), &held, &missed, &limits);
         let failed: Vec<&str> = lines.iter().filter(|(_, pass)| !pass).map(|(line, _)| line.as_str()).collect();
         assert_eq!(failed, ["limits [kit_median] FAIL: DFFHQNx2_ASAP7_75t_L median 50.0% misses the bound in force, 50%"]);
 
         // The held-out check never stands on the pending list
         let pending = parse_pending(&format!("plan:temperature-grid   tables\n{PARTS}")).unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &[], &passed, &limits);
+        let lines = section_status(&pending, "signoff/pending", &totals, &power(), &[], &passed, &limits);
         assert_eq!(lines[0], ("limits [held_out] FAIL: no held-out point was checked".to_string(), false));
 
         // A failed library, and no library at all
         totals.add(&report_with(&spec, "otis_seq_R_tt_0p70v_90c", 1060.0));
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &passed, &limits);
+        let lines = section_status(&pending, "signoff/pending", &totals, &power(), &held, &passed, &limits);
         assert!(!lines[1].1);
         assert!(lines[1].0.starts_with("limits [written_liberty] FAIL: 1 of 2 libraries failed (otis_seq_R_tt_0p70v_90c); worst error 6.000%"), "{}", lines[1].0);
-        let lines = section_status(&pending, "signoff/pending", &WrittenTotals::default(), &held, &passed, &limits);
+        let lines = section_status(&pending, "signoff/pending", &WrittenTotals::default(), &power(), &held, &passed, &limits);
         assert_eq!(lines[1], ("limits [written_liberty] FAIL: no library was checked".to_string(), false));
     }
     /// The written_liberty line of the checks and its verdict.
@@ -183,7 +214,7 @@ mod tests {
             errors: vec![report_with(&spec, "", 1010.0).worst],
             problems: Vec::new(),
         }];
-        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", totals, &held, &kit(&[-0.3]), &parse_limits(LIMITS).unwrap());
+        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", totals, &power(), &held, &kit(&[-0.3]), &parse_limits(LIMITS).unwrap());
         assert!(lines.iter().filter(|(line, _)| !line.starts_with("limits [written_liberty]")).all(|(_, pass)| *pass));
         lines.into_iter().find(|(line, _)| line.starts_with("limits [written_liberty]")).unwrap()
     }
@@ -250,19 +281,19 @@ mod tests {
     fn next_release_sections_stand_on_their_parts() {
         let (limits, totals, held) = passing();
         let kit = kit(&[-0.3]);
-        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", &totals, &held, &kit, &limits);
+        let lines = section_status(&parse_pending(PARTS).unwrap(), "signoff/pending", &totals, &power(), &held, &kit, &limits);
         assert_eq!(
             lines[4..],
             [
-                ("limits [capacitance] not built yet: open as plan:next-release:arcs (line 2 of signoff/pending)".to_string(), true),
-                ("limits [timing_held_out] not built yet: open as plan:next-release:arcs (line 2 of signoff/pending)".to_string(), true),
-                ("limits [timed_paths] not built yet: open as plan:next-release:path-decks (line 3 of signoff/pending)".to_string(), true),
+                ("limits [capacitance] not built yet: open as plan:next-release:arcs (line 1 of signoff/pending)".to_string(), true),
+                ("limits [timing_held_out] not built yet: open as plan:next-release:arcs (line 1 of signoff/pending)".to_string(), true),
+                ("limits [timed_paths] not built yet: open as plan:next-release:path-decks (line 2 of signoff/pending)".to_string(), true),
             ]
         );
 
         // Without the arcs row both of its checks fail, and only they
         let pending = parse_pending(&PARTS.replace("plan:next-release:arcs   charge tables and arcs\n", "")).unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &kit, &limits);
+        let lines = section_status(&pending, "signoff/pending", &totals, &power(), &held, &kit, &limits);
         let failed: Vec<&str> = lines.iter().filter(|(_, pass)| !pass).map(|(line, _)| line.as_str()).collect();
         assert_eq!(
             failed,
@@ -274,7 +305,7 @@ mod tests {
 
         // Without the path decks row
         let pending = parse_pending(&PARTS.replace("plan:next-release:path-decks   ngspice of whole paths\n", "")).unwrap();
-        let lines = section_status(&pending, "signoff/pending", &totals, &held, &kit, &limits);
+        let lines = section_status(&pending, "signoff/pending", &totals, &power(), &held, &kit, &limits);
         let failed: Vec<&str> = lines.iter().filter(|(_, pass)| !pass).map(|(line, _)| line.as_str()).collect();
         assert_eq!(
             failed,

@@ -236,7 +236,7 @@ fn write_cell(out: &mut String, cell: &CellModel, power_scale: f64, capacitance_
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::super::header::tests::header;
     use super::super::read::read;
     use super::*;
@@ -588,12 +588,18 @@ mod tests {
         !lower.contains("warning:") && !lower.contains("error:")
     }
 
-    #[test]
-    fn every_kind_read_by_opensta_and_yosys() {
-        let names = ["DFFHQNx2", "DFFLQNx1", "DHLx1", "ICGx1", "SDFHx1", "DFFASRHQNx1"];
+    pub(crate) const EVERY_KIND: [&str; 6] = ["DFFHQNx2", "DFFLQNx1", "DHLx1", "ICGx1", "SDFHx1", "DFFASRHQNx1"];
+
+    /// An R library at TT 25 degC of the named cells, each state i of a cell at 200 + 7 i pW.
+    pub(crate) fn made_up_library(names: &[&str]) -> String {
         let specs: Vec<CellSpec> = names.iter().map(|name| crate::states::tests::described(name)).collect();
         let header = header();
-        let text = write(&library(&header, specs.iter().map(made_up_model).collect())).unwrap();
+        write(&library(&header, specs.iter().map(made_up_model).collect())).unwrap()
+    }
+
+    #[test]
+    fn every_kind_read_by_opensta_and_yosys() {
+        let text = made_up_library(&EVERY_KIND);
 
         // Clock gate in Liberty's own attributes
         let icg = &text[text.find("cell (ICGx1_ASAP7_75t_R)").unwrap()..text.find("cell (SDFHx1_ASAP7_75t_R)").unwrap()];

@@ -12,7 +12,7 @@ A fresh machine needs the tools below on PATH and two variables exported before 
 | ngspice with OSDI support (ngspice-45 here) | device sweeps, reference runs, pin capacitance |
 | PDK_ROOT, the folder that holds asap7/ | model cards, the BSIM-CMG model $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi, .cdl and .sp netlists |
 | FLOW_HOME, the flow folder that holds platforms/asap7/ | shipped SEQ Liberty headers (units, nominal conditions), LEF sizes |
-| OpenSTA (sta) and Yosys | reading the written libraries |
+| OpenSTA (sta) and Yosys | reading the written libraries, mapping the report_power design and report_power |
 | signoff | the project's sign-off |
 | make, patch, diff | the Makefile, the planted faults of the sign-off, the repeat run |
 | /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf (Debian package fonts-dejavu-core) | the text of the error histogram, read at run time |
@@ -194,12 +194,57 @@ Every section of checks/limits.toml is read and validated, and a missing or unkn
 
 | Section | Check not built yet | Row on signoff/pending |
 | --- | --- | --- |
-| report_power | OpenSTA report_power on a small mapped design | plan:report-power |
 | capacitance | pin capacitance from the solver's charge tables against the ngspice deck | plan:next-release:arcs |
 | timing_held_out | delay and slew against ngspice on the .sp, off the index grid and at the held-out points | plan:next-release:arcs |
 | timed_paths | whole timed paths, OpenSTA against ngspice of the same path | plan:next-release:path-decks |
 
 The check fails if a pending row names an accuracy check: one of the project's held_out, written_liberty, kit_median, timing_held_out and timed_paths, the sign-off's reference check, or the delay and slew items of its arcs check. Any part of a key that reads heldout, writtenliberty, kitmedian, timingheldout or timedpaths with case, '-' and '_' ignored names one, as does an arcs row with no item or with an item that holds a wildcard, /delay or /slew. A row therefore names the part that builds a gate, as plan:next-release:arcs does, and never the gate.
+
+### report_power on a mapped design
+
+A small design, sta/otis_power.v, holds one of each sequential construct with every pin on a port of the top. For each written library `otis check` maps it with Yosys (sta/map.tcl) and runs OpenSTA's report_power on the mapped netlist (sta/report_power.tcl). The mapped netlists, the pin holds and both tools' output stay under build/sta/LIBRARY/. Mapping uses dfflibmap and clockgate only, because `abc -liberty` stops with "ABC failed with status B" on this machine, and the script fails if any Yosys cell is left unmapped.
+
+| RTL construct | Instance | Cell chosen by Yosys |
+| --- | --- | --- |
+| rising flip-flop | qn_rise_reg | DFFHQNx2 |
+| falling flip-flop | qn_fall_reg | DFFLQNx1 |
+| latch, transparent while CLK is high | q_latch_reg | DHLx1 |
+| flip-flop with asynchronous set and reset | asr | DFFASRHQNx1 |
+| flip-flop with a clock enable | gate and qn_gate_reg | ICGx1 driving DFFHQNx2 |
+| scan flip-flop, instanced by name | scan | SDFHx1 |
+
+A run of fewer cells, or a library from which the run left a cell out, maps only the constructs of the cells the library holds (sta/map.tcl defines OTIS_WITHOUT_CELL for each other one, and that construct passes its data input straight to its output). A cell of the run with no construct in the design fails the check.
+
+The flip-flop with set and reset is written as Yosys's own `$_DFFSR_PNN_` cell (read with `read_verilog -icells`). A process with two asynchronous loads leaves a multiplexer on SETN, which only abc could map. That cell lets reset win where both controls are asserted, while DFFASRHQNx1 holds IQ = 1 there (clear_preset_var1 H), and dfflibmap does not compare the two. The mapped design therefore differs from its RTL in that one case only. clockgate ties the gate's SE low, so the script gives SE a port of its own (test_se) and report_power can hold it high too.
+
+The check holds the input ports of one instance of each cell with `set_power_activity -input_ports PORT -density 0 -duty 0|1`, one pin vector at a time, and reads the instance's leakage from `report_power -instances`. OpenSTA takes the probability of IQ from next_state (data_in for a latch) and ignores clear and preset. Where the pins leave IQ free it therefore selects the state whose IQ equals next_state of the held pins, and no pin activity selects the other. A state forced by clear or preset is written under both !IQ and !IQN and is found under either. Activity must never be set on IQ, because OpenSTA then gives both !IQ and !IQN a duty of one and adds a negative share of cell_leakage_power. Each library has 52 of its 86 states compared and 34 that report_power cannot select, which only the written-Liberty check covers.
+
+| Cell | Compared | Cannot be selected |
+| --- | --- | --- |
+| DFFHQNx2 | 4 | 4 |
+| DFFLQNx1 | 4 | 4 |
+| DHLx1 | 4 | 2 |
+| ICGx1 | 8 | 4 |
+| SDFHx1 | 16 | 16 |
+| DFFASRHQNx1 | 16 | 4 |
+
+Each reported value is compared with the solver's own value of the selected state in build/results/LIBRARY.csv, whose run record must match it, and never with the library's group, so a value written under the wrong `when` fails. The bound is [report_power] relative_error of checks/limits.toml (0.1%). A warning or error from OpenSTA, a report not in Watts, a line or value that does not parse, a missing step or instance, a state the results lack and a design Yosys cannot map all fail the library. `otis check` prints Yosys's cell choices and one line per library with the states compared, those that cannot be selected per cell and the worst error, and writes every state to build/check/report_power.txt.
+
+The design can be run by hand. After `otis check`, the holds it used are in build/sta/LIBRARY/holds.tcl.
+
+    mkdir -p build/sta/by_hand
+    OTIS_LIBERTY=build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib OTIS_FLAVOUR=R \
+      OTIS_NETLIST=build/sta/by_hand/mapped.v yosys -c sta/map.tcl
+    OTIS_LIBERTY=build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib OTIS_NETLIST=build/sta/by_hand/mapped.v \
+      OTIS_HOLDS=build/sta/otis_seq_R_tt_0p70v_25c/holds.tcl sta -no_init -no_splash -exit sta/report_power.tcl
+
+A single state can be read in an interactive `sta` session on the same files.
+
+    read_liberty build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib
+    read_verilog build/sta/by_hand/mapped.v
+    link_design otis_power
+    set_power_activity -input_ports {clk_rise d_rise} -density 0 -duty 1
+    report_power -instances qn_rise_reg -digits 6
 
 ## Kit comparison
 
