@@ -509,14 +509,7 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, sta: &Path, limits
     let mut totals = WrittenTotals::default();
     let mut report = String::new();
     for &flavour in &config.flavours {
-        // A cell missing from the TT 25 degC library was left out by the run, and every other
-        // library of the flavour must lack it too
-        let left_out = left_out_cells(config, &specs, flavour, build)?;
-        let written_specs: Vec<&CellSpec> = specs
-            .iter()
-            .copied()
-            .filter(|spec| !left_out.iter().any(|left| left.name == spec.name))
-            .collect();
+        let written_specs = written_specs(config, &specs, flavour, build)?;
         for corner in &config.corners {
             let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
             let schematic = Library::parse_file(&kit.cdl)?;
@@ -582,12 +575,7 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, sta: &Path, limits
     let mut power = PowerTotals::default();
     let mut report = String::new();
     for &flavour in &config.flavours {
-        let left_out = left_out_cells(config, &specs, flavour, build)?;
-        let written_specs: Vec<&CellSpec> = specs
-            .iter()
-            .copied()
-            .filter(|spec| !left_out.iter().any(|left| left.name == spec.name))
-            .collect();
+        let written_specs = written_specs(config, &specs, flavour, build)?;
         for corner in &config.corners {
             let kit = Kit::locate(KIT_NAME, flavour, corner.process)?;
             for &temperature in &corner.temperatures {
@@ -606,16 +594,7 @@ pub fn check(config: &RunConfig, cells: &Cells, build: &Path, sta: &Path, limits
                             writeln!(report, "{line}")?;
                         }
                         for entry in &outcome.compared {
-                            writeln!(
-                                report,
-                                "  {} {} instance {} OpenSTA {:.6e} W solver {:.6e} W error {:+.4}%",
-                                entry.cell,
-                                entry.state.label(),
-                                entry.instance,
-                                entry.reported,
-                                entry.solver,
-                                100.0 * entry.error()
-                            )?;
+                            writeln!(report, "  {}", entry.text())?;
                         }
                         power.add(&outcome);
                     }
@@ -702,6 +681,17 @@ pub fn kit_comparison(config: &RunConfig, specs: &[&CellSpec], build: &Path) -> 
         }
     }
     Ok(comparison)
+}
+
+/// The cells of the run that its libraries of the flavour hold. A cell missing from the TT 25
+/// degC library was left out by the run, and every other library of the flavour must lack it too.
+fn written_specs<'a>(config: &RunConfig, specs: &[&'a CellSpec], flavour: Flavour, build: &Path) -> Result<Vec<&'a CellSpec>> {
+    let left_out = left_out_cells(config, specs, flavour, build)?;
+    Ok(specs
+        .iter()
+        .copied()
+        .filter(|spec| !left_out.iter().any(|left| left.name == spec.name))
+        .collect())
 }
 
 /// The cells of the run that the TT 25 degC library of the flavour lacks, which the run left out

@@ -324,6 +324,19 @@ impl Compared {
     pub fn error(&self) -> f64 {
         (self.reported - self.solver) / self.solver
     }
+
+    // as CELL STATE (instance NAME) reported ... W where the solver gives ... W, error ...%
+    pub fn text(&self) -> String {
+        format!(
+            "{} {} (instance {}) reported {:.6e} W where the solver gives {:.6e} W, error {:+.3}%",
+            self.cell,
+            self.state.label(),
+            self.instance,
+            self.reported,
+            self.solver,
+            100.0 * self.error()
+        )
+    }
 }
 
 /// The comparison with the largest error, the earlier on a tie.
@@ -409,20 +422,7 @@ pub fn compare(
             });
         }
     }
-    let over: Vec<String> = report
-        .over_bound()
-        .map(|entry| {
-            format!(
-                "{} {} (instance {}) reported {:.6e} W where the solver gives {:.6e} W, error {:+.3}%, over the bound",
-                entry.cell,
-                entry.state.label(),
-                entry.instance,
-                entry.reported,
-                entry.solver,
-                100.0 * entry.error()
-            )
-        })
-        .collect();
+    let over: Vec<String> = report.over_bound().map(|entry| format!("{}, over the bound", entry.text())).collect();
     report.failures.extend(over);
     if report.compared.is_empty() && report.failures.is_empty() {
         report.failures.push("no state was compared".to_string());
