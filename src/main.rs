@@ -40,7 +40,8 @@ enum Command {
         #[command(flatten)]
         common: Common,
     },
-    /// Compare the written libraries with direct ngspice runs
+    /// Compare the written libraries with direct ngspice runs and the kit's shipped values, and
+    /// OpenSTA's report_power on the design under sta/, mapped by Yosys with each library
     Check {
         #[command(flatten)]
         common: Common,
