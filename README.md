@@ -29,16 +29,16 @@ With these in place, two commands build and check the libraries.
 
 The first command sweeps the devices, solves the cells of otis.toml, measures their pin capacitance and writes one library per flavour, corner and temperature under build/lib/ (for example build/lib/tt_25/otis_seq_R_tt_0p70v_25c.lib). The device tables and pin capacitances are kept for later runs. A first run on an empty build/ spends most of its CPU on pin capacitance. At commit 22146f6, `/usr/bin/time -v taskset -c 4 target/release/otis run --jobs 1` took 330 s of CPU (user plus system, its ngspice runs included) from an empty build/, 11 s with only build/capacitance/ kept from that run, and 301 s with everything but build/capacitance/ kept. The second command runs the unit and ngspice tests, that flow, the flow again on one thread (the libraries must come out byte-identical), the project's own checks (`otis check`) and the sign-off, `signoff run signoff/otis.toml`.
 
-`make check` uses every core it is given. `make check JOBS=N` sets the worker threads of otis (`--jobs N`) and of the test harness (`-j N -- --test-threads N`), and without JOBS otis takes RAYON_NUM_THREADS, else every core. The sign-off takes the cores of the process, so `taskset -c 0,1 make check` holds the whole check to two cores. Two clean clones of commit 9e2971c ran `.ci/run` (which installs what is missing and calls `make check`) with an empty HOME and an empty build/ in the times below, at the same time on disjoint cores of one machine (`taskset -c 0,1` and `taskset -c 2-7`).
+`make check` uses every core it is given. `make check JOBS=N` sets the worker threads of otis (`--jobs N`) and of the test harness (`-j N -- --test-threads N`), and without JOBS otis takes RAYON_NUM_THREADS, else every core. The sign-off takes the cores of the process, so `taskset -c 0,1 make check` holds the whole check to two cores. Two clean clones of commit bcac0cf ran `.ci/run` (which installs what is missing and calls `make check`) with an empty HOME and an empty build/ in the times below, at the same time on disjoint cores of one machine (`taskset -c 0,1` and `taskset -c 2-7`).
 
 | Step | 2 cores (s) | 6 cores (s) |
 | --- | --- | --- |
-| cargo build and the unit and ngspice tests | 232 | 138 |
-| flow (`otis run`, six libraries from empty caches) | 200 | 127 |
-| repeat on one thread (cached) | 3 | 3 |
-| `otis check` (1,548 reference runs) | 215 | 77 |
-| sign-off (logic, arcs and 6 planted faults) | 339 | 208 |
-| whole | 991 (16.5 min) | 554 (9.2 min) |
+| cargo build and the unit and ngspice tests | 289 | 149 |
+| flow (`otis run`, six libraries from empty caches) | 233 | 184 |
+| repeat on one thread (cached) | 4 | 4 |
+| `otis check` (1,548 reference runs, report_power on six mapped designs) | 241 | 97 |
+| sign-off (logic, arcs and 7 planted faults) | 395 | 241 |
+| whole | 1,163 (19.4 min) | 675 (11.3 min) |
 
 otis.toml names the six cells below in the R, L and SL flavours at the typical corner, 25 and 90 degC, so a run writes six libraries, otis_seq_R, otis_seq_L and otis_seq_SL at tt_0p70v_25c and tt_0p70v_90c, with eighteen cells each. Each flavour takes its own models of the card (nmos_rvt and pmos_rvt for R, the _lvt models for L, the _slvt models for SL) and its own kit netlists (asap7sc7p5t_28_R, _L and _SL).
 
