@@ -23,12 +23,7 @@ fn main() -> Result<()> {
             for &temperature in &corner.temperatures {
                 let nmos = sweep::ensure_table(&kit, Polarity::N, temperature, vdd, build)?;
                 let pmos = sweep::ensure_table(&kit, Polarity::P, temperature, vdd, build)?;
-                let devices = Devices {
-                    nmos_model: flavour.model(Polarity::N),
-                    nmos: &nmos,
-                    pmos_model: flavour.model(Polarity::P),
-                    pmos: &pmos,
-                };
+                let devices = Devices::of(flavour, &nmos, &pmos);
                 for cell in &config.cells {
                     let spec = cells.get(cell)?;
                     let full_name = spec.full_name(flavour);

@@ -425,12 +425,7 @@ pub fn initial_guess(
     state: &State,
     vdd: f64,
 ) -> Result<Guess> {
-    let writer = Writer::new(spec)?;
-    let expected = writer.expected_levels(state)?;
-    let (network, mut levels) = prepare(subckt, ports, spec)?;
-    let mut settling = Settling::new(&network);
-    write_history(&network, &mut levels, &mut settling, ports, &writer, subckt, state)?;
-    read_guess(&network, &levels, subckt, ports, spec, state, expected, vdd)
+    guess(subckt, ports, spec, state, None, vdd)
 }
 
 /// As `initial_guess`, with `prior` written just before the state's own input vector in place of
@@ -444,20 +439,35 @@ pub fn initial_guess_after(
     prior: &State,
     vdd: f64,
 ) -> Result<Guess> {
+    guess(subckt, ports, spec, state, Some(prior), vdd)
+}
+
+// the run's history, ending on the state's own write sequence or on the prior state and then
+// the state's input vector
+fn guess(
+    subckt: &Subckt,
+    ports: &BTreeMap<String, String>,
+    spec: &CellSpec,
+    state: &State,
+    prior: Option<&State>,
+    vdd: f64,
+) -> Result<Guess> {
     let writer = Writer::new(spec)?;
     let expected = writer.expected_levels(state)?;
     let (network, mut levels) = prepare(subckt, ports, spec)?;
     let mut settling = Settling::new(&network);
-    write_history(&network, &mut levels, &mut settling, ports, &writer, subckt, prior)?;
-    let own: BTreeMap<String, bool> = state.inputs.iter().cloned().collect();
-    apply(&network, &mut levels, &mut settling, ports, &[own], state).with_context(|| {
-        format!(
-            "switch-level evaluation of {} for state {} after {}",
-            subckt.name,
-            state.label(),
-            prior.label()
-        )
-    })?;
+    write_history(&network, &mut levels, &mut settling, ports, &writer, subckt, prior.unwrap_or(state))?;
+    if let Some(prior) = prior {
+        let own: BTreeMap<String, bool> = state.inputs.iter().cloned().collect();
+        apply(&network, &mut levels, &mut settling, ports, &[own], state).with_context(|| {
+            format!(
+                "switch-level evaluation of {} for state {} after {}",
+                subckt.name,
+                state.label(),
+                prior.label()
+            )
+        })?;
+    }
     read_guess(&network, &levels, subckt, ports, spec, state, expected, vdd)
 }
 

@@ -214,28 +214,12 @@ pub fn write(config: &RunConfig, cells: &Cells, build: &Path, output: &Path) -> 
             }
         }
     }
-    let run_commit = match commits.len() {
-        1 => commits.into_keys().next().unwrap_or_default(),
-        _ => bail!(
-            "the results come from runs at more than one commit ({}); run `otis run` again",
-            commits
-                .iter()
-                .map(|(commit, path)| format!("{path} at {commit}"))
-                .collect::<Vec<_>>()
-                .join(", ")
-        ),
-    };
-    let unit = match units.len() {
-        1 => units.into_keys().next().unwrap_or_default(),
-        _ => bail!(
-            "the kit headers of the run give more than one leakage_power_unit ({})",
-            units
-                .iter()
-                .map(|(unit, file)| format!("{unit} in {file}"))
-                .collect::<Vec<_>>()
-                .join(", ")
-        ),
-    };
+    let run_commit = only_one(commits, |commit, path| format!("{path} at {commit}"), |found| {
+        format!("the results come from runs at more than one commit ({found}); run `otis run` again")
+    })?;
+    let unit = only_one(units, |unit, file| format!("{unit} in {file}"), |found| {
+        format!("the kit headers of the run give more than one leakage_power_unit ({found})")
+    })?;
     let scale = unit_scale(&unit, "W")?;
     for result in &results {
         saving_against_sl(&results, result)?;
@@ -261,6 +245,19 @@ pub fn write(config: &RunConfig, cells: &Cells, build: &Path, output: &Path) -> 
     write_atomically(output, &text)?;
     progress::line(format!("report: {} written, {} lines", output.display(), text.lines().count()));
     Ok(run_commit)
+}
+
+/// The one key of a map of values to where each was found, else the message over every pair.
+fn only_one(
+    found: BTreeMap<String, String>,
+    pair: impl Fn(&str, &str) -> String,
+    message: impl Fn(String) -> String,
+) -> Result<String> {
+    if found.len() == 1 {
+        return Ok(found.into_keys().next().unwrap_or_default());
+    }
+    let pairs: Vec<String> = found.iter().map(|(value, place)| pair(value, place)).collect();
+    bail!(message(pairs.join(", ")))
 }
 
 fn model_switches(kit: &Kit, polarity: Polarity) -> Result<ModelSwitches> {
@@ -593,6 +590,21 @@ fn render_spreads(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn one_commit_of_the_results() {
+        let pair = |commit: &str, path: &str| format!("{path} at {commit}");
+        let message = |found: String| format!("more than one commit ({found})");
+        let one = BTreeMap::from([("6e0d64d".to_string(), "a.csv".to_string())]);
+        assert_eq!(only_one(one, pair, message).unwrap(), "6e0d64d");
+        let two = BTreeMap::from([
+            ("6e0d64d".to_string(), "a.csv".to_string()),
+            ("9e2971c".to_string(), "b.csv".to_string()),
+        ]);
+        let text = format!("{:#}", only_one(two, pair, message).unwrap_err());
+        assert_eq!(text, "more than one commit (a.csv at 6e0d64d, b.csv at 9e2971c)");
+        assert!(only_one(BTreeMap::new(), pair, message).is_err());
+    }
 
     fn value(label: &str, power: f64) -> StateValue {
         StateValue {
